@@ -1,0 +1,56 @@
+"""Writing and running ngspice decks for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class SimulationError(Exception):
+    pass
+
+
+def environment():
+    """The corner as signoff hands it to a command bench."""
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "VC_MIN", "VC_MAX", "FREF_MIN", "FREF_MAX", "C_SPINE")
+    missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+    if missing:
+        raise SimulationError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " unset")
+    corner = {name.lower(): os.environ["SIGNOFF_" + name] for name in names}
+    for name in ("vdd", "temp", "vc_min", "vc_max", "fref_min", "fref_max", "c_spine"):
+        corner[name] = float(corner[name])
+    corner["root"] = Path.cwd()
+    corner["dir"] = Path(corner["dir"])
+    return corner
+
+
+def head(corner, title):
+    """Title line, models, corner params and the cells under test."""
+    return "\n".join([title, f".include {corner['header']}", f".include {corner['netlist']}", ""])
+
+
+def run(folder, name, deck):
+    """Run one deck in batch mode on one thread; return its log."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(?:\berror\b|no such vector|timestep too small|singular matrix).*$", text)
+    if done.returncode != 0 or trouble:
+        reason = trouble[0] if trouble else f"exit code {done.returncode}"
+        raise SimulationError(f"{path}: {reason.strip()} (see {log})")
+    return text
+
+
+def values(text, names):
+    """Values that the deck printed as 'name = number'."""
+    found = {}
+    for name in names:
+        match = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if not match:
+            raise SimulationError(f"the deck printed no value for {name}")
+        found[name] = float(match[-1])
+    return found

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was read against the requirements by reviewers who had no part in it. They worked
+concrete cases by hand and reported only faults they could show. The first reading gave DR-1 to
+DR-11, the second reading gave SR-1 to SR-5. The plan and the first-cut circuits carry the fixes
+below. A case whose covering part is not built yet stays open in signoff/pending under the name of
+that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - DR-1
+     - The band search can end a step and a count (about 2 %) from the target while the trim
+       bracket reaches only 1.5 %, so trim retries and reset to lock takes 25.4 µs at 196.9 MHz.
+     - blocker
+     - Both reference edges are counted, and one more window on the neighbour code keeps the
+       nearer code (target within 1.1 % of the centre). No retry, 17.0 µs.
+     - lock_time row over nine references, logic_sim band-boundary case
+     - pending (logic, model)
+   * - DR-2
+     - The bandwidth after trim spreads about ±28 %. The 5-bit pump rounds coarsely, the count
+       measures period, and an NMOS-only V to I is dead below 0.5 V.
+     - blocker
+     - Complementary degenerated V to I, 6-bit pump with a 6.25 µA step, K = 160 on both edges,
+       period scaled to frequency.
+     - vco_bands prints the worst local gain over the secant; bandwidth and phase margin rows
+     - first cut built (V to I, 6-bit pump); rows pending (model)
+   * - DR-3
+     - The kit flip-flop's reset gives 0.26 to 0.55 ns of UP and DN overlap, so 60 ps allows only
+       about 11 % pump mismatch. The reference buffer sat in one path only.
+     - blocker
+     - Replica loop matches source to sink at vc, rail-to-rail amplifiers, fbbuf in the feedback
+       path.
+     - static_phase_error (20 samples) and static_phase_error_corners
+     - built; see the rows
+   * - DR-4
+     - About 100 flip-flops at 200 MHz draw about 0.6 mW before the clock tree, over the 0.5 mW
+       logic line.
+     - major
+     - Calibration registers gated after lock; 35.0 mW analog and 1.0 mW logic.
+     - power row on transistors, logic_power row from the flow
+     - power built; logic pending
+   * - DR-5
+     - Each locked cycle leaves 2 to 12 mV of ripple on C2, so a bound of 2 mV on vc fails a
+       healthy lock.
+     - major
+     - vc is sampled once a cycle, 1 ns before the reference edge with the pump idle, and the
+       bound applies to the drift of those samples.
+     - lock_tt and lock_corners; unit tests of the lock criterion on a rippled and a drifting
+       waveform
+     - covered
+   * - DR-6
+     - With slow passives, the PFD's half-period lag and 1 ns of loop delay, the margin at 5 MHz is
+       54.1°.
+     - major
+     - C2 from 0.8 to 0.6 pF.
+     - phase_margin and reference_spur rows
+     - filter built; phase margin pending (model)
+   * - DR-7
+     - With the primary core off, the passive primary damps the coupled modes, so a secondary with a
+       loop gain of 1.3 still decays. A lost reference drives vc to about 1.05 V, outside the swept
+       window.
+     - major
+     - The kick runs with k = 0.6 and k = 0, the worse taken, and vc sweeps from 0 V to vdd.
+     - secondary_stable row at every corner
+     - built on the schematic; extracted block pending
+   * - DR-8
+     - MODE, BANK and TRIM crossed bit by bit can be read half old and half new.
+     - major
+     - Each register crosses as one word under a toggle handshake.
+     - logic_sim case with register writes during calibration and lock
+     - pending (logic)
+   * - DR-9
+     - The output ÷2's clock pair changes the tank's load with the mode, a 50 MHz step that loses
+       lock. Gating a CML tail makes runt pulses.
+     - major
+     - cmlbuf, always on, is the only output load on the tank. outbuf's tail stays on. outmux has a
+       parked state and retimed enables.
+     - output_runts row, logic_sim mode-change case
+     - output path built; logic case pending
+   * - DR-10
+     - loop_tran repeated the whole band sweep before the loop run, over 30 minutes a corner.
+     - minor
+     - loop_tran measures only the gain at the lock point and the pump current, then runs the loop.
+     - loop_tran prints its CPU time
+     - covered
+   * - DR-11
+     - Eight bands of 1.6 % steps and 4 % width give 15.1 to 16.2 % of cover against 15.1 %
+       needed.
+     - minor
+     - 1.8 % step, 4.5 % width, about 150 % overlap.
+     - band rows at every corner and the crossing runs
+     - built; crossing runs pending
+   * - SR-1
+     - A code chosen at −40 °C may not hold lock after the die warms to 125 °C. The 1.1 % search
+       error leaves 0.4 % of the window for 165 K of drift.
+     - major
+     - Measure each code's drift from −40 to 125 °C and widen the bands to cover it, then run the
+       loop at each extreme with the code and trim found at the other.
+     - vco drift run; loop at one temperature extreme with the other's code
+     - pending (model and loop runs across temperature)
+   * - SR-2
+     - The secondary bench turned the primary tail off, which moves p and n to a rail, starves the
+       transconductors and the secondary pair, and passes whatever the sizes.
+     - major
+     - The bench holds p and n at their running common mode while the primary does not oscillate,
+       and prints the secondary's bias currents against normal operation.
+     - secondary bench (secondary_bias_ratio)
+     - fixed in the bench
+   * - SR-3
+     - A two-bit mux select can pass a wrong clock for a cycle when both bits change together.
+     - major
+     - outmux takes one enable per clock input (all low parks it), so each step changes one bit.
+       out_modes drives the enables with logic edges and skew.
+     - output_runts row
+     - fixed in outmux and out_modes
+   * - SR-4
+     - After vc collapses to 0 V the replica loop copies a collapsed sink current into the
+       source, and the loop never relocks.
+     - major
+     - The voltage the replica loop senses is clamped just below vc_min.
+     - pump bench at vc = 0 V and vdd; recovery run from each rail
+     - clamp built; recovery run pending
+   * - SR-5
+     - phase_offset took the skew at the PFD pins, after both buffers, so buffer mismatch could
+       never fail the row.
+     - major
+     - The skew is taken between the inputs of refbuf and fbbuf, each driven by its real source.
+     - static_phase_error row
+     - fixed in the bench

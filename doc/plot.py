@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the tables that the benches leave in their run folders."""
+
+import argparse
+import csv
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def rows(path):
+    with open(path) as handle:
+        return list(csv.DictReader(handle))
+
+
+def tuning(table, out, run):
+    data = rows(table)
+    codes = sorted({int(row["code"]) for row in data})
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for code in codes:
+        points = sorted((float(row["vc_v"]), float(row["f_mhz"]) / 1e3) for row in data if int(row["code"]) == code)
+        axes.plot(*zip(*points), marker="o", markersize=3, label=f"code {code}")
+    axes.axhspan(6.144, 6.400, color="0.9", zorder=0)
+    axes.set_xlabel("vc (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Tuning curves, schematic, {run}", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock(table, out, run):
+    data = rows(table)
+    t_us = [float(row["t_ref_s"]) * 1e6 for row in data]
+    figure, (phase, control) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    phase.plot(t_us, [float(row["phase_error_ps"]) for row in data], marker=".", markersize=3)
+    phase.set_ylabel("fb − ref (ps)")
+    phase.grid(alpha=0.3)
+    control.plot(t_us, [float(row["vc_v"]) * 1e3 for row in data], marker=".", markersize=3)
+    control.set_ylabel("vc, 1 ns before ref (mV)")
+    control.set_xlabel("time (µs)")
+    control.grid(alpha=0.3)
+    phase.set_title(f"Lock from a 200 ps phase error, transistors, {run}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("table", type=Path)
+    parser.add_argument("out", type=Path)
+    parser.add_argument("--run", required=True, help="the run that made the table, named on the plot")
+    arguments = parser.parse_args()
+    {"tuning": tuning, "lock": lock}[arguments.kind](arguments.table, arguments.out, arguments.run)
+
+
+if __name__ == "__main__":
+    main()
