@@ -1,0 +1,256 @@
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# INPUT CHECKS
+
+def _series(t, *signals):
+    try:
+        time = np.asarray(t, dtype=float)
+        values = [np.asarray(s, dtype=float) for s in signals]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"non-numeric waveform: {error}") from None
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("a waveform needs at least two samples")
+    for v in values:
+        if v.shape != time.shape:
+            raise MeasureError(f"waveform has {v.size} samples against {time.size} time points")
+    for a in [time, *values]:
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("waveform contains NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not decrease")
+    return (time, *values)
+
+
+def _edges(e, label):
+    try:
+        a = np.asarray(e, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"non-numeric {label}") from None
+    if a.ndim != 1 or not np.all(np.isfinite(a)):
+        raise MeasureError(f"{label} must be a finite one-dimensional list")
+    return np.sort(a)
+
+
+def _window(t, v, t_from, t_to):
+    if t_from < t[0] or t_to > t[-1] or t_to <= t_from:
+        raise MeasureError(f"window {t_from:.4g}..{t_to:.4g} s lies outside the data "
+                           f"{t[0]:.4g}..{t[-1]:.4g} s")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    return times, np.interp(times, t, v)
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path, names):
+    # A name missing from the header is also tried as v(name). The first column always comes
+    # back as "time" too.
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+
+    header = lines[0]
+    rows = lines[1:]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields against {len(header)} names")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: non-numeric field") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinity in the data")
+
+    columns = {}
+    for name in names:
+        for candidate in (name, f"v({name})"):
+            if candidate in header:
+                columns[name] = data[:, header.index(candidate)]
+                break
+        else:
+            raise MeasureError(f"{path}: no column {name!r} (header: {' '.join(header)})")
+    columns.setdefault("time", data[:, 0])
+    return columns
+
+
+# EDGES AND FREQUENCY
+
+def crossings(t, v, level, edge="rise"):
+    t, v = _series(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, t_from, t_to):
+    times = crossings(t, v, level, "rise")
+    times = times[(times >= t_from) & (times <= t_to)]
+    if times.size < 3:
+        raise MeasureError(f"{times.size} rising crossings of {level} V in the window, need 3")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+# KICK RESPONSE AND SETTLING
+
+def envelope_ratio(t, v, t_kick, period, early_cycles=2, late_cycles=20):
+    t, v = _series(t, v)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+
+    def peak_to_peak(cycles):
+        centre = t_kick + cycles * period
+        _, window = _window(t, v, centre - period / 2, centre + period / 2)
+        return window.max() - window.min()
+
+    early = peak_to_peak(early_cycles)
+    late = peak_to_peak(late_cycles)
+    if early <= 0:
+        raise MeasureError("no swing in the early window")
+    return late / early
+
+
+def settling_time(t, x, final, band):
+    t, x = _series(t, x)
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    error = np.abs(x - final) - band
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        return float(t[0])
+    i = outside[-1]
+    if i == t.size - 1:
+        raise MeasureError(f"never settles within {band:g} of {final:g}")
+
+    # last exit from the band, interpolated
+    e0, e1 = error[i], error[i + 1]
+    return float(t[i] + e0 * (t[i + 1] - t[i]) / (e0 - e1))
+
+
+# LOCK
+
+def lock_criterion(t_ref, t_fb, t_vc, vc, vc_min, vc_max, cycles=30, spread=5e-12,
+                   offset=60e-12, drift=2e-3):
+    ref = _edges(t_ref, "ref edges")
+    fb = _edges(t_fb, "fb edges")
+    t_vc, vc = _series(t_vc, vc)
+    if cycles < 2:
+        raise MeasureError("cycles must be at least 2")
+    if ref.size < cycles + 1:
+        raise MeasureError(f"{ref.size} ref edges, need {cycles + 1}")
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} fb edges, need 2")
+
+    # phase offset at the PFD pins
+    window = ref[-cycles:]
+    nearest = np.clip(np.searchsorted(fb, window), 1, fb.size - 1)
+    before, after = fb[nearest - 1], fb[nearest]
+    paired = np.where(np.abs(window - before) <= np.abs(after - window), before, after)
+    offsets = paired - window
+    mean_offset = float(offsets.mean())
+    offset_spread = float(np.max(np.abs(offsets - mean_offset)))
+
+    # vc drift, sampled while the pump is idle
+    start = ref[-cycles - 1]
+    chosen = (t_vc > start) & (t_vc <= window[-1])
+    samples = vc[chosen]
+    if samples.size < cycles:
+        raise MeasureError(f"{samples.size} vc samples in the last {cycles} cycles, need {cycles}")
+    vc_drift = float(samples.max() - samples.min())
+
+    details = {
+        "mean_offset": mean_offset,
+        "spread": offset_spread,
+        "drift": vc_drift,
+        "cycles": cycles,
+        "vc_low": float(samples.min()),
+        "vc_high": float(samples.max()),
+    }
+    locked = (offset_spread <= spread and abs(mean_offset) <= offset and vc_drift < drift
+              and samples.min() >= vc_min and samples.max() <= vc_max)
+    return bool(locked), details
+
+
+# SPUR
+
+def spur_dbc(t, vc, fref, kvco):
+    t, vc = _series(t, vc)
+    if fref <= 0:
+        raise MeasureError("fref must be positive")
+    period = 1.0 / fref
+    whole = math.floor((t[-1] - t[0]) / period + 1e-9)
+    if whole < 1:
+        raise MeasureError("less than one reference period of data")
+
+    # last whole periods, resampled evenly
+    points = 256 * whole
+    start = t[-1] - whole * period
+    times = start + np.arange(points) * (whole * period / points)
+    values = np.interp(times, t, vc)
+    phasor = 2.0 / points * np.sum(values * np.exp(-2j * math.pi * fref * (times - start)))
+    amplitude = abs(phasor)
+
+    beta = abs(kvco) * amplitude / fref
+    if beta == 0:
+        return float("-inf")
+    return 20 * math.log10(beta / 2)
+
+
+# DIFFERENTIAL CLOCKS
+
+def _cycles(t, vp, vn):
+    t, vp, vn = _series(t, vp, vn)
+    difference = vp - vn
+    rises = crossings(t, difference, 0.0, "rise")
+    falls = crossings(t, difference, 0.0, "fall")
+    if rises.size < 2:
+        raise MeasureError("no whole cycle in the differential signal")
+    return t, difference, rises, falls
+
+
+def duty_error_pct(t, vp, vn):
+    _, _, rises, falls = _cycles(t, vp, vn)
+    worst = 0.0
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size == 0:
+            raise MeasureError(f"no falling crossing between {start:.4g} and {end:.4g} s")
+        duty = (inside[0] - start) / (end - start)
+        worst = max(worst, abs(duty - 0.5) * 100)
+    return worst
+
+
+def swing_ppd(t, vp, vn):
+    t, difference, rises, _ = _cycles(t, vp, vn)
+    swings = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        _, window = _window(t, difference, start, end)
+        swings.append(window.max() - window.min())
+    return float(np.median(swings))
+
+
+def runt_count(t, vp, vn, min_width):
+    t, vp, vn = _series(t, vp, vn)
+    difference = vp - vn
+    rises = crossings(t, difference, 0.0, "rise")
+    falls = crossings(t, difference, 0.0, "fall")
+    edges = np.sort(np.concatenate((rises, falls)))
+    widths = np.diff(edges)
+    return int(np.count_nonzero(widths < min_width))

@@ -1,0 +1,278 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import (MeasureError, crossings, duty_error_pct, envelope_ratio, frequency,  # noqa: E402
+                     lock_criterion, read_wrdata, runt_count, settling_time, spur_dbc, swing_ppd)
+
+CASES = ROOT / "tests" / "cases"
+FREF = 196e6
+TREF = 1 / FREF
+
+
+def square(edges, t, rise=20e-12):
+    """Differential 0/1 square from alternating rise and fall times, with linear edges."""
+    level = np.zeros_like(t)
+    for k, edge in enumerate(edges):
+        ramp = np.clip((t - edge) / rise + 0.5, 0, 1)
+        level = level + ramp if k % 2 == 0 else level - ramp
+    return level - 0.5
+
+
+def clock_edges(duties, period=1e-9, start=0.2e-9):
+    edges = []
+    for k, duty in enumerate(duties):
+        edges += [start + k * period, start + (k + duty) * period]
+    edges.append(start + len(duties) * period)
+    return edges
+
+
+# WAVEFORM FILES
+
+def test_read_wrdata_columns():
+    data = read_wrdata(CASES / "wrdata_good.txt", ["ref", "vc"])
+    assert np.allclose(data["time"], [0, 1e-10, 2e-10])
+    assert np.allclose(data["ref"], [0, 0.6, 1.2])
+    assert np.allclose(data["vc"], [0.575, 0.576, 0.574])
+
+
+@pytest.mark.parametrize("name", ["wrdata_empty.txt", "wrdata_header_only.txt", "wrdata_ragged.txt",
+                                  "wrdata_text.txt", "wrdata_nan.txt", "no_such_file.txt"])
+def test_read_wrdata_bad_file(name):
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / name, ["ref", "vc"])
+
+
+def test_read_wrdata_missing_name():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "wrdata_good.txt", ["ref", "fb"])
+
+
+# EDGES AND FREQUENCY
+
+def test_crossings_rise_and_fall():
+    t = np.linspace(0, 4e-9, 4001)
+    v = 0.6 + 0.5 * np.sin(2 * np.pi * 1e9 * t)
+    level = 0.6 + 0.25
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    assert np.allclose(rise, np.arange(4) * 1e-9 + 1e-9 / 12, atol=1e-13)
+    assert np.allclose(fall, np.arange(4) * 1e-9 + 5e-9 / 12, atol=1e-13)
+
+
+def test_crossings_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        crossings(t, np.zeros(10), 0.5)
+    with pytest.raises(MeasureError):
+        crossings(t, np.zeros(11), 0.5, edge="up")
+    with pytest.raises(MeasureError):
+        crossings(t, np.full(11, np.nan), 0.5)
+
+
+def test_frequency():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.6 + 0.4 * np.sin(2 * np.pi * 3.2e9 * t)
+    assert frequency(t, v, 0.6, 1e-9, 9e-9) == pytest.approx(3.2e9, rel=1e-5)
+
+
+def test_frequency_too_few_crossings():
+    t = np.linspace(0, 10e-9, 2001)
+    v = 0.6 + 0.4 * np.sin(2 * np.pi * 0.15e9 * t)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.6, 0, 10e-9)
+    with pytest.raises(MeasureError):
+        frequency(t[:1], v[:1], 0.6, 0, 10e-9)
+
+
+# KICK RESPONSE AND SETTLING
+
+@pytest.mark.parametrize("tau", [2e-9, -4e-9])
+def test_envelope_ratio(tau):
+    period = 1 / 6.4e9
+    t = np.linspace(0, 40 * period, 40 * 400 + 1)
+    t_kick = 5 * period
+    v = np.where(t >= t_kick, np.exp(-(t - t_kick) / tau) * np.sin(2 * np.pi * (t - t_kick) / period), 0)
+    expected = math.exp(-18 * period / tau)
+    assert envelope_ratio(t, v, t_kick, period) == pytest.approx(expected, rel=0.02)
+
+
+def test_envelope_ratio_outside_data():
+    period = 1 / 6.4e9
+    t = np.linspace(0, 10 * period, 4001)
+    v = np.sin(2 * np.pi * t / period)
+    with pytest.raises(MeasureError):
+        envelope_ratio(t, v, 0, period)
+    with pytest.raises(MeasureError):
+        envelope_ratio(t, np.zeros_like(t), 0, period, early_cycles=2, late_cycles=5)
+
+
+@pytest.mark.parametrize("final", [1.0, -1.0])
+def test_settling_time(final):
+    tau = 100e-9
+    t = np.linspace(0, 1e-6, 100001)
+    x = final * (1 - np.exp(-t / tau))
+    assert settling_time(t, x, final, 0.02) == pytest.approx(tau * math.log(50), rel=1e-4)
+
+
+def test_settling_time_never_settles():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        settling_time(t, 0.5 * np.cos(2 * np.pi * 1e7 * t), 0, 0.1)
+    with pytest.raises(MeasureError):
+        settling_time(t, np.ones(1000), 1, 0.1)
+
+
+# LOCK
+
+def locked_loop(offset=20e-12, spread=0.0, drift=0.0, vc_mean=0.575, ripple=10e-3, cycles=60):
+    """Ref and fb edges with a given offset and spread, and vc with a pump kick after every edge."""
+    ref = 2e-9 + np.arange(cycles) * TREF
+    wobble = spread * np.where(np.arange(cycles) % 2 == 0, 1.0, -1.0)
+    fb = ref + offset + wobble
+
+    t = np.linspace(0, ref[-1] + TREF, 200 * (cycles + 2))
+    first = ref[max(cycles - 30, 0)]
+    vc = vc_mean + drift * (t - first) / (ref[-1] - first)
+    since = t - ref[np.clip(np.searchsorted(ref, t, side="right") - 1, 0, None)]
+    vc = vc + np.where(t >= ref[0], ripple * np.exp(-since / 0.3e-9), 0)
+
+    t_vc = ref - 1e-9
+    return ref, fb, t_vc, np.interp(t_vc, t, vc), vc
+
+
+def test_lock_rippled_but_steady_passes():
+    ref, fb, t_vc, samples, waveform = locked_loop()
+    assert waveform.max() - waveform.min() > 9e-3
+    locked, details = lock_criterion(ref, fb, t_vc, samples, 0.30, 0.85)
+    assert locked
+    assert details["mean_offset"] == pytest.approx(20e-12, abs=1e-15)
+    assert details["drift"] < 1e-5
+    assert details["cycles"] == 30
+
+
+@pytest.mark.parametrize("drift, expected", [(3e-3, False), (-3e-3, False), (1e-3, True)])
+def test_lock_drift(drift, expected):
+    ref, fb, t_vc, samples, _ = locked_loop(drift=drift)
+    locked, details = lock_criterion(ref, fb, t_vc, samples, 0.30, 0.85)
+    assert locked is expected
+    assert details["drift"] == pytest.approx(abs(drift), rel=0.05)
+
+
+@pytest.mark.parametrize("offset, expected", [(70e-12, False), (-70e-12, False), (50e-12, True),
+                                              (-50e-12, True)])
+def test_lock_offset(offset, expected):
+    ref, fb, t_vc, samples, _ = locked_loop(offset=offset)
+    locked, details = lock_criterion(ref, fb, t_vc, samples, 0.30, 0.85)
+    assert locked is expected
+    assert details["mean_offset"] == pytest.approx(offset, abs=1e-15)
+
+
+@pytest.mark.parametrize("spread, expected", [(8e-12, False), (3e-12, True)])
+def test_lock_spread(spread, expected):
+    ref, fb, t_vc, samples, _ = locked_loop(spread=spread)
+    locked, details = lock_criterion(ref, fb, t_vc, samples, 0.30, 0.85)
+    assert locked is expected
+    assert details["spread"] == pytest.approx(spread, rel=0.01)
+
+
+@pytest.mark.parametrize("vc_mean", [0.29, 0.86])
+def test_lock_outside_window(vc_mean):
+    ref, fb, t_vc, samples, _ = locked_loop(vc_mean=vc_mean)
+    assert not lock_criterion(ref, fb, t_vc, samples, 0.30, 0.85)[0]
+
+
+def test_lock_short_or_missing_input():
+    ref, fb, t_vc, samples, _ = locked_loop(cycles=20)
+    with pytest.raises(MeasureError):
+        lock_criterion(ref, fb, t_vc, samples, 0.30, 0.85)
+    ref, fb, t_vc, samples, _ = locked_loop()
+    with pytest.raises(MeasureError):
+        lock_criterion(ref, [], t_vc, samples, 0.30, 0.85)
+    with pytest.raises(MeasureError):
+        lock_criterion(ref, fb, t_vc[:-40], samples[:-40], 0.30, 0.85)
+    with pytest.raises(MeasureError):
+        lock_criterion(ref, fb, t_vc, samples[:-1], 0.30, 0.85)
+
+
+# SPUR
+
+@pytest.mark.parametrize("kvco", [-510e6, 510e6])
+def test_spur_dbc(kvco):
+    t = np.linspace(0, 40 * TREF, 40 * 300 + 1)
+    vc = 0.575 + 1e-3 * np.cos(2 * np.pi * FREF * t + 0.7) + 3e-3 * np.sin(4 * np.pi * FREF * t)
+    beta = 510e6 * 1e-3 / FREF
+    assert spur_dbc(t, vc, FREF, kvco) == pytest.approx(20 * math.log10(beta / 2), abs=0.02)
+
+
+def test_spur_dbc_bad_input():
+    t = np.linspace(0, 0.5 * TREF, 101)
+    with pytest.raises(MeasureError):
+        spur_dbc(t, np.zeros_like(t), FREF, -510e6)
+    with pytest.raises(MeasureError):
+        spur_dbc(t, np.zeros(5), FREF, -510e6)
+
+
+# DIFFERENTIAL CLOCKS
+
+@pytest.mark.parametrize("duties, expected", [([0.5, 0.45, 0.5, 0.53], 5.0), ([0.53, 0.5, 0.45, 0.5], 5.0),
+                                              ([0.47, 0.56, 0.5], 6.0), ([0.5, 0.56, 0.47], 6.0)])
+def test_duty_error(duties, expected):
+    t = np.linspace(0, 6e-9, 60001)
+    wave = 0.2 * square(clock_edges(duties), t)
+    assert duty_error_pct(t, 0.9 + wave, 0.9 - wave) == pytest.approx(expected, abs=0.01)
+
+
+def test_duty_error_no_whole_cycle():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasureError):
+        duty_error_pct(t, np.ones_like(t), np.zeros_like(t))
+    with pytest.raises(MeasureError):
+        duty_error_pct(t, np.ones_like(t), np.zeros(10))
+
+
+@pytest.mark.parametrize("amplitudes", [[0.2] * 5 + [0.5] * 2, [0.5] * 2 + [0.2] * 5])
+def test_swing_ppd(amplitudes):
+    period = 1 / 6.4e9
+    t = np.linspace(0, len(amplitudes) * period, 400 * len(amplitudes) + 1)
+    amplitude = np.repeat(amplitudes, 400)
+    amplitude = np.append(amplitude, amplitude[-1])
+    half = amplitude / 2 * np.sin(2 * np.pi * t / period + 0.3)
+    assert swing_ppd(t, 0.9 + half, 0.9 - half) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_swing_ppd_bad_input():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasureError):
+        swing_ppd(t, np.full_like(t, 0.9), np.full_like(t, 0.8))
+    with pytest.raises(MeasureError):
+        swing_ppd(t, ["a"] * 1001, np.zeros_like(t))
+
+
+def test_runt_count():
+    edges = clock_edges([0.5] * 4)
+    clean = list(edges)
+    last = edges[-1]
+    edges += [last + 0.05e-9, last + 0.35e-9]                  # 50 ps high runt
+    edges += [last + 0.65e-9, last + 0.71e-9, last + 1.2e-9]  # 60 ps low runt
+    t = np.linspace(0, 7e-9, 70001)
+    runts = 0.2 * square(edges, t)
+    plain = 0.2 * square(clean, t)
+    assert runt_count(t, 0.9 + runts, 0.9 - runts, 0.2e-9) == 2
+    assert runt_count(t, 0.9 - runts, 0.9 + runts, 0.2e-9) == 2
+    assert runt_count(t, 0.9 + runts, 0.9 - runts, 0.04e-9) == 0
+    assert runt_count(t, 0.9 + plain, 0.9 - plain, 0.2e-9) == 0
+
+
+def test_runt_count_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        runt_count(t, np.zeros(11), np.zeros(12), 1e-10)
+    with pytest.raises(MeasureError):
+        runt_count(t[::-1], np.zeros(11), np.zeros(11), 1e-10)
