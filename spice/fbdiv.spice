@@ -1,0 +1,17 @@
+* ENKLO feedback divider, divide by 32
+
+.subckt fbdiv vdd vss inp inn out ib en
+
+* CML DIVIDE BY 2 ON THE TANK
+xcml vdd vss inp inn c2p c2n ib en div_cml2
+
+* TO RAIL-TO-RAIL
+xconv vdd vss c2p c2n ck1 cml2cmos
+
+* TSPC CHAIN, 3.2 GHZ TO 200 MHZ
+xt1 vdd vss ck1 ck2 div_tspc2
+xt2 vdd vss ck2 ck3 div_tspc2
+xt3 vdd vss ck3 ck4 div_tspc2
+xt4 vdd vss ck4 out div_tspc2
+
+.ends fbdiv
