@@ -1,0 +1,191 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, "benches")
+import measure
+import ngrun
+
+# Enable edges are offset by these delays, so the mode changes land at different phases
+# of the /1, /2 and /4 clocks (fractions of a /4 period, 625 ps at 6.4 GHz).
+PHASES = [0.0, 0.29, 0.54, 0.81]
+SKEW = {"en1": 0.0, "en2": 50e-12, "en4": 25e-12, "div2_en": 10e-12, "div4_en": 50e-12}
+
+F_TANK = 6.4e9
+T_SETTLE = {"source": 1.5e-9, "vco": 5.0e-9}   # the oscillator needs a few ns to start
+T_RETIME = 1.0e-9          # en_k low to the dividers switching
+T_DIVIDER = 4.0e-9         # divider on to the new input selected
+T_RUN = {1: 1.5e-9, 2: 1.5e-9, 4: 2.5e-9}
+EDGE = 80e-12
+STEP = 3.0e-12
+
+
+def schedule(phase, settle):
+    """Times of every enable edge for /1 -> /2 -> /4 -> /1, and the windows of each mode."""
+    start = settle + phase * 4 / F_TANK
+    edges = {name: [] for name in SKEW}
+    initial = {"en1": 1, "en2": 0, "en4": 0, "div2_en": 0, "div4_en": 0}
+    windows = {1: (settle - 0.7e-9, start)}
+    changes = []
+    t = start
+
+    # /1 -> /2
+    edges["en1"].append((t, 0))
+    edges["div2_en"].append((t + T_RETIME, 1))
+    on = t + T_RETIME + T_DIVIDER
+    edges["en2"].append((on, 1))
+    changes.append((1, 2, t, on))
+    t = on + T_RUN[2]
+    windows[2] = (on + 0.5e-9, t)
+
+    # /2 -> /4
+    edges["en2"].append((t, 0))
+    edges["div4_en"].append((t + T_RETIME, 1))
+    on = t + T_RETIME + T_DIVIDER
+    edges["en4"].append((on, 1))
+    changes.append((2, 4, t, on))
+    t = on + T_RUN[4]
+    windows[4] = (on + 0.7e-9, t)
+
+    # /4 -> /1
+    edges["en4"].append((t, 0))
+    edges["div2_en"].append((t + T_RETIME, 0))
+    edges["div4_en"].append((t + T_RETIME, 0))
+    on = t + 2 * T_RETIME
+    edges["en1"].append((on, 1))
+    changes.append((4, 1, t, on))
+    stop = on + T_RUN[1]
+    return initial, edges, windows, changes, stop
+
+
+def pwl(level, steps, skew, vdd):
+    points = [(0.0, level * vdd)]
+    for time, value in steps:
+        time += skew
+        points.append((time, points[-1][1]))
+        points.append((time + EDGE, value * vdd))
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def has_subckt(path, name):
+    text = Path(path).read_text(errors="replace").lower()
+    return f".subckt {name} " in text
+
+
+def deck(corner, phase, name):
+    vco = corner["root"] / "spice" / "vco.spice"
+    tank = "vco" if vco.is_file() and has_subckt(corner["netlist"], "vco_core") else "source"
+    initial, edges, windows, changes, stop = schedule(phase, T_SETTLE[tank])
+    vdd = corner["vdd"]
+    lines = [ngrun.head(corner, "* out_modes, mode changes at phase %.2f" % phase).rstrip()]
+    root = corner["root"]
+    lines.append(f".include {root / 'spice' / 'outpath.spice'}")
+    # kit resistors drawn with their default body land on sub!
+    lines += [".global sub!", "vsub sub! 0 0"]
+    lines += [".options method=trap", "vdd vdd 0 {vdd}", "vss vss 0 0",
+              "vout vdd_out 0 {vdd}", ""]
+
+    # BIAS
+    if has_subckt(corner["netlist"], "bias"):
+        lines += ["xbias vdd vss bias_en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf",
+                  "+ ib_odiv2 ib_odiv4 vpre_lo vpre_mid vpre_hi bias",
+                  "vbias_en bias_en 0 {vdd}"]
+        for dump in ("ib_cp", "ib_fbdiv"):
+            lines.append(f"x{dump} {dump} {dump} vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1")
+    else:
+        for pin in ("ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4", "ibc", "ibt"):
+            lines.append(f"i{pin} vdd {pin} 50u")
+
+    # TANK
+    if tank == "vco":
+        lines += [f".include {vco}",
+                  "xvco vdd vss p n vc ibc ibt bank2 bank1 bank0 vco_en vco",
+                  "vvc vc 0 {(vc_min + vc_max) / 2}", "vb2 bank2 0 {vdd}", "vb1 bank1 0 0",
+                  "vb0 bank0 0 0", "vvco_en vco_en 0 {vdd}"]
+    else:
+        lines += [f"vtp sp 0 sin({vdd / 2:.4g} 0.25 {F_TANK:g} 0 0 0)",
+                  f"vtn sn 0 sin({vdd / 2:.4g} 0.25 {F_TANK:g} 0 0 180)",
+                  "rtp sp p 50", "rtn sn n 50",
+                  "ribc ibc 0 1k", "ribt ibt 0 1k"]
+
+    # ENABLES, ROUTED LOGIC
+    for bit in SKEW:
+        lines.append(f"v{bit} {bit}_src 0 pwl({pwl(initial[bit], edges[bit], SKEW[bit], vdd)})")
+        lines.append(f"r{bit} {bit}_src {bit} 500")
+        lines.append(f"c{bit} {bit} 0 10f")
+
+    # OUTPUT PATH AND SPINE
+    lines += ["xout vdd_out vss p n en1 en2 en4 div2_en div4_en spine_p spine_n ib_cmlbuf",
+              "+ ib_odiv2 ib_odiv4 ib_mux ib_outbuf outpath",
+              "cspine_p spine_p 0 {c_spine}", "cspine_n spine_n 0 {c_spine}", ""]
+
+    lines += [".control", "set num_threads=1", f"tran {STEP:g} {stop:.4e} 0 {STEP:g}",
+              "let iout = -i(vout)", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.dat v(spine_p) v(spine_n) iout", ".endc", ".end", ""]
+    return "\n".join(lines), windows, changes
+
+
+def runts(t, vp, vn, changes, period):
+    """Pulses around each change shorter than 40 % of the period of the mode left or entered."""
+    rises = measure.crossings(t, vp - vn, 0.0, "rise")
+    falls = measure.crossings(t, vp - vn, 0.0, "fall")
+    edges = sorted(list(rises) + list(falls))
+    count = 0
+    for left, entered, off, on in changes:
+        t_left, t_entered = period * left, period * entered
+        for start, end in zip(edges[:-1], edges[1:]):
+            if start < off - 2 * t_left or start > on + 3 * t_entered:
+                continue
+            if start < off + 1.5 * t_left:
+                limit = 0.4 * t_left
+            elif start >= on:
+                limit = 0.4 * t_entered
+            else:
+                limit = 0.4 * max(t_left, t_entered)
+            if end - start < limit:
+                count += 1
+    return count
+
+
+def main():
+    corner = ngrun.environment()
+    folder = corner["dir"]
+    swing = []
+    duty = []
+    runt_total = 0
+    current = []
+    for index, phase in enumerate(PHASES):
+        name = f"modes{index}"
+        text, windows, changes = deck(corner, phase, name)
+        ngrun.run(folder, name, text)
+        data = measure.read_wrdata(folder / f"{name}.dat", ["spine_p", "spine_n", "iout"])
+        t, vp, vn = data["time"], data["spine_p"], data["spine_n"]
+
+        t_from, t_to = windows[1]
+        period = 1.0 / measure.frequency(t, vp - vn, 0.0, t_from, t_to)
+        for mode, (t_from, t_to) in windows.items():
+            inside = (t >= t_from) & (t <= t_to)
+            try:
+                swing.append(measure.swing_ppd(t[inside], vp[inside], vn[inside]))
+                duty.append(measure.duty_error_pct(t[inside], vp[inside], vn[inside]))
+            except measure.MeasureError as error:
+                # a mode with no clock at the spine is a failing figure, not a failed run
+                print(f"out_modes: /{mode} at phase {phase}: {error}", file=sys.stderr)
+                difference = vp[inside] - vn[inside]
+                swing.append(float(difference.max() - difference.min()))
+                duty.append(50.0)
+        inside = (t >= windows[1][0]) & (t <= windows[1][1])
+        current.append(float(data["iout"][inside].mean()))
+        runt_total += runts(t, vp, vn, changes, period)
+
+    print(f"swing_min_mvppd = {min(swing) * 1e3:.1f}")
+    print(f"duty_err_max_pct = {max(duty):.2f}")
+    print(f"runt_pulses = {runt_total}")
+    print(f"i_out_ma = {max(current) * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngrun.SimulationError, measure.MeasureError) as error:
+        print(f"out_modes: {error}", file=sys.stderr)
+        sys.exit(1)
