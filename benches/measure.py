@@ -188,6 +188,29 @@ def lock_criterion(t_ref, t_fb, t_vc, vc, vc_min, vc_max, cycles=30, spread=5e-1
     return bool(locked), details
 
 
+def phase_errors(t_ref, t_fb):
+    """fb minus ref at every reference edge, from the nearest feedback edge."""
+    ref = _edges(t_ref, "ref edges")
+    fb = _edges(t_fb, "fb edges")
+    if ref.size < 1 or fb.size < 2:
+        raise MeasureError(f"{ref.size} ref and {fb.size} fb edges, need 1 and 2")
+    nearest = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    before, after = fb[nearest - 1], fb[nearest]
+    paired = np.where(np.abs(ref - before) <= np.abs(after - ref), before, after)
+    return paired - ref
+
+
+def cycle_counts(t_fast, t_slow):
+    """Edges of the fast clock inside each period of the slow one."""
+    fast = _edges(t_fast, "fast edges")
+    slow = _edges(t_slow, "slow edges")
+    if slow.size < 2:
+        raise MeasureError(f"{slow.size} slow edges, need 2")
+    if fast.size == 0 or fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise MeasureError("the fast clock does not span the slow one's edges")
+    return [int(np.count_nonzero((fast > first) & (fast <= second))) for first, second in zip(slow[:-1], slow[1:])]
+
+
 # SPUR
 
 def spur_dbc(t, vc, fref, kvco):

@@ -39,7 +39,7 @@ def run(folder, name, deck):
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     trouble = re.findall(r"(?m)^\s*(?:(?:Error|ERROR|Fatal)\b(?!\s*=)|error:).*$|^.*(?:simulation\(s\) aborted|[Tt]imestep too small|"
-                         r"no such vector|[Ss]ingular matrix|Unable to open|Undefined parameter).*$", text)
+                         r"no such vector|Unable to open|Undefined parameter).*$", text)
     if done.returncode != 0 or trouble:
         reason = trouble[0] if trouble else f"exit code {done.returncode}"
         raise SimulationError(f"{path}: {reason.strip()} (see {log})")

@@ -18,11 +18,10 @@ def rows(path):
 
 def tuning(table, out, run):
     data = rows(table)
-    codes = sorted({int(row["code"]) for row in data})
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for code in codes:
-        points = sorted((float(row["vc_v"]), float(row["f_mhz"]) / 1e3) for row in data if int(row["code"]) == code)
-        axes.plot(*zip(*points), marker="o", markersize=3, label=f"code {code}")
+    for row in data:
+        points = sorted((float(key[3:]), float(value) / 1e9) for key, value in row.items() if key.startswith("vc_"))
+        axes.plot(*zip(*points), marker="o", markersize=3, label=f"code {row['code']}")
     axes.axhspan(6.144, 6.400, color="0.9", zorder=0)
     axes.set_xlabel("vc (V)")
     axes.set_ylabel("frequency (GHz)")

@@ -15,7 +15,7 @@ xbias vdd vss en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_o
 xrefbuf vdd vss ref_in ref refbuf
 xfbbuf vdd vss fb_clk fb refbuf
 xpfd vdd vss ref fb up upb dn dnb ph_err loop_en pfd
-xcp vdd vss up upb dn dnb vc ib_cp trim5 trim4 trim3 trim2 trim1 trim0 loop_en cp
+xcp vdd vss up upb dn dnb vc ib_cp trim5 trim4 trim3 trim2 trim1 trim0 en cp
 xlpf vdd vss vc vpre_lo vpre_mid vpre_hi pre_lo pre_mid pre_hi lpf
 
 * OSCILLATOR AND DIVIDERS

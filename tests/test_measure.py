@@ -8,8 +8,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (MeasureError, crossings, duty_error_pct, envelope_ratio, frequency,  # noqa: E402
-                     lock_criterion, read_wrdata, runt_count, settling_time, spur_dbc, swing_ppd)
+from measure import (MeasureError, crossings, cycle_counts, duty_error_pct, envelope_ratio, frequency,  # noqa: E402
+                     lock_criterion, phase_errors, read_wrdata, runt_count, settling_time, spur_dbc,
+                     swing_ppd)
 
 CASES = ROOT / "tests" / "cases"
 FREF = 196e6
@@ -276,3 +277,42 @@ def test_runt_count_bad_input():
         runt_count(t, np.zeros(11), np.zeros(12), 1e-10)
     with pytest.raises(MeasureError):
         runt_count(t[::-1], np.zeros(11), np.zeros(11), 1e-10)
+
+
+def test_phase_errors_sign_and_size():
+    ref = np.arange(10) * 5e-9
+    late = ref + np.linspace(200e-12, 20e-12, 10)
+    errors = phase_errors(ref, late)
+    assert errors[0] == pytest.approx(200e-12, abs=1e-15)
+    assert errors[-1] == pytest.approx(20e-12, abs=1e-15)
+    assert phase_errors(ref, ref - 30e-12) == pytest.approx(np.full(10, -30e-12), abs=1e-15)
+
+
+def test_phase_errors_pairs_the_nearest_edge():
+    ref = np.array([5e-9, 10e-9])
+    fb = np.array([0.1e-9, 4.9e-9, 9.8e-9, 14.7e-9])
+    assert phase_errors(ref, fb) == pytest.approx([-0.1e-9, -0.2e-9], abs=1e-15)
+
+
+def test_phase_errors_bad_input():
+    with pytest.raises(MeasureError):
+        phase_errors([1e-9], [2e-9])
+    with pytest.raises(MeasureError):
+        phase_errors(["x"], [1e-9, 2e-9])
+
+
+def test_cycle_counts():
+    fast = np.arange(400) * (1 / 6.4e9) + 1e-12
+    slow = np.arange(1, 12) * 5e-9
+    assert cycle_counts(fast, slow) == [32] * 10
+    assert cycle_counts(fast[::2], slow) == [16] * 10
+    missing = np.delete(fast, 100)
+    counts = cycle_counts(missing, slow)
+    assert sorted(counts)[:1] == [31] and counts.count(32) == 9
+
+
+def test_cycle_counts_bad_input():
+    with pytest.raises(MeasureError):
+        cycle_counts(np.arange(10) * 1e-10, [1e-9])
+    with pytest.raises(MeasureError):
+        cycle_counts(np.arange(10) * 1e-10, [0.5e-9, 2e-9])
