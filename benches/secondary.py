@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 import time
 
@@ -8,61 +7,68 @@ import numpy as np
 
 sys.path.insert(0, "benches")
 import measure  # noqa: E402
+from vco_bands import KICK as KICK_RUNNING, SETTLE as RUN_FROM, STOP as RUN_STOP  # noqa: E402
+from vco_bands import OPTIONS, header, nodesets, run, tank_loads  # noqa: E402
 
-CODES = range(8)
 POINTS = 6             # vc from 0 V to vdd
 STEP = 3e-12
-KICK = 0.3e-9
-STOP = 5e-9
+KICK = 0.25e-9
+STOP = 3.9e-9          # 20 cycles of 178 ps after the kick
 # The core PMOS pair has no tail and still conducts with ibc = 0, so the hold must beat its
 # negative resistance. 25 ohm a side does, and keeps p and n within about 15 mV of the level.
 HOLD = 25
-LOAD = "20f"
-WIRE = "5f"
 PMOS = "@n.xcore.xmp3.nsg13_lv_pmos[ids]"
 NMOS = "@n.xcore.xmn3.nsg13_lv_nmos[ids]"
 
+# With k = 0 the windings are independent, so the bank code plays no part there. With k = 0.6
+# the bank only loads the held primary, whose 50 ohm across p and n outweighs it, so the two
+# ends of the bank are run.
+CASES = (("coupled", 0.6, 0), ("coupled", 0.6, 7), ("alone", 0.0, 0))
 
-def header(k):
-    return [
-        "* secondary",
-        ".include %s" % os.environ["SIGNOFF_HEADER"],
-        ".include %s" % os.environ["SIGNOFF_NETLIST"],
-        ".param vcv=0.5 b2=0 b1=0 b0=0 ibias=50u vcm=0.6 rhold=1e12",
+
+def circuit(held, vc, vcm):
+    lines = header("* secondary")
+    lines += tank_loads()
+    lines += [
+        ".param vcv=%.6f b2=0 b1=1 b0=1 kc=0.6 vcm=%.6f rhold=%g"
+        % (vc, vcm, HOLD if held else 1e12),
         "vsup vdd 0 {vdd}",
         "vctl vc 0 {vcv}",
-        "ibc vdd ibc {ibias}",
-        "ibt vdd ibt 50u",
-        "ven en 0 {vdd}",
-        "vb2 bank2 0 {b2*vdd}",
-        "vb1 bank1 0 {b1*vdd}",
-        "vb0 bank0 0 {b0*vdd}",
-        "xcore vdd 0 p n sp sn vc ibc ibt bank2 bank1 bank0 en vco_core",
-        "xcoil p n sp sn xfmr k=%g" % k,
-        "cload1 p 0 %s" % LOAD, "cload2 n 0 %s" % LOAD,
-        "cwire1 p 0 %s" % WIRE, "cwire2 n 0 %s" % WIRE,
+        "xcoil p n sp sn xfmr k={kc}",
         "vcm cm 0 {vcm}",
         "rhold1 p cm {rhold}",
         "rhold2 n cm {rhold}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
     ]
+    if held:
+        # The bias cell cannot switch ibc off alone, so the core's ibc pin is tied to vss here and
+        # the bias cell's ibc output goes into a copy of the core's ibc diode.
+        lines += [
+            "xcore vdd 0 p n sp sn vc 0 ibt bank2 bank1 bank0 en vco_core",
+            "xibc_diode ibc ibc 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1",
+            "ikick sp sn pulse(0 2m %g 5p 5p 10p 1)" % KICK,
+        ]
+    else:
+        lines += [
+            "xcore vdd 0 p n sp sn vc ibc ibt bank2 bank1 bank0 en vco_core",
+            KICK_RUNNING,
+        ]
+    lines.append(OPTIONS)
+    return lines
 
 
-def running_deck(vc_list, path):
+def control(lines):
+    return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
+def running_deck(lines, vc_list, path):
     """Normal oscillation at code 3: the common mode of p and n and the secondary's bias."""
-    lines = header(0.6)
-    lines.insert(lines.index(".options method=trap"), "ikick p n pulse(0 1m 0 10p 10p 50p 1)")
-    lines += ["alterparam b1=1", "alterparam b0=1"]
+    lines = control(lines)
     for j, vc in enumerate(vc_list):
         lines += [
             "alterparam vcv=%.6f" % vc,
             "reset",
             "save v(p) v(n) %s %s" % (PMOS, NMOS),
-            "tran %g 5n 0 %g" % (STEP, STEP),
+            "tran %g %g 0 %g" % (STEP, RUN_STOP, STEP),
             "let cm = (v(p) + v(n)) / 2",
             "let ip = %s" % PMOS,
             "let in = %s" % NMOS,
@@ -73,30 +79,28 @@ def running_deck(vc_list, path):
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
-def kick_deck(k, vc_list, vcm, path):
+def kick_deck(lines, points, vc_list, vcm, run_dir):
     """Core tail off, p and n held at their running common mode, a charge kick on the secondary."""
-    lines = header(k)
-    lines.insert(lines.index(".options method=trap"),
-                 "ikick sp sn pulse(0 2m %g 5p 5p 10p 1)" % KICK)
-    lines += ["alterparam ibias=0", "alterparam rhold=%g" % HOLD]
-    for code in CODES:
-        for j, vc in enumerate(vc_list):
-            lines += [
-                "alterparam b2=%d" % ((code >> 2) & 1),
-                "alterparam b1=%d" % ((code >> 1) & 1),
-                "alterparam b0=%d" % (code & 1),
-                "alterparam vcv=%.6f" % vc,
-                "alterparam vcm=%.6f" % vcm[j],
-                "reset",
-                "save v(p) v(n) v(sp) v(sn) %s %s" % (PMOS, NMOS),
-                "tran %g %g 0 %g" % (STEP, STOP, STEP),
-                "let sd = v(sp) - v(sn)",
-                "let cm = (v(p) + v(n)) / 2",
-                "let ip = %s" % PMOS,
-                "let in = %s" % NMOS,
-                "wrdata %s_%d_%d.txt sd cm ip in" % (path, code, j),
-                "destroy all",
-            ]
+    lines = control(lines)
+    for tag, k, code, j in points:
+        vc = vc_list[j]
+        lines += [
+            "alterparam kc=%g" % k,
+            "alterparam b2=%d" % ((code >> 2) & 1),
+            "alterparam b1=%d" % ((code >> 1) & 1),
+            "alterparam b0=%d" % (code & 1),
+            "alterparam vcv=%.6f" % vc,
+            "alterparam vcm=%.6f" % vcm[j],
+            "reset",
+            "save v(p) v(n) v(sp) v(sn) %s %s" % (PMOS, NMOS),
+            "tran %g %g 0 %g" % (STEP, STOP, STEP),
+            "let sd = v(sp) - v(sn)",
+            "let cm = (v(p) + v(n)) / 2",
+            "let ip = %s" % PMOS,
+            "let in = %s" % NMOS,
+            "wrdata %s_%d_%d.txt sd cm ip in" % (os.path.join(run_dir, tag), code, j),
+            "destroy all",
+        ]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
@@ -104,19 +108,6 @@ def time_mean(t, x, t_from, t_to):
     """Average over time; the step is very uneven just after t = 0."""
     inside = (t >= t_from) & (t <= t_to)
     return np.trapezoid(x[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-
-
-def run(decks, run_dir):
-    procs = []
-    for name, text in decks:
-        with open(name + ".cir", "w") as f:
-            f.write(text)
-        log = open(name + ".log", "w")
-        procs.append((name, subprocess.Popen(["ngspice", "-b", name + ".cir"], cwd=run_dir,
-                                             stdout=log, stderr=subprocess.STDOUT)))
-    failed = [name for name, proc in procs if proc.wait() != 0]
-    if failed:
-        raise RuntimeError("ngspice failed, see %s" % ", ".join(n + ".log" for n in failed))
 
 
 def main():
@@ -128,7 +119,10 @@ def main():
     # RUNNING BIAS
     base = os.path.join(run_dir, "running")
     try:
-        run([(base, running_deck(vc_list, base))], run_dir)
+        lines = circuit(False, 0.6, vdd / 2)
+        lines += nodesets(lines, base + "_op")
+        held_lines = circuit(True, 0.6, vdd / 2)
+        run([(base, running_deck(lines, vc_list, base))], run_dir)
     except RuntimeError as error:
         print(error, file=sys.stderr)
         return 1
@@ -137,20 +131,22 @@ def main():
     for j in range(POINTS):
         d = measure.read_wrdata("%s_%d.txt" % (base, j), ["time", "cm", "ip", "in", "vd"])
         t = d["time"]
-        late = t > 3e-9
+        late = t > RUN_FROM
         if np.ptp(d["vd"][late]) < 0.1:
             print("vc %.3f: the primary does not run; its quiescent level is held" % vc_list[j],
                   file=sys.stderr)
-        vcm.append(time_mean(t, d["cm"], 3e-9, 5e-9))
-        bias_run.append((abs(time_mean(t, d["ip"], 3e-9, 5e-9)),
-                         abs(time_mean(t, d["in"], 3e-9, 5e-9))))
+        vcm.append(time_mean(t, d["cm"], RUN_FROM, RUN_STOP))
+        bias_run.append((abs(time_mean(t, d["ip"], RUN_FROM, RUN_STOP)),
+                         abs(time_mean(t, d["in"], RUN_FROM, RUN_STOP))))
 
     # KICKS, COUPLED AND ALONE
-    decks = []
-    for tag, k in (("coupled", 0.6), ("alone", 0.0)):
-        name = os.path.join(run_dir, tag)
-        decks.append((name, kick_deck(k, vc_list, vcm, name)))
     try:
+        held_lines += nodesets(held_lines, os.path.join(run_dir, "held_op"))
+        points = [case + (j,) for case in CASES for j in range(POINTS)]
+        half = len(points) // 2
+        decks = [(os.path.join(run_dir, "kick%d" % i), kick_deck(held_lines, part, vc_list, vcm,
+                                                                  run_dir))
+                 for i, part in enumerate((points[:half], points[half:]))]
         run(decks, run_dir)
     except RuntimeError as error:
         print(error, file=sys.stderr)
@@ -161,32 +157,35 @@ def main():
     ratio_bias = []
     held = {}
     hold_error = 0.0
-    for tag in ("coupled", "alone"):
-        for code in CODES:
-            for j in range(POINTS):
-                d = measure.read_wrdata(os.path.join(run_dir, "%s_%d_%d.txt" % (tag, code, j)),
-                                        ["time", "sd", "cm", "ip", "in"])
-                t, sd = d["time"], d["sd"]
-                # the rf devices' internal charges settle within about 50 ps of t = 0
-                hold_error = max(hold_error, abs(time_mean(t, d["cm"], 0.1e-9, KICK) - vcm[j]))
-                ip = abs(time_mean(t, d["ip"], 0.1e-9, KICK))
-                inn = abs(time_mean(t, d["in"], 0.1e-9, KICK))
-                ratio_bias += [ip / bias_run[j][0], inn / bias_run[j][1]]
-                if tag == "coupled" and code == 3:
-                    held[j] = (ip, inn)
-                ring = sd - time_mean(t, sd, 0.1e-9, KICK)
-                edges = measure.crossings(t[t > KICK + 20e-12], ring[t > KICK + 20e-12], 0.0, "rise")
-                if edges.size >= 3:
-                    period = np.mean(np.diff(edges[:3]))
-                else:
-                    period = 1 / 6.3e9          # no ringing to time: take the tank's period
-                if KICK + 20.5 * period > STOP:
-                    period = (STOP - KICK) / 20.5
-                ratio = measure.envelope_ratio(t, ring, KICK, period)
-                if ratio > worst:
-                    worst, worst_at = ratio, (tag, code, vc_list[j])
+    for tag, k, code in CASES:
+        for j in range(POINTS):
+            d = measure.read_wrdata(os.path.join(run_dir, "%s_%d_%d.txt" % (tag, code, j)),
+                                    ["time", "sd", "cm", "ip", "in"])
+            t, sd = d["time"], d["sd"]
+            # the rf devices' internal charges settle within about 50 ps of t = 0
+            hold_error = max(hold_error, abs(time_mean(t, d["cm"], 0.1e-9, KICK) - vcm[j]))
+            ip = abs(time_mean(t, d["ip"], 0.1e-9, KICK))
+            inn = abs(time_mean(t, d["in"], 0.1e-9, KICK))
+            ratio_bias += [ip / bias_run[j][0], inn / bias_run[j][1]]
+            if tag == "coupled" and code == 0:
+                held[j] = (ip, inn)
+            ring = sd - time_mean(t, sd, 0.1e-9, KICK)
+            after = t > KICK + 20e-12
+            edges = measure.crossings(t[after], ring[after], 0.0, "rise")
+            if edges.size >= 3:
+                period = np.mean(np.diff(edges[:3]))
+            else:
+                period = 1 / 6.3e9          # no ringing to time: take the tank's period
+            if KICK + 20.5 * period > STOP:
+                print("%s code %d vc %.2f: a %.0f ps period does not fit 20 cycles, timed at"
+                      " %.0f ps" % (tag, code, vc_list[j], period * 1e12,
+                                    (STOP - KICK - STEP) / 20.5 * 1e12), file=sys.stderr)
+                period = (STOP - KICK - STEP) / 20.5
+            ratio = measure.envelope_ratio(t, ring, KICK, period)
+            if ratio > worst:
+                worst, worst_at = ratio, (tag, code, vc_list[j])
 
-    # BIAS BOTH WAYS, CODE 3
+    # BIAS, RUNNING AT CODE 3 AND HELD AT CODE 0
     print("vc (V)  running: transconductor, pair (mA)  held: transconductor, pair (mA)",
           file=sys.stderr)
     for j, vc in enumerate(vc_list):

@@ -11,40 +11,129 @@ import measure  # noqa: E402
 
 CODES = range(8)
 POINTS = 7
-STOP = 7.5e-9
-SETTLE = 3.5e-9        # frequency within 0.1 % of its 12 ns value by then
 STEP = 3e-12           # about 50 steps a cycle
-LOAD = "20f"           # divider and buffer input per side, until those cells are used
-WIRE = "5f"
+SETTLE = 0.55e-9
+STOP = 1.35e-9
+# The tuning and tail bias keep drifting for about 15 ns after start-up, so this window reads 0.1
+# to 0.3 % above the settled frequency. A longer one does not fit the CPU budget with the divider
+# and the output path on the tank.
+
+CELL_FILES = ("vco.spice", "fbdiv.spice", "outpath.spice")
+# The kick starts the tank near its full swing at the slow corner, which otherwise takes over 2 ns
+KICK = "ikick p n pulse(0 6m 0 10p 10p 50p 1)"
+# The default trtol cuts the step to 1.6 ps on the divider's rail-to-rail edges at the fast
+# corner. At 20 the tank frequency moves by 0.03 % and a point takes about 15 % less time.
+OPTIONS = ".options method=trap klu trtol=20"
 
 
-def deck(codes, vc_list, path):
-    """One ngspice process loops over its codes and control voltages with alterparam."""
-    lines = [
-        "* vco_bands",
+def logic(name, level):
+    """A static control level through 1 kOhm, as from a standard cell."""
+    return ["v%s %s_drive 0 {%s}" % (name, name, level), "r%s %s_drive %s 1k" % (name, name, name)]
+
+
+def tank_loads():
+    """Bias cell, feedback divider and output path in /1, as in the PLL."""
+    lines = [".include %s" % os.path.abspath(os.path.join("spice", name)) for name in CELL_FILES]
+    lines += [
+        # kit resistors drawn with their default body land on sub!
+        ".global sub!",
+        "vsub sub! 0 0",
+        "xbias vdd 0 en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_odiv4",
+        "+ vpre_lo vpre_mid vpre_hi bias",
+        "xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=8u l=1.5u ng=8 m=1",
+        "xfbdiv vdd 0 p n fb_clk ib_fbdiv en fbdiv",
+        "xfbbuf vdd 0 fb_clk fb refbuf",
+        "cfb fb 0 5f",
+        "xout vdd 0 p n en1 en2 en4 div2_en div4_en spine_p spine_n ib_cmlbuf",
+        "+ ib_odiv2 ib_odiv4 ib_mux ib_outbuf outpath",
+        "cspine_p spine_p 0 {c_spine}",
+        "cspine_n spine_n 0 {c_spine}",
+    ]
+    lines += logic("en", "vdd")
+    for name, level in (("en1", "vdd"), ("en2", "0"), ("en4", "0"), ("div2_en", "0"),
+                        ("div4_en", "0")):
+        lines += logic(name, level)
+    for bit in (2, 1, 0):
+        lines += logic("bank%d" % bit, "b%d*vdd" % bit)
+    return lines
+
+
+def header(title):
+    return [
+        title,
         ".include %s" % os.environ["SIGNOFF_HEADER"],
         ".include %s" % os.environ["SIGNOFF_NETLIST"],
-        ".include %s" % os.path.abspath("spice/vco.spice"),
-        ".param vcv=0.5 b2=0 b1=0 b0=0",
-        "vsup vdd 0 {vdd}",
-        "vctl vc 0 {vcv}",
-        "ibc vdd ibc 50u",
-        "ibt vdd ibt 50u",
-        "ven en 0 {vdd}",
-        "vb2 bank2 0 {b2*vdd}",
-        "vb1 bank1 0 {b1*vdd}",
-        "vb0 bank0 0 {b0*vdd}",
-        "xvco vdd 0 p n vc ibc ibt bank2 bank1 bank0 en vco k=0.6",
-        "cload1 p 0 %s" % LOAD, "cload2 n 0 %s" % LOAD,
-        "cwire1 p 0 %s" % WIRE, "cwire2 n 0 %s" % WIRE,
-        # START KICK
-        "ikick p n pulse(0 1m 0 10p 10p 50p 1)",
-        ".options method=trap",
+    ]
+
+
+def nodesets(lines, path):
+    """Operating point of the first case, returned as .nodeset lines for every case.
+
+    The TSPC chain and the output latches have no unique DC state, and without a good start the
+    operating point takes about as long as the transient.
+    """
+    deck = lines + [
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        "op",
+        "print all > %s.op" % path,
+        "quit",
+        ".endc",
+        ".end",
     ]
+    with open(path + ".cir", "w") as f:
+        f.write("\n".join(deck) + "\n")
+    with open(path + ".log", "w") as log:
+        code = subprocess.call(["ngspice", "-b", path + ".cir"], cwd=os.path.dirname(path),
+                               stdout=log, stderr=subprocess.STDOUT)
+    if code != 0 or not os.path.isfile(path + ".op"):
+        raise RuntimeError("operating point failed, see %s.log" % path)
+    result = []
+    with open(path + ".op") as f:
+        for row in f:
+            parts = row.split()
+            if len(parts) != 3 or parts[1] != "=" or "#" in parts[0]:
+                continue
+            name = parts[0]
+            last = name.split(".")[-1]
+            # device-internal nodes have no matrix entry that KLU can clamp
+            if name.startswith("n.") or last == "dt" or last.isdigit() or name == "sub!":
+                continue
+            result.append(".nodeset v(%s)=%s" % (name, parts[2]))
+    return result
+
+
+def run(decks, run_dir):
+    """At most two ngspice processes, one per deck."""
+    procs = []
+    for name, text in decks:
+        with open(name + ".cir", "w") as f:
+            f.write(text)
+        log = open(name + ".log", "w")
+        procs.append((name, subprocess.Popen(["ngspice", "-b", name + ".cir"], cwd=run_dir,
+                                             stdout=log, stderr=subprocess.STDOUT)))
+    failed = [name for name, proc in procs if proc.wait() != 0]
+    if failed:
+        raise RuntimeError("ngspice failed, see %s" % ", ".join(n + ".log" for n in failed))
+
+
+def circuit(vc, code):
+    lines = header("* vco_bands")
+    lines += tank_loads()
+    lines += [
+        ".param vcv=%.6f b2=%d b1=%d b0=%d" % (vc, (code >> 2) & 1, (code >> 1) & 1, code & 1),
+        "vsup vdd 0 {vdd}",
+        "vosc vdd_osc 0 {vdd}",
+        "vctl vc 0 {vcv}",
+        "xvco vdd_osc 0 p n vc ibc ibt bank2 bank1 bank0 en vco k=0.6",
+        KICK,
+        OPTIONS,
+    ]
+    return lines
+
+
+def deck(lines, codes, vc_list, path):
+    lines = lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         for j, vc in enumerate(vc_list):
             lines += [
@@ -53,10 +142,11 @@ def deck(codes, vc_list, path):
                 "alterparam b0=%d" % (code & 1),
                 "alterparam vcv=%.6f" % vc,
                 "reset",
+                "save v(p) v(n) i(vosc)",
                 "tran %g %g 0 %g" % (STEP, STOP, STEP),
                 "let vd = v(p) - v(n)",
-                "let isup = -i(vsup)",
-                "wrdata %s_%d_%d.txt vd isup" % (path, code, j),
+                "let iosc = -i(vosc)",
+                "wrdata %s_%d_%d.txt vd iosc" % (path, code, j),
                 "destroy all",
             ]
     lines += ["quit", ".endc", ".end"]
@@ -71,37 +161,47 @@ def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     base = os.path.join(run_dir, "bands")
 
-    # TWO PROCESSES, FOUR CODES EACH
-    procs = []
-    for half, codes in enumerate((range(0, 4), range(4, 8))):
-        name = "%s%d" % (base, half)
-        with open(name + ".cir", "w") as f:
-            f.write(deck(codes, vc_list, base))
-        log = open(name + ".log", "w")
-        procs.append((name, subprocess.Popen(["ngspice", "-b", name + ".cir"], cwd=run_dir,
-                                             stdout=log, stderr=subprocess.STDOUT)))
-    failed = [name for name, proc in procs if proc.wait() != 0]
-    child = os.times()
-    if failed:
-        print("ngspice failed, see %s" % ", ".join(n + ".log" for n in failed), file=sys.stderr)
+    # OPERATING POINT
+    lines = circuit(vc_list[POINTS // 2], 3)
+    try:
+        lines += nodesets(lines, base + "_op")
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
         return 1
+
+    # TWO PROCESSES, FOUR CODES EACH
+    decks = [("%s%d" % (base, half), deck(lines, codes, vc_list, base))
+             for half, codes in enumerate((range(0, 4), range(4, 8)))]
+    try:
+        run(decks, run_dir)
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
+        return 1
+    child = os.times()
 
     # FREQUENCY TABLE
     freq = np.zeros((8, POINTS))
-    supply = np.zeros((8, POINTS))
+    current = np.zeros((8, POINTS))
     swing = np.zeros((8, POINTS))
     for code in CODES:
         for j in range(POINTS):
-            data = measure.read_wrdata("%s_%d_%d.txt" % (base, code, j), ["time", "vd", "isup"])
+            data = measure.read_wrdata("%s_%d_%d.txt" % (base, code, j), ["time", "vd", "iosc"])
             t, vd = data["time"], data["vd"]
-            swing[code, j] = np.ptp(vd[t > SETTLE])
+            late = t > SETTLE
+            swing[code, j] = np.ptp(vd[late])
             if swing[code, j] < 0.1:
                 print("code %d vc %.3f: no oscillation (%.3f V pp)" % (code, vc_list[j],
                                                                      swing[code, j]), file=sys.stderr)
                 return 1
+            first = np.ptp(vd[late & (t < SETTLE + 0.2e-9)])
+            last = np.ptp(vd[t > STOP - 0.2e-9])
+            if abs(first / last - 1) > 0.1:
+                print("code %d vc %.3f: swing not settled at %.1f ns (%.3f against %.3f V pp)"
+                      % (code, vc_list[j], SETTLE * 1e9, first, last), file=sys.stderr)
+                return 1
             freq[code, j] = measure.frequency(t, vd, 0.0, SETTLE, STOP)
-            late = t > SETTLE
-            supply[code, j] = np.trapezoid(data["isup"][late], t[late]) / (t[late][-1] - t[late][0])
+            span = t[late][-1] - t[late][0]
+            current[code, j] = np.trapezoid(data["iosc"][late], t[late]) / span
 
     with open(os.path.join(run_dir, "bands.csv"), "w") as f:
         f.write("code," + ",".join("vc_%.4f" % v for v in vc_list) + "\n")
@@ -132,7 +232,7 @@ def main():
     print("kvco_min_mhz_per_v = %.1f" % (np.abs(local).min() / 1e6))
     print("kvco_max_mhz_per_v = %.1f" % (np.abs(local).max() / 1e6))
     print("swing_min_mvppd = %.0f" % (swing.min() * 1e3))
-    print("i_vco_ma = %.3f" % (supply[3:5, mid].mean() * 1e3))
+    print("i_vco_ma = %.3f" % (current[3:5, mid].mean() * 1e3))
     print("cpu_s = %.1f" % (child.children_user + child.children_system + time.process_time() - t0))
     return 0
 
