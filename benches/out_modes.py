@@ -1,5 +1,7 @@
 import sys
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 sys.path.insert(0, "benches")
 import measure
@@ -11,12 +13,16 @@ PHASES = [0.0, 0.29, 0.54, 0.81]
 SKEW = {"en1": 0.0, "en2": 50e-12, "en4": 25e-12, "div2_en": 10e-12, "div4_en": 50e-12}
 
 F_TANK = 6.4e9
-T_SETTLE = {"source": 1.5e-9, "vco": 5.0e-9}   # the oscillator needs a few ns to start
+T_SETTLE = 15e-9          # the oscillator at the slow corner needs over 10 ns to reach full swing
 T_RETIME = 1.0e-9          # en_k low to the dividers switching
-T_DIVIDER = 4.0e-9         # divider on to the new input selected
-T_RUN = {1: 1.5e-9, 2: 1.5e-9, 4: 2.5e-9}
+T_DIVIDER = 3.0e-9         # divider on to the new input selected, the start pulse and AC coupling settle in 2 ns
+T_RUN = {1: 1.5e-9, 2: 2.0e-9, 4: 2.5e-9}
 EDGE = 80e-12
 STEP = 3.0e-12
+WORKERS = 2
+
+# ngspice devices are noiseless, so the tank is started by a 1 mA, 50 ps kick across p and n
+KICK = "ikick p n pulse(0 1m 0 10p 10p 50p 1)"
 
 
 def schedule(phase, settle):
@@ -35,7 +41,7 @@ def schedule(phase, settle):
     edges["en2"].append((on, 1))
     changes.append((1, 2, t, on))
     t = on + T_RUN[2]
-    windows[2] = (on + 0.5e-9, t)
+    windows[2] = (on + 1.0e-9, t)   # the retimed select moves 0.6 to 0.8 ns after en2
 
     # /2 -> /4
     edges["en2"].append((t, 0))
@@ -66,46 +72,30 @@ def pwl(level, steps, skew, vdd):
     return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
 
 
-def has_subckt(path, name):
-    text = Path(path).read_text(errors="replace").lower()
-    return f".subckt {name} " in text
-
-
 def deck(corner, phase, name):
-    vco = corner["root"] / "spice" / "vco.spice"
-    tank = "vco" if vco.is_file() and has_subckt(corner["netlist"], "vco_core") else "source"
-    initial, edges, windows, changes, stop = schedule(phase, T_SETTLE[tank])
+    initial, edges, windows, changes, stop = schedule(phase, T_SETTLE)
     vdd = corner["vdd"]
     lines = [ngrun.head(corner, "* out_modes, mode changes at phase %.2f" % phase).rstrip()]
     root = corner["root"]
     lines.append(f".include {root / 'spice' / 'outpath.spice'}")
     # kit resistors drawn with their default body land on sub!
     lines += [".global sub!", "vsub sub! 0 0"]
-    lines += [".options method=trap", "vdd vdd 0 {vdd}", "vss vss 0 0",
+    # rshunt gives the disabled dividers a DC path, so the operating point needs no gmin stepping
+    lines += [".options method=trap klu rshunt=1e12", "vdd vdd 0 {vdd}", "vss vss 0 0",
               "vout vdd_out 0 {vdd}", ""]
 
     # BIAS
-    if has_subckt(corner["netlist"], "bias"):
-        lines += ["xbias vdd vss bias_en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf",
-                  "+ ib_odiv2 ib_odiv4 vpre_lo vpre_mid vpre_hi bias",
-                  "vbias_en bias_en 0 {vdd}"]
-        for dump in ("ib_cp", "ib_fbdiv"):
-            lines.append(f"x{dump} {dump} {dump} vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1")
-    else:
-        for pin in ("ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4", "ibc", "ibt"):
-            lines.append(f"i{pin} vdd {pin} 50u")
+    lines += ["xbias vdd vss bias_en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf",
+              "+ ib_odiv2 ib_odiv4 vpre_lo vpre_mid vpre_hi bias",
+              "vbias_en bias_en 0 {vdd}"]
+    for dump in ("ib_cp", "ib_fbdiv"):
+        lines.append(f"x{dump} {dump} {dump} vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1")
 
     # TANK
-    if tank == "vco":
-        lines += [f".include {vco}",
-                  "xvco vdd vss p n vc ibc ibt bank2 bank1 bank0 vco_en vco",
-                  "vvc vc 0 {(vc_min + vc_max) / 2}", "vb2 bank2 0 {vdd}", "vb1 bank1 0 0",
-                  "vb0 bank0 0 0", "vvco_en vco_en 0 {vdd}"]
-    else:
-        lines += [f"vtp sp 0 sin({vdd / 2:.4g} 0.25 {F_TANK:g} 0 0 0)",
-                  f"vtn sn 0 sin({vdd / 2:.4g} 0.25 {F_TANK:g} 0 0 180)",
-                  "rtp sp p 50", "rtn sn n 50",
-                  "ribc ibc 0 1k", "ribt ibt 0 1k"]
+    lines += [f".include {root / 'spice' / 'vco.spice'}",
+              "xvco vdd vss p n vc ibc ibt bank2 bank1 bank0 vco_en vco",
+              "vvc vc 0 {(vc_min + vc_max) / 2}", "vb2 bank2 0 {vdd}", "vb1 bank1 0 0",
+              "vb0 bank0 0 0", "vvco_en vco_en 0 {vdd}", KICK]
 
     # ENABLES, ROUTED LOGIC
     for bit in SKEW:
@@ -153,10 +143,11 @@ def main():
     duty = []
     runt_total = 0
     current = []
-    for index, phase in enumerate(PHASES):
-        name = f"modes{index}"
-        text, windows, changes = deck(corner, phase, name)
-        ngrun.run(folder, name, text)
+    decks = [(f"modes{index}",) + deck(corner, phase, f"modes{index}") for index, phase in enumerate(PHASES)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(lambda item: ngrun.run(folder, item[0], item[1]), decks))
+
+    for (name, text, windows, changes), phase in zip(decks, PHASES):
         data = measure.read_wrdata(folder / f"{name}.dat", ["spine_p", "spine_n", "iout"])
         t, vp, vn = data["time"], data["spine_p"], data["spine_n"]
 
@@ -173,6 +164,14 @@ def main():
                 difference = vp[inside] - vn[inside]
                 swing.append(float(difference.max() - difference.min()))
                 duty.append(50.0)
+                continue
+
+            # a divider that runs at its own rate can pass swing and duty, so its mode counts as failed
+            rises = measure.crossings(t[inside], vp[inside] - vn[inside], 0.0, "rise")
+            ratio = float(np.mean(np.diff(rises))) / period if rises.size >= 2 else 0.0
+            if abs(ratio - mode) > 0.03 * mode:
+                print(f"out_modes: /{mode} at phase {phase} divides by {ratio:.2f}", file=sys.stderr)
+                duty[-1] = 50.0
         inside = (t >= windows[1][0]) & (t <= windows[1][1])
         current.append(float(data["iout"][inside].mean()))
         runt_total += runts(t, vp, vn, changes, period)

@@ -105,15 +105,16 @@ that part.
      - major
      - Measure each code's drift from −40 to 125 °C and widen the bands to cover it, then run the
        loop at each extreme with the code and trim found at the other.
-     - vco drift run; loop at one temperature extreme with the other's code
-     - pending (model and loop runs across temperature)
+     - oscillator drift run; loop at one temperature extreme with the other's code
+     - drift measured at code 3 (−7.5 ppm/K, typical models, hand runs); loop runs pending
    * - SR-2
      - The secondary bench turned the primary tail off, which moves p and n to a rail, starves the
        transconductors and the secondary pair, and passes whatever the sizes.
      - major
      - The bench holds p and n at their running common mode while the primary does not oscillate,
        and prints the secondary's bias currents against normal operation.
-     - secondary bench (secondary_bias_ratio)
+     - secondary bench (secondary_bias_ratio, 0.96 to 1.43 over the corners, the held currents
+       being the larger)
      - fixed in the bench
    * - SR-3
      - A two-bit mux select can pass a wrong clock for a cycle when both bits change together.
@@ -127,8 +128,8 @@ that part.
        source, and the loop never relocks.
      - major
      - The voltage the replica loop senses is clamped just below vc_min.
-     - pump bench at vc = 0 V and vdd; recovery run from each rail
-     - clamp built; recovery run pending
+     - pump development bench at vc = 0 V and vdd; recovery run from each rail
+     - clamp built (at vc = 0 V the source still gives 115 to 187 µA); recovery run pending
    * - SR-5
      - phase_offset took the skew at the PFD pins, after both buffers, so buffer mismatch could
        never fail the row.

@@ -33,8 +33,8 @@ C {lab_pin.sym} 660 630 0 0 {name=l16 lab=gp}
 C {sg13g2_pr/rppd.sym} 880 600 0 0 {name=R4 w=0.5u l=38.65u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 570 0 0 {name=l17 lab=bias}
 C {lab_pin.sym} 880 630 0 0 {name=l18 lab=gn}
-T {first stage 0.7 mA, small pair, the tank sees about 20 fF a side} -40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M1 l=0.3u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage 1.2 mA, small pair, the tank sees about 20 fF a side} -40 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M1 l=0.3u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l19 lab=tail1}
 C {lab_pin.sym} -20 900 0 0 {name=l20 lab=ib}
 C {lab_pin.sym} 20 930 0 0 {name=l21 lab=vss}
@@ -55,18 +55,18 @@ C {lab_pin.sym} 660 930 0 0 {name=l32 lab=ap}
 C {sg13g2_pr/rppd.sym} 880 900 0 0 {name=R6 w=1u l=2.44u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 870 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 880 930 0 0 {name=l34 lab=an}
-T {second stage 1.5 mA into outmux and the first divider} -40 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M4 l=0.3u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage 2 mA into outmux and the first divider. At the slow corner 1.5 mA gave 0.35 Vppd from a 0.62 Vppd tank, too little for the divider} -40 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M4 l=0.3u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l35 lab=tail2}
 C {lab_pin.sym} -20 1200 0 0 {name=l36 lab=ib}
 C {lab_pin.sym} 20 1230 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1200 0 0 {name=M5 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1200 0 0 {name=M5 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1170 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 200 1200 0 0 {name=l40 lab=ap}
 C {lab_pin.sym} 240 1230 0 0 {name=l41 lab=tail2}
 C {lab_pin.sym} 240 1200 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1200 0 0 {name=M6 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1200 0 0 {name=M6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1170 0 0 {name=l43 lab=outp}
 C {lab_pin.sym} 420 1200 0 0 {name=l44 lab=an}
 C {lab_pin.sym} 460 1230 0 0 {name=l45 lab=tail2}

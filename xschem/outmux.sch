@@ -24,12 +24,12 @@ C {lab_pin.sym} 20 630 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 600 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 600 0 0 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 570 0 0 {name=l13 lab=src2}
-C {lab_pin.sym} 200 600 0 0 {name=l14 lab=s2p}
+C {lab_pin.sym} 200 600 0 0 {name=l14 lab=g2}
 C {lab_pin.sym} 240 630 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 240 600 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 600 0 0 {name=M4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 570 0 0 {name=l17 lab=src4}
-C {lab_pin.sym} 420 600 0 0 {name=l18 lab=s4p}
+C {lab_pin.sym} 420 600 0 0 {name=l18 lab=g4}
 C {lab_pin.sym} 460 630 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 460 600 0 0 {name=l20 lab=vss}
 T {park stack conducts only with every enable low, and pulls outp low} -40 790 0 0 0.2 0.2 {}
@@ -40,12 +40,12 @@ C {lab_pin.sym} 20 930 0 0 {name=l23 lab=park1}
 C {lab_pin.sym} 20 900 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 900 0 0 {name=M6 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 870 0 0 {name=l25 lab=park1}
-C {lab_pin.sym} 200 900 0 0 {name=l26 lab=s2n}
+C {lab_pin.sym} 200 900 0 0 {name=l26 lab=k2}
 C {lab_pin.sym} 240 930 0 0 {name=l27 lab=park2}
 C {lab_pin.sym} 240 900 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 900 0 0 {name=M7 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 870 0 0 {name=l29 lab=park2}
-C {lab_pin.sym} 420 900 0 0 {name=l30 lab=s4n}
+C {lab_pin.sym} 420 900 0 0 {name=l30 lab=k4}
 C {lab_pin.sym} 460 930 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 460 900 0 0 {name=l32 lab=vss}
 T {input pairs, /2 and /4 smaller to spare the divider outputs} -40 1090 0 0 0.2 0.2 {}
@@ -61,22 +61,22 @@ C {lab_pin.sym} 240 1230 0 0 {name=l39 lab=src1}
 C {lab_pin.sym} 240 1200 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 1200 0 0 {name=M10 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1170 0 0 {name=l41 lab=outn}
-C {lab_pin.sym} 420 1200 0 0 {name=l42 lab=in2p}
+C {lab_pin.sym} 420 1200 0 0 {name=l42 lab=a2p}
 C {lab_pin.sym} 460 1230 0 0 {name=l43 lab=src2}
 C {lab_pin.sym} 460 1200 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1200 0 0 {name=M11 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1170 0 0 {name=l45 lab=outp}
-C {lab_pin.sym} 640 1200 0 0 {name=l46 lab=in2n}
+C {lab_pin.sym} 640 1200 0 0 {name=l46 lab=a2n}
 C {lab_pin.sym} 680 1230 0 0 {name=l47 lab=src2}
 C {lab_pin.sym} 680 1200 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1200 0 0 {name=M12 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1170 0 0 {name=l49 lab=outn}
-C {lab_pin.sym} 860 1200 0 0 {name=l50 lab=in4p}
+C {lab_pin.sym} 860 1200 0 0 {name=l50 lab=a4p}
 C {lab_pin.sym} 900 1230 0 0 {name=l51 lab=src4}
 C {lab_pin.sym} 900 1200 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=M13 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1170 0 0 {name=l53 lab=outp}
-C {lab_pin.sym} 1080 1200 0 0 {name=l54 lab=in4n}
+C {lab_pin.sym} 1080 1200 0 0 {name=l54 lab=a4n}
 C {lab_pin.sym} 1120 1230 0 0 {name=l55 lab=src4}
 C {lab_pin.sym} 1120 1200 0 0 {name=l56 lab=vss}
 T {loads 200 ohm, 0.5 V a side} -40 1390 0 0 0.2 0.2 {}
@@ -240,12 +240,12 @@ C {lab_pin.sym} 460 3630 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 460 3600 0 0 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 3600 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 3570 0 0 {name=l177 lab=m2s}
-C {lab_pin.sym} 640 3600 0 0 {name=l178 lab=in2p}
+C {lab_pin.sym} 640 3600 0 0 {name=l178 lab=a2p}
 C {lab_pin.sym} 680 3630 0 0 {name=l179 lab=m2t}
 C {lab_pin.sym} 680 3600 0 0 {name=l180 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 3600 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 3570 0 0 {name=l181 lab=m2h}
-C {lab_pin.sym} 860 3600 0 0 {name=l182 lab=in2n}
+C {lab_pin.sym} 860 3600 0 0 {name=l182 lab=a2n}
 C {lab_pin.sym} 900 3630 0 0 {name=l183 lab=m2t}
 C {lab_pin.sym} 900 3600 0 0 {name=l184 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3600 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 220 3930 0 0 {name=l202 lab=m2p}
 C {sg13g2_pr/rppd.sym} 440 3900 0 0 {name=R10 w=0.5u l=13.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 3870 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 440 3930 0 0 {name=l204 lab=m2n}
-T {slave 600 uA, 1 V swing so a low select gate isolates its path} -40 4090 0 0 0.2 0.2 {}
+T {slave 600 uA, about 0.75 V swing into the gate drivers} -40 4090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=M46 l=0.3u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4170 0 0 {name=l205 lab=s2t}
 C {lab_pin.sym} -20 4200 0 0 {name=l206 lab=ib}
@@ -282,12 +282,12 @@ C {lab_pin.sym} 20 4230 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 20 4200 0 0 {name=l208 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 4200 0 0 {name=M47 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 4170 0 0 {name=l209 lab=s2s}
-C {lab_pin.sym} 200 4200 0 0 {name=l210 lab=in2n}
+C {lab_pin.sym} 200 4200 0 0 {name=l210 lab=a2n}
 C {lab_pin.sym} 240 4230 0 0 {name=l211 lab=s2t}
 C {lab_pin.sym} 240 4200 0 0 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 4200 0 0 {name=M48 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 4170 0 0 {name=l213 lab=s2h}
-C {lab_pin.sym} 420 4200 0 0 {name=l214 lab=in2p}
+C {lab_pin.sym} 420 4200 0 0 {name=l214 lab=a2p}
 C {lab_pin.sym} 460 4230 0 0 {name=l215 lab=s2t}
 C {lab_pin.sym} 460 4200 0 0 {name=l216 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 4200 0 0 {name=M49 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -334,12 +334,12 @@ C {lab_pin.sym} 460 4830 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 460 4800 0 0 {name=l248 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 4800 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 4770 0 0 {name=l249 lab=m4s}
-C {lab_pin.sym} 640 4800 0 0 {name=l250 lab=in4p}
+C {lab_pin.sym} 640 4800 0 0 {name=l250 lab=a4p}
 C {lab_pin.sym} 680 4830 0 0 {name=l251 lab=m4t}
 C {lab_pin.sym} 680 4800 0 0 {name=l252 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 4800 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 4770 0 0 {name=l253 lab=m4h}
-C {lab_pin.sym} 860 4800 0 0 {name=l254 lab=in4n}
+C {lab_pin.sym} 860 4800 0 0 {name=l254 lab=a4n}
 C {lab_pin.sym} 900 4830 0 0 {name=l255 lab=m4t}
 C {lab_pin.sym} 900 4800 0 0 {name=l256 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 4800 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 220 5130 0 0 {name=l274 lab=m4p}
 C {sg13g2_pr/rppd.sym} 440 5100 0 0 {name=R14 w=0.5u l=13.35u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 5070 0 0 {name=l275 lab=vdd}
 C {lab_pin.sym} 440 5130 0 0 {name=l276 lab=m4n}
-T {slave 600 uA, 1 V swing so a low select gate isolates its path} -40 5290 0 0 0.2 0.2 {}
+T {slave 600 uA, about 0.75 V swing into the gate drivers} -40 5290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5400 0 0 {name=M62 l=0.3u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5370 0 0 {name=l277 lab=s4t}
 C {lab_pin.sym} -20 5400 0 0 {name=l278 lab=ib}
@@ -376,12 +376,12 @@ C {lab_pin.sym} 20 5430 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 20 5400 0 0 {name=l280 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 5400 0 0 {name=M63 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 5370 0 0 {name=l281 lab=s4s}
-C {lab_pin.sym} 200 5400 0 0 {name=l282 lab=in4n}
+C {lab_pin.sym} 200 5400 0 0 {name=l282 lab=a4n}
 C {lab_pin.sym} 240 5430 0 0 {name=l283 lab=s4t}
 C {lab_pin.sym} 240 5400 0 0 {name=l284 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 5400 0 0 {name=M64 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 5370 0 0 {name=l285 lab=s4h}
-C {lab_pin.sym} 420 5400 0 0 {name=l286 lab=in4p}
+C {lab_pin.sym} 420 5400 0 0 {name=l286 lab=a4p}
 C {lab_pin.sym} 460 5430 0 0 {name=l287 lab=s4t}
 C {lab_pin.sym} 460 5400 0 0 {name=l288 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 5400 0 0 {name=M65 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -461,3 +461,105 @@ C {ipin.sym} -400 300 0 0 {name=p11 lab=en4}
 C {opin.sym} -400 330 0 0 {name=p12 lab=outp}
 C {opin.sym} -400 360 0 0 {name=p13 lab=outn}
 C {ipin.sym} -400 390 0 0 {name=p14 lab=ib}
+T {Gate drivers for the /2 and /4 selects and park devices. The CML low level (about 0.45 V) is too close to the tail node to turn a device off, so both slave outputs are squared up to the rails, one inverter each. Strong pull-ups and weak pull-downs make each change make-before-break: the device that turns on moves in about 20 ps, the one that turns off in about 100 ps, so the tail always has a path. The trip point near 0.8 V also clears the CML low level} -40 6500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6620 0 0 {name=M100 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6650 0 0 {name=l1001 lab=g2}
+C {lab_pin.sym} -20 6620 0 0 {name=l1002 lab=s2n}
+C {lab_pin.sym} 20 6590 0 0 {name=l1003 lab=vdd}
+C {lab_pin.sym} 20 6620 0 0 {name=l1004 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 6620 0 0 {name=M101 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 6590 0 0 {name=l1005 lab=g2}
+C {lab_pin.sym} 200 6620 0 0 {name=l1006 lab=s2n}
+C {lab_pin.sym} 240 6650 0 0 {name=l1007 lab=vss}
+C {lab_pin.sym} 240 6620 0 0 {name=l1008 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 6620 0 0 {name=M102 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 6650 0 0 {name=l1009 lab=k2}
+C {lab_pin.sym} 420 6620 0 0 {name=l1010 lab=s2p}
+C {lab_pin.sym} 460 6590 0 0 {name=l1011 lab=vdd}
+C {lab_pin.sym} 460 6620 0 0 {name=l1012 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 6620 0 0 {name=M103 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 6590 0 0 {name=l1013 lab=k2}
+C {lab_pin.sym} 640 6620 0 0 {name=l1014 lab=s2p}
+C {lab_pin.sym} 680 6650 0 0 {name=l1015 lab=vss}
+C {lab_pin.sym} 680 6620 0 0 {name=l1016 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 880 6620 0 0 {name=C104 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 880 6590 0 0 {name=l1017 lab=g2}
+C {lab_pin.sym} 880 6650 0 0 {name=l1018 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 6620 0 0 {name=C105 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 6590 0 0 {name=l1019 lab=k2}
+C {lab_pin.sym} 1100 6650 0 0 {name=l1020 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6920 0 0 {name=M106 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 6950 0 0 {name=l1021 lab=g4}
+C {lab_pin.sym} -20 6920 0 0 {name=l1022 lab=s4n}
+C {lab_pin.sym} 20 6890 0 0 {name=l1023 lab=vdd}
+C {lab_pin.sym} 20 6920 0 0 {name=l1024 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 6920 0 0 {name=M107 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 6890 0 0 {name=l1025 lab=g4}
+C {lab_pin.sym} 200 6920 0 0 {name=l1026 lab=s4n}
+C {lab_pin.sym} 240 6950 0 0 {name=l1027 lab=vss}
+C {lab_pin.sym} 240 6920 0 0 {name=l1028 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 6920 0 0 {name=M108 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 6950 0 0 {name=l1029 lab=k4}
+C {lab_pin.sym} 420 6920 0 0 {name=l1030 lab=s4p}
+C {lab_pin.sym} 460 6890 0 0 {name=l1031 lab=vdd}
+C {lab_pin.sym} 460 6920 0 0 {name=l1032 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 6920 0 0 {name=M109 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 6890 0 0 {name=l1033 lab=k4}
+C {lab_pin.sym} 640 6920 0 0 {name=l1034 lab=s4p}
+C {lab_pin.sym} 680 6950 0 0 {name=l1035 lab=vss}
+C {lab_pin.sym} 680 6920 0 0 {name=l1036 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 880 6920 0 0 {name=C110 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 880 6890 0 0 {name=l1037 lab=g4}
+C {lab_pin.sym} 880 6950 0 0 {name=l1038 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 6920 0 0 {name=C111 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 6890 0 0 {name=l1039 lab=k4}
+C {lab_pin.sym} 1100 6950 0 0 {name=l1040 lab=vss}
+T {The divider outputs sit near 0.75 V, which starves the /2 and /4 pairs and their retiming latches and leaves the tail node at 0.15 V. They are AC-coupled and rebiased at 0.8 vdd, like the /1 clock. 5 k and 100 fF settle within 2 ns of a divider turning on} -40 7300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 7420 0 0 {name=R20 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 7390 0 0 {name=l2001 lab=vdd}
+C {lab_pin.sym} 0 7450 0 0 {name=l2002 lab=cmb}
+C {sg13g2_pr/rppd.sym} 220 7420 0 0 {name=R21 w=0.5u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 7390 0 0 {name=l2003 lab=cmb}
+C {lab_pin.sym} 220 7450 0 0 {name=l2004 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 440 7420 0 0 {name=C120 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 7390 0 0 {name=l2005 lab=cmb}
+C {lab_pin.sym} 440 7450 0 0 {name=l2006 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 660 7420 0 0 {name=C122 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 660 7390 0 0 {name=l2007 lab=in2p}
+C {lab_pin.sym} 660 7450 0 0 {name=l2008 lab=a2p}
+C {sg13g2_pr/rppd.sym} 880 7420 0 0 {name=R22 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 7390 0 0 {name=l2009 lab=a2p}
+C {lab_pin.sym} 880 7450 0 0 {name=l2010 lab=cmb}
+C {sg13g2_pr/cap_cmim.sym} 1100 7420 0 0 {name=C123 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 7390 0 0 {name=l2011 lab=in2n}
+C {lab_pin.sym} 1100 7450 0 0 {name=l2012 lab=a2n}
+C {sg13g2_pr/rppd.sym} 1320 7420 0 0 {name=R23 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 7390 0 0 {name=l2013 lab=a2n}
+C {lab_pin.sym} 1320 7450 0 0 {name=l2014 lab=cmb}
+C {sg13g2_pr/cap_cmim.sym} 1540 7420 0 0 {name=C124 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1540 7390 0 0 {name=l2015 lab=in4p}
+C {lab_pin.sym} 1540 7450 0 0 {name=l2016 lab=a4p}
+C {sg13g2_pr/rppd.sym} 1760 7420 0 0 {name=R24 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 7390 0 0 {name=l2017 lab=a4p}
+C {lab_pin.sym} 1760 7450 0 0 {name=l2018 lab=cmb}
+C {sg13g2_pr/cap_cmim.sym} 1980 7420 0 0 {name=C125 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 7390 0 0 {name=l2019 lab=in4n}
+C {lab_pin.sym} 1980 7450 0 0 {name=l2020 lab=a4n}
+C {sg13g2_pr/rppd.sym} 2200 7420 0 0 {name=R25 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 7390 0 0 {name=l2021 lab=a4n}
+C {lab_pin.sym} 2200 7450 0 0 {name=l2022 lab=cmb}
+C {sg13g2_pr/cap_cpara.sym} 2420 7420 0 0 {name=C130 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2420 7390 0 0 {name=l2023 lab=cmb}
+C {lab_pin.sym} 2420 7450 0 0 {name=l2024 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2640 7420 0 0 {name=C131 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2640 7390 0 0 {name=l2025 lab=a2p}
+C {lab_pin.sym} 2640 7450 0 0 {name=l2026 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2860 7420 0 0 {name=C132 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2860 7390 0 0 {name=l2027 lab=a2n}
+C {lab_pin.sym} 2860 7450 0 0 {name=l2028 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3080 7420 0 0 {name=C133 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3080 7390 0 0 {name=l2029 lab=a4p}
+C {lab_pin.sym} 3080 7450 0 0 {name=l2030 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3300 7420 0 0 {name=C134 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3300 7390 0 0 {name=l2031 lab=a4n}
+C {lab_pin.sym} 3300 7450 0 0 {name=l2032 lab=vss}

@@ -23,16 +23,16 @@ The loads are about 1.27 kΩ of rppd, the data pairs 6 µm and the cross pairs 7
 
 The latch current rises with the clock swing, because the clock transistors are class AB. Started from an
 imbalance with no input, the divider free-runs at 3.2 GHz (tt), 3.4 GHz (ff) and 2.9 GHz (ss), which puts its most
-sensitive input frequency inside the 5.8 to 7.2 GHz band. With en low the bias node is grounded, the
-outputs sit within about 2 mV of vdd under a 2 Vppd tank swing and the cell draws under 10 µA from vdd
-(plus ib into its diode).
+sensitive input frequency inside the 5.8 to 7.2 GHz band. The clock bias stays up while en is low,
+and a 60 µm PMOS header between vdd and the loads is switched off instead. The outputs then sit near
+vss (about 0.06 V under a running clock) and the cell draws only ib into its diode plus leakage. The
+header drops about 40 mV at 1.5 mA.
 
 The wire load on mn is 1 fF larger than on mp, to give a noiseless simulation a seed that moves it
-out of its balanced state. When the tank swing grows from zero with en high, as at oscillator start,
-the divider divides from the first cycles of full swing at every corner. When en rises while a
-6.4 GHz clock of 0.64 Vppd is already running, it takes 4.8 ns (ff), 5.9 ns (tt) and 7.2 ns (ss)
-before the output swings, and it divides correctly after that. A larger asymmetry (8 fF) does not
-shorten this, so a mode change in the output path must allow about 10 ns after en rises.
+out of its balanced state. A start pulse of about 0.85 ns after en rises pulls outp low through a 1 µm
+NMOS and releases it abruptly (see the note "div_cml2: late start under a running clock"). Enabled
+under a running 6.4 GHz clock of 0.8 Vppd, the divider divides from 1.1 ns (tt) to 1.7 ns (ss) after en. The pulse
+logic is static CMOS and draws no current outside the pulse.
 
 ## cml2cmos
 
@@ -60,21 +60,24 @@ only.
 
 | corner | fin GHz | Vppd | ratio | pmin to pmax | i_ma | duty % | rise/fall ps | delay ps |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 °C | 6.4 | 1.2 | 32.000 | 32.000 to 32.000 | 2.19 | 51.0 | 58 / 54 | 563 |
-| ss 1.14 V 125 °C | 7.2 | 0.8 | 32.000 | 32.000 to 32.000 | 1.78 | 51.6 | 81 / 79 | 769 |
+| tt 1.2 V 27 °C | 6.4 | 1.2 | 32.000 | 32.000 to 32.000 | 2.10 | 51.0 | 58 / 54 | 567 |
+| ss 1.14 V 125 °C | 7.2 | 0.8 | 32.000 | 32.000 to 32.000 | 1.66 | 51.6 | 81 / 79 | 781 |
 | ss 1.14 V 125 °C | 7.2 | 2.0 | 32.000 | 32.000 to 32.000 | 1.79 | 51.6 | 81 / 79 | 759 |
 | ss 1.14 V 125 °C | 5.6 | 0.8 | 32.000 | 32.000 to 32.000 | 1.79 | 51.3 | 81 / 79 | 767 |
-| ff 1.26 V −40 °C | 5.6 | 0.8 | 32.000 | 32.000 to 32.000 | 2.41 | 50.6 | 41 / 41 | 421 |
+| ff 1.26 V −40 °C | 5.6 | 0.8 | 32.000 | 32.000 to 32.000 | 2.36 | 50.6 | 41 / 41 | 423 |
 | ff 1.26 V −40 °C | 5.6 | 2.0 | 32.000 | 32.000 to 32.000 | 2.57 | 50.6 | 42 / 41 | 422 |
+
+The tt row, the first ss row and the first ff row were rerun after the header and start pulse went
+into div_cml2. The other rows and the current split below are from the cell without them.
 
 At tt the current splits into 1.46 mA in div_cml2, 0.53 mA in cml2cmos and 0.20 mA in the four
 TSPC stages. At ff with 2 Vppd it is 1.78, 0.61 and 0.19 mA. The delay runs from the tank's zero
 crossing to the output's rising edge (at tt, 43 ps in div_cml2, 136 ps in cml2cmos and 384 ps in the
 TSPC chain).
 
-The input capacitance is 18.4 fF a side at tt from a small-signal AC run at the operating point, and
-16.5 fF from the fundamental of the tank current in the transient. Over corners it stays between
-16 and 19 fF.
+The input capacitance is 18.2 fF a side at tt from a small-signal AC run at the operating point, and
+16.6 fF from the fundamental of the tank current in the transient (17.6 and 17.3 fF at ss, 18.5 and
+16.0 fF at ff, in the rerun rows).
 
 In the short runs used for sizing, the divider still divided at ss and 7.2 GHz with 0.6 Vppd, and at
 ff and 5.6 GHz with 0.4 Vppd. At ss and 7.2 GHz with 0.5 Vppd it free-ran, so the margin at the top

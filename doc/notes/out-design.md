@@ -9,13 +9,20 @@ above the cells is spice/outpath.spice.
 ## Cells
 
 - cmlbuf couples the tank through 8 um x 8 um cap_cmim capacitors onto a small first stage
-  (0.7 mA, 8 um pair, 700 Ohm) whose gates are biased at 0.75 vdd. A second stage (1.5 mA, 12 um
-  pair, 330 Ohm) drives outmux and the divider. The tank sees about 22 fF a side at 6.4 GHz,
+  (1.2 mA, 8 um pair, 700 Ohm) whose gates are biased at 0.75 vdd. A second stage (2 mA, 16 um
+  pair, 260 Ohm) drives outmux and the divider. The tank sees about 22 fF a side at 6.4 GHz,
   8 fF of wire included.
 - outmux has a single 2.5 mA tail. Three select transistors (one per input) and a park stack sit on
   it. Each select gate is the output of its own retiming flip-flop, so the highest gate takes the
   tail. The park stack is three transistors in series, gated by the complementary flip-flop
-  outputs, so it conducts only when every enable is low and then pulls outp low.
+  outputs, so it conducts only when every enable is low and then pulls outp low. The /2 and /4
+  select and park gates are driven rail to rail by inverters from the slave outputs, so those
+  devices are fully off. Each inverter trips near 0.8 V, above the CML low level, and has a strong
+  pull-up and a weak pull-down, so the device that turns on moves before the one that turns off. The /1 select and
+  park gates are still driven by the CML slave directly, to keep the 78 ps low phase.
+- in2 and in4 are AC-coupled inside outmux (8 um x 8 um cap_cmim, 5 kOhm to a 0.8 vdd rppd
+  divider), because the divider outputs sit near 0.75 V and starved the /2 and /4 pairs and their
+  latches.
 - Each enable goes through an inverter and a CML master-slave flip-flop clocked by its own input
   clock. The master is transparent while the clock is high, so the select moves just after a
   falling edge, inside the low phase, when the old path and the park path both pull outp low. en1
@@ -53,18 +60,21 @@ running before step 3.
 
 | block | mA |
 |---|---|
-| cmlbuf | 2.2 |
+| cmlbuf | 3.2 |
 | outmux tail | 2.5 |
 | outmux retiming latches | 2.8 |
 | outbuf | 5.0 |
-| total (design values) | 12.5 |
+| total (design values) | 13.5 |
 
-out_modes measures 11.0 mA at typical in /1 with the dividers off, because the tails of the
+out_modes measures 11.5 mA at typical in /1 with the dividers off, because the tails of the
 crowded stages sit a little below saturation. The plan allows about 9.5 mA. The difference is the
 retiming, which must move a select gate of 20 to 30 fF within one 78 ps low phase (see the note on
 the select drive).
 
 ## Results
+
+This section records the first attempt. The second attempt, with the changes above, is in the
+note "Output path: second attempt".
 
 out_modes counts as runts the pulses shorter than 40 % of the period of the mode left or entered,
 around each of the three changes, at four enable phases. Two setups were run. The first is the

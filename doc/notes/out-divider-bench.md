@@ -18,3 +18,11 @@ swing and duty figures report the /1 clock that leaks through the off select tra
 mux was being designed, the bench was also run with a 6.4 GHz source in place of the oscillator and
 on a copy of div_cml2 with its enable tied high, so that both dividers ran from the start. That
 copy is a design aid and is not part of the project.
+
+In the second attempt the probes showed that the divider was not held by a stable balanced state.
+With en low the cell grounded its clock bias, and after en rose the 50 uA ib took about 4 ns to
+bring the clock gates back, so the latches ran at low gain for that time. The cell now keeps its
+bias up and switches a header instead, with a short start pulse (see the note "div_cml2: late start
+under a running clock"). The copy with its enable tied high is no longer used. The second divider
+now divides cleanly at 3.2 GHz at typical and fast. At slow, in out_modes, the first divider does
+not lock to the cmlbuf output, so /2 and /4 run at the divider's own rate.

@@ -43,9 +43,13 @@ lowers the frequency, so the gain is negative.
 | bank2 to bank0 | in | bank code, a larger code adds capacitance |
 | en | in | enable, active high |
 
-## Results
+## Results of the first testbenches
 
-The testbenches load each side of the tank with 20 fF for the divider and buffer inputs and 5 fF of
+These figures come from the first version of the testbenches, which loaded the tank with capacitors.
+The testbenches now use the bias cell and the real loads, and their figures are in the note on the
+oscillator testbenches with the real tank loads.
+
+The first testbenches loaded each side of the tank with 20 fF for the divider and buffer inputs and 5 fF of
 wire, feed ibc and ibt from ideal 50 uA sources, and start the oscillator with a 50 fC kick. Each
 point of vco_bands is a 7.5 ns transient, measured over whole periods after 3.5 ns, for every code
 and seven control voltages from vc_min to vc_max. The secondary testbench first runs the oscillator
@@ -81,8 +85,7 @@ end. The bias cell's own temperature coefficient is not included.
 - The local gain is lowest at the bottom of the window, so it stays within 0.63 to 1.16 of the
   secant rather than within 10 %.
 - The secondary's margin is smallest at the fast corner above the window (vc near 1 V), with k = 0.
-- The testbenches still load the tank with capacitors in place of div_cml2 and cmlbuf, and feed
-  ibc and ibt from ideal sources. A hand run at code 3 and vc = 0.575 V with div_cml2, cmlbuf and
+- A hand run at code 3 and vc = 0.575 V with div_cml2, cmlbuf and
   the bias cell in place gave 6310.9 MHz against 6334 MHz with the capacitors (0.4 % lower), and
   the bias cell alone gave the same frequency as the ideal sources. With all three cells a point
   takes about 3.5 times as long, which would put vco_bands far over 5 minutes of CPU a corner.
