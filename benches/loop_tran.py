@@ -16,7 +16,9 @@ PUMP_GAIN = 131.25e-6 * 510e6   # Icp times |Kvco| of the 4 MHz loop (A Hz/V)
 PUMP_STEP = 6.25e-6
 PHASE_ERROR_TRAN = 50e-12
 TRAN_CYCLES = 10
-T_CLOSE = 12e-9           # oscillator and dividers running before the loop closes
+T_SETTLED = 20e-9         # the tank's frequency drifts by 0.3 % while its bias settles
+T_CLOSE = 24e-9
+SIGN_FLOOR = 10e-12       # phase errors smaller than this may take either sign of step
 T_SETTLE = 1.0e-6
 STEP = 3e-12
 
@@ -74,10 +76,10 @@ def vco_deck(corner, code, vc):
     lines += [KICK.format(p="p", n="n"),
               OPTIONS,
               ".control", "set num_threads=1",
-              "tran 2p 12.5n 0 2p",
-              "meas tran tstart when v(p)=v(n) rise=25",
-              "meas tran tend when v(p)=v(n) rise=65",
-              "let f = 40/(tend - tstart)",
+              f"tran 2p {T_SETTLED + 9e-9:.4g} 0 2p",
+              f"meas tran tstart when v(p)=v(n) rise=1 td={T_SETTLED:.4g}",
+              f"meas tran tend when v(p)=v(n) rise=51 td={T_SETTLED:.4g}",
+              "let f = 50/(tend - tstart)",
               "print f",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -105,9 +107,8 @@ def lock_point(corner, target):
     secant = (f_high_vc - f_low_vc) / (corner["vc_max"] - corner["vc_min"])
     guess = corner["vc_min"] + (target - f_low_vc) / secant
     f_guess = vco_frequency(corner, code, guess, f"c{code}_guess")
-    other = guess + 0.025 if f_guess > target else guess - 0.025
-    f_other = vco_frequency(corner, code, other, f"c{code}_other")
-    gain = (f_other - f_guess) / (other - guess)
+    end, f_end = (corner["vc_max"], f_high_vc) if f_guess > target else (corner["vc_min"], f_low_vc)
+    gain = (f_end - f_guess) / (end - guess)
     vc_lock = guess + (target - f_guess) / gain
     return code, vc_lock, gain
 
@@ -179,7 +180,7 @@ def settle_deck(corner, trim, fit, fref, t_stop):
 
 
 # TEN REFERENCE CYCLES ON TRANSISTORS ALONE
-def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name):
+def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=True):
     period = 1 / fref
     lines = [ngrun.head(corner, "* ENKLO closed loop on transistors"),
              f".include {corner['root'] / 'spice' / 'pll.spice'}",
@@ -190,13 +191,16 @@ def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name):
              f"vref ref_s 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
              "rref ref_s ref_in 50"]
     for control, level in levels(corner, code, 1, trim).items():
-        lines.append(drive(control, level, corner, T_CLOSE if control == "loop_en" else None))
+        if control == "loop_en":
+            lines.append(drive(control, level, corner, T_CLOSE) if close else drive(control, 0, corner))
+        else:
+            lines.append(drive(control, level, corner))
     lines += [f".ic v(xpll.vc)={vc_lock:.5f} v(xpll.xlpf.vz)={vc_lock:.5f} v(xpll.p)={corner['vdd'] / 2 + 0.02:.3f} v(xpll.n)={corner['vdd'] / 2 - 0.02:.3f}",
               OPTIONS,
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.p) v(xpll.n) i(vdd)",
+              "save v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)",
               f"tran {STEP:.3g} {t_stop:.6g} 0 {STEP:.3g}",
-              f"wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.p) v(xpll.n) i(vdd)",
+              f"wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -233,20 +237,22 @@ def settle(corner, trim, fit, fref):
 def transistors(corner, code, trim, vc_lock, fref):
     """Ten reference cycles from the lock point with a small lag: count and sign of the correction."""
     half = corner["vdd"] / 2
-    ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_lock, fref, 0, T_CLOSE + 6e-9, "open"))
-    wave = measure.read_wrdata(str(corner["dir"] / "open.txt"), ["xpll.fb"])
+    # Open loop first, to place the reference edge at the PFD pin just ahead of a feedback edge
+    ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_lock, fref, 0, T_CLOSE + 6e-9, "open", close=False))
+    wave = measure.read_wrdata(str(corner["dir"] / "open.txt"), ["xpll.ref", "xpll.fb"])
     fb_open = edges(wave, "xpll.fb", half)
     fb_open = fb_open[fb_open > T_CLOSE + 0.5e-9]
-    if fb_open.size == 0:
-        raise ngrun.SimulationError("no feedback edge after the loop closes: the oscillator or divider is stuck")
-    ref_delay = (fb_open[0] - PHASE_ERROR_TRAN) % (1 / fref)
+    ref_path = edges(wave, "xpll.ref", half)
+    if fb_open.size == 0 or ref_path.size == 0:
+        raise ngrun.SimulationError("no feedback or reference edge at the PFD: the oscillator, divider or a buffer is stuck")
+    ref_delay = (fb_open[0] - PHASE_ERROR_TRAN - ref_path[0]) % (1 / fref)
 
     started = children_cpu()
     t_stop = fb_open[0] + (TRAN_CYCLES + 0.5) / fref
     ngrun.run(corner["dir"], "loop", loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, "loop"))
     cpu = children_cpu() - started
 
-    wave = measure.read_wrdata(str(corner["dir"] / "loop.txt"), ["xpll.ref", "xpll.fb", "xpll.vc", "xpll.p", "xpll.n", "i(vdd)"])
+    wave = measure.read_wrdata(str(corner["dir"] / "loop.txt"), ["xpll.ref", "xpll.fb", "xpll.vc", "xpll.xlpf.vz", "xpll.p", "xpll.n", "i(vdd)"])
     t_fb = edges(wave, "xpll.fb", half)
     t_ref = edges(wave, "xpll.ref", half)
     t_ref = t_ref[t_ref > T_CLOSE]
@@ -259,13 +265,16 @@ def transistors(corner, code, trim, vc_lock, fref):
     t_tank = measure.crossings(wave["time"], tank, 0.0, "rise")
     counts = measure.cycle_counts(t_tank, t_fb[t_fb > T_CLOSE])
 
-    # Late fb means a slow oscillator: the pump must pull vc down, since the gain is negative
-    sign_ok = abs(error[-1]) < abs(error[0]) and (vc[-1] - vc[0]) * error[0] < 0
+    # vc itself still carries each pulse's dip through R1 when it is sampled, so the sign is read
+    # on C1, which only integrates the pump's net charge
+    integral = measure.np.interp(t_ref - 1e-9, wave["time"], wave["xpll.xlpf.vz"])
+    wrong = measure.wrong_corrections(error, integral, SIGN_FLOOR)
+    sign_ok = wrong == 0 and abs(error[-1]) < abs(error[0])
 
     window = wave["time"] >= t_ref[1]
     times = wave["time"][window]
     current = -measure.np.trapezoid(wave["i(vdd)"][window], times) / (times[-1] - times[0])
-    return {"counts": counts, "sign_ok": sign_ok, "error_first": error[0], "error_last": error[-1],
+    return {"counts": counts, "sign_ok": sign_ok, "wrong": wrong, "error_first": error[0], "error_last": error[-1],
             "vc_step": vc[-1] - vc[0], "power": current * corner["vdd"], "cpu": cpu, "span": t_stop}
 
 
@@ -304,6 +313,7 @@ def main():
     print(f"tran_count_min = {min(tran['counts'], default=0)}")
     print(f"tran_count_max = {max(tran['counts'], default=0)}")
     print(f"tran_sign_ok = {int(tran['sign_ok'])}")
+    print(f"tran_wrong_corrections = {tran['wrong']}")
     print(f"tran_error_first_ps = {tran['error_first'] * 1e12:.1f}")
     print(f"tran_error_last_ps = {tran['error_last'] * 1e12:.1f}")
     print(f"tran_vc_step_mv = {tran['vc_step'] * 1e3:.2f}")

@@ -211,6 +211,26 @@ def cycle_counts(t_fast, t_slow):
     return [int(np.count_nonzero((fast > first) & (fast <= second))) for first, second in zip(slow[:-1], slow[1:])]
 
 
+def wrong_corrections(error, vc, floor):
+    """Cycles whose control step has the wrong sign for an oscillator of negative gain.
+
+    error[k] is fb minus ref at reference edge k and vc[k] the idle control voltage just before it.
+    A late fb (error > 0) must lower vc by the next sample. Errors within floor are not judged.
+    """
+    try:
+        error = np.asarray(error, dtype=float)
+        vc = np.asarray(vc, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("non-numeric phase errors or control samples") from None
+    if error.ndim != 1 or error.shape != vc.shape or error.size < 2:
+        raise MeasureError("phase errors and control samples must be equal lists of two or more")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(vc))):
+        raise MeasureError("NaN or infinity in the phase errors or control samples")
+    step = np.diff(vc)
+    judged = np.abs(error[:-1]) > floor
+    return int(np.count_nonzero(judged & (error[:-1] * step >= 0)))
+
+
 # SPUR
 
 def spur_dbc(t, vc, fref, kvco):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import (MeasureError, crossings, cycle_counts, duty_error_pct, envelope_ratio, frequency,  # noqa: E402
                      lock_criterion, phase_errors, read_wrdata, runt_count, settling_time, spur_dbc,
-                     swing_ppd)
+                     swing_ppd, wrong_corrections)
 
 CASES = ROOT / "tests" / "cases"
 FREF = 196e6
@@ -316,3 +316,23 @@ def test_cycle_counts_bad_input():
         cycle_counts(np.arange(10) * 1e-10, [1e-9])
     with pytest.raises(MeasureError):
         cycle_counts(np.arange(10) * 1e-10, [0.5e-9, 2e-9])
+
+
+def test_wrong_corrections():
+    late = np.array([50e-12, 40e-12, 30e-12, 20e-12])
+    falling = np.array([0.72, 0.71, 0.70, 0.69])
+    assert wrong_corrections(late, falling, 10e-12) == 0
+    assert wrong_corrections(late, falling[::-1], 10e-12) == 3
+    assert wrong_corrections(-late, falling[::-1], 10e-12) == 0
+    assert wrong_corrections(-late, falling, 10e-12) == 3
+    small = np.array([5e-12, -5e-12, 5e-12, 0.0])
+    assert wrong_corrections(small, falling[::-1], 10e-12) == 0
+
+
+def test_wrong_corrections_bad_input():
+    with pytest.raises(MeasureError):
+        wrong_corrections([1e-12], [0.5], 1e-12)
+    with pytest.raises(MeasureError):
+        wrong_corrections([1e-12, 2e-12], [0.5], 1e-12)
+    with pytest.raises(MeasureError):
+        wrong_corrections([1e-12, float("nan")], [0.5, 0.6], 1e-12)
