@@ -28,6 +28,7 @@ def tuning(table, out, run):
     axes.set_title(f"Tuning curves, schematic, {run}", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
+    figure.text(0.995, 0.005, "made by doc/plot.py", ha="right", va="bottom", fontsize=6, color="0.4")
     figure.tight_layout()
     figure.savefig(out)
 
@@ -43,7 +44,9 @@ def lock(table, out, run):
     control.set_ylabel("vc, 1 ns before ref (mV)")
     control.set_xlabel("time (µs)")
     control.grid(alpha=0.3)
-    phase.set_title(f"Lock from a 200 ps phase error, transistors, {run}", fontsize=9)
+    phase.set_title(f"Lock from a phase error: transistor PFD, pump and filter,\n"
+                    f"oscillator and divider fitted at the corner ({run})", fontsize=8)
+    figure.text(0.995, 0.005, "made by doc/plot.py", ha="right", va="bottom", fontsize=6, color="0.4")
     figure.tight_layout()
     figure.savefig(out)
 

@@ -12,7 +12,7 @@
 
 * receiving diode, as in each block
 .subckt load in vss
-xm in in vss vss sg13_lv_nmos w=8u l=1.5u ng=8 m=1
+xm in in vss vss sg13_lv_nmos w=8u l=1.5u ng=8
 .ends
 
 * NOMINAL, DIODE LOADS

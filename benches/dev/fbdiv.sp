@@ -49,8 +49,8 @@ xdut vdd 0 inp inn out ib en fbdiv
 
 * FBBUF INPUT LOAD
 cload out 0 10f
-xlp lo out vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xln lo out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xlp lo out vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+xln lo out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 .options method=trap
 .control

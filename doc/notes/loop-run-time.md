@@ -8,7 +8,8 @@ feedback divider, output path, about 240 devices and 3,300 circuit equations) ta
 CPU for each nanosecond with KLU, and 6.7 s without it. The whole PLL has about 530 devices. The
 ten-cycle transistor run of loop_tran measures its own speed and prints the time that a whole run
 from the 200 ps phase error to the lock criterion would take at that speed
-(`full_run_estimate_min`), FULL_ESTIMATE at the typical corner.
+(`full_run_estimate_min`): about 77 minutes at the typical corner and 61 at the slow one, in the
+signoff run of commit 3709374.
 
 ## Why
 
