@@ -55,3 +55,12 @@ def values(text, names):
             raise SimulationError(f"the deck printed no value for {name}")
         found[name] = float(match[-1])
     return found
+
+
+def sweep(param, points, analysis, lets, written, name):
+    """Control lines that rerun one analysis at each value of a deck parameter, a file each."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, value in enumerate(points):
+        lines += [f"alterparam {param}={value:.6f}", "reset", analysis, *lets,
+                  f"wrdata {name}_{index}.txt {written}", "destroy all"]
+    return lines + ["quit", ".endc", ".end"]

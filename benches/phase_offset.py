@@ -113,21 +113,8 @@ def deck(corner, vc_points, period):
         "vhold vc 0 {vcv}",
         # net charge is 1 % of either pulse's charge, and reltol 1e-3 leaves steps of several ps in it
         ".options method=trap reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    for j, vc in enumerate(vc_points):
-        lines += [
-            "alterparam vcv=%.6f" % vc,
-            "reset",
-            "tran %g %g 0 %g" % (STEP, stop, MAX_STEP),
-            "let ihold = i(vhold)",
-            "wrdata offset_%d.txt ihold v(up) v(dn)" % j,
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end"]
+    ] + ngrun.sweep("vcv", vc_points, "tran %g %g 0 %g" % (STEP, stop, MAX_STEP),
+                    ["let ihold = i(vhold)"], "ihold v(up) v(dn)", "offset")
     return "\n".join(lines) + "\n", ref, offsets
 
 

@@ -46,21 +46,8 @@ def gain_deck(corner, vc_points):
         "cwire1 p 0 %s" % VCO_WIRE, "cwire2 n 0 %s" % VCO_WIRE,
         "ikick p n pulse(0 1m 0 10p 10p 50p 1)",
         ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    for j, vc in enumerate(vc_points):
-        lines += [
-            "alterparam vcv=%.6f" % vc,
-            "reset",
-            "tran %g %g 0 %g" % (VCO_STEP, VCO_STOP, VCO_STEP),
-            "let vd = v(p) - v(n)",
-            "wrdata gain_%d.txt vd" % j,
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end"]
+    ] + ngrun.sweep("vcv", vc_points, "tran %g %g 0 %g" % (VCO_STEP, VCO_STOP, VCO_STEP),
+                    ["let vd = v(p) - v(n)"], "vd", "gain")
     return "\n".join(lines) + "\n"
 
 
