@@ -4,7 +4,8 @@ Design review
 The plan was read against the requirements by reviewers who had no part in it. They worked
 concrete cases by hand and reported only faults they could show. The first reading gave DR-1 to
 DR-11, the second reading gave SR-1 to SR-5. The plan and the first-cut circuits carry the fixes
-below. A case whose covering part is not built yet stays open in signoff/pending under the name of
+below. Figures in the table come from the schematics (no block is drawn yet), in the runs that the
+last column names. A case whose covering part is not built yet stays open in signoff/pending under the name of
 that part.
 
 .. list-table::

@@ -18,3 +18,6 @@ mirrored to the outputs. The diode voltage rises at the slow corner (0.451 V aga
 about as much as rppd does, so the output moves by -3 % and +5 % at the slow and fast corners. Note
 that this holds for the three specified corners. At a crossing such as ss with typical resistors the
 current rises by about 10 %.
+
+Figures from development runs on the schematic of earlier versions of the bias cell
+(benches/dev/bias.sp or scratch decks like it), at tt unless a corner is named.

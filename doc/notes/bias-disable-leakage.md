@@ -14,3 +14,6 @@ input device into the NMOS mirror diode and ground.
 
 Both OTAs got an NMOS switch, driven by en, in the common source of their mirror pair. The disabled
 cell now draws under 0.2 uA at every corner.
+
+Figures from development runs on the schematic (benches/dev/bias.sp or scratch decks like it), at tt
+unless a corner is named.

@@ -16,3 +16,6 @@ resistor even when vc was above the clamp level.
 The pass device is now an NMOS follower from vdd, and the OTA inputs were swapped. Its output falls
 to near 0 V above the clamp level, which turns the follower fully off. The sensed node now equals vc
 within 1 uV at vc_min.
+
+Figures from development runs on the schematic of an earlier pump (benches/dev/cp.sp or scratch
+decks like it), at tt unless a corner is named.

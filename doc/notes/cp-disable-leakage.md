@@ -19,3 +19,6 @@ saturation near 60 uA and let the folding node rise to vdd, which is a second st
 The switch now sits in the common source of the mirror pair, with its gate at en and its source at
 ground. It drops a few millivolts in operation and leaves the mirror without a path to ground when
 en is low. The disabled pump now draws under 0.2 uA at every corner.
+
+Figures from development runs on the schematic (benches/dev/cp.sp or scratch decks like it), at tt
+unless a corner is named.

@@ -19,3 +19,6 @@ PMOS current source fell below the pump current as its Vds shrank, and with an 8
 drifted 80 mV at the slow corner with UP held on. At 250 uA with a 24 um NMOS the dump stays within
 10 mV of vc with either side held on, at code 31, from vc_min to vc_max and at every corner. Codes
 above 31 are outside the trim range in use and are not covered.
+
+Figures from development runs on the schematic of an earlier pump (benches/dev/cp.sp or scratch
+decks like it), at tt unless a corner is named.

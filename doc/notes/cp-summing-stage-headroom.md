@@ -18,3 +18,6 @@ high enough for the NMOS pair at 0.85 V, so no single mirror size suited both en
 Both amplifiers became folded cascodes. The NMOS pair now works into the PMOS cascode sources near
 0.9 V and the PMOS pair into the NMOS cascode sources near 0.2 V. The mismatch is now under 0.3 % at
 every corner from vc_min to vc_max.
+
+Figures from development runs on the schematic of an earlier pump (benches/dev/cp.sp or scratch
+decks like it), at tt unless a corner is named.

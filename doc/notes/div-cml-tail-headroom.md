@@ -12,3 +12,6 @@ the AC-coupled gate bias, and the loads went up to about 1.27 kΩ. The stack is 
 the latches regenerate, and the divider divides from 5.6 to 7.2 GHz at every corner. The cost is that
 the latch current rises with the clock swing (class-AB), so the supply current at the fast corner
 with 2 Vppd is higher than at typical.
+
+Figures from development runs on the schematic of the first div_cml2 (benches/dev/fbdiv.sp or
+scratch decks like it), at tt unless a corner is named.

@@ -19,3 +19,6 @@ We fixed it in two ways:
 The reference buffer threshold was widened from 0.03 V to 0.15 V for the same reason. After the
 fix the offset moves smoothly, and the locked spread is well under 1 ps. The divider now needs at
 least about 0.3 V of peak differential input.
+
+Figures from hand runs of benches/dev/loop_behavioural.sp, whose blocks are all behavioural
+development views.

@@ -18,3 +18,5 @@ We fixed it in two ways:
 With these changes the UP and DN overlap is 291 ps, the charge for a 300 ps ref lead is
 -39.3 fC (131.25 µA × 300 ps is 39.4 fC, sunk from vc), and ph_err is set when fb lags by 300 ps
 or leads by 250 ps, and not when it lags by 100 ps or leads by 50 ps.
+
+Figures from hand runs of the behavioural PFD in spice/behavioural/pfd.spice, a development view.

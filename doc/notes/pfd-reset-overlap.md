@@ -29,3 +29,6 @@ fast corner stays above 0.25 ns:
 
 The gate rises again one delay after the first Q falls, when the other Q has long fallen too, so
 no second pulse can appear.
+
+Figures from hand runs of a PFD testbench that was not kept in the project, on the schematic, at tt
+unless a corner is named.

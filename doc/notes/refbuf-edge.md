@@ -16,3 +16,6 @@ stage, so the middle node slowed by more than the output stage gained.
 The first stage was doubled to 2 um and 4 um, with the second at 4 um and 8 um. The edge is now
 40 ps slow and hot. The first stage's gates add about 10 fF to the input, a time constant of about
 0.5 ps with the 50 Ohm source.
+
+Figures from hand runs of a PFD testbench that was not kept in the project, on the schematic, at tt
+unless a corner is named.

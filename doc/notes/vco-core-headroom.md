@@ -19,3 +19,6 @@ The NMOS pair was widened to 120 um and the PMOS pair to 200 um, and the tail to
 L = 0.13 um. The core now settles near 2 mA with about 0.15 V across the tail, and the tail acts
 mainly as a limit at the fast corner. The larger devices add tank capacitance, which is taken back
 from the primary inductance (0.64 nH) rather than from the bank.
+
+Figures from development runs of vco_bands on the schematic of an earlier core, with capacitor
+loads, at tt unless a corner is named.

@@ -20,3 +20,6 @@ conductance grows with the tuning current.
 The load is a 440 Ohm rppd across the winding, and the range comes from the transconductor current.
 Note that the low end of the tuning is the end with the lowest tank Q, so start-up at vc_min is the
 first thing to check at the slow corner.
+
+Figures from development runs of vco_bands and of a linear model of the windings, on the schematic
+of earlier versions, at tt unless a corner is named.

@@ -19,3 +19,6 @@ The mirror ratio was cut to 16 (a 5 um diode), which lowers the top tuning curre
 secondary pair was widened to 12 um, which lowers its gate-source voltage. Both cost band width
 (3.4 % down to about 2.5 % at the typical corner). The 12 um width is also near the largest that
 keeps the secondary from ringing on its own (see vco-secondary-rings.md).
+
+Figures from development runs of vco_bands on the schematic of an earlier core, with capacitor
+loads, at tt unless a corner is named.

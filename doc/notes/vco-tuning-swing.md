@@ -25,3 +25,6 @@ so the effective transconductance and the gain A stayed almost constant.
 The band is then about 2.5 % wide at the typical corner, against the 4.5 % of the plan. A wider band
 was reached (3.4 %) with a smaller mirror diode, but the slow corner then failed to start at the top
 of the window (see vco-slow-headroom.md).
+
+Figures from development runs of vco_bands on the schematic of the first core, with capacitor loads,
+at tt unless a corner is named.
