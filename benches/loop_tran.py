@@ -171,7 +171,7 @@ def settle_deck(corner, trim, fit, fref, t_stop):
             lines.append(drive(control, level, corner, ref_delay / 2 if control == "loop_en" else None))
     lines += [f".ic v(vc)={fit['vc']:.5f} v(xlpf.vz)={fit['vc']:.5f} v(cycles)=0",
               ".options method=trap klu trtol=1",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              *ngrun.CONTROL,
               "save v(ref) v(fb) v(vc)",
               f"tran 10p {t_stop:.6g} 0 100p",
               "wrdata settle.txt v(ref) v(fb) v(vc)",
@@ -197,7 +197,7 @@ def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=
             lines.append(drive(control, level, corner))
     lines += [f".ic v(xpll.vc)={vc_lock:.5f} v(xpll.xlpf.vz)={vc_lock:.5f} v(xpll.p)={corner['vdd'] / 2 + 0.02:.3f} v(xpll.n)={corner['vdd'] / 2 - 0.02:.3f}",
               OPTIONS,
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              *ngrun.CONTROL,
               "save v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)",
               f"tran {STEP:.3g} {t_stop:.6g} 0 {STEP:.3g}",
               f"wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)",

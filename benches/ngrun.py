@@ -57,9 +57,13 @@ def values(text, names):
     return found
 
 
+# One thread a run; wrdata files with one time column and named vectors
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
 def sweep(param, points, analysis, lets, written, name):
     """Control lines that rerun one analysis at each value of a deck parameter, a file each."""
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines = list(CONTROL)
     for index, value in enumerate(points):
         lines += [f"alterparam {param}={value:.6f}", "reset", analysis, *lets,
                   f"wrdata {name}_{index}.txt {written}", "destroy all"]

@@ -71,10 +71,7 @@ def balance_deck(corner, vc_lock, period):
     lines = [ngrun.head(corner, "* ref_spur balance")] + chain_deck.chain(corner, ref, fb, period) + [
         "vhold vc 0 %.6f" % vc_lock,
         ".options method=trap reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *ngrun.CONTROL,
         "tran %g %g 0 %g" % (chain_deck.STEP, ref[-1] + period, chain_deck.MAX_STEP),
         "let ihold = i(vhold)",
         "wrdata balance.txt ihold v(up) v(dn)",
@@ -91,10 +88,7 @@ def lock_deck(corner, vc_lock, period, skew):
     lines = [ngrun.head(corner, "* ref_spur lock")] + chain_deck.chain(corner, ref, fb, period) + [
         ".ic v(vc)=%.6f v(xlpf.vz)=%.6f" % (vc_lock, vc_lock),
         ".options method=trap reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *ngrun.CONTROL,
         "tran %g %g 0 %g" % (chain_deck.STEP, ref[-1] + period, chain_deck.MAX_STEP),
         "wrdata lock.txt v(vc)",
         "quit", ".endc", ".end",
