@@ -1,0 +1,179 @@
+// Sets the pump code from the secant gain of the chosen bank code and checks the band.
+module trim
+  import enklo_pkg::*;
+(
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   start,
+    input  logic [TRIM_WIDTH-1:0]  target,
+    output logic                   done,
+    output logic                   fail,
+    output logic [5:0]             pump_code,
+    output logic [1:0]             close_preset,
+    output logic [1:0]             preset,
+    output logic                   window_start,
+    output logic [7:0]             window_k,
+    input  logic                   window_done,
+    input  logic [COUNT_WIDTH-1:0] count
+);
+
+  localparam int SETTLE_CYCLES = 60;
+  localparam int T             = 8 * TRIM_K;
+  localparam int W             = 48;
+  localparam longint T_SQUARED = longint'(T) * longint'(T);
+  localparam longint EXT_NUM   = longint'(WINDOW_EXTEND_NUM);
+  localparam longint EXT_DEN   = longint'(WINDOW_EXTEND_DEN);
+
+  typedef enum logic [3:0] {IDLE, LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT,
+                            MULTIPLY_PRODUCT, MULTIPLY_TARGET, DIVIDE, FINISH} state_t;
+
+  state_t state;
+  logic [5:0] timer;
+  logic [3:0] step;
+  logic [COUNT_WIDTH-1:0] low_count, high_count;
+  logic [TRIM_WIDTH-1:0] target_held;
+  logic [W-1:0] accumulator, multiplicand, product, remainder, divisor;
+  logic [COUNT_WIDTH-1:0] multiplier;
+  logic [6:0] quotient;
+
+  // CHECKS ON THE TWO COUNTS
+  logic signed [W-1:0] n_low, n_high, p, spread;
+  logic gain_ok, below_top, above_bottom, near_low, near_high;
+
+  assign n_low  = W'($signed({1'b0, low_count}));
+  assign n_high = W'($signed({1'b0, high_count}));
+  assign p      = $signed(product);
+  assign spread = n_high - n_low;
+
+  assign gain_ok      = spread > 0;
+  assign below_top    = EXT_DEN * p <= T * ((EXT_DEN + EXT_NUM) * n_high - EXT_NUM * n_low);
+  assign above_bottom = EXT_DEN * p >= T * ((EXT_DEN + EXT_NUM) * n_low - EXT_NUM * n_high);
+  assign near_low     = 3 * T * n_high + T * n_low < 4 * p;
+  assign near_high    = T * n_high + 3 * T * n_low > 4 * p;
+
+  // ROUNDED QUOTIENT TARGET * P / (SPREAD * T^2)
+  logic [W-1:0] denominator, rounded;
+  logic [5:0] code_clamped;
+
+  assign denominator = W'(spread) * W'(T_SQUARED);
+  assign rounded     = (accumulator << 1) + denominator;
+
+  assign code_clamped = quotient < 7'(PUMP_CODE_MIN) ? 6'(PUMP_CODE_MIN)
+                      : quotient > 7'(PUMP_CODE_MAX) ? 6'(PUMP_CODE_MAX)
+                      : quotient[5:0];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= IDLE;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+      pump_code    <= 6'(PUMP_CODE_MIN);
+      close_preset <= PRESET_MID;
+      preset       <= PRESET_LO;
+      window_start <= 1'b0;
+      window_k     <= '0;
+      timer        <= '0;
+      step         <= '0;
+      low_count    <= '0;
+      high_count   <= '0;
+      target_held  <= '0;
+      accumulator  <= '0;
+      multiplicand <= '0;
+      multiplier   <= '0;
+      product      <= '0;
+      remainder    <= '0;
+      divisor      <= '0;
+      quotient     <= '0;
+    end else begin
+      done         <= 1'b0;
+      window_start <= 1'b0;
+      if (timer != 0) timer <= timer - 6'd1;
+
+      case (state)
+        // COUNTS AT BOTH PRESETS
+        IDLE:
+          if (start) begin
+            target_held <= target;
+            preset      <= PRESET_LO;
+            timer       <= 6'(SETTLE_CYCLES);
+            state       <= LOW_SETTLE;
+          end
+        LOW_SETTLE:
+          if (timer == 0) begin
+            window_start <= 1'b1;
+            window_k     <= 8'(TRIM_K);
+            state        <= LOW_COUNT;
+          end
+        LOW_COUNT:
+          if (window_done) begin
+            low_count <= count;
+            preset    <= PRESET_HI;
+            timer     <= 6'(SETTLE_CYCLES);
+            state     <= HIGH_SETTLE;
+          end
+        HIGH_SETTLE:
+          if (timer == 0) begin
+            window_start <= 1'b1;
+            window_k     <= 8'(TRIM_K);
+            state        <= HIGH_COUNT;
+          end
+        HIGH_COUNT:
+          if (window_done) begin
+            high_count   <= count;
+            accumulator  <= '0;
+            multiplicand <= W'(low_count);
+            multiplier   <= count;
+            step         <= '0;
+            state        <= MULTIPLY_PRODUCT;
+          end
+
+        // SHIFT-ADD PRODUCTS
+        MULTIPLY_PRODUCT, MULTIPLY_TARGET: begin
+          if (multiplier[0]) accumulator <= accumulator + multiplicand;
+          multiplicand <= multiplicand << 1;
+          multiplier   <= multiplier >> 1;
+          step         <= step + 4'd1;
+          if (step == 4'(COUNT_WIDTH - 1)) begin
+            if (state == MULTIPLY_PRODUCT) begin
+              product      <= multiplier[0] ? accumulator + multiplicand : accumulator;
+              accumulator  <= '0;
+              multiplicand <= multiplier[0] ? accumulator + multiplicand : accumulator;
+              multiplier   <= COUNT_WIDTH'(target_held);
+              step         <= '0;
+              state        <= MULTIPLY_TARGET;
+            end else begin
+              step  <= '0;
+              state <= DIVIDE;
+            end
+          end
+        end
+
+        // RESTORING DIVIDE, ONE QUOTIENT BIT A CYCLE
+        DIVIDE: begin
+          step <= step + 4'd1;
+          if (step == 4'd0) begin
+            remainder <= rounded;
+            divisor   <= (denominator << 1) << 6;
+            quotient  <= '0;
+          end else begin
+            if (remainder >= divisor) begin
+              remainder <= remainder - divisor;
+              quotient  <= quotient | 7'(1 << (4'd7 - step));
+            end
+            divisor <= divisor >> 1;
+            if (step == 4'd7) state <= FINISH;
+          end
+        end
+
+        FINISH: begin
+          fail         <= !gain_ok || !below_top || !above_bottom;
+          pump_code    <= code_clamped;
+          close_preset <= near_low ? PRESET_LO : near_high ? PRESET_HI : PRESET_MID;
+          done         <= 1'b1;
+          state        <= IDLE;
+        end
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule
