@@ -101,7 +101,7 @@ module enklo_logic
       .trim_fail(trim_fail), .trim_code(trim_code), .trim_close_preset(trim_close_preset),
       .trim_preset(trim_preset),
       .lock_enable(lock_enable), .lock(lock), .loss(loss), .ref_gap(ref_gap),
-      .fb_stalled(fb_stalled),
+      .fb_stalled(fb_stalled), .window_busy(window_busy),
       .en(en), .bank(bank), .trim(trim), .loop_en(loop_en), .pre_lo(pre_lo),
       .pre_mid(pre_mid), .pre_hi(pre_hi), .en1(en1), .en2(en2), .en4(en4),
       .div2_en(div2_en), .div4_en(div4_en),

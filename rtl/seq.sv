@@ -29,6 +29,7 @@ module seq
     input  logic                  loss,
     input  logic                  ref_gap,
     input  logic                  fb_stalled,
+    input  logic                  window_busy,
 
     output logic                  en,
     output logic [2:0]            bank,
@@ -124,8 +125,12 @@ module seq
             end
 
           // BANK AND TRIM ARE READ HERE ONLY
+          // A monitor window left running from lock would hand its count to the first window
+          // of the new calibration, so the counter must be idle before the search starts.
           PRESET:
-            if (timer == 0) begin
+            if (fb_stalled) begin
+              state <= FAIL;
+            end else if (timer == 0 && !window_busy) begin
               cal_fail   <= 1'b0;
               cal_trim   <= trim_target;
               watchdog   <= 13'(CAL_CYCLES);

@@ -45,7 +45,7 @@ class Apb:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
-        cocotb.start_soon(Clock(dut.pclk, PCLK_PERIOD_NS, "ns").start())
+        self.clock = cocotb.start_soon(Clock(dut.pclk, PCLK_PERIOD_NS, "ns").start())
 
     async def _transfer(self, address, data, write):
         dut = self.dut
@@ -141,7 +141,11 @@ class LoopBench:
         self.lock_ps = None
 
     def start(self):
-        cocotb.start_soon(self._drive())
+        self.driver = cocotb.start_soon(self._drive())
+
+    def stop(self):
+        self.driver.cancel()
+        self.apb.clock.cancel()
 
     # WAITS
     async def cycles(self, n):

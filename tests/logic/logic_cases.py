@@ -193,6 +193,7 @@ async def no_false_lock_outside_range(dut):
         outcome = "locked" if bench.lock_ps is not None else "cal_fail"
         assert bench.lock_ps is not None or bench.last["cal_fail"], "neither lock nor cal_fail"
         bench.dut._log.info(f"{fref / 1e6:.0f} MHz: {outcome}, bank {bench.last['bank']}")
+        bench.stop()
         outcomes[f"at_{fref / 1e6:.0f}_mhz"] = f"{outcome} bank {bench.last['bank']}"
     report("no_false_lock_outside_range", **outcomes)
 
@@ -221,7 +222,8 @@ async def reset_mid_calibration(dut):
 # REGISTER WRITES
 @cocotb.test()
 async def register_writes(dut):
-    bench = LoopBench(dut, params_path("loop_typical"), 196e6)
+    """195 MHz lies where codes 4 and 5 both reach the target, so either can lock."""
+    bench = LoopBench(dut, params_path("loop_typical"), 195e6)
     bench.start()
     await bench.reset()
     searched, _ = expected_code(bench.params, bench.fref)
@@ -269,6 +271,7 @@ async def mode_changes(dut):
     for mode, select in ((1, "en2"), (2, "en4"), (0, "en1")):
         await bench.apb.write(MODE, mode)
         assert await bench.wait_for(lambda: bench.last[select], 300), f"{select} not selected"
+        await bench.cycles(20)
         fields = status_fields(await bench.apb.read(STATUS))
         assert fields["mode"] == mode and fields["lock"], f"STATUS {fields}"
     assert bench.lock_drops == drops and bench.last["lock"], "lock dropped in a mode change"
@@ -297,6 +300,7 @@ async def reference_loss(dut):
     assert not bench.last["lock"], "lock held after the reference came back"
     bench.release_ps, bench.lock_ps = bench.count * bench.period_ps + bench.origin_ps, None
     relock_us = await acquire(bench, "reference_loss relock")
+    await bench.cycles(20)
     fields = status_fields(await bench.apb.read(STATUS))
     assert fields["lock"] and fields["loss"], f"STATUS {fields} after relock"
     report("reference_loss", lock_time_us=round(lock_us, 3), relock_us=round(relock_us, 3))
