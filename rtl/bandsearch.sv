@@ -26,7 +26,12 @@ module bandsearch
   logic [5:0] timer;
   logic signed [COUNT_WIDTH+1:0] high_margin, edge_count;
 
+  logic keep;
+
+  // A larger code loads the tank more and lowers the frequency, so a trial bit is kept while
+  // the oscillator is still at or above the target (count at or below 8K).
   assign edge_count = $signed({2'b00, count});
+  assign keep       = count <= COUNT_WIDTH'(SEARCH_TARGET);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -47,8 +52,6 @@ module bandsearch
 
       case (state)
         // SAR AT VPRE_MID
-        // A larger code loads the tank more and lowers the frequency, so a trial bit is kept
-        // while the oscillator is still at or above the target (count at or below 8K).
         IDLE:
           if (start) begin
             code      <= '0;
@@ -66,15 +69,15 @@ module bandsearch
           end
         SAR_COUNT:
           if (window_done) begin
-            if (count <= COUNT_WIDTH'(SEARCH_TARGET)) code <= bank;
+            if (keep) code <= bank;
             trial_bit <= trial_bit >> 1;
             timer     <= 6'(SETTLE_CYCLES);
             if (trial_bit == 3'b001) begin
-              bank   <= (count <= COUNT_WIDTH'(SEARCH_TARGET)) ? bank : code;
+              bank   <= keep ? bank : code;
               preset <= PRESET_HI;
               state  <= HIGH_SETTLE;
             end else begin
-              bank  <= ((count <= COUNT_WIDTH'(SEARCH_TARGET)) ? bank : code) | (trial_bit >> 1);
+              bank  <= (keep ? bank : code) | (trial_bit >> 1);
               state <= SAR_SETTLE;
             end
           end
