@@ -127,6 +127,7 @@ class LoopBench:
         self.last = None
         self.order = OutputOrder()
         self.errors = []
+        self.forced_errors = set()        # cycles whose ph_err is forced high
         self.apb = Apb(dut)
         for name in ("ref_clk", "fb_clk", "ph_err"):
             getattr(dut, name).value = 0
@@ -214,8 +215,8 @@ class LoopBench:
             if self.ref_running:
                 dut.ref_clk.value = 1
                 heapq.heappush(self.events, (t_ref + self.period_ps / 2, 0, "ref_clk", 0))
-            heapq.heappush(self.events, (t_ref + 0.5 * self.period_ps, 1, "ph_err",
-                                         int(cycle.ph_err)))
+            ph_err = cycle.ph_err or self.count in self.forced_errors
+            heapq.heappush(self.events, (t_ref + 0.5 * self.period_ps, 1, "ph_err", int(ph_err)))
             if self.fb_running:
                 for edge in cycle.fb_edges:
                     t_edge = self.origin_ps + edge * 1e12

@@ -304,3 +304,28 @@ async def reference_loss(dut):
     fields = status_fields(await bench.apb.read(STATUS))
     assert fields["lock"] and fields["loss"], f"STATUS {fields} after relock"
     report("reference_loss", lock_time_us=round(lock_us, 3), relock_us=round(relock_us, 3))
+
+
+# LOSS OF LOCK ON PHASE ERRORS
+@cocotb.test()
+async def phase_error_loss(dut):
+    """Three phase errors in 16 cycles must keep lock, four must drop it."""
+    bench = LoopBench(dut, params_path("loop_typical"), 196e6)
+    bench.start()
+    await bench.reset()
+    lock_us = await acquire(bench, "phase_error_loss")
+    await hold_lock(bench, 100)
+
+    bench.forced_errors = {bench.count + 5 * k for k in range(3)}
+    await hold_lock(bench, 40)
+
+    bench.forced_errors = {bench.count + 4 * k for k in range(4)}
+    assert await bench.wait_for(lambda: not bench.last["lock"], 30), "four errors kept lock"
+    await bench.cycles(20)
+    fields = status_fields(await bench.apb.read(STATUS))
+    assert fields["loss"] and not fields["lock"], f"STATUS {fields} after the errors"
+
+    bench.release_ps, bench.lock_ps = bench.count * bench.period_ps + bench.origin_ps, None
+    relock_us = await acquire(bench, "phase_error_loss relock")
+    await hold_lock(bench, 50)
+    report("phase_error_loss", lock_time_us=round(lock_us, 3), relock_us=round(relock_us, 3))
