@@ -1,4 +1,3 @@
-"""Icarus reset test of the logic: output bits unknown at any sample after reset."""
 import os
 import re
 import subprocess

@@ -1,4 +1,3 @@
-"""Runs every case of the logic's cocotb bench and prints failures and cases."""
 import ast
 import json
 import os

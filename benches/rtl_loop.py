@@ -1,4 +1,3 @@
-"""The logic's RTL closed around the loop model under cocotb and Icarus."""
 import json
 import os
 import sys

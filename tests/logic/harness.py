@@ -78,7 +78,6 @@ class OutputOrder:
 
     def __init__(self):
         self.last = None
-        self.parked_since_select = True
         self.violations = []
         self.selections = []
 
@@ -98,8 +97,9 @@ class OutputOrder:
         if selection in expected and expected[selection] != (div2, div4):
             self.violations.append(f"{t_ps / 1e6:.3f} us: input {selection} selected with "
                                    f"dividers {(div2, div4)}")
-        if selection != (0, 0, 0) and (self.last is None or self.last[:3] != selection):
-            self.selections.append({(1, 0, 0): 1, (0, 1, 0): 2, (0, 0, 1): 4}[selection])
+        ratios = {(1, 0, 0): 1, (0, 1, 0): 2, (0, 0, 1): 4}
+        if selection in ratios and (self.last is None or self.last[:3] != selection):
+            self.selections.append(ratios[selection])
         self.last = values
 
 

@@ -1,4 +1,3 @@
-"""Writes the logic's high-gain and low-gain test cases from the typical loop case."""
 import json
 from pathlib import Path
 
