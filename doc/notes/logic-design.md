@@ -1,0 +1,126 @@
+# Calibration logic
+
+The logic in `rtl/` runs on ref_clk, except for the count windows and the reference watchdog on
+fb_clk and the APB registers on pclk. After reset it settles the bias, presets vc to vpre_mid,
+picks a bank code, trims the pump to the code's measured gain, closes the loop from the preset
+nearest the lock point and waits for lock. Every output of the top (enklo_logic) is reset
+asynchronously, and each clock domain releases its reset on its own clock.
+
+## Start-up sequence
+
+| step | ref_clk cycles | count windows |
+|---|---|---|
+| bias settle with vc at vpre_mid | 200 + 60 | |
+| SAR over the bank code at vpre_mid | 3 × 40 settle | K = 32 |
+| code at vpre_hi, code + 1 at vpre_lo | 2 × 40 settle | K = 64 |
+| trim counts at vpre_lo and vpre_hi | 2 × 60 settle | K = 160 |
+| pump code and band check | about 30 | |
+| preset nearest the lock point | 40 | |
+| loop closed, lock after 64 cycles without ph_err | | |
+
+A window counts both edges of ref_clk over K cycles of fb_clk/4, so the target is 8K. The SAR
+keeps a trial bit while the count is at or below 8K, because a larger code lowers the frequency.
+It leaves the target between the vpre_mid frequencies of the code and the next code. We then
+measure the code at vpre_hi and the next code at vpre_lo, the ends nearer the target, and keep
+the code whose window holds the target with more margin. The far ends need no window, since the
+target lies between them and the vpre_mid frequencies. The SAR uses K = 32 because it only has to decide a
+sign, and this keeps the search to five windows.
+
+Trim counts the chosen code at vpre_lo (n_lo) and vpre_hi (n_hi) and finds
+d = (n_hi − n_lo)(8K)² / (n_lo n_hi), the secant gain in counts scaled to the target frequency. The
+pump code is TRIM / d rounded, held between PUMP_CODE_MIN and PUMP_CODE_MAX. The same counts give
+the band check and the lock point, and all the products are made by one shift-add multiplier and
+a restoring divider over about 35 cycles.
+
+- Calibration fails (STATUS.cal_fail, lock low, loop open at vpre_mid) when the target lies
+  outside the code's band extrapolated linearly in frequency to vc_min and vc_max, when n_hi is
+  not above n_lo, when the loop does not lock within 4000 cycles, or when fb_clk stops.
+- The loop is closed from vpre_lo, vpre_mid or vpre_hi, whichever is nearest the lock point
+  interpolated between the two trim counts.
+- While locked, the bandsearch and trim registers are held by their enables, and only lockdet's
+  monitor window and the mode sequencer run.
+
+## Pump trim settings
+
+These live in `rtl/enklo_pkg.sv` and must follow the pump and the filter.
+
+| localparam | value | meaning |
+|---|---|---|
+| TRIM_RESET | 985 | pump code × d for a 4 MHz crossover with R1 = 12 kΩ, 6.25 µA a code, N = 32, vpre_hi − vpre_lo = 0.45 V and 6.27 GHz; it scales as 1 / (R1 · I_lsb) |
+| PUMP_CODE_MIN, PUMP_CODE_MAX | 8, 63 | range of the pump code that trim can set |
+| WINDOW_EXTEND_NUM / _DEN | 1 / 9 | (vpre_lo − vc_min) / (vpre_hi − vpre_lo), used for the band check |
+
+## Lock detection
+
+Lock is asserted after 64 consecutive ref_clk cycles with ph_err low (ph_err goes through a
+two-flop synchroniser). While locked, any of these drops lock, sets the loss toggle and starts a
+new calibration:
+
+- 4 ph_err cycles within the last 16
+- a monitor count (K = 64) outside 512 ± 16
+- no change of fb_clk/4 for 8 ref_clk cycles
+- no ref_clk edge for 8 cycles of fb_clk/4, timed in the fb_clk domain
+
+A lost reference freezes the ref_clk domain, so the fb_clk domain flags it. STATUS.lock reads low
+from that flag while the reference is missing, and the ref_clk domain recalibrates once edges
+return.
+
+## Registers
+
+Every written word crosses to ref_clk whole, under a toggle handshake with a two-flop
+synchroniser. A write made while the previous crossing of the same register is under way is sent
+when it finishes, and the last value written wins. seq reads BANK and TRIM once, when calibration
+starts. STATUS and COUNT return to pclk as one word held stable under the same handshake.
+
+| offset | name | bits | reset |
+|---|---|---|---|
+| 0x00 | CTRL | 0 run, 1 recalibrate (write 1, reads 0) | 0x1 |
+| 0x04 | MODE | 1:0 output divide, 0 for /1, 1 for /2, 2 or 3 for /4 | 0x0 |
+| 0x08 | STATUS | 0 lock, 1 cal_fail, 2 loss of lock (sticky, write 1 to clear), 3 busy, 6:4 bank, 13:8 pump code, 15:14 mode in use | 0x0 |
+| 0x0C | BANK | 2:0 code, 8 manual (skip the search and use the code) | 0x0 |
+| 0x10 | TRIM | 11:0 pump code × d | 985 |
+| 0x14 | COUNT | 11:0 last window count | 0x0 |
+
+An address outside the map returns PSLVERR. PREADY is always high.
+
+## Output modes
+
+The outputs stay parked (en1 = en2 = en4 = 0) until lock. Each mode change, and the first
+selection after lock, parks the output for 8 cycles, sets div2_en and div4_en for the new mode,
+waits 32 cycles and then selects the new input. Lock is not touched by a mode change.
+
+## Reference range
+
+The logic has no time base of its own, so it cannot tell the reference frequency, only its ratio
+to the oscillator. A reference is refused only where no band reaches 32 times it. With the
+typical test case (bands from 5.90 to 6.86 GHz) 185 and 210 MHz lock correctly, and 180 and
+218 MHz end in cal_fail. The bench checks that every lock it sees is real on the model.
+
+## Bench results
+
+`python3 benches/logic_sim.py` runs 17 cases in one Icarus run around the loop model, in about
+50 s on one core. Lock times are from reset release to lock asserted, on the model with
+tests/cases/loop_typical.json and the two logic test cases derived from it
+(logic_high_gain.json and logic_low_gain.json scale every tuning curve by 1.3 and 0.8 about
+vpre_mid).
+
+| case | outcome | lock time (µs) | bank, pump code |
+|---|---|---|---|
+| lock_mid (196 MHz) | lock | 15.56 | 4, 39 |
+| lock_192 | lock | 15.61 | 5, 41 |
+| lock_200 | lock | 14.99 | 3, 41 |
+| lock_boundary (198.42 MHz, code 3 at vpre_hi and code 4 at vpre_lo equally far) | lock | 15.41 | 3, 40 |
+| lock_mid_frequency_boundary (196.46 MHz, code 4 at vpre_mid) | lock | 15.51 | 4, 41 |
+| lock_high_gain_192, _200 | lock | 15.89, 15.28 | 5, 30 and 3, 30 |
+| lock_low_gain_192, _200 | lock | 15.77, 15.21 | 5, 51 and 3, 49 |
+| fail_low_reference (180 MHz), fail_high_reference (218 MHz) | cal_fail, never locked | | 7 and 0 |
+| no_false_lock_outside_range (185 and 210 MHz) | real lock | | 7 and 0 |
+| reset_mid_calibration | lock after the second release | 15.33 | 4, 41 |
+| register_writes (195 MHz) | BANK and TRIM written during search used only by the next calibration, MODE 1 to 2 with no other selection | 15.59 | 4, then 5 and 63 |
+| mode_changes | /1, /2, /4, /1 in park order, lock held | 15.56 | |
+| reference_loss | STATUS lock low and loss set, relock | 15.56, relock 14.29 | |
+| phase_error_loss | 3 errors in 16 cycles keep lock, 4 drop it, relock | 15.56, relock 14.38 | |
+
+The reset test (`python3 benches/logic_reset.py`) starts the clocks only after reset is asserted,
+so that a flop left out of the reset keeps its power-up X. It samples every output bit each
+nanosecond for 30 µs and finds none unknown.
