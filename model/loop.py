@@ -174,7 +174,7 @@ class Loop:
         if dt <= 0:
             return False
         flt, curve, current = self._filter, self._curve, self._pump()
-        vc, vz = self.vc, self.vz
+        vc, vz, rail = self.vc, self.vz, self.p.vdd
 
         end_vc, end_vz = flt.step(vc, vz, current, dt)
         swing = (abs(current) * dt + flt.c1 * abs((end_vc - end_vz) - (vc - vz))) / flt.total
@@ -182,10 +182,13 @@ class Loop:
         h = dt / steps
 
         for _ in range(steps):
+            # The pump stops at a rail. Only vc is clipped within the sub-step that reaches it.
+            if (vc <= 0.0 and current < 0) or (vc >= rail and current > 0):
+                current = 0.0
             phase = h * curve(flt.mean(vc, vz, current, h))
             if phase < self._to_go:
                 vc, vz = flt.step(vc, vz, current, h)
-                vc = min(max(vc, 0.0), self.p.vdd)
+                vc = min(max(vc, 0.0), rail)
                 self._to_go -= phase
                 self.time += h
                 continue
@@ -200,7 +203,7 @@ class Loop:
                 if abs(correction) < 1e-18:
                     break
             vc, vz = flt.step(vc, vz, current, t)
-            self.vc, self.vz = min(max(vc, 0.0), self.p.vdd), vz
+            self.vc, self.vz = min(max(vc, 0.0), rail), vz
             self.time += t
             self._to_go = 0.0
             return True

@@ -370,15 +370,16 @@ def test_loop_acquires_after_a_preset_release(typical):
     assert run.vc[-1] == pytest.approx(target, abs=1e-3)
 
 
-def test_cycle_slips_keep_the_pfd_consistent():
-    # A loop with a far too high reference slips cycles: UP is held, extra ref edges are lost
-    p = linear_params()
-    loop = Loop(p, 230e6, bank=3, trim=1, vc=0.575)
-    for _ in range(200):
-        c = loop.cycle()
-        assert len(c.fb_edges) <= 2
-    assert 0.0 <= loop.vc <= p.vdd
-    assert loop.vc < 0.575
+@pytest.mark.parametrize("fref, rail", [(210e6, 0.0), (190e6, 1.2)])
+def test_unreachable_target_parks_vc_at_a_rail(typical, fref, rail):
+    # The band cannot reach 32 fref, so the PFD slips cycles and the pump runs into its rail
+    loop = Loop(typical, fref, bank=3, trim=31)
+    run = loop.run(3000)
+    assert np.all(run.vc >= 0.0) and np.all(run.vc <= typical.vdd)
+    assert loop.vc == pytest.approx(rail, abs=0.02)
+    assert loop.vz == pytest.approx(rail, abs=0.02)
+    assert run.ph_err[-500:].mean() > 0.5
+    assert all(len(loop.cycle().fb_edges) in (1, 2) for _ in range(20))
 
 
 def test_bad_settings(typical):
