@@ -1,7 +1,10 @@
 import bisect
 import json
 import math
+import numbers
 from dataclasses import dataclass, field
+
+import numpy as np
 
 CODES = 8
 FIELDS = ("corner", "vc", "freq", "trim_codes", "i_sink", "i_source", "r1", "c1", "c2",
@@ -111,7 +114,7 @@ class LoopParams:
                 raise FitError(f"{name} = {value:g} s must not be negative")
         if self.vc_max <= self.vc_min:
             raise FitError(f"vc_max = {self.vc_max:g} V must lie above vc_min = {self.vc_min:g} V")
-        if isinstance(self.n, bool) or not isinstance(self.n, int) or self.n < 1:
+        if isinstance(self.n, bool) or not isinstance(self.n, numbers.Integral) or self.n < 1:
             raise FitError(f"n = {self.n!r} must be a positive integer")
 
         # tuning table
@@ -124,7 +127,7 @@ class LoopParams:
         if vc[0] > self.vc_min or vc[-1] < self.vc_max:
             raise FitError(f"vc grid {vc[0]:g} to {vc[-1]:g} V does not span the window "
                            f"{self.vc_min:g} to {self.vc_max:g} V")
-        if not isinstance(self.freq, (list, tuple)) or len(self.freq) != CODES:
+        if not isinstance(self.freq, (list, tuple, np.ndarray)) or len(self.freq) != CODES:
             raise FitError(f"freq needs one row for each of the {CODES} bank codes")
         for code, row in enumerate(self.freq):
             row = _vector(row, f"freq[{code}]")
@@ -168,7 +171,7 @@ class LoopParams:
     def curve(self, code):
         if isinstance(code, bool) or int(code) != code or not 0 <= code < CODES:
             raise ValueError(f"bank code {code!r} is not one of 0 to {CODES - 1}")
-        return Curve(self.vc, self.freq[int(code)])
+        return Curve(np.asarray(self.vc).tolist(), np.asarray(self.freq[int(code)]).tolist())
 
     def frequency(self, code, vc):
         return self.curve(code)(float(vc))
@@ -197,9 +200,9 @@ class LoopParams:
     # FILES
 
     def to_dict(self):
-        data = {name: getattr(self, name) for name in FIELDS}
-        data["vpre"] = list(self.vpre)
-        data["vdd"] = self.vdd
+        data = {name: np.asarray(getattr(self, name)).tolist() for name in FIELDS}
+        data["corner"] = self.corner
+        data["vdd"] = float(self.vdd)
         if self.note:
             data["note"] = self.note
         return data
@@ -238,7 +241,7 @@ class LoopParams:
 # HELPERS
 
 def _number(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise FitError(f"{name} = {value!r} is not a number")
     if not math.isfinite(value):
         raise FitError(f"{name} is {value}: every figure must be finite")
@@ -246,6 +249,8 @@ def _number(value, name):
 
 
 def _vector(values, name):
+    if isinstance(values, np.ndarray):
+        values = values.tolist()
     if not isinstance(values, (list, tuple)):
         raise FitError(f"{name} must be a list of numbers")
     return [_number(v, f"{name}[{k}]") for k, v in enumerate(values)]

@@ -119,6 +119,14 @@ def test_save_and_load_round_trip(tmp_path, typical):
     assert again.note == typical.note
 
 
+def test_fitted_arrays_are_accepted_and_saved_as_lists(tmp_path, typical):
+    fitted = LoopParams(**{**typical.to_dict(), "vc": np.array(typical.vc), "freq": np.array(typical.freq),
+                           "i_sink": np.array(typical.i_sink), "n": np.int64(32)})
+    fitted.validate()
+    fitted.save(tmp_path / "p.json")
+    assert LoopParams.load(tmp_path / "p.json") == typical
+
+
 @pytest.mark.parametrize("change, words", [
     (dict(r1=float("nan")), "r1"),
     (dict(c1=float("inf")), "c1"),
