@@ -197,8 +197,8 @@ class Loop:
             t = h * self._to_go / phase
             for _ in range(6):
                 miss = t * curve(flt.mean(vc, vz, current, t)) - self._to_go
-                slope = curve(flt.step(vc, vz, current, t)[0])
-                correction = miss / slope
+                rate = curve(flt.step(vc, vz, current, t)[0])
+                correction = miss / rate
                 t = min(max(t - correction, 0.0), h)
                 if abs(correction) < 1e-18:
                     break
