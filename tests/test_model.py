@@ -327,6 +327,31 @@ def test_edges_at_a_constant_frequency_fall_on_the_period():
     assert np.diff(times) == pytest.approx(np.full(len(times) - 1, p.n / 6.4e9), rel=1e-9)
 
 
+def test_vc_is_sampled_one_nanosecond_before_the_next_edge():
+    p = linear_params(r1=12e3, c1=13e-12, c2=0.6e-12)
+    loop = Loop(p, 200e6, bank=3, trim=31, vc=0.575, fb_offset=100e-12)
+    sample = loop.cycle().vc
+    charge = filter_charge(loop)
+    vz = (charge - p.c2 * sample) / p.c1
+    assert abs(sample - loop.vc) > 1e-4
+    assert Filter(p.r1, p.c1, p.c2).step(sample, vz, 0.0, 1e-9) == pytest.approx((loop.vc, loop.vz), rel=1e-9)
+
+
+def test_bank_change_keeps_the_tank_phase(typical):
+    loop = Loop(typical, 200e6, bank=3, trim=31, vc=0.575)
+    loop.preset, loop.loop_en = "mid", False
+    edges = []
+    for k in range(60):
+        loop.bank = 3 if k < 30 else 4
+        edges += loop.cycle().fb_edges
+    gaps = np.diff(edges)
+    before = typical.n / typical.frequency(3, 0.575)
+    after = typical.n / typical.frequency(4, 0.575)
+    assert gaps[5] == pytest.approx(before, rel=1e-9)
+    assert gaps[-1] == pytest.approx(after, rel=1e-9)
+    assert np.all((gaps >= before * (1 - 1e-9)) & (gaps <= after * (1 + 1e-9)))
+
+
 # CLOSED LOOP
 
 def test_loop_locks_from_a_phase_step(typical):
