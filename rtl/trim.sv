@@ -19,10 +19,13 @@ module trim
 
   localparam int SETTLE_CYCLES = 60;
   localparam int T             = 8 * TRIM_K;
-  localparam int W             = 48;
-  localparam longint T_SQUARED = longint'(T) * longint'(T);
-  localparam longint EXT_NUM   = longint'(WINDOW_EXTEND_NUM);
-  localparam longint EXT_DEN   = longint'(WINDOW_EXTEND_DEN);
+  localparam int W             = 40;      // divider datapath, holds 128 * spread * T^2
+  localparam int CW            = 34;      // band and preset checks, holds 10 * T * count
+
+  localparam logic [W-1:0]         T_SQUARED = W'(T * T);
+  localparam logic signed [CW-1:0] T_CHECK   = CW'(T);
+  localparam logic signed [CW-1:0] EXT_NUM   = CW'(WINDOW_EXTEND_NUM);
+  localparam logic signed [CW-1:0] EXT_DEN   = CW'(WINDOW_EXTEND_DEN);
 
   typedef enum logic [3:0] {IDLE, LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT,
                             MULTIPLY_PRODUCT, MULTIPLY_TARGET, DIVIDE, FINISH} state_t;
@@ -37,25 +40,28 @@ module trim
   logic [6:0] quotient;
 
   // CHECKS ON THE TWO COUNTS
-  logic signed [W-1:0] n_low, n_high, p, spread;
+  logic signed [CW-1:0] n_low, n_high, p, spread;
   logic gain_ok, below_top, above_bottom, near_low, near_high;
 
-  assign n_low  = W'($signed({1'b0, low_count}));
-  assign n_high = W'($signed({1'b0, high_count}));
-  assign p      = $signed(product);
+  assign n_low  = CW'($signed({1'b0, low_count}));
+  assign n_high = CW'($signed({1'b0, high_count}));
+  assign p      = $signed(product[CW-1:0]);      // n_low * n_high, under 2^24
   assign spread = n_high - n_low;
 
   assign gain_ok      = spread > 0;
-  assign below_top    = EXT_DEN * p <= T * ((EXT_DEN + EXT_NUM) * n_high - EXT_NUM * n_low);
-  assign above_bottom = EXT_DEN * p >= T * ((EXT_DEN + EXT_NUM) * n_low - EXT_NUM * n_high);
-  assign near_low     = 3 * T * n_high + T * n_low < 4 * p;
-  assign near_high    = T * n_high + 3 * T * n_low > 4 * p;
+  assign below_top    = EXT_DEN * p <= T_CHECK * ((EXT_DEN + EXT_NUM) * n_high - EXT_NUM * n_low);
+  assign above_bottom = EXT_DEN * p >= T_CHECK * ((EXT_DEN + EXT_NUM) * n_low - EXT_NUM * n_high);
+  assign near_low     = 3 * T_CHECK * n_high + T_CHECK * n_low < 4 * p;
+  assign near_high    = T_CHECK * n_high + 3 * T_CHECK * n_low > 4 * p;
+
+  logic unused_product;
+  assign unused_product = ^product[W-1:CW];
 
   // ROUNDED QUOTIENT TARGET * P / (SPREAD * T^2)
   logic [W-1:0] denominator, rounded;
   logic [5:0] code_clamped;
 
-  assign denominator = W'(spread) * W'(T_SQUARED);
+  assign denominator = W'(spread) * T_SQUARED;
   assign rounded     = (accumulator << 1) + denominator;
 
   assign code_clamped = quotient < 7'(PUMP_CODE_MIN) ? 6'(PUMP_CODE_MIN)
