@@ -35,7 +35,9 @@ module trim
   logic [3:0] step;
   logic [COUNT_WIDTH-1:0] low_count, high_count;
   logic [TRIM_WIDTH-1:0] target_held;
-  logic [W-1:0] accumulator, multiplicand, product, remainder, divisor;
+  logic [W-1:0] accumulator, multiplicand;      // remainder and divisor while dividing
+  logic [2*COUNT_WIDTH-1:0] product;
+  logic [W-1:0] sum;
   logic [COUNT_WIDTH-1:0] multiplier;
   logic [6:0] quotient;
 
@@ -45,7 +47,7 @@ module trim
 
   assign n_low  = CW'($signed({1'b0, low_count}));
   assign n_high = CW'($signed({1'b0, high_count}));
-  assign p      = $signed(product[CW-1:0]);      // n_low * n_high, under 2^24
+  assign p      = CW'($signed({1'b0, product}));
   assign spread = n_high - n_low;
 
   assign gain_ok      = spread > 0;
@@ -54,13 +56,11 @@ module trim
   assign near_low     = 3 * T_CHECK * n_high + T_CHECK * n_low < 4 * p;
   assign near_high    = T_CHECK * n_high + 3 * T_CHECK * n_low > 4 * p;
 
-  logic unused_product;
-  assign unused_product = ^product[W-1:CW];
-
   // ROUNDED QUOTIENT TARGET * P / (SPREAD * T^2)
   logic [W-1:0] denominator, rounded;
   logic [5:0] code_clamped;
 
+  assign sum         = multiplier[0] ? accumulator + multiplicand : accumulator;
   assign denominator = W'(spread) * T_SQUARED;
   assign rounded     = (accumulator << 1) + denominator;
 
@@ -87,8 +87,6 @@ module trim
       multiplicand <= '0;
       multiplier   <= '0;
       product      <= '0;
-      remainder    <= '0;
-      divisor      <= '0;
       quotient     <= '0;
     end else begin
       done         <= 1'b0;
@@ -135,20 +133,19 @@ module trim
 
         // SHIFT-ADD PRODUCTS
         MULTIPLY_PRODUCT, MULTIPLY_TARGET: begin
-          if (multiplier[0]) accumulator <= accumulator + multiplicand;
+          accumulator  <= sum;
           multiplicand <= multiplicand << 1;
           multiplier   <= multiplier >> 1;
           step         <= step + 4'd1;
           if (step == 4'(COUNT_WIDTH - 1)) begin
+            step <= '0;
             if (state == MULTIPLY_PRODUCT) begin
-              product      <= multiplier[0] ? accumulator + multiplicand : accumulator;
+              product      <= sum[2*COUNT_WIDTH-1:0];
               accumulator  <= '0;
-              multiplicand <= multiplier[0] ? accumulator + multiplicand : accumulator;
+              multiplicand <= sum;
               multiplier   <= COUNT_WIDTH'(target_held);
-              step         <= '0;
               state        <= MULTIPLY_TARGET;
             end else begin
-              step  <= '0;
               state <= DIVIDE;
             end
           end
@@ -158,15 +155,15 @@ module trim
         DIVIDE: begin
           step <= step + 4'd1;
           if (step == 4'd0) begin
-            remainder <= rounded;
-            divisor   <= (denominator << 1) << 6;
-            quotient  <= '0;
+            accumulator  <= rounded;
+            multiplicand <= denominator << 7;
+            quotient     <= '0;
           end else begin
-            if (remainder >= divisor) begin
-              remainder <= remainder - divisor;
-              quotient  <= quotient | 7'(1 << (4'd7 - step));
+            if (accumulator >= multiplicand) begin
+              accumulator <= accumulator - multiplicand;
+              quotient    <= quotient | 7'(1 << (4'd7 - step));
             end
-            divisor <= divisor >> 1;
+            multiplicand <= multiplicand >> 1;
             if (step == 4'd7) state <= FINISH;
           end
         end
