@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases"
 TOP = "enklo_logic"
-RTL = ["enklo_pkg.sv", "sync2.sv", "reset_sync.sv", "word_cross.sv", "frequency_counter.sv",
-       "bandsearch.sv", "trim.sv", "lockdet.sv", "regs.sv", "seq.sv", "enklo_logic.sv"]
+RTL = ["enklo_pkg.sv", "sync2.sv", "reset_sync.sv", "clock_gate.sv", "word_cross.sv",
+       "frequency_counter.sv", "bandsearch.sv", "trim.sv", "lockdet.sv", "regs.sv", "seq.sv", "enklo_logic.sv"]
 SEED = 1
 
 

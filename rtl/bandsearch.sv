@@ -5,6 +5,7 @@ module bandsearch
     input  logic                   clk,
     input  logic                   rst_n,
     input  logic                   start,
+    output logic                   clock_enable,
     output logic                   done,
     output logic [2:0]             bank,
     output logic [1:0]             preset,
@@ -30,8 +31,9 @@ module bandsearch
 
   // A larger code loads the tank more and lowers the frequency, so a trial bit is kept while
   // the oscillator is still at or above the target (count at or below 8K).
-  assign edge_count = $signed({2'b00, count});
-  assign keep       = count <= COUNT_WIDTH'(SEARCH_TARGET);
+  assign clock_enable = start || state != IDLE || done || window_start;
+  assign edge_count   = $signed({2'b00, count});
+  assign keep         = count <= COUNT_WIDTH'(SEARCH_TARGET);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

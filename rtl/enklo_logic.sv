@@ -64,18 +64,26 @@ module enklo_logic
       .count(count));
 
   // CALIBRATION
+  // bandsearch and trim only see clock edges while they work, so that their registers draw
+  // no clock power once the loop is locked.
   logic search_start, search_done, trim_start, trim_done, trim_fail;
+  logic search_clock, search_clock_enable, trim_clock, trim_clock_enable;
   logic [2:0] search_bank;
   logic [1:0] search_preset, trim_preset, trim_close_preset;
   logic [5:0] trim_code;
 
+  clock_gate u_search_gate (.clk(ref_clk), .enable(search_clock_enable), .gated_clk(search_clock));
+  clock_gate u_trim_gate (.clk(ref_clk), .enable(trim_clock_enable), .gated_clk(trim_clock));
+
   bandsearch u_bandsearch (
-      .clk(ref_clk), .rst_n(ref_rst_n), .start(search_start), .done(search_done),
+      .clk(search_clock), .rst_n(ref_rst_n), .start(search_start),
+      .clock_enable(search_clock_enable), .done(search_done),
       .bank(search_bank), .preset(search_preset), .window_start(search_window),
       .window_k(search_k), .window_done(window_done), .count(count));
 
   trim u_trim (
-      .clk(ref_clk), .rst_n(ref_rst_n), .start(trim_start), .target(trim_value),
+      .clk(trim_clock), .rst_n(ref_rst_n), .start(trim_start), .clock_enable(trim_clock_enable),
+      .target(trim_value),
       .done(trim_done), .fail(trim_fail), .pump_code(trim_code),
       .close_preset(trim_close_preset), .preset(trim_preset), .window_start(trim_window),
       .window_k(trim_k), .window_done(window_done), .count(count));

@@ -5,6 +5,7 @@ module trim
     input  logic                   clk,
     input  logic                   rst_n,
     input  logic                   start,
+    output logic                   clock_enable,
     input  logic [TRIM_WIDTH-1:0]  target,
     output logic                   done,
     output logic                   fail,
@@ -40,6 +41,8 @@ module trim
   logic [W-1:0] sum;
   logic [COUNT_WIDTH-1:0] multiplier;
   logic [6:0] quotient;
+
+  assign clock_enable = start || state != IDLE || done || window_start;
 
   // CHECKS ON THE TWO COUNTS
   logic signed [CW-1:0] n_low, n_high, p, spread;

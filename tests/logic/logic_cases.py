@@ -91,6 +91,9 @@ async def lock_case(dut, name, params, fref):
     await hold_lock(bench, 300)
     fields = await check_status(bench, lock=1, cal_fail=0)
     assert (fields["bank"], fields["trim"]) == (bench.last["bank"], bench.last["trim"])
+    assert int(dut.search_clock_enable.value) == 0 and int(dut.trim_clock_enable.value) == 0, \
+        "calibration clocks still running in lock"
+
     assert not bench.order.violations, bench.order.violations
     report(name, lock_time_us=round(lock_us, 3), bank=bench.last["bank"],
            trim=bench.last["trim"], vc=round(bench.last_cycle.vc, 4))
