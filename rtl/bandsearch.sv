@@ -29,11 +29,12 @@ module bandsearch
 
   logic keep;
 
-  // A larger code loads the tank more and lowers the frequency, so a trial bit is kept while
-  // the oscillator is still at or above the target (count at or below 8K).
   assign clock_enable = start || state != IDLE || done || window_start;
   assign edge_count   = $signed({2'b00, count});
-  assign keep         = count <= COUNT_WIDTH'(SEARCH_TARGET);
+
+  // A larger code loads the tank more and lowers the frequency, so a trial bit is kept while
+  // the oscillator is still at or above the target (count at or below 8K).
+  assign keep = count <= COUNT_WIDTH'(SEARCH_TARGET);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

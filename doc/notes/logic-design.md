@@ -37,8 +37,9 @@ a restoring divider over about 35 cycles.
   not above n_lo, when the loop does not lock within 4000 cycles, or when fb_clk stops.
 - The loop is closed from vpre_lo, vpre_mid or vpre_hi, whichever is nearest the lock point
   interpolated between the two trim counts.
-- While locked, the bandsearch and trim registers are held by their enables, and only lockdet's
-  monitor window and the mode sequencer run.
+- bandsearch and trim run on ref_clk through a latch-based clock gate (clock_gate), which is
+  open only from their start to their done pulse. While locked, only lockdet's monitor window,
+  seq and the register crossings are clocked.
 
 ## Pump trim settings
 
