@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist test signoff loop clean
+.PHONY: all netlist lint test signoff loop clean
 
 all: netlist
 
@@ -17,8 +17,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
+# LOGIC
+# The package comes first, since every module imports it
+RTL := rtl/enklo_pkg.sv rtl/sync2.sv rtl/reset_sync.sv rtl/clock_gate.sv rtl/word_cross.sv \
+       rtl/frequency_counter.sv rtl/bandsearch.sv rtl/trim.sv rtl/lockdet.sv rtl/regs.sv rtl/seq.sv \
+       rtl/enklo_logic.sv
+
+lint:
+	@mkdir -p build
+	verilator --lint-only -Wall --top-module enklo_logic $(RTL)
+	iverilog -g2012 -Wall -s enklo_logic -o build/logic_lint.vvp $(RTL)
+
 # CHECKS
-test: netlist
+test: netlist lint
 	python3 -m pytest -q tests
 
 signoff: netlist
