@@ -1,0 +1,160 @@
+"""Phase noise and integrated jitter of the loop from block noise (estimates)."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+F_LOW = 10e3               # integration band of the jitter row
+F_HIGH = 40e6
+
+
+class NoiseError(Exception):
+    pass
+
+
+# SPECTRA
+
+def offsets(f_low=F_LOW, f_high=F_HIGH, points=481):
+    """Logarithmic grid of offset frequencies, both ends included."""
+    return np.logspace(math.log10(f_low), math.log10(f_high), points)
+
+
+def _spectrum(f, s, label):
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.ndim != 1 or f.size < 2 or s.shape != f.shape:
+        raise NoiseError(f"{label}: frequency and spectrum must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+        raise NoiseError(f"{label}: NaN or infinity in the spectrum")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise NoiseError(f"{label}: frequencies must be positive and ascending")
+    if np.any(s < 0):
+        raise NoiseError(f"{label}: negative spectral density")
+    return f, s
+
+
+def integrate(f, s, label="spectrum"):
+    """Area under a one-sided density, exact for a power law between grid points."""
+    f, s = _spectrum(f, s, label)
+    total = 0.0
+    for f1, f2, s1, s2 in zip(f[:-1], f[1:], s[:-1], s[1:]):
+        if s1 == 0 or s2 == 0:
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+            continue
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def jitter(f, s_phi, f_out, label="spectrum"):
+    """rms time jitter (s) of a carrier at f_out from its one-sided phase density (rad^2/Hz)."""
+    if not f_out > 0:
+        raise NoiseError(f"{label}: carrier frequency must be positive")
+    return math.sqrt(integrate(f, s_phi, label)) / (2 * math.pi * f_out)
+
+
+def dbc(s_phi):
+    """Single-sideband L(f) in dBc/Hz from the one-sided phase density."""
+    return 10 * np.log10(np.asarray(s_phi, dtype=float) / 2)
+
+
+# OSCILLATOR BY ITS IMPULSE SENSITIVITY
+
+def isf_coefficients(h, white, flicker):
+    """Effective white and flicker weights of a cyclostationary source.
+
+    h is the phase shift per unit charge (rad/C) at equally spaced phases of one cycle, white the
+    white current density (A^2/Hz) and flicker the 1/f coefficient (A^2) of the source at those
+    same phases. The white weight is the cycle mean of h^2 times the density. The flicker weight is
+    the square of the cycle mean of h times the rms flicker current, because only the dc part of
+    the effective sensitivity converts slow noise into phase.
+    """
+    h = np.asarray(h, dtype=float)
+    white = np.broadcast_to(np.asarray(white, dtype=float), h.shape)
+    flicker = np.broadcast_to(np.asarray(flicker, dtype=float), h.shape)
+    for name, a in (("sensitivity", h), ("white density", white), ("flicker coefficient", flicker)):
+        if a.ndim != 1 or a.size < 4 or not np.all(np.isfinite(a)):
+            raise NoiseError(f"{name}: need at least four finite values over the cycle")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise NoiseError("negative noise density")
+    return float(np.mean(h ** 2 * white)), float(np.mean(h * np.sqrt(flicker)) ** 2)
+
+
+def oscillator_psd(f, white_weight, flicker_weight):
+    """One-sided phase density (rad^2/Hz) of the free-running oscillator."""
+    f = np.asarray(f, dtype=float)
+    omega = 2 * math.pi * f
+    return (white_weight + flicker_weight / f) / omega ** 2
+
+
+# LOOP TRANSFERS
+
+def filter_impedance(f, r1, c1, c2):
+    """R1 in series with C1, C2 across both, seen from the pump."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    branch = r1 + 1 / (s * c1)
+    return branch / (1 + s * c2 * branch)
+
+
+def resistor_to_vc(f, r1, c1, c2):
+    """vc per volt of noise in series with R1, with the pump idle."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return (1 / (s * c2)) / (r1 + 1 / (s * c1) + 1 / (s * c2))
+
+
+def output_spectra(f, gain, f_out, kvco, r1, c1, c2, temp_c, vco, pump, edges):
+    """Output phase density (rad^2/Hz) of each source, given the open-loop gain at f.
+
+    vco is the free-running oscillator's phase density, pump the pump's current density into the
+    filter (A^2/Hz, already scaled by the time it is on), edges the sum of the time-jitter
+    densities (s^2/Hz) of the edges at the PFD pins. kvco is in Hz/V.
+    """
+    f = np.asarray(f, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != f.shape or not np.all(np.isfinite(gain)):
+        raise NoiseError("open-loop gain must be finite and match the frequency grid")
+    for name, value in (("kvco", kvco), ("r1", r1), ("c1", c1), ("c2", c2), ("f_out", f_out)):
+        if not math.isfinite(value) or value == 0 or (name != "kvco" and value < 0):
+            raise NoiseError(f"{name} = {value} is not usable")
+    error = 1 / (1 + gain)
+    tracking = gain / (1 + gain)
+    to_phase = 2 * math.pi * abs(kvco) / (2 * math.pi * f)
+
+    resistor_density = 4 * BOLTZMANN * (temp_c + 273.15) * r1
+    return {
+        "oscillator": np.abs(error) ** 2 * vco,
+        "pump": np.abs(filter_impedance(f, r1, c1, c2) * to_phase * error) ** 2 * pump,
+        "edges": np.abs(2 * math.pi * f_out * tracking) ** 2 * edges,
+        "resistor": np.abs(resistor_to_vc(f, r1, c1, c2) * to_phase * error) ** 2 * resistor_density,
+    }
+
+
+def edge_density(sigma, fref):
+    """One-sided density (s^2/Hz) of white jitter of rms sigma on edges at fref."""
+    return 2 * sigma ** 2 / fref
+
+
+def loop_jitter(params, code, vc, trim, fref, temp_c, vco_weights, pump, edge_sigma, f=None,
+                open_loop_gain=None):
+    """Output phase density by source and jitter (s rms) at the loop's operating point.
+
+    vco_weights are the oscillator's (white, flicker) weights, pump a function of f giving the
+    pump's scaled current density, edge_sigma the root sum of squares of the edge jitter (s).
+    """
+    if open_loop_gain is None:
+        from model import open_loop_gain
+
+    f = offsets() if f is None else np.asarray(f, dtype=float)
+    gain = open_loop_gain(params, code, vc, trim, fref, f)
+    f_out = params.n * fref
+    spectra = output_spectra(f, gain, f_out, params.kvco(code, vc), params.r1, params.c1, params.c2,
+                             temp_c, oscillator_psd(f, *vco_weights), pump(f),
+                             edge_density(edge_sigma, fref) * np.ones_like(f))
+    figures = {name: jitter(f, s, f_out, name) for name, s in spectra.items()}
+    figures["total"] = jitter(f, sum(spectra.values()), f_out, "total")
+    return f, spectra, figures
+
