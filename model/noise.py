@@ -64,31 +64,37 @@ def dbc(s_phi):
 
 # OSCILLATOR BY ITS IMPULSE SENSITIVITY
 
-def isf_coefficients(h, white, flicker):
-    """Effective white and flicker weights of a cyclostationary source.
+def oscillator_psd(f, h, harmonic_density, low_white, low_flicker):
+    """One-sided phase density (rad^2/Hz) of the free-running oscillator by its impulse sensitivity.
 
-    h is the phase shift per unit charge (rad/C) at equally spaced phases of one cycle, white the
-    white current density (A^2/Hz) and flicker the 1/f coefficient (A^2) of the source at those
-    same phases. The white weight is the cycle mean of h^2 times the density. The flicker weight is
-    the square of the cycle mean of h times the rms flicker current, because only the dc part of
-    the effective sensitivity converts slow noise into phase.
+    h is the phase shift per unit charge (rad/C) at equally spaced phases of one cycle.
+    harmonic_density[k] is the white current density (A^2/Hz) near harmonic k + 1 of the carrier
+    at those phases, low_white and low_flicker the density near dc as a floor (A^2/Hz) and a 1/f
+    coefficient (A^2). Each band is weighted by its own Fourier component of h times the rms
+    noise current, so a source that is loud where h is small counts little, and slow noise
+    converts only through the cycle mean.
     """
-    h = np.asarray(h, dtype=float)
-    white = np.broadcast_to(np.asarray(white, dtype=float), h.shape)
-    flicker = np.broadcast_to(np.asarray(flicker, dtype=float), h.shape)
-    for name, a in (("sensitivity", h), ("white density", white), ("flicker coefficient", flicker)):
-        if a.ndim != 1 or a.size < 4 or not np.all(np.isfinite(a)):
-            raise NoiseError(f"{name}: need at least four finite values over the cycle")
-    if np.any(white < 0) or np.any(flicker < 0):
-        raise NoiseError("negative noise density")
-    return float(np.mean(h ** 2 * white)), float(np.mean(h * np.sqrt(flicker)) ** 2)
-
-
-def oscillator_psd(f, white_weight, flicker_weight):
-    """One-sided phase density (rad^2/Hz) of the free-running oscillator."""
     f = np.asarray(f, dtype=float)
-    omega = 2 * math.pi * f
-    return (white_weight + flicker_weight / f) / omega ** 2
+    h = np.asarray(h, dtype=float)
+    rows = np.atleast_2d(np.asarray(harmonic_density, dtype=float))
+    low_white = np.broadcast_to(np.asarray(low_white, dtype=float), h.shape)
+    low_flicker = np.broadcast_to(np.asarray(low_flicker, dtype=float), h.shape)
+    if h.ndim != 1 or h.size < 8 or rows.shape[1] != h.size:
+        raise NoiseError("sensitivity and densities need the same eight or more phases")
+    for name, a in (("sensitivity", h), ("harmonic density", rows), ("low-frequency density", low_white),
+                    ("flicker coefficient", low_flicker), ("offset", f)):
+        if not np.all(np.isfinite(a)):
+            raise NoiseError(f"{name}: NaN or infinity")
+    if np.any(rows < 0) or np.any(low_white < 0) or np.any(low_flicker < 0) or np.any(f <= 0):
+        raise NoiseError("negative noise density or offset")
+
+    phase = 2 * math.pi * np.arange(h.size) / h.size
+    upconverted = 0.0
+    for harmonic, density in enumerate(rows, start=1):
+        component = np.mean(h * np.sqrt(density) * np.exp(-1j * harmonic * phase))
+        upconverted += 2 * abs(component) ** 2
+    slow = np.array([np.mean(h * np.sqrt(low_white + low_flicker / x)) ** 2 for x in np.atleast_1d(f)])
+    return (upconverted + slow.reshape(f.shape)) / (2 * math.pi * f) ** 2
 
 
 # LOOP TRANSFERS
@@ -138,11 +144,11 @@ def edge_density(sigma, fref):
     return 2 * sigma ** 2 / fref
 
 
-def loop_jitter(params, code, vc, trim, fref, temp_c, vco_weights, pump, edge_sigma, f=None,
+def loop_jitter(params, code, vc, trim, fref, temp_c, vco, pump, edge_sigma, f=None,
                 open_loop_gain=None):
     """Output phase density by source and jitter (s rms) at the loop's operating point.
 
-    vco_weights are the oscillator's (white, flicker) weights, pump a function of f giving the
+    vco is a function of f giving the free-running oscillator's phase density, pump one giving the
     pump's scaled current density, edge_sigma the root sum of squares of the edge jitter (s).
     """
     if open_loop_gain is None:
@@ -152,7 +158,7 @@ def loop_jitter(params, code, vc, trim, fref, temp_c, vco_weights, pump, edge_si
     gain = open_loop_gain(params, code, vc, trim, fref, f)
     f_out = params.n * fref
     spectra = output_spectra(f, gain, f_out, params.kvco(code, vc), params.r1, params.c1, params.c2,
-                             temp_c, oscillator_psd(f, *vco_weights), pump(f),
+                             temp_c, vco(f), pump(f),
                              edge_density(edge_sigma, fref) * np.ones_like(f))
     figures = {name: jitter(f, s, f_out, name) for name, s in spectra.items()}
     figures["total"] = jitter(f, sum(spectra.values()), f_out, "total")

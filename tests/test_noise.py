@@ -67,38 +67,45 @@ def test_non_numeric_spectrum_is_refused():
 
 # OSCILLATOR
 
+PHASE = 2 * math.pi * np.arange(64) / 64
+
+
 def test_sine_isf_gives_textbook_figure():
-    phase = 2 * math.pi * np.arange(64) / 64
     q_max = 1e-12
-    white, flicker = noise.isf_coefficients(np.sin(phase) / q_max, 1e-22, 1e-15)
-    # Gamma_rms^2 = 1/2, so L = 0.5 * 1e-22 / (2 * 1e-24 * (2 pi 1 MHz)^2) = -121.98 dBc/Hz
-    l_1mhz = noise.dbc(noise.oscillator_psd(1e6, white, flicker))
-    assert l_1mhz == pytest.approx(-121.984, abs=0.01)
-    assert flicker == pytest.approx(0.0, abs=1e-9 * white)
+    flat = np.full((4, 64), 1e-22)
+    s_phi = noise.oscillator_psd(1e6, np.sin(PHASE) / q_max, flat, 1e-22, 1e-15)
+    # Gamma_rms^2 = 1/2, so L = 0.5 * 1e-22 / (2 * 1e-24 * (2 pi 1 MHz)^2) = -121.98 dBc/Hz, and a
+    # sine has no dc part to convert the flicker
+    assert noise.dbc(s_phi) == pytest.approx(-121.984, abs=0.01)
 
 
 def test_isf_dc_part_sets_flicker_upconversion():
-    phase = 2 * math.pi * np.arange(64) / 64
-    h = (0.3 + np.sin(phase)) / 1e-12
-    white, flicker = noise.isf_coefficients(h, 0.0, 1e-15)
-    assert white == 0.0
-    assert flicker == pytest.approx((0.3e12) ** 2 * 1e-15, rel=1e-9)
+    h = (0.3 + np.sin(PHASE)) / 1e-12
+    s_phi = noise.oscillator_psd(np.array([1e4, 1e6]), h, np.zeros((3, 64)), 0.0, 1e-15)
+    expected = (0.3e12) ** 2 * 1e-15 / np.array([1e4, 1e6]) / (2 * math.pi * np.array([1e4, 1e6])) ** 2
+    assert s_phi == pytest.approx(expected, rel=1e-9)
 
 
 def test_cyclostationary_weight_follows_the_sensitive_phase():
-    phase = 2 * math.pi * np.arange(64) / 64
-    h = np.sin(phase)
-    loud_at_peak, _ = noise.isf_coefficients(h, np.sin(phase) ** 2, 0.0)
-    loud_at_zero, _ = noise.isf_coefficients(h, np.cos(phase) ** 2, 0.0)
-    assert loud_at_peak == pytest.approx(3 / 8, rel=1e-9)
-    assert loud_at_zero == pytest.approx(1 / 8, rel=1e-9)
+    # with every harmonic present the weight is the cycle mean of h^2 times the density
+    h = np.sin(PHASE)
+    omega = 2 * math.pi * 1e6
+
+    def weight(density):
+        rows = np.tile(density, (31, 1))
+        return noise.oscillator_psd(1e6, h, rows, density, 0.0) * omega ** 2
+
+    assert weight(np.sin(PHASE) ** 2) == pytest.approx(3 / 8, rel=1e-3)
+    assert weight(np.cos(PHASE) ** 2) == pytest.approx(1 / 8, rel=1e-3)
 
 
 def test_isf_refuses_short_or_negative_input():
     with pytest.raises(noise.NoiseError):
-        noise.isf_coefficients([1.0, 2.0], 1e-22, 0.0)
+        noise.oscillator_psd(1e6, [1.0, 2.0], [[1e-22, 1e-22]], 0.0, 0.0)
     with pytest.raises(noise.NoiseError):
-        noise.isf_coefficients(np.ones(8), -1e-22, 0.0)
+        noise.oscillator_psd(1e6, np.ones(8), -np.ones((1, 8)), 0.0, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator_psd(1e6, np.ones(8), np.ones((1, 7)), 0.0, 0.0)
 
 
 # LOOP TRANSFERS
@@ -148,9 +155,99 @@ def test_loop_jitter_sums_the_sources():
     params = SimpleNamespace(n=N, r1=R1, c1=C1, c2=C2, kvco=lambda code, vc: KVCO)
     fref = F_OUT / N
     stub = lambda p, code, vc, trim, fref, f: charge_pump_gain(f)  # noqa: E731
-    f, out, figures = noise.loop_jitter(params, 3, 0.5, 20, fref, 27.0, (1e-3, 0.0),
+    f, out, figures = noise.loop_jitter(params, 3, 0.5, 20, fref, 27.0, lambda f: 1e-3 / f ** 2,
                                         lambda f: np.full_like(f, 1e-22), 0.3e-12,
                                         open_loop_gain=stub)
     parts = [figures[name] for name in ("oscillator", "pump", "edges", "resistor")]
     assert figures["total"] == pytest.approx(math.sqrt(sum(x * x for x in parts)), rel=1e-6)
     assert 0 < figures["edges"] <= 0.3e-12 * 1.3
+
+
+# BENCH MEASUREMENTS
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import noise_blocks  # noqa: E402
+
+F_TANK = 6.3e9
+
+
+def kicked_wave(kick_times, steps, drift=6e14, stop=None):
+    """Sine at F_TANK with a frequency ramp (Hz/s) and a phase step (rad) at each kick time."""
+    stop = stop or kick_times[-1] + 1.2e-9
+    t = np.arange(0, stop, 2e-12)
+    theta = 2 * math.pi * (F_TANK * t + 0.5 * drift * t ** 2)
+    for at, step in zip(kick_times, steps):
+        theta += np.where(t > at, step, 0.0)
+    return t, np.sin(theta)
+
+
+def test_kick_shift_reads_a_delay_under_drift():
+    t_kick = 5.013e-9
+    t, v = kicked_wave([t_kick], [-0.05])
+    times, index, falling = noise_blocks.crossing_index(t, v)
+    shift, period, _ = noise_blocks.kick_shift(times, index, falling, t_kick)
+    assert shift == pytest.approx(0.05 / (2 * math.pi * F_TANK), rel=0.02)
+    assert period == pytest.approx(1 / F_TANK, rel=1e-3)
+
+
+def cosine_steps(times, charges, peak, gain=1.0, drift=6e14):
+    """Phase steps of a cosine sensitivity, each read at the phase left by the steps before it."""
+    gain = np.broadcast_to(gain, charges.shape)
+    steps = []
+    for at, charge, factor in zip(times, charges, gain):
+        phase = F_TANK * at + 0.5 * drift * at ** 2 + sum(steps) / (2 * math.pi)
+        steps.append(factor * peak * charge * math.cos(2 * math.pi * phase))
+    return steps
+
+
+def test_sensitivity_recovers_a_cosine_isf():
+    times, charges = noise_blocks.kick_plan(F_TANK)
+    peak = 2e12
+    t, v = kicked_wave(times, cosine_steps(times, charges, peak))
+    found = noise_blocks.sensitivity({"time": t, "vd": v}, times, charges)
+    grid = np.arange(64) / 64
+    assert found["fit"](grid) == pytest.approx(peak * np.cos(2 * math.pi * grid), abs=0.02 * peak)
+    assert found["nonlinearity"] < 0.02
+    assert found["floor"] < 0.02
+
+
+def test_sensitivity_flags_a_compressed_large_kick():
+    times, charges = noise_blocks.kick_plan(F_TANK)
+    gain = np.where(charges > noise_blocks.KICK_CHARGE, 0.7, 1.0)
+    t, v = kicked_wave(times, cosine_steps(times, charges, 2e12, gain))
+    found = noise_blocks.sensitivity({"time": t, "vd": v}, times, charges)
+    assert found["nonlinearity"] > noise_blocks.LINEARITY_LIMIT
+
+
+def test_spectrum_parts_split_floor_flicker_and_harmonics():
+    f = np.logspace(3, 10.5, 61)
+    density = 1e-22 + 1e-16 / f + 1e-23 * (f > 1e9)
+    near, floor, flicker = noise_blocks.spectrum_parts(f, density, 6.4e9, 4)
+    assert floor == pytest.approx(1e-22, rel=0.02)
+    assert flicker == pytest.approx(1e-16, rel=0.02)
+    assert near[0] == pytest.approx(1.1e-22, rel=0.01)
+    with pytest.raises(noise_blocks.NoiseBenchError):
+        noise_blocks.spectrum_parts(f[f < 1e10], density[f < 1e10], 6.4e9, 4)
+    with pytest.raises(noise_blocks.NoiseBenchError):
+        noise_blocks.spectrum_parts(f, -density, 6.4e9, 4)
+
+
+def test_pump_density_scales_white_and_flicker_apart():
+    f = np.logspace(2, 9, 36)
+    scaled, white, flicker = noise_blocks.pump_density(f, 1e-22 + 1e-17 / f, 0.1)
+    assert white == pytest.approx(1e-22, rel=0.02)
+    assert flicker == pytest.approx(1e-17, rel=0.02)
+    assert scaled(1e5) == pytest.approx(1e-23 + 1e-19 / 1e5, rel=0.02)
+
+
+def test_slope_of_a_ramp():
+    t = np.linspace(0, 200e-12, 201)
+    v = np.clip((t - 50e-12) * 12e9, 0, 1.2)
+    assert noise_blocks.slope(t, v, 0.6) == pytest.approx(12e9, rel=1e-3)
+    with pytest.raises(noise_blocks.NoiseBenchError):
+        noise_blocks.slope(t, v, 1.5)
+
+
+def test_on_cycle_wraps_around():
+    values = np.array([0.0, 1.0, 2.0, 1.0])
+    assert noise_blocks.on_cycle(values, 8) == pytest.approx([0, 0.5, 1, 1.5, 2, 1.5, 1, 0.5])
