@@ -4,7 +4,7 @@ import math
 import os
 import re
 import sys
-import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -86,7 +86,7 @@ def tank(corner, code, vc, held_vc):
     The series sources are 0 V in the transient. In the noise runs they hold the windings at one
     bias point of the cycle, and at AC they are shorts, so the tank network is unchanged.
     """
-    extra = " ".join("0" for _ in xfmr_ports(corner)[4:])
+    coil = ["xcoil", "pc", "n", "spc", "sn"] + ["0"] * (len(xfmr_ports(corner)) - 4) + ["xfmr", "k=0.6"]
     lines = [ngrun.head(corner, "* loaded tank of the oscillator"),
              ".param vdp=0 vds=0",
              "vdd vdd 0 {vdd}",
@@ -94,7 +94,7 @@ def tank(corner, code, vc, held_vc):
              "xcore vdd 0 p n sp sn vc ibc ibt bank2 bank1 bank0 en vco_core",
              "vpb p pc dc {vdp}",
              "vsb sp spc dc {vds}",
-             f"xcoil pc n spc sn {extra} xfmr k=0.6".replace("  ", " "),
+             " ".join(coil),
              # The stages behind these two change the tank frequency by under 0.01 % and cost
              # more than half the run time, so their inputs are replaced by capacitors.
              "xfbcml vdd 0 p n c2p c2n ib_fbdiv en div_cml2",
@@ -331,7 +331,6 @@ def pump_deck(corner, vc, trim):
         lines.append(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1")
     lines += [".options rshunt=1e10",
               *ngrun.CONTROL,
-              "op", "let i_net = i(vvc)", "print i_net",
               f"noise v(isense) vvc {PUMP_FREQUENCIES}",
               "setplot noise1", "wrdata pump_noise.txt onoise_spectrum",
               "quit", ".endc", ".end", ""]
@@ -424,7 +423,7 @@ def edge_deck(corner, fref):
     lines += [".options method=trap",
               *ngrun.CONTROL,
               f"tran 2p {1e-9 + 2.2 * period:.4g} 0 2p",
-              "wrdata edges.txt v(ref_in) v(fb_clk) v(ref) v(fb)",
+              "wrdata edges.txt v(ref_in) v(fb_clk)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -449,8 +448,6 @@ def children_cpu():
 
 def estimate(corner, params, code, vc, trim, fref):
     """Jitter and phase noise of the loop at one operating point, from block noise at this corner."""
-    from concurrent.futures import ThreadPoolExecutor
-
     folder = Path(corner["dir"])
     cpu = children_cpu()
 
@@ -463,7 +460,7 @@ def estimate(corner, params, code, vc, trim, fref):
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         kicked = pool.submit(kick_run)
-        pump_log = ngrun.run(folder, "noise_pump", pump_deck(corner, vc, trim))
+        ngrun.run(folder, "noise_pump", pump_deck(corner, vc, trim))
         refbuf_log = ngrun.run(folder, "noise_refbuf", edge_noise_decks(corner, 0.0)["refbuf"])
         ngrun.run(folder, "noise_edges", edge_deck(corner, fref))
         times, charges = kicked.result()
