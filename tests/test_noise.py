@@ -251,3 +251,23 @@ def test_slope_of_a_ramp():
 def test_on_cycle_wraps_around():
     values = np.array([0.0, 1.0, 2.0, 1.0])
     assert noise_blocks.on_cycle(values, 8) == pytest.approx([0, 0.5, 1, 1.5, 2, 1.5, 1, 0.5])
+
+
+# PLOT
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import plot_noise  # noqa: E402
+
+
+def test_plot_writes_a_png_and_refuses_a_short_table(tmp_path):
+    columns = ["f_hz", "free_running", "oscillator", "pump", "edges", "resistor", "total"]
+    rows = [",".join(columns)] + [f"{f:g}," + ",".join(["-120"] * 6) for f in (1e4, 1e6, 4e7)]
+    table = tmp_path / "table.csv"
+    table.write_text("\n".join(rows) + "\n")
+    image = tmp_path / "out.png"
+    plot_noise.main(str(table), str(image))
+    assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    table.write_text("f_hz,total\n1e4,-120\n1e6,-120\n")
+    with pytest.raises(SystemExit):
+        plot_noise.main(str(table), str(image))
