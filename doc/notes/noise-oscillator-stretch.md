@@ -1,14 +1,15 @@
 # Oscillator phase noise misses the stretch row
 
 The free-running oscillator's phase noise estimate is −103.4 dBc/Hz at 1 MHz at the typical corner,
-against the stretch row's −110 dBc/Hz. The row gates nothing, and the jitter row is met with
-margin (0.30 ps against 1.5 ps), but the shortfall of about 7 dB has a clear cause.
+against the stretch row's −110 dBc/Hz. The row gates nothing, and the jitter estimate stays well
+inside its row (0.30 ps against 1.5 ps in the same run), but the shortfall of about 7 dB has a
+clear cause.
 
 ## Cause
 
 The tank's noise current near the carrier is 34 pA/√Hz, where the loss of the primary alone
-(about 320 Ω across the tank at the coupled Q of 11.7) would give about 7 pA/√Hz. A `.noise` of the loaded tank
-with the per-device breakdown, over 6.25 to 6.35 GHz, splits it as follows.
+(about 320 Ω across the tank at the coupled Q of 11.7) would give about 7 pA/√Hz. A `.noise` of
+the loaded tank with the per-device breakdown, over 6.25 to 6.35 GHz, splits it as follows.
 
 | group | at the zero crossing | at the peak |
 |---|---|---|
