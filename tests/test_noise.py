@@ -248,6 +248,17 @@ def test_slope_of_a_ramp():
         noise_blocks.slope(t, v, 1.5)
 
 
+def test_coil_ports_follow_the_model(tmp_path):
+    (tmp_path / "spice").mkdir()
+    model_file = tmp_path / "spice" / "xfmr.spice"
+    model_file.write_text(".subckt xfmr p n sp sn vss k=0.6\n.ends xfmr\n")
+    corner = {"root": tmp_path, "header": "h.spice", "netlist": "n.spice", "vdd": 1.2}
+    assert "xcoil pc n spc sn 0 xfmr k=0.6" in noise_blocks.tank(corner, 3, 0.5, held_vc=True)
+    model_file.write_text(".subckt xfmr a b c d\n.ends xfmr\n")
+    with pytest.raises(noise_blocks.NoiseBenchError):
+        noise_blocks.tank(corner, 3, 0.5, held_vc=True)
+
+
 def test_on_cycle_wraps_around():
     values = np.array([0.0, 1.0, 2.0, 1.0])
     assert noise_blocks.on_cycle(values, 8) == pytest.approx([0, 0.5, 1, 1.5, 2, 1.5, 1, 0.5])
