@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 N 0 -300 0 -230 {}
-N 0 -170 0 100 {}
-N 0 100 0 130 {}
-N 80 100 80 130 {}
+N 0 -170 0 160 {}
+N 0 160 0 190 {}
+N 80 160 80 190 {}
 N 150 -300 150 -270 {}
 N 250 -300 250 -270 {}
 N 520 -300 520 -260 {}
 N 620 -300 620 -260 {}
 N 520 -200 570 -200 {}
 N 570 -200 620 -200 {}
-N 520 60 520 100 {}
-N 620 60 620 100 {}
+N 520 60 520 160 {}
+N 620 60 620 160 {}
 N 520 0 570 0 {}
 N 570 0 620 0 {}
 N 570 -200 570 -140 {}
@@ -35,8 +35,8 @@ N 970 -300 970 -260 {}
 N 1070 -300 1070 -260 {}
 N 970 -200 1020 -200 {}
 N 1020 -200 1070 -200 {}
-N 970 60 970 100 {}
-N 1070 60 1070 100 {}
+N 970 60 970 160 {}
+N 1070 60 1070 160 {}
 N 970 0 1020 0 {}
 N 1020 0 1070 0 {}
 N 1020 -200 1020 -140 {}
@@ -56,8 +56,8 @@ N 1420 -300 1420 -260 {}
 N 1520 -300 1520 -260 {}
 N 1420 -200 1470 -200 {}
 N 1470 -200 1520 -200 {}
-N 1420 60 1420 100 {}
-N 1520 60 1520 100 {}
+N 1420 60 1420 160 {}
+N 1520 60 1520 160 {}
 N 1420 0 1470 0 {}
 N 1470 0 1520 0 {}
 N 1470 -200 1470 -140 {}
@@ -82,35 +82,35 @@ N 620 -300 970 -300 {}
 N 970 -300 1070 -300 {}
 N 1070 -300 1420 -300 {}
 N 1420 -300 1520 -300 {}
-N 0 100 80 100 {}
-N 80 100 200 100 {}
-N 200 100 520 100 {}
-N 520 100 620 100 {}
-N 620 100 970 100 {}
-N 970 100 1070 100 {}
-N 1070 100 1420 100 {}
-N 1420 100 1520 100 {}
+N 0 160 80 160 {}
+N 80 160 200 160 {}
+N 200 160 520 160 {}
+N 520 160 620 160 {}
+N 620 160 970 160 {}
+N 970 160 1070 160 {}
+N 1070 160 1420 160 {}
+N 1420 160 1520 160 {}
 C {iopin.sym} -400 -460 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -430 0 0 {name=p2 lab=vss}
 T {FILTER} -200 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -300 0 1 {name=p3 lab=vc}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=1e-6 l=116.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {R1 30 kOhm} 30 -215 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=C1 model=cap_cmim w=58.8e-6 l=58.8e-6 spiceprefix=X m=1}
-T {C1 5.2 pF} 30 145 0 0 0.3 0.3 {}
-C {lab_pin.sym} 0 190 0 0 {name=l1 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 160 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 80 190 0 0 {name=l2 lab=vss}
-C {lab_wire.sym} 200 100 0 0 {name=l3 lab=vz}
+C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=C1 model=cap_cmim w=58.8e-6 l=58.8e-6 spiceprefix=X m=1}
+T {C1 5.2 pF} -110 205 0 0 0.3 0.3 {}
+C {lab_pin.sym} 0 250 0 0 {name=l1 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 80 220 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 80 250 0 0 {name=l2 lab=vss}
+C {lab_wire.sym} 200 160 0 0 {name=l3 lab=vz}
 C {sg13g2_pr/cap_cmim.sym} 150 -240 0 0 {name=C2 model=cap_cmim w=5.75e-6 l=5.75e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 150 -210 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 250 -240 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 250 -210 0 0 {name=l5 lab=vss}
-T {C2 50 fF: the pump, oscillator and presets} 130 -400 0 0 0.25 0.25 {}
-T {add about 0.2 pF on vc} 130 -380 0 0 0.25 0.25 {}
+T {C2 is only 50 fF because the pump, the oscillator} 130 -400 0 0 0.25 0.25 {}
+T {and the preset gates add about 0.2 pF on vc} 130 -380 0 0 0.25 0.25 {}
 T {PRESETS} 400 -560 0 0 0.4 0.4 {}
 T {each preset also drives C1's node, so vc does not jump back on release} 400 -520 0 0 0.25 0.25 {}
-T {p twice n: both gates conduct at vpre_mid at 1.14 V and 125 C} 400 -495 0 0 0.25 0.25 {}
+T {p twice n so that both gates conduct at vpre_mid at 1.14 V and 125 C} 400 -495 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -230 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -230 0 1 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
