@@ -39,29 +39,57 @@ nodes do not move when they are switched.
 
 ## Results
 
-The development testbench holds vc with a source, sweeps it from 0 V to vdd with UP held on and then
-with DN held on, and feeds ib from an ideal 50 uA source. Mismatch is the source minus the sink over
-their mean. The supply current includes the 50 uA of ib. It is the same with UP held on and with both
-sides idle, because the class A stage takes what the dump does not.
+With the loop filter rescaled for the measured oscillator gain, trim uses codes 10 to 31 (see the
+note on that rescale). The development testbench feeds ib from the bias cell, holds vc with a
+source, sweeps it from 0 V to vdd with UP held on and then with DN held on, and repeats this at every
+code from 10 to 31. Mismatch is the source minus the sink over their mean. Linearity is each current
+against its code times the unit, where the unit is the current at code 31 over 31 at the same vc and
+on the same side. The dump offset is the dump node minus vc with one side held on, so that the other
+side's whole current flows through the dump.
 
-| corner | code | sink at vc_min, mid, vc_max (uA) | mismatch (%) | source at 0 V (uA) | sink at vdd (uA) | supply (uA) |
-|---|---|---|---|---|---|---|
-| tt | 12 | 70.6, 75.1, 75.8 | 0.13, 0.08, 0.20 | 74.2 | 76.0 | 702 |
-| tt | 21 | 123.2, 130.8, 132.0 | 0.10, 0.05, 0.16 | 125.6 | 132.4 | 813 |
-| tt | 31 | 181.3, 192.2, 193.9 | 0.08, 0.03, 0.12 | 182.1 | 194.5 | 936 |
-| slow | 12 | 68.9, 73.6, 74.0 | 0.25, 0.06, 0.28 | 68.5 | 74.1 | 674 |
-| slow | 21 | 119.5, 128.0, 128.8 | 0.17, 0.04, 0.24 | 114.7 | 129.1 | 783 |
-| slow | 31 | 174.4, 187.8, 189.1 | 0.11, 0.02, 0.21 | 164.1 | 189.6 | 903 |
-| fast | 12 | 71.3, 76.8, 78.3 | 0.17, 0.14, 0.21 | 76.4 | 78.5 | 732 |
-| fast | 21 | 124.5, 133.9, 136.4 | 0.14, 0.11, 0.17 | 128.9 | 136.8 | 846 |
-| fast | 31 | 183.3, 196.9, 200.3 | 0.12, 0.08, 0.14 | 187.0 | 201.0 | 972 |
+| corner | unit at vc_min, mid, vc_max (uA) | linearity, worst (%) | mismatch, worst (%) | dump offset, worst (mV) | supply at codes 10 and 31 (uA) |
+|---|---|---|---|---|---|
+| tt | 5.84, 6.19, 6.25 | 1.2 | 0.21 | 2.5 | 626, 885 |
+| slow | 4.82, 5.13, 5.16 | 1.5 | 0.32 | 8.2 | 515, 729 |
+| fast | 7.00, 7.49, 7.60 | 1.2 | 0.22 | 1.5 | 764, 1077 |
 
-With en low the pump delivers under 0.1 uA and draws under 0.2 uA at every corner. A separate run
-at code 31 with either side held on kept the dump within 10 mV of vc from vc_min to vc_max at every
-corner. With both sides idle the net leakage into vc within the window is under 0.1 nA at typical and
-fast and 1.3 nA at the slow corner.
+The worst dump offset is at code 31 with DN held on, at every corner. The supply excludes the bias
+cell, which runs from its own source in this testbench. With en low the pump draws under 0.11 uA and
+delivers under 0.09 uA at every corner.
 
-Two further runs were made by hand at the typical corner and are not part of the testbench:
+Sink current (uA) at vc_min, mid and vc_max, from the same runs:
+
+| code | tt | slow | fast |
+|---|---|---|---|
+| 10 | 58.8, 62.6, 63.1 | 48.9, 51.9, 52.2 | 70.4, 75.6, 76.9 |
+| 11 | 64.7, 68.8, 69.4 | 53.7, 57.0, 57.3 | 77.4, 83.1, 84.5 |
+| 12 | 70.5, 75.0, 75.7 | 58.6, 62.2, 62.6 | 84.5, 90.6, 92.2 |
+| 13 | 76.4, 81.2, 82.0 | 63.4, 67.3, 67.7 | 91.5, 98.1, 99.8 |
+| 14 | 82.2, 87.4, 88.2 | 68.2, 72.5, 72.9 | 98.5, 105.6, 107.4 |
+| 15 | 88.1, 93.6, 94.4 | 73.0, 77.6, 78.0 | 105.5, 113.1, 115.0 |
+| 16 | 93.9, 99.8, 100.7 | 77.9, 82.7, 83.2 | 112.5, 120.6, 122.6 |
+| 17 | 99.8, 106.0, 107.0 | 82.7, 87.9, 88.4 | 119.5, 128.1, 130.2 |
+| 18 | 105.6, 112.2, 113.2 | 87.5, 93.0, 93.5 | 126.5, 135.5, 137.8 |
+| 19 | 111.4, 118.3, 119.4 | 92.3, 98.1, 98.7 | 133.5, 143.0, 145.3 |
+| 20 | 117.3, 124.5, 125.7 | 97.1, 103.2, 103.8 | 140.5, 150.5, 152.9 |
+| 21 | 123.1, 130.7, 131.9 | 101.9, 108.3, 109.0 | 147.4, 157.9, 160.5 |
+| 22 | 128.9, 136.8, 138.1 | 106.7, 113.4, 114.1 | 154.4, 165.4, 168.0 |
+| 23 | 134.7, 143.0, 144.2 | 111.4, 118.5, 119.2 | 161.4, 172.8, 175.6 |
+| 24 | 140.5, 149.1, 150.5 | 116.2, 123.6, 124.4 | 168.4, 180.2, 183.1 |
+| 25 | 146.3, 155.3, 156.7 | 121.0, 128.6, 129.5 | 175.3, 187.7, 190.6 |
+| 26 | 152.2, 161.4, 162.8 | 125.7, 133.7, 134.6 | 182.3, 195.1, 198.2 |
+| 27 | 158.0, 167.5, 169.0 | 130.5, 138.8, 139.7 | 189.3, 202.5, 205.7 |
+| 28 | 163.8, 173.7, 175.2 | 135.2, 143.9, 144.8 | 196.2, 209.9, 213.2 |
+| 29 | 169.5, 179.8, 181.4 | 139.9, 148.9, 149.9 | 203.2, 217.3, 220.7 |
+| 30 | 175.3, 185.9, 187.5 | 144.6, 154.0, 155.0 | 210.1, 224.7, 228.2 |
+| 31 | 181.1, 192.0, 193.7 | 149.3, 159.0, 160.1 | 217.1, 232.1, 235.6 |
+
+The source current differs from the sink by the mismatch above. At vc = 0 V the source still
+delivers 50.5 uA at code 10 (slow) and 143 to 220 uA at code 31, so the pump can pull a collapsed vc
+back into the window.
+
+Two further runs were made by hand at the typical corner, on the earlier testbench with an ideal
+50 uA ib, and are not part of the testbench:
 
 - Twenty mismatch samples (mos_tt_mismatch, seeds 1 to 20, code 21) gave a worst mismatch of 2.3 %
   and a spread of about 1.1 % rms, the same at vc_min, mid and vc_max.
@@ -72,6 +100,8 @@ Two further runs were made by hand at the typical corner and are not part of the
 
 ## Testbench
 
-benches/dev/cp.sp is a plain ngspice deck. Run it from a scratch folder that holds the kit's
-.spiceinit, with PDK=ihp-sg13g2 set, after `make netlist`. The slow and fast corners are run by
-changing the .lib lines, `.param vdd` and `.temp`.
+benches/dev/cp.sp is a plain ngspice deck at the typical corner. benches/dev/cp_corners.sh runs it
+at tt, slow and fast after `make netlist`, each in its own folder under build/dev, by changing the
+.lib lines, the supply and the temperature. It stops on any error or failed measure in the log and
+prints the lines that the tables above come from. The tables come from the run of commit f7cd700,
+on the schematic.
