@@ -88,11 +88,21 @@ The source current differs from the sink by the mismatch above. At vc = 0 V the 
 delivers 50.5 uA at code 10 (slow) and 143 to 220 uA at code 31, so the pump can pull a collapsed vc
 back into the window.
 
+With the kit's mismatch models at tt (mos_tt_mismatch, seeds 1 to 20, benches/dev/cp_mismatch.sh,
+commit f7cd700), the mismatch stays within 0.25 % of its own value from vc_min to vc_max in every
+sample:
+
+| code | worst mismatch (%) | spread at mid vc, rms (%) |
+|---|---|---|
+| 10 | 2.74 | 1.17 |
+| 21 | 1.82 | 1.00 |
+| 31 | 1.34 | 0.79 |
+
 Two further runs were made by hand at the typical corner, on the earlier testbench with an ideal
 50 uA ib, and are not part of the testbench:
 
-- Twenty mismatch samples (mos_tt_mismatch, seeds 1 to 20, code 21) gave a worst mismatch of 2.3 %
-  and a spread of about 1.1 % rms, the same at vc_min, mid and vc_max.
+- Twenty mismatch samples at code 21 gave a worst mismatch of 2.3 % and a spread of about 1.1 %
+  rms, the same at vc_min, mid and vc_max.
 - A transient with UP pulses of 0.40 ns and DN pulses of 0.45 ns every 5 ns put 6.4 to
   7.2 fC a cycle on vc at 0.575, 0.32 and 0.82 V, against 6.5 fC from the 50 ps difference alone. After vc steps of 0.25 V and 0.5 V in 1 ns
   the replica node settled in about 20 ns without ringing and the source gate moved by 2.3 mV peak to
@@ -104,4 +114,5 @@ benches/dev/cp.sp is a plain ngspice deck at the typical corner. benches/dev/cp_
 at tt, slow and fast after `make netlist`, each in its own folder under build/dev, by changing the
 .lib lines, the supply and the temperature. It stops on any error or failed measure in the log and
 prints the lines that the tables above come from. The tables come from the run of commit f7cd700,
-on the schematic.
+on the schematic. benches/dev/cp_mismatch.sh runs the same deck with the mismatch models, one
+ngspice process for each seed and code, because the kit draws its mismatch when the deck is read.
