@@ -13,7 +13,7 @@ the filter to vpre_lo, vpre_mid or vpre_hi from the bias ladder before the loop 
 The values were scaled from the first cut (12 kOhm, 13 pF, 0.6 pF) by 2.5 so that the pump
 codes that trim needs for the measured oscillator gain stay inside 10 to 31. The note on the filter
 rescaled for the measured gain gives the reasons and the trade. Most of the shunt capacitance on vc
-is the load of the blocks on it, so C2 is drawn small and the total (0.24 to 0.27 pF) keeps the
+is the load of the blocks on it, so C2 is drawn small and the total (0.24 to 0.28 pF) keeps the
 first cut's pole and ratio to C1.
 
 | quantity | tt | slow | fast |

@@ -36,7 +36,7 @@ below the table.
 | R1 | 12.0 kOhm (rppd 1 um × 46.44 um) | 30.0 kOhm (rppd 1 um × 116.5 um) |
 | C1 | 13.0 pF (four cmim of 46.5 um) | 5.20 pF (one cmim of 58.8 um) |
 | C2 drawn | 0.603 pF | 50 fF |
-| C2 in total, with the load on vc | 0.80 to 0.83 pF | 0.24 to 0.27 pF |
+| C2 in total, with the load on vc | 0.79 to 0.89 pF | 0.24 to 0.28 pF |
 
 Note that the pump, the oscillator and the preset gates put 0.19 to 0.22 pF on vc (see the note on the
 loop filter). The first cut therefore had about 0.8 pF on vc, the value that the plan's review found short
