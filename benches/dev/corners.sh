@@ -1,7 +1,9 @@
 #!/bin/sh
-# Runs benches/dev/cp.sp at tt, slow and fast from build/dev/cp_CORNER; run after make netlist.
+# Runs a development deck (cp or lpf) at tt, slow and fast from build/dev/DECK_CORNER; run after make netlist.
 set -e
 root=$(cd "$(dirname "$0")/../.." && pwd)
+deck=${1:?usage: corners.sh cp|lpf [tt] [slow] [fast]}
+shift
 
 for corner in ${*:-tt slow fast}; do
   case $corner in
@@ -10,7 +12,7 @@ for corner in ${*:-tt slow fast}; do
     fast) mos=mos_ff res=res_bcs cap=cap_bcs vdd=1.26 temp=-40 ;;
     *) echo "unknown corner $corner" >&2; exit 1 ;;
   esac
-  run=$root/build/dev/cp_$corner
+  run=$root/build/dev/${deck}_$corner
   mkdir -p "$run"
   cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
   sed -e "s|cornerMOSlv.lib mos_tt|cornerMOSlv.lib $mos|" \
@@ -19,14 +21,14 @@ for corner in ${*:-tt slow fast}; do
       -e "s|^.param vdd=1.2 |.param vdd=$vdd |" \
       -e "s|^.temp 27|.temp $temp|" \
       -e "s|\.\./\.\./build/|$root/build/|" \
-      "$root/benches/dev/cp.sp" > "$run/cp.sp"
-  (cd "$run" && PDK=ihp-sg13g2 ngspice -b cp.sp > cp.log 2>&1)
+      "$root/benches/dev/$deck.sp" > "$run/$deck.sp"
+  (cd "$run" && PDK=ihp-sg13g2 ngspice -b $deck.sp > $deck.log 2>&1)
 
   # a failed measure or a missing vector must not pass quietly
-  if grep -Eiq "error|no such vector|failed|aborted" "$run/cp.log"; then
-    grep -Ei "error|no such vector|failed|aborted" "$run/cp.log" | head -5 >&2
+  if grep -Eiq "error|no such vector|failed|aborted" "$run/$deck.log"; then
+    grep -Ei "error|no such vector|failed|aborted" "$run/$deck.log" | head -5 >&2
     exit 1
   fi
   echo "== $corner"
-  grep -E "^(code|unit_ua|linearity|mismatch|dump_worst|disabled)" "$run/cp.log"
+  grep -E "^(code|unit_ua|linearity|mismatch|dump_worst|disabled|from|release)" "$run/$deck.log"
 done

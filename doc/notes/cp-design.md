@@ -110,8 +110,8 @@ Two further runs were made by hand at the typical corner, on the earlier testben
 
 ## Testbench
 
-benches/dev/cp.sp is a plain ngspice deck at the typical corner. benches/dev/cp_corners.sh runs it
-at tt, slow and fast after `make netlist`, each in its own folder under build/dev, by changing the
+benches/dev/cp.sp is a plain ngspice deck at the typical corner. `benches/dev/corners.sh cp` runs
+it at tt, slow and fast after `make netlist`, each in its own folder under build/dev, by changing the
 .lib lines, the supply and the temperature. It stops on any error or failed measure in the log and
 prints the lines that the tables above come from. The tables come from the run of commit f7cd700,
 on the schematic. benches/dev/cp_mismatch.sh runs the same deck with the mismatch models, one

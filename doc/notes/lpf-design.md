@@ -41,24 +41,26 @@ filter is released.
 
 ## Results
 
-The preset times below were measured on the first cut's filter (C1 13 pF) with a hand-run
-testbench, presets from ideal sources and pre_mid asserted with the filter at a rail. They have not
-been rerun on the rescaled filter. C1 is now 2.5 times smaller, so the settling through the same
-gates should be shorter.
+The development testbench drives each filter's presets from its own bias cell, loads vc with
+0.2 pF for the pump and the oscillator, starts the filter at 0 V or at vdd and asserts pre_mid. The
+time is from the select edge until vc and the C1 node stay within 5 mV of the unloaded vpre_mid.
 
-| corner | from | vc within 5 mV of vpre_mid | C1 node within 5 mV |
-|---|---|---|---|
-| slow | 0 V | 78 ns | 98 ns |
-| slow | 1.14 V | 79 ns | 100 ns |
-| fast | 0 V | 19 ns | 28 ns |
-| fast | 1.26 V | 23 ns | 33 ns |
+| corner | vpre_mid (V) | from 0 V, vc and C1 node (ns) | from vdd, vc and C1 node (ns) | vc move on release (mV) |
+|---|---|---|---|---|
+| tt | 0.576 | 804, 808 | 821, 825 | 0.27 |
+| slow | 0.547 | 979, 985 | 1011, 1017 | 0.35 |
+| fast | 0.605 | 652, 654 | 664, 666 | 0.26 |
 
-Times are from the select edge. With all selects low, vc at 0.85 V and vpre_lo at 0.35 V, the
-first cut's vc drifted by 0.11 mV in 1.9 us at the slow corner, a leakage of about 0.8 nA. With the
-smallest pump current in use (49 uA at code 10, slow) that is 0.08 ps of static phase error.
+The ladder sets these times, not the gates. Its output resistance is about 30 kOhm, so vpre_mid
+falls to the filter's voltage when the gates close and then recovers with the whole of C1 on it.
+The first cut's filter took 2.0 us at tt from 0 V on the same testbench. Both are well over the
+0.3 us that the lock-time budget allows for the preset (see the note on presets that settle through
+the bias ladder).
 
-Note that the bias ladder's output resistance adds to the gate's. To stay inside 0.3 us from a
-rail, the ladder plus the C1 gate must stay under about 9 kOhm (six time constants with 5.5 pF).
+With all selects low, vc at 0.85 V and vpre_lo at 0.35 V, the first cut's vc drifted by 0.11 mV in
+1.9 us at the slow corner, a leakage of about 0.8 nA. With the smallest pump current in use (49 uA
+at code 10, slow) that is 0.08 ps of static phase error. This leakage run was not repeated on the
+rescaled filter, whose gates are the same.
 
 The load on vc was read from AC runs at 10 MHz with vc at 0.30 and 0.85 V. benches/dev/vc_load.sp
 holds the pump idling at code 21, fed by the bias cell, and the oscillator core with its transformer
@@ -67,3 +69,10 @@ amplifier behind its 50 kOhm sense resistor, and the oscillator takes 30 to 37 f
 gates with the 20 fF wire load add 25 to 30 fF, read in a scratch copy of the same run with R1, C1
 and C2 taken out of the filter netlist. The slow and fast figures come from scratch copies with the
 corner's .lib lines, supply and temperature. The load stays within 0.19 to 0.22 pF at every corner.
+
+## Testbench
+
+benches/dev/lpf.sp is a plain ngspice deck at the typical corner. `benches/dev/corners.sh lpf` runs
+it at tt, slow and fast after `make netlist`, in build/dev/lpf_CORNER, and stops on any error or
+failed measure. The preset times above come from that run on the schematic, and the first cut's
+2.0 us from a scratch copy of the deck with the first cut's netlist.

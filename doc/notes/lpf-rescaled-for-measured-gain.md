@@ -85,7 +85,7 @@ plus 1 ns of loop delay). Phase noise and jitter are estimates.
 
 | figure | command or deck | corner | commit |
 |---|---|---|---|
-| pump currents per code | benches/dev/cp_corners.sh (benches/dev/cp.sp), schematic | tt, slow, fast | f7cd700 |
+| pump currents per code | `benches/dev/corners.sh cp` (benches/dev/cp.sp, then named cp_corners.sh), schematic | tt, slow, fast | f7cd700 |
 | load on vc | benches/dev/vc_load.sp and scratch copies, schematic | tt, slow, fast | f7cd700 |
 | R1 and C1 at the corners | scratch op and AC runs of rppd and cap_cmim alone | tt, slow, fast | none |
 | static phase error | `signoff sim signoff/enklo.toml phase_offset --corner tt --samples 0`, schematic | tt | f7cd700 |
