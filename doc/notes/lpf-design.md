@@ -74,5 +74,5 @@ corner's .lib lines, supply and temperature. The load stays within 0.19 to 0.22 
 
 benches/dev/lpf.sp is a plain ngspice deck at the typical corner. `benches/dev/corners.sh lpf` runs
 it at tt, slow and fast after `make netlist`, in build/dev/lpf_CORNER, and stops on any error or
-failed measure. The preset times above come from that run on the schematic, and the first cut's
+failed measure. The preset times above come from that run on the schematic (commit 19b5b4d), and the first cut's
 2.0 us from a scratch copy of the deck with the first cut's netlist.
