@@ -14,7 +14,7 @@ The values were scaled from the first cut (12 kOhm, 13 pF, 0.6 pF) by 2.5 so tha
 codes that trim needs for the measured oscillator gain stay inside 10 to 31. The note on the filter
 rescaled for the measured gain gives the reasons and the trade. Most of the shunt capacitance on vc
 is the load of the blocks on it, so C2 is drawn small and the total (0.24 to 0.28 pF) keeps the
-first cut's pole and ratio to C1.
+plan's pole and ratio to C1.
 
 | quantity | tt | slow | fast |
 |---|---|---|---|
@@ -25,8 +25,8 @@ first cut's pole and ratio to C1.
 
 The zero capacitor C1 sits behind R1, so a switch on vc alone would settle vc at once and leave C1
 to follow with R1·C1 = 156 ns. On release, vc would then jump towards the voltage left on C1. Each
-preset therefore closes two transmission gates: one on the C1 node (4 um n, 8 um p), which sets the
-settling time, and a small one on vc (1 um n, 2 um p). The gates are driven by pre_lo, pre_mid or
+preset therefore closes two transmission gates: one on the C1 node (4 um n, 8 um p) and a small one
+on vc (1 um n, 2 um p). The gates are driven by pre_lo, pre_mid or
 pre_hi and a local inverter for the PMOS gate. The selects are one-hot, and with all three low the
 filter is released.
 
@@ -74,5 +74,5 @@ corner's .lib lines, supply and temperature. The load stays within 0.19 to 0.22 
 
 benches/dev/lpf.sp is a plain ngspice deck at the typical corner. `benches/dev/corners.sh lpf` runs
 it at tt, slow and fast after `make netlist`, in build/dev/lpf_CORNER, and stops on any error or
-failed measure. The preset times above come from that run on the schematic (commit 19b5b4d), and the first cut's
-2.0 us from a scratch copy of the deck with the first cut's netlist.
+failed measure. The preset times above come from that run on the schematic (commit 19b5b4d), and
+the first cut's 2.0 us from a scratch copy of the deck with the first cut's netlist.
