@@ -79,6 +79,9 @@ plus 1 ns of loop delay). Phase noise and jitter are estimates.
   not simulated, and the loop model's jitter row must carry it.
 - The ripple on vc per unit of mismatch rises with the smaller total C2. The reference spur went
   from −64.6 dBc (first cut, code 31) to −52.3 to −54.6 dBc at the codes in use, against −40 dBc.
+- The switches' gate charge rings vc by 22 to 28 mV on the smaller C2, which moves the closed
+  loop's static phase error to about 13 ps at tt and code 14 (see the note on the static phase
+  error from the ripple). This is a simulated figure, not an estimate.
 - C1 takes 3460 um² of cmim in place of 8650 um².
 
 ## Runs
