@@ -61,9 +61,10 @@ its mid-window value (see the pump note), which lowers fc by as much for a lock 
 
 ## What the rescale costs
 
-All figures in this section are hand estimates from a continuous-time loop with the filter values
-above, the measured load on vc and a delay of 3.5 ns (half a reference period for the PFD's sampling
-plus 1 ns of loop delay). Phase noise and jitter are estimates.
+The margin and noise figures below are hand estimates from a continuous-time loop with the filter
+values above, the measured load on vc and a delay of 3.5 ns (half a reference period for the PFD's
+sampling plus 1 ns of loop delay). Jitter figures are estimates. The spur and the offset come from
+simulations of the schematic.
 
 - Phase margin is 58.6 to 60.9 ° at 4 MHz and 58.8 to 59.4 ° at 5 MHz over the three corners'
   passives. The lowest is at fast, where R1·C1 is smallest. This delay model reads about 2 ° above
@@ -81,7 +82,7 @@ plus 1 ns of loop delay). Phase noise and jitter are estimates.
   from −64.6 dBc (first cut, code 31) to −52.3 to −54.6 dBc at the codes in use, against −40 dBc.
 - The switches' gate charge rings vc by 22 to 28 mV on the smaller C2, which moves the closed
   loop's static phase error to about 13 ps at tt and code 14 (see the note on the static phase
-  error from the ripple). This is a simulated figure, not an estimate.
+  error from the ripple).
 - C1 takes 3460 um² of cmim in place of 8650 um².
 
 ## Runs
