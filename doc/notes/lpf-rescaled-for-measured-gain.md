@@ -106,3 +106,16 @@ uncommitted edit of CODE in benches/phase_offset.py, which ref_spur imports.
 Code 14 is the code that trim picks at slow for the −323 MHz/V that ref_spur measures at its lock
 point. The spur does not scale with the code, because most of the ripple is the switches' charge
 rather than the net charge of the mismatch.
+
+loop_tran was run once at tt with a local, uncommitted edit of its trim rule to the target above
+(PUMP_GAIN = 6.25e-6 × 4.329e9 and codes 10 to 31), at commit 69a9696 on the schematic. It chose
+code 14 for −300.5 MHz/V and measured 88.0 uA of sink and 88.1 uA of source current there.
+
+| figure | first cut (commit 3709374, code 31) | rescaled (code 14) |
+|---|---|---|
+| locked, settling run | 1 | 1 |
+| first phase error, settling time to 2 % | 153 ps, 0.42 us | 152 ps, 0.46 us |
+| locked offset, spread, vc drift over 30 cycles | −0.32 ps, 0.08 ps, 0.16 mV | 13.1 ps, 0.04 ps, 0.02 mV |
+| tank cycles per feedback period, transistor run | 32 to 32 | 32 to 32 |
+| phase error over the ten cycles | 50.0 to 34.0 ps | 50.0 to 39.9 ps |
+| power | 24.3 mW | 24.1 mW |
