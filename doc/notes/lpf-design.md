@@ -5,14 +5,28 @@ the filter to vpre_lo, vpre_mid or vpre_hi from the bias ladder before the loop 
 
 | part | device | value at tt |
 |---|---|---|
-| R1 | rppd, w = 1 um, l = 46.44 um | 12.00 kOhm |
-| C1 | four cap_cmim of 46.5 um × 46.5 um | 13.00 pF |
-| C2 | cap_cmim, 20 um × 20 um | 0.603 pF |
+| R1 | rppd, w = 1 um, l = 116.5 um | 30.0 kOhm |
+| C1 | cap_cmim, 58.8 um × 58.8 um | 5.20 pF |
+| C2 | cap_cmim, 5.75 um × 5.75 um | 50 fF |
+| load on vc from the pump, the oscillator and the preset gates | | 0.19 to 0.22 pF |
+
+The values were scaled from the first cut (12 kOhm, 13 pF, 0.6 pF) by 2.5 so that the pump
+codes that trim needs for the measured oscillator gain stay inside 10 to 31. The note on the filter
+rescaled for the measured gain gives the reasons and the trade. Most of the shunt capacitance on vc
+is the load of the blocks on it, so C2 is drawn small and the total (0.24 to 0.28 pF) keeps the
+plan's pole and ratio to C1.
+
+| quantity | tt | slow | fast |
+|---|---|---|---|
+| R1 (kOhm) | 30.0 | 33.7 | 26.8 |
+| C1 (pF) | 5.20 | 5.72 | 4.68 |
+| zero, 1/(2π·R1·C1) (MHz) | 1.02 | 0.83 | 1.27 |
+| pole with the load on vc (MHz) | 21 | 18 | 26 |
 
 The zero capacitor C1 sits behind R1, so a switch on vc alone would settle vc at once and leave C1
 to follow with R1·C1 = 156 ns. On release, vc would then jump towards the voltage left on C1. Each
-preset therefore closes two transmission gates: one on the C1 node (4 um n, 8 um p), which sets the
-settling time, and a small one on vc (1 um n, 2 um p). The gates are driven by pre_lo, pre_mid or
+preset therefore closes two transmission gates: one on the C1 node (4 um n, 8 um p) and a small one
+on vc (1 um n, 2 um p). The gates are driven by pre_lo, pre_mid or
 pre_hi and a local inverter for the PMOS gate. The selects are one-hot, and with all three low the
 filter is released.
 
@@ -27,18 +41,38 @@ filter is released.
 
 ## Results
 
-Hand-run testbench, presets from ideal sources, pre_mid asserted with the filter at a rail:
+The development testbench drives each filter's presets from its own bias cell, loads vc with
+0.2 pF for the pump and the oscillator, starts the filter at 0 V or at vdd and asserts pre_mid. The
+time is from the select edge until vc and the C1 node stay within 5 mV of the unloaded vpre_mid.
 
-| corner | from | vc within 5 mV of vpre_mid | C1 node within 5 mV |
-|---|---|---|---|
-| slow | 0 V | 78 ns | 98 ns |
-| slow | 1.14 V | 79 ns | 100 ns |
-| fast | 0 V | 19 ns | 28 ns |
-| fast | 1.26 V | 23 ns | 33 ns |
+| corner | vpre_mid (V) | from 0 V, vc and C1 node (ns) | from vdd, vc and C1 node (ns) | vc move on release (mV) |
+|---|---|---|---|---|
+| tt | 0.576 | 804, 808 | 821, 825 | 0.27 |
+| slow | 0.547 | 979, 985 | 1011, 1017 | 0.35 |
+| fast | 0.605 | 652, 654 | 664, 666 | 0.26 |
 
-Times are from the select edge. Release moves vc by 0.16 mV. With all selects low, vc at 0.85 V and
-vpre_lo at 0.35 V, vc drifts by 0.11 mV in 1.9 us at the slow corner, a leakage of about 0.8 nA,
-which is 0.03 ps of static phase error with a 130 uA pump.
+The ladder sets these times, not the gates. Its output resistance is about 30 kOhm, so vpre_mid
+falls to the filter's voltage when the gates close and then recovers with the whole of C1 on it.
+The first cut's filter took 2.0 us at tt from 0 V on the same testbench. Both are well over the
+0.3 us that the lock-time budget allows for the preset (see the note on presets that settle through
+the bias ladder).
 
-Note that the bias ladder's output resistance adds to the gate's. To stay inside 0.3 us from a
-rail, the ladder plus the C1 gate must stay under about 4 kOhm (six time constants with 13.6 pF).
+With all selects low, vc at 0.85 V and vpre_lo at 0.35 V, the first cut's vc drifted by 0.11 mV in
+1.9 us at the slow corner, a leakage of about 0.8 nA. With the smallest pump current in use (49 uA
+at code 10, slow) that is 0.08 ps of static phase error. This leakage run was not repeated on the
+rescaled filter, whose gates are the same.
+
+The load on vc was read from AC runs at 10 MHz with vc at 0.30 and 0.85 V. benches/dev/vc_load.sp
+holds the pump idling at code 21, fed by the bias cell, and the oscillator core with its transformer
+model. The pump takes 133 to 155 fF, mostly the inputs of the dump amplifier and of the replica
+amplifier behind its 50 kOhm sense resistor, and the oscillator takes 30 to 37 fF. The filter's own
+gates with the 20 fF wire load add 25 to 30 fF, read in a scratch copy of the same run with R1, C1
+and C2 taken out of the filter netlist. The slow and fast figures come from scratch copies with the
+corner's .lib lines, supply and temperature. The load stays within 0.19 to 0.22 pF at every corner.
+
+## Testbench
+
+benches/dev/lpf.sp is a plain ngspice deck at the typical corner. `benches/dev/corners.sh lpf` runs
+it at tt, slow and fast after `make netlist`, in build/dev/lpf_CORNER, and stops on any error or
+failed measure. The preset times above come from that run on the schematic (commit 19b5b4d), and
+the first cut's 2.0 us from a scratch copy of the deck with the first cut's netlist.
