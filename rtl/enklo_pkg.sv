@@ -24,13 +24,14 @@ package enklo_pkg;
   // TRIM holds pump code times the secant gain d, where d is the frequency spread of the chosen
   // code from vpre_lo to vpre_hi in counts of the K = 160 window scaled to the target
   // (d = 1280 * (f_lo - f_hi) / f_target). For a crossover fc the value is
-  // fc * 2 * pi * N * 1280 * (vpre_hi - vpre_lo) / (R1 * I_lsb * f_target), which is 985 for
-  // 4 MHz, N = 32, 0.45 V, R1 = 12 kohm, I_lsb = 6.25 uA and 6.27 GHz. It scales as
-  // 1 / (R1 * I_lsb) when the pump or the filter changes.
+  // fc * 2 * pi * N * 1280 * (vpre_hi - vpre_lo) / (R1 * I_lsb * f_target), which is 398 for
+  // 4 MHz, N = 32, 0.45 V, R1 = 30 kohm, I_lsb = 6.19 uA and 6.27 GHz. It scales as
+  // 1 / (R1 * I_lsb) when the pump or the filter changes. The pump is linear and its dump stage
+  // holds vc only up to code 31.
   localparam int TRIM_WIDTH     = 12;
-  localparam int TRIM_RESET     = 985;
-  localparam int PUMP_CODE_MIN  = 8;
-  localparam int PUMP_CODE_MAX  = 63;
+  localparam int TRIM_RESET     = 398;
+  localparam int PUMP_CODE_MIN  = 10;
+  localparam int PUMP_CODE_MAX  = 31;
 
   // TUNING WINDOW
   // vc_min and vc_max lie (vpre_lo - vc_min) / (vpre_hi - vpre_lo) = 0.05 / 0.45 beyond the
