@@ -2,8 +2,14 @@
 
 .subckt fbdiv vdd vss inp inn out ib en
 
+* WIRE FROM THE TANK, ESTIMATED
+xwrp inp wp Rparasitic R=3
+xwrn inn wn Rparasitic R=3
+xwcp wp vss cparasitic C=20f
+xwcn wn vss cparasitic C=20f
+
 * CML DIVIDE BY 2 ON THE TANK
-xcml vdd vss inp inn c2p c2n ib en div_cml2
+xcml vdd vss wp wn c2p c2n ib en div_cml2
 
 * TO RAIL-TO-RAIL
 xconv vdd vss c2p c2n ck1 cml2cmos
