@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, "benches")
 import measure  # noqa: E402
+import ngrun  # noqa: E402
 from vco_bands import KICK as KICK_RUNNING, SETTLE as RUN_FROM, STOP as RUN_STOP  # noqa: E402
 from vco_bands import OPTIONS, header, nodesets, run, tank_loads  # noqa: E402
 
@@ -34,7 +35,7 @@ def circuit(held, vc, vcm):
         % (vc, vcm, HOLD if held else 1e12),
         "vsup vdd 0 {vdd}",
         "vctl vc 0 {vcv}",
-        "xcoil p n sp sn xfmr k={kc}",
+        "xcoil p n sp sn 0 xfmr k={kc}",
         "vcm cm 0 {vcm}",
         "rhold1 p cm {rhold}",
         "rhold2 n cm {rhold}",
@@ -123,7 +124,7 @@ def main():
         lines += nodesets(lines, base + "_op")
         held_lines = circuit(True, 0.6, vdd / 2)
         run([(base, running_deck(lines, vc_list, base))], run_dir)
-    except RuntimeError as error:
+    except ngrun.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
     vcm = []
@@ -148,7 +149,7 @@ def main():
                                                                   run_dir))
                  for i, part in enumerate((points[:half], points[half:]))]
         run(decks, run_dir)
-    except RuntimeError as error:
+    except ngrun.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
 

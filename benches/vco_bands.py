@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 import os
-import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, "benches")
 import measure  # noqa: E402
+import ngrun  # noqa: E402
 
 CODES = range(8)
 POINTS = 7
@@ -81,13 +82,9 @@ def nodesets(lines, path):
         ".endc",
         ".end",
     ]
-    with open(path + ".cir", "w") as f:
-        f.write("\n".join(deck) + "\n")
-    with open(path + ".log", "w") as log:
-        code = subprocess.call(["ngspice", "-b", path + ".cir"], cwd=os.path.dirname(path),
-                               stdout=log, stderr=subprocess.STDOUT)
-    if code != 0 or not os.path.isfile(path + ".op"):
-        raise RuntimeError("operating point failed, see %s.log" % path)
+    ngrun.run(os.path.dirname(path), os.path.basename(path), "\n".join(deck) + "\n")
+    if not os.path.isfile(path + ".op"):
+        raise ngrun.SimulationError("operating point wrote no %s.op" % path)
     result = []
     with open(path + ".op") as f:
         for row in f:
@@ -105,16 +102,10 @@ def nodesets(lines, path):
 
 def run(decks, run_dir):
     """At most two ngspice processes, one per deck."""
-    procs = []
-    for name, text in decks:
-        with open(name + ".cir", "w") as f:
-            f.write(text)
-        log = open(name + ".log", "w")
-        procs.append((name, subprocess.Popen(["ngspice", "-b", name + ".cir"], cwd=run_dir,
-                                             stdout=log, stderr=subprocess.STDOUT)))
-    failed = [name for name, proc in procs if proc.wait() != 0]
-    if failed:
-        raise RuntimeError("ngspice failed, see %s" % ", ".join(n + ".log" for n in failed))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(ngrun.run, run_dir, os.path.basename(name), text) for name, text in decks]
+        for job in jobs:
+            job.result()
 
 
 def circuit(vc, code):
@@ -142,11 +133,12 @@ def deck(lines, codes, vc_list, path):
                 "alterparam b0=%d" % (code & 1),
                 "alterparam vcv=%.6f" % vc,
                 "reset",
-                "save v(p) v(n) i(vosc)",
+                "save v(p) v(n) v(xvco.sp) v(xvco.sn) i(vosc)",
                 "tran %g %g 0 %g" % (STEP, STOP, STEP),
                 "let vd = v(p) - v(n)",
+                "let sd = v(xvco.sp) - v(xvco.sn)",
                 "let iosc = -i(vosc)",
-                "wrdata %s_%d_%d.txt vd iosc" % (path, code, j),
+                "wrdata %s_%d_%d.txt vd sd iosc" % (path, code, j),
                 "destroy all",
             ]
     lines += ["quit", ".endc", ".end"]
@@ -165,7 +157,7 @@ def main():
     lines = circuit(vc_list[POINTS // 2], 3)
     try:
         lines += nodesets(lines, base + "_op")
-    except RuntimeError as error:
+    except ngrun.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
 
@@ -174,7 +166,7 @@ def main():
              for half, codes in enumerate((range(0, 4), range(4, 8)))]
     try:
         run(decks, run_dir)
-    except RuntimeError as error:
+    except ngrun.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
     child = os.times()
@@ -183,9 +175,10 @@ def main():
     freq = np.zeros((8, POINTS))
     current = np.zeros((8, POINTS))
     swing = np.zeros((8, POINTS))
+    gain = np.zeros((8, POINTS))
     for code in CODES:
         for j in range(POINTS):
-            data = measure.read_wrdata("%s_%d_%d.txt" % (base, code, j), ["time", "vd", "iosc"])
+            data = measure.read_wrdata("%s_%d_%d.txt" % (base, code, j), ["time", "vd", "sd", "iosc"])
             t, vd = data["time"], data["vd"]
             late = t > SETTLE
             swing[code, j] = np.ptp(vd[late])
@@ -200,6 +193,9 @@ def main():
                       % (code, vc_list[j], SETTLE * 1e9, first, last), file=sys.stderr)
                 return 1
             freq[code, j] = measure.frequency(t, vd, 0.0, SETTLE, STOP)
+            # gain A of the tunable inductor, secondary over primary swing
+            gain[code, j] = measure.swing_ppd(t[late], data["sd"][late], 0 * t[late]) \
+                / measure.swing_ppd(t[late], vd[late], 0 * t[late])
             span = t[late][-1] - t[late][0]
             current[code, j] = np.trapezoid(data["iosc"][late], t[late]) / span
 
@@ -231,6 +227,10 @@ def main():
     print("kvco_mid_mhz_per_v = %.1f" % (kvco_mid / 1e6))
     print("kvco_min_mhz_per_v = %.1f" % (np.abs(local).min() / 1e6))
     print("kvco_max_mhz_per_v = %.1f" % (np.abs(local).max() / 1e6))
+    print("gain_a_vc_min_min = %.3f" % gain[:, 0].min())
+    print("gain_a_vc_min_max = %.3f" % gain[:, 0].max())
+    print("gain_a_vc_max_min = %.3f" % gain[:, -1].min())
+    print("gain_a_vc_max_max = %.3f" % gain[:, -1].max())
     print("swing_min_mvppd = %.0f" % (swing.min() * 1e3))
     print("i_vco_ma = %.3f" % (current[3:5, mid].mean() * 1e3))
     print("cpu_s = %.1f" % (child.children_user + child.children_system + time.process_time() - t0))
