@@ -4,217 +4,276 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 160 0 0 {name=p5 lab=outp}
-C {opin.sym} -400 200 0 0 {name=p6 lab=outn}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=ib}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=en}
-T {Clock input AC-coupled to the tank. The cap is about four times the clock gates, so most of the swing reaches them and the tank sees under 20 fF} 0 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 0 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {lab_pin.sym} 60 -30 0 1 {name=l1 lab=inp}
-C {lab_pin.sym} 60 30 0 1 {name=l2 lab=ckp}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=inn}
-C {lab_pin.sym} 300 30 0 1 {name=l4 lab=ckn}
-C {sg13g2_pr/rppd.sym} 540 0 0 0 {name=R1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=ckp}
-C {lab_pin.sym} 540 30 0 1 {name=l6 lab=ib}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 -30 0 1 {name=l7 lab=ckn}
-C {lab_pin.sym} 780 30 0 1 {name=l8 lab=ib}
-T {The clock transistors mirror the 50 uA diode by 8 and there is no tail, which leaves headroom at 1.14 V. The bias stays up while en is low, so the latches have their full current as soon as the header turns on} 0 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 220 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 190 0 1 {name=l9 lab=ib}
-C {lab_pin.sym} 40 220 0 0 {name=l10 lab=ib}
-C {lab_pin.sym} 80 250 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 80 220 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 220 0 0 {name=M19 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 250 0 1 {name=l25 lab=enb}
-C {lab_pin.sym} 1000 220 0 0 {name=l26 lab=en}
-C {lab_pin.sym} 1040 190 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1040 220 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 190 0 1 {name=l29 lab=enb}
-C {lab_pin.sym} 1240 220 0 0 {name=l30 lab=en}
-C {lab_pin.sym} 1280 250 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 1280 220 0 1 {name=l32 lab=vss}
-T {Master latch, transparent with ckp high. The cross pair is 7 um against 6 um of data pair, so a second divider clocked at 3.2 GHz does not race through, and 0.6 Vppd at 7.2 GHz still divides at ss} 0 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 60 440 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 80 410 0 1 {name=l35 lab=sm}
-C {lab_pin.sym} 40 440 0 0 {name=l36 lab=ckp}
-C {lab_pin.sym} 80 470 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 80 440 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 440 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 320 410 0 1 {name=l39 lab=hm}
-C {lab_pin.sym} 280 440 0 0 {name=l40 lab=ckn}
-C {lab_pin.sym} 320 470 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 320 440 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 440 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 560 410 0 1 {name=l43 lab=mn}
-C {lab_pin.sym} 520 440 0 0 {name=l44 lab=outn}
-C {lab_pin.sym} 560 470 0 1 {name=l45 lab=sm}
-C {lab_pin.sym} 560 440 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 780 440 0 0 {name=M4 l=0.13u w=6u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 800 410 0 1 {name=l47 lab=mp}
-C {lab_pin.sym} 760 440 0 0 {name=l48 lab=outp}
-C {lab_pin.sym} 800 470 0 1 {name=l49 lab=sm}
-C {lab_pin.sym} 800 440 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1020 440 0 0 {name=M5 l=0.13u w=7u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1040 410 0 1 {name=l51 lab=mn}
-C {lab_pin.sym} 1000 440 0 0 {name=l52 lab=mp}
-C {lab_pin.sym} 1040 470 0 1 {name=l53 lab=hm}
-C {lab_pin.sym} 1040 440 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1260 440 0 0 {name=M6 l=0.13u w=7u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1280 410 0 1 {name=l55 lab=mp}
-C {lab_pin.sym} 1240 440 0 0 {name=l56 lab=mn}
-C {lab_pin.sym} 1280 470 0 1 {name=l57 lab=hm}
-C {lab_pin.sym} 1280 440 0 1 {name=l58 lab=vss}
-T {Slave latch, transparent with ckn high} 0 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 60 660 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 80 630 0 1 {name=l59 lab=ss}
-C {lab_pin.sym} 40 660 0 0 {name=l60 lab=ckn}
-C {lab_pin.sym} 80 690 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 80 660 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 660 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 320 630 0 1 {name=l63 lab=hs}
-C {lab_pin.sym} 280 660 0 0 {name=l64 lab=ckp}
-C {lab_pin.sym} 320 690 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 320 660 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 660 0 0 {name=M9 l=0.13u w=6u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 560 630 0 1 {name=l67 lab=outn}
-C {lab_pin.sym} 520 660 0 0 {name=l68 lab=mp}
-C {lab_pin.sym} 560 690 0 1 {name=l69 lab=ss}
-C {lab_pin.sym} 560 660 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 780 660 0 0 {name=M10 l=0.13u w=6u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 1 {name=l71 lab=outp}
-C {lab_pin.sym} 760 660 0 0 {name=l72 lab=mn}
-C {lab_pin.sym} 800 690 0 1 {name=l73 lab=ss}
-C {lab_pin.sym} 800 660 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1020 660 0 0 {name=M11 l=0.13u w=7u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1040 630 0 1 {name=l75 lab=outn}
-C {lab_pin.sym} 1000 660 0 0 {name=l76 lab=outp}
-C {lab_pin.sym} 1040 690 0 1 {name=l77 lab=hs}
-C {lab_pin.sym} 1040 660 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1260 660 0 0 {name=M12 l=0.13u w=7u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 1280 630 0 1 {name=l79 lab=outp}
-C {lab_pin.sym} 1240 660 0 0 {name=l80 lab=outn}
-C {lab_pin.sym} 1280 690 0 1 {name=l81 lab=hs}
-C {lab_pin.sym} 1280 660 0 1 {name=l82 lab=vss}
-T {Loads of about 1270 ohm give the cross pairs a gm R well above 1 and enough swing to clock a second divider} 0 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 880 0 0 {name=R3 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 850 0 1 {name=l83 lab=vt}
-C {lab_pin.sym} 60 910 0 1 {name=l84 lab=mp}
-C {sg13g2_pr/rppd.sym} 300 880 0 0 {name=R4 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 850 0 1 {name=l85 lab=vt}
-C {lab_pin.sym} 300 910 0 1 {name=l86 lab=mn}
-C {sg13g2_pr/rppd.sym} 540 880 0 0 {name=R5 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 850 0 1 {name=l87 lab=vt}
-C {lab_pin.sym} 540 910 0 1 {name=l88 lab=outp}
-C {sg13g2_pr/rppd.sym} 780 880 0 0 {name=R6 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 850 0 1 {name=l89 lab=vt}
-C {lab_pin.sym} 780 910 0 1 {name=l90 lab=outn}
-T {Wire loads. mn carries 1 fF more than mp, a seed for a noiseless simulation to leave the balanced state} 0 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 1100 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 60 1070 0 1 {name=l91 lab=ckp}
-C {lab_pin.sym} 60 1130 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 1070 0 1 {name=l93 lab=ckn}
-C {lab_pin.sym} 300 1130 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 540 1100 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 1 {name=l95 lab=mp}
-C {lab_pin.sym} 540 1130 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1100 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 780 1070 0 1 {name=l97 lab=mn}
-C {lab_pin.sym} 780 1130 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1020 1100 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1020 1070 0 1 {name=l99 lab=outp}
-C {lab_pin.sym} 1020 1130 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 1100 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 1070 0 1 {name=l101 lab=outn}
-C {lab_pin.sym} 1260 1130 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1100 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 1070 0 1 {name=l103 lab=sm}
-C {lab_pin.sym} 1500 1130 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1740 1100 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1740 1070 0 1 {name=l105 lab=hm}
-C {lab_pin.sym} 1740 1130 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1980 1100 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1980 1070 0 1 {name=l107 lab=ss}
-C {lab_pin.sym} 1980 1130 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2220 1100 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2220 1070 0 1 {name=l109 lab=hs}
-C {lab_pin.sym} 2220 1130 0 1 {name=l110 lab=vss}
-T {Start pulse. outp is pulled low for about 0.85 ns after en rises and released abruptly, so the divider never starts from its balanced state under a running clock. No static current} 0 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 1400 0 0 {name=R7 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 1370 0 1 {name=l111 lab=en}
-C {lab_pin.sym} 60 1430 0 1 {name=l112 lab=dl}
-C {sg13g2_pr/cap_cmim.sym} 300 1400 0 0 {name=C14 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1370 0 1 {name=l113 lab=dl}
-C {lab_pin.sym} 300 1430 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 1400 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 1370 0 1 {name=l115 lab=dl}
-C {lab_pin.sym} 520 1400 0 0 {name=l116 lab=enb}
-C {lab_pin.sym} 560 1430 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 560 1400 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1400 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 760 1400 0 0 {name=l120 lab=enb}
-C {lab_pin.sym} 800 1430 0 1 {name=l121 lab=nx}
-C {lab_pin.sym} 800 1400 0 1 {name=l122 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1400 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 1370 0 1 {name=l123 lab=nx}
-C {lab_pin.sym} 1000 1400 0 0 {name=l124 lab=dls}
-C {lab_pin.sym} 1040 1430 0 1 {name=l125 lab=rst}
-C {lab_pin.sym} 1040 1400 0 1 {name=l126 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1400 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1370 0 1 {name=l127 lab=rst}
-C {lab_pin.sym} 1240 1400 0 0 {name=l128 lab=enb}
-C {lab_pin.sym} 1280 1430 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 1280 1400 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1370 0 1 {name=l131 lab=rst}
-C {lab_pin.sym} 1480 1400 0 0 {name=l132 lab=dls}
-C {lab_pin.sym} 1520 1430 0 1 {name=l133 lab=vss}
-C {lab_pin.sym} 1520 1400 0 1 {name=l134 lab=vss}
-T {Reset device on outp, only active during the start pulse} 1740 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 1400 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1760 1370 0 1 {name=l135 lab=outp}
-C {lab_pin.sym} 1720 1400 0 0 {name=l136 lab=rst}
-C {lab_pin.sym} 1760 1430 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 1760 1400 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1980 1400 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1980 1370 0 1 {name=l139 lab=rst}
-C {lab_pin.sym} 1980 1430 0 1 {name=l140 lab=vss}
-T {Squares up the delayed enable so that the reset ends within a few tens of ps} 0 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1640 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 1610 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 40 1640 0 0 {name=l142 lab=dl}
-C {lab_pin.sym} 80 1670 0 1 {name=l143 lab=dlb}
-C {lab_pin.sym} 80 1640 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1640 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1610 0 1 {name=l145 lab=dlb}
-C {lab_pin.sym} 280 1640 0 0 {name=l146 lab=dl}
-C {lab_pin.sym} 320 1670 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 320 1640 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 1640 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 560 1610 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 520 1640 0 0 {name=l150 lab=dlb}
-C {lab_pin.sym} 560 1670 0 1 {name=l151 lab=dls}
-C {lab_pin.sym} 560 1640 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1640 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1610 0 1 {name=l153 lab=dls}
-C {lab_pin.sym} 760 1640 0 0 {name=l154 lab=dlb}
-C {lab_pin.sym} 800 1670 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 800 1640 0 1 {name=l156 lab=vss}
-T {Header, off with en low so the cell draws no current. 60 um keeps its drop near 40 mV at 1.5 mA} 0 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1880 0 0 {name=M22 l=0.13u w=60u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 1850 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 40 1880 0 0 {name=l158 lab=enb}
-C {lab_pin.sym} 80 1910 0 1 {name=l159 lab=vt}
-C {lab_pin.sym} 80 1880 0 1 {name=l160 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 300 1880 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1850 0 1 {name=l161 lab=vt}
-C {lab_pin.sym} 300 1910 0 1 {name=l162 lab=vss}
+N 0 -30 0 -50 {}
+N 120 -30 120 -50 {}
+N 0 30 0 70 {}
+N 120 30 120 70 {}
+N 0 50 -40 50 {}
+N 120 50 160 50 {}
+N 0 130 0 160 {}
+N 120 130 120 160 {}
+N 0 160 240 160 {}
+N 240 160 240 190 {}
+N 200 220 200 160 {}
+N 0 160 -40 160 {}
+N 240 220 240 250 {}
+N 240 250 240 280 {}
+N 440 70 440 110 {}
+N 400 40 400 140 {}
+N 400 90 370 90 {}
+N 440 90 480 90 {}
+N 440 40 440 10 {}
+N 440 10 440 -20 {}
+N 440 140 440 170 {}
+N 440 170 440 200 {}
+N 0 570 0 500 {}
+N 0 500 240 500 {}
+N 240 500 240 570 {}
+N 120 570 120 530 {}
+N 120 530 400 530 {}
+N 400 530 400 570 {}
+N 280 600 280 530 {}
+N 360 600 360 500 {}
+N 360 500 240 500 {}
+N 0 470 0 500 {}
+N 120 470 120 530 {}
+N 0 410 120 410 {}
+N 0 410 -40 410 {}
+N -40 600 -70 600 {}
+N 160 600 190 600 {}
+N 0 630 0 660 {}
+N 120 630 120 660 {}
+N 0 660 120 660 {}
+N 240 630 240 660 {}
+N 400 630 400 660 {}
+N 240 660 400 660 {}
+N 60 660 60 690 {}
+N 320 660 320 690 {}
+N 20 720 -10 720 {}
+N 280 720 250 720 {}
+N 60 720 60 750 {}
+N 60 750 60 800 {}
+N 320 720 320 750 {}
+N 320 750 320 800 {}
+N 60 800 320 800 {}
+N 700 570 700 500 {}
+N 700 500 940 500 {}
+N 940 500 940 570 {}
+N 820 570 820 530 {}
+N 820 530 1100 530 {}
+N 1100 530 1100 570 {}
+N 980 600 980 530 {}
+N 1060 600 1060 500 {}
+N 1060 500 940 500 {}
+N 700 470 700 500 {}
+N 820 470 820 530 {}
+N 700 410 820 410 {}
+N 700 410 660 410 {}
+N 660 600 630 600 {}
+N 860 600 890 600 {}
+N 700 630 700 660 {}
+N 820 630 820 660 {}
+N 700 660 820 660 {}
+N 940 630 940 660 {}
+N 1100 630 1100 660 {}
+N 940 660 1100 660 {}
+N 760 660 760 690 {}
+N 1020 660 1020 690 {}
+N 720 720 690 720 {}
+N 980 720 950 720 {}
+N 760 720 760 750 {}
+N 760 750 760 800 {}
+N 1020 720 1020 750 {}
+N 1020 750 1020 800 {}
+N 760 800 1020 800 {}
+N -200 380 -230 380 {}
+N -160 380 -160 350 {}
+N -160 350 -160 320 {}
+N 0 1070 0 1050 {}
+N 0 1130 0 1160 {}
+N 0 1160 0 1190 {}
+N 100 1190 100 1160 {}
+N 100 1160 0 1160 {}
+N 220 1150 220 1190 {}
+N 180 1120 180 1220 {}
+N 180 1160 100 1160 {}
+N 340 1150 340 1190 {}
+N 300 1120 300 1220 {}
+N 220 1170 300 1170 {}
+N 460 1090 460 1110 {}
+N 460 1170 460 1210 {}
+N 460 1190 560 1190 {}
+N 560 1190 560 1210 {}
+N 420 1140 420 1240 {}
+N 340 1170 420 1170 {}
+N 640 1240 600 1240 {}
+N 600 1240 600 1190 {}
+N 600 1190 560 1190 {}
+N 680 1210 680 1170 {}
+N 560 1190 560 1160 {}
+N 220 1120 220 1090 {}
+N 340 1120 340 1090 {}
+N 460 1060 460 1030 {}
+N 220 1090 220 1000 {}
+N 340 1090 340 1000 {}
+N 460 1030 460 1000 {}
+N 220 1000 460 1000 {}
+N 100 1220 100 1250 {}
+N 100 1250 100 1320 {}
+N 220 1220 220 1250 {}
+N 220 1250 220 1320 {}
+N 340 1220 340 1250 {}
+N 340 1250 340 1320 {}
+N 460 1240 460 1270 {}
+N 460 1270 460 1320 {}
+N 560 1240 560 1270 {}
+N 560 1270 560 1320 {}
+N 680 1240 680 1270 {}
+N 680 1270 680 1320 {}
+N 0 1250 0 1320 {}
+N 0 1320 680 1320 {}
+T {CLOCK INPUT} -60 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=C2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -50 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 120 -50 0 1 {name=l2 lab=inn}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 100 0 0 {name=R2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 50 0 0 {name=l3 lab=ckp}
+C {lab_pin.sym} 160 50 0 1 {name=l4 lab=ckn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 220 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 160 0 0 {name=l5 lab=ib}
+C {lab_pin.sym} 240 280 0 1 {name=l6 lab=vss}
+T {Clock gates mirror the 50 uA diode by 8, no tail} -60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 40 0 0 {name=M19 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 370 90 0 0 {name=l7 lab=en}
+C {lab_pin.sym} 480 90 0 1 {name=l8 lab=enb}
+C {lab_pin.sym} 440 -20 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 440 200 0 1 {name=l10 lab=vss}
+T {MASTER} -80 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -20 600 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 140 600 0 1 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 600 0 1 {name=M5 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 380 600 0 0 {name=M6 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lab_pin.sym} 0 600 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 120 600 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 240 600 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 400 600 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 400 530 0 1 {name=l15 lab=mp}
+C {lab_pin.sym} 0 500 0 0 {name=l16 lab=mn}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=R4 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 440 0 0 {name=R3 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 410 0 0 {name=l17 lab=vt}
+C {lab_pin.sym} -70 600 0 0 {name=l18 lab=outn}
+C {lab_pin.sym} 190 600 0 1 {name=l19 lab=outp}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 720 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 720 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lab_pin.sym} 60 660 0 1 {name=l20 lab=sm}
+C {lab_pin.sym} 320 660 0 1 {name=l21 lab=hm}
+C {lab_pin.sym} -10 720 0 0 {name=l22 lab=ckp}
+C {lab_pin.sym} 250 720 0 0 {name=l23 lab=ckn}
+C {lab_pin.sym} 320 800 0 1 {name=l24 lab=vss}
+T {SLAVE} 620 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 680 600 0 0 {name=M9 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 600 0 1 {name=M10 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 600 0 1 {name=M11 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 600 0 0 {name=M12 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lab_pin.sym} 700 600 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 820 600 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 940 600 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1100 600 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 1100 530 0 1 {name=l29 lab=outp}
+C {lab_pin.sym} 700 500 0 0 {name=l30 lab=outn}
+C {sg13g2_pr/rppd.sym} 700 440 0 0 {name=R6 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 440 0 0 {name=R5 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 410 0 0 {name=l31 lab=vt}
+C {lab_pin.sym} 630 600 0 0 {name=l32 lab=mp}
+C {lab_pin.sym} 890 600 0 1 {name=l33 lab=mn}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 740 720 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 720 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lab_pin.sym} 760 660 0 1 {name=l34 lab=ss}
+C {lab_pin.sym} 1020 660 0 1 {name=l35 lab=hs}
+C {lab_pin.sym} 690 720 0 0 {name=l36 lab=ckn}
+C {lab_pin.sym} 950 720 0 0 {name=l37 lab=ckp}
+C {lab_pin.sym} 1020 800 0 1 {name=l38 lab=vss}
+T {Cross pairs 7 um against 6 um data pairs, so a second divider at 3.2 GHz} -60 840 0 0 0.2 0.2 {}
+T {does not race through. Wider breaks the feedback divider at ss and 7.2 GHz} -60 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 380 0 0 {name=M22 l=0.13u w=60u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 410 0 1 {name=l39 lab=vt}
+C {lab_pin.sym} -230 380 0 0 {name=l40 lab=enb}
+C {lab_pin.sym} -160 320 0 1 {name=l41 lab=vdd}
+T {header, off with en low} -300 440 0 0 0.2 0.2 {}
+T {START PULSE} -60 940 0 0 0.3 0.3 {}
+T {outp is held low for about 0.85 ns after en rises and released abruptly.} -60 960 0 0 0.2 0.2 {}
+T {A slow release lets the latches follow the balanced state} -60 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R7 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1050 0 0 {name=l42 lab=en}
+C {sg13g2_pr/cap_cmim.sym} 0 1220 0 0 {name=C14 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1220 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 1220 0 0 {name=l43 lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1220 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1120 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1220 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1060 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1140 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1060 0 0 {name=l44 lab=enb}
+C {lab_pin.sym} 460 1140 0 1 {name=l45 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1240 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 1240 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1240 0 0 {name=l46 lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1240 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1170 0 1 {name=l47 lab=outp}
+C {lab_pin.sym} 560 1160 0 1 {name=l48 lab=rst}
+T {reset on outp} 700 1200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1160 0 0 {name=l49 lab=dl}
+C {lab_pin.sym} 460 1000 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 680 1320 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 220 1170 0 1 {name=l52 lab=dlb}
+C {lab_pin.sym} 340 1170 0 1 {name=l53 lab=dls}
+T {WIRE LOADS} 1300 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l54 lab=ckp}
+C {lab_pin.sym} 1300 30 0 0 {name=l55 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1380 0 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1380 -30 0 0 {name=l56 lab=ckn}
+C {lab_pin.sym} 1380 30 0 0 {name=l57 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1460 0 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=l58 lab=mp}
+C {lab_pin.sym} 1460 30 0 0 {name=l59 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1540 0 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1540 -30 0 0 {name=l60 lab=mn}
+C {lab_pin.sym} 1540 30 0 0 {name=l61 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1620 0 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l62 lab=outp}
+C {lab_pin.sym} 1620 30 0 0 {name=l63 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l64 lab=outn}
+C {lab_pin.sym} 1700 30 0 0 {name=l65 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1780 0 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1780 -30 0 0 {name=l66 lab=sm}
+C {lab_pin.sym} 1780 30 0 0 {name=l67 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1860 0 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1860 -30 0 0 {name=l68 lab=hm}
+C {lab_pin.sym} 1860 30 0 0 {name=l69 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1940 0 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 0 {name=l70 lab=ss}
+C {lab_pin.sym} 1940 30 0 0 {name=l71 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2020 0 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l72 lab=hs}
+C {lab_pin.sym} 2020 30 0 0 {name=l73 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l74 lab=vt}
+C {lab_pin.sym} 2100 30 0 0 {name=l75 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2180 0 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 0 {name=l76 lab=rst}
+C {lab_pin.sym} 2180 30 0 0 {name=l77 lab=vss}
+C {iopin.sym} -700 -120 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 -80 0 0 {name=p2 lab=vss}
+C {ipin.sym} -700 -40 0 0 {name=p3 lab=inp}
+C {ipin.sym} -700 0 0 0 {name=p4 lab=inn}
+C {opin.sym} -700 40 0 0 {name=p5 lab=outp}
+C {opin.sym} -700 80 0 0 {name=p6 lab=outn}
+C {iopin.sym} -700 120 0 0 {name=p7 lab=ib}
+C {ipin.sym} -700 160 0 0 {name=p8 lab=en}

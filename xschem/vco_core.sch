@@ -4,259 +4,346 @@ K {}
 V {}
 S {}
 E {}
-T {CORE} -40 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=p}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=n}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {core PMOS pair, sets the core current near 1 mA a side at 0.5 V Vsg} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 140 0 0 {name=MP2 l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 20 170 0 0 {name=l5 lab=n}
-C {lab_pin.sym} -20 140 0 1 {name=l6 lab=p}
-C {lab_pin.sym} 20 110 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 20 140 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 280 0 0 {name=MN1 l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 20 250 0 0 {name=l9 lab=p}
-C {lab_pin.sym} -20 280 0 1 {name=l10 lab=n}
-C {lab_pin.sym} 20 310 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 20 280 0 0 {name=l12 lab=vss}
-T {core NMOS pair, wide so that the tail keeps about 0.15 V} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 420 0 0 {name=MN2 l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 20 390 0 0 {name=l13 lab=n}
-C {lab_pin.sym} -20 420 0 1 {name=l14 lab=p}
-C {lab_pin.sym} 20 450 0 0 {name=l15 lab=tail}
-C {lab_pin.sym} 20 420 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MN5 l=0.13u w=350u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 0 {name=l17 lab=tail}
-C {lab_pin.sym} -20 560 0 1 {name=l18 lab=gc}
-C {lab_pin.sym} 20 590 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 20 560 0 0 {name=l20 lab=vss}
-T {tail, 70 times the ibc diode, mostly a limit at fast corners} 60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MN6 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l21 lab=ibc}
-C {lab_pin.sym} -20 700 0 1 {name=l22 lab=ibc}
-C {lab_pin.sym} 20 730 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 20 700 0 0 {name=l24 lab=vss}
-T {ibc diode} 60 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MN7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l25 lab=ibc}
-C {lab_pin.sym} -20 840 0 1 {name=l26 lab=en}
-C {lab_pin.sym} 20 870 0 0 {name=l27 lab=gc}
-C {lab_pin.sym} 20 840 0 0 {name=l28 lab=vss}
-T {enable pass and pull-down} 60 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 980 0 0 {name=MN8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 950 0 0 {name=l29 lab=gc}
-C {lab_pin.sym} -20 980 0 1 {name=l30 lab=enb}
-C {lab_pin.sym} 20 1010 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 20 980 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1090 0 0 {name=l33 lab=gc}
-C {lab_pin.sym} 0 1150 0 0 {name=l34 lab=vss}
-T {tail gate filter} 60 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1260 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l35 lab=enb}
-C {lab_pin.sym} -20 1260 0 1 {name=l36 lab=en}
-C {lab_pin.sym} 20 1230 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 20 1260 0 0 {name=l38 lab=vdd}
-T {en inverter} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MN9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l39 lab=enb}
-C {lab_pin.sym} -20 1400 0 1 {name=l40 lab=en}
-C {lab_pin.sym} 20 1430 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 20 1400 0 0 {name=l42 lab=vss}
-T {TUNING} 480 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN10 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l43 lab=vt}
-C {lab_pin.sym} 500 0 0 1 {name=l44 lab=vc}
-C {lab_pin.sym} 540 30 0 0 {name=l45 lab=nv}
-C {lab_pin.sym} 540 0 0 0 {name=l46 lab=vss}
-T {V to I, NMOS half carries the top of the window} 580 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 140 0 0 {name=R1 w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 110 0 0 {name=l47 lab=nv}
-C {lab_pin.sym} 520 170 0 0 {name=l48 lab=vss}
-T {7.4 kOhm degeneration, about 140 uA/V into the mirror across the window} 580 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 280 0 0 {name=MP10 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 310 0 0 {name=l49 lab=vt}
-C {lab_pin.sym} 500 280 0 1 {name=l50 lab=vc}
-C {lab_pin.sym} 540 250 0 0 {name=l51 lab=pv}
-C {lab_pin.sym} 540 280 0 0 {name=l52 lab=vdd}
-T {V to I, PMOS half carries the bottom of the window} 580 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 420 0 0 {name=R2 w=0.5u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 390 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 520 450 0 0 {name=l54 lab=pv}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 560 0 0 {name=MN11 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 530 0 0 {name=l55 lab=ibt}
-C {lab_pin.sym} 500 560 0 1 {name=l56 lab=ibt}
-C {lab_pin.sym} 540 590 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 540 560 0 0 {name=l58 lab=vss}
-T {ibt diode} 580 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=MN12 l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 670 0 0 {name=l59 lab=vt}
-C {lab_pin.sym} 500 700 0 1 {name=l60 lab=ibt}
-C {lab_pin.sym} 540 730 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 540 700 0 0 {name=l62 lab=vss}
-T {offset current, about 80 uA, that the PMOS half subtracts from} 580 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 840 0 0 {name=MP11 l=0.2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 870 0 0 {name=l63 lab=vt}
-C {lab_pin.sym} 500 840 0 1 {name=l64 lab=vt}
-C {lab_pin.sym} 540 810 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 540 840 0 0 {name=l66 lab=vdd}
-T {tuning mirror diode; a smaller one starves the transconductor drains of headroom at the slow corner} 580 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 980 0 0 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1010 0 0 {name=l67 lab=vt}
-C {lab_pin.sym} 500 980 0 1 {name=l68 lab=en}
-C {lab_pin.sym} 540 950 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 540 980 0 0 {name=l70 lab=vdd}
-T {tuning off when en is low} 580 960 0 0 0.2 0.2 {}
-T {SECONDARY} 1000 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1040 0 0 0 {name=MP3 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 1060 30 0 0 {name=l71 lab=sp}
-C {lab_pin.sym} 1020 0 0 1 {name=l72 lab=gn}
-C {lab_pin.sym} 1060 -30 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1060 0 0 0 {name=l74 lab=vdd}
-T {transconductors, 16 times the mirror diode, gates AC coupled; large so that A follows vc under the full tank swing} 1100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1040 140 0 0 {name=MP4 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 1060 170 0 0 {name=l75 lab=sn}
-C {lab_pin.sym} 1020 140 0 1 {name=l76 lab=gp}
-C {lab_pin.sym} 1060 110 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1060 140 0 0 {name=l78 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1040 280 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 250 0 0 {name=l79 lab=n}
-C {lab_pin.sym} 1040 310 0 0 {name=l80 lab=gn}
-T {coupling caps, about 390 fF each, so the gate sees most of the tank swing} 1100 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 420 0 0 {name=C3 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 390 0 0 {name=l81 lab=p}
-C {lab_pin.sym} 1040 450 0 0 {name=l82 lab=gp}
-C {sg13g2_pr/rppd.sym} 1040 560 0 0 {name=R3 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 530 0 0 {name=l83 lab=vt}
-C {lab_pin.sym} 1040 590 0 0 {name=l84 lab=gn}
-T {gate bias, 5 kOhm, about 2.5 ns from the mirror to the gates} 1100 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 700 0 0 {name=R4 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 670 0 0 {name=l85 lab=vt}
-C {lab_pin.sym} 1040 730 0 0 {name=l86 lab=gp}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 840 0 0 {name=MN3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 1060 810 0 0 {name=l87 lab=sp}
-C {lab_pin.sym} 1020 840 0 1 {name=l88 lab=sn}
-C {lab_pin.sym} 1060 870 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 1060 840 0 0 {name=l90 lab=vss}
-T {secondary pair, self-biased by the transconductor current; 16 um rings on its own, 10 um leaves too little drain headroom at the slow corner} 1100 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1040 980 0 0 {name=MN4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 1060 950 0 0 {name=l91 lab=sn}
-C {lab_pin.sym} 1020 980 0 1 {name=l92 lab=sp}
-C {lab_pin.sym} 1060 1010 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 1060 980 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/rppd.sym} 1040 1120 0 0 {name=R5 w=4u l=6.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 1090 0 0 {name=l95 lab=sp}
-C {lab_pin.sym} 1040 1150 0 0 {name=l96 lab=sn}
-T {secondary load, about 440 Ohm across the winding} 1100 1100 0 0 0.2 0.2 {}
-T {BANK} 1520 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C5 model=cap_cmim w=6.9u l=6.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 -30 0 0 {name=l97 lab=p}
-C {lab_pin.sym} 1560 30 0 0 {name=l98 lab=b0p}
-T {bit 0, about 72 fF a side, a step of about 1.8 % of f} 1620 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 140 0 0 {name=C6 model=cap_cmim w=6.9u l=6.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 110 0 0 {name=l99 lab=n}
-C {lab_pin.sym} 1560 170 0 0 {name=l100 lab=b0n}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1560 280 0 0 {name=MN13 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 1580 250 0 0 {name=l101 lab=b0p}
-C {lab_pin.sym} 1540 280 0 1 {name=l102 lab=bank0}
-C {lab_pin.sym} 1580 310 0 0 {name=l103 lab=b0n}
-C {lab_pin.sym} 1580 280 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 420 0 0 {name=MN14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 390 0 0 {name=l105 lab=b0p}
-C {lab_pin.sym} 1540 420 0 1 {name=l106 lab=bank0}
-C {lab_pin.sym} 1580 450 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 1580 420 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 560 0 0 {name=MN15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 530 0 0 {name=l109 lab=b0n}
-C {lab_pin.sym} 1540 560 0 1 {name=l110 lab=bank0}
-C {lab_pin.sym} 1580 590 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1580 560 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 700 0 0 {name=C7 model=cap_cmim w=9.8u l=9.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 670 0 0 {name=l113 lab=p}
-C {lab_pin.sym} 1560 730 0 0 {name=l114 lab=b1p}
-T {bit 1} 1620 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 840 0 0 {name=C8 model=cap_cmim w=9.8u l=9.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 810 0 0 {name=l115 lab=n}
-C {lab_pin.sym} 1560 870 0 0 {name=l116 lab=b1n}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1560 980 0 0 {name=MN16 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 1580 950 0 0 {name=l117 lab=b1p}
-C {lab_pin.sym} 1540 980 0 1 {name=l118 lab=bank1}
-C {lab_pin.sym} 1580 1010 0 0 {name=l119 lab=b1n}
-C {lab_pin.sym} 1580 980 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1120 0 0 {name=MN17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1090 0 0 {name=l121 lab=b1p}
-C {lab_pin.sym} 1540 1120 0 1 {name=l122 lab=bank1}
-C {lab_pin.sym} 1580 1150 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 1580 1120 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1260 0 0 {name=MN18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1230 0 0 {name=l125 lab=b1n}
-C {lab_pin.sym} 1540 1260 0 1 {name=l126 lab=bank1}
-C {lab_pin.sym} 1580 1290 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 1580 1260 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 1400 0 0 {name=C9 model=cap_cmim w=13.8u l=13.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1370 0 0 {name=l129 lab=p}
-C {lab_pin.sym} 1560 1430 0 0 {name=l130 lab=b2p}
-T {bit 2} 1620 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 1540 0 0 {name=C10 model=cap_cmim w=13.8u l=13.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1510 0 0 {name=l131 lab=n}
-C {lab_pin.sym} 1560 1570 0 0 {name=l132 lab=b2n}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1560 1680 0 0 {name=MN19 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {lab_pin.sym} 1580 1650 0 0 {name=l133 lab=b2p}
-C {lab_pin.sym} 1540 1680 0 1 {name=l134 lab=bank2}
-C {lab_pin.sym} 1580 1710 0 0 {name=l135 lab=b2n}
-C {lab_pin.sym} 1580 1680 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1820 0 0 {name=MN20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1790 0 0 {name=l137 lab=b2p}
-C {lab_pin.sym} 1540 1820 0 1 {name=l138 lab=bank2}
-C {lab_pin.sym} 1580 1850 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} 1580 1820 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1960 0 0 {name=MN21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1930 0 0 {name=l141 lab=b2n}
-C {lab_pin.sym} 1540 1960 0 1 {name=l142 lab=bank2}
-C {lab_pin.sym} 1580 1990 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 1580 1960 0 0 {name=l144 lab=vss}
-T {WIRE LOADS} 2040 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 0 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2080 -30 0 0 {name=l145 lab=p}
-C {lab_pin.sym} 2080 30 0 0 {name=l146 lab=vss}
-T {tank wiring} 2140 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 140 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2080 110 0 0 {name=l147 lab=n}
-C {lab_pin.sym} 2080 170 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 280 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2080 250 0 0 {name=l149 lab=sp}
-C {lab_pin.sym} 2080 310 0 0 {name=l150 lab=vss}
-T {secondary wiring} 2140 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 420 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2080 390 0 0 {name=l151 lab=sn}
-C {lab_pin.sym} 2080 450 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 560 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2080 530 0 0 {name=l153 lab=gp}
-C {lab_pin.sym} 2080 590 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 700 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2080 670 0 0 {name=l155 lab=gn}
-C {lab_pin.sym} 2080 730 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 840 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2080 810 0 0 {name=l157 lab=tail}
-C {lab_pin.sym} 2080 870 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 980 0 0 {name=C18 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2080 950 0 0 {name=l159 lab=vt}
-C {lab_pin.sym} 2080 1010 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 1120 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2080 1090 0 0 {name=l161 lab=gc}
-C {lab_pin.sym} 2080 1150 0 0 {name=l162 lab=vss}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=p}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=n}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=sp}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=sn}
-C {ipin.sym} -400 40 0 0 {name=p7 lab=vc}
-C {ipin.sym} -400 80 0 0 {name=p8 lab=ibc}
-C {ipin.sym} -400 120 0 0 {name=p9 lab=ibt}
-C {ipin.sym} -400 160 0 0 {name=p10 lab=bank2}
-C {ipin.sym} -400 200 0 0 {name=p11 lab=bank1}
-C {ipin.sym} -400 240 0 0 {name=p12 lab=bank0}
-C {ipin.sym} -400 280 0 0 {name=p13 lab=en}
+N -20 -30 -20 -100 {}
+N 220 -30 220 -100 {}
+N -60 -100 220 -100 {}
+N -20 0 -20 -30 {}
+N 220 0 220 -30 {}
+N -20 30 -20 170 {}
+N 220 30 220 170 {}
+N 20 0 20 200 {}
+N 180 0 180 200 {}
+N 20 120 220 120 {}
+N -20 80 180 80 {}
+N -20 100 -60 100 {}
+N 220 100 260 100 {}
+N -20 230 -20 260 {}
+N 220 230 220 260 {}
+N -20 260 220 260 {}
+N 100 260 100 290 {}
+N 160 260 220 260 {}
+N 100 320 100 350 {}
+N 100 350 100 500 {}
+N -280 320 -280 260 {}
+N -280 260 -320 260 {}
+N -320 290 -320 230 {}
+N -320 320 -320 350 {}
+N -320 350 -320 500 {}
+N -180 290 -180 260 {}
+N -180 260 -280 260 {}
+N -180 350 -180 370 {}
+N -180 370 40 370 {}
+N 40 370 40 320 {}
+N 40 320 60 320 {}
+N -80 400 -80 370 {}
+N -80 430 -80 460 {}
+N -80 460 -80 500 {}
+N 20 400 20 370 {}
+N 20 460 20 500 {}
+N -480 500 220 500 {}
+N -430 230 -430 270 {}
+N -470 200 -470 300 {}
+N -470 250 -500 250 {}
+N -430 250 -400 250 {}
+N -430 200 -430 170 {}
+N -430 170 -430 140 {}
+N -430 300 -430 330 {}
+N -430 330 -430 500 {}
+N 720 0 780 0 {}
+N 750 0 750 60 {}
+N 750 60 680 60 {}
+N 680 0 680 -30 {}
+N 820 0 820 -30 {}
+N 680 -30 680 -100 {}
+N 820 -30 820 -100 {}
+N 680 30 680 170 {}
+N 640 200 610 200 {}
+N 680 230 680 260 {}
+N 680 320 680 500 {}
+N 820 30 820 170 {}
+N 860 200 920 200 {}
+N 890 200 890 150 {}
+N 890 150 820 150 {}
+N 820 200 820 230 {}
+N 960 200 960 230 {}
+N 820 230 820 500 {}
+N 960 230 960 500 {}
+N 960 30 960 170 {}
+N 920 0 920 60 {}
+N 920 60 960 60 {}
+N 960 0 960 -30 {}
+N 960 -30 960 -100 {}
+N 1020 30 1020 100 {}
+N 1020 100 960 100 {}
+N 1060 0 1090 0 {}
+N 1020 0 1020 -30 {}
+N 1020 -30 1020 -100 {}
+N 1100 -10 1100 -100 {}
+N 1100 50 1100 70 {}
+N 1100 130 1100 140 {}
+N 1100 140 960 140 {}
+N 1140 100 1170 100 {}
+N 640 -100 1100 -100 {}
+N 1040 270 1040 160 {}
+N 1040 160 960 160 {}
+N 1080 300 1140 300 {}
+N 1110 300 1110 250 {}
+N 1110 250 1180 250 {}
+N 1180 270 1180 220 {}
+N 1040 300 1040 330 {}
+N 1180 300 1180 330 {}
+N 1040 330 1040 500 {}
+N 1180 330 1180 500 {}
+N 960 120 1000 120 {}
+N 680 500 1180 500 {}
+N 1620 30 1620 170 {}
+N 1780 30 1780 170 {}
+N 1660 200 1660 120 {}
+N 1660 120 1780 120 {}
+N 1740 200 1740 80 {}
+N 1740 80 1620 80 {}
+N 1620 0 1620 -30 {}
+N 1780 0 1780 -30 {}
+N 1620 200 1620 230 {}
+N 1780 200 1780 230 {}
+N 1620 -30 1620 -60 {}
+N 1780 -30 1780 -60 {}
+N 1620 -60 1820 -60 {}
+N 1620 230 1620 500 {}
+N 1780 230 1780 500 {}
+N 1620 500 1820 500 {}
+N 1620 100 1560 100 {}
+N 1780 100 1840 100 {}
+N 1580 0 1520 0 {}
+N 1520 -30 1520 0 {}
+N 1520 -90 1520 -120 {}
+N 1480 30 1480 0 {}
+N 1480 0 1520 0 {}
+N 1480 90 1480 120 {}
+N 1820 0 1880 0 {}
+N 1880 -30 1880 0 {}
+N 1880 -90 1880 -120 {}
+N 1920 30 1920 0 {}
+N 1920 0 1880 0 {}
+N 1920 90 1920 120 {}
+N 2300 -30 2300 -60 {}
+N 2300 30 2300 70 {}
+N 2300 130 2300 170 {}
+N 2300 230 2300 260 {}
+N 2260 100 2230 100 {}
+N 2360 50 2300 50 {}
+N 2360 150 2300 150 {}
+N 2360 110 2420 110 {}
+N 2420 110 2420 210 {}
+N 2420 210 2360 210 {}
+N 2520 90 2520 130 {}
+N 2480 60 2480 160 {}
+N 2520 110 2420 110 {}
+N 2480 60 2480 20 {}
+N 2520 60 2520 30 {}
+N 2520 30 2520 0 {}
+N 2520 160 2520 190 {}
+N 2520 190 2520 220 {}
+N 2660 -30 2660 -60 {}
+N 2660 30 2660 70 {}
+N 2660 130 2660 170 {}
+N 2660 230 2660 260 {}
+N 2620 100 2590 100 {}
+N 2720 50 2660 50 {}
+N 2720 150 2660 150 {}
+N 2720 110 2780 110 {}
+N 2780 110 2780 210 {}
+N 2780 210 2720 210 {}
+N 2880 90 2880 130 {}
+N 2840 60 2840 160 {}
+N 2880 110 2780 110 {}
+N 2840 60 2840 20 {}
+N 2880 60 2880 30 {}
+N 2880 30 2880 0 {}
+N 2880 160 2880 190 {}
+N 2880 190 2880 220 {}
+N 3020 -30 3020 -60 {}
+N 3020 30 3020 70 {}
+N 3020 130 3020 170 {}
+N 3020 230 3020 260 {}
+N 2980 100 2950 100 {}
+N 3080 50 3020 50 {}
+N 3080 150 3020 150 {}
+N 3080 110 3140 110 {}
+N 3140 110 3140 210 {}
+N 3140 210 3080 210 {}
+N 3240 90 3240 130 {}
+N 3200 60 3200 160 {}
+N 3240 110 3140 110 {}
+N 3200 60 3200 20 {}
+N 3240 60 3240 30 {}
+N 3240 30 3240 0 {}
+N 3240 160 3240 190 {}
+N 3240 190 3240 220 {}
+T {CORE} -120 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 0 0 1 {name=MP1 l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 200 0 0 0 {name=MP2 l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 1 {name=MN1 l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 200 0 0 {name=MN2 l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lab_pin.sym} -60 -100 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -60 100 0 0 {name=l2 lab=p}
+C {lab_pin.sym} 260 100 0 1 {name=l3 lab=n}
+C {lab_pin.sym} -20 200 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 220 200 0 1 {name=l5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 320 0 0 {name=MN5 l=0.13u w=350u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 260 0 0 {name=l6 lab=tail}
+T {tail, a limit at fast} 140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 320 0 1 {name=MN6 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 230 0 0 {name=l7 lab=ibc}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 320 0 0 {name=MN7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 320 0 0 {name=l8 lab=en}
+C {lab_pin.sym} -180 320 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} -140 370 0 0 {name=l10 lab=gc}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 430 0 0 {name=MN8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 430 0 0 {name=l11 lab=enb}
+C {sg13g2_pr/cap_cmim.sym} 20 430 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} -480 500 0 0 {name=l12 lab=vss}
+T {tail gate filter} -40 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -450 200 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -450 300 0 0 {name=MN9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -500 250 0 0 {name=l13 lab=en}
+C {lab_pin.sym} -400 250 0 1 {name=l14 lab=enb}
+C {lab_pin.sym} -430 140 0 0 {name=l15 lab=vdd}
+T {V TO I} 620 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 1 {name=MP13 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP14 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 0 {name=MN10 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 610 200 0 0 {name=l16 lab=vc}
+C {lab_pin.sym} 680 200 0 1 {name=l17 lab=vss}
+C {sg13g2_pr/rppd.sym} 680 290 0 0 {name=R1 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {NMOS half folded through MP13 and MP14, so it keeps 0.27 V at vc_max at slow.} 380 380 0 0 0.2 0.2 {}
+T {Measured dI/dvc into MP11 is 108 to 125 uA/V at tt, 78 to 94 at slow, 136 to 156 at fast} 380 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 1 {name=MN22 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 200 0 0 {name=MN23 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 0 0 0 {name=MP11 l=0.2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tuning diode, transconductors x16} 980 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 1 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1090 0 0 1 {name=l18 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 100 0 1 {name=MP10 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1100 20 0 0 {name=R2 w=0.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1170 100 0 1 {name=l19 lab=vc}
+C {lab_pin.sym} 1100 100 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 640 -100 0 0 {name=l21 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 1 {name=MN12 l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 300 0 0 {name=MN11 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 220 0 1 {name=l22 lab=ibt}
+C {lab_pin.sym} 1000 120 0 1 {name=l23 lab=vt}
+C {lab_pin.sym} 1180 500 0 1 {name=l24 lab=vss}
+T {offset} 1080 360 0 0 0.2 0.2 {}
+T {SECONDARY} 1400 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1600 0 0 0 {name=MP3 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1800 0 0 1 {name=MP4 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1640 200 0 1 {name=MN3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1760 200 0 0 {name=MN4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {lab_pin.sym} 1820 -60 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 1820 500 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 1560 100 0 0 {name=l27 lab=sp}
+C {lab_pin.sym} 1840 100 0 1 {name=l28 lab=sn}
+T {secondary pair, below oscillation.} 1660 260 0 0 0.2 0.2 {}
+T {Wider than 12 um it rings on its own} 1660 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 -60 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 -120 0 0 {name=l29 lab=n}
+C {sg13g2_pr/rppd.sym} 1480 60 2 0 {name=R3 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1480 120 0 0 {name=l30 lab=vt}
+C {lab_pin.sym} 1520 0 0 0 {name=l31 lab=gn}
+C {sg13g2_pr/cap_cmim.sym} 1880 -60 0 0 {name=C3 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1880 -120 0 1 {name=l32 lab=p}
+C {sg13g2_pr/rppd.sym} 1920 60 2 0 {name=R4 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 120 0 1 {name=l33 lab=vt}
+C {lab_pin.sym} 1880 0 0 1 {name=l34 lab=gp}
+T {transconductors, gates coupled from the tank} 1300 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 400 0 0 {name=R5 w=4u l=6.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 370 0 0 {name=l35 lab=sp}
+C {lab_pin.sym} 1700 430 0 0 {name=l36 lab=sn}
+T {secondary load} 1720 390 0 0 0.2 0.2 {}
+T {BANK} 2220 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=C5 model=cap_cmim w=6.55u l=6.55u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2280 100 0 0 {name=MN13 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/cap_cmim.sym} 2300 200 2 0 {name=C6 model=cap_cmim w=6.55u l=6.55u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -60 0 0 {name=l37 lab=p}
+C {lab_pin.sym} 2300 260 0 0 {name=l38 lab=n}
+C {lab_pin.sym} 2230 100 0 0 {name=l39 lab=bank0}
+C {lab_pin.sym} 2300 100 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/rppd.sym} 2360 80 0 0 {name=R6 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2360 180 0 0 {name=R7 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 60 0 0 {name=MP15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 160 0 0 {name=MN24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 20 0 0 {name=l41 lab=bank0}
+C {lab_pin.sym} 2520 0 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 2520 220 0 1 {name=l43 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2660 0 0 0 {name=C7 model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2640 100 0 0 {name=MN16 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/cap_cmim.sym} 2660 200 2 0 {name=C8 model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 2660 -60 0 0 {name=l44 lab=p}
+C {lab_pin.sym} 2660 260 0 0 {name=l45 lab=n}
+C {lab_pin.sym} 2590 100 0 0 {name=l46 lab=bank1}
+C {lab_pin.sym} 2660 100 0 1 {name=l47 lab=vss}
+C {sg13g2_pr/rppd.sym} 2720 80 0 0 {name=R8 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2720 180 0 0 {name=R9 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 60 0 0 {name=MP16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 160 0 0 {name=MN25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2840 20 0 0 {name=l48 lab=bank1}
+C {lab_pin.sym} 2880 0 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 2880 220 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3020 0 0 0 {name=C9 model=cap_cmim w=13.1u l=13.1u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3000 100 0 0 {name=MN19 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/cap_cmim.sym} 3020 200 2 0 {name=C10 model=cap_cmim w=13.1u l=13.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 3020 -60 0 0 {name=l51 lab=p}
+C {lab_pin.sym} 3020 260 0 0 {name=l52 lab=n}
+C {lab_pin.sym} 2950 100 0 0 {name=l53 lab=bank2}
+C {lab_pin.sym} 3020 100 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/rppd.sym} 3080 80 0 0 {name=R10 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3080 180 0 0 {name=R11 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 60 0 0 {name=MP17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 160 0 0 {name=MN26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3200 20 0 0 {name=l55 lab=bank2}
+C {lab_pin.sym} 3240 0 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 3240 220 0 1 {name=l57 lab=vss}
+T {An off switch has its drains pulled to vdd through R6 to R11,} 2300 300 0 0 0.2 0.2 {}
+T {so its junctions stay reverse biased under the tank swing} 2300 320 0 0 0.2 0.2 {}
+T {WIRE LOADS} 3320 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 0 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3400 -30 0 0 {name=l58 lab=p}
+C {lab_pin.sym} 3400 30 0 0 {name=l59 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3480 0 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3480 -30 0 0 {name=l60 lab=n}
+C {lab_pin.sym} 3480 30 0 0 {name=l61 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3560 0 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3560 -30 0 0 {name=l62 lab=sp}
+C {lab_pin.sym} 3560 30 0 0 {name=l63 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3640 0 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3640 -30 0 0 {name=l64 lab=sn}
+C {lab_pin.sym} 3640 30 0 0 {name=l65 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3720 0 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3720 -30 0 0 {name=l66 lab=gp}
+C {lab_pin.sym} 3720 30 0 0 {name=l67 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3800 0 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3800 -30 0 0 {name=l68 lab=gn}
+C {lab_pin.sym} 3800 30 0 0 {name=l69 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3880 0 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3880 -30 0 0 {name=l70 lab=tail}
+C {lab_pin.sym} 3880 30 0 0 {name=l71 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3960 0 0 0 {name=C18 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3960 -30 0 0 {name=l72 lab=vt}
+C {lab_pin.sym} 3960 30 0 0 {name=l73 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 4040 0 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 4040 -30 0 0 {name=l74 lab=gc}
+C {lab_pin.sym} 4040 30 0 0 {name=l75 lab=vss}
+C {iopin.sym} -800 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -800 -160 0 0 {name=p2 lab=vss}
+C {iopin.sym} -800 -120 0 0 {name=p3 lab=p}
+C {iopin.sym} -800 -80 0 0 {name=p4 lab=n}
+C {iopin.sym} -800 -40 0 0 {name=p5 lab=sp}
+C {iopin.sym} -800 0 0 0 {name=p6 lab=sn}
+C {ipin.sym} -800 40 0 0 {name=p7 lab=vc}
+C {ipin.sym} -800 80 0 0 {name=p8 lab=ibc}
+C {ipin.sym} -800 120 0 0 {name=p9 lab=ibt}
+C {ipin.sym} -800 160 0 0 {name=p10 lab=bank2}
+C {ipin.sym} -800 200 0 0 {name=p11 lab=bank1}
+C {ipin.sym} -800 240 0 0 {name=p12 lab=bank0}
+C {ipin.sym} -800 280 0 0 {name=p13 lab=en}
