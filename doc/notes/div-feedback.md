@@ -28,8 +28,8 @@ and a 60 µm PMOS header between vdd and the loads is switched off instead. The 
 vss (about 0.06 V under a running clock) and the cell draws only ib into its diode plus leakage. The
 header drops about 40 mV at 1.5 mA.
 
-The wire load on mn is 1 fF larger than on mp, to give a noiseless simulation a seed that moves it
-out of its balanced state. A start pulse of about 0.85 ns after en rises pulls outp low through a 1 µm
+The wire loads of mp and mn are equal. The divider leaves its balanced state by its own circuit
+(see the note "div_cml2: start without a seed"). A start pulse of about 0.85 ns after en rises pulls outp low through a 1 µm
 NMOS and releases it abruptly (see the note "div_cml2: late start under a running clock"). Enabled
 under a running 6.4 GHz clock of 0.8 Vppd, the divider divides from 1.1 ns (tt) to 1.7 ns (ss) after en. The pulse
 logic is static CMOS and draws no current outside the pulse.
@@ -52,6 +52,10 @@ second output cycle at ss 125 °C and ff −40 °C with a 3.6 GHz clock. At ss t
 at 4.5 GHz from most start states, which is the margin over 3.6 GHz.
 
 ## Results
+
+In the PLL and the oscillator testbenches the tank reaches div_cml2 through an estimated wire of
+3 Ω and 20 fF a side (`spice/fbdiv.spice`), and reaches cmlbuf through the same in
+`spice/outpath.spice`.
 
 Development testbench `benches/dev/fbdiv.sp`: 50 Ω a side and 20 fF of wire from a differential
 sine, ib from a 50 µA source, out loaded with 10 fF and a 2 µm/1 µm inverter. The ratio is checked

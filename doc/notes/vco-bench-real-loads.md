@@ -34,6 +34,12 @@ typical corner, the frequency in an early 1 ns window was 0.09 % (vc_min), 0.19 
 over the window reads about 8 % low in magnitude. The loop model should take its gain from a
 settled run.
 
+## Runner
+
+Both testbenches now run every deck through `benches/ngrun.py`, like the other benches, so a log with
+an error line, an aborted analysis or a missing vector fails the bench even when ngspice exits with
+code 0. vco_bands still runs its two halves as two ngspice processes, one thread each.
+
 ## Secondary testbench
 
 The bias cell cannot turn ibc off alone, so the core's ibc pin is tied to vss in the held runs and
@@ -52,8 +58,9 @@ envelope ratio. It is not ringing of the secondary.
 
 ## Results
 
-The rows are met at every corner. The slowest run is vco_bands at the fast corner, where the
-divider edges still shorten the step.
+The table below is the first core, before the fixes of the note on the tuning linearity, whose own
+table has the figures of the present core. The rows are met at every corner. The slowest run is
+vco_bands at the fast corner, where the divider edges still shorten the step.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -12,8 +12,9 @@ lowers the frequency, so the gain is negative.
 - The core is a complementary cross-coupled pair (NMOS 120 um, PMOS 200 um, L = 0.13 um, rf layout)
   on the primary (p, n), with an NMOS tail mirrored 70 times from ibc. At 1.2 V the PMOS pair sets
   the core current near 2 mA, and the tail acts as a limit at the fast corner.
-- The transformer (spice/xfmr.spice) has a 0.69 nH primary and a 4 nH secondary, Q of 11.7 and 10.2
-  at 6.4 GHz, and k = 0.6. It stays outside the drawn cell.
+- The transformer (spice/xfmr.spice) has a 0.69 nH primary and a 4 nH secondary and k = 0.6. At
+  6.4 GHz the primary's Q is 11.7 alone and 10.4 coupled, the secondary's 10.4 and 10.2 (see the
+  note on the transformer model). It stays outside the drawn cell, and its substrate returns to vss.
 - Two PMOS transconductors (80 um, L = 0.2 um) have their sources at vdd and their gates coupled to
   n and p through 390 fF. They inject into sp and sn a current in phase with the primary voltage.
   Their gates are biased through 5 kOhm from the tuning mirror diode, so each carries 16 times
@@ -21,12 +22,15 @@ lowers the frequency, so the gain is negative.
 - The secondary carries a 440 Ohm rppd across the winding and a 12 um NMOS cross-coupled pair that
   is self-biased by the transconductor current. The pair cancels part of the load and stays below
   oscillation at every corner.
-- The tuning current comes from a complementary V to I. An NMOS with 7.4 kOhm degeneration adds
-  current as vc rises, a PMOS with 7.4 kOhm degeneration subtracts less current as vc rises, and an
-  offset of about 80 uA from ibt keeps the sum positive. The NMOS half carries the top of the window
-  and the PMOS half the bottom, so there is no dead zone between vc_min and vc_max.
-- The bank has three binary bits of cap_cmim pairs (about 72, 146 and 288 fF a side) with NMOS
-  switches across the primary. Code 0 is the fastest band.
+- The tuning current comes from a complementary V to I into the tuning diode MP11. An NMOS with
+  about 6.4 kOhm of degeneration adds current as vc rises. Its drain goes to its own PMOS diode and
+  is mirrored twice into MP11, so it keeps its headroom at the top of the window. A PMOS with about
+  13.7 kOhm of degeneration subtracts less current as vc rises, and an offset of about 80 uA from
+  ibt keeps the sum positive. The NMOS half carries the top of the window and the PMOS half the
+  bottom, so there is no dead zone between vc_min and vc_max (see the note on the tuning linearity).
+- The bank has three binary bits of cap_cmim pairs (6.55, 9.3 and 13.1 um squares) with NMOS
+  switches across the primary. An off switch has both drains pulled to vdd through rppd from the
+  inverted bit (see the note on the bank switches). Code 0 is the fastest band.
 - en low pulls the tail gate to vss and the tuning mirror gate to vdd, which stops the core and the
   tuning current.
 
