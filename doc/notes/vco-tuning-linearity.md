@@ -45,4 +45,26 @@ The lower primary Q, the wire loads to the dividers (40 fF a side in all) and th
 the bands down by about 1.5 % and made them slightly narrower. The first run at tt gave an overlap
 of 21 % of a step, so the bank capacitors were made about 10 % smaller.
 
-RESULTS_TABLE
+## Results
+
+`signoff sim signoff/enklo.toml vco_bands --corner C --samples 0` on the schematics of commit
+a5af3ed, at each corner. The tt run was made on the same netlists just before that commit. The
+first core's figures are from the README's table.
+
+| figure | tt | slow | fast | first core, tt / slow / fast |
+|---|---|---|---|---|
+| f_low_mhz | 5862.3 | 5781.9 | 5858.2 | 5867 / 5788 / 5867 |
+| f_high_mhz | 6645.5 | 6640.2 | 6590.9 | 6747 / 6747 / 6696 |
+| overlap_min_pct | 25.5 | 31.4 | 62.1 | 27.4 / 27.4 / 70.6 |
+| local gain over the secant | 0.878 to 1.075 | 0.852 to 1.091 | 0.861 to 1.106 | 0.77 to 1.15 / 0.64 to 1.17 / 0.79 to 1.14 |
+| Kvco mid-band (MHz/V) | −238.5 | −267.2 | −264.1 | −281 / −319 / −319 |
+| abs Kvco over codes and vc (MHz/V) | 167 to 292 | 181 to 336 | 193 to 321 | 161 to 356 / 148 to 401 / 204 to 388 |
+| gain A at vc_min, over codes | 1.70 to 1.84 | 1.77 to 1.92 | 1.66 to 1.78 | not printed |
+| gain A at vc_max, over codes | 1.69 to 1.83 | 1.83 to 1.99 | 1.64 to 1.75 | not printed |
+| swing_min_mvppd | 884 | 538 | 1043 | 846 / 563 / 969 |
+| i_vco_ma, core and tuning | 5.27 | 4.29 | 6.29 | 5.15 / 4.24 / 6.06 |
+
+The local gain is now lowest in the first interval above vc_min at every code and corner, where
+the frequency's sensitivity to current drops. The mid-band gain is about 15 % lower than before,
+because the V to I's slope was traded for a flat one under the slow corner's current limit. The
+loop must be designed from these figures.

@@ -27,15 +27,17 @@ k = 0.6.
 | primary | 0.70 nH | 11.7 | 10.4 | 13.5, 11.7 |
 | secondary | 4.09 nH | 10.4 | 10.2 | 10.4, 10.2 |
 
-The lower primary Q costs tank swing. At the slow corner the smallest swing in a hand run at code 0
-and vc = 0.85 V fell to about 0.5 Vppd (see the note on the tuning linearity).
+The lower primary Q costs tank swing. At the slow corner the smallest swing in vco_bands is now
+538 mVppd, against 563 mVppd with the old model (see the note on the tuning linearity).
 
 ## Gain A
 
 vco_bands now prints the gain A, the secondary's differential swing over the primary's, at both
 ends of the control window (`gain_a_vc_min_*`, `gain_a_vc_max_*`, minimum and maximum over the
 codes). It is the peak-to-peak ratio of the two differential waveforms over the measurement window.
-The passive value k·√(L2/L1) is 1.44. The measured A stays above it, between about 1.7 and 2.0, so
-the secondary adds inductance rather than loading the primary. Note that A is larger at vc_min than
-at vc_max: the swing ratio falls as vc rises while the tuning current raises the inductance, so A as
-a swing ratio does not track the frequency on its own.
+The passive value k·√(L2/L1) is 1.44. The
+measured A stays above it at every code, vc and corner (1.64 to 1.99, see the note on the tuning
+linearity), so the secondary adds to the inductance that the primary sees and does not load it.
+Note that A as a swing ratio changes by only about 1 % over the window at tt and fast, while the
+frequency moves by about 2 %. The phase between the two windings probably carries part of the
+tuning. The bench does not measure it.
