@@ -22,6 +22,8 @@ window at slow, and vco_bands measured a local gain of 0.64 to 1.17 of the windo
 
 The sizes came from DC sweeps of the V to I alone with an ideal 50 µA ibt at the three corners,
 scored by the flatness of the slope weighted with the measured sensitivity of frequency to current.
+These sweeps and the single-point runs below were hand runs of scratch decks on the schematic, not
+testbenches of the project.
 
 | corner | tuning current, vc_min to vc_max | dI/dvc over the window | MN10 drain-source at vc_max |
 |---|---|---|---|
@@ -42,8 +44,9 @@ start).
 ## Bands
 
 The lower primary Q, the wire loads to the dividers (40 fF a side in all) and the new V to I moved
-the bands down by about 1.5 % and made them slightly narrower. The first run at tt gave an overlap
-of 21 % of a step, so the bank capacitors were made about 10 % smaller.
+the bands down by about 1.5 % and made them slightly narrower. A first vco_bands run at tt, on an
+uncommitted version with a 65 µA offset, gave an overlap of 21 % of a step, so the bank capacitors
+were made about 10 % smaller.
 
 ## Results
 

@@ -28,7 +28,7 @@ k = 0.6.
 | secondary | 4.09 nH | 10.4 | 10.2 | 10.4, 10.2 |
 
 The lower primary Q costs tank swing. At the slow corner the smallest swing in vco_bands is now
-538 mVppd, against 563 mVppd with the old model (see the note on the tuning linearity).
+538 mVppd, against 563 mVppd in the first core (see the note on the tuning linearity).
 
 ## Gain A
 
