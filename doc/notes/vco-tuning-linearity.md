@@ -71,3 +71,12 @@ The local gain is now lowest in the first interval above vc_min at every code an
 the frequency's sensitivity to current drops. The mid-band gain is about 15 % lower than before,
 because the V to I's slope was traded for a flat one under the slow corner's current limit. The
 loop must be designed from these figures.
+
+The secondary testbench (`signoff sim signoff/enklo.toml secondary --corner C --samples 0`, same
+commit, still codes 0 and 7 with k = 0.6 and code 0 with k = 0) keeps its row at every corner.
+
+| figure | tt | slow | fast | first core, tt / slow / fast |
+|---|---|---|---|---|
+| envelope_ratio_max | 0.104 | 0.121 | 0.327 | 0.096 / 0.107 / 0.371 |
+| worst case | k = 0.6, code 0, 1.2 V | k = 0.6, code 0, 1.14 V | k = 0, 1.01 V | |
+
