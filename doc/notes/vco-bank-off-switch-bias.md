@@ -15,9 +15,9 @@ vdd, so the junctions are reverse biased and the gate stays well below both term
 whole swing. With the bit on the same resistors pull the drains to vss, which the pull-downs did
 before, so these were removed. The resistors carry no current in either state.
 
-The capacitor of each bit keeps its top plate on the tank (p or n). The resistor loads the tank
-through the capacitive divider of the bank capacitor and the drain junction, and its effect on the
-tank Q is small against the coil's loss.
+The capacitor of each bit keeps its top plate on the tank (p or n). The resistors load the tank a
+little through the bank capacitors. We did not measure that load on its own, and it is included in
+every vco_bands and secondary figure since commit a5af3ed.
 
 With the new transformer, wire loads and tuning current the bank was re-centred. Each bit's
 capacitor pair was made about 10 % smaller (6.55, 9.3 and 13.1 µm squares) so that the band step
