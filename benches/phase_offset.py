@@ -11,13 +11,14 @@ sys.path.insert(0, "benches")
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 
-CODE = 21                   # pump trim, about 130 uA
+TRIM_CODES = (12, 31)       # least and greatest code that trim can choose
 EDGE = 100e-12              # source edge, 0 to 100 %
 SOURCE_OHMS = 50
-SETTLE_CYCLES = 2           # the pump's amplifiers settle within one cycle with vc held
+LEAD = 1e-9                 # quiet time before the first edge
+SETTLE_CYCLES = 1
 SKEWS = (-25e-12, 25e-12)
 STEP = 10e-12
-MAX_STEP = 40e-12
+MAX_STEP = 100e-12
 PUMP_LOAD = "15f"           # oscillator tuning input and wire on vc besides the filter
 
 
@@ -42,10 +43,7 @@ def bias_lines(corner):
         return [
             "xbias vdd 0 en ibc ibt ib ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_odiv4 "
             "vpre_lo vpre_mid vpre_hi bias",
-            # unused currents end in a source near a mirror's gate voltage
-            "vibsink sinkv 0 0.6",
-        ] + ["vib%d %s sinkv 0" % (i, name) for i, name in enumerate(
-            ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4"))]
+        ] + unused_bias(("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4"))
     print("note: no bias cell in the netlist, the pump takes 50 uA from a current source", file=sys.stderr)
     return [
         "iib vdd ib 50u",
@@ -53,6 +51,15 @@ def bias_lines(corner):
         "vpmid vpre_mid 0 {0.575*vdd/1.2}",
         "vphi vpre_hi 0 {0.80*vdd/1.2}",
     ]
+
+
+def unused_bias(names):
+    """Each unused bias output into an NMOS diode like the receiving blocks' own."""
+    return ["xload_%s %s %s 0 0 sg13_lv_nmos w=8u l=1.5u ng=8 m=1" % (name, name, name) for name in names]
+
+
+def trim_bits(code):
+    return ["%d" % ((code >> k) & 1) for k in range(5, -1, -1)]
 
 
 def pwl(edges, vdd, period):
@@ -64,10 +71,11 @@ def pwl(edges, vdd, period):
     return "pwl(" + " ".join(points) + ")"
 
 
-def chain(corner, ref_edges, fb_edges, period):
-    """Buffers, PFD, pump and filter; the caller adds what drives or holds vc."""
+def chain(corner, ref_edges, fb_edges, period, code):
+    """Buffers, PFD, pump and filter; the caller adds what drives or holds vc.
+
+    The trim bits are the params t5 to t0, so that a sweep can change the code."""
     vdd = corner["vdd"]
-    bits = ["%d" % ((CODE >> k) & 1) for k in range(5, -1, -1)]
     lines = library_lines(corner) + [
         "vsup vdd 0 {vdd}",
         "ven en_drive 0 {vdd}",
@@ -85,8 +93,9 @@ def chain(corner, ref_edges, fb_edges, period):
         "xpfd vdd 0 ref fb up upb dn dnb ph_err en pfd",
         "cpherr ph_err 0 5f",
     ]
-    for k, bit in zip(range(5, -1, -1), bits):
-        lines += ["vtrim%d trim%d_drive 0 {%s*vdd}" % (k, k, bit), "rtrim%d trim%d_drive trim%d 1k" % (k, k, k)]
+    lines.append(".param " + " ".join("t%d=%s" % (k, bit) for k, bit in zip(range(5, -1, -1), trim_bits(code))))
+    for k in range(5, -1, -1):
+        lines += ["vtrim%d trim%d_drive 0 {t%d*vdd}" % (k, k, k), "rtrim%d trim%d_drive trim%d 1k" % (k, k, k)]
     lines += [
         "xcp vdd 0 up upb dn dnb vc ib trim5 trim4 trim3 trim2 trim1 trim0 en cp",
         "xlpf vdd 0 vc vpre_lo vpre_mid vpre_hi pre_off pre_off pre_off lpf",
@@ -100,21 +109,33 @@ def chain(corner, ref_edges, fb_edges, period):
 def edges(period, skews, settle):
     """Reference edges, and feedback edges offset by each skew in turn after settling."""
     offsets = [0.0] * settle + list(skews)
-    ref = [2e-9 + k * period for k in range(len(offsets))]
+    ref = [LEAD + k * period for k in range(len(offsets))]
     fb = [t + s for t, s in zip(ref, offsets)]
     return ref, fb, offsets
 
 
 def deck(corner, vc_points, period):
+    """Every trim code at every vc point, one file each."""
     ref, fb, offsets = edges(period, SKEWS, SETTLE_CYCLES)
     stop = ref[-1] + period
-    lines = [ngrun.head(corner, "* phase_offset")] + chain(corner, ref, fb, period) + [
+    lines = [ngrun.head(corner, "* phase_offset")] + chain(corner, ref, fb, period, TRIM_CODES[0]) + [
         ".param vcv=%.6f" % vc_points[0],
         "vhold vc 0 {vcv}",
         # net charge is 1 % of either pulse's charge, and reltol 1e-3 leaves steps of several ps in it
         ".options method=trap reltol=1e-4",
-    ] + ngrun.sweep("vcv", vc_points, "tran %g %g 0 %g" % (STEP, stop, MAX_STEP),
-                    ["let ihold = i(vhold)"], "ihold v(up) v(dn)", "offset")
+    ] + ngrun.CONTROL
+    for code in TRIM_CODES:
+        for j, vc in enumerate(vc_points):
+            lines += ["alterparam t%d=%s" % (k, bit) for k, bit in zip(range(5, -1, -1), trim_bits(code))]
+            lines += [
+                "alterparam vcv=%.6f" % vc,
+                "reset",
+                "tran %g %g 0 %g" % (STEP, stop, MAX_STEP),
+                "let ihold = i(vhold)",
+                "wrdata offset_%d_%d.txt ihold v(up) v(dn)" % (code, j),
+                "destroy all",
+            ]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", ref, offsets
 
 
@@ -167,31 +188,38 @@ def main():
         return 1
 
     # skew is the feedback edge's lag behind the reference at the buffer inputs
-    errors, overlaps, currents = [], [], []
+    errors, overlaps, currents = {}, [], {}
     try:
-        for j, vc in enumerate(vc_points):
-            data = measure.read_wrdata(os.path.join(corner["dir"], "offset_%d.txt" % j),
-                                       ["ihold", "up", "dn"])
-            charge, overlap = cycle_figures(data, ref, period, corner["vdd"])
-            skew, current, residual = zero_skew(offsets, charge)
-            print("vc %.3f V: charge per cycle %s fC, zero at %.2f ps, line residual %.2f ps" % (
-                vc, " ".join("%.2f" % (c * 1e15) for c in charge), skew * 1e12, residual * 1e12),
-                file=sys.stderr)
-            if residual > 2e-12:
-                raise measure.MeasureError("charge is not linear in skew at vc = %.3f V" % vc)
-            errors.append(skew)
-            overlaps.append(overlap[SETTLE_CYCLES - 1])
-            currents.append(current)
+        for code in TRIM_CODES:
+            for j, vc in enumerate(vc_points):
+                data = measure.read_wrdata(os.path.join(corner["dir"], "offset_%d_%d.txt" % (code, j)),
+                                           ["ihold", "up", "dn"])
+                charge, overlap = cycle_figures(data, ref, period, corner["vdd"])
+                skew, current, residual = zero_skew(offsets, charge)
+                print("code %d, vc %.3f V: charge per cycle %s fC, zero at %.2f ps, line residual %.2f ps" % (
+                    code, vc, " ".join("%.2f" % (c * 1e15) for c in charge), skew * 1e12, residual * 1e12),
+                    file=sys.stderr)
+                if residual > 2e-12:
+                    raise measure.MeasureError("charge is not linear in skew at code %d, vc = %.3f V" % (code, vc))
+                errors[code, j] = skew
+                overlaps.append(overlap[SETTLE_CYCLES - 1])
+                currents.setdefault(code, []).append(current)
     except measure.MeasureError as error:
         print(error, file=sys.stderr)
         return 1
 
     # FIGURES
-    print("error_ps = %.2f" % (max(abs(e) for e in errors) * 1e12))
-    for name, e in zip(("vc_min", "vc_mid", "vc_max"), errors):
-        print("error_%s_ps = %.2f" % (name, e * 1e12))
+    def worst(values):
+        return max(values, key=abs)
+
+    print("error_ps = %.2f" % (abs(worst(errors.values())) * 1e12))
+    for j, name in enumerate(("vc_min", "vc_mid", "vc_max")):
+        print("error_%s_ps = %.2f" % (name, worst([errors[code, j] for code in TRIM_CODES]) * 1e12))
+    for code, name in zip(TRIM_CODES, ("low", "high")):
+        print("trim_%s = %d" % (name, code))
+        print("error_trim_%s_ps = %.2f" % (name, worst([errors[code, j] for j in range(len(vc_points))]) * 1e12))
+        print("pump_%s_ua = %.1f" % (name, np.mean(currents[code]) * 1e6))
     print("overlap_ps = %.1f" % (max(overlaps) * 1e12))
-    print("pump_ua = %.1f" % (np.mean(currents) * 1e6))
     print("cpu_s = %.1f" % (time.process_time() - start + sum(os.times()[2:4])))
     return 0
 
