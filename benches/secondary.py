@@ -10,20 +10,22 @@ import measure  # noqa: E402
 from vco_bands import KICK as KICK_RUNNING, SETTLE as RUN_FROM, STOP as RUN_STOP  # noqa: E402
 from vco_bands import OPTIONS, header, nodesets, run, tank_loads  # noqa: E402
 
-POINTS = 6             # vc from 0 V to vdd
 STEP = 3e-12
 KICK = 0.25e-9
 STOP = 3.9e-9          # 20 cycles of 178 ps after the kick
-# The core PMOS pair has no tail and still conducts with ibc = 0, so the hold must beat its
-# negative resistance. 25 ohm a side does, and keeps p and n within about 15 mV of the level.
-HOLD = 25
+# The core PMOS pair has no tail and still conducts with ibc = 0. Holding p and n at vdd turns it
+# off, and 5 kOhm a side holds only that level, with 10 kOhm across a primary whose own loss is
+# about 400 ohm.
+HOLD = 5000
 PMOS = "@n.xcore.xmp3.nsg13_lv_pmos[ids]"
 NMOS = "@n.xcore.xmn3.nsg13_lv_nmos[ids]"
 
-# With k = 0 the windings are independent, so the bank code plays no part there. With k = 0.6
-# the bank only loads the held primary, whose 50 ohm across p and n outweighs it, so the two
-# ends of the bank are run.
-CASES = (("coupled", 0.6, 0), ("coupled", 0.6, 7), ("alone", 0.0, 0))
+# With k = 0 the windings are independent, so the bank code plays no part there
+CASES = tuple(("coupled", 0.6, code) for code in range(8)) + (("alone", 0.0, 0),)
+
+
+def vc_points(vdd):
+    return [0.0, float(os.environ["SIGNOFF_VC_MIN"]), float(os.environ["SIGNOFF_VC_MAX"]), vdd]
 
 
 def circuit(held, vc, vcm):
@@ -80,7 +82,7 @@ def running_deck(lines, vc_list, path):
 
 
 def kick_deck(lines, points, vc_list, vcm, run_dir):
-    """Core tail off, p and n held at their running common mode, a charge kick on the secondary."""
+    """Core off, p and n held at vdd, a charge kick on the secondary."""
     lines = control(lines)
     for tag, k, code, j in points:
         vc = vc_list[j]
@@ -113,7 +115,8 @@ def time_mean(t, x, t_from, t_to):
 def main():
     t0 = time.process_time()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vc_list = np.linspace(0.0, vdd, POINTS)
+    vc_list = vc_points(vdd)
+    points_count = len(vc_list)
     run_dir = os.environ["SIGNOFF_DIR"]
 
     # RUNNING BIAS
@@ -121,30 +124,29 @@ def main():
     try:
         lines = circuit(False, 0.6, vdd / 2)
         lines += nodesets(lines, base + "_op")
-        held_lines = circuit(True, 0.6, vdd / 2)
+        held_lines = circuit(True, 0.6, vdd)
         run([(base, running_deck(lines, vc_list, base))], run_dir)
     except RuntimeError as error:
         print(error, file=sys.stderr)
         return 1
-    vcm = []
     bias_run = []
-    for j in range(POINTS):
+    for j in range(points_count):
         d = measure.read_wrdata("%s_%d.txt" % (base, j), ["time", "cm", "ip", "in", "vd"])
         t = d["time"]
         late = t > RUN_FROM
         if np.ptp(d["vd"][late]) < 0.1:
-            print("vc %.3f: the primary does not run; its quiescent level is held" % vc_list[j],
-                  file=sys.stderr)
-        vcm.append(time_mean(t, d["cm"], RUN_FROM, RUN_STOP))
+            print("vc %.3f: the primary does not run, so the bias ratio compares quiescent levels"
+                  % vc_list[j], file=sys.stderr)
         bias_run.append((abs(time_mean(t, d["ip"], RUN_FROM, RUN_STOP)),
                          abs(time_mean(t, d["in"], RUN_FROM, RUN_STOP))))
 
     # KICKS, COUPLED AND ALONE
     try:
         held_lines += nodesets(held_lines, os.path.join(run_dir, "held_op"))
-        points = [case + (j,) for case in CASES for j in range(POINTS)]
+        points = [case + (j,) for case in CASES for j in range(points_count)]
         half = len(points) // 2
-        decks = [(os.path.join(run_dir, "kick%d" % i), kick_deck(held_lines, part, vc_list, vcm,
+        hold = [vdd] * points_count
+        decks = [(os.path.join(run_dir, "kick%d" % i), kick_deck(held_lines, part, vc_list, hold,
                                                                   run_dir))
                  for i, part in enumerate((points[:half], points[half:]))]
         run(decks, run_dir)
@@ -152,18 +154,17 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
-    worst = -1.0
-    worst_at = None
+    worst = {"coupled": (-1.0, None), "alone": (-1.0, None)}
     ratio_bias = []
     held = {}
     hold_error = 0.0
     for tag, k, code in CASES:
-        for j in range(POINTS):
+        for j in range(points_count):
             d = measure.read_wrdata(os.path.join(run_dir, "%s_%d_%d.txt" % (tag, code, j)),
                                     ["time", "sd", "cm", "ip", "in"])
             t, sd = d["time"], d["sd"]
             # the rf devices' internal charges settle within about 50 ps of t = 0
-            hold_error = max(hold_error, abs(time_mean(t, d["cm"], 0.1e-9, KICK) - vcm[j]))
+            hold_error = max(hold_error, abs(time_mean(t, d["cm"], 0.1e-9, KICK) - vdd))
             ip = abs(time_mean(t, d["ip"], 0.1e-9, KICK))
             inn = abs(time_mean(t, d["in"], 0.1e-9, KICK))
             ratio_bias += [ip / bias_run[j][0], inn / bias_run[j][1]]
@@ -182,8 +183,9 @@ def main():
                                     (STOP - KICK - STEP) / 20.5 * 1e12), file=sys.stderr)
                 period = (STOP - KICK - STEP) / 20.5
             ratio = measure.envelope_ratio(t, ring, KICK, period)
-            if ratio > worst:
-                worst, worst_at = ratio, (tag, code, vc_list[j])
+            print("%s code %d vc %.2f V: envelope ratio %.4f" % (tag, code, vc_list[j], ratio), file=sys.stderr)
+            if ratio > worst[tag][0]:
+                worst[tag] = (ratio, (tag, code, vc_list[j]))
 
     # BIAS, RUNNING AT CODE 3 AND HELD AT CODE 0
     print("vc (V)  running: transconductor, pair (mA)  held: transconductor, pair (mA)",
@@ -192,8 +194,10 @@ def main():
         print("%5.2f   %6.3f %6.3f   %6.3f %6.3f" % (vc, bias_run[j][0] * 1e3, bias_run[j][1] * 1e3,
                                                    held[j][0] * 1e3, held[j][1] * 1e3), file=sys.stderr)
 
-    print("envelope_ratio_max = %.4f" % worst)
-    print("worst at %s, code %d, vc %.2f V" % worst_at, file=sys.stderr)
+    for tag in ("coupled", "alone"):
+        print("envelope_ratio_%s = %.4f" % (tag, worst[tag][0]))
+        print("worst %s at code %d, vc %.2f V" % worst[tag][1], file=sys.stderr)
+    print("envelope_ratio_max = %.4f" % max(ratio for ratio, _ in worst.values()))
     print("secondary_bias_ratio_min = %.3f" % min(ratio_bias))
     print("secondary_bias_ratio_max = %.3f" % max(ratio_bias))
     print("hold_error_mv = %.1f" % (hold_error * 1e3))
