@@ -62,4 +62,14 @@ error_ps rose from 4.26 to 5.01 ps because code 12 carries about 58 % of the cur
 the same charge error at vc_max reads as a longer time. Code 31 gives 4.43 ps there. The change of
 the bias loads was made in the same commit, and its share of the difference was not separated.
 
-The 20 mismatch samples and the slow and fast corners were not run with the new codes.
+The same command was run at the slow and fast corners (`--corner slow` and `--corner fast`) after
+the merge of branch vco (commit ce57209, which leaves these cells unchanged).
+
+| corner | code 21 (before) | code 12, worst | code 31, worst | error_ps | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 4.26 | -5.01 at vc_max | -4.43 at vc_max | 5.01 | 109 |
+| slow | 8.48 | 7.50 at vc_min | 9.07 at vc_min | 9.07 | 112 |
+| fast | 3.01 | -4.33 at vc_max | -2.49 at vc_max | 4.33 | 114 |
+
+At the slow corner code 31 is the worse end, at vc_min, where the source has the least headroom.
+The 20 mismatch samples were not run with the new codes.
