@@ -71,5 +71,5 @@ the merge of branch vco (commit ce57209, which leaves these cells unchanged).
 | slow | 8.48 | 7.50 at vc_min | 9.07 at vc_min | 9.07 | 112 |
 | fast | 3.01 | -4.33 at vc_max | -2.49 at vc_max | 4.33 | 114 |
 
-At the slow corner code 31 is the worse end, at vc_min, where the source has the least headroom.
+At the slow corner code 31 is the worse end, at vc_min.
 The 20 mismatch samples were not run with the new codes.
