@@ -11,7 +11,7 @@ sys.path.insert(0, "benches")
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 
-TRIM_CODES = (12, 31)       # least and greatest code that trim can choose
+TRIM_CODES = (10, 31)       # least and greatest code that trim can choose
 EDGE = 100e-12              # source edge, 0 to 100 %
 SOURCE_OHMS = 50
 LEAD = 1e-9                 # quiet time before the first edge

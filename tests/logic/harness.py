@@ -1,5 +1,7 @@
 import heapq
 import math
+import re
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
@@ -11,6 +13,19 @@ from model import Loop, LoopParams
 PCLK_PERIOD_NS = 20
 PRESET_NAMES = {(1, 0, 0): "lo", (0, 1, 0): "mid", (0, 0, 1): "hi", (0, 0, 0): None}
 OUTPUT_BITS = ("en1", "en2", "en4", "div2_en", "div4_en")
+PACKAGE = Path(__file__).resolve().parents[2] / "rtl" / "enklo_pkg.sv"
+
+
+def package_value(name):
+    """An integer localparam of the logic's package, so the bench never keeps its own copy."""
+    found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", PACKAGE.read_text())
+    if not found:
+        raise ValueError(f"{PACKAGE} has no integer localparam {name}")
+    return int(found.group(1))
+
+
+PUMP_CODE_MIN = package_value("PUMP_CODE_MIN")
+PUMP_CODE_MAX = package_value("PUMP_CODE_MAX")
 
 # REGISTER MAP
 CTRL, MODE, STATUS, BANK, TRIM, COUNT = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
@@ -263,4 +278,4 @@ def expected_pump_code(params, code, fref, trim_value, k=160):
     f_low_end = params.frequency(code, params.vpre[0])
     f_high_end = params.frequency(code, params.vpre[2])
     spread = 8 * k * (f_low_end - f_high_end) / (params.n * fref)
-    return min(max(round(trim_value / spread), 8), 63)
+    return min(max(round(trim_value / spread), PUMP_CODE_MIN), PUMP_CODE_MAX)

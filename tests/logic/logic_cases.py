@@ -5,14 +5,14 @@ from pathlib import Path
 import cocotb
 
 from harness import (BANK, BANK_MANUAL, CTRL, CTRL_RECALIBRATE, CTRL_RUN, MODE, STATUS, TRIM,
-                     LoopBench, expected_code, expected_pump_code, reachable, status_fields)
+                     LoopBench, expected_code, expected_pump_code, package_value, reachable, status_fields)
 
 CASES = Path(os.environ["ENKLO_CASES"])
 REPORT = os.environ.get("ENKLO_REPORT")
 LOCK_LIMIT_US = 20.0
 LOCK_WAIT = 4600          # ref_clk cycles, past the 20 us limit at 200 MHz
 FAIL_WAIT = 6000
-TRIM_DEFAULT = 985
+TRIM_DEFAULT = package_value("TRIM_RESET")
 
 
 def report(name, **figures):
