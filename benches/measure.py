@@ -281,12 +281,13 @@ def duty_error_pct(t, vp, vn):
 
 
 def swing_ppd(t, vp, vn):
+    # smallest cycle, so a collapsed cycle shows in a minimum row
     t, difference, rises, _ = _cycles(t, vp, vn)
     swings = []
     for start, end in zip(rises[:-1], rises[1:]):
         _, window = _window(t, difference, start, end)
         swings.append(window.max() - window.min())
-    return float(np.median(swings))
+    return float(min(swings))
 
 
 def runt_count(t, vp, vn, min_width):

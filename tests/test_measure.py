@@ -183,6 +183,18 @@ def test_lock_spread(spread, expected):
     assert details["spread"] == pytest.approx(spread, rel=0.01)
 
 
+@pytest.mark.parametrize("shift, expected", [(8e-12, False), (-8e-12, False), (4e-12, True), (-4e-12, True)])
+def test_lock_one_sided_spread(shift, expected):
+    # a few fb edges displaced to one side only, late or early
+    ref, fb, t_vc, samples, _ = locked_loop()
+    fb = fb.copy()
+    fb[-10:-7] += shift
+    locked, details = lock_criterion(ref, fb, t_vc, samples, 0.30, 0.85)
+    assert locked is expected
+    assert details["spread"] == pytest.approx(abs(shift) * 0.9, rel=0.01)
+    assert details["mean_offset"] == pytest.approx(20e-12 + shift * 0.1, abs=1e-15)
+
+
 @pytest.mark.parametrize("vc_mean", [0.29, 0.86])
 def test_lock_outside_window(vc_mean):
     ref, fb, t_vc, samples, _ = locked_loop(vc_mean=vc_mean)
@@ -238,14 +250,23 @@ def test_duty_error_no_whole_cycle():
         duty_error_pct(t, np.ones_like(t), np.zeros(10))
 
 
+def cycles_of(amplitudes, period=1 / 6.4e9, phase=0.3, points=400):
+    """Differential sine whose peak-to-peak swing is 2 * amplitudes[k] in the k-th cycle from a rising crossing."""
+    t = np.linspace(0, (len(amplitudes) + 1) * period, points * (len(amplitudes) + 1) + 1)
+    cycle = np.clip(np.floor(t / period + phase / (2 * np.pi)).astype(int) - 1, 0, len(amplitudes) - 1)
+    half = np.asarray(amplitudes)[cycle] / 2 * np.sin(2 * np.pi * t / period + phase)
+    return t, 0.9 + half, 0.9 - half
+
+
 @pytest.mark.parametrize("amplitudes", [[0.2] * 5 + [0.5] * 2, [0.5] * 2 + [0.2] * 5])
 def test_swing_ppd(amplitudes):
-    period = 1 / 6.4e9
-    t = np.linspace(0, len(amplitudes) * period, 400 * len(amplitudes) + 1)
-    amplitude = np.repeat(amplitudes, 400)
-    amplitude = np.append(amplitude, amplitude[-1])
-    half = amplitude / 2 * np.sin(2 * np.pi * t / period + 0.3)
-    assert swing_ppd(t, 0.9 + half, 0.9 - half) == pytest.approx(0.4, rel=1e-3)
+    assert swing_ppd(*cycles_of(amplitudes)) == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("amplitudes", [[0.5] + [0.1] + [0.5] * 6, [0.5] * 6 + [0.1] + [0.5]])
+def test_swing_ppd_collapsed_cycle(amplitudes):
+    # one cycle in eight collapsed, early and late; a median would read 1.0
+    assert swing_ppd(*cycles_of(amplitudes)) == pytest.approx(0.2, rel=1e-3)
 
 
 def test_swing_ppd_bad_input():
@@ -327,6 +348,15 @@ def test_wrong_corrections():
     assert wrong_corrections(-late, falling, 10e-12) == 3
     small = np.array([5e-12, -5e-12, 5e-12, 0.0])
     assert wrong_corrections(small, falling[::-1], 10e-12) == 0
+
+
+@pytest.mark.parametrize("error", [30e-12, -30e-12])
+def test_wrong_corrections_zero_step(error):
+    # C1 that does not move on a judged error is a wrong correction, either sign
+    errors = np.full(5, error)
+    steps = np.array([0.70, 0.70, 0.70 - np.sign(error) * 1e-3, 0.70 - np.sign(error) * 2e-3, 0.70 - np.sign(error) * 2e-3])
+    assert wrong_corrections(errors, steps, 10e-12) == 2
+    assert wrong_corrections(errors, np.full(5, 0.70), 10e-12) == 4
 
 
 def test_wrong_corrections_bad_input():
