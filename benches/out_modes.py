@@ -14,9 +14,12 @@ SKEW = {"en1": 0.0, "en2": 50e-12, "en4": 25e-12, "div2_en": 10e-12, "div4_en": 
 
 F_TANK = 6.4e9
 T_SETTLE = 15e-9          # the oscillator at the slow corner needs over 10 ns to reach full swing
-T_RETIME = 1.0e-9          # en_k low to the dividers switching
+T_RETIME = 1.5e-9          # en_k low to the dividers switching, after the /4 retiming has parked
 T_DIVIDER = 3.0e-9         # divider on to the new input selected, the start pulse and AC coupling settle in 2 ns
-T_RUN = {1: 1.5e-9, 2: 2.0e-9, 4: 2.5e-9}
+T_RUN = {1: 1.5e-9, 2: 2.0e-9, 4: 3.0e-9}
+# The front, master and slave latches park the output 1 to 1.5 periods of the mode left after its
+# enable falls, plus gate delays. Pulses until then belong to that mode and are judged against its period.
+LATENCY = 2.5
 EDGE = 80e-12
 STEP = 3.0e-12
 WORKERS = 2
@@ -41,7 +44,7 @@ def schedule(phase, settle):
     edges["en2"].append((on, 1))
     changes.append((1, 2, t, on))
     t = on + T_RUN[2]
-    windows[2] = (on + 1.0e-9, t)   # the retimed select moves 0.6 to 0.8 ns after en2
+    windows[2] = (on + 1.0e-9, t)   # the retimed select moves up to 1.5 periods after en2
 
     # /2 -> /4
     edges["en2"].append((t, 0))
@@ -50,7 +53,7 @@ def schedule(phase, settle):
     edges["en4"].append((on, 1))
     changes.append((2, 4, t, on))
     t = on + T_RUN[4]
-    windows[4] = (on + 0.7e-9, t)
+    windows[4] = (on + 1.2e-9, t)   # the /4 select moves up to 1.5 periods after en4
 
     # /4 -> /1
     edges["en4"].append((t, 0))
@@ -125,7 +128,7 @@ def runts(t, vp, vn, changes, period):
         for start, end in zip(edges[:-1], edges[1:]):
             if start < off - 2 * t_left or start > on + 3 * t_entered:
                 continue
-            if start < off + 1.5 * t_left:
+            if start < off + LATENCY * t_left:
                 limit = 0.4 * t_left
             elif start >= on:
                 limit = 0.4 * t_entered

@@ -4,108 +4,145 @@ K {}
 V {}
 S {}
 E {}
-T {50 uA reference, one 4 um finger of every mirror} -40 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {AC coupling, the tank sits near vdd/2, too low for an n pair} -40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} 0 330 0 0 {name=l6 lab=gp}
-C {sg13g2_pr/cap_cmim.sym} 220 300 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l7 lab=inn}
-C {lab_pin.sym} 220 330 0 0 {name=l8 lab=gn}
-T {gate bias at 0.75 vdd, 20 k each side} -40 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=0.5u l=19.19u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 0 630 0 0 {name=l10 lab=bias}
-C {sg13g2_pr/rppd.sym} 220 600 0 0 {name=R2 w=0.5u l=58.11u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 570 0 0 {name=l11 lab=bias}
-C {lab_pin.sym} 220 630 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 440 600 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 440 570 0 0 {name=l13 lab=bias}
-C {lab_pin.sym} 440 630 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} 660 600 0 0 {name=R3 w=0.5u l=38.65u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 570 0 0 {name=l15 lab=bias}
-C {lab_pin.sym} 660 630 0 0 {name=l16 lab=gp}
-C {sg13g2_pr/rppd.sym} 880 600 0 0 {name=R4 w=0.5u l=38.65u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 570 0 0 {name=l17 lab=bias}
-C {lab_pin.sym} 880 630 0 0 {name=l18 lab=gn}
-T {first stage 1.2 mA, small pair, the tank sees about 20 fF a side} -40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M1 l=0.3u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l19 lab=tail1}
-C {lab_pin.sym} -20 900 0 0 {name=l20 lab=ib}
-C {lab_pin.sym} 20 930 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 20 900 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 900 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 870 0 0 {name=l23 lab=an}
-C {lab_pin.sym} 200 900 0 0 {name=l24 lab=gp}
-C {lab_pin.sym} 240 930 0 0 {name=l25 lab=tail1}
-C {lab_pin.sym} 240 900 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 900 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 870 0 0 {name=l27 lab=ap}
-C {lab_pin.sym} 420 900 0 0 {name=l28 lab=gn}
-C {lab_pin.sym} 460 930 0 0 {name=l29 lab=tail1}
-C {lab_pin.sym} 460 900 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 660 900 0 0 {name=R5 w=1u l=2.44u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 870 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 660 930 0 0 {name=l32 lab=ap}
-C {sg13g2_pr/rppd.sym} 880 900 0 0 {name=R6 w=1u l=2.44u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 870 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 880 930 0 0 {name=l34 lab=an}
-T {second stage 2 mA into outmux and the first divider. At the slow corner 1.5 mA gave 0.35 Vppd from a 0.62 Vppd tank, too little for the divider} -40 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M4 l=0.3u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l35 lab=tail2}
-C {lab_pin.sym} -20 1200 0 0 {name=l36 lab=ib}
-C {lab_pin.sym} 20 1230 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 20 1200 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1200 0 0 {name=M5 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 1170 0 0 {name=l39 lab=outn}
-C {lab_pin.sym} 200 1200 0 0 {name=l40 lab=ap}
-C {lab_pin.sym} 240 1230 0 0 {name=l41 lab=tail2}
-C {lab_pin.sym} 240 1200 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1200 0 0 {name=M6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 460 1170 0 0 {name=l43 lab=outp}
-C {lab_pin.sym} 420 1200 0 0 {name=l44 lab=an}
-C {lab_pin.sym} 460 1230 0 0 {name=l45 lab=tail2}
-C {lab_pin.sym} 460 1200 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/rppd.sym} 660 1200 0 0 {name=R7 w=1u l=1.01u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 1170 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 660 1230 0 0 {name=l48 lab=outp}
-C {sg13g2_pr/rppd.sym} 880 1200 0 0 {name=R8 w=1u l=1.01u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 1170 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 880 1230 0 0 {name=l50 lab=outn}
-T {wire loads, long run to outmux and the divider} -40 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l51 lab=inp}
-C {lab_pin.sym} 0 1530 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 220 1500 0 0 {name=C5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 220 1470 0 0 {name=l53 lab=inn}
-C {lab_pin.sym} 220 1530 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 1500 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 440 1470 0 0 {name=l55 lab=ap}
-C {lab_pin.sym} 440 1530 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 660 1500 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 660 1470 0 0 {name=l57 lab=an}
-C {lab_pin.sym} 660 1530 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 1500 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 880 1470 0 0 {name=l59 lab=outp}
-C {lab_pin.sym} 880 1530 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 1500 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 1470 0 0 {name=l61 lab=outn}
-C {lab_pin.sym} 1100 1530 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 1500 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1320 1470 0 0 {name=l63 lab=tail1}
-C {lab_pin.sym} 1320 1530 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1540 1500 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1540 1470 0 0 {name=l65 lab=tail2}
-C {lab_pin.sym} 1540 1530 0 0 {name=l66 lab=vss}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 60 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 90 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 120 0 0 {name=p5 lab=outp}
-C {opin.sym} -400 150 0 0 {name=p6 lab=outn}
-C {ipin.sym} -400 180 0 0 {name=p7 lab=ib}
+T {MIRROR AND GATE BIAS} -40 480 0 0 0.3 0.3 {}
+T {0.85 vdd keeps both tails saturated at ss} 160 770 0 0 0.3 0.3 {}
+T {STAGE 1} 380 60 0 0 0.3 0.3 {}
+T {The output path's only load on the tank. Never switch it with the mode.} 400 470 0 0 0.3 0.3 {}
+T {STAGE 2} 900 60 0 0 0.3 0.3 {}
+T {AC coupled, because DC coupled its tail had under 0.15 V at ss} 900 470 0 0 0.3 0.3 {}
+T {WIRE LOADS} 380 860 0 0 0.3 0.3 {}
+N -20 600 -20 570 {}
+N -20 570 20 570 {}
+N 200 630 200 660 {}
+N 200 660 200 690 {}
+N 200 660 300 660 {}
+N 400 230 400 300 {}
+N 400 300 480 300 {}
+N 480 300 580 300 {}
+N 480 300 480 330 {}
+N 860 230 860 300 {}
+N 860 300 780 300 {}
+N 780 300 740 300 {}
+N 780 300 780 330 {}
+N 620 330 660 330 {}
+N 660 330 700 330 {}
+N 660 330 660 350 {}
+N 660 350 660 370 {}
+N 620 230 620 250 {}
+N 620 250 620 270 {}
+N 700 230 700 250 {}
+N 700 250 700 270 {}
+N 700 250 960 250 {}
+N 960 250 960 300 {}
+N 960 360 1040 360 {}
+N 1040 360 1040 300 {}
+N 1040 300 1080 300 {}
+N 1040 360 1040 400 {}
+N 620 250 560 250 {}
+N 560 250 560 120 {}
+N 560 120 1300 120 {}
+N 1300 120 1300 300 {}
+N 1300 360 1260 360 {}
+N 1260 360 1260 300 {}
+N 1260 300 1240 300 {}
+N 1260 360 1260 400 {}
+N 1120 330 1160 330 {}
+N 1160 330 1200 330 {}
+N 1160 330 1160 350 {}
+N 1160 350 1160 370 {}
+N 1120 230 1120 250 {}
+N 1120 250 1120 270 {}
+N 1200 230 1200 250 {}
+N 1200 250 1200 270 {}
+N 1120 250 1060 250 {}
+N 1200 250 1240 250 {}
+C {iopin.sym} -300 100 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -300 130 0 0 {name=p1 lab=vss}
+C {ipin.sym} -300 160 0 0 {name=p2 lab=inp}
+C {ipin.sym} -300 190 0 0 {name=p3 lab=inn}
+C {opin.sym} -300 220 0 0 {name=p4 lab=outp}
+C {opin.sym} -300 250 0 0 {name=p5 lab=outn}
+C {ipin.sym} -300 280 0 0 {name=p6 lab=ib}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M0 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 570 0 1 {name=l1 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 630 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R1 w=0.5u l=11.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 570 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 200 720 0 0 {name=R2 w=0.5u l=65.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 750 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 690 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 720 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 660 0 0 {name=l7 sig_type=std_logic lab=bias}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 170 0 0 {name=l8 sig_type=std_logic lab=inp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 1 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 480 360 0 0 {name=R3 w=0.5u l=38.65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 390 0 0 {name=l9 sig_type=std_logic lab=bias}
+C {sg13g2_pr/cap_cmim.sym} 860 200 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 860 170 0 0 {name=l10 sig_type=std_logic lab=inn}
+C {sg13g2_pr/rppd.sym} 780 360 0 0 {name=R4 w=0.5u l=38.65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 390 0 0 {name=l11 sig_type=std_logic lab=bias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 400 0 0 {name=M1 l=0.3u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 400 0 1 {name=l12 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 660 430 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 400 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 300 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 300 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R6 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=R5 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 170 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 170 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 960 330 0 0 {name=C12 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M5 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 300 0 1 {name=M6 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1040 430 0 0 {name=R9 w=0.5u l=38.65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 460 0 0 {name=l19 sig_type=std_logic lab=bias}
+C {sg13g2_pr/cap_cmim.sym} 1300 330 0 0 {name=C13 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 430 0 0 {name=R10 w=0.5u l=38.65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 460 0 0 {name=l20 sig_type=std_logic lab=bias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 400 0 0 {name=M4 l=0.3u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 400 0 1 {name=l21 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1160 430 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 400 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 300 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 300 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1120 200 0 0 {name=R8 w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R7 w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 170 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 170 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 250 0 1 {name=l28 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1240 250 0 0 {name=l29 sig_type=std_logic lab=outp}
+C {sg13g2_pr/cap_cpara.sym} 400 980 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 400 1010 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 950 0 0 {name=l31 sig_type=std_logic lab=inp}
+C {sg13g2_pr/cap_cpara.sym} 520 980 0 0 {name=C5 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 520 1010 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 950 0 0 {name=l33 sig_type=std_logic lab=inn}
+C {sg13g2_pr/cap_cpara.sym} 640 980 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 640 1010 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 950 0 0 {name=l35 sig_type=std_logic lab=ap}
+C {sg13g2_pr/cap_cpara.sym} 760 980 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 760 1010 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 950 0 0 {name=l37 sig_type=std_logic lab=an}
+C {sg13g2_pr/cap_cpara.sym} 880 980 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 880 1010 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 950 0 0 {name=l39 sig_type=std_logic lab=outp}
+C {sg13g2_pr/cap_cpara.sym} 1000 980 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1000 1010 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 950 0 0 {name=l41 sig_type=std_logic lab=outn}
+C {sg13g2_pr/cap_cpara.sym} 1120 980 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1120 1010 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 950 0 0 {name=l43 sig_type=std_logic lab=tail1}
+C {sg13g2_pr/cap_cpara.sym} 1240 980 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1240 1010 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 950 0 0 {name=l45 sig_type=std_logic lab=tail2}
+C {lab_wire.sym} 700 250 0 0 {name=l46 sig_type=std_logic lab=ap}
+C {lab_wire.sym} 620 250 0 0 {name=l47 sig_type=std_logic lab=an}
+C {lab_wire.sym} 660 350 0 0 {name=l48 sig_type=std_logic lab=tail1}
+C {lab_wire.sym} 1160 350 0 0 {name=l49 sig_type=std_logic lab=tail2}
+C {lab_wire.sym} 480 300 0 0 {name=l50 sig_type=std_logic lab=gp}
+C {lab_wire.sym} 780 300 0 0 {name=l51 sig_type=std_logic lab=gn}
+C {lab_wire.sym} 1040 360 0 0 {name=l52 sig_type=std_logic lab=bp}
+C {lab_wire.sym} 1260 360 0 0 {name=l53 sig_type=std_logic lab=bn}
