@@ -8,25 +8,27 @@ above the cells is spice/outpath.spice.
 
 ## Cells
 
-- cmlbuf couples the tank through 8 um x 8 um cap_cmim capacitors onto a small first stage
-  (1.2 mA, 8 um pair, 700 Ohm) whose gates are biased at 0.75 vdd. A second stage (2 mA, 16 um
-  pair, 260 Ohm) drives outmux and the divider. The tank sees about 22 fF a side at 6.4 GHz,
-  8 fF of wire included.
-- outmux has a single 2.5 mA tail. Three select transistors (one per input) and a park stack sit on
-  it. Each select gate is the output of its own retiming flip-flop, so the highest gate takes the
-  tail. The park stack is three transistors in series, gated by the complementary flip-flop
-  outputs, so it conducts only when every enable is low and then pulls outp low. The /2 and /4
-  select and park gates are driven rail to rail by inverters from the slave outputs, so those
-  devices are fully off. Each inverter trips near 0.8 V, above the CML low level, and has a strong
-  pull-up and a weak pull-down, so the device that turns on moves before the one that turns off. The /1 select and
-  park gates are still driven by the CML slave directly, to keep the 78 ps low phase.
-- in2 and in4 are AC-coupled inside outmux (8 um x 8 um cap_cmim, 5 kOhm to a 0.8 vdd rppd
-  divider), because the divider outputs sit near 0.75 V and starved the /2 and /4 pairs and their
-  latches.
-- Each enable goes through an inverter and a CML master-slave flip-flop clocked by its own input
-  clock. The master is transparent while the clock is high, so the select moves just after a
-  falling edge, inside the low phase, when the old path and the park path both pull outp low. en1
-  has an extra front latch, because a late edge must settle inside a 78 ps high phase.
+- cmlbuf couples the tank through 8 um x 8 um cap_cmim capacitors onto a first stage (1.2 mA,
+  12 um pair, 790 Ohm) whose gates are biased at 0.85 vdd. A second stage (1.5 mA, 12 um pair,
+  455 Ohm), AC coupled onto the same bias, drives the first divider and the in1 buffer of outmux.
+  The tank sees about 29 fF a side at 6.4 GHz, 8 fF of wire included, in every mode.
+- outmux buffers each input. in1 goes through a 2 mA stage (16 um pair, 330 Ohm). in2 and in4 are
+  AC coupled (5 um x 5 um cap_cmim, 5 kOhm to a 0.8 vdd rppd divider) into 0.8 mA stages (6 um
+  pair, 690 Ohm), because the divider outputs sit near 0.75 V and cannot drive more than about
+  10 fF at the slow corner. The buffers are never switched.
+- The mux has a single 2.5 mA tail. Three select transistors (one per input) and a park stack sit
+  on it. Each select gate is the output of its own retiming path, so the highest gate takes the
+  tail. The park stack is three transistors in series, gated by the complementary outputs of the
+  three paths, so it conducts only when every enable is low and then pulls outp low.
+- Each enable goes through an inverter, a front latch, a master and a slave, all CML and clocked by
+  the buffered input that the enable selects. The front latch and the slave are transparent while
+  that clock is low and the master while it is high, so every latch sees its data move only while
+  it holds, and the select moves just after a falling edge, when the old path and the park path
+  both pull outp low.
+- The /1 select and park gates are driven by the CML slave directly, to keep the 78 ps low phase.
+  The /2 and /4 select and park gates are driven rail to rail by inverters from full-swing slaves
+  (2.1 kOhm loads, low level under 0.35 V). Each inverter has a strong pull-up and a weak
+  pull-down, so the device that turns on moves before the one that turns off.
 - outbuf is one CML stage (5 mA, 48 um pair, 100 Ohm) whose tail is never switched.
 
 ## Ports
@@ -53,28 +55,30 @@ is made in three steps, each of which changes one bit or one divider enable:
 3. The new enable goes high once the new clock runs. Its flip-flop moves the tail from the park
    stack to the new input in a low phase of the new clock.
 
-At least one period of the old clock must pass between steps 1 and 2, and the divider must be
-running before step 3.
+The old path parks 1 to 1.5 periods of the old clock after step 1, plus the gate delays, so step 2
+must wait for that (about 1 ns from /4). The divider must be running before step 3. out_modes waits
+1.5 ns before step 2 and 3 ns before step 3.
 
 ## Supply current
 
 | block | mA |
 |---|---|
-| cmlbuf | 3.2 |
+| cmlbuf | 2.7 |
+| outmux input buffers | 3.6 |
 | outmux tail | 2.5 |
-| outmux retiming latches | 2.8 |
+| outmux retiming latches | 3.0 |
 | outbuf | 5.0 |
-| total (design values) | 13.5 |
+| total (design values) | 16.8 |
 
-out_modes measures 11.5 mA at typical in /1 with the dividers off, because the tails of the
+out_modes measures 14.5 mA at typical in /1 with the dividers off, because the tails of the
 crowded stages sit a little below saturation. The plan allows about 9.5 mA. The difference is the
-retiming, which must move a select gate of 20 to 30 fF within one 78 ps low phase (see the note on
-the select drive).
+input buffers and the retiming, which must move a select gate of 20 to 30 fF within one 78 ps low
+phase (see the note on the select drive).
 
 ## Results
 
-This section records the first attempt. The second attempt, with the changes above, is in the
-note "Output path: second attempt".
+This section records the first attempt. The second and third attempts are in the notes "Output
+path: second attempt" and "Output path: third attempt", and the cells above are those of the third.
 
 out_modes counts as runts the pulses shorter than 40 % of the period of the mode left or entered,
 around each of the three changes, at four enable phases. Two setups were run. The first is the
