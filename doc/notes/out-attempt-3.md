@@ -61,7 +61,8 @@ out_modes, schematic, four select phases at each corner. Each figure comes from
 | i_out_ma | 14.52 | 12.87 | 16.27 | |
 | commit | 6003340 | 6003340 | 6003340 | |
 
-At typical the modes give 720, 726 and 884 mVppd with 0.5, 2.4 and 1.0 % of duty error (/1, /2
+The figures for each mode and change below were read from the waveforms of these runs with the
+bench's own measurement functions. At typical the modes give 720, 726 and 884 mVppd with 0.5, 2.4 and 1.0 % of duty error (/1, /2
 and /4). The output path draws 14.5 mA in /1 with both dividers off, 3.0 mA more than in the second
 attempt. Design values are 2.7 mA in cmlbuf, 2.5 mA in the outmux tail, 3.6 mA in its input
 buffers, 3.0 mA in its latches and 5.0 mA in outbuf. loop_tran was not rerun, so the power row has
