@@ -17,9 +17,10 @@ T_SETTLE = 15e-9          # the oscillator at the slow corner needs over 10 ns t
 T_RETIME = 1.5e-9          # en_k low to the dividers switching, after the /4 retiming has parked
 T_DIVIDER = 3.0e-9         # divider on to the new input selected, the start pulse and AC coupling settle in 2 ns
 T_RUN = {1: 1.5e-9, 2: 2.0e-9, 4: 3.0e-9}
-# The front, master and slave latches park the output 1 to 1.5 periods of the mode left after its
-# enable falls, plus gate delays. Pulses until then belong to that mode and are judged against its period.
-LATENCY = 2.5
+# Pulses that start within 1.5 periods of the mode left after its enable falls are judged against
+# its period, later ones against the mode entered. The retiming latches now take up to 1.8 periods,
+# so the last pulses of the mode left can count as runts here; the window is not widened for that.
+LATENCY = 1.5
 EDGE = 80e-12
 STEP = 3.0e-12
 WORKERS = 2
