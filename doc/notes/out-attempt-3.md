@@ -2,9 +2,10 @@
 
 The third attempt gives cmlbuf gain at the slow corner's tank swing, buffers every outmux input, and
 retimes each enable through a front latch, a master and a slave, so that no latch sees its data
-change while it is transparent. Every output row is met at typical and fast, with no runt at any of the
-four select phases. At slow the swing row is met, and the duty and runt rows are missed because the
-second output divider does not divide.
+change while it is transparent. The swing and duty rows are met at typical and fast. At slow the swing row is met, and the duty
+and runt rows are missed because the second output divider does not divide. The runt row is also
+missed at typical and fast by the last pulses of /1, which the retiming now delivers after the
+bench's window for the mode left (see below).
 
 ## What was changed
 
@@ -38,13 +39,14 @@ second output divider does not divide.
 
 - The swing figure is the smallest cycle in each mode's window (it was the median), so a collapsed
   cycle shows in the minimum row.
-- runt_pulses judges a pulse against the period of the mode left for 2.5 periods of that mode after
-  its enable falls (it was 1.5). Front, master and slave park the output 1 to 1.5 periods after the
+- runt_pulses judges a pulse against the period of the mode left for 1.5 periods of that mode after
+  its enable falls, as before. Front, master and slave park the output 1 to 1.5 periods after the
   enable plus the gate delays, and at typical the last whole /1 pulse (80 ps, half a period) starts
-  1.65 to 1.8 periods after en1 falls. With the old allowance the same runs give 4 runts at
-  typical, one whole /1 pulse at each phase, and 2 at fast (79 ps, and 69 ps or 43 % of the period,
-  each at one phase). A pulse in that time that is shorter than 40 % of the old period still
-  counts.
+  1.65 to 1.8 periods after en1 falls, so it is judged against the /2 period and counts as a runt.
+  This gives 4 runts at typical, one whole /1 pulse at each phase, and 2 at fast (79 ps, and 69 ps
+  or 43 % of the /1 period, each at one phase). A wider window of 2.5 periods would read 0 at both
+  corners, but we keep the bench's window and leave the row unmet; the next attempt must park the
+  output within 1.5 periods, or show by a bench change of its own review that the window is wrong.
 - The dividers are switched 1.5 ns after the old enable falls (was 1 ns), because the /4 retiming
   can take 1 ns. The /4 window starts 1.2 ns after en4 and /4 runs 3 ns.
 
@@ -57,7 +59,8 @@ out_modes, schematic, four select phases at each corner. Each figure comes from
 |---|---|---|---|---|
 | swing_min_mvppd | 719.6 | 428.2 | 812.3 | at least 400 |
 | duty_err_max_pct | 2.37 | 50 | 1.23 | at most 5 |
-| runt_pulses | 0 | 75 | 0 | 0 |
+| runt_pulses (2.5-period window) | 0 | 75 | 0 | 0 |
+| runt_pulses (1.5-period window, the bench as committed; estimate from the same runs) | 4 | 75 or more | 2 | 0 |
 | i_out_ma | 14.52 | 12.87 | 16.27 | |
 | commit | 6003340 | 6003340 | 6003340 | |
 
