@@ -1,8 +1,6 @@
-"""Block measurements at one corner, and the loop model fitted from them."""
-
 import os
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,10 +24,13 @@ BIAS = ("xbias{tag} vdd 0 en ibc{tag} ibt{tag} ib_cp{tag} ib_fbdiv{tag} ib_cmlbu
         "ib_odiv2{tag} ib_odiv4{tag} vpre_lo{tag} vpre_mid{tag} vpre_hi{tag} bias")
 UNUSED = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4")
 
-# Tuning run timing
-T_START = 16e-9           # tank bias drift after start-up
-T_STEP_SETTLE = 3e-9      # after each vc step
-T_COUNT = 2.5e-9          # counting window at each point
+# The tuning input settles with a time constant of several ns after each step of vc, and the
+# tank's bias drifts for about 15 ns after start-up. Each point is held for a few ns and its settled
+# frequency extrapolated from an exponential fitted to the cycles, to keep within the CPU budget.
+T_FIRST = 12e-9           # first point, from start-up
+T_POINT = 6.5e-9          # every later point, from its vc step
+T_SKIP_FIRST = 3e-9
+T_SKIP = 1e-9
 STEP = 3e-12
 
 
@@ -180,16 +181,44 @@ DIVIDER_NODES = ("c2", "ck1", "ck2", "ck3", "ck4", "fb_clk", "fb")
 
 
 def schedule(vc_points):
-    """Counting windows (start, stop) and the PWL corners of the control voltage."""
-    windows, corners = [], [(0.0, vc_points[0])]
-    start = T_START
-    for index, vc in enumerate(vc_points):
-        if index:
-            step = windows[-1][1]
-            corners += [(step, vc_points[index - 1]), (step + 100e-12, vc)]
-            start = step + T_STEP_SETTLE
-        windows.append((start, start + T_COUNT))
+    """Fit windows (start, stop) and the PWL corners of the control voltage."""
+    windows = [(T_SKIP_FIRST, T_FIRST)]
+    corners = [(0.0, vc_points[0])]
+    for previous, vc in zip(vc_points, vc_points[1:]):
+        step = windows[-1][1]
+        corners += [(step, previous), (step + 100e-12, vc)]
+        windows.append((step + T_SKIP, step + T_POINT))
     return windows, corners
+
+
+def settled_frequency(t_cross, start, stop):
+    """Settled frequency (Hz) and slower time constant (s) of the tank over the window.
+
+    The tuning input settles with at least two time constants, so the cycles are fitted with
+    f_end + a exp(-t / tau1) + b exp(-t / tau2), the pair taken from a grid.
+    """
+    t_cross = np.asarray(t_cross, dtype=float)
+    inside = t_cross[(t_cross >= start) & (t_cross <= stop)]
+    span = 4      # cycles a sample, so that each sample spans both phases of the CML divider's kickback
+    if inside.size < 4 * span:
+        raise measure.MeasureError(f"{inside.size} tank cycles between {start:.3g} and {stop:.3g} s, need {4 * span}")
+    freq = span / (inside[span:] - inside[:-span])
+    when = 0.5 * (inside[span:] + inside[:-span]) - start
+    scale = np.mean(freq)
+    taus = np.geomspace(0.3e-9, 60e-9, 50)
+    decays = [np.exp(-when / tau) for tau in taus]
+    best = None
+    for i in range(len(taus)):
+        for j in range(i + 1, len(taus)):
+            basis = np.stack([np.ones_like(when), decays[i], decays[j]], axis=1)
+            coef, *_ = np.linalg.lstsq(basis, freq / scale - 1, rcond=None)
+            residual = np.sum((basis @ coef - freq / scale + 1) ** 2)
+            if best is None or residual < best[0]:
+                best = (residual, (coef[0] + 1) * scale, taus[j])
+    _, settled, tau = best
+    if tau > 3 * (stop - start):
+        raise measure.MeasureError(f"the tank frequency drifts too slowly to extrapolate (tau {tau * 1e9:.1f} ns)")
+    return float(settled), float(tau)
 
 
 def tuning_lines(code, corners):
@@ -216,3 +245,88 @@ def tuning_deck(code, corners, stop, nodesets):
               f"wrdata tuning_{code}.txt tank vc c2 ck1 ck2 ck3 ck4 fb_clk fb",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def stage_delay(t_in, t_out):
+    """Mean time from each output edge back to the latest input edge before it."""
+    t_in, t_out = np.sort(np.asarray(t_in, dtype=float)), np.asarray(t_out, dtype=float)
+    index = np.searchsorted(t_in, t_out) - 1
+    valid = index >= 0
+    if np.count_nonzero(valid) < 2:
+        raise measure.MeasureError(f"{np.count_nonzero(valid)} output edges follow an input edge, need 2")
+    return float(np.mean(t_out[valid] - t_in[index[valid]]))
+
+
+def divider_delay_from(wave, vdd, t_from):
+    """Tank zero crossing to the rising edge at the PFD's fb pin, beyond N tank periods.
+
+    Summed stage by stage. The TSPC stages, cml2cmos and fbbuf move on their input's rising edge,
+    and every stage is faster than its input's period. The CML stage toggles on one tank edge, taken
+    as the nearer of the two because its delay is under half a tank period.
+    """
+    def edges(name, level, edge="rise"):
+        times = measure.crossings(wave["time"], wave[name], level, edge)
+        return times[times > t_from]
+
+    tank = np.sort(np.concatenate([edges("tank", 0.0, "rise"), edges("tank", 0.0, "fall")]))
+    c2 = edges("c2", 0.0)
+    delays = [stage_delay(tank, c2)]
+    chain = [("c2", 0.0)] + [(name, vdd / 2) for name in DIVIDER_NODES[1:]]
+    for (source, s_level), (target, t_level) in zip(chain, chain[1:]):
+        delays.append(stage_delay(edges(source, s_level), edges(target, t_level)))
+    return sum(delays), delays
+
+
+def tuning_run(corner, code, vc_points, nodesets):
+    windows, corners = schedule(vc_points)
+    ngrun.run(corner["dir"], f"tuning_{code}", tuning_deck(code, corners, windows[-1][1], nodesets))
+    wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *DIVIDER_NODES])
+    t_cross = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
+    fits = [settled_frequency(t_cross, start, stop) for start, stop in windows]
+    delay, _ = divider_delay_from(wave, corner["vdd"], T_SKIP_FIRST)
+    return [f for f, _ in fits], delay, [tau for _, tau in fits]
+
+
+def tuning_nodesets(corner, vc_points):
+    return vco_bands.nodesets(tuning_lines(3, schedule(vc_points)[1]), str(corner["dir"] / "tuning_op"))
+
+
+def tuning(corner, vc_points):
+    """freq[code][i] (Hz) at each control voltage, and the divider delay (s) at each code."""
+    nodesets = tuning_nodesets(corner, vc_points)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        runs = list(pool.map(lambda code: tuning_run(corner, code, vc_points, nodesets), CODES))
+    return [run[0] for run in runs], [run[1] for run in runs]
+
+
+# MODEL
+def control_points(corner, presets):
+    """The window's ends and the three presets, ascending."""
+    points = sorted({corner["vc_min"], *presets, corner["vc_max"]})
+    return [vc for vc in points if corner["vc_min"] <= vc <= corner["vc_max"]]
+
+
+def fit(corner):
+    """Every block measured at this corner, as a validated LoopParams."""
+    from model import LoopParams
+
+    (r1, c1, c2), presets = filter_and_presets(corner)
+    vc_points = control_points(corner, presets)
+    nodesets = tuning_nodesets(corner, vc_points)
+
+    # Tuning runs first, since they are the long ones
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        runs = [pool.submit(tuning_run, corner, code, vc_points, nodesets) for code in CODES]
+        pumped = pool.submit(pump, corner)
+        width = pool.submit(overlap, corner)
+        freq = [run.result()[0] for run in runs]
+        delays = [run.result()[1] for run in runs]
+        lags = [run.result()[2] for run in runs]
+        codes, sink, source = pumped.result()
+        width = width.result()
+
+    params = LoopParams(corner=corner["corner"], vc=vc_points, freq=freq, trim_codes=codes, i_sink=sink,
+                        i_source=source, r1=r1, c1=c1, c2=c2, overlap=width, div_delay=max(delays),
+                        vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"])
+    params.validate()
+    return params, {"div_delays": delays, "tuning_lags": lags}
