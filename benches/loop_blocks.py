@@ -24,13 +24,15 @@ BIAS = ("xbias{tag} vdd 0 en ibc{tag} ibt{tag} ib_cp{tag} ib_fbdiv{tag} ib_cmlbu
         "ib_odiv2{tag} ib_odiv4{tag} vpre_lo{tag} vpre_mid{tag} vpre_hi{tag} bias")
 UNUSED = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4")
 
-# The tuning input settles with a time constant of several ns after each step of vc, and the
-# tank's bias drifts for about 15 ns after start-up. Each point is held for a few ns and its settled
-# frequency extrapolated from an exponential fitted to the cycles, to keep within the CPU budget.
+# The tuning input settles with time constants of several ns after each step of vc, and the tank's
+# bias drifts for about 15 ns after start-up. Each point is held for a few ns and its settled
+# frequency extrapolated from exponentials fitted to the cycles, to keep within the CPU budget.
 T_FIRST = 12e-9           # first point, from start-up
-T_POINT = 6.5e-9          # every later point, from its vc step
-T_SKIP_FIRST = 3e-9
-T_SKIP = 1e-9
+T_POINT = 6.5e-9          # every later point, from its step
+T_SKIP = 3e-9             # start-up transient, not fitted
+T_SETTLE = 1e-9           # after a step, not fitted
+T_SHAPE = 21e-9           # long hold of the step response's shape, at code 3 only
+SHAPE_CODE = 3
 STEP = 3e-12
 
 
@@ -180,22 +182,31 @@ def filter_and_presets(corner):
 DIVIDER_NODES = ("c2", "ck1", "ck2", "ck3", "ck4", "fb_clk", "fb")
 
 
-def schedule(vc_points):
-    """Fit windows (start, stop) and the PWL corners of the control voltage."""
-    windows = [(T_SKIP_FIRST, T_FIRST)]
+def schedule(vc_points, shape=False):
+    """Fit windows (start, stop) and the PWL corners of the control voltage.
+
+    With shape set, the run ends with a step back to vpre_mid and a long hold, whose window is last.
+    """
+    windows = [(T_SKIP, T_FIRST)]
     corners = [(0.0, vc_points[0])]
     for previous, vc in zip(vc_points, vc_points[1:]):
         step = windows[-1][1]
         corners += [(step, previous), (step + 100e-12, vc)]
-        windows.append((step + T_SKIP, step + T_POINT))
+        windows.append((step + T_SETTLE, step + T_POINT))
+    if shape:
+        step = windows[-1][1]
+        corners += [(step, vc_points[-1]), (step + 100e-12, vc_points[len(vc_points) // 2])]
+        windows.append((step + T_SETTLE, step + T_SHAPE))
     return windows, corners
 
 
-def settled_frequency(t_cross, start, stop):
-    """Settled frequency (Hz) and slower time constant (s) of the tank over the window.
+TAUS = np.geomspace(0.3e-9, 60e-9, 50)
 
-    The tuning input settles with at least two time constants, so the cycles are fitted with
-    f_end + a exp(-t / tau1) + b exp(-t / tau2), the pair taken from a grid.
+
+def decay_fit(t_cross, start, stop, shapes):
+    """Least-squares fit of f_end + sum of a_k shape_k(t - start) to the tank's cycles in the window.
+
+    Each shape is a function of time; returns (residual, f_end).
     """
     t_cross = np.asarray(t_cross, dtype=float)
     inside = t_cross[(t_cross >= start) & (t_cross <= stop)]
@@ -205,20 +216,50 @@ def settled_frequency(t_cross, start, stop):
     freq = span / (inside[span:] - inside[:-span])
     when = 0.5 * (inside[span:] + inside[:-span]) - start
     scale = np.mean(freq)
-    taus = np.geomspace(0.3e-9, 60e-9, 50)
-    decays = [np.exp(-when / tau) for tau in taus]
+    basis = np.stack([np.ones_like(when)] + [shape(when) for shape in shapes], axis=1)
+    coef, *_ = np.linalg.lstsq(basis, freq / scale - 1, rcond=None)
+    residual = float(np.sum((basis @ coef - freq / scale + 1) ** 2))
+    return residual, float((coef[0] + 1) * scale), coef[1:]
+
+
+def settled_frequency(t_cross, start, stop):
+    """Settled frequency (Hz), time constants (s) and the fast one's share, fitted freely over one window.
+
+    The tuning input settles with at least two time constants, so the cycles are fitted with
+    f_end + a exp(-t / tau1) + b exp(-t / tau2), the pair taken from a grid.
+    """
     best = None
-    for i in range(len(taus)):
-        for j in range(i + 1, len(taus)):
-            basis = np.stack([np.ones_like(when), decays[i], decays[j]], axis=1)
-            coef, *_ = np.linalg.lstsq(basis, freq / scale - 1, rcond=None)
-            residual = np.sum((basis @ coef - freq / scale + 1) ** 2)
+    for i, fast in enumerate(TAUS):
+        for slow in TAUS[i + 1:]:
+            residual, settled, (a, b) = decay_fit(t_cross, start, stop, [lambda t, tau=fast: np.exp(-t / tau),
+                                                                         lambda t, tau=slow: np.exp(-t / tau)])
             if best is None or residual < best[0]:
-                best = (residual, (coef[0] + 1) * scale, taus[j])
-    _, settled, tau = best
-    if tau > 3 * (stop - start):
-        raise measure.MeasureError(f"the tank frequency drifts too slowly to extrapolate (tau {tau * 1e9:.1f} ns)")
-    return float(settled), float(tau)
+                best = (residual, settled, fast, slow, a / (a + b) if a + b else 0.0)
+    _, settled, fast, slow, share = best
+    if slow > 3 * (stop - start):
+        raise measure.MeasureError(f"the tank frequency drifts too slowly to extrapolate (tau {slow * 1e9:.1f} ns)")
+    return settled, (fast, slow, share)
+
+
+def shaped_frequency(t_cross, start, stop, shape):
+    """Settled frequency (Hz) over one window, with the step response's shape held."""
+    fast, slow, share = shape
+    response = [lambda t: share * np.exp(-t / fast) + (1 - share) * np.exp(-t / slow)]
+    return decay_fit(t_cross, start, stop, response)[1]
+
+
+def settled_tuning(t_cross, windows, shape=None):
+    """Settled frequency at each point of a stepped run, and the step response's shape.
+
+    Short windows cannot pin two time constants, so every window after the first takes the shape
+    (both time constants and their shares) from a long hold after a large step. The first window is
+    start-up and is fitted freely. Without a shape given, the run's own last window serves.
+    """
+    if shape is None:
+        _, shape = settled_frequency(t_cross, *windows[-1])
+    freq = [settled_frequency(t_cross, *windows[0])[0]]
+    freq += [shaped_frequency(t_cross, start, stop, shape) for start, stop in windows[1:]]
+    return freq, shape
 
 
 def tuning_lines(code, corners):
@@ -278,13 +319,21 @@ def divider_delay_from(wave, vdd, t_from):
 
 
 def tuning_run(corner, code, vc_points, nodesets):
-    windows, corners = schedule(vc_points)
+    """Tank crossings, fit windows and divider delay of one code's stepped run."""
+    windows, corners = schedule(vc_points, shape=code == SHAPE_CODE)
     ngrun.run(corner["dir"], f"tuning_{code}", tuning_deck(code, corners, windows[-1][1], nodesets))
     wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *DIVIDER_NODES])
     t_cross = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
-    fits = [settled_frequency(t_cross, start, stop) for start, stop in windows]
-    delay, _ = divider_delay_from(wave, corner["vdd"], T_SKIP_FIRST)
-    return [f for f, _ in fits], delay, [tau for _, tau in fits]
+    delay, _ = divider_delay_from(wave, corner["vdd"], T_SKIP)
+    return t_cross, windows, delay
+
+
+def tuning_fit(runs, points):
+    """freq[code][i] from every code's run, with the step response's shape from SHAPE_CODE's long hold."""
+    t_cross, windows, _ = runs[SHAPE_CODE]
+    _, shape = settled_frequency(t_cross, *windows[-1])
+    freq = [settled_tuning(t_cross, windows[:points], shape)[0] for t_cross, windows, _ in runs]
+    return freq, shape
 
 
 def tuning_nodesets(corner, vc_points):
@@ -296,7 +345,8 @@ def tuning(corner, vc_points):
     nodesets = tuning_nodesets(corner, vc_points)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         runs = list(pool.map(lambda code: tuning_run(corner, code, vc_points, nodesets), CODES))
-    return [run[0] for run in runs], [run[1] for run in runs]
+    freq, _ = tuning_fit(runs, len(vc_points))
+    return freq, [delay for _, _, delay in runs]
 
 
 # MODEL
@@ -316,17 +366,18 @@ def fit(corner):
 
     # Tuning runs first, since they are the long ones
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        runs = [pool.submit(tuning_run, corner, code, vc_points, nodesets) for code in CODES]
+        order = [SHAPE_CODE] + [code for code in CODES if code != SHAPE_CODE]
+        submitted = {code: pool.submit(tuning_run, corner, code, vc_points, nodesets) for code in order}
         pumped = pool.submit(pump, corner)
         width = pool.submit(overlap, corner)
-        freq = [run.result()[0] for run in runs]
-        delays = [run.result()[1] for run in runs]
-        lags = [run.result()[2] for run in runs]
+        runs = [submitted[code].result() for code in CODES]
         codes, sink, source = pumped.result()
         width = width.result()
+    freq, shape = tuning_fit(runs, len(vc_points))
+    delays = [delay for _, _, delay in runs]
 
     params = LoopParams(corner=corner["corner"], vc=vc_points, freq=freq, trim_codes=codes, i_sink=sink,
                         i_source=source, r1=r1, c1=c1, c2=c2, overlap=width, div_delay=max(delays),
                         vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"])
     params.validate()
-    return params, {"div_delays": delays, "tuning_lags": lags}
+    return params, {"div_delays": delays, "tuning_shape": shape}

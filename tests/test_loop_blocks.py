@@ -8,7 +8,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop_blocks import divider_delay_from, fit_filter, settled_frequency, stage_delay  # noqa: E402
+from loop_blocks import (divider_delay_from, fit_filter, settled_frequency, settled_tuning, shaped_frequency,  # noqa: E402
+                         stage_delay)
 from measure import MeasureError  # noqa: E402
 
 R1, C1, C2 = 12e3, 13e-12, 0.8e-12
@@ -76,9 +77,26 @@ def test_filter_fit_refuses_garbled_input():
 @pytest.mark.parametrize("step", [60e6, -60e6])
 def test_settled_frequency_extrapolates_both_ways(step):
     crossings = drifting_crossings(6.3e9, step, 5e-9, 7e-9)
-    settled, tau = settled_frequency(crossings, 1e-9, 7e-9)
+    settled, (_, tau, _) = settled_frequency(crossings, 1e-9, 7e-9)
     assert settled == pytest.approx(6.3e9, rel=2e-5)
     assert tau == pytest.approx(5e-9, rel=0.25)
+
+
+@pytest.mark.parametrize("step", [60e6, -60e6])
+def test_held_shape_extrapolates_a_short_window(step):
+    crossings = drifting_crossings(6.3e9, step, 5e-9, 4e-9)
+    settled = shaped_frequency(crossings, 0.5e-9, 4e-9, (1e-9, 5e-9, 0.0))
+    assert settled == pytest.approx(6.3e9, rel=1e-5)
+    assert abs(shaped_frequency(crossings, 0.5e-9, 4e-9, (1e-9, 10e-9, 0.0)) - 6.3e9) > 5e6
+
+
+def test_stepped_run_takes_the_shape_from_its_last_window():
+    first = drifting_crossings(6.4e9, 10e6, 3e-9, 8e-9)
+    later = drifting_crossings(6.3e9, 50e6, 5e-9, 30e-9) + 8e-9
+    crossings = np.concatenate([first, later[later > first[-1] + 1e-10]])
+    freq, (_, slow, _) = settled_tuning(crossings, [(1e-9, 8e-9), (9e-9, 13e-9), (9e-9, 30e-9)])
+    assert freq[1] == pytest.approx(6.3e9, rel=2e-5)
+    assert slow == pytest.approx(5e-9, rel=0.25)
 
 
 def test_settled_frequency_refuses_a_drift_that_does_not_settle():
