@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import loop_blocks  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
-from model import FitError, open_loop  # noqa: E402
+from model import FitError, open_loop, open_loop_gain  # noqa: E402
 
 REFERENCES = 9
 
@@ -42,6 +42,31 @@ def references(params, fref_min, fref_max):
         widest = int(np.argmax(gaps))
         chosen.insert(widest + 1, chosen[widest] + gaps[widest] / 2)
     return chosen
+
+
+def lagged_loop(params, bank, vc, trim, fref, shape):
+    """Crossover (Hz) and margin (deg) with the tuning input's measured lag added to the model's gain.
+
+    The lag is applied as a continuous-time factor, which holds while the crossover is far below
+    fref / 2. The model itself treats the tuning input as static.
+    """
+    fast, slow, share = shape
+
+    def gain(f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        lag = share / (1 + s * fast) + (1 - share) / (1 + s * slow)
+        return open_loop_gain(params, bank, vc, trim, fref, f) * lag
+
+    grid = np.geomspace(fref * 0.5e-6, fref * 0.5 * (1 - 1e-9), 4000)
+    below = np.nonzero(np.abs(gain(grid)) < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        return math.nan, math.nan
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    crossover = math.sqrt(low * high)
+    return crossover, 180.0 + math.degrees(np.angle(gain(crossover)))
 
 
 def lock(params_path, fref, workdir):
@@ -94,7 +119,7 @@ def main():
                 for index, fref in enumerate(refs)]
         results = [run.result() for run in runs]
 
-    failed, broken, rows = [], [], []
+    failed, broken, rows, lagged = [], [], [], []
     for fref, result in zip(refs, results):
         if "error" in result:
             broken.append(f"{fref / 1e6:.3f} MHz: {result['error']}")
@@ -107,6 +132,7 @@ def main():
             failed.append(f"{fref / 1e6:.3f} MHz (no crossover below fref / 2)")
             continue
         rows.append((fref, result, bandwidth, margin))
+        lagged.append(lagged_loop(params, result["bank"], result["vc"], result["trim"], fref, extras["tuning_shape"]))
 
     # RECORD
     for index, (fref, result, bandwidth, margin) in enumerate(rows):
@@ -131,6 +157,10 @@ def main():
     print(f"tuning_tau_fast_ns = {fast * 1e9:.2f}")
     print(f"tuning_tau_slow_ns = {slow * 1e9:.2f}")
     print(f"tuning_fast_share = {share:.3f}")
+    if lagged:
+        print(f"bw_max_with_tuning_lag_mhz = {max(bandwidth for bandwidth, _ in lagged) / 1e6:.3f}")
+        print(f"bw_min_with_tuning_lag_mhz = {min(bandwidth for bandwidth, _ in lagged) / 1e6:.3f}")
+        print(f"pm_min_with_tuning_lag_deg = {min(margin for _, margin in lagged):.2f}")
 
     # ROWS
     if failed or broken:
