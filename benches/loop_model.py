@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import loop_blocks  # noqa: E402
+import noise_blocks  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from model import FitError, open_loop, open_loop_gain  # noqa: E402
@@ -86,18 +87,11 @@ def summary(rows):
 
 
 def noise(corner, params, rows):
-    """Jitter at the worse end of the range and phase noise at the top end, or None without the noise runs."""
-    try:
-        import noise_blocks
-    except ImportError as error:
-        print(f"loop_model: no jitter or phase noise estimate, since benches/noise_blocks.py is missing ({error})",
-              file=sys.stderr)
-        return None
+    """Jitter at the worse end of the range, with its sources, and phase noise at the top end."""
     ends = [rows[0], rows[-1]]
     estimates = [noise_blocks.estimate(corner, params, result["bank"], result["vc"], result["trim"], fref)
                  for fref, result, _, _ in ends]
-    return {"jitter_ps": max(estimate["jitter_ps"] for estimate in estimates),
-            "pn_1mhz_dbc": estimates[-1]["pn_1mhz_dbc"], "estimates": estimates}
+    return max(estimates, key=lambda estimate: estimate["jitter_ps"]), estimates
 
 
 def main():
@@ -169,10 +163,18 @@ def main():
     else:
         for name, value in summary(rows).items():
             print(f"{name} = {value:.3f}")
-        estimate = noise(corner, params, rows)
-        if estimate:
-            print(f"jitter_ps = {estimate['jitter_ps']:.3f}")
-            print(f"pn_1mhz_dbc = {estimate['pn_1mhz_dbc']:.1f}")
+        try:
+            worst, (low, top) = noise(corner, params, rows)
+        except (noise_blocks.NoiseBenchError, ngrun.SimulationError, measure.MeasureError) as error:
+            print(f"loop_model: no jitter or phase noise estimate: {error}", file=sys.stderr)
+            broken.append("noise")
+        else:
+            print(f"jitter_fref_min_ps = {low['jitter_ps']:.3f}")
+            print(f"jitter_fref_max_ps = {top['jitter_ps']:.3f}")
+            for name in ("oscillator", "pump", "edges", "resistor"):
+                print(f"jitter_{name}_ps = {worst[f'jitter_{name}_ps']:.3f}")
+            print(f"jitter_ps = {worst['jitter_ps']:.3f}")
+            print(f"pn_1mhz_dbc = {top['pn_1mhz_dbc']:.1f}")
 
     print(f"cpu_s = {cpu_seconds():.0f}")
     return 1 if broken else 0
