@@ -74,11 +74,8 @@ def pump_deck(corner, vc):
     return "\n".join(lines)
 
 
-def pump(corner, vc=None):
-    """Sink and source current (A) at every trim code, vc held at mid window unless given."""
-    vc = mid_window(corner) if vc is None else vc
-    ngrun.run(corner["dir"], "pump", pump_deck(corner, vc))
-    data = measure.read_wrdata(str(corner["dir"] / "pump.txt"), ["sink", "source"])
+def pump_table(data):
+    """Trim codes and positive sink and source currents from the sweep's columns."""
     codes = np.rint(data["time"]).astype(int)
     if list(codes) != list(TRIM_CODES):
         raise measure.MeasureError("the pump sweep did not return one point for each trim code")
@@ -86,6 +83,13 @@ def pump(corner, vc=None):
         if data[side].min() <= 0:
             raise measure.MeasureError(f"pump {side} current has the wrong sign at some code: {data[side].min():.3g} A")
     return list(TRIM_CODES), [float(x) for x in data["sink"]], [float(x) for x in data["source"]]
+
+
+def pump(corner, vc=None):
+    """Sink and source current (A) at every trim code, vc held at mid window unless given."""
+    vc = mid_window(corner) if vc is None else vc
+    ngrun.run(corner["dir"], "pump", pump_deck(corner, vc))
+    return pump_table(measure.read_wrdata(str(corner["dir"] / "pump.txt"), ["sink", "source"]))
 
 
 # PFD OVERLAP

@@ -8,8 +8,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop_blocks import (divider_delay_from, fit_filter, settled_frequency, settled_tuning, shaped_frequency,  # noqa: E402
-                         stage_delay)
+from loop_blocks import (TRIM_CODES, divider_delay_from, fit_filter, pump_table, settled_frequency,  # noqa: E402
+                         settled_tuning, shaped_frequency, stage_delay)
 from measure import MeasureError  # noqa: E402
 
 R1, C1, C2 = 12e3, 13e-12, 0.8e-12
@@ -156,3 +156,24 @@ def test_divider_delay_sees_a_slow_stage():
     wave["fb"] = square(edges + 100e-12, t, vdd)
     total, _ = divider_delay_from(wave, vdd, 0.5e-9)
     assert total == pytest.approx(915e-12, abs=3e-12)
+
+
+# PUMP TABLE
+
+def pump_sweep(sink_sign=1.0, codes=TRIM_CODES):
+    codes = np.array(list(codes), dtype=float)
+    return {"time": codes, "sink": sink_sign * 6.25e-6 * codes, "source": 6.3e-6 * codes}
+
+
+def test_pump_table_reads_both_sides():
+    codes, sink, source = pump_table(pump_sweep())
+    assert codes == list(TRIM_CODES)
+    assert sink[9] == pytest.approx(62.5e-6)
+    assert source[9] == pytest.approx(63e-6)
+
+
+def test_pump_table_refuses_a_swapped_sign_or_a_short_sweep():
+    with pytest.raises(MeasureError):
+        pump_table(pump_sweep(sink_sign=-1.0))
+    with pytest.raises(MeasureError):
+        pump_table(pump_sweep(codes=range(1, 40)))
