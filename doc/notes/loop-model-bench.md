@@ -1,0 +1,87 @@
+# Loop model bench
+
+loop_model measures every block of the loop at the corner, fits the loop model's parameters from
+those runs, and closes the logic's RTL around the fitted model at nine references. Nothing is cached:
+each run measures again, and `params.json` in the run folder is only a record of that run.
+
+## Block measurements
+
+All runs take the corner's header and cells from signoff and use the bias cell for every current and
+preset. The code is in `benches/loop_blocks.py`.
+
+| parameter | run | how it is read |
+|---|---|---|
+| f(code, vc) | one transient per bank code, the oscillator on its real loads (feedback divider and fbbuf, output path in /1, c_spine), vc stepped through vc_min, vpre_lo, vpre_mid, vpre_hi and vc_max | settled frequency at each step, extrapolated as the note on the slow settling of the tuning input describes |
+| div_delay | the same runs | tank crossing to the rising edge at the PFD's fb pin, summed stage by stage; the largest over the codes is kept |
+| i_sink, i_source | bias cell and cp, DC sweep of the trim code from 1 to 63 with UP or DN held on and vc held at mid window | current through the source that holds vc |
+| overlap | the phase_offset deck (refbuf, fbbuf, pfd, cp, lpf) at mid window | UP and DN both high in the settled cycle with zero skew |
+| R1, C1, C2 | lpf with the pump idle and the oscillator's vc input attached, AC from 10 kHz to 200 MHz | least-squares fit of the filter's admittance, so C2 includes the load of the vc node |
+| vpre | the operating point of the same deck | the three ladder outputs |
+
+The divider delay is exact, not a bound. Every TSPC stage, cml2cmos and fbbuf moves on its input's
+rising edge and is faster than its input's period. The CML stage toggles on one tank edge and is
+taken from the nearer tank crossing, since its delay is well under half a tank period.
+
+The admittance fit stops at 200 MHz because the rppd's distributed capacitance makes the lumped
+model drift above a few hundred MHz. A fit that misses any point by more than 5 % is refused.
+
+## Lock runs and figures
+
+The nine references are fref_min, fref_max, each band boundary inside the range, and evenly spaced
+points between them. A boundary is where the band search's margins of two neighbouring codes tie
+(halfway between the lower code at vpre_hi and the higher code at vpre_lo). Each reference runs
+`benches/rtl_loop.py` from reset release. The bandwidth and phase margin are those of the fitted
+model at the bank, trim and vc where that run locked.
+
+A reference that does not lock, or ends in cal_fail, leaves lock_time_us, bw_min_mhz, bw_max_mhz and
+pm_min_deg unprinted, with the reason on stderr, so those rows fail. A lock run that cannot run at
+all makes the bench exit non-zero. A fit that the model refuses (FitError) ends the bench with its
+message.
+
+## Results at the typical corner
+
+`signoff sim signoff/enklo.toml loop_model --corner tt` of commit b77f473 printed the figures below.
+The parameters come from schematic runs at the corner, and the rows from the model fitted to them.
+Jitter and phase noise are estimates from the noise runs of `benches/noise_blocks.py`. The slow and
+fast corners were not run.
+
+| row | limit | tt |
+|---|---|---|
+| bw_min_mhz | at least 3 | 3.653 |
+| bw_max_mhz | at most 5 | 4.109 |
+| pm_min_deg | at least 55 | 61.77 |
+| lock_time_us | at most 20 | 16.14 |
+| jitter_ps (estimate, worse end) | at most 1.5 | 0.300 |
+| pn_1mhz_dbc (estimate, stretch) | at most −110 | −103.0 |
+
+| record | tt |
+|---|---|
+| references (MHz) | 192.000, 192.193, 193.751, 195.309, 196.123, 196.937, 197.752, 198.566, 200.000 |
+| bank at lock | 5, 4, 4, 3, 3, 3, 3, 2, 2 |
+| trim at lock | 40, 37, 38, 36, 35, 35, 37, 33, 34 |
+| vc at lock (V) | 0.437 to 0.752 |
+| local oscillator gain over codes and the five points (MHz/V) | 115 to 360 |
+| R1, C1, C2 with the vc node's load | 11.97 kΩ, 13.03 pF, 0.796 pF |
+| pump current at code 63 (µA) | 385 |
+| UP and DN overlap (ps) | 354 |
+| divider delay (ps) | 657 to 658 |
+| tuning input's time constants (ns) | 2.34 and 4.99, the slow one carrying 97 % of a step |
+| jitter by source at the worse end (ps) | oscillator 0.174, pump 0.233, edges 0.008, resistor 0.074 |
+| CPU time (s) | 2610 |
+
+Note that trim settles on codes 33 to 40, above the 31 of the first cut, and that the pump's
+current was measured in DC at mid window only. The dump stage's behaviour at those codes near the
+window ends (finding LR-1 of the design review) is not covered by this bench.
+
+## Cost
+
+The bench took 2610 s of CPU at the typical corner, against about 600 s planned. Most of it goes to
+the eight tuning runs with the real loads, about 2000 s by difference, because each code needs 12 ns
+for start-up and 6.5 ns for each of four steps (code 3 holds 21 ns more for the step response) at
+about 6 s of CPU for each simulated nanosecond on a shared machine. Each noise estimate takes about
+200 s and runs at both ends of the range. The lock runs and the small block runs take under two
+minutes together.
+
+The start-up and the settling after each step are set by the circuit, so the tuning runs cannot be
+much shorter while every code starts on its own. Running several codes in one transient, with the
+bank switched while the tank runs, would save most of the seven extra start-ups. It was not tried.
