@@ -15,8 +15,9 @@ times, fell as follows.
 |---|---|---|---|---|---|---|---|
 | tank frequency (GHz) | 6.3232 | 6.2921 | 6.2536 | 6.2366 | 6.2294 | 6.2262 | 6.2252 |
 
-The response has at least two time constants, about 1.5 ns and 5 ns, and is within 0.05 % of its
-final value only after about 20 ns. The start-up drift that the note on the oscillator testbenches
+The response is within 0.05 % of its final value only after about 20 ns. The bench's fit of its
+shape at the typical corner gives a slow time constant of 4.99 ns that carries 97 % of a step and a
+fast one of 2.34 ns. The start-up drift that the note on the oscillator testbenches
 describes is of the same kind: 0.12 % over the first 20 ns at vc = 0.30 V.
 
 ## Cause
@@ -28,14 +29,18 @@ through the small-signal resistance of the diode. That RC network is the slow po
 
 ## What we did
 
-- Each point after a step is held for 6.5 ns, and its settled frequency is extrapolated from a fit
-  of two decaying exponentials to the cycles from 1 ns after the step. On the run above, a fit over
-  5.5 ns lands 1.8 MHz (0.03 %) below the value that a fit over 24 ns gives (6.2242 GHz), for a step of 0.55 V. The
-  steps of the bench are 0.05 to 0.23 V, so their error is smaller. The first point is fitted from
-  3 to 12 ns after start-up.
-- The bench refuses a point whose slower time constant is more than three times its window, since
-  that drift cannot be extrapolated.
-- loop_model prints the slower time constant as `tuning_lag_max_ns`.
+- Code 3's run ends with a step from vc_max back to vpre_mid and a 20 ns hold. Two decaying
+  exponentials fitted freely to that hold give the step response's shape (both time constants and
+  the fast one's share).
+- Every other step of every code is held for 6.5 ns, and its settled frequency is the constant of a
+  fit that holds that shape and frees only the amplitude. In the hand run above, with the shape
+  taken from its own long hold, a 5.5 ns window fitted this way lands within 0.2 MHz of the fit over
+  24 ns (6.2242 GHz). A free fit of two exponentials over 6.5 ns missed by 5 MHz, because a few
+  nanoseconds of a 5 ns decay cannot pin two time constants, and after a small step the decay looks
+  like a straight drift.
+- The first point is fitted freely from 3 to 12 ns after start-up. A free fit whose slower time
+  constant is more than three times its window is refused, since that drift cannot be extrapolated.
+- loop_model prints the shape as `tuning_tau_fast_ns`, `tuning_tau_slow_ns` and `tuning_fast_share`.
 
 ## What stays open
 
