@@ -26,7 +26,7 @@ UNUSED = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv
 
 # The tuning input settles with time constants of several ns after each step of vc, and the tank's
 # bias drifts for about 15 ns after start-up. Each point is held for a few ns and its settled
-# frequency extrapolated from exponentials fitted to the cycles, to keep within the CPU budget.
+# frequency extrapolated from exponentials fitted to the cycles, to keep the runs short.
 T_FIRST = 12e-9           # first point, from start-up
 T_POINT = 6.5e-9          # every later point, from its step
 T_SKIP = 3e-9             # start-up transient, not fitted
@@ -210,7 +210,7 @@ TAUS = np.geomspace(0.3e-9, 60e-9, 50)
 def decay_fit(t_cross, start, stop, shapes):
     """Least-squares fit of f_end + sum of a_k shape_k(t - start) to the tank's cycles in the window.
 
-    Each shape is a function of time; returns (residual, f_end).
+    Returns the residual, f_end (Hz) and the amplitudes.
     """
     t_cross = np.asarray(t_cross, dtype=float)
     inside = t_cross[(t_cross >= start) & (t_cross <= stop)]

@@ -25,6 +25,9 @@ taken from the nearer tank crossing, since its delay is well under half a tank p
 The admittance fit stops at 200 MHz because the rppd's distributed capacitance makes the lumped
 model drift above a few hundred MHz. A fit that misses any point by more than 5 % is refused.
 
+Up to four ngspice runs go at once (eight tuning runs, the pump sweep and the overlap run). The
+environment variable ENKLO_JOBS lowers that while working on a shared machine.
+
 ## Lock runs and figures
 
 The nine references are fref_min, fref_max, each band boundary inside the range, and evenly spaced
