@@ -382,6 +382,7 @@ def fit(corner):
 
     params = LoopParams(corner=corner["corner"], vc=vc_points, freq=freq, trim_codes=codes, i_sink=sink,
                         i_source=source, r1=r1, c1=c1, c2=c2, overlap=width, div_delay=max(delays),
-                        vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"])
+                        vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"],
+                        note=f"Fitted by benches/loop_model.py from schematic runs at corner {corner['corner']}.")
     params.validate()
     return params, {"div_delays": delays, "tuning_shape": shape}
