@@ -41,36 +41,38 @@ pm_min_deg unprinted, with the reason on stderr, so those rows fail. A lock run 
 all makes the bench exit non-zero. A fit that the model refuses (FitError) ends the bench with its
 message.
 
-## Results at the typical corner
+## Results
 
-`signoff sim signoff/enklo.toml loop_model --corner tt` of commit b77f473 printed the figures below.
-The parameters come from schematic runs at the corner, and the rows from the model fitted to them.
-Jitter and phase noise are estimates from the noise runs of `benches/noise_blocks.py`. The slow and
-fast corners were not run.
+`signoff sim signoff/enklo.toml loop_model --corner tt` of commit b77f473 and `--corner slow` of
+commit c715964 (the same bench code) printed the figures below. The parameters come from schematic
+runs at the corner, and the rows from the model fitted to them. Jitter and phase noise are estimates
+from the noise runs of `benches/noise_blocks.py`. The fast corner was not run.
 
-| row | limit | tt |
+| row | limit | tt | slow |
+|---|---|---|---|
+| bw_min_mhz | at least 3 | 3.653 | 3.515 |
+| bw_max_mhz | at most 5 | 4.109 | 4.111 |
+| pm_min_deg | at least 55 | 61.77 | 61.57 |
+| lock_time_us | at most 20 | 16.14 | 15.93 |
+| jitter_ps (estimate, worse end) | at most 1.5 | 0.300 | 0.439 |
+| pn_1mhz_dbc (estimate, stretch) | at most −110 | −103.0 | −99.0 |
+
+| record | tt | slow |
 |---|---|---|
-| bw_min_mhz | at least 3 | 3.653 |
-| bw_max_mhz | at most 5 | 4.109 |
-| pm_min_deg | at least 55 | 61.77 |
-| lock_time_us | at most 20 | 16.14 |
-| jitter_ps (estimate, worse end) | at most 1.5 | 0.300 |
-| pn_1mhz_dbc (estimate, stretch) | at most −110 | −103.0 |
+| bank at the nine references | 5, 4, 4, 3, 3, 3, 3, 2, 2 | 4, 4, 3, 3, 3, 3, 2, 2, 2 |
+| trim at lock | 33 to 40 | 34 to 38 |
+| local oscillator gain over codes and the five points (MHz/V) | 115 to 360 | 147 to 375 |
+| R1, C1, C2 with the vc node's load | 11.97 kΩ, 13.03 pF, 0.796 pF | 13.38 kΩ, 14.33 pF, 0.858 pF |
+| pump current at code 63 (µA) | 385 | 318 |
+| UP and DN overlap (ps) | 354 | 503 |
+| divider delay (ps) | 658 | 909 |
+| tuning input's time constants (ns) and the slow one's share | 2.34, 4.99, 97 % | 1.89, 5.56, 94 % |
+| least margin with the tuning lag added (deg) | 54.76 | 53.84 |
+| jitter by source at the worse end (ps) | oscillator 0.174, pump 0.233, edges 0.008, resistor 0.074 | oscillator 0.295, pump 0.312, edges 0.014, resistor 0.092 |
+| CPU time (s) | 2610 | 2005 |
 
-| record | tt |
-|---|---|
-| references (MHz) | 192.000, 192.193, 193.751, 195.309, 196.123, 196.937, 197.752, 198.566, 200.000 |
-| bank at lock | 5, 4, 4, 3, 3, 3, 3, 2, 2 |
-| trim at lock | 40, 37, 38, 36, 35, 35, 37, 33, 34 |
-| vc at lock (V) | 0.437 to 0.752 |
-| local oscillator gain over codes and the five points (MHz/V) | 115 to 360 |
-| R1, C1, C2 with the vc node's load | 11.97 kΩ, 13.03 pF, 0.796 pF |
-| pump current at code 63 (µA) | 385 |
-| UP and DN overlap (ps) | 354 |
-| divider delay (ps) | 657 to 658 |
-| tuning input's time constants (ns) | 2.34 and 4.99, the slow one carrying 97 % of a step |
-| jitter by source at the worse end (ps) | oscillator 0.174, pump 0.233, edges 0.008, resistor 0.074 |
-| CPU time (s) | 2610 |
+The tt references were 192.000, 192.193, 193.751, 195.309, 196.123, 196.937, 197.752, 198.566 and
+200.000 MHz, with band boundaries at 192.193, 195.309 and 198.566 MHz.
 
 Note that trim settles on codes 33 to 40, above the 31 of the first cut, and that the pump's
 current was measured in DC at mid window only. The dump stage's behaviour at those codes near the
@@ -78,7 +80,8 @@ window ends (finding LR-1 of the design review) is not covered by this bench.
 
 ## Cost
 
-The bench took 2610 s of CPU at the typical corner, against about 600 s planned. Most of it goes to
+The bench took 2610 s of CPU at the typical corner and 2005 s at the slow one, against about 600 s
+planned. Most of it goes to
 the eight tuning runs with the real loads, about 2000 s by difference, because each code needs 12 ns
 for start-up and 6.5 ns for each of four steps (code 3 holds 21 ns more for the step response) at
 about 6 s of CPU for each simulated nanosecond on a shared machine. Each noise estimate takes about

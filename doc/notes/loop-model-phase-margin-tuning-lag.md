@@ -12,12 +12,14 @@ loop_model prints the model's own figures as the rows, and for the record the sa
 measured lag applied to the model's open-loop gain as a continuous-time factor. That factor is an
 estimate, which holds while the crossover stays far below fref / 2.
 
-| figure, typical corner | model | model with the measured lag |
-|---|---|---|
-| least phase margin over nine references (deg) | 61.77 | 54.76 |
-| bandwidth, least to largest (MHz) | 3.653 to 4.109 | 3.632 to 4.079 |
+| figure | tt, model | tt, with the lag | slow, model | slow, with the lag |
+|---|---|---|---|---|
+| least phase margin over nine references (deg) | 61.77 | 54.76 | 61.57 | 53.84 |
+| bandwidth, least to largest (MHz) | 3.653 to 4.109 | 3.632 to 4.079 | 3.515 to 4.111 | 3.492 to 4.075 |
 
-The run is `signoff sim signoff/enklo.toml loop_model --corner tt` of commit b77f473. Every figure comes from the model fitted to schematic runs at that corner.
+The runs are `signoff sim signoff/enklo.toml loop_model --corner tt` of commit b77f473 and
+`--corner slow` of commit c715964. Every figure comes from the model fitted to schematic runs at
+that corner. With the lag, both corners fall short of the specification's 55 °.
 
 ## Fix
 
