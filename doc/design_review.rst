@@ -138,3 +138,127 @@ that part.
      - The skew is taken between the inputs of refbuf and fbbuf, each driven by its real source.
      - static_phase_error row
      - fixed in the bench
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it, from the netlists, the benches and the
+sign-off run of its commit. Its findings are LR-1 to LR-14. The states name the runs of this
+change, all on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - LR-1
+     - The measured oscillator gain (148 to 401 MHz/V) needs 167 to 450 µA with R1 at 12 kΩ, while
+       trim stops at code 31 and the dump stage holds vc only up to about code 31.
+     - blocker
+     - R1, C1 and C2 scaled by 2.5 (30 kΩ, 5.2 pF, 50 fF drawn, 0.24 to 0.28 pF with the load on
+       vc), so trim needs codes 10 to 31, where the pump is linear and matched. Trim target and
+       code limits in the logic follow.
+     - loop_model bandwidth and phase margin rows; pump development bench at codes 10 to 31 at
+       every corner, fed by the bias cell
+     - LR1_STATE
+   * - LR-2
+     - The V to I's NMOS half has 0.10 V across it at vc_max at slow, so the local gain runs 0.64
+       to 1.17 of the secant.
+     - major
+     - The NMOS half drains into its own PMOS diode and is mirrored into the tuning diode (0.27 V
+       across it at vc_max at slow).
+     - vco_bands local-gain figure; bandwidth rows
+     - fixed: local gain 0.85 to 1.11 of the secant over the three corners (vco_bands)
+   * - LR-3
+     - The primary's Q alone is 13.5 at 6.4 GHz, and no bench shows the gain A.
+     - major
+     - 1.1 Ω on each side of the primary, 5 Ω on each side of the secondary: Q 11.7 alone and
+       10.4 coupled on the primary, 10.4 and 10.2 on the secondary, stated beside the model.
+       vco_bands prints A at the window ends.
+     - vco_bands, out_modes, the phase-noise estimate
+     - fixed: A is 1.64 to 1.99 at the window ends over the corners
+   * - LR-4
+     - loop_tran's settling run starts at the answer and never releases the presets.
+     - major
+     - The settling run starts at the preset that calibration releases, through the filter's own
+       switch, and acquires frequency and phase.
+     - lock_tt, lock_corners, lock_settling_run
+     - LR4_STATE
+   * - LR-5
+     - The behavioural oscillator is a secant to one window end, and the divider has no delay.
+     - major
+     - f(vc) fitted at the chosen code from settled transistor runs across the window and around
+       the lock point, with the divider's measured delay.
+     - model_agreement
+     - LR5_STATE
+   * - LR-6
+     - The ten transistor cycles start late only, any fall of C1 counts, and nine counts of 32
+       pass.
+     - major
+     - Late and early runs, each cycle's charge into C1 and C2 within ±30 % of Icp·e, ten counts
+       of 32.
+     - lock_transistor_count, lock_transistor_correction
+     - LR6_STATE
+   * - LR-7
+     - phase_offset and ref_spur run pump code 21 while the loop runs another.
+     - major
+     - Both benches run the least and greatest code that trim can choose (10 and 31), ref_spur at
+       the lock points of both ends of the range.
+     - static_phase_error, reference_spur
+     - fixed in the benches; LR7_STATE
+   * - LR-8
+     - secondary damped the coupled modes through a 25 Ω hold and ran codes 0 and 7 only.
+     - major
+     - Only the DC level is held (vdd through 5 kΩ a side, the core's real off state), every bank
+       code, coupled and alone printed apart.
+     - secondary_stable
+     - LR8_STATE
+   * - LR-9
+     - At slow cmlbuf has almost no gain, the first output ÷2 does not lock, and the retiming
+       latches pass an enable while transparent.
+     - major
+     - Two-stage cmlbuf, buffered outmux inputs, front, master and slave latches (third attempt).
+     - output_swing, output_duty, output_runts
+     - third attempt recorded: swing met at every corner; duty and runts missed at slow, where the
+       second output ÷2 does not divide, and runts missed at tt and fast by the retiming latency
+   * - LR-10
+     - Floating drains on the bank's off switches, a 1 fF start-up seed in div_cml2, no wire load
+       between tank and dividers, the transformer's substrate on node 0, the pump benched with an
+       ideal bias.
+     - minor
+     - Off drains biased through rppd, seed removed, 20 fF and 3 Ω a side on the tank-to-divider
+       nets, substrate to vss, the pump benched from the bias cell.
+     - vco_bands, out_modes, the pump development bench
+     - fixed
+   * - LR-11
+     - The output swing was a median, two lock measurements lacked tests, and two benches ran
+       ngspice without the shared log scan.
+     - minor
+     - Minimum over cycles, tests for a one-sided spread and a zero C1 step, one runner.
+     - unit tests
+     - fixed
+   * - LR-12
+     - CI took 44 minutes, loop_tran 29 to 36 minutes of CPU a corner.
+     - minor
+     - loop_tran runs its independent decks side by side and starts each oscillator point once.
+     - CI wall and CPU time in the README
+     - LR12_STATE
+   * - LR-13
+     - The schematics have no wires, and some comments are untrue.
+     - major
+     - Each changed cell is redrawn with wires, comments cut to labels and hazards.
+     - read at review
+     - redrawn: vco_core, div_cml2, lpf, cmlbuf, outmux; the others are not yet
+   * - LR-14
+     - The search's nearer-code rule assumed bands 4.5 % wide, so the target can lie outside the
+       chosen code's window.
+     - major
+     - The search counts code c at vpre_hi and c+1 at vpre_lo after the SAR and keeps the code with
+       more margin.
+     - logic_sim band-edge and boundary cases; lock_time row at nine references
+     - LR14_STATE
