@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "tests" / "logic"), str(ROOT / "benches")]
 
 import logic_sim  # noqa: E402
-from harness import OutputOrder, expected_code, expected_pump_code, reachable  # noqa: E402
+from harness import PUMP_CODE_MAX, PUMP_CODE_MIN, OutputOrder, expected_code, expected_pump_code, reachable  # noqa: E402
 from model import LoopParams  # noqa: E402
 
 TYPICAL = ROOT / "tests" / "cases" / "loop_typical.json"
@@ -49,9 +49,9 @@ def test_expected_pump_code_known_answer():
     code = 4
     spread = 1280 * (p.frequency(code, 0.35) - p.frequency(code, 0.80)) / (32 * 196e6)
     assert spread == pytest.approx(24.5, abs=0.5)
-    assert expected_pump_code(p, code, 196e6, 985) == round(985 / spread)
-    assert expected_pump_code(p, code, 196e6, 2 * 985) == 63
-    assert expected_pump_code(p, code, 196e6, 100) == 8
+    assert expected_pump_code(p, code, 196e6, 398) == round(398 / spread) == 16
+    assert expected_pump_code(p, code, 196e6, 4 * 398) == PUMP_CODE_MAX
+    assert expected_pump_code(p, code, 196e6, 100) == PUMP_CODE_MIN
 
 
 def test_expected_code_follows_the_reference():
