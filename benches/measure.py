@@ -297,3 +297,107 @@ def runt_count(t, vp, vn, min_width):
     edges = np.sort(np.concatenate((rises, falls)))
     widths = np.diff(edges)
     return int(np.count_nonzero(widths < min_width))
+
+
+# CLOSED-LOOP CHECKS
+
+def filter_charges(vz, vc, c1, c2):
+    """Net charge into the filter between successive idle samples of C1's node and vc."""
+    try:
+        vz = np.asarray(vz, dtype=float)
+        vc = np.asarray(vc, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("non-numeric filter samples") from None
+    if vz.ndim != 1 or vz.shape != vc.shape or vz.size < 2:
+        raise MeasureError("C1 and vc samples must be equal lists of two or more")
+    if not (np.all(np.isfinite(vz)) and np.all(np.isfinite(vc))):
+        raise MeasureError("NaN or infinity in the filter samples")
+    if not (c1 > 0 and c2 > 0):
+        raise MeasureError("C1 and C2 must be positive")
+    return c1 * np.diff(vz) + c2 * np.diff(vc)
+
+
+def charge_ratios(error, charge, i_sink, i_source, floor):
+    """Each judged cycle's filter charge over the pump's ideal charge for its phase error.
+
+    A late fb (error > 0) turns UP on, which sinks i_sink from vc, so the ideal charge is
+    -i_sink * error; an early one sources i_source. Cycles with |error| <= floor come back as NaN.
+    """
+    try:
+        error = np.asarray(error, dtype=float)
+        charge = np.asarray(charge, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("non-numeric phase errors or charges") from None
+    if error.ndim != 1 or error.shape != charge.shape or error.size < 1:
+        raise MeasureError("phase errors and charges must be equal, non-empty lists")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(charge))):
+        raise MeasureError("NaN or infinity in the phase errors or charges")
+    if not (i_sink > 0 and i_source > 0):
+        raise MeasureError("pump currents must be positive")
+    if floor < 0:
+        raise MeasureError("the error floor must not be negative")
+    ideal = -np.where(error > 0, i_sink, i_source) * error
+    judged = np.abs(error) > floor
+    return np.where(judged, charge / np.where(judged, ideal, 1.0), np.nan)
+
+
+def stage_delay(t_in, t_out):
+    """Mean time from each output edge back to the latest input edge before it."""
+    before = _edges(t_in, "input edges")
+    after = _edges(t_out, "output edges")
+    if before.size:
+        after = after[after > before[0]]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError("need an input edge ahead of an output edge")
+    index = np.searchsorted(before, after) - 1
+    return float(np.mean(after - before[index]))
+
+
+def tuning_fit(vc, freq, degree=3):
+    """Least-squares polynomial f(vc), lowest power first; refuses too few points or a rising gain."""
+    try:
+        vc = np.asarray(vc, dtype=float)
+        freq = np.asarray(freq, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("non-numeric tuning points") from None
+    if vc.ndim != 1 or vc.shape != freq.shape or not (np.all(np.isfinite(vc)) and np.all(np.isfinite(freq))):
+        raise MeasureError("tuning points must be equal finite lists")
+    if np.unique(vc).size < max(4, degree + 1):
+        raise MeasureError(f"{np.unique(vc).size} distinct control voltages, need {max(4, degree + 1)}")
+    centre = float(np.mean(vc))
+    coefficients = np.polynomial.polynomial.polyfit(vc - centre, freq, degree)
+    grid = np.linspace(vc.min(), vc.max(), 101) - centre
+    slope = np.polynomial.polynomial.polyval(grid, np.polynomial.polynomial.polyder(coefficients))
+    if np.any(slope >= 0):
+        raise MeasureError("the fitted tuning curve does not fall over the whole range")
+    return centre, coefficients
+
+
+def best_window(windows, target):
+    """The code whose window (frequency at vpre_lo, at vpre_hi) holds target with the most margin.
+
+    The margin is the smaller distance to either end over the window's own width. Returns the code
+    and its margin, negative when no window holds the target.
+    """
+    if not windows:
+        raise MeasureError("no code windows to choose from")
+    margins = {}
+    for code, (high, low) in windows.items():
+        if not (np.isfinite(high) and np.isfinite(low)) or high <= low:
+            raise MeasureError(f"code {code}: window ends {high:g} and {low:g} Hz out of order")
+        margins[code] = min(high - target, target - low) / (high - low)
+    code = max(margins, key=margins.get)
+    return code, margins[code]
+
+
+def both_high_widths(t, a, b, level):
+    """Lengths of the intervals where a and b are both above level (UP and DN overlap)."""
+    t, a, b = _series(t, a, b)
+    lower = np.minimum(a, b)
+    rises = crossings(t, lower, level, "rise")
+    falls = crossings(t, lower, level, "fall")
+    falls = falls[falls > rises[0]] if rises.size else falls
+    count = min(rises.size, falls.size)
+    if count == 0:
+        raise MeasureError(f"the two signals are never above {level:g} together")
+    return falls[:count] - rises[:count]

@@ -336,3 +336,87 @@ def test_wrong_corrections_bad_input():
         wrong_corrections([1e-12, 2e-12], [0.5], 1e-12)
     with pytest.raises(MeasureError):
         wrong_corrections([1e-12, float("nan")], [0.5, 0.6], 1e-12)
+
+
+# CLOSED-LOOP CHECKS
+
+from measure import best_window, charge_ratios, filter_charges, stage_delay, tuning_fit  # noqa: E402
+
+
+def test_filter_charges_both_capacitors():
+    charge = filter_charges([0.5, 0.499, 0.4985], [0.5, 0.498, 0.4990], 13e-12, 0.6e-12)
+    assert charge == pytest.approx([13e-12 * -1e-3 + 0.6e-12 * -2e-3, 13e-12 * -0.5e-3 + 0.6e-12 * 1e-3])
+
+
+@pytest.mark.parametrize("vz, vc, c1", [([0.5], [0.5], 13e-12), ([0.5, 0.4], [0.5], 13e-12),
+                                        ([0.5, np.nan], [0.5, 0.5], 13e-12), ([0.5, 0.4], [0.5, 0.4], 0.0)])
+def test_filter_charges_bad_input(vz, vc, c1):
+    with pytest.raises(MeasureError):
+        filter_charges(vz, vc, c1, 0.6e-12)
+
+
+def test_charge_ratios_sign_and_current():
+    # late fb sinks 200 uA, early fb sources 100 uA
+    error = np.array([50e-12, -50e-12, 5e-12])
+    charge = np.array([-200e-6 * 50e-12, 100e-6 * 50e-12, 1e-15])
+    ratios = charge_ratios(error, charge, 200e-6, 100e-6, 10e-12)
+    assert ratios[:2] == pytest.approx([1.0, 1.0])
+    assert np.isnan(ratios[2])
+    swapped = charge_ratios(error, charge, 100e-6, 200e-6, 10e-12)
+    assert swapped[:2] == pytest.approx([2.0, 0.5])
+    assert charge_ratios(error, -charge, 200e-6, 100e-6, 10e-12)[0] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("error, charge, sink", [([], [], 1e-4), ([1e-11], [1e-15, 2e-15], 1e-4),
+                                                 ([np.nan], [1e-15], 1e-4), ([1e-11], [1e-15], 0.0)])
+def test_charge_ratios_bad_input(error, charge, sink):
+    with pytest.raises(MeasureError):
+        charge_ratios(error, charge, sink, 1e-4, 0.0)
+
+
+def test_stage_delay_known():
+    t_in = np.arange(10) * 1e-9
+    assert stage_delay(t_in, t_in[2:] + 0.3e-9) == pytest.approx(0.3e-9)
+    # an output edge ahead of every input edge is left out
+    assert stage_delay(t_in + 1e-9, np.concatenate(([0.5e-9], t_in[3:] + 1.2e-9))) == pytest.approx(0.2e-9)
+    with pytest.raises(MeasureError):
+        stage_delay([], [1e-9])
+
+
+def test_tuning_fit_recovers_cubic():
+    vc = np.linspace(0.3, 0.85, 6)
+    freq = 6.4e9 - 300e6 * (vc - 0.5) - 100e6 * (vc - 0.5) ** 2 + 50e6 * (vc - 0.5) ** 3
+    centre, coefficients = tuning_fit(vc, freq)
+    value = np.polynomial.polynomial.polyval(0.6 - centre, coefficients)
+    assert value == pytest.approx(6.4e9 - 30e6 - 1e6 + 0.05e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("vc, freq", [([0.3, 0.4, 0.5], [6.5e9, 6.4e9, 6.3e9]),
+                                      ([0.3, 0.4, 0.5, 0.6], [6.2e9, 6.3e9, 6.4e9, 6.5e9]),
+                                      ([0.3, 0.4, 0.5, np.nan], [6.5e9, 6.4e9, 6.3e9, 6.2e9])])
+def test_tuning_fit_refuses(vc, freq):
+    with pytest.raises(MeasureError):
+        tuning_fit(vc, freq)
+
+
+def test_best_window_margin_both_orders():
+    wide_off = {2: (6.45e9, 6.20e9), 3: (6.32e9, 6.26e9)}
+    assert best_window(wide_off, 6.30e9) == (2, pytest.approx(0.4))
+    assert best_window(dict(reversed(list(wide_off.items()))), 6.30e9)[0] == 2
+    assert best_window({4: (6.2e9, 6.1e9)}, 6.3e9)[1] < 0
+    with pytest.raises(MeasureError):
+        best_window({3: (6.2e9, 6.3e9)}, 6.25e9)
+    with pytest.raises(MeasureError):
+        best_window({}, 6.3e9)
+
+
+def test_both_high_widths_known_overlap():
+    from measure import both_high_widths
+    t = np.linspace(0, 10e-9, 10001)
+    up = ((t > 1e-9) & (t < 1.5e-9)) | ((t > 6e-9) & (t < 6.4e-9))
+    dn = ((t > 1.2e-9) & (t < 1.5e-9)) | ((t > 5.9e-9) & (t < 6.4e-9))
+    widths = both_high_widths(t, up * 1.2, dn * 1.2, 0.6)
+    assert widths == pytest.approx([0.3e-9, 0.4e-9], abs=3e-12)
+    assert both_high_widths(t, dn * 1.2, up * 1.2, 0.6) == pytest.approx(widths)
+    with pytest.raises(MeasureError):
+        both_high_widths(t, up * 1.2, np.zeros_like(t), 0.6)
