@@ -24,7 +24,13 @@ test: netlist
 signoff: netlist
 	signoff run signoff/enklo.toml
 
+# signoff keeps a command bench's stderr in its log, so the progress lines are read there
+LOOP_LOG := build/signoff/enklo.sim.loop_tran/spec/loop_tran/tt/command.log
+
 loop: netlist
+	@echo "loop_tran at tt: oscillator at three bank codes, pump over the trim codes, then the settling"
+	@echo "run beside two ten-cycle transistor runs, up to 3 ngspice processes, about 20 minutes on 3 free cores"
+	@echo "progress: tail -f $(LOOP_LOG)"
 	signoff sim signoff/enklo.toml loop_tran --corner tt
 
 clean:

@@ -31,13 +31,15 @@ TRAN_CYCLES = 10
 CHARGE_TOLERANCE = 0.30
 CHARGE_FLOOR = 15e-12        # smaller errors carry the pump's injection and mismatch more than Icp e
 T_SETTLED = 20e-9            # the tank's frequency drifts by 0.3 % while its bias settles
-T_POINT_SETTLE = 3e-9
-POINT_CYCLES = 32
+FIRST_WINDOW = 5e-9
+STEP_SPAN = 12e-9            # each later point: a vc step, STEP_SKIP, then an exponential fit
+STEP_SKIP = 2e-9
+POINT_GROUP = 8
 T_CLOSE = 24e-9
 T_RELEASE = 1e-9
 REF_DELAY = 2e-9
-T_SETTLE = 1.5e-6
-LOCK_SPAN = 15e-3            # control points either side of the interpolated lock voltage
+SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: twice the model's settling time, within these
+LOCK_CYCLES = 40
 STEP = 3e-12
 MODEL_GRID = 12
 
@@ -145,17 +147,13 @@ def presets_and_filter(corner):
 
 
 # OSCILLATOR AT ITS REAL LOADS
-def vco_deck(corner, code, points, chain=False):
-    """One start-up, then vc stepped through the points with a settling gap before each window."""
-    window = T_POINT_SETTLE + (POINT_CYCLES + 2) / 6e9
+def vco_deck(corner, code, points):
+    """One start-up at the first point, then vc stepped through the others."""
     wave = [f"0 {points[0]:.5f}"]
-    for index, vc in enumerate(points[1:], start=1):
-        edge = T_SETTLED + index * window - T_POINT_SETTLE
-        wave.append(f"{edge:.6g} {points[index - 1]:.5f} {edge + 100e-12:.6g} {vc:.5f}")
-    t_stop = T_SETTLED + len(points) * window - T_POINT_SETTLE + 50e-12
-    saved = "v(p) v(n) v(fb_clk)"
-    if chain:
-        saved += " v(xfbdiv.c2p) v(xfbdiv.c2n) v(xfbdiv.ck1) v(xfbdiv.ck4)"
+    for index in range(1, len(points)):
+        edge = T_SETTLED + FIRST_WINDOW + (index - 1) * STEP_SPAN
+        wave.append(f"{edge:.6g} {points[index - 1]:.5f} {edge + 100e-12:.6g} {points[index]:.5f}")
+    t_stop = T_SETTLED + FIRST_WINDOW + (len(points) - 1) * STEP_SPAN
     lines = [ngrun.head(corner, "* oscillator with its loads at one code, vc stepped"),
              f".include {corner['root'] / 'spice' / 'vco.spice'}",
              f".include {corner['root'] / 'spice' / 'fbdiv.spice'}",
@@ -175,61 +173,50 @@ def vco_deck(corner, code, points, chain=False):
               # trtol 20 moves the tank frequency by about 0.03 % and saves about 15 % of the time
               ".options method=trap klu trtol=20",
               *ngrun.CONTROL,
-              f"save {saved}",
+              "save v(p) v(n)",
               f"tran 2p {t_stop:.6g} {T_SETTLED - 1e-9:.6g} 2p",
-              f"wrdata {{name}}.txt {saved}",
+              f"wrdata vco_c{code}.txt v(p) v(n)",
               "quit", ".endc", ".end", ""]
-    return "\n".join(lines), window
+    return "\n".join(lines)
 
 
-def vco_points(corner, name, points, window):
-    """Tank frequency in each window, and the divider chain's delay if it was saved."""
-    chain = name.endswith("_lock")
-    names = ["p", "n", "fb_clk"] + (["xfbdiv.c2p", "xfbdiv.c2n", "xfbdiv.ck1", "xfbdiv.ck4"] if chain else [])
-    wave = measure.read_wrdata(str(corner["dir"] / f"{name}.txt"), names)
-    tank = wave["p"] - wave["n"]
-    freqs = []
-    for index in range(len(points)):
-        start = T_SETTLED + index * window
-        freqs.append(measure.frequency(wave["time"], tank, 0.0, start, start + window - T_POINT_SETTLE))
-    if not chain:
-        return freqs, None
-
-    # tank -> CML /2 -> CML to CMOS -> three TSPC stages -> fb_clk, each output edge from the
-    # latest input edge that can have caused it
-    time_axis, half = wave["time"], corner["vdd"] / 2
-    tank_edges = np.sort(np.concatenate([measure.crossings(time_axis, tank, 0.0, edge) for edge in ("rise", "fall")]))
-    c2 = wave["xfbdiv.c2p"] - wave["xfbdiv.c2n"]
-    c2_edges = np.sort(np.concatenate([measure.crossings(time_axis, c2, 0.0, edge) for edge in ("rise", "fall")]))
-    ck1 = measure.crossings(time_axis, wave["xfbdiv.ck1"], half, "rise")
-    ck4 = measure.crossings(time_axis, wave["xfbdiv.ck4"], half, "rise")
-    fb = measure.crossings(time_axis, wave["fb_clk"], half, "rise")
-    delay = (measure.stage_delay(tank_edges, c2_edges) + measure.stage_delay(c2_edges, ck1)
-             + measure.stage_delay(ck1, fb))
-    return freqs, delay
+def vco_points(corner, code, count):
+    """Tank frequency at each point: the first read directly, the others settled by a fit."""
+    wave = measure.read_wrdata(str(corner["dir"] / f"vco_c{code}.txt"), ["p", "n"])
+    tank = measure.crossings(wave["time"], wave["p"] - wave["n"], 0.0, "rise")
+    freqs = [edge_frequency(tank, T_SETTLED, T_SETTLED + FIRST_WINDOW)]
+    drift = 0.0
+    for index in range(1, count):
+        edge = T_SETTLED + FIRST_WINDOW + (index - 1) * STEP_SPAN
+        window = tank[(tank >= edge + STEP_SKIP) & (tank <= edge + STEP_SPAN)]
+        final, _ = measure.settled_frequency(window, edge + STEP_SKIP, edge + STEP_SPAN)
+        drift = max(drift, abs(final - (POINT_GROUP / (window[-1] - window[-1 - POINT_GROUP]))))
+        freqs.append(final)
+    return freqs, drift
 
 
-def run_vco(corner, jobs):
-    """jobs: {name: (code, points)}; returns {name: (freqs, delay)}."""
-    decks = {name: vco_deck(corner, code, points, chain=name.endswith("_lock")) for name, (code, points) in jobs.items()}
-    parallel([(corner["dir"], name, deck.replace("{name}", name)) for name, (deck, _) in decks.items()])
-    return {name: vco_points(corner, name, jobs[name][1], decks[name][1]) for name in jobs}
+def edge_frequency(edges, t_from, t_to):
+    inside = edges[(edges >= t_from) & (edges <= t_to)]
+    if inside.size < 3:
+        raise measure.MeasureError(f"{inside.size} tank edges between {t_from:.3g} and {t_to:.3g} s")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
 
 
 def choose_code(corner, presets, target):
     """Window ends at vpre_lo and vpre_hi of the candidate codes; keep the one with most margin."""
     ends = [presets["lo"], presets["mid"], presets["hi"]]
-    measured = {}
+    measured, drift = {}, 0.0
     codes = [code for code in (CODE_FIRST - 1, CODE_FIRST, CODE_FIRST + 1) if 0 <= code <= 7]
     while True:
-        progress(f"oscillator at codes {', '.join(map(str, codes))}, three presets each (about 3 minutes)")
-        runs = run_vco(corner, {f"vco_c{code}": (code, ends) for code in codes})
+        progress(f"oscillator at codes {', '.join(map(str, codes))}, three presets each (about 8 minutes)")
+        parallel([(corner["dir"], f"vco_c{code}", vco_deck(corner, code, ends)) for code in codes])
         for code in codes:
-            measured[code] = runs[f"vco_c{code}"][0]
+            measured[code], last = vco_points(corner, code, len(ends))
+            drift = max(drift, last)
         windows = {code: (freqs[0], freqs[-1]) for code, freqs in measured.items()}
         code, margin = measure.best_window(windows, target)
         if margin >= 0:
-            return code, measured
+            return code, measured, drift
         # extend the search past the code whose window lies nearest the target
         rising = np.sign(np.mean(measured[max(measured)]) - np.mean(measured[min(measured)]))
         step = int(rising) if target > max(max(w) for w in windows.values()) else -int(rising)
@@ -239,8 +226,8 @@ def choose_code(corner, presets, target):
             raise ngrun.SimulationError(f"no bank code window holds {target / 1e9:.4f} GHz")
 
 
-def fit_lock(points, freqs, target):
-    centre, coefficients = measure.tuning_fit(points, freqs)
+def fit_lock(points, freqs, target, degree):
+    centre, coefficients = measure.tuning_fit(points, freqs, degree)
     grid = np.linspace(min(points), max(points), 2001)
     curve = np.polynomial.polynomial.polyval(grid - centre, coefficients)
     if not curve.min() <= target <= curve.max():
@@ -252,32 +239,34 @@ def fit_lock(points, freqs, target):
 
 # PUMP CURRENT OVER THE TRIM CODES
 def pump_deck(corner, vc, up):
+    """One DC sweep of the trim code, decoded into the six trim inputs."""
+    vdd = corner["vdd"]
     lines = [ngrun.head(corner, "* pump current over the trim codes"),
              "vdd vdd 0 {vdd}", BIAS,
              "xcp vdd 0 up upb dn dnb vc ib_cp trim5 trim4 trim3 trim2 trim1 trim0 en cp",
-             f"vvc vc 0 {vc:.5f}", *bias_loads()]
-    for name, level in levels(0, 1, 0).items():
-        if name in TRIM_BITS or name == "en":
-            lines.append(drive(name, level, corner))
+             f"vvc vc 0 {vc:.5f}", *bias_loads(),
+             "vcode code 0 0"]
+    for bit, name in zip(reversed(range(6)), TRIM_BITS):
+        lines += [f"b{name} {name}_s 0 v = {vdd:.4g} * (floor(v(code) / {2 ** bit} + 0.01) - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))",
+                  f"r{name} {name}_s {name} 1k"]
+    lines.append(drive("en", 1, corner))
     for name, level in (("up", up), ("upb", 1 - up), ("dn", 1 - up), ("dnb", up)):
         lines.append(drive(name, level, corner))
-    lines += [".control", "set num_threads=1", "set numdgt=8"]
-    for code in TRIM_RULE["codes"]:
-        for bit, level in zip(TRIM_BITS, bits(code, 6)):
-            lines.append(f"alter v{bit} = {corner['vdd'] * level:.4g}")
-        lines += ["op", f"let i_{code} = abs(i(vvc))", f"print i_{code}"]
-    lines += ["quit", ".endc", ".end", ""]
+    codes = TRIM_RULE["codes"]
+    lines += [*ngrun.CONTROL, f"dc vcode {codes[0]} {codes[-1]} 1", f"wrdata pump_{'sink' if up else 'source'}.txt i(vvc)",
+              "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def pump_logs(corner, vc):
-    return [(corner["dir"], "pump_sink", pump_deck(corner, vc, 1)), (corner["dir"], "pump_source", pump_deck(corner, vc, 0))]
-
-
-def pump_table(logs):
-    names = [f"i_{code}" for code in TRIM_RULE["codes"]]
-    sink, source = (ngrun.values(log, names) for log in logs)
-    return {code: (sink[f"i_{code}"], source[f"i_{code}"]) for code in TRIM_RULE["codes"]}
+def pump_table(corner, vc):
+    parallel([(corner["dir"], f"pump_{name}", pump_deck(corner, vc, up)) for name, up in (("sink", 1), ("source", 0))])
+    currents = []
+    for name in ("sink", "source"):
+        data = measure.read_wrdata(str(corner["dir"] / f"pump_{name}.txt"), ["i(vvc)"])
+        if not np.allclose(data["time"], list(TRIM_RULE["codes"])):
+            raise measure.MeasureError(f"pump_{name}: the sweep did not run over codes {TRIM_RULE['codes']}")
+        currents.append(np.abs(data["i(vvc)"]))
+    return {code: (float(sink), float(source)) for code, sink, source in zip(TRIM_RULE["codes"], *currents)}
 
 
 def trim_code(table, secant, r1):
@@ -364,7 +353,11 @@ def settle_result(corner, fref):
 # TEN REFERENCE CYCLES ON TRANSISTORS ALONE
 def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=True):
     period = 1 / fref
-    saved = "v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)" if close else "v(xpll.ref) v(xpll.fb)"
+    if close:
+        saved, t_start = "v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)", T_CLOSE - 2e-9
+    else:
+        saved = "v(xpll.ref) v(xpll.fb) v(xpll.p) v(xpll.n) v(xpll.xfbdiv.c2p) v(xpll.xfbdiv.c2n) v(xpll.xfbdiv.ck1) v(fb_clk)"
+        t_start = T_SETTLED - 1e-9
     lines = [ngrun.head(corner, "* ENKLO closed loop on transistors"),
              f".include {corner['root'] / 'spice' / 'pll.spice'}",
              "vdd vdd 0 {vdd}",
@@ -379,7 +372,7 @@ def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=
               OPTIONS,
               *ngrun.CONTROL,
               f"save {saved}",
-              f"tran {STEP:.3g} {t_stop:.6g} {T_CLOSE - 2e-9:.6g} {STEP:.3g}",
+              f"tran {STEP:.3g} {t_stop:.6g} {t_start:.6g} {STEP:.3g}",
               f"wrdata {name}.txt {saved}",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -389,15 +382,32 @@ def edges(wave, name, level):
     return measure.crossings(wave["time"], wave[name], level, "rise")
 
 
-def open_timing(corner, fref):
-    wave = measure.read_wrdata(str(corner["dir"] / "open.txt"), ["xpll.ref", "xpll.fb"])
+def open_run(corner, fref):
+    """First feedback edge after T_CLOSE, the reference path's delay, the tank frequency and the divider's delay."""
+    names = ["xpll.ref", "xpll.fb", "xpll.p", "xpll.n", "xpll.xfbdiv.c2p", "xpll.xfbdiv.c2n", "xpll.xfbdiv.ck1", "fb_clk"]
+    wave = measure.read_wrdata(str(corner["dir"] / "open.txt"), names)
     half = corner["vdd"] / 2
     fb_open = edges(wave, "xpll.fb", half)
     fb_open = fb_open[fb_open > T_CLOSE + 0.5e-9]
     ref_path = edges(wave, "xpll.ref", half)
     if fb_open.size == 0 or ref_path.size == 0:
         raise ngrun.SimulationError("no feedback or reference edge at the PFD: the oscillator, divider or a buffer is stuck")
-    return fb_open[0], ref_path[0]
+
+    time_axis = wave["time"]
+    tank = wave["xpll.p"] - wave["xpll.n"]
+    c2 = wave["xpll.xfbdiv.c2p"] - wave["xpll.xfbdiv.c2n"]
+    tank_rises = measure.crossings(time_axis, tank, 0.0, "rise")
+    freq = edge_frequency(tank_rises, T_SETTLED, time_axis[-1])
+
+    # tank, CML /2, CML to CMOS, TSPC chain to fb_clk: each output edge from the latest input edge
+    # that can have caused it
+    tank_edges = np.sort(np.concatenate([measure.crossings(time_axis, tank, 0.0, edge) for edge in ("rise", "fall")]))
+    c2_edges = np.sort(np.concatenate([measure.crossings(time_axis, c2, 0.0, edge) for edge in ("rise", "fall")]))
+    ck1 = measure.crossings(time_axis, wave["xpll.xfbdiv.ck1"], half, "rise")
+    fb_clk = measure.crossings(time_axis, wave["fb_clk"], half, "rise")
+    delay = measure.stage_delay(tank_edges, c2_edges) + measure.stage_delay(c2_edges, ck1) + measure.stage_delay(ck1, fb_clk)
+    # ref_path is the source-to-pin delay, since the open run's source rises at time 0
+    return {"fb_first": fb_open[0], "ref_path": ref_path[0] % (1 / fref), "freq": freq, "delay": delay}
 
 
 def transistor_result(corner, name, fb_first, filt, sink, source):
@@ -475,51 +485,44 @@ def main():
     # presets, filter, bank code
     progress(f"corner {corner['corner']}: presets and loop filter")
     presets, filt = presets_and_filter(corner)
-    code, windows = choose_code(corner, presets, target)
+    code, windows, step_drift = choose_code(corner, presets, target)
     ends = [presets["lo"], presets["mid"], presets["hi"]]
-    vc_guess = float(np.interp(target, windows[code][::-1], ends[::-1]))
+    vc_guess, _, _, _ = fit_lock(ends, windows[code], target, 2)
 
-    # tuning around the lock point and the pump, side by side
-    progress(f"code {code}: oscillator around {vc_guess:.3f} V and at the window ends, pump over "
-             f"{len(TRIM_RULE['codes'])} trim codes (about 4 minutes)")
-    lock_points = [corner["vc_min"], vc_guess - LOCK_SPAN, vc_guess, vc_guess + LOCK_SPAN, corner["vc_max"]]
-    lock_deck, lock_window = vco_deck(corner, code, lock_points, chain=True)
-    logs = parallel([(corner["dir"], "vco_lock", lock_deck.replace("{name}", "vco_lock"))] + pump_logs(corner, vc_guess))
-    lock_freqs, div_delay = vco_points(corner, "vco_lock", lock_points, lock_window)
-    pumps = pump_table(logs[1:])
-
-    points = ends + lock_points
-    freqs = list(windows[code]) + lock_freqs
-    vc_lock, gain, centre, coefficients = fit_lock(points, freqs, target)
+    # pump, trim, then the whole PLL open at the estimate
+    progress(f"code {code}: pump over {len(TRIM_RULE['codes'])} trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
+    pumps = pump_table(corner, vc_guess)
     secant = (windows[code][-1] - windows[code][0]) / (presets["hi"] - presets["lo"])
     trim, product = trim_code(pumps, secant, filt["r1"])
     sink, source = pumps[trim]
+    ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_guess, fref, 0, T_CLOSE + 6e-9, "open", close=False))
+    opened = open_run(corner, fref)
+
+    # four-point fit; the feedback edge moves with the frequency change from the estimate
+    vc_lock, gain, centre, coefficients = fit_lock(ends + [vc_guess], windows[code] + [opened["freq"]], target, 3)
+    fb_first = opened["fb_first"] * opened["freq"] / target
     preset = min(PRESETS, key=lambda name: abs(presets[name] - vc_lock))
     f_preset = float(np.polynomial.polynomial.polyval(presets[preset] - centre, coefficients))
-    fit = {"centre": centre, "coefficients": coefficients, "delay": div_delay,
+    fit = {"centre": centre, "coefficients": coefficients, "delay": opened["delay"],
            "offset_preset": (f_preset - target) / N}
 
-    # open-loop placement, then the settling run beside the two transistor runs
-    progress(f"settling run from vpre_{preset} (about 15 minutes) beside the transistor runs at code {code}, "
-             f"trim {trim}, vc {vc_lock:.4f} V")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        settling = side.submit(ngrun.run, corner["dir"], "settle", settle_deck(corner, trim, preset, fit, fref, T_SETTLE))
-        ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_lock, fref, 0, T_CLOSE + 6e-9, "open", close=False))
-        fb_first, ref_path = open_timing(corner, fref)
-        t_stop = fb_first + (TRAN_CYCLES + 0.6) / fref
-        tran_cpu = children_cpu()
-        runs = {}
-        for name, lag in (("late", PHASE_ERROR_TRAN), ("early", -PHASE_ERROR_TRAN)):
-            ref_delay = (fb_first - lag - ref_path) % (1 / fref)
-            runs[name] = loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            for future in [pool.submit(ngrun.run, corner["dir"], name, deck) for name, deck in runs.items()]:
-                future.result()
-        tran_cpu = children_cpu() - tran_cpu
-        progress("transistor runs done, waiting for the settling run")
-        settling.result()
+    # The settling run is sized by the model before the overlap is known, with none; the
+    # comparison below uses the overlap measured in the run.
+    sizing = loop_params(corner, presets, filt, pumps, fit, code, 0.0)
+    t_sizing, _ = model_settling(sizing, code, trim, presets[preset], fref, PHASE_ERROR_SETTLE, int(SETTLE_SPAN[1] * fref))
+    t_settle = min(max(2 * t_sizing, SETTLE_SPAN[0]), SETTLE_SPAN[1]) + LOCK_CYCLES / fref
 
-    tran = {name: transistor_result(corner, name, fb_first, filt, sink, source) for name in runs}
+    # settling run beside the two transistor runs
+    progress(f"settling run of {t_settle * 1e6:.2f} us from vpre_{preset} beside ten transistor cycles late and early "
+             f"at code {code}, trim {trim}, vc {vc_lock:.4f} V (about 15 minutes)")
+    t_stop = fb_first + (TRAN_CYCLES + 0.6) / fref
+    jobs = [(corner["dir"], "settle", settle_deck(corner, trim, preset, fit, fref, t_settle))]
+    for name, lag in (("late", PHASE_ERROR_TRAN), ("early", -PHASE_ERROR_TRAN)):
+        ref_delay = (fb_first - lag - opened["ref_path"]) % (1 / fref)
+        jobs.append((corner["dir"], name, loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name)))
+    parallel(jobs)
+
+    tran = {name: transistor_result(corner, name, fb_first, filt, sink, source) for name in ("late", "early")}
     settle = settle_result(corner, fref)
     params = loop_params(corner, presets, filt, pumps, fit, code, settle["overlap"])
     params.save(corner["dir"] / "params.json")
@@ -538,7 +541,9 @@ def main():
     print(f"kvco_secant_mhz_per_v = {secant / 1e6:.1f}")
     print(f"vc_lock = {vc_lock:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"div_delay_ps = {div_delay * 1e12:.1f}")
+    print(f"open_freq_mhz = {opened['freq'] / 1e6:.2f}")
+    print(f"step_fit_drift_mhz = {step_drift / 1e6:.2f}")
+    print(f"div_delay_ps = {opened['delay'] * 1e12:.1f}")
     print(f"icp_sink_ua = {sink * 1e6:.2f}")
     print(f"icp_source_ua = {source * 1e6:.2f}")
     print(f"r1_kohm = {filt['r1'] / 1e3:.3f}")
@@ -551,6 +556,7 @@ def main():
     print(f"settle_locked = {int(settle['locked'])}")
     print(f"settle_first_error_ps = {settle['error'][0] * 1e12:.1f}")
     print(f"settle_time_us = {settle['time'] * 1e6:.4f}")
+    print(f"settle_run_us = {t_settle * 1e6:.3f}")
     print(f"settle_offset_ps = {settle['details']['mean_offset'] * 1e12:.2f}")
     print(f"settle_spread_ps = {settle['details']['spread'] * 1e12:.3f}")
     print(f"settle_drift_mv = {settle['details']['drift'] * 1e3:.4f}")
@@ -568,7 +574,6 @@ def main():
             print(f"tran_{name}_charge_ratio_max = {run['ratios'].max():.3f}")
         print(f"tran_{name}_error_first_ps = {run['error_first'] * 1e12:.1f}")
         print(f"tran_{name}_error_last_ps = {run['error_last'] * 1e12:.1f}")
-    print(f"tran_cpu_s = {tran_cpu:.0f}")
     print(f"cpu_s = {children_cpu():.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
 

@@ -362,8 +362,8 @@ def tuning_fit(vc, freq, degree=3):
         raise MeasureError("non-numeric tuning points") from None
     if vc.ndim != 1 or vc.shape != freq.shape or not (np.all(np.isfinite(vc)) and np.all(np.isfinite(freq))):
         raise MeasureError("tuning points must be equal finite lists")
-    if np.unique(vc).size < max(4, degree + 1):
-        raise MeasureError(f"{np.unique(vc).size} distinct control voltages, need {max(4, degree + 1)}")
+    if np.unique(vc).size < degree + 1:
+        raise MeasureError(f"{np.unique(vc).size} distinct control voltages, need {degree + 1}")
     centre = float(np.mean(vc))
     coefficients = np.polynomial.polynomial.polyfit(vc - centre, freq, degree)
     grid = np.linspace(vc.min(), vc.max(), 101) - centre
@@ -401,3 +401,27 @@ def both_high_widths(t, a, b, level):
     if count == 0:
         raise MeasureError(f"the two signals are never above {level:g} together")
     return falls[:count] - rises[:count]
+
+
+def settled_frequency(t_edges, t_from, t_to, group=8, taus=np.geomspace(0.3e-9, 30e-9, 200)):
+    """Final frequency of a clock that relaxes exponentially towards it, from its rising edges.
+
+    The frequency of each group of cycles in the window is fitted with a + b exp(-t / tau) over a
+    grid of tau; a is returned with the fitted tau.
+    """
+    edges = _edges(t_edges, "edges")
+    edges = edges[(edges >= t_from) & (edges <= t_to)]
+    groups = (edges.size - 1) // group
+    if groups < 4:
+        raise MeasureError(f"{groups} groups of {group} cycles in the window, need 4")
+    starts, ends = edges[0:groups * group:group], edges[group:groups * group + 1:group]
+    mids = (starts + ends) / 2 - t_from
+    freqs = group / (ends - starts)
+    best = None
+    for tau in taus:
+        basis = np.column_stack((np.ones_like(mids), np.exp(-mids / tau)))
+        solution, residual, _, _ = np.linalg.lstsq(basis, freqs, rcond=None)
+        error = float(np.sum((basis @ solution - freqs) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(solution[0]), float(tau))
+    return best[1], best[2]

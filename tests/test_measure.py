@@ -420,3 +420,18 @@ def test_both_high_widths_known_overlap():
     assert both_high_widths(t, dn * 1.2, up * 1.2, 0.6) == pytest.approx(widths)
     with pytest.raises(MeasureError):
         both_high_widths(t, up * 1.2, np.zeros_like(t), 0.6)
+
+
+def test_settled_frequency_exponential_and_flat():
+    from measure import settled_frequency
+    t = np.linspace(0, 14e-9, 200001)
+    freq = 6.3e9 - 40e6 * np.exp(-t / 5e-9)
+    phase = np.cumsum(freq) * (t[1] - t[0])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    final, tau = settled_frequency(edges, 2e-9, 14e-9)
+    assert final == pytest.approx(6.3e9, abs=1e6)
+    assert tau == pytest.approx(5e-9, rel=0.15)
+    flat = np.arange(0, 14e-9, 1 / 6.4e9)
+    assert settled_frequency(flat, 2e-9, 14e-9)[0] == pytest.approx(6.4e9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        settled_frequency(flat, 2e-9, 4e-9)
