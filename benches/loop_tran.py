@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 
+import loop_blocks
 import measure
 import ngrun
 
@@ -31,20 +32,13 @@ TRAN_CYCLES = 10
 CHARGE_TOLERANCE = 0.30
 CHARGE_FLOOR = 15e-12        # smaller errors carry the pump's injection and mismatch more than Icp e
 T_SETTLED = 20e-9            # the tank's frequency drifts by 0.3 % while its bias settles
-FIRST_WINDOW = 5e-9
-STEP_SPAN = 12e-9            # each later point: a vc step, STEP_SKIP, then an exponential fit
-STEP_SKIP = 2e-9
-POINT_GROUP = 8
 T_CLOSE = 24e-9
 T_RELEASE = 1e-9
 REF_DELAY = 2e-9
-SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: twice the model's settling time, within these
+SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.6 times the model's settling time, within these
 LOCK_CYCLES = 40
 STEP = 3e-12
 MODEL_GRID = 12
-
-# The devices are noiseless, so a short current kick across the tank starts the oscillator
-KICK = "ikick {p} {n} pulse(0 1m 0 10p 10p 50p 1)"
 
 # The disabled output dividers leave gate nodes with no DC path, which stalls the operating point
 # of the whole PLL; 10 GOhm from every node to ground settles it and loads nothing that matters.
@@ -65,7 +59,7 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
 
-def levels(code, loop_en, trim, preset=None):
+def levels(corner, code, loop_en, trim=21, preset=None):
     """Static logic levels for every control port of the PLL, in /1 mode."""
     high = dict(zip(("bank2", "bank1", "bank0"), bits(code, 3)))
     high.update(zip(TRIM_BITS, bits(trim, 6)))
@@ -100,101 +94,6 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
-# PRESETS AND FILTER
-def blocks_deck(corner):
-    """Bias ladder presets at the operating point, and the filter's admittance at vc, presets off."""
-    lines = [ngrun.head(corner, "* presets and loop filter at the corner"),
-             "vdd vdd 0 {vdd}", BIAS,
-             "xlpf vdd 0 vc vpre_lo vpre_mid vpre_hi pre_lo pre_mid pre_hi lpf",
-             "iac 0 vc dc 0 ac 1",
-             # DC feed of vc that is open at every frequency used
-             "lfeed vc vpre_mid 1e6",
-             *bias_loads(), "cpump_load ib_cp 0 10f"]
-    for name, level in levels(0, 0, 0).items():
-        if name in ("en", "pre_lo", "pre_mid", "pre_hi"):
-            lines.append(drive(name, level, corner))
-    lines += [OPTIONS, ".control", "set num_threads=1", "set numdgt=10", "op",
-              "print v(vpre_lo) v(vpre_mid) v(vpre_hi)"]
-    for label, freq in (("low", 1e4), ("high", 1e8)):
-        lines += [f"ac lin 1 {freq:g} {freq:g}",
-                  f"let y_{label}_re = real(1/v(vc))", f"let y_{label}_im = imag(1/v(vc))",
-                  f"print y_{label}_re y_{label}_im"]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def filter_values(y_low, y_high, f_low, f_high):
-    """R1, C1 and C2 from the admittance at vc at a frequency well below and well above the zero."""
-    w_low, w_high = 2 * math.pi * f_low, 2 * math.pi * f_high
-    c2 = y_high.imag / w_high
-    for _ in range(50):
-        r1 = (1 / (y_high - 1j * w_high * c2)).real
-        c1 = -1 / (w_low * (1 / (y_low - 1j * w_low * c2)).imag)
-        c2 = (y_high - 1 / (r1 + 1 / (1j * w_high * c1))).imag / w_high
-    if not (r1 > 0 and c1 > 0 and c2 > 0):
-        raise measure.MeasureError(f"filter fit gave R1 {r1:g}, C1 {c1:g}, C2 {c2:g}")
-    return r1, c1, c2
-
-
-def presets_and_filter(corner):
-    log = ngrun.run(corner["dir"], "blocks", blocks_deck(corner))
-    found = ngrun.values(log, ["v(vpre_lo)", "v(vpre_mid)", "v(vpre_hi)",
-                               "y_low_re", "y_low_im", "y_high_re", "y_high_im"])
-    presets = {name: found[f"v(vpre_{name})"] for name in PRESETS}
-    r1, c1, c2 = filter_values(complex(found["y_low_re"], found["y_low_im"]),
-                               complex(found["y_high_re"], found["y_high_im"]), 1e4, 1e8)
-    return presets, {"r1": r1, "c1": c1, "c2": c2}
-
-
-# OSCILLATOR AT ITS REAL LOADS
-def vco_deck(corner, code, points):
-    """One start-up at the first point, then vc stepped through the others."""
-    wave = [f"0 {points[0]:.5f}"]
-    for index in range(1, len(points)):
-        edge = T_SETTLED + FIRST_WINDOW + (index - 1) * STEP_SPAN
-        wave.append(f"{edge:.6g} {points[index - 1]:.5f} {edge + 100e-12:.6g} {points[index]:.5f}")
-    t_stop = T_SETTLED + FIRST_WINDOW + (len(points) - 1) * STEP_SPAN
-    lines = [ngrun.head(corner, "* oscillator with its loads at one code, vc stepped"),
-             f".include {corner['root'] / 'spice' / 'vco.spice'}",
-             f".include {corner['root'] / 'spice' / 'fbdiv.spice'}",
-             f".include {corner['root'] / 'spice' / 'outpath.spice'}",
-             "vdd vdd 0 {vdd}", BIAS,
-             "xvco vdd 0 p n vc ibc ibt bank2 bank1 bank0 en vco",
-             "xfbdiv vdd 0 p n fb_clk ib_fbdiv en fbdiv",
-             "xout vdd 0 p n en1 en2 en4 div2_en div4_en clk_out_p clk_out_n ib_cmlbuf ib_odiv2 ib_odiv4 ib_mux ib_outbuf outpath",
-             "xfbbuf vdd 0 fb_clk fb refbuf",
-             "cspinep clk_out_p 0 {c_spine}", "cspinen clk_out_n 0 {c_spine}",
-             "cpump_load ib_cp 0 10f",
-             f"vvc vc_s 0 pwl({' '.join(wave)})", "rvc vc_s vc 1k"]
-    for name, level in levels(code, 0, 0).items():
-        if name not in TRIM_BITS + ("loop_en", "pre_lo", "pre_mid", "pre_hi"):
-            lines.append(drive(name, level, corner))
-    lines += [KICK.format(p="p", n="n"),
-              # trtol 20 moves the tank frequency by about 0.03 % and saves about 15 % of the time
-              ".options method=trap klu trtol=20",
-              *ngrun.CONTROL,
-              "save v(p) v(n)",
-              f"tran 2p {t_stop:.6g} {T_SETTLED - 1e-9:.6g} 2p",
-              f"wrdata vco_c{code}.txt v(p) v(n)",
-              "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def vco_points(corner, code, count):
-    """Tank frequency at each point: the first read directly, the others settled by a fit."""
-    wave = measure.read_wrdata(str(corner["dir"] / f"vco_c{code}.txt"), ["p", "n"])
-    tank = measure.crossings(wave["time"], wave["p"] - wave["n"], 0.0, "rise")
-    freqs = [edge_frequency(tank, T_SETTLED, T_SETTLED + FIRST_WINDOW)]
-    drift = 0.0
-    for index in range(1, count):
-        edge = T_SETTLED + FIRST_WINDOW + (index - 1) * STEP_SPAN
-        window = tank[(tank >= edge + STEP_SKIP) & (tank <= edge + STEP_SPAN)]
-        final, _ = measure.settled_frequency(window, edge + STEP_SKIP, edge + STEP_SPAN)
-        drift = max(drift, abs(final - (POINT_GROUP / (window[-1] - window[-1 - POINT_GROUP]))))
-        freqs.append(final)
-    return freqs, drift
-
-
 def edge_frequency(edges, t_from, t_to):
     inside = edges[(edges >= t_from) & (edges <= t_to)]
     if inside.size < 3:
@@ -202,23 +101,35 @@ def edge_frequency(edges, t_from, t_to):
     return float((inside.size - 1) / (inside[-1] - inside[0]))
 
 
+# OSCILLATOR, BANK CODE AND TRIM
+def tuning(corner, codes, points, nodesets):
+    """Settled tank frequency at the points for each code, and the divider's delay to fb_clk."""
+    def one(code):
+        freqs, _, _ = loop_blocks.tuning_run(corner, code, points, nodesets)
+        wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *loop_blocks.DIVIDER_NODES])
+        _, stages = loop_blocks.divider_delay_from(wave, corner["vdd"], loop_blocks.T_SKIP_FIRST)
+        # the last stage is fbbuf, which the settling run has as transistors
+        return freqs, sum(stages[:-1]), sum(stages)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(zip(codes, pool.map(one, codes)))
+
+
 def choose_code(corner, presets, target):
     """Window ends at vpre_lo and vpre_hi of the candidate codes; keep the one with most margin."""
-    ends = [presets["lo"], presets["mid"], presets["hi"]]
-    measured, drift = {}, 0.0
+    points = list(presets)
+    nodesets = loop_blocks.tuning_nodesets(corner, points)
+    measured = {}
     codes = [code for code in (CODE_FIRST - 1, CODE_FIRST, CODE_FIRST + 1) if 0 <= code <= 7]
     while True:
-        progress(f"oscillator at codes {', '.join(map(str, codes))}, three presets each (about 8 minutes)")
-        parallel([(corner["dir"], f"vco_c{code}", vco_deck(corner, code, ends)) for code in codes])
-        for code in codes:
-            measured[code], last = vco_points(corner, code, len(ends))
-            drift = max(drift, last)
-        windows = {code: (freqs[0], freqs[-1]) for code, freqs in measured.items()}
+        progress(f"oscillator at codes {', '.join(map(str, codes))}, three presets each (about 5 minutes)")
+        measured.update(tuning(corner, codes, points, nodesets))
+        windows = {code: (run[0][0], run[0][-1]) for code, run in measured.items()}
         code, margin = measure.best_window(windows, target)
         if margin >= 0:
-            return code, measured, drift
+            return code, measured
         # extend the search past the code whose window lies nearest the target
-        rising = np.sign(np.mean(measured[max(measured)]) - np.mean(measured[min(measured)]))
+        rising = np.sign(np.mean(measured[max(measured)][0]) - np.mean(measured[min(measured)][0]))
         step = int(rising) if target > max(max(w) for w in windows.values()) else -int(rising)
         nearest = max(measured) if step > 0 else min(measured)
         codes = [nearest + step]
@@ -237,41 +148,13 @@ def fit_lock(points, freqs, target, degree):
     return vc_lock, float(slope), centre, coefficients
 
 
-# PUMP CURRENT OVER THE TRIM CODES
-def pump_deck(corner, vc, up):
-    """One DC sweep of the trim code, decoded into the six trim inputs."""
-    vdd = corner["vdd"]
-    lines = [ngrun.head(corner, "* pump current over the trim codes"),
-             "vdd vdd 0 {vdd}", BIAS,
-             "xcp vdd 0 up upb dn dnb vc ib_cp trim5 trim4 trim3 trim2 trim1 trim0 en cp",
-             f"vvc vc 0 {vc:.5f}", *bias_loads(),
-             "vcode code 0 0"]
-    for bit, name in zip(reversed(range(6)), TRIM_BITS):
-        lines += [f"b{name} {name}_s 0 v = {vdd:.4g} * (floor(v(code) / {2 ** bit} + 0.01) - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))",
-                  f"r{name} {name}_s {name} 1k"]
-    lines.append(drive("en", 1, corner))
-    for name, level in (("up", up), ("upb", 1 - up), ("dn", 1 - up), ("dnb", up)):
-        lines.append(drive(name, level, corner))
-    codes = TRIM_RULE["codes"]
-    lines += [*ngrun.CONTROL, f"dc vcode {codes[0]} {codes[-1]} 1", f"wrdata pump_{'sink' if up else 'source'}.txt i(vvc)",
-              "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def pump_table(corner, vc):
-    parallel([(corner["dir"], f"pump_{name}", pump_deck(corner, vc, up)) for name, up in (("sink", 1), ("source", 0))])
-    currents = []
-    for name in ("sink", "source"):
-        data = measure.read_wrdata(str(corner["dir"] / f"pump_{name}.txt"), ["i(vvc)"])
-        if not np.allclose(data["time"], list(TRIM_RULE["codes"])):
-            raise measure.MeasureError(f"pump_{name}: the sweep did not run over codes {TRIM_RULE['codes']}")
-        currents.append(np.abs(data["i(vvc)"]))
-    return {code: (float(sink), float(source)) for code, sink, source in zip(TRIM_RULE["codes"], *currents)}
-
-
-def trim_code(table, secant, r1):
+def trim_code(pumps, secant, r1):
+    """Trim rule over the measured codes that TRIM_RULE allows."""
     product = 2 * math.pi * N * TRIM_RULE["crossover_hz"] / r1
-    return min(table, key=lambda code: abs(sum(table[code]) / 2 * abs(secant) - product)), product
+    allowed = [code for code in pumps if code in TRIM_RULE["codes"]]
+    if not allowed:
+        raise measure.MeasureError("no measured pump code lies in the trim rule's range")
+    return min(allowed, key=lambda code: abs(sum(pumps[code]) / 2 * abs(secant) - product)), product
 
 
 # SETTLING RUN: TRANSISTOR BUFFERS, PFD, PUMP AND FILTER, FITTED OSCILLATOR AND DIVIDER
@@ -309,7 +192,7 @@ def settle_deck(corner, trim, preset, fit, fref, t_stop):
              "rfb fb_s fb_clk 50",
              "cfb fb_clk 0 10f",
              *bias_loads()]
-    for control, level in levels(0, 0, trim, preset).items():
+    for control, level in levels(corner, 0, 0, trim, preset).items():
         if control.startswith("trim") or control == "en":
             lines.append(drive(control, level, corner))
         elif control == "loop_en" or control == f"pre_{preset}":
@@ -319,15 +202,15 @@ def settle_deck(corner, trim, preset, fit, fref, t_stop):
     lines += [".ic v(cycles)=0",
               ".options method=trap klu trtol=1",
               *ngrun.CONTROL,
-              "save v(ref) v(fb) v(vc) v(up) v(dn)",
+              "save v(ref) v(fb) v(vc)",
               f"tran 10p {t_stop:.6g} 0 100p",
-              "wrdata settle.txt v(ref) v(fb) v(vc) v(up) v(dn)",
+              "wrdata settle.txt v(ref) v(fb) v(vc)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def settle_result(corner, fref):
-    wave = measure.read_wrdata(str(corner["dir"] / "settle.txt"), ["ref", "fb", "vc", "up", "dn"])
+    wave = measure.read_wrdata(str(corner["dir"] / "settle.txt"), ["ref", "fb", "vc"])
     half = corner["vdd"] / 2
     t_ref, t_fb = edges(wave, "ref", half), edges(wave, "fb", half)
     t_ref = t_ref[t_ref > T_RELEASE]
@@ -338,16 +221,12 @@ def settle_result(corner, fref):
     final = details["mean_offset"]
     settled = measure.settling_time(t_ref, error, final, 0.02 * abs(error[0] - final))
 
-    # UP and DN overlap over the locked cycles
-    tail = wave["time"] > t_ref[-details["cycles"] - 1]
-    overlap = float(np.median(measure.both_high_widths(wave["time"][tail], wave["up"][tail], wave["dn"][tail], half)))
-
     with open(corner["dir"] / "lock.csv", "w") as table:
         table.write("t_ref_s,phase_error_ps,vc_v\n")
         for when, offset, level in zip(t_ref, error, vc):
             table.write(f"{when:.6e},{offset * 1e12:.3f},{level:.5f}\n")
     return {"locked": locked, "details": details, "error": error, "t_ref": t_ref,
-            "time": settled - t_ref[0], "vc_start": float(wave["vc"][0]), "overlap": overlap}
+            "time": settled - t_ref[0], "vc_start": float(wave["vc"][0])}
 
 
 # TEN REFERENCE CYCLES ON TRANSISTORS ALONE
@@ -356,7 +235,7 @@ def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=
     if close:
         saved, t_start = "v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)", T_CLOSE - 2e-9
     else:
-        saved = "v(xpll.ref) v(xpll.fb) v(xpll.p) v(xpll.n) v(xpll.xfbdiv.c2p) v(xpll.xfbdiv.c2n) v(xpll.xfbdiv.ck1) v(fb_clk)"
+        saved = "v(xpll.ref) v(xpll.fb) v(xpll.p) v(xpll.n)"
         t_start = T_SETTLED - 1e-9
     lines = [ngrun.head(corner, "* ENKLO closed loop on transistors"),
              f".include {corner['root'] / 'spice' / 'pll.spice'}",
@@ -366,7 +245,7 @@ def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=
              "cspinep clk_out_p 0 {c_spine}", "cspinen clk_out_n 0 {c_spine}",
              f"vref ref_s 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
              "rref ref_s ref_in 50"]
-    for control, level in levels(code, 0, trim).items():
+    for control, level in levels(corner, code, 0, trim).items():
         lines.append(drive(control, level, corner, T_CLOSE if control == "loop_en" and close else None))
     lines += [f".ic v(xpll.vc)={vc_lock:.5f} v(xpll.xlpf.vz)={vc_lock:.5f} v(xpll.p)={corner['vdd'] / 2 + 0.02:.3f} v(xpll.n)={corner['vdd'] / 2 - 0.02:.3f}",
               OPTIONS,
@@ -383,34 +262,20 @@ def edges(wave, name, level):
 
 
 def open_run(corner, fref):
-    """First feedback edge after T_CLOSE, the reference path's delay, the tank frequency and the divider's delay."""
-    names = ["xpll.ref", "xpll.fb", "xpll.p", "xpll.n", "xpll.xfbdiv.c2p", "xpll.xfbdiv.c2n", "xpll.xfbdiv.ck1", "fb_clk"]
-    wave = measure.read_wrdata(str(corner["dir"] / "open.txt"), names)
+    """First feedback edge after T_CLOSE, the reference path's delay and the tank frequency."""
+    wave = measure.read_wrdata(str(corner["dir"] / "open.txt"), ["xpll.ref", "xpll.fb", "xpll.p", "xpll.n"])
     half = corner["vdd"] / 2
     fb_open = edges(wave, "xpll.fb", half)
     fb_open = fb_open[fb_open > T_CLOSE + 0.5e-9]
     ref_path = edges(wave, "xpll.ref", half)
     if fb_open.size == 0 or ref_path.size == 0:
         raise ngrun.SimulationError("no feedback or reference edge at the PFD: the oscillator, divider or a buffer is stuck")
-
-    time_axis = wave["time"]
-    tank = wave["xpll.p"] - wave["xpll.n"]
-    c2 = wave["xpll.xfbdiv.c2p"] - wave["xpll.xfbdiv.c2n"]
-    tank_rises = measure.crossings(time_axis, tank, 0.0, "rise")
-    freq = edge_frequency(tank_rises, T_SETTLED, time_axis[-1])
-
-    # tank, CML /2, CML to CMOS, TSPC chain to fb_clk: each output edge from the latest input edge
-    # that can have caused it
-    tank_edges = np.sort(np.concatenate([measure.crossings(time_axis, tank, 0.0, edge) for edge in ("rise", "fall")]))
-    c2_edges = np.sort(np.concatenate([measure.crossings(time_axis, c2, 0.0, edge) for edge in ("rise", "fall")]))
-    ck1 = measure.crossings(time_axis, wave["xpll.xfbdiv.ck1"], half, "rise")
-    fb_clk = measure.crossings(time_axis, wave["fb_clk"], half, "rise")
-    delay = measure.stage_delay(tank_edges, c2_edges) + measure.stage_delay(c2_edges, ck1) + measure.stage_delay(ck1, fb_clk)
-    # ref_path is the source-to-pin delay, since the open run's source rises at time 0
-    return {"fb_first": fb_open[0], "ref_path": ref_path[0] % (1 / fref), "freq": freq, "delay": delay}
+    tank = measure.crossings(wave["time"], wave["xpll.p"] - wave["xpll.n"], 0.0, "rise")
+    # the open run's reference source rises at time zero, so its first edge at the pin is the path delay
+    return {"fb_first": fb_open[0], "ref_path": ref_path[0] % (1 / fref), "freq": edge_frequency(tank, T_SETTLED, wave["time"][-1])}
 
 
-def transistor_result(corner, name, fb_first, filt, sink, source):
+def transistor_result(corner, name, fb_first, blocks, sink, source):
     half = corner["vdd"] / 2
     wave = measure.read_wrdata(str(corner["dir"] / f"{name}.txt"),
                                ["xpll.ref", "xpll.fb", "xpll.vc", "xpll.xlpf.vz", "xpll.p", "xpll.n", "i(vdd)"])
@@ -430,7 +295,7 @@ def transistor_result(corner, name, fb_first, filt, sink, source):
     t_idle = t_ref - 1e-9
     vz = np.interp(t_idle, wave["time"], wave["xpll.xlpf.vz"])
     vc = np.interp(t_idle, wave["time"], wave["xpll.vc"])
-    charge = measure.filter_charges(vz, vc, filt["c1"], filt["c2"])
+    charge = measure.filter_charges(vz, vc, blocks["c1"], blocks["c2"])
     ratios = measure.charge_ratios(error[:-1], charge, sink, source, CHARGE_FLOOR)
     judged = ratios[np.isfinite(ratios)]
     charge_ok = judged.size >= TRAN_CYCLES // 2 and bool(np.all(np.abs(judged - 1) <= CHARGE_TOLERANCE))
@@ -445,7 +310,7 @@ def transistor_result(corner, name, fb_first, filt, sink, source):
 
 
 # LOOP MODEL ON THE SAME STEP
-def loop_params(corner, presets, filt, pumps, fit, code, overlap):
+def loop_params(corner, blocks, fit, code):
     """Model parameters from this run's own block figures.
 
     Only the chosen code was measured across the window, so every other code's row repeats its
@@ -453,12 +318,13 @@ def loop_params(corner, presets, filt, pumps, fit, code, overlap):
     """
     grid = np.linspace(corner["vc_min"], corner["vc_max"], MODEL_GRID)
     row = np.polynomial.polynomial.polyval(grid - fit["centre"], fit["coefficients"]).tolist()
+    pumps = blocks["pumps"]
     codes = sorted(pumps)
     params = LoopParams(
         corner=corner["corner"], vc=grid.tolist(), freq=[row] * 8, trim_codes=codes,
         i_sink=[pumps[c][0] for c in codes], i_source=[pumps[c][1] for c in codes],
-        r1=filt["r1"], c1=filt["c1"], c2=filt["c2"], overlap=overlap, div_delay=fit["delay"],
-        vpre=(presets["lo"], presets["mid"], presets["hi"]),
+        r1=blocks["r1"], c1=blocks["c1"], c2=blocks["c2"], overlap=blocks["overlap"], div_delay=blocks["div_delay"],
+        vpre=tuple(blocks["presets"][name] for name in PRESETS),
         vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"],
         note=f"loop_tran: code {code} measured, its row repeated for the other codes")
     params.validate()
@@ -482,35 +348,38 @@ def main():
     fref = (corner["fref_min"] + corner["fref_max"]) / 2
     target = N * fref
 
-    # presets, filter, bank code
-    progress(f"corner {corner['corner']}: presets and loop filter")
-    presets, filt = presets_and_filter(corner)
-    code, windows, step_drift = choose_code(corner, presets, target)
-    ends = [presets["lo"], presets["mid"], presets["hi"]]
-    vc_guess, _, _, _ = fit_lock(ends, windows[code], target, 2)
+    # filter, presets and overlap
+    progress(f"corner {corner['corner']}: loop filter, presets and PFD overlap")
+    (r1, c1, c2), vpre = loop_blocks.filter_and_presets(corner)
+    blocks = {"r1": r1, "c1": c1, "c2": c2, "presets": dict(zip(PRESETS, vpre)), "overlap": loop_blocks.overlap(corner)}
+    presets = blocks["presets"]
 
-    # pump, trim, then the whole PLL open at the estimate
-    progress(f"code {code}: pump over {len(TRIM_RULE['codes'])} trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
-    pumps = pump_table(corner, vc_guess)
-    secant = (windows[code][-1] - windows[code][0]) / (presets["hi"] - presets["lo"])
-    trim, product = trim_code(pumps, secant, filt["r1"])
-    sink, source = pumps[trim]
+    # bank code, pump and trim
+    code, tuned = choose_code(corner, vpre, target)
+    freqs, behavioural_delay, blocks["div_delay"] = tuned[code]
+    vc_guess, _, _, _ = fit_lock(list(vpre), freqs, target, 2)
+    progress(f"code {code}: pump over the trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
+    trim_codes, sinks, sources = loop_blocks.pump(corner, vc_guess)
+    blocks["pumps"] = {trim: (sink, source) for trim, sink, source in zip(trim_codes, sinks, sources)}
+    secant = (freqs[-1] - freqs[0]) / (presets["hi"] - presets["lo"])
+    trim, product = trim_code(blocks["pumps"], secant, r1)
+    sink, source = blocks["pumps"][trim]
     ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_guess, fref, 0, T_CLOSE + 6e-9, "open", close=False))
     opened = open_run(corner, fref)
 
     # four-point fit; the feedback edge moves with the frequency change from the estimate
-    vc_lock, gain, centre, coefficients = fit_lock(ends + [vc_guess], windows[code] + [opened["freq"]], target, 3)
+    vc_lock, gain, centre, coefficients = fit_lock(list(vpre) + [vc_guess], list(freqs) + [opened["freq"]], target, 3)
     fb_first = opened["fb_first"] * opened["freq"] / target
     preset = min(PRESETS, key=lambda name: abs(presets[name] - vc_lock))
     f_preset = float(np.polynomial.polynomial.polyval(presets[preset] - centre, coefficients))
-    fit = {"centre": centre, "coefficients": coefficients, "delay": opened["delay"],
+    fit = {"centre": centre, "coefficients": coefficients, "delay": behavioural_delay,
            "offset_preset": (f_preset - target) / N}
+    params = loop_params(corner, blocks, fit, code)
+    params.save(corner["dir"] / "params.json")
 
-    # The settling run is sized by the model before the overlap is known, with none; the
-    # comparison below uses the overlap measured in the run.
-    sizing = loop_params(corner, presets, filt, pumps, fit, code, 0.0)
-    t_sizing, _ = model_settling(sizing, code, trim, presets[preset], fref, PHASE_ERROR_SETTLE, int(SETTLE_SPAN[1] * fref))
-    t_settle = min(max(2 * t_sizing, SETTLE_SPAN[0]), SETTLE_SPAN[1]) + LOCK_CYCLES / fref
+    # The settling run is sized by the model, from the planned first error
+    t_sizing, _ = model_settling(params, code, trim, presets[preset], fref, PHASE_ERROR_SETTLE, int(SETTLE_SPAN[1] * fref))
+    t_settle = min(max(1.6 * t_sizing, SETTLE_SPAN[0]), SETTLE_SPAN[1]) + LOCK_CYCLES / fref
 
     # settling run beside the two transistor runs
     progress(f"settling run of {t_settle * 1e6:.2f} us from vpre_{preset} beside ten transistor cycles late and early "
@@ -522,10 +391,8 @@ def main():
         jobs.append((corner["dir"], name, loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name)))
     parallel(jobs)
 
-    tran = {name: transistor_result(corner, name, fb_first, filt, sink, source) for name in ("late", "early")}
+    tran = {name: transistor_result(corner, name, fb_first, blocks, sink, source) for name in ("late", "early")}
     settle = settle_result(corner, fref)
-    params = loop_params(corner, presets, filt, pumps, fit, code, settle["overlap"])
-    params.save(corner["dir"] / "params.json")
     t_model, _ = model_settling(params, code, trim, presets[preset], fref, settle["error"][0], settle["t_ref"].size)
 
     count_ok = all(run["count_ok"] for run in tran.values())
@@ -533,22 +400,21 @@ def main():
     print(f"locked = {int(settle['locked'] and count_ok and sign_ok)}")
     print(f"power_mw = {tran['late']['power'] * 1e3:.3f}")
     print(f"code = {code}")
-    for candidate, freqs_at in sorted(windows.items()):
-        print(f"window_c{candidate}_mhz_lo_end = {freqs_at[0] / 1e6:.1f}")
-        print(f"window_c{candidate}_mhz_hi_end = {freqs_at[-1] / 1e6:.1f}")
+    for candidate, run in sorted(tuned.items()):
+        print(f"window_c{candidate}_mhz_lo_end = {run[0][0] / 1e6:.1f}")
+        print(f"window_c{candidate}_mhz_hi_end = {run[0][-1] / 1e6:.1f}")
     print(f"trim = {trim}")
     print(f"trim_product = {product:.4e}")
     print(f"kvco_secant_mhz_per_v = {secant / 1e6:.1f}")
     print(f"vc_lock = {vc_lock:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"open_freq_mhz = {opened['freq'] / 1e6:.2f}")
-    print(f"step_fit_drift_mhz = {step_drift / 1e6:.2f}")
-    print(f"div_delay_ps = {opened['delay'] * 1e12:.1f}")
+    print(f"div_delay_ps = {blocks['div_delay'] * 1e12:.1f}")
     print(f"icp_sink_ua = {sink * 1e6:.2f}")
     print(f"icp_source_ua = {source * 1e6:.2f}")
-    print(f"r1_kohm = {filt['r1'] / 1e3:.3f}")
-    print(f"c1_pf = {filt['c1'] * 1e12:.3f}")
-    print(f"c2_pf = {filt['c2'] * 1e12:.4f}")
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
+    print(f"c1_pf = {c1 * 1e12:.3f}")
+    print(f"c2_pf = {c2 * 1e12:.4f}")
     for name in PRESETS:
         print(f"vpre_{name} = {presets[name]:.4f}")
     print(f"settle_preset_v = {presets[preset]:.4f}")
@@ -560,7 +426,7 @@ def main():
     print(f"settle_offset_ps = {settle['details']['mean_offset'] * 1e12:.2f}")
     print(f"settle_spread_ps = {settle['details']['spread'] * 1e12:.3f}")
     print(f"settle_drift_mv = {settle['details']['drift'] * 1e3:.4f}")
-    print(f"overlap_ps = {settle['overlap'] * 1e12:.1f}")
+    print(f"overlap_ps = {blocks['overlap'] * 1e12:.1f}")
     print(f"model_settle_time_us = {t_model * 1e6:.4f}")
     print(f"settle_err_pct = {100 * abs(t_model - settle['time']) / settle['time']:.2f}")
     print(f"tran_count_ok = {int(count_ok)}")
