@@ -341,18 +341,6 @@ def charge_ratios(error, charge, i_sink, i_source, floor):
     return np.where(judged, charge / np.where(judged, ideal, 1.0), np.nan)
 
 
-def stage_delay(t_in, t_out):
-    """Mean time from each output edge back to the latest input edge before it."""
-    before = _edges(t_in, "input edges")
-    after = _edges(t_out, "output edges")
-    if before.size:
-        after = after[after > before[0]]
-    if before.size == 0 or after.size == 0:
-        raise MeasureError("need an input edge ahead of an output edge")
-    index = np.searchsorted(before, after) - 1
-    return float(np.mean(after - before[index]))
-
-
 def tuning_fit(vc, freq, degree=3):
     """Least-squares polynomial f(vc), lowest power first; refuses too few points or a rising gain."""
     try:
@@ -388,40 +376,3 @@ def best_window(windows, target):
         margins[code] = min(high - target, target - low) / (high - low)
     code = max(margins, key=margins.get)
     return code, margins[code]
-
-
-def both_high_widths(t, a, b, level):
-    """Lengths of the intervals where a and b are both above level (UP and DN overlap)."""
-    t, a, b = _series(t, a, b)
-    lower = np.minimum(a, b)
-    rises = crossings(t, lower, level, "rise")
-    falls = crossings(t, lower, level, "fall")
-    falls = falls[falls > rises[0]] if rises.size else falls
-    count = min(rises.size, falls.size)
-    if count == 0:
-        raise MeasureError(f"the two signals are never above {level:g} together")
-    return falls[:count] - rises[:count]
-
-
-def settled_frequency(t_edges, t_from, t_to, group=8, taus=np.geomspace(0.3e-9, 30e-9, 200)):
-    """Final frequency of a clock that relaxes exponentially towards it, from its rising edges.
-
-    The frequency of each group of cycles in the window is fitted with a + b exp(-t / tau) over a
-    grid of tau; a is returned with the fitted tau.
-    """
-    edges = _edges(t_edges, "edges")
-    edges = edges[(edges >= t_from) & (edges <= t_to)]
-    groups = (edges.size - 1) // group
-    if groups < 4:
-        raise MeasureError(f"{groups} groups of {group} cycles in the window, need 4")
-    starts, ends = edges[0:groups * group:group], edges[group:groups * group + 1:group]
-    mids = (starts + ends) / 2 - t_from
-    freqs = group / (ends - starts)
-    best = None
-    for tau in taus:
-        basis = np.column_stack((np.ones_like(mids), np.exp(-mids / tau)))
-        solution, residual, _, _ = np.linalg.lstsq(basis, freqs, rcond=None)
-        error = float(np.sum((basis @ solution - freqs) ** 2))
-        if best is None or error < best[0]:
-            best = (error, float(solution[0]), float(tau))
-    return best[1], best[2]

@@ -340,7 +340,7 @@ def test_wrong_corrections_bad_input():
 
 # CLOSED-LOOP CHECKS
 
-from measure import best_window, charge_ratios, filter_charges, stage_delay, tuning_fit  # noqa: E402
+from measure import best_window, charge_ratios, filter_charges, tuning_fit  # noqa: E402
 
 
 def test_filter_charges_both_capacitors():
@@ -374,15 +374,6 @@ def test_charge_ratios_bad_input(error, charge, sink):
         charge_ratios(error, charge, sink, 1e-4, 0.0)
 
 
-def test_stage_delay_known():
-    t_in = np.arange(10) * 1e-9
-    assert stage_delay(t_in, t_in[2:] + 0.3e-9) == pytest.approx(0.3e-9)
-    # an output edge ahead of every input edge is left out
-    assert stage_delay(t_in + 1e-9, np.concatenate(([0.5e-9], t_in[3:] + 1.2e-9))) == pytest.approx(0.2e-9)
-    with pytest.raises(MeasureError):
-        stage_delay([], [1e-9])
-
-
 def test_tuning_fit_recovers_cubic():
     vc = np.linspace(0.3, 0.85, 6)
     freq = 6.4e9 - 300e6 * (vc - 0.5) - 100e6 * (vc - 0.5) ** 2 + 50e6 * (vc - 0.5) ** 3
@@ -408,30 +399,3 @@ def test_best_window_margin_both_orders():
         best_window({3: (6.2e9, 6.3e9)}, 6.25e9)
     with pytest.raises(MeasureError):
         best_window({}, 6.3e9)
-
-
-def test_both_high_widths_known_overlap():
-    from measure import both_high_widths
-    t = np.linspace(0, 10e-9, 10001)
-    up = ((t > 1e-9) & (t < 1.5e-9)) | ((t > 6e-9) & (t < 6.4e-9))
-    dn = ((t > 1.2e-9) & (t < 1.5e-9)) | ((t > 5.9e-9) & (t < 6.4e-9))
-    widths = both_high_widths(t, up * 1.2, dn * 1.2, 0.6)
-    assert widths == pytest.approx([0.3e-9, 0.4e-9], abs=3e-12)
-    assert both_high_widths(t, dn * 1.2, up * 1.2, 0.6) == pytest.approx(widths)
-    with pytest.raises(MeasureError):
-        both_high_widths(t, up * 1.2, np.zeros_like(t), 0.6)
-
-
-def test_settled_frequency_exponential_and_flat():
-    from measure import settled_frequency
-    t = np.linspace(0, 14e-9, 200001)
-    freq = 6.3e9 - 40e6 * np.exp(-t / 5e-9)
-    phase = np.cumsum(freq) * (t[1] - t[0])
-    edges = np.interp(np.arange(1, int(phase[-1])), phase, t)
-    final, tau = settled_frequency(edges, 2e-9, 14e-9)
-    assert final == pytest.approx(6.3e9, abs=1e6)
-    assert tau == pytest.approx(5e-9, rel=0.15)
-    flat = np.arange(0, 14e-9, 1 / 6.4e9)
-    assert settled_frequency(flat, 2e-9, 14e-9)[0] == pytest.approx(6.4e9, rel=1e-6)
-    with pytest.raises(MeasureError):
-        settled_frequency(flat, 2e-9, 4e-9)
