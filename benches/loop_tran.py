@@ -102,39 +102,63 @@ def edge_frequency(edges, t_from, t_to):
 
 
 # OSCILLATOR, BANK CODE AND TRIM
-def tuning(corner, codes, points, nodesets):
-    """Settled tank frequency at the points for each code, and the divider's delay to fb_clk."""
-    def one(code):
-        freqs, _, _ = loop_blocks.tuning_run(corner, code, points, nodesets)
+def tuning(corner, points, nodesets):
+    """Settled tank frequency at (code, vc) points, each from its own start-up.
+
+    A vc step inside one run leaves the tank drifting for longer than loop_blocks' window, and its
+    fit then fails, so every point gets a start-up. The runs of one round are of different codes,
+    since a run's files are named by its code. Returns (frequency, delay to fb_clk, delay to fb).
+    """
+    def one(point):
+        code, vc = point
+        (freq,), _, _ = loop_blocks.tuning_run(corner, code, [vc], nodesets)
         wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *loop_blocks.DIVIDER_NODES])
         _, stages = loop_blocks.divider_delay_from(wave, corner["vdd"], loop_blocks.T_SKIP_FIRST)
         # the last stage is fbbuf, which the settling run has as transistors
-        return freqs, sum(stages[:-1]), sum(stages)
+        return freq, sum(stages[:-1]), sum(stages)
 
+    results = {}
+    pending = list(points)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return dict(zip(codes, pool.map(one, codes)))
+        while pending:
+            round_, codes = [], set()
+            for point in pending:
+                if point[0] not in codes and len(round_) < WORKERS:
+                    round_.append(point)
+                    codes.add(point[0])
+            pending = [point for point in pending if point not in round_]
+            results.update(zip(round_, pool.map(one, round_)))
+    return results
 
 
 def choose_code(corner, presets, target):
-    """Window ends at vpre_lo and vpre_hi of the candidate codes; keep the one with most margin."""
-    points = list(presets)
-    nodesets = loop_blocks.tuning_nodesets(corner, points)
+    """Window ends at vpre_lo and vpre_hi of the candidate codes; keep the one with most margin.
+
+    Returns the code and its frequencies at the three presets, with the divider's delays.
+    """
+    nodesets = loop_blocks.tuning_nodesets(corner, list(presets))
+    lo, mid, hi = presets
     measured = {}
     codes = [code for code in (CODE_FIRST - 1, CODE_FIRST, CODE_FIRST + 1) if 0 <= code <= 7]
     while True:
-        progress(f"oscillator at codes {', '.join(map(str, codes))}, three presets each (about 5 minutes)")
-        measured.update(tuning(corner, codes, points, nodesets))
-        windows = {code: (run[0][0], run[0][-1]) for code, run in measured.items()}
+        progress(f"oscillator at codes {', '.join(map(str, codes))}, window ends (about {4 * len(codes) // WORKERS + 2} minutes)")
+        measured.update(tuning(corner, [(code, vc) for vc in (lo, hi) for code in codes], nodesets))
+        windows = {code: (measured[code, lo][0], measured[code, hi][0]) for code in {code for code, _ in measured}}
         code, margin = measure.best_window(windows, target)
         if margin >= 0:
-            return code, measured
+            break
         # extend the search past the code whose window lies nearest the target
-        rising = np.sign(np.mean(measured[max(measured)][0]) - np.mean(measured[min(measured)][0]))
+        known = sorted(windows)
+        rising = np.sign(sum(windows[known[-1]]) - sum(windows[known[0]]))
         step = int(rising) if target > max(max(w) for w in windows.values()) else -int(rising)
-        nearest = max(measured) if step > 0 else min(measured)
-        codes = [nearest + step]
-        if not 0 <= codes[0] <= 7 or codes[0] in measured:
+        codes = [(known[-1] if step > 0 else known[0]) + step]
+        if not 0 <= codes[0] <= 7:
             raise ngrun.SimulationError(f"no bank code window holds {target / 1e9:.4f} GHz")
+
+    progress(f"code {code}: oscillator at vpre_mid")
+    measured.update(tuning(corner, [(code, mid)], nodesets))
+    runs = [measured[code, vc] for vc in presets]
+    return code, windows, [run[0] for run in runs], runs[0][1], runs[0][2]
 
 
 def fit_lock(points, freqs, target, degree):
@@ -355,8 +379,7 @@ def main():
     presets = blocks["presets"]
 
     # bank code, pump and trim
-    code, tuned = choose_code(corner, vpre, target)
-    freqs, behavioural_delay, blocks["div_delay"] = tuned[code]
+    code, windows, freqs, behavioural_delay, blocks["div_delay"] = choose_code(corner, vpre, target)
     vc_guess, _, _, _ = fit_lock(list(vpre), freqs, target, 2)
     progress(f"code {code}: pump over the trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
     trim_codes, sinks, sources = loop_blocks.pump(corner, vc_guess)
@@ -400,9 +423,9 @@ def main():
     print(f"locked = {int(settle['locked'] and count_ok and sign_ok)}")
     print(f"power_mw = {tran['late']['power'] * 1e3:.3f}")
     print(f"code = {code}")
-    for candidate, run in sorted(tuned.items()):
-        print(f"window_c{candidate}_mhz_lo_end = {run[0][0] / 1e6:.1f}")
-        print(f"window_c{candidate}_mhz_hi_end = {run[0][-1] / 1e6:.1f}")
+    for candidate, (high, low) in sorted(windows.items()):
+        print(f"window_c{candidate}_mhz_lo_end = {high / 1e6:.1f}")
+        print(f"window_c{candidate}_mhz_hi_end = {low / 1e6:.1f}")
     print(f"trim = {trim}")
     print(f"trim_product = {product:.4e}")
     print(f"kvco_secant_mhz_per_v = {secant / 1e6:.1f}")
