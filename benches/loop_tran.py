@@ -105,15 +105,18 @@ def edge_frequency(edges, t_from, t_to):
 def tuning(corner, points, nodesets):
     """Settled tank frequency at (code, vc) points, each from its own start-up.
 
-    A vc step inside one run leaves the tank drifting for longer than loop_blocks' window, and its
-    fit then fails, so every point gets a start-up. The runs of one round are of different codes,
-    since a run's files are named by its code. Returns (frequency, delay to fb_clk, delay to fb).
+    A vc step inside one run leaves the tank drifting for longer than a short window can fit, so
+    every point gets its own start-up. The runs of one round are of different codes, since a run's
+    files are named by its code. Returns (frequency, delay to fb_clk, delay to fb).
     """
     def one(point):
         code, vc = point
-        (freq,), _, _ = loop_blocks.tuning_run(corner, code, [vc], nodesets)
+        deck = loop_blocks.tuning_deck(code, [(0.0, vc)], loop_blocks.T_FIRST, nodesets)
+        ngrun.run(corner["dir"], f"tuning_{code}", deck)
         wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *loop_blocks.DIVIDER_NODES])
-        _, stages = loop_blocks.divider_delay_from(wave, corner["vdd"], loop_blocks.T_SKIP_FIRST)
+        tank = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
+        freq, _ = loop_blocks.settled_frequency(tank, loop_blocks.T_SKIP, loop_blocks.T_FIRST)
+        _, stages = loop_blocks.divider_delay_from(wave, corner["vdd"], loop_blocks.T_SKIP)
         # the last stage is fbbuf, which the settling run has as transistors
         return freq, sum(stages[:-1]), sum(stages)
 
