@@ -94,13 +94,6 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
-def edge_frequency(edges, t_from, t_to):
-    inside = edges[(edges >= t_from) & (edges <= t_to)]
-    if inside.size < 3:
-        raise measure.MeasureError(f"{inside.size} tank edges between {t_from:.3g} and {t_to:.3g} s")
-    return float((inside.size - 1) / (inside[-1] - inside[0]))
-
-
 # OSCILLATOR, BANK CODE AND TRIM
 def tuning(corner, points, nodesets):
     """Settled tank frequency at (code, vc) points, each from its own start-up.
@@ -298,8 +291,9 @@ def open_run(corner, fref):
     if fb_open.size == 0 or ref_path.size == 0:
         raise ngrun.SimulationError("no feedback or reference edge at the PFD: the oscillator, divider or a buffer is stuck")
     tank = measure.crossings(wave["time"], wave["xpll.p"] - wave["xpll.n"], 0.0, "rise")
+    freq, _ = loop_blocks.settled_frequency(tank, wave["time"][0], wave["time"][-1])
     # the open run's reference source rises at time zero, so its first edge at the pin is the path delay
-    return {"fb_first": fb_open[0], "ref_path": ref_path[0] % (1 / fref), "freq": edge_frequency(tank, T_SETTLED, wave["time"][-1])}
+    return {"fb_first": fb_open[0], "ref_path": ref_path[0] % (1 / fref), "freq": freq}
 
 
 def transistor_result(corner, name, fb_first, blocks, sink, source):

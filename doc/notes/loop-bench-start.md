@@ -2,15 +2,16 @@
 
 ## What we saw
 
-- With `uic`, the settling run started every node at 0 V except vc and C1. The preset switches of
-  the filter saw their gates at 0 V, so the PMOS switch to vpre_lo (also still at 0 V) pulled vc
-  from 0.72 V to 0.09 V in the first nanoseconds, and the loop spent 0.5 µs slewing back.
+- The settling run started at the answer: vc and C1 were set by `.ic` to the lock voltage, the
+  fitted oscillator ran exactly at 32·fref there and the presets were never released. A wrong
+  preset, a preset switch that does not open, or a pump that slips on a frequency error would all
+  have passed lock_tt and lock_corners (LR-4 in the design review).
+- An earlier version with `uic` started every node at 0 V except vc and C1. The preset switches
+  saw their gates at 0 V, so the PMOS switch to vpre_lo (also still at 0 V) pulled vc from 0.72 V
+  to 0.09 V in the first nanoseconds, and the loop spent 0.5 µs slewing back.
 - In the first transistor run the feedback edge came 70 ps early instead of 50 ps late. The
   reference source was placed against the feedback edge at the PFD pin, but its own path through
   the 50 Ohm source and refbuf adds about 120 ps before that pin.
-- The same run then read a wrong sign of correction in the last cycles. vc sampled 1 ns before the
-  reference edge still carries part of the previous pulse's dip through R1 (the R1 C2 time constant
-  is about 7 ns), so it rose while the pump was still sinking net charge.
 - The operating point of the whole PLL failed once the output dividers were disabled: gate nodes
   with no DC path made gmin and source stepping fail.
 - The oscillator's frequency drifted by 0.3 % over its first 20 ns while its bias settled, so a
@@ -18,12 +19,19 @@
 
 ## Fix
 
-- The settling run solves the operating point with `.ic` on vc and C1 and no `uic`.
-- The open-loop run measures the reference path's delay at the PFD pin and takes it off the
-  reference source's delay.
-- The sign of the correction is read on C1 (xlpf.vz), which only integrates the pump's net charge.
+- The settling run now starts the way calibration hands over. The preset nearest the lock point
+  (pre_lo, pre_mid or pre_hi) is asserted from time zero, so the operating point holds vc and C1
+  at that preset through the filter's own switches, with no `.ic` on either node. At 1 ns the
+  preset select falls and loop_en rises. The loop must then acquire frequency as well as phase,
+  because the fitted oscillator runs off target at the preset.
+- The behavioural divider's phase is set so that its first edge after the release arrives 175 ps
+  after the reference edge at the PFD pins, with the frequency error integrated since time zero
+  taken into account. The run prints the error it really sees (`settle_first_error_ps`).
+- The open-loop run of the whole PLL measures the reference path's delay at the PFD pin and takes
+  it off the reference source's delay.
 - The transistor decks add rshunt = 10 GOhm.
-- loop_tran measures the oscillator after 20 ns and closes the loop at 24 ns.
+- Oscillator points are read after the tank's start-up has settled, and the transistor runs close
+  the loop at 24 ns.
 
-Figures from `signoff sim signoff/enklo.toml loop_tran --corner tt` on the schematics, during
-development.
+The ten transistor cycles still start in lock at the lock code and control voltage, because the
+two-run form asks for that.

@@ -1,0 +1,32 @@
+# Settling run on a fitted oscillator that described another loop
+
+## What we saw
+
+The settling run's behavioural oscillator was a secant from a guess to one window end, extrapolated
+to the target. No run was made at the lock voltage, and the divider had no delay, so the settling
+run and the model comparison after it described another loop (LR-5 in the design review).
+
+Measuring more points on the tank showed why a few points in one run do not serve either. After
+a vc step the tank frequency relaxes with two time constants, the slower one about 5 to 6 ns at
+the typical corner on code 3. Stepped from vpre_lo to vpre_mid and read 3 ns after the step, the
+frequency still read 30 MHz (0.5 %) above its settled value. A 6.5 ns window after the step was too
+short for the two-exponential fit at code 4 (it ended on a 60 ns time constant and was refused).
+
+## Fix
+
+- Each tuning point gets its own start-up and is read with loop_blocks' settled-frequency fit (3
+  to 12 ns after start-up, two exponentials). The candidate codes are read at vpre_lo and vpre_hi
+  only, and the chosen code at vpre_mid as well.
+- The chosen code is the one whose window (vpre_lo to vpre_hi) holds 32·fref with the most margin,
+  as the calibration logic decides (LR-14).
+- A quadratic through the three presets gives an estimate of the lock voltage. The whole PLL then
+  runs open at that voltage, which is also the run that places the reference for the transistor
+  cycles. Its tank frequency from 19 to 30 ns, settled by the same fit, is the fourth point.
+- The settling run's oscillator is the cubic through those four points, evaluated on v(vc). Its
+  divider delay is measured stage by stage in the same tuning runs, from the tank to fb_clk. fbbuf
+  is left out, since it is a transistor cell in the settling run. The model gets the delay to the
+  PFD's fb pin.
+
+The 5 to 6 ns lag of the tuning path is a pole near 30 MHz inside the loop. Neither the model nor
+the settling run contains it, and at a 4 MHz crossover it costs about 8 degrees of phase margin
+(an estimate from the time constant, not a run).
