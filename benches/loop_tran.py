@@ -377,6 +377,7 @@ def main():
 
     # bank code, pump and trim
     code, windows, freqs, behavioural_delay, blocks["div_delay"] = choose_code(corner, vpre, target)
+    cpu = {"blocks_and_tuning": children_cpu()}
     vc_guess, _, _, _ = fit_lock(list(vpre), freqs, target, 2)
     progress(f"code {code}: pump over the trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
     trim_codes, sinks, sources = loop_blocks.pump(corner, vc_guess)
@@ -386,6 +387,7 @@ def main():
     sink, source = blocks["pumps"][trim]
     ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_guess, fref, 0, T_CLOSE + 6e-9, "open", close=False))
     opened = open_run(corner, fref)
+    cpu["pump_and_open"] = children_cpu() - cpu["blocks_and_tuning"]
 
     # four-point fit; the feedback edge moves with the frequency change from the estimate
     vc_lock, gain, centre, coefficients = fit_lock(list(vpre) + [vc_guess], list(freqs) + [opened["freq"]], target, 3)
@@ -410,6 +412,7 @@ def main():
         ref_delay = (fb_first - lag - opened["ref_path"]) % (1 / fref)
         jobs.append((corner["dir"], name, loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name)))
     parallel(jobs)
+    cpu["settle_late_early"] = children_cpu() - sum(cpu.values())
 
     tran = {name: transistor_result(corner, name, fb_first, blocks, sink, source) for name in ("late", "early")}
     settle = settle_result(corner, fref)
@@ -460,6 +463,8 @@ def main():
             print(f"tran_{name}_charge_ratio_max = {run['ratios'].max():.3f}")
         print(f"tran_{name}_error_first_ps = {run['error_first'] * 1e12:.1f}")
         print(f"tran_{name}_error_last_ps = {run['error_last'] * 1e12:.1f}")
+    for phase, seconds in cpu.items():
+        print(f"cpu_{phase}_s = {seconds:.0f}")
     print(f"cpu_s = {children_cpu():.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
 
