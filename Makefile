@@ -29,7 +29,7 @@ LOOP_LOG := build/signoff/enklo.sim.loop_tran/spec/loop_tran/tt/command.log
 
 loop: netlist
 	@echo "loop_tran at tt: oscillator at three bank codes, pump over the trim codes, then the settling"
-	@echo "run beside two ten-cycle transistor runs, up to 3 ngspice processes, about 20 minutes on 3 free cores"
+	@echo "run beside two ten-cycle transistor runs, up to 3 ngspice processes, 30 to 45 minutes"
 	@echo "progress: tail -f $(LOOP_LOG)"
 	signoff sim signoff/enklo.toml loop_tran --corner tt
 

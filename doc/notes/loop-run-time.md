@@ -5,11 +5,10 @@
 The plan budgets the closed loop on transistors at 500,000 steps of 3 ps and under 20 minutes on
 one thread. On this machine one transient of the oscillator with its real loads (bias cell,
 feedback divider, output path, about 240 devices and 3,300 circuit equations) takes about 4.4 s of
-CPU for each nanosecond with KLU, and 6.7 s without it. The whole PLL has about 530 devices. The
-ten-cycle transistor run of loop_tran measures its own speed and prints the time that a whole run
-from the 200 ps phase error to the lock criterion would take at that speed
-(`full_run_estimate_min`): about 77 minutes at the typical corner and 61 at the slow one, in the
-signoff run of commit 3709374.
+CPU for each nanosecond with KLU on a quiet machine, and 6.7 s without it. The whole PLL has about
+530 devices. A whole run from the phase error to the lock criterion was estimated at 77 minutes at
+the typical corner and 61 at the slow one, from the speed of the first ten-cycle transistor run
+(signoff run of commit 3709374).
 
 ## Why
 
@@ -24,19 +23,33 @@ corner, and loop_tran uses them at every corner:
 
 - A settling run: refbuf, fbbuf, the PFD, the pump, the filter and the bias cell as transistors,
   with the oscillator and the feedback divider as one phase integrator fitted to loop_tran's own
-  oscillator runs at that corner (frequency and local gain at the lock point, with the real loads
-  on the tank). It starts from the lock point with a 150 to 200 ps phase error at the PFD pins and
-  must meet the lock criterion. Its phase node counts cycles against the target, so it stays small
-  and the simulator's tolerance on it is well under a femtosecond.
-- Ten reference cycles with every block as transistors, started at the lock code and control
-  voltage with the feedback edge 50 ps late. They must show exactly 32 tank cycles in every
-  feedback period and a correction of the right sign (vc falls while the feedback edge is late,
-  because the gain is negative, and the phase error shrinks).
+  tuning runs at that corner. It starts from the preset and must meet the lock criterion. Its
+  phase node counts cycles against the target, so it stays small and the simulator's tolerance on
+  it is well under a femtosecond. The run lasts 1.6 times the model's settling time from the same
+  start, plus 40 reference cycles, and at least 0.5 µs.
+- Ten reference cycles with every block as transistors, run twice from the lock code and control
+  voltage, with the feedback edge 50 ps late and 50 ps early.
 
-The settling run needs a 100 ps maximum step with trtol = 1. With trtol at its default of 7 and the
-same step, the phase error wandered by ±10 ps and vc by 9 mV, and the lock criterion failed on a
-loop that locks cleanly at a 20 ps step.
+The settling run needs a 100 ps maximum step with trtol = 1. In a development run of the settling
+deck at tt, the default trtol of 7 moved the first phase error by 10 ps and vc by 5 mV within
+100 ns, against the same deck at trtol = 1, and saved only 40 % of the time.
 
 The pump's enable is tied to the PLL enable, not to loop_en. Enabled together with the PFD, the
 pump's replica loop took tens of nanoseconds to start, and during that time each reset overlap
 pulled 70 fC from vc through the sink alone.
+
+## Run time
+
+Independent decks run as separate ngspice processes, at most three at once: the tuning points of
+three codes, then the settling run beside the late and the early transistor runs. The pump is one
+DC sweep over the trim codes, and the transistor runs save only the nodes that are read, from 2 ns
+before the loop closes.
+
+| corner | commit | CPU (s) | wall (s) | machine |
+|---|---|---|---|---|
+| tt | 1e1f09f | 3900 | 2528 | shared with seven other helpers, about 10 ngspice processes |
+
+The CPU time went up against the first two-run form (1739 s at tt), because the review asked for
+more runs: seven tuning points in place of three, a second ten-cycle transistor run, and a
+settling run that also acquires frequency. The two ten-cycle runs are the largest part. On a
+loaded machine the same deck also takes more CPU time, since the cores are shared.
