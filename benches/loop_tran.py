@@ -30,7 +30,7 @@ PHASE_ERROR_SETTLE = 175e-12 # fb behind ref at the release, at the PFD pins
 PHASE_ERROR_TRAN = 50e-12
 TRAN_CYCLES = 10
 CHARGE_TOLERANCE = 0.30
-CHARGE_FLOOR = 15e-12        # smaller errors carry the pump's injection and mismatch more than Icp e
+CHARGE_FLOOR = 15e-12        # cycles with smaller errors are not judged
 T_SETTLED = 20e-9            # the tank's frequency drifts by 0.3 % while its bias settles
 T_CLOSE = 24e-9
 T_RELEASE = 1e-9
@@ -88,7 +88,7 @@ def children_cpu():
 
 
 def parallel(jobs):
-    """Run (name, deck) pairs as separate ngspice processes; return their logs in order."""
+    """Run (folder, name, deck) jobs as separate ngspice processes; return their logs in order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(ngrun.run, folder, name, deck) for folder, name, deck in jobs]
         return [future.result() for future in futures]
@@ -99,8 +99,8 @@ def tuning(corner, points, nodesets):
     """Settled tank frequency at (code, vc) points, each from its own start-up.
 
     A vc step inside one run leaves the tank drifting for longer than a short window can fit, so
-    every point gets its own start-up. The runs of one round are of different codes, since a run's
-    files are named by its code. Returns (frequency, delay to fb_clk, delay to fb).
+    every point gets its own start-up. The runs of one batch are of different codes, since a run's
+    files are named by its code. Returns {(code, vc): (frequency, delay to fb_clk, delay to fb)}.
     """
     def one(point):
         code, vc = point
@@ -117,13 +117,13 @@ def tuning(corner, points, nodesets):
     pending = list(points)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         while pending:
-            round_, codes = [], set()
+            batch, codes = [], set()
             for point in pending:
-                if point[0] not in codes and len(round_) < WORKERS:
-                    round_.append(point)
+                if point[0] not in codes and len(batch) < WORKERS:
+                    batch.append(point)
                     codes.add(point[0])
-            pending = [point for point in pending if point not in round_]
-            results.update(zip(round_, pool.map(one, round_)))
+            pending = [point for point in pending if point not in batch]
+            results.update(zip(batch, pool.map(one, batch)))
     return results
 
 
