@@ -37,6 +37,7 @@ T_RELEASE = 1e-9
 REF_DELAY = 2e-9
 SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.6 times the model's settling time, within these
 LOCK_CYCLES = 40
+DELAY_SPAN = 10e-9           # the slow corner's divider gives one edge within the tuning window
 STEP = 3e-12
 MODEL_GRID = 12
 
@@ -95,20 +96,23 @@ def parallel(jobs):
 
 
 # OSCILLATOR, BANK CODE AND TRIM
-def tuning(corner, points, nodesets):
+def tuning(corner, points, nodesets, delay=False):
     """Settled tank frequency at (code, vc) points, each from its own start-up.
 
     A vc step inside one run leaves the tank drifting for longer than a short window can fit, so
     every point gets its own start-up. The runs of one batch are of different codes, since a run's
-    files are named by its code. Returns {(code, vc): (frequency, delay to fb_clk, delay to fb)}.
+    files are named by its code. With delay set, each run goes on for two more feedback periods and
+    also returns the divider's delay to fb_clk and to fb: {(code, vc): (frequency, ...)}.
     """
     def one(point):
         code, vc = point
-        deck = loop_blocks.tuning_deck(code, [(0.0, vc)], loop_blocks.T_FIRST, nodesets)
-        ngrun.run(corner["dir"], f"tuning_{code}", deck)
+        stop = loop_blocks.T_FIRST + (DELAY_SPAN if delay else 0.0)
+        ngrun.run(corner["dir"], f"tuning_{code}", loop_blocks.tuning_deck(code, [(0.0, vc)], stop, nodesets))
         wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *loop_blocks.DIVIDER_NODES])
         tank = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
         freq, _ = loop_blocks.settled_frequency(tank, loop_blocks.T_SKIP, loop_blocks.T_FIRST)
+        if not delay:
+            return (freq,)
         _, stages = loop_blocks.divider_delay_from(wave, corner["vdd"], loop_blocks.T_SKIP)
         # the last stage is fbbuf, which the settling run has as transistors
         return freq, sum(stages[:-1]), sum(stages)
@@ -151,10 +155,10 @@ def choose_code(corner, presets, target):
         if not 0 <= codes[0] <= 7:
             raise ngrun.SimulationError(f"no bank code window holds {target / 1e9:.4f} GHz")
 
-    progress(f"code {code}: oscillator at vpre_mid")
-    measured.update(tuning(corner, [(code, mid)], nodesets))
+    progress(f"code {code}: oscillator at vpre_mid, divider delay")
+    measured.update(tuning(corner, [(code, mid)], nodesets, delay=True))
     runs = [measured[code, vc] for vc in presets]
-    return code, windows, [run[0] for run in runs], runs[0][1], runs[0][2]
+    return code, windows, [run[0] for run in runs], measured[code, mid][1], measured[code, mid][2]
 
 
 def fit_lock(points, freqs, target, degree):
