@@ -23,9 +23,10 @@ short for the two-exponential fit at code 4 (it ended on a 60 ns time constant a
   runs open at that voltage, which is also the run that places the reference for the transistor
   cycles. Its tank frequency from 19 to 30 ns, settled by the same fit, is the fourth point.
 - The settling run's oscillator is the cubic through those four points, evaluated on v(vc). Its
-  divider delay is measured stage by stage in the same tuning runs, from the tank to fb_clk. fbbuf
-  is left out, since it is a transistor cell in the settling run. The model gets the delay to the
-  PFD's fb pin.
+  divider delay is measured stage by stage from the tank to fb_clk, in the chosen code's vpre_mid
+  run, which goes on 10 ns longer than the others because a 12 ns run at the slow corner holds
+  only one feedback edge. fbbuf is left out, since it is a transistor cell in the settling run. The
+  model gets the delay to the PFD's fb pin.
 
 The 5 to 6 ns lag of the tuning path is a pole near 30 MHz inside the loop. Neither the model nor
 the settling run contains it, and at a 4 MHz crossover it costs about 8 degrees of phase margin
