@@ -31,3 +31,20 @@ short for the two-exponential fit at code 4 (it ended on a 60 ns time constant a
 The 5 to 6 ns lag of the tuning path is a pole near 30 MHz inside the loop. Neither the model nor
 the settling run contains it, and at a 4 MHz crossover it costs about 8 degrees of phase margin
 (an estimate from the time constant, not a run).
+
+## Figures
+
+From `signoff sim signoff/enklo.toml loop_tran --corner tt --samples 0` on the schematics at
+commit 1e1f09f. That run read the open run's frequency as a plain mean from 20 to 30 ns (6272.7
+MHz), where the current code fits it as the tuning points are fitted.
+
+| figure | value |
+|---|---|
+| window of code 2, 3, 4 (MHz, vpre_lo to vpre_hi) | 6479.6 to 6336.8, 6367.1 to 6232.3, 6262.2 to 6136.2 |
+| chosen code, target | 3, 6272.0 MHz |
+| lock voltage, local and secant gain | 0.6655 V, −288.1 and −299.4 MHz/V |
+| divider delay, tank to the PFD's fb pin | 657.5 ps |
+| 2 % settling time, settling run and model | 0.4952 and 0.5106 µs (3.1 %) |
+
+The model's phase error followed the settling run's within about 1 ps over the first twelve
+cycles (184.1, 155.6, 121.3, 85.8 ps in the run against 184.1, 154.6, 120.4, 85.1 ps in the model).

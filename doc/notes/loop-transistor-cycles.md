@@ -31,3 +31,13 @@ A run passes when:
 The floor keeps the charge that does not scale with e (the switches' own charge and the sink and
 source mismatch over the reset overlap) small against Icp·e, which is 3.3 fC at 15 ps and 220 µA.
 tran_count_ok and tran_sign_ok are 1 only when both runs pass.
+
+## Figures
+
+From `signoff sim signoff/enklo.toml loop_tran --corner tt --samples 0` on the schematics at
+commit 1e1f09f (code 3, trim 36, sink 223.6 µA and source 223.7 µA measured at the trim code).
+
+| run | counts of 32 | cycles judged | Q over −Icp·e | first and last error (ps) |
+|---|---|---|---|---|
+| late | 10 of 10 | 10 | 0.971 to 1.045 | 50.0, 13.8 |
+| early | 10 of 10 | 8 | 0.926 to 0.997 | −50.0, −5.0 |
