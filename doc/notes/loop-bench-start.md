@@ -40,6 +40,6 @@ two-run form asks for that.
 
 From `signoff sim signoff/enklo.toml loop_tran --corner tt --samples 0` on the schematics at
 commit 1e1f09f. The settling run started from vpre_mid (0.5760 V at vc and C1) with a first
-phase error of 184.1 ps at the PFD pins, went through zero in the sixth cycle as the oscillator ran
+phase error of 184.1 ps at the PFD pins, crossed zero after six cycles as the oscillator ran
 fast at the preset, and locked at vc = 0.6657 V. It met the lock criterion with a mean offset of
 −0.91 ps, a spread of 0.043 ps and a vc drift of 0.14 mV over the last 30 cycles.
