@@ -37,7 +37,10 @@ T_RELEASE = 1e-9
 REF_DELAY = 2e-9
 SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.6 times the model's settling time, within these
 LOCK_CYCLES = 40
-DELAY_SPAN = 10e-9           # the slow corner's divider gives one edge within the tuning window
+# At the slow corner a 12 ns point left the fit on a 60 ns time constant, refused, and held one
+# feedback edge, so points run 17 ns and the one that gives the divider delay 10 ns more.
+POINT_SPAN = 17e-9
+DELAY_SPAN = 5e-9
 STEP = 3e-12
 MODEL_GRID = 12
 
@@ -101,16 +104,16 @@ def tuning(corner, points, nodesets, delay=False):
 
     A vc step inside one run leaves the tank drifting for longer than a short window can fit, so
     every point gets its own start-up. The runs of one batch are of different codes, since a run's
-    files are named by its code. With delay set, each run goes on for two more feedback periods and
+    files are named by its code. With delay set, each run goes on for another feedback period and
     also returns the divider's delay to fb_clk and to fb: {(code, vc): (frequency, ...)}.
     """
     def one(point):
         code, vc = point
-        stop = loop_blocks.T_FIRST + (DELAY_SPAN if delay else 0.0)
+        stop = POINT_SPAN + (DELAY_SPAN if delay else 0.0)
         ngrun.run(corner["dir"], f"tuning_{code}", loop_blocks.tuning_deck(code, [(0.0, vc)], stop, nodesets))
         wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *loop_blocks.DIVIDER_NODES])
         tank = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
-        freq, _ = loop_blocks.settled_frequency(tank, loop_blocks.T_SKIP, loop_blocks.T_FIRST)
+        freq, _ = loop_blocks.settled_frequency(tank, loop_blocks.T_SKIP, stop)
         if not delay:
             return (freq,)
         _, stages = loop_blocks.divider_delay_from(wave, corner["vdd"], loop_blocks.T_SKIP)
