@@ -38,7 +38,7 @@ REF_DELAY = 2e-9
 SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.6 times the model's settling time, within these
 LOCK_CYCLES = 40
 # At the slow corner a 12 ns point left the fit on a 60 ns time constant, refused, and held one
-# feedback edge, so points run 17 ns and the one that gives the divider delay 10 ns more.
+# feedback edge, so points run 17 ns and the one that gives the divider delay 22 ns.
 POINT_SPAN = 17e-9
 DELAY_SPAN = 5e-9
 STEP = 3e-12

@@ -14,9 +14,10 @@ short for the two-exponential fit at code 4 (it ended on a 60 ns time constant a
 
 ## Fix
 
-- Each tuning point gets its own start-up and is read with loop_blocks' settled-frequency fit (3
-  to 12 ns after start-up, two exponentials). The candidate codes are read at vpre_lo and vpre_hi
-  only, and the chosen code at vpre_mid as well.
+- Each tuning point gets its own start-up and is read with loop_blocks' settled-frequency fit (two
+  exponentials, 3 to 17 ns after start-up). With the 12 ns that loop_blocks uses for a first point,
+  the fit ended on a 60 ns time constant at the slow corner and was refused. The candidate codes
+  are read at vpre_lo and vpre_hi only, and the chosen code at vpre_mid as well.
 - The chosen code is the one whose window (vpre_lo to vpre_hi) holds 32·fref with the most margin,
   as the calibration logic decides (LR-14).
 - A quadratic through the three presets gives an estimate of the lock voltage. The whole PLL then
@@ -24,8 +25,7 @@ short for the two-exponential fit at code 4 (it ended on a 60 ns time constant a
   cycles. Its tank frequency from 19 to 30 ns, settled by the same fit, is the fourth point.
 - The settling run's oscillator is the cubic through those four points, evaluated on v(vc). Its
   divider delay is measured stage by stage from the tank to fb_clk, in the chosen code's vpre_mid
-  run, which goes on 10 ns longer than the others because a 12 ns run at the slow corner holds
-  only one feedback edge. fbbuf is left out, since it is a transistor cell in the settling run. The
+  run, which lasts 22 ns because a 12 ns run at the slow corner holds only one feedback edge. fbbuf is left out, since it is a transistor cell in the settling run. The
   model gets the delay to the PFD's fb pin.
 
 The 5 to 6 ns lag of the tuning path is a pole near 30 MHz inside the loop. Neither the model nor
