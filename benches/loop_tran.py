@@ -297,8 +297,12 @@ def open_run(corner, fref):
     ref_path = edges(wave, "xpll.ref", half)
     if fb_open.size == 0 or ref_path.size == 0:
         raise ngrun.SimulationError("no feedback or reference edge at the PFD: the oscillator, divider or a buffer is stuck")
+    # a plain mean over the last 10 ns: the settled fit over so short a window was refused at slow
     tank = measure.crossings(wave["time"], wave["xpll.p"] - wave["xpll.n"], 0.0, "rise")
-    freq, _ = loop_blocks.settled_frequency(tank, wave["time"][0], wave["time"][-1])
+    tank = tank[tank >= T_SETTLED]
+    if tank.size < 3:
+        raise ngrun.SimulationError("the tank of the whole PLL does not oscillate")
+    freq = (tank.size - 1) / (tank[-1] - tank[0])
     # the open run's reference source rises at time zero, so its first edge at the pin is the path delay
     return {"fb_first": fb_open[0], "ref_path": ref_path[0] % (1 / fref), "freq": freq}
 
