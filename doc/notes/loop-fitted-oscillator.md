@@ -22,7 +22,9 @@ short for the two-exponential fit at code 4 (it ended on a 60 ns time constant a
   as the calibration logic decides (LR-14).
 - A quadratic through the three presets gives an estimate of the lock voltage. The whole PLL then
   runs open at that voltage, which is also the run that places the reference for the transistor
-  cycles. Its tank frequency from 19 to 30 ns, settled by the same fit, is the fourth point.
+  cycles. Its mean tank frequency from 20 to 30 ns is the fourth point. The settled fit over that
+  short window was refused at the slow corner, and the mean still reads about 0.7 MHz above the
+  settled value at tt, which puts vc about 2 mV off the lock point.
 - The settling run's oscillator is the cubic through those four points, evaluated on v(vc). Its
   divider delay is measured stage by stage from the tank to fb_clk, in the chosen code's vpre_mid
   run, which lasts 22 ns because a 12 ns run at the slow corner holds only one feedback edge. fbbuf is left out, since it is a transistor cell in the settling run. The
@@ -35,8 +37,7 @@ the settling run contains it, and at a 4 MHz crossover it costs about 8 degrees 
 ## Figures
 
 From `signoff sim signoff/enklo.toml loop_tran --corner tt --samples 0` on the schematics at
-commit 1e1f09f. That run read the open run's frequency as a plain mean from 20 to 30 ns (6272.7
-MHz), where the current code fits it as the tuning points are fitted.
+commit 1e1f09f, whose tuning points were 12 ns long. The open run read 6272.7 MHz at 0.6632 V.
 
 | figure | value |
 |---|---|
