@@ -23,8 +23,8 @@ short for the two-exponential fit at code 4 (it ended on a 60 ns time constant a
 - A quadratic through the three presets gives an estimate of the lock voltage. The whole PLL then
   runs open at that voltage, which is also the run that places the reference for the transistor
   cycles. Its mean tank frequency from 20 to 30 ns is the fourth point. The settled fit over that
-  short window was refused at the slow corner, and the mean still reads about 0.7 MHz above the
-  settled value at tt, which puts vc about 2 mV off the lock point.
+  short window was refused at the slow corner. At tt the mean reads about 1 MHz above what that
+  fit gives, which would put the transistor runs about 3 mV off the lock point.
 - The settling run's oscillator is the cubic through those four points, evaluated on v(vc). Its
   divider delay is measured stage by stage from the tank to fb_clk, in the chosen code's vpre_mid
   run, which lasts 22 ns because a 12 ns run at the slow corner holds only one feedback edge. fbbuf is left out, since it is a transistor cell in the settling run. The
