@@ -400,8 +400,9 @@ def main():
     opened = open_run(corner, fref)
     cpu["pump_and_open"] = children_cpu() - cpu["blocks_and_tuning"]
 
-    # four-point fit; the feedback edge moves with the frequency change from the estimate
-    vc_lock, gain, centre, coefficients = fit_lock(list(vpre) + [vc_guess], list(freqs) + [opened["freq"]], target, 3)
+    # Least-squares quadratic over the four points: the cubic through them rose near vpre_hi at slow.
+    # The feedback edge moves with the frequency change from the estimate.
+    vc_lock, gain, centre, coefficients = fit_lock(list(vpre) + [vc_guess], list(freqs) + [opened["freq"]], target, 2)
     fb_first = opened["fb_first"] * opened["freq"] / target
     preset = min(PRESETS, key=lambda name: abs(presets[name] - vc_lock))
     f_preset = float(np.polynomial.polynomial.polyval(presets[preset] - centre, coefficients))

@@ -25,7 +25,9 @@ short for the two-exponential fit at code 4 (it ended on a 60 ns time constant a
   cycles. Its mean tank frequency from 20 to 30 ns is the fourth point. The settled fit over that
   short window was refused at the slow corner. At tt the mean reads about 1 MHz above what that
   fit gives, which would put the transistor runs about 3 mV off the lock point.
-- The settling run's oscillator is the cubic through those four points, evaluated on v(vc). Its
+- The settling run's oscillator is a least-squares quadratic over those four points, evaluated on
+  v(vc). The cubic through them, used in the typical-corner run below, rose between 0.75 and
+  0.80 V at the slow corner and the model refused it. Its
   divider delay is measured stage by stage from the tank to fb_clk, in the chosen code's vpre_mid
   run, which lasts 22 ns because a 12 ns run at the slow corner holds only one feedback edge. fbbuf is left out, since it is a transistor cell in the settling run. The
   model gets the delay to the PFD's fb pin.
