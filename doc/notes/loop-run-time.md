@@ -49,6 +49,9 @@ before the loop closes.
 |---|---|---|---|---|
 | tt | 1e1f09f | 3900 | 2528 | shared with seven other helpers, about 10 ngspice processes |
 
+The slow corner has not run to its end yet. Its last run stopped after 9 minutes, in the model's
+check of the tuning fit, before the settling and transistor runs.
+
 The CPU time went up against the first two-run form (1739 s at tt), because the review asked for
 more runs: seven tuning points in place of three, a second ten-cycle transistor run, and a
 settling run that also acquires frequency. The two ten-cycle runs are the largest part. On a
