@@ -1,208 +1,89 @@
 #!/usr/bin/env python3
 """Closed loop on transistors: lock from a preset code and control voltage with a phase error."""
 
+import concurrent.futures
+import math
 import os
 import resource
 import sys
+import time
+
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 
+import loop_blocks
 import measure
 import ngrun
 
-CODE_FIRST = 3            # middle of the bank, where the typical corner lands
-PHASE_ERROR = 200e-12     # fb lags ref at loop closure
-PUMP_GAIN = 131.25e-6 * 510e6   # Icp times |Kvco| of the 4 MHz loop (A Hz/V)
-PUMP_STEP = 6.25e-6
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import FitError, Loop, LoopParams  # noqa: E402
+
+# Trim rule: the code whose measured Icp times the secant gain is nearest 2 pi N fc / R1, over every
+# code the pump decodes. The pump is being redesigned, so its code range is kept here only.
+TRIM_RULE = {"crossover_hz": 4e6, "codes": range(1, 64)}
+
+N = 32
+CODE_FIRST = 3               # middle of the bank, where every corner has landed so far
+WORKERS = 3                  # ngspice processes at once
+PHASE_ERROR_SETTLE = 175e-12 # fb behind ref at the release, at the PFD pins
 PHASE_ERROR_TRAN = 50e-12
 TRAN_CYCLES = 10
-T_SETTLED = 20e-9         # the tank's frequency drifts by 0.3 % while its bias settles
+CHARGE_TOLERANCE = 0.30
+CHARGE_FLOOR = 15e-12        # cycles with smaller errors are not judged
+T_SETTLED = 20e-9            # the tank's frequency drifts by 0.3 % while its bias settles
 T_CLOSE = 24e-9
-SIGN_FLOOR = 10e-12       # phase errors smaller than this may take either sign of step
-T_SETTLE = 1.0e-6
+T_RELEASE = 1e-9
+REF_DELAY = 2e-9
+SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.6 times the model's settling time, within these
+LOCK_CYCLES = 40
+# At the slow corner a 12 ns point left the fit on a 60 ns time constant, refused, and held one
+# feedback edge, so points run 17 ns and the one that gives the divider delay 22 ns.
+POINT_SPAN = 17e-9
+DELAY_SPAN = 5e-9
 STEP = 3e-12
-
-# The devices are noiseless, so a short current kick across the tank starts the oscillator
-KICK = "ikick {p} {n} pulse(0 1m 0 10p 10p 50p 1)"
+MODEL_GRID = 12
 
 # The disabled output dividers leave gate nodes with no DC path, which stalls the operating point
 # of the whole PLL; 10 GOhm from every node to ground settles it and loads nothing that matters.
 OPTIONS = ".options method=trap klu rshunt=1e10"
+
+BIAS = ("xbias vdd 0 en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_odiv4 "
+        "vpre_lo vpre_mid vpre_hi bias")
+UNUSED_BIAS = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4")
+TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+PRESETS = ("lo", "mid", "hi")
+
+
+def progress(message):
+    print(f"loop_tran: {message}", file=sys.stderr, flush=True)
 
 
 def bits(code, width):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
 
-def trim_code(gain):
-    """The pump code that trim would choose for this oscillator gain."""
-    return min(31, max(12, round(PUMP_GAIN / (PUMP_STEP * abs(gain)))))
-
-
-def levels(corner, code, loop_en, trim=21):
+def levels(corner, code, loop_en, trim=21, preset=None):
     """Static logic levels for every control port of the PLL, in /1 mode."""
     high = dict(zip(("bank2", "bank1", "bank0"), bits(code, 3)))
-    high.update(zip(("trim5", "trim4", "trim3", "trim2", "trim1", "trim0"), bits(trim, 6)))
-    high.update(en=1, loop_en=loop_en, pre_lo=0, pre_mid=0, pre_hi=0, en1=1, en2=0, en4=0, div2_en=0, div4_en=0)
+    high.update(zip(TRIM_BITS, bits(trim, 6)))
+    high.update(en=1, loop_en=loop_en, en1=1, en2=0, en4=0, div2_en=0, div4_en=0)
+    high.update({f"pre_{name}": int(name == preset) for name in PRESETS})
     return high
 
 
-def drive(name, level, corner, rise_at=None):
-    """A logic level through 1 kOhm; a step at rise_at if given."""
-    if rise_at is None:
-        source = f"{corner['vdd'] * level:.4g}"
+def drive(name, level, corner, toggle_at=None):
+    """A logic level through 1 kOhm, toggled at toggle_at if given."""
+    vdd = corner["vdd"]
+    if toggle_at is None:
+        source = f"{vdd * level:.4g}"
     else:
-        source = f"pwl(0 0 {rise_at:.6g} 0 {rise_at + 100e-12:.6g} {corner['vdd']:.4g})"
+        source = f"pwl(0 {vdd * level:.4g} {toggle_at:.6g} {vdd * level:.4g} {toggle_at + 100e-12:.6g} {vdd * (1 - level):.4g})"
     return f"v{name} {name}_s 0 {source}\nr{name} {name}_s {name} 1k"
 
 
-# OSCILLATOR GAIN AT THE LOCK POINT
-def vco_deck(corner, code, vc):
-    lines = [ngrun.head(corner, "* oscillator with its loads at one code and control voltage"),
-             f".include {corner['root'] / 'spice' / 'vco.spice'}",
-             f".include {corner['root'] / 'spice' / 'fbdiv.spice'}",
-             f".include {corner['root'] / 'spice' / 'outpath.spice'}",
-             "vdd vdd 0 {vdd}",
-             "xbias vdd 0 en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_odiv4 vpre_lo vpre_mid vpre_hi bias",
-             "xvco vdd 0 p n vc ibc ibt bank2 bank1 bank0 en vco",
-             "xfbdiv vdd 0 p n fb_clk ib_fbdiv en fbdiv",
-             "xout vdd 0 p n en1 en2 en4 div2_en div4_en clk_out_p clk_out_n ib_cmlbuf ib_odiv2 ib_odiv4 ib_mux ib_outbuf outpath",
-             "cspinep clk_out_p 0 {c_spine}", "cspinen clk_out_n 0 {c_spine}",
-             "cpump_load ib_cp 0 10f",
-             f"vvc vc_s 0 {vc:.5f}", "rvc vc_s vc 1k"]
-    for name, level in levels(corner, code, 0).items():
-        if name not in ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "loop_en", "pre_lo", "pre_mid", "pre_hi"):
-            lines.append(drive(name, level, corner))
-    lines += [KICK.format(p="p", n="n"),
-              OPTIONS,
-              ".control", "set num_threads=1",
-              f"tran 2p {T_SETTLED + 9e-9:.4g} 0 2p",
-              f"meas tran tstart when v(p)=v(n) rise=1 td={T_SETTLED:.4g}",
-              f"meas tran tend when v(p)=v(n) rise=51 td={T_SETTLED:.4g}",
-              "let f = 50/(tend - tstart)",
-              "print f",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def vco_frequency(corner, code, vc, tag):
-    log = ngrun.run(corner["dir"], f"vco_{tag}", vco_deck(corner, code, vc))
-    return ngrun.values(log, ["f"])["f"]
-
-
-def lock_point(corner, target):
-    """Code and vc for the target by interpolation, and the local gain there."""
-    code = CODE_FIRST
-    for attempt in range(4):
-        f_low_vc = vco_frequency(corner, code, corner["vc_min"], f"c{code}_min")
-        f_high_vc = vco_frequency(corner, code, corner["vc_max"], f"c{code}_max")
-        if f_high_vc <= target <= f_low_vc:
-            break
-        code += 1 if target < f_high_vc else -1
-        if not 0 <= code <= 7:
-            raise ngrun.SimulationError(f"no bank code reaches {target / 1e9:.4f} GHz")
-    else:
-        raise ngrun.SimulationError(f"bank search for {target / 1e9:.4f} GHz did not converge in 4 codes")
-
-    secant = (f_high_vc - f_low_vc) / (corner["vc_max"] - corner["vc_min"])
-    guess = corner["vc_min"] + (target - f_low_vc) / secant
-    f_guess = vco_frequency(corner, code, guess, f"c{code}_guess")
-    end, f_end = (corner["vc_max"], f_high_vc) if f_guess > target else (corner["vc_min"], f_low_vc)
-    gain = (f_end - f_guess) / (end - guess)
-    vc_lock = guess + (target - f_guess) / gain
-    return code, vc_lock, gain
-
-
-# PUMP CURRENT AT THE PRESET CODE
-def pump_deck(corner, vc, up, dn, trim):
-    lines = [ngrun.head(corner, "* pump current at the preset code"),
-             "vdd vdd 0 {vdd}",
-             "xbias vdd 0 en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_odiv4 vpre_lo vpre_mid vpre_hi bias",
-             "xcp vdd 0 up upb dn dnb vc ib_cp trim5 trim4 trim3 trim2 trim1 trim0 loop_en cp",
-             f"vvc vc 0 {vc:.5f}"]
-    for name, level in levels(corner, 0, 1, trim).items():
-        if name.startswith("trim") or name in ("en", "loop_en"):
-            lines.append(drive(name, level, corner))
-    lines.append(drive("up", up, corner))
-    lines.append(drive("upb", 1 - up, corner))
-    lines.append(drive("dn", dn, corner))
-    lines.append(drive("dnb", 1 - dn, corner))
-    for name in ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4"):
-        lines.append(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1")
-    lines += [".control", "set num_threads=1", "op", "let i = i(vvc)", "print i", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def pump_current(corner, vc, trim):
-    sink = ngrun.values(ngrun.run(corner["dir"], "pump_sink", pump_deck(corner, vc, 1, 0, trim)), ["i"])["i"]
-    source = ngrun.values(ngrun.run(corner["dir"], "pump_source", pump_deck(corner, vc, 0, 1, trim)), ["i"])["i"]
-    return sink, source
-
-
-# SETTLING RUN: TRANSISTOR PFD, PUMP AND FILTER, FITTED OSCILLATOR AND DIVIDER
-def settle_deck(corner, trim, fit, fref, t_stop):
-    """The oscillator and divider as one phase integrator, fitted at this corner.
-
-    Node cycles holds the feedback phase against the ideal 32nd of the target, in cycles, so it
-    stays small and the simulator's tolerance on it is a fraction of a femtosecond.
-    """
-    period = 1 / fref
-    ref_delay = 2e-9
-    lead = -(ref_delay + PHASE_ERROR) * fref
-    lines = [ngrun.head(corner, "* ENKLO settling run with a fitted oscillator and divider"),
-             "vdd vdd 0 {vdd}",
-             "xbias vdd 0 en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_odiv4 vpre_lo vpre_mid vpre_hi bias",
-             "xrefbuf vdd 0 ref_in ref refbuf",
-             "xfbbuf vdd 0 fb_clk fb refbuf",
-             "xpfd vdd 0 ref fb up upb dn dnb ph_err loop_en pfd",
-             "xcp vdd 0 up upb dn dnb vc ib_cp trim5 trim4 trim3 trim2 trim1 trim0 en cp",
-             "xlpf vdd 0 vc vpre_lo vpre_mid vpre_hi pre_lo pre_mid pre_hi lpf",
-             f"vref ref_s 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
-             "rref ref_s ref_in 50",
-             "ccycles cycles 0 1",
-             f"bcycles 0 cycles i = ({fit['f']:.6e} + {fit['gain']:.6e} * (v(vc) - {fit['vc']:.6f}) - {32 * fref:.6e}) / 32",
-             f"bfb fb_s 0 v = {corner['vdd'] / 2:.4f} * (1 + tanh(15 * sin(2 * pi * (time * {fref:.6e} + v(cycles) + {lead:.6f}))))",
-             "rfb fb_s fb_clk 50",
-             "cfb fb_clk 0 10f"]
-    for name in ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4"):
-        lines.append(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1")
-    for control, level in levels(corner, 0, 1, trim).items():
-        if control.startswith("trim") or control in ("en", "loop_en", "pre_lo", "pre_mid", "pre_hi"):
-            lines.append(drive(control, level, corner, ref_delay / 2 if control == "loop_en" else None))
-    lines += [f".ic v(vc)={fit['vc']:.5f} v(xlpf.vz)={fit['vc']:.5f} v(cycles)=0",
-              ".options method=trap klu trtol=1",
-              *ngrun.CONTROL,
-              "save v(ref) v(fb) v(vc)",
-              f"tran 10p {t_stop:.6g} 0 100p",
-              "wrdata settle.txt v(ref) v(fb) v(vc)",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-# TEN REFERENCE CYCLES ON TRANSISTORS ALONE
-def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=True):
-    period = 1 / fref
-    lines = [ngrun.head(corner, "* ENKLO closed loop on transistors"),
-             f".include {corner['root'] / 'spice' / 'pll.spice'}",
-             "vdd vdd 0 {vdd}",
-             "xpll vdd 0 ref_in en bank2 bank1 bank0 trim5 trim4 trim3 trim2 trim1 trim0 loop_en pre_lo pre_mid",
-             "+ pre_hi en1 en2 en4 div2_en div4_en clk_out_p clk_out_n fb_clk ph_err enklo",
-             "cspinep clk_out_p 0 {c_spine}", "cspinen clk_out_n 0 {c_spine}",
-             f"vref ref_s 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
-             "rref ref_s ref_in 50"]
-    for control, level in levels(corner, code, 1, trim).items():
-        if control == "loop_en":
-            lines.append(drive(control, level, corner, T_CLOSE) if close else drive(control, 0, corner))
-        else:
-            lines.append(drive(control, level, corner))
-    lines += [f".ic v(xpll.vc)={vc_lock:.5f} v(xpll.xlpf.vz)={vc_lock:.5f} v(xpll.p)={corner['vdd'] / 2 + 0.02:.3f} v(xpll.n)={corner['vdd'] / 2 - 0.02:.3f}",
-              OPTIONS,
-              *ngrun.CONTROL,
-              "save v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)",
-              f"tran {STEP:.3g} {t_stop:.6g} 0 {STEP:.3g}",
-              f"wrdata {name}.txt v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+def bias_loads():
+    return [f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1" for name in UNUSED_BIAS]
 
 
 def children_cpu():
@@ -210,18 +91,158 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def edges(wave, name, level):
-    return measure.crossings(wave["time"], wave[name], level, "rise")
+def parallel(jobs):
+    """Run (folder, name, deck) jobs as separate ngspice processes; return their logs in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(ngrun.run, folder, name, deck) for folder, name, deck in jobs]
+        return [future.result() for future in futures]
 
 
-def settle(corner, trim, fit, fref):
-    ngrun.run(corner["dir"], "settle", settle_deck(corner, trim, fit, fref, T_SETTLE))
+# OSCILLATOR, BANK CODE AND TRIM
+def tuning(corner, points, nodesets, delay=False):
+    """Settled tank frequency at (code, vc) points, each from its own start-up.
+
+    A vc step inside one run leaves the tank drifting for longer than a short window can fit, so
+    every point gets its own start-up. The runs of one batch are of different codes, since a run's
+    files are named by its code. With delay set, each run goes on for another feedback period and
+    also returns the divider's delay to fb_clk and to fb: {(code, vc): (frequency, ...)}.
+    """
+    def one(point):
+        code, vc = point
+        stop = POINT_SPAN + (DELAY_SPAN if delay else 0.0)
+        ngrun.run(corner["dir"], f"tuning_{code}", loop_blocks.tuning_deck(code, [(0.0, vc)], stop, nodesets))
+        wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *loop_blocks.DIVIDER_NODES])
+        tank = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
+        freq, _ = loop_blocks.settled_frequency(tank, loop_blocks.T_SKIP, stop)
+        if not delay:
+            return (freq,)
+        _, stages = loop_blocks.divider_delay_from(wave, corner["vdd"], loop_blocks.T_SKIP)
+        # the last stage is fbbuf, which the settling run has as transistors
+        return freq, sum(stages[:-1]), sum(stages)
+
+    results = {}
+    pending = list(points)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        while pending:
+            batch, codes = [], set()
+            for point in pending:
+                if point[0] not in codes and len(batch) < WORKERS:
+                    batch.append(point)
+                    codes.add(point[0])
+            pending = [point for point in pending if point not in batch]
+            results.update(zip(batch, pool.map(one, batch)))
+    return results
+
+
+def choose_code(corner, presets, target):
+    """Window ends at vpre_lo and vpre_hi of the candidate codes; keep the one with most margin.
+
+    Returns the code and its frequencies at the three presets, with the divider's delays.
+    """
+    nodesets = loop_blocks.tuning_nodesets(corner, list(presets))
+    lo, mid, hi = presets
+    measured = {}
+    codes = [code for code in (CODE_FIRST - 1, CODE_FIRST, CODE_FIRST + 1) if 0 <= code <= 7]
+    while True:
+        progress(f"oscillator at codes {', '.join(map(str, codes))}, window ends (about {4 * len(codes) // WORKERS + 2} minutes)")
+        measured.update(tuning(corner, [(code, vc) for vc in (lo, hi) for code in codes], nodesets))
+        windows = {code: (measured[code, lo][0], measured[code, hi][0]) for code in {code for code, _ in measured}}
+        code, margin = measure.best_window(windows, target)
+        if margin >= 0:
+            break
+        # extend the search past the code whose window lies nearest the target
+        known = sorted(windows)
+        rising = np.sign(sum(windows[known[-1]]) - sum(windows[known[0]]))
+        step = int(rising) if target > max(max(w) for w in windows.values()) else -int(rising)
+        codes = [(known[-1] if step > 0 else known[0]) + step]
+        if not 0 <= codes[0] <= 7:
+            raise ngrun.SimulationError(f"no bank code window holds {target / 1e9:.4f} GHz")
+
+    progress(f"code {code}: oscillator at vpre_mid, divider delay")
+    measured.update(tuning(corner, [(code, mid)], nodesets, delay=True))
+    runs = [measured[code, vc] for vc in presets]
+    return code, windows, [run[0] for run in runs], measured[code, mid][1], measured[code, mid][2]
+
+
+def fit_lock(points, freqs, target, degree):
+    centre, coefficients = measure.tuning_fit(points, freqs, degree)
+    grid = np.linspace(min(points), max(points), 2001)
+    curve = np.polynomial.polynomial.polyval(grid - centre, coefficients)
+    if not curve.min() <= target <= curve.max():
+        raise measure.MeasureError(f"the fitted tuning curve does not reach {target / 1e9:.4f} GHz")
+    vc_lock = float(np.interp(target, curve[::-1], grid[::-1]))
+    slope = np.polynomial.polynomial.polyval(vc_lock - centre, np.polynomial.polynomial.polyder(coefficients))
+    return vc_lock, float(slope), centre, coefficients
+
+
+def trim_code(pumps, secant, r1):
+    """Trim rule over the measured codes that TRIM_RULE allows."""
+    product = 2 * math.pi * N * TRIM_RULE["crossover_hz"] / r1
+    allowed = [code for code in pumps if code in TRIM_RULE["codes"]]
+    if not allowed:
+        raise measure.MeasureError("no measured pump code lies in the trim rule's range")
+    return min(allowed, key=lambda code: abs(sum(pumps[code]) / 2 * abs(secant) - product)), product
+
+
+# SETTLING RUN: TRANSISTOR BUFFERS, PFD, PUMP AND FILTER, FITTED OSCILLATOR AND DIVIDER
+def settle_deck(corner, trim, preset, fit, fref, t_stop):
+    """Release from the preset at T_RELEASE with fb behind ref by PHASE_ERROR_SETTLE.
+
+    Node cycles holds the divider's phase against the ideal 32nd of the target, in cycles, so it
+    stays small and the simulator's tolerance on it is a fraction of a femtosecond.
+    """
+    period = 1 / fref
+    x = f"(v(vc) - {fit['centre']:.6f})"
+    terms = [f"{value:.9e}" for value in fit["coefficients"]]
+    tuning = terms[-1]
+    for term in reversed(terms[:-1]):
+        tuning = f"({term} + {x} * {tuning})"
+    offset = f"({tuning} - {N * fref:.9e}) / {N}"
+
+    # fb rises where the phase is whole: PHASE_ERROR_SETTLE after the middle of the first ref edge,
+    # with the preset's frequency error integrated since time zero and the divider's delay
+    t_first = REF_DELAY + 50e-12 + PHASE_ERROR_SETTLE
+    lead = -(fref + fit["offset_preset"]) * (t_first - fit["delay"])
+    phase = f"time * {fref:.9e} + v(cycles) - {fit['delay']:.4e} * ({fref:.9e} + {offset}) + {lead:.9f}"
+    lines = [ngrun.head(corner, "* ENKLO settling run with a fitted oscillator and divider"),
+             "vdd vdd 0 {vdd}", BIAS,
+             "xrefbuf vdd 0 ref_in ref refbuf",
+             "xfbbuf vdd 0 fb_clk fb refbuf",
+             "xpfd vdd 0 ref fb up upb dn dnb ph_err loop_en pfd",
+             "xcp vdd 0 up upb dn dnb vc ib_cp trim5 trim4 trim3 trim2 trim1 trim0 en cp",
+             "xlpf vdd 0 vc vpre_lo vpre_mid vpre_hi pre_lo pre_mid pre_hi lpf",
+             f"vref ref_s 0 pulse(0 {{vdd}} {REF_DELAY:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
+             "rref ref_s ref_in 50",
+             "ccycles cycles 0 1",
+             f"bcycles 0 cycles i = {offset}",
+             f"bfb fb_s 0 v = {corner['vdd'] / 2:.4f} * (1 + tanh(15 * sin(2 * pi * ({phase}))))",
+             "rfb fb_s fb_clk 50",
+             "cfb fb_clk 0 10f",
+             *bias_loads()]
+    for control, level in levels(corner, 0, 0, trim, preset).items():
+        if control.startswith("trim") or control == "en":
+            lines.append(drive(control, level, corner))
+        elif control == "loop_en" or control == f"pre_{preset}":
+            lines.append(drive(control, level, corner, T_RELEASE))
+        elif control.startswith("pre_"):
+            lines.append(drive(control, level, corner))
+    lines += [".ic v(cycles)=0",
+              ".options method=trap klu trtol=1",
+              *ngrun.CONTROL,
+              "save v(ref) v(fb) v(vc)",
+              f"tran 10p {t_stop:.6g} 0 100p",
+              "wrdata settle.txt v(ref) v(fb) v(vc)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settle_result(corner, fref):
     wave = measure.read_wrdata(str(corner["dir"] / "settle.txt"), ["ref", "fb", "vc"])
     half = corner["vdd"] / 2
     t_ref, t_fb = edges(wave, "ref", half), edges(wave, "fb", half)
-    t_ref = t_ref[t_ref > t_fb[0]]
+    t_ref = t_ref[t_ref > T_RELEASE]
     t_vc = t_ref - 1e-9
-    vc = measure.np.interp(t_vc, wave["time"], wave["vc"])
+    vc = np.interp(t_vc, wave["time"], wave["vc"])
     locked, details = measure.lock_criterion(t_ref, t_fb, t_vc, vc, corner["vc_min"], corner["vc_max"])
     error = measure.phase_errors(t_ref, t_fb)
     final = details["mean_offset"]
@@ -231,100 +252,238 @@ def settle(corner, trim, fit, fref):
         table.write("t_ref_s,phase_error_ps,vc_v\n")
         for when, offset, level in zip(t_ref, error, vc):
             table.write(f"{when:.6e},{offset * 1e12:.3f},{level:.5f}\n")
-    return locked, details, error[0], settled - t_ref[0]
+    return {"locked": locked, "details": details, "error": error, "t_ref": t_ref,
+            "time": settled - t_ref[0], "vc_start": float(wave["vc"][0])}
 
 
-def transistors(corner, code, trim, vc_lock, fref):
-    """Ten reference cycles from the lock point with a small lag: count and sign of the correction."""
+# TEN REFERENCE CYCLES ON TRANSISTORS ALONE
+def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=True):
+    period = 1 / fref
+    if close:
+        saved, t_start = "v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)", T_CLOSE - 2e-9
+    else:
+        saved = "v(xpll.ref) v(xpll.fb) v(xpll.p) v(xpll.n)"
+        t_start = T_SETTLED - 1e-9
+    lines = [ngrun.head(corner, "* ENKLO closed loop on transistors"),
+             f".include {corner['root'] / 'spice' / 'pll.spice'}",
+             "vdd vdd 0 {vdd}",
+             "xpll vdd 0 ref_in en bank2 bank1 bank0 trim5 trim4 trim3 trim2 trim1 trim0 loop_en pre_lo pre_mid",
+             "+ pre_hi en1 en2 en4 div2_en div4_en clk_out_p clk_out_n fb_clk ph_err enklo",
+             "cspinep clk_out_p 0 {c_spine}", "cspinen clk_out_n 0 {c_spine}",
+             f"vref ref_s 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
+             "rref ref_s ref_in 50"]
+    for control, level in levels(corner, code, 0, trim).items():
+        lines.append(drive(control, level, corner, T_CLOSE if control == "loop_en" and close else None))
+    lines += [f".ic v(xpll.vc)={vc_lock:.5f} v(xpll.xlpf.vz)={vc_lock:.5f} v(xpll.p)={corner['vdd'] / 2 + 0.02:.3f} v(xpll.n)={corner['vdd'] / 2 - 0.02:.3f}",
+              OPTIONS,
+              *ngrun.CONTROL,
+              f"save {saved}",
+              f"tran {STEP:.3g} {t_stop:.6g} {t_start:.6g} {STEP:.3g}",
+              f"wrdata {name}.txt {saved}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edges(wave, name, level):
+    return measure.crossings(wave["time"], wave[name], level, "rise")
+
+
+def open_run(corner, fref):
+    """First feedback edge after T_CLOSE, the reference path's delay and the tank frequency."""
+    wave = measure.read_wrdata(str(corner["dir"] / "open.txt"), ["xpll.ref", "xpll.fb", "xpll.p", "xpll.n"])
     half = corner["vdd"] / 2
-    # Open loop first, to place the reference edge at the PFD pin just ahead of a feedback edge
-    ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_lock, fref, 0, T_CLOSE + 6e-9, "open", close=False))
-    wave = measure.read_wrdata(str(corner["dir"] / "open.txt"), ["xpll.ref", "xpll.fb"])
     fb_open = edges(wave, "xpll.fb", half)
     fb_open = fb_open[fb_open > T_CLOSE + 0.5e-9]
     ref_path = edges(wave, "xpll.ref", half)
     if fb_open.size == 0 or ref_path.size == 0:
         raise ngrun.SimulationError("no feedback or reference edge at the PFD: the oscillator, divider or a buffer is stuck")
-    ref_delay = (fb_open[0] - PHASE_ERROR_TRAN - ref_path[0]) % (1 / fref)
+    # a plain mean over the last 10 ns: the settled fit over so short a window was refused at slow
+    tank = measure.crossings(wave["time"], wave["xpll.p"] - wave["xpll.n"], 0.0, "rise")
+    tank = tank[tank >= T_SETTLED]
+    if tank.size < 3:
+        raise ngrun.SimulationError("the tank of the whole PLL does not oscillate")
+    freq = (tank.size - 1) / (tank[-1] - tank[0])
+    # the open run's reference source rises at time zero, so its first edge at the pin is the path delay
+    return {"fb_first": fb_open[0], "ref_path": ref_path[0] % (1 / fref), "freq": freq}
 
-    started = children_cpu()
-    t_stop = fb_open[0] + (TRAN_CYCLES + 0.5) / fref
-    ngrun.run(corner["dir"], "loop", loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, "loop"))
-    cpu = children_cpu() - started
 
-    wave = measure.read_wrdata(str(corner["dir"] / "loop.txt"), ["xpll.ref", "xpll.fb", "xpll.vc", "xpll.xlpf.vz", "xpll.p", "xpll.n", "i(vdd)"])
+def transistor_result(corner, name, fb_first, blocks, sink, source):
+    half = corner["vdd"] / 2
+    wave = measure.read_wrdata(str(corner["dir"] / f"{name}.txt"),
+                               ["xpll.ref", "xpll.fb", "xpll.vc", "xpll.xlpf.vz", "xpll.p", "xpll.n", "i(vdd)"])
     t_fb = edges(wave, "xpll.fb", half)
     t_ref = edges(wave, "xpll.ref", half)
-    t_ref = t_ref[t_ref > T_CLOSE]
-    if t_ref.size < TRAN_CYCLES:
-        raise measure.MeasureError(f"only {t_ref.size} reference edges after the loop closed")
+    t_ref = t_ref[t_ref > fb_first - 0.5e-9][:TRAN_CYCLES + 1]
+    if t_ref.size < TRAN_CYCLES + 1:
+        raise measure.MeasureError(f"{name}: only {t_ref.size} reference edges after the loop closed")
     error = measure.phase_errors(t_ref, t_fb)
-    vc = measure.np.interp(t_ref - 1e-9, wave["time"], wave["xpll.vc"])
 
     tank = wave["xpll.p"] - wave["xpll.n"]
     t_tank = measure.crossings(wave["time"], tank, 0.0, "rise")
-    counts = measure.cycle_counts(t_tank, t_fb[t_fb > T_CLOSE])
+    t_fb = t_fb[t_fb > fb_first - 0.5e-9][:TRAN_CYCLES + 1]
+    counts = measure.cycle_counts(t_tank, t_fb)
 
-    # vc itself still carries each pulse's dip through R1 when it is sampled, so the sign is read
-    # on C1, which only integrates the pump's net charge
-    integral = measure.np.interp(t_ref - 1e-9, wave["time"], wave["xpll.xlpf.vz"])
-    wrong = measure.wrong_corrections(error, integral, SIGN_FLOOR)
-    sign_ok = wrong == 0 and abs(error[-1]) < abs(error[0])
+    # charge of each cycle from samples 1 ns ahead of the reference edges, with the pump idle
+    t_idle = t_ref - 1e-9
+    vz = np.interp(t_idle, wave["time"], wave["xpll.xlpf.vz"])
+    vc = np.interp(t_idle, wave["time"], wave["xpll.vc"])
+    charge = measure.filter_charges(vz, vc, blocks["c1"], blocks["c2"])
+    ratios = measure.charge_ratios(error[:-1], charge, sink, source, CHARGE_FLOOR)
+    judged = ratios[np.isfinite(ratios)]
+    charge_ok = judged.size >= TRAN_CYCLES // 2 and bool(np.all(np.abs(judged - 1) <= CHARGE_TOLERANCE))
+    sign_ok = charge_ok and abs(error[-1]) < abs(error[0])
+    count_ok = len(counts) == TRAN_CYCLES and all(count == N for count in counts)
 
     window = wave["time"] >= t_ref[1]
     times = wave["time"][window]
-    current = -measure.np.trapezoid(wave["i(vdd)"][window], times) / (times[-1] - times[0])
-    return {"counts": counts, "sign_ok": sign_ok, "wrong": wrong, "error_first": error[0], "error_last": error[-1],
-            "vc_step": vc[-1] - vc[0], "power": current * corner["vdd"], "cpu": cpu, "span": t_stop}
+    current = -np.trapezoid(wave["i(vdd)"][window], times) / (times[-1] - times[0])
+    return {"counts": counts, "count_ok": count_ok, "sign_ok": sign_ok, "ratios": judged,
+            "error_first": error[0], "error_last": error[-1], "power": current * corner["vdd"]}
+
+
+# LOOP MODEL ON THE SAME STEP
+def loop_params(corner, blocks, fit, code):
+    """Model parameters from this run's own block figures.
+
+    Only the chosen code was measured across the window, so every other code's row repeats its
+    tuning. The comparison never leaves that code.
+    """
+    grid = np.linspace(corner["vc_min"], corner["vc_max"], MODEL_GRID)
+    row = np.polynomial.polynomial.polyval(grid - fit["centre"], fit["coefficients"]).tolist()
+    pumps = blocks["pumps"]
+    codes = sorted(pumps)
+    params = LoopParams(
+        corner=corner["corner"], vc=grid.tolist(), freq=[row] * 8, trim_codes=codes,
+        i_sink=[pumps[c][0] for c in codes], i_source=[pumps[c][1] for c in codes],
+        r1=blocks["r1"], c1=blocks["c1"], c2=blocks["c2"], overlap=blocks["overlap"], div_delay=blocks["div_delay"],
+        vpre=tuple(blocks["presets"][name] for name in PRESETS),
+        vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"],
+        note=f"loop_tran: code {code} measured, its row repeated for the other codes")
+    params.validate()
+    return params
+
+
+def model_settling(params, code, trim, vc_start, fref, first_error, cycles):
+    """The model's phase error from the same release, vc and first error, and its settling time."""
+    loop = Loop(params, fref, bank=code, trim=trim, vc=vc_start, fb_offset=first_error)
+    run = loop.run(cycles)
+    if not np.all(np.isfinite(run.error)):
+        raise measure.MeasureError("the model missed a comparison after the release")
+    final = float(np.mean(run.error[-30:]))
+    settled = measure.settling_time(run.t_ref, run.error, final, 0.02 * abs(run.error[0] - final))
+    return settled - run.t_ref[0], run
 
 
 def main():
+    started = time.monotonic()
     corner = ngrun.environment()
     fref = (corner["fref_min"] + corner["fref_max"]) / 2
-    target = 32 * fref
+    target = N * fref
 
-    code, vc_lock, gain = lock_point(corner, target)
-    trim = trim_code(gain)
-    sink, source = pump_current(corner, vc_lock, trim)
-    fit = {"f": target, "gain": gain, "vc": vc_lock}
+    # filter, presets and overlap
+    progress(f"corner {corner['corner']}: loop filter, presets and PFD overlap")
+    (r1, c1, c2), vpre = loop_blocks.filter_and_presets(corner)
+    blocks = {"r1": r1, "c1": c1, "c2": c2, "presets": dict(zip(PRESETS, vpre)), "overlap": loop_blocks.overlap(corner)}
+    presets = blocks["presets"]
 
-    settle_locked, details, first_error, settle_time = settle(corner, trim, fit, fref)
-    tran = transistors(corner, code, trim, vc_lock, fref)
-    count_ok = len(tran["counts"]) >= TRAN_CYCLES - 1 and all(count == 32 for count in tran["counts"])
+    # bank code, pump and trim
+    code, windows, freqs, behavioural_delay, blocks["div_delay"] = choose_code(corner, vpre, target)
+    cpu = {"blocks_and_tuning": children_cpu()}
+    vc_guess, _, _, _ = fit_lock(list(vpre), freqs, target, 2)
+    progress(f"code {code}: pump over the trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
+    trim_codes, sinks, sources = loop_blocks.pump(corner, vc_guess)
+    blocks["pumps"] = {trim: (sink, source) for trim, sink, source in zip(trim_codes, sinks, sources)}
+    secant = (freqs[-1] - freqs[0]) / (presets["hi"] - presets["lo"])
+    trim, product = trim_code(blocks["pumps"], secant, r1)
+    sink, source = blocks["pumps"][trim]
+    ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_guess, fref, 0, T_CLOSE + 6e-9, "open", close=False))
+    opened = open_run(corner, fref)
+    cpu["pump_and_open"] = children_cpu() - cpu["blocks_and_tuning"]
 
-    # A whole transistor run from the phase error to the lock criterion, at this run's speed
-    full_estimate = tran["cpu"] / tran["span"] * (settle_time + 30 / fref + T_CLOSE)
+    # Least-squares quadratic over the four points: the cubic through them rose near vpre_hi at slow.
+    # The feedback edge moves with the frequency change from the estimate.
+    vc_lock, gain, centre, coefficients = fit_lock(list(vpre) + [vc_guess], list(freqs) + [opened["freq"]], target, 2)
+    fb_first = opened["fb_first"] * opened["freq"] / target
+    preset = min(PRESETS, key=lambda name: abs(presets[name] - vc_lock))
+    f_preset = float(np.polynomial.polynomial.polyval(presets[preset] - centre, coefficients))
+    fit = {"centre": centre, "coefficients": coefficients, "delay": behavioural_delay,
+           "offset_preset": (f_preset - target) / N}
+    params = loop_params(corner, blocks, fit, code)
+    params.save(corner["dir"] / "params.json")
 
-    print(f"locked = {int(settle_locked and count_ok and tran['sign_ok'])}")
-    print(f"power_mw = {tran['power'] * 1e3:.3f}")
+    # The settling run is sized by the model, from the planned first error
+    t_sizing, _ = model_settling(params, code, trim, presets[preset], fref, PHASE_ERROR_SETTLE, int(SETTLE_SPAN[1] * fref))
+    t_settle = min(max(1.6 * t_sizing, SETTLE_SPAN[0]), SETTLE_SPAN[1]) + LOCK_CYCLES / fref
+
+    # settling run beside the two transistor runs
+    progress(f"settling run of {t_settle * 1e6:.2f} us from vpre_{preset} beside ten transistor cycles late and early "
+             f"at code {code}, trim {trim}, vc {vc_lock:.4f} V (about 15 minutes)")
+    t_stop = fb_first + (TRAN_CYCLES + 0.6) / fref
+    jobs = [(corner["dir"], "settle", settle_deck(corner, trim, preset, fit, fref, t_settle))]
+    for name, lag in (("late", PHASE_ERROR_TRAN), ("early", -PHASE_ERROR_TRAN)):
+        ref_delay = (fb_first - lag - opened["ref_path"]) % (1 / fref)
+        jobs.append((corner["dir"], name, loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name)))
+    parallel(jobs)
+    cpu["settle_late_early"] = children_cpu() - sum(cpu.values())
+
+    tran = {name: transistor_result(corner, name, fb_first, blocks, sink, source) for name in ("late", "early")}
+    settle = settle_result(corner, fref)
+    t_model, _ = model_settling(params, code, trim, presets[preset], fref, settle["error"][0], settle["t_ref"].size)
+
+    count_ok = all(run["count_ok"] for run in tran.values())
+    sign_ok = all(run["sign_ok"] for run in tran.values())
+    print(f"locked = {int(settle['locked'] and count_ok and sign_ok)}")
+    print(f"power_mw = {tran['late']['power'] * 1e3:.3f}")
     print(f"code = {code}")
+    for candidate, (high, low) in sorted(windows.items()):
+        print(f"window_c{candidate}_mhz_lo_end = {high / 1e6:.1f}")
+        print(f"window_c{candidate}_mhz_hi_end = {low / 1e6:.1f}")
     print(f"trim = {trim}")
+    print(f"trim_product = {product:.4e}")
+    print(f"kvco_secant_mhz_per_v = {secant / 1e6:.1f}")
     print(f"vc_lock = {vc_lock:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"icp_sink_ua = {abs(sink) * 1e6:.2f}")
-    print(f"icp_source_ua = {abs(source) * 1e6:.2f}")
-    print(f"settle_locked = {int(settle_locked)}")
-    print(f"settle_first_error_ps = {first_error * 1e12:.1f}")
-    print(f"settle_time_us = {settle_time * 1e6:.4f}")
-    print(f"settle_offset_ps = {details['mean_offset'] * 1e12:.2f}")
-    print(f"settle_spread_ps = {details['spread'] * 1e12:.3f}")
-    print(f"settle_drift_mv = {details['drift'] * 1e3:.4f}")
+    print(f"open_freq_mhz = {opened['freq'] / 1e6:.2f}")
+    print(f"div_delay_ps = {blocks['div_delay'] * 1e12:.1f}")
+    print(f"icp_sink_ua = {sink * 1e6:.2f}")
+    print(f"icp_source_ua = {source * 1e6:.2f}")
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
+    print(f"c1_pf = {c1 * 1e12:.3f}")
+    print(f"c2_pf = {c2 * 1e12:.4f}")
+    for name in PRESETS:
+        print(f"vpre_{name} = {presets[name]:.4f}")
+    print(f"settle_preset_v = {presets[preset]:.4f}")
+    print(f"settle_vc_start = {settle['vc_start']:.4f}")
+    print(f"settle_locked = {int(settle['locked'])}")
+    print(f"settle_first_error_ps = {settle['error'][0] * 1e12:.1f}")
+    print(f"settle_time_us = {settle['time'] * 1e6:.4f}")
+    print(f"settle_run_us = {t_settle * 1e6:.3f}")
+    print(f"settle_offset_ps = {settle['details']['mean_offset'] * 1e12:.2f}")
+    print(f"settle_spread_ps = {settle['details']['spread'] * 1e12:.3f}")
+    print(f"settle_drift_mv = {settle['details']['drift'] * 1e3:.4f}")
+    print(f"overlap_ps = {blocks['overlap'] * 1e12:.1f}")
+    print(f"model_settle_time_us = {t_model * 1e6:.4f}")
+    print(f"settle_err_pct = {100 * abs(t_model - settle['time']) / settle['time']:.2f}")
     print(f"tran_count_ok = {int(count_ok)}")
-    print(f"tran_count_min = {min(tran['counts'], default=0)}")
-    print(f"tran_count_max = {max(tran['counts'], default=0)}")
-    print(f"tran_sign_ok = {int(tran['sign_ok'])}")
-    print(f"tran_wrong_corrections = {tran['wrong']}")
-    print(f"tran_error_first_ps = {tran['error_first'] * 1e12:.1f}")
-    print(f"tran_error_last_ps = {tran['error_last'] * 1e12:.1f}")
-    print(f"tran_vc_step_mv = {tran['vc_step'] * 1e3:.2f}")
-    print(f"tran_cpu_s = {tran['cpu']:.0f}")
-    print(f"full_run_estimate_min = {full_estimate / 60:.0f}")
+    print(f"tran_sign_ok = {int(sign_ok)}")
+    for name, run in tran.items():
+        print(f"tran_{name}_count_min = {min(run['counts'], default=0)}")
+        print(f"tran_{name}_count_max = {max(run['counts'], default=0)}")
+        print(f"tran_{name}_cycles_judged = {run['ratios'].size}")
+        if run["ratios"].size:
+            print(f"tran_{name}_charge_ratio_min = {run['ratios'].min():.3f}")
+            print(f"tran_{name}_charge_ratio_max = {run['ratios'].max():.3f}")
+        print(f"tran_{name}_error_first_ps = {run['error_first'] * 1e12:.1f}")
+        print(f"tran_{name}_error_last_ps = {run['error_last'] * 1e12:.1f}")
+    for phase, seconds in cpu.items():
+        print(f"cpu_{phase}_s = {seconds:.0f}")
     print(f"cpu_s = {children_cpu():.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngrun.SimulationError, measure.MeasureError) as error:
+    except (ngrun.SimulationError, measure.MeasureError, FitError) as error:
         print(f"loop_tran: {error}", file=sys.stderr)
         sys.exit(1)
