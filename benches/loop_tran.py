@@ -21,7 +21,7 @@ from model import FitError, Loop, LoopParams  # noqa: E402
 
 # Trim rule: the code whose measured Icp times the secant gain is nearest 2 pi N fc / R1, over every
 # code the pump decodes. The pump is being redesigned, so its code range is kept here only.
-TRIM_RULE = {"crossover_hz": 4e6, "codes": range(1, 64)}
+TRIM_RULE = {"crossover_hz": 4e6, "codes": range(10, 32)}   # the logic's PUMP_CODE_MIN to PUMP_CODE_MAX
 
 N = 32
 CODE_FIRST = 3               # middle of the bank, where every corner has landed so far
