@@ -104,7 +104,7 @@ def overlap(corner):
 
 
 # LOOP FILTER AND PRESETS
-FILTER_FREQS = "dec 5 10k 200meg"     # the lumped model stops fitting the rppd above a few hundred MHz
+FILTER_FREQS = "dec 5 10k 25meg"      # R1's own capacitance bends the lumped model above about 30 MHz
 
 
 def filter_deck(corner):
