@@ -98,7 +98,8 @@ def overlap(corner):
     period = 2 / (corner["fref_min"] + corner["fref_max"])
     text, ref, _ = phase_offset.deck(corner, [mid_window(corner)], period)
     ngrun.run(corner["dir"], "overlap", text)
-    data = measure.read_wrdata(str(corner["dir"] / "offset_0.txt"), ["ihold", "up", "dn"])
+    first = corner["dir"] / f"offset_{phase_offset.TRIM_CODES[0]}_0.txt"
+    data = measure.read_wrdata(str(first), ["ihold", "up", "dn"])
     _, widths = phase_offset.cycle_figures(data, ref, period, corner["vdd"])
     return float(widths[phase_offset.SETTLE_CYCLES - 1])
 
