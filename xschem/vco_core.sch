@@ -238,14 +238,14 @@ T {offset} 1080 360 0 0 0.2 0.2 {}
 T {SECONDARY} 1400 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1600 0 0 0 {name=MP3 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1800 0 0 1 {name=MP4 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1640 200 0 1 {name=MN3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1760 200 0 0 {name=MN4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1640 200 0 1 {name=MN3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1760 200 0 0 {name=MN4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 1820 -60 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1820 500 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1560 100 0 0 {name=l27 lab=sp}
 C {lab_pin.sym} 1840 100 0 1 {name=l28 lab=sn}
 T {secondary pair, below oscillation.} 1660 260 0 0 0.2 0.2 {}
-T {Above 8 um the coupled ring grows at fast} 1660 280 0 0 0.2 0.2 {}
+T {Wider than 12 um it rings on its own} 1660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 -60 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -120 0 0 {name=l29 lab=n}
 C {sg13g2_pr/rppd.sym} 1480 60 2 0 {name=R3 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
