@@ -380,9 +380,13 @@ def fit(corner):
     freq, shape = tuning_fit(runs, len(vc_points))
     delays = [delay for _, _, delay in runs]
 
+    # The lag is taken from SHAPE_CODE alone, the only code with a long hold. It is the middle band,
+    # in which most references lock.
+    fast, slow, share = shape
     params = LoopParams(corner=corner["corner"], vc=vc_points, freq=freq, trim_codes=codes, i_sink=sink,
                         i_source=source, r1=r1, c1=c1, c2=c2, overlap=width, div_delay=max(delays),
                         vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"],
+                        tune_tau=slow, tune_tau_fast=fast, tune_fast_share=share,
                         note=f"Fitted by benches/loop_model.py from schematic runs at corner {corner['corner']}.")
     params.validate()
     return params, {"div_delays": delays, "tuning_shape": shape}

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import math
 import os
 import resource
@@ -14,7 +15,7 @@ import loop_blocks  # noqa: E402
 import noise_blocks  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
-from model import FitError, open_loop, open_loop_gain  # noqa: E402
+from model import FitError, open_loop  # noqa: E402
 
 REFERENCES = 9
 
@@ -45,29 +46,9 @@ def references(params, fref_min, fref_max):
     return chosen
 
 
-def lagged_loop(params, bank, vc, trim, fref, shape):
-    """Crossover (Hz) and margin (deg) with the tuning input's measured lag added to the model's gain.
-
-    The lag is applied as a continuous-time factor, which holds while the crossover is far below
-    fref / 2. The model itself treats the tuning input as static.
-    """
-    fast, slow, share = shape
-
-    def gain(f):
-        s = 2j * np.pi * np.asarray(f, dtype=float)
-        lag = share / (1 + s * fast) + (1 - share) / (1 + s * slow)
-        return open_loop_gain(params, bank, vc, trim, fref, f) * lag
-
-    grid = np.geomspace(fref * 0.5e-6, fref * 0.5 * (1 - 1e-9), 4000)
-    below = np.nonzero(np.abs(gain(grid)) < 1)[0]
-    if below.size == 0 or below[0] == 0:
-        return math.nan, math.nan
-    low, high = grid[below[0] - 1], grid[below[0]]
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
-    crossover = math.sqrt(low * high)
-    return crossover, 180.0 + math.degrees(np.angle(gain(crossover)))
+def static_tuning(params):
+    """The same parameters with the tuning input taken as static, for the record."""
+    return dataclasses.replace(params, tune_tau=0.0, tune_tau_fast=0.0, tune_fast_share=0.0)
 
 
 def lock(params_path, fref, workdir):
@@ -113,7 +94,7 @@ def main():
                 for index, fref in enumerate(refs)]
         results = [run.result() for run in runs]
 
-    failed, broken, rows, lagged = [], [], [], []
+    failed, broken, rows, static = [], [], [], []
     for fref, result in zip(refs, results):
         if "error" in result:
             broken.append(f"{fref / 1e6:.3f} MHz: {result['error']}")
@@ -126,7 +107,7 @@ def main():
             failed.append(f"{fref / 1e6:.3f} MHz (no crossover below fref / 2)")
             continue
         rows.append((fref, result, bandwidth, margin))
-        lagged.append(lagged_loop(params, result["bank"], result["vc"], result["trim"], fref, extras["tuning_shape"]))
+        static.append(open_loop(static_tuning(params), result["bank"], result["vc"], result["trim"], fref))
 
     # RECORD
     for index, (fref, result, bandwidth, margin) in enumerate(rows):
@@ -147,14 +128,14 @@ def main():
     print(f"overlap_ps = {params.overlap * 1e12:.1f}")
     print(f"div_delay_ps = {params.div_delay * 1e12:.1f}")
     print(f"div_delay_min_ps = {min(extras['div_delays']) * 1e12:.1f}")
-    fast, slow, share = extras["tuning_shape"]
-    print(f"tuning_tau_fast_ns = {fast * 1e9:.2f}")
-    print(f"tuning_tau_slow_ns = {slow * 1e9:.2f}")
-    print(f"tuning_fast_share = {share:.3f}")
-    if lagged:
-        print(f"bw_max_with_tuning_lag_mhz = {max(bandwidth for bandwidth, _ in lagged) / 1e6:.3f}")
-        print(f"bw_min_with_tuning_lag_mhz = {min(bandwidth for bandwidth, _ in lagged) / 1e6:.3f}")
-        print(f"pm_min_with_tuning_lag_deg = {min(margin for _, margin in lagged):.2f}")
+    print(f"tuning_shape_code = {loop_blocks.SHAPE_CODE}")
+    print(f"tuning_tau_fast_ns = {params.tune_tau_fast * 1e9:.2f}")
+    print(f"tuning_tau_slow_ns = {params.tune_tau * 1e9:.2f}")
+    print(f"tuning_fast_share = {params.tune_fast_share:.3f}")
+    if static:
+        print(f"bw_min_static_tuning_mhz = {min(bandwidth for bandwidth, _ in static) / 1e6:.3f}")
+        print(f"bw_max_static_tuning_mhz = {max(bandwidth for bandwidth, _ in static) / 1e6:.3f}")
+        print(f"pm_min_static_tuning_deg = {min(margin for _, margin in static):.2f}")
 
     # ROWS
     if failed or broken:

@@ -40,6 +40,64 @@ class Filter:
         return (charge + self.c1 * diff) / self.total
 
 
+# TUNING LAG
+
+class Lag:
+    """First-order parts of the tuning input, each following vc with its own time constant.
+
+    Over a sub-step vc is P + Q t + R exp(-t / tau_p) from the filter, so every part has a
+    closed-form response and its mean over the sub-step too.
+    """
+
+    def __init__(self, parts, flt):
+        self.parts = [(weight, tau) for weight, tau in parts if tau > 0]
+        self.direct = sum(weight for weight, tau in parts if tau == 0)
+        self.flt = flt
+
+    def drive(self, vc, vz, current):
+        flt = self.flt
+        settled = current * flt.swing
+        level = (flt.c1 * vz + flt.c2 * vc + flt.c1 * settled) / flt.total
+        return level, current / flt.total, flt.c1 * (vc - vz - settled) / flt.total
+
+    def _part(self, x0, tau, level, slope, decay, t):
+        """State and mean over [0, t] of one part that starts at x0."""
+        b = self.flt.tau
+        if abs(tau - b) > 1e-9 * b:
+            forced = decay * b / (b - tau)
+            free = x0 - level + slope * tau - forced
+            x = level + slope * (t - tau) + forced * math.exp(-t / b) + free * math.exp(-t / tau)
+            if t == 0:
+                return x, x
+            mean = (level + slope * (0.5 * t - tau) - forced * math.expm1(-t / b) * b / t
+                    - free * math.expm1(-t / tau) * tau / t)
+            return x, mean
+
+        # the part falls on the filter's pole
+        free = x0 - level + slope * tau
+        x = level + slope * (t - tau) + (decay * t / tau + free) * math.exp(-t / tau)
+        if t == 0:
+            return x, x
+        ramp = decay * tau / t * (-math.expm1(-t / tau) - t / tau * math.exp(-t / tau))
+        mean = level + slope * (0.5 * t - tau) + ramp - free * math.expm1(-t / tau) * tau / t
+        return x, mean
+
+    def evaluate(self, states, vc, vz, current, t):
+        """Effective vc at t, its mean over [0, t] and the parts' states at t."""
+        level, slope, decay = self.drive(vc, vz, current)
+        end = mean = 0.0
+        moved = []
+        for x0, (weight, tau) in zip(states, self.parts):
+            x, average = self._part(x0, tau, level, slope, decay, t)
+            end += weight * x
+            mean += weight * average
+            moved.append(x)
+        if self.direct:
+            end += self.direct * self.flt.step(vc, vz, current, t)[0]
+            mean += self.direct * (self.flt.mean(vc, vz, current, t) if t > 0 else vc)
+        return end, mean, moved
+
+
 # CYCLE RECORDS
 
 @dataclass
@@ -86,6 +144,8 @@ class Loop:
         self.cycles = 0
 
         self._filter = Filter(p.r1, p.c1, p.c2)
+        self._lag = Lag(p.tuning_lag(), self._filter)
+        self._tuned = [self.vc] * len(self._lag.parts)  # lag states, in volts of vc
         self._curves = [p.curve(code) for code in range(CODES)]
         self._curve = self._curves[self._bank()]
         self._current = 0.0
@@ -173,6 +233,8 @@ class Loop:
             return True
         if dt <= 0:
             return False
+        if self._lag.parts:
+            return self._advance_lagged(dt)
         flt, curve, current = self._filter, self._curve, self._pump()
         vc, vz, rail = self.vc, self.vz, self.p.vdd
 
@@ -209,6 +271,49 @@ class Loop:
             return True
 
         self.vc, self.vz = vc, vz
+        return False
+
+    def _advance_lagged(self, dt):
+        """As _advance, with the tank following vc through the tuning lag."""
+        flt, lag, curve, current = self._filter, self._lag, self._curve, self._pump()
+        vc, vz, tuned, rail = self.vc, self.vz, self._tuned, self.p.vdd
+
+        end_vc, end_vz = flt.step(vc, vz, current, dt)
+        swing = (abs(current) * dt + flt.c1 * abs((end_vc - end_vz) - (vc - vz))) / flt.total
+        start = lag.evaluate(tuned, vc, vz, current, 0.0)[0]
+        swing = max(swing, abs(lag.evaluate(tuned, vc, vz, current, dt)[0] - start))
+        steps = min(MAX_SUBSTEPS, 1 + int(swing / VC_STEP))
+        h = dt / steps
+
+        for _ in range(steps):
+            if (vc <= 0.0 and current < 0) or (vc >= rail and current > 0):
+                current = 0.0
+            _, mean, moved = lag.evaluate(tuned, vc, vz, current, h)
+            phase = h * curve(mean)
+            if phase < self._to_go:
+                vc, vz = flt.step(vc, vz, current, h)
+                vc = min(max(vc, 0.0), rail)
+                tuned = moved
+                self._to_go -= phase
+                self.time += h
+                continue
+
+            # tank edge inside this sub-step
+            t = h * self._to_go / phase
+            for _ in range(6):
+                end, mean, _ = lag.evaluate(tuned, vc, vz, current, t)
+                correction = (t * curve(mean) - self._to_go) / curve(end)
+                t = min(max(t - correction, 0.0), h)
+                if abs(correction) < 1e-18:
+                    break
+            self._tuned = lag.evaluate(tuned, vc, vz, current, t)[2]
+            vc, vz = flt.step(vc, vz, current, t)
+            self.vc, self.vz = min(max(vc, 0.0), rail), vz
+            self.time += t
+            self._to_go = 0.0
+            return True
+
+        self.vc, self.vz, self._tuned = vc, vz, tuned
         return False
 
     # EVENTS

@@ -3,13 +3,35 @@ import math
 import numpy as np
 
 
+def _phase_terms(tau_z, tau_p, lag):
+    """Impulse response from pump charge to feedback phase as t + sum of (kind, tau, amplitude).
+
+    Kind "c" is a constant, "e" is exp(-t / tau) and "te" is t exp(-t / tau). Each part of the
+    tuning lag adds its own pole to the filter's, and a part with tau zero is no lag at all.
+    """
+    a, b = tau_z, tau_p
+    terms = []
+    for weight, c in lag:
+        if c == 0:
+            terms += [("c", 0.0, weight * (a - b)), ("e", b, weight * (b - a))]
+        elif abs(c - b) > 1e-9 * b:
+            terms += [("c", 0.0, weight * (a - b - c)), ("e", b, weight * b * (b - a) / (b - c)),
+                      ("e", c, weight * c * (c - a) / (c - b))]
+        else:
+            # double pole where a lag part falls on the filter's own pole
+            terms += [("c", 0.0, weight * (a - 2 * b)), ("e", b, weight * (2 * b - a)),
+                      ("te", b, weight * (b - a) / b)]
+    return terms
+
+
 def _sampled_gain(p, code, vc, trim, fref, f_hz):
     """Loop gain of the sampled loop, from one sample of timing error to the next feedback edges.
 
     A charge Icp*e put on the filter at a reference edge shifts later feedback edges by
-    T*|K|/N times the integral of vc. Sampling that response at the reference edges, delayed
-    by div_delay, gives a ramp, a step and one decaying exponential, whose z-transforms are
-    summed below and evaluated on the unit circle.
+    T*|K|/N times the integral of the oscillator's frequency deviation, which follows vc through
+    the tuning lag. Sampling that response at the reference edges, delayed by div_delay, gives a
+    ramp, a step and decaying exponentials, whose z-transforms are summed below and evaluated on
+    the unit circle.
     """
     sink, source = p.icp(trim)
     current = 0.5 * (sink + source)
@@ -25,9 +47,20 @@ def _sampled_gain(p, code, vc, trim, fref, f_hz):
     t0 = first * period - p.div_delay
 
     zinv = np.exp(-2j * np.pi * np.asarray(f_hz, dtype=float) * period)
-    ramp = (t0 + tau_z - tau_p) / (1 - zinv) + period * zinv / (1 - zinv) ** 2
-    pole = (tau_p - tau_z) * math.exp(-t0 / tau_p) / (1 - math.exp(-period / tau_p) * zinv)
-    return scale * zinv ** first * (ramp + pole)
+    constant = t0
+    poles = 0.0
+    for kind, tau, amplitude in _phase_terms(tau_z, tau_p, p.tuning_lag()):
+        if kind == "c":
+            constant = constant + amplitude
+            continue
+        x = math.exp(-period / tau) * zinv
+        start = math.exp(-t0 / tau)
+        if kind == "e":
+            poles = poles + amplitude * start / (1 - x)
+        else:
+            poles = poles + amplitude * start * (t0 / (1 - x) + period * x / (1 - x) ** 2)
+    ramp = constant / (1 - zinv) + period * zinv / (1 - zinv) ** 2
+    return scale * zinv ** first * (ramp + poles)
 
 
 def open_loop_gain(p, code, vc, trim, fref, f_hz):

@@ -9,7 +9,8 @@ import numpy as np
 CODES = 8
 FIELDS = ("corner", "vc", "freq", "trim_codes", "i_sink", "i_source", "r1", "c1", "c2",
           "overlap", "div_delay", "vpre", "vc_min", "vc_max", "n")
-OPTIONAL = ("vdd", "note")
+LAG = ("tune_tau", "tune_tau_fast", "tune_fast_share")
+OPTIONAL = ("vdd", "note") + LAG
 
 
 class FitError(ValueError):
@@ -100,6 +101,9 @@ class LoopParams:
     vc_max: float
     n: int = 32
     vdd: float = 1.2  # pump compliance, vc is clipped to 0..vdd
+    tune_tau: float = 0.0  # slow time constant of the tuning input (s)
+    tune_tau_fast: float = 0.0
+    tune_fast_share: float = 0.0  # part of a step carried by tune_tau_fast
     note: str = field(default="", compare=False)
 
     def validate(self):
@@ -112,6 +116,12 @@ class LoopParams:
                 raise FitError(f"{name} = {value:g} must be positive")
             if name in ("overlap", "div_delay") and value < 0:
                 raise FitError(f"{name} = {value:g} s must not be negative")
+        for name in LAG:
+            value = _number(getattr(self, name), name)
+            if value < 0:
+                raise FitError(f"{name} = {value:g} must not be negative")
+        if self.tune_fast_share > 1:
+            raise FitError(f"tune_fast_share = {self.tune_fast_share:g} must not exceed 1")
         if self.vc_max <= self.vc_min:
             raise FitError(f"vc_max = {self.vc_max:g} V must lie above vc_min = {self.vc_min:g} V")
         if isinstance(self.n, bool) or not isinstance(self.n, numbers.Integral) or self.n < 1:
@@ -193,6 +203,11 @@ class LoopParams:
                 hi = mid
         return 0.5 * (lo + hi)
 
+    def tuning_lag(self):
+        """(weight, time constant) of each first-order part of the tuning input's step response."""
+        parts = [(self.tune_fast_share, self.tune_tau_fast), (1.0 - self.tune_fast_share, self.tune_tau)]
+        return [(weight, tau) for weight, tau in parts if weight > 0]
+
     def icp(self, trim):
         return (_linear(self.trim_codes, self.i_sink, trim),
                 _linear(self.trim_codes, self.i_source, trim))
@@ -203,6 +218,8 @@ class LoopParams:
         data = {name: np.asarray(getattr(self, name)).tolist() for name in FIELDS}
         data["corner"] = self.corner
         data["vdd"] = float(self.vdd)
+        for name in LAG:
+            data[name] = float(getattr(self, name))
         if self.note:
             data["note"] = self.note
         return data

@@ -52,19 +52,15 @@ def test_summary_needs_rows():
         summary([])
 
 
-def test_lagged_loop_matches_the_model_without_lag():
-    import math
-
-    from loop_model import lagged_loop
+def test_static_tuning_drops_only_the_lag():
+    from loop_model import static_tuning
     from model import LoopParams, open_loop
 
     params = LoopParams.load(ROOT / "tests" / "cases" / "logic_high_gain.json")
-    bandwidth, margin = open_loop(params, 4, 0.6173, 31, 196e6)
-    same = lagged_loop(params, 4, 0.6173, 31, 196e6, (1e-13, 1e-13, 1.0))
-    assert same == pytest.approx((bandwidth, margin), rel=1e-4)
-
-    # a single 5 ns pole takes atan(2 pi fc tau) of margin at about the same crossover
-    lagged_bandwidth, lagged_margin = lagged_loop(params, 4, 0.6173, 31, 196e6, (1e-9, 5e-9, 0.0))
-    expected = math.degrees(math.atan(2 * math.pi * lagged_bandwidth * 5e-9))
-    assert margin - lagged_margin == pytest.approx(expected, abs=0.5)
-    assert lagged_bandwidth == pytest.approx(bandwidth, rel=0.05)
+    lagged = static_tuning(params)
+    lagged.tune_tau, lagged.tune_tau_fast, lagged.tune_fast_share = 5e-9, 2e-9, 0.1
+    static = static_tuning(lagged)
+    assert static == params
+    assert lagged.tune_tau == 5e-9
+    assert open_loop(static, 4, 0.6173, 31, 196e6) == open_loop(params, 4, 0.6173, 31, 196e6)
+    assert open_loop(lagged, 4, 0.6173, 31, 196e6)[1] < open_loop(params, 4, 0.6173, 31, 196e6)[1] - 3
