@@ -119,6 +119,17 @@ def test_save_and_load_round_trip(tmp_path, typical):
     assert again.note == typical.note
 
 
+def test_lag_is_optional_and_survives_a_round_trip(tmp_path, typical):
+    assert "tune_tau" not in json.loads(TYPICAL.read_text())
+    assert (typical.tune_tau, typical.tune_tau_fast, typical.tune_fast_share) == (0.0, 0.0, 0.0)
+    assert typical.tuning_lag() == [(1.0, 0.0)]
+    lagged = LoopParams.from_dict(broken(tune_tau=5e-9, tune_tau_fast=2e-9, tune_fast_share=0.25))
+    assert lagged.tuning_lag() == [(0.25, 2e-9), (0.75, 5e-9)]
+    lagged.save(tmp_path / "p.json")
+    assert LoopParams.load(tmp_path / "p.json") == lagged
+    assert lagged != typical
+
+
 def test_fitted_arrays_are_accepted_and_saved_as_lists(tmp_path, typical):
     fitted = LoopParams(**{**typical.to_dict(), "vc": np.array(typical.vc), "freq": np.array(typical.freq),
                            "i_sink": np.array(typical.i_sink), "n": np.int64(32)})
@@ -148,6 +159,10 @@ def test_fitted_arrays_are_accepted_and_saved_as_lists(tmp_path, typical):
     (dict(corner=""), "corner"),
     (dict(vc_min=0.9), "vc_max"),
     (dict(note="fine", spare=1), "unknown"),
+    (dict(tune_tau=-5e-9), "tune_tau"),
+    (dict(tune_tau_fast=float("nan")), "tune_tau_fast"),
+    (dict(tune_fast_share=1.5), "tune_fast_share"),
+    (dict(tune_fast_share=-0.1), "tune_fast_share"),
 ])
 def test_fit_error_names_the_figure(change, words):
     with pytest.raises(FitError, match=words):
@@ -389,6 +404,75 @@ def test_loop_follows_the_sampled_linear_loop(typical):
     assert np.max(np.abs(run.error - linear)) < 0.03 * step
 
 
+def impulse_phase(p, parts, t, dt=2e-12):
+    """Feedback phase per unit charge, by direct integration of vc through the lag on a fine grid."""
+    total = p.c1 + p.c2
+    tau_z = p.r1 * p.c1
+    tau_p = tau_z * p.c2 / total
+    grid = np.arange(0.0, t.max() + 2 * dt, dt)
+    vc = (1 + (tau_z / tau_p - 1) * np.exp(-grid / tau_p)) / total
+    tuned = np.zeros_like(grid)
+    for weight, tau in parts:
+        # exact update for vc linear over each fine step
+        decay = math.exp(-dt / tau)
+        x, state = np.empty_like(grid), 0.0
+        a = 1 - tau / dt * (1 - decay)
+        for k in range(grid.size):
+            x[k] = state
+            if k + 1 < grid.size:
+                state = state * decay + vc[k] * (1 - decay - a) + vc[k + 1] * a
+        tuned += weight * x
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (tuned[1:] + tuned[:-1]) * dt)])
+    return np.interp(t, grid, phase)
+
+
+def test_loop_with_a_lag_follows_the_sampled_linear_loop(typical):
+    """The lagged event model against a linear loop whose impulse response is integrated numerically."""
+    p = copy.deepcopy(typical)
+    p.tune_tau, p.tune_tau_fast, p.tune_fast_share = 5e-9, 2.3e-9, 0.2
+    fref, step = 200e6, 20e-12
+    period = 1 / fref
+    vc = p.vc_for(3, p.n * fref)
+    current = np.mean(p.icp(31))
+    gain = abs(p.kvco(3, vc))
+    cycles = 200
+
+    t = np.arange(cycles) * period - p.div_delay
+    h = np.where(t > 0, period * current * gain / p.n * impulse_phase(p, p.tuning_lag(), np.maximum(t, 0)), 0.0)
+    linear = np.zeros(cycles)
+    for k in range(cycles):
+        linear[k] = step - np.dot(h[k:0:-1], linear[:k])
+
+    run = Loop(p, fref, bank=3, trim=31, vc=vc, fb_offset=step).run(cycles)
+    assert np.max(np.abs(run.error - linear)) < 0.03 * step
+
+    # the same loop without the lag rings differently by far more than that
+    static = Loop(typical, fref, bank=3, trim=31, vc=vc, fb_offset=step).run(cycles)
+    assert np.max(np.abs(static.error - linear)) > 0.1 * step
+
+
+@pytest.mark.parametrize("tau", [5e-9, 20e-9])
+def test_tank_follows_a_preset_step_through_the_lag(tau):
+    """Straight tuning, so the tank phase after a step of vc is known in closed form."""
+    p = linear_params(tune_tau=tau)
+    loop = Loop(p, 200e6, bank=3, trim=31, vc=p.vpre[1])
+    loop.preset, loop.loop_en = "mid", False
+    for _ in range(20):
+        loop.cycle()
+    start, phase = loop.time, loop._to_go
+    loop.preset = "hi"
+    edges = []
+    for _ in range(40):
+        edges += loop.cycle().fb_edges
+    f_old, f_new = p.frequency(3, p.vpre[1]), p.frequency(3, p.vpre[2])
+
+    def cycles_after(t):
+        return f_new * t - (f_new - f_old) * tau * (-math.expm1(-t / tau))
+
+    reached = [cycles_after(edge - start) for edge in edges]
+    assert reached == pytest.approx(phase + p.n * np.arange(len(edges)), abs=1e-6)
+
+
 def test_loop_acquires_after_a_preset_release(typical):
     fref = 198e6
     target = typical.vc_for(3, typical.n * fref)
@@ -493,6 +577,73 @@ def test_open_loop_gain_against_the_alias_sum(typical):
         terms = (current * gain * (1 + s * tau_z) * np.exp(-s * typical.div_delay)
                  / (typical.n * total * s ** 2 * (1 + s * tau_p)))
         assert open_loop_gain(typical, 3, vc, 31, fref, [f])[0] == pytest.approx(terms.sum(), rel=1e-6)
+
+
+def lagged_alias_sum(p, vc, fref, f, parts):
+    current = np.mean(p.icp(31))
+    gain = abs(p.kvco(3, vc))
+    total = p.c1 + p.c2
+    tau_z = p.r1 * p.c1
+    tau_p = tau_z * p.c2 / total
+    k = np.arange(-200000, 200001)
+    s = 2j * np.pi * (f + k * fref)
+    lag = sum(weight / (1 + s * tau) for weight, tau in parts)
+    return (current * gain * (1 + s * tau_z) * np.exp(-s * p.div_delay) * lag
+            / (p.n * total * s ** 2 * (1 + s * tau_p))).sum()
+
+
+@pytest.mark.parametrize("fast, share", [(2.3e-9, 0.03), (0.0, 0.5), (None, 0.4)])
+def test_lagged_gain_against_the_alias_sum(typical, fast, share):
+    # None places the fast part on the filter's own pole, the double-pole case
+    p = copy.deepcopy(typical)
+    if fast is None:
+        fast = p.r1 * p.c1 * p.c2 / (p.c1 + p.c2)
+    p.tune_tau, p.tune_tau_fast, p.tune_fast_share = 5e-9, fast, share
+    for f in (2e5, 3e6, 40e6):
+        expected = lagged_alias_sum(p, 0.575, 200e6, f, [(share, fast), (1 - share, 5e-9)])
+        assert open_loop_gain(p, 3, 0.575, 31, 200e6, [f])[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_zero_lag_gives_the_static_gain_exactly(typical):
+    fref = 200e6
+    period = 1 / fref
+    current = np.mean(typical.icp(31))
+    gain = abs(typical.kvco(3, 0.575))
+    total = typical.c1 + typical.c2
+    tau_z = typical.r1 * typical.c1
+    tau_p = typical.r1 * typical.c1 * typical.c2 / total
+    f = np.array([2e5, 3e6, 40e6])
+    first = math.floor(typical.div_delay / period) + 1
+    t0 = first * period - typical.div_delay
+    zinv = np.exp(-2j * np.pi * f * period)
+    ramp = (t0 + tau_z - tau_p) / (1 - zinv) + period * zinv / (1 - zinv) ** 2
+    pole = (tau_p - tau_z) * math.exp(-t0 / tau_p) / (1 - math.exp(-period / tau_p) * zinv)
+    static = period * current * gain / (typical.n * total) * zinv ** first * (ramp + pole)
+
+    for share in (0.0, 1.0):
+        p = copy.deepcopy(typical)
+        p.tune_tau_fast, p.tune_fast_share = 3e-9 * (1 - share), share
+        assert np.array_equal(open_loop_gain(p, 3, 0.575, 31, fref, f), static)
+    assert np.array_equal(open_loop_gain(typical, 3, 0.575, 31, fref, f), static)
+
+
+def test_lag_pole_takes_its_phase_at_crossover():
+    # A fast reference makes the loop nearly continuous, so the pole's own phase is atan(w tau).
+    p = linear_params()
+    fc, _ = open_loop(p, 3, 0.575, 31, 10e9)
+    tau = 1 / (2 * math.pi * fc)
+    lagged = linear_params(tune_tau=tau)
+    fc_lag, pm_lag = open_loop(lagged, 3, 0.575, 31, 10e9)
+    static = open_loop_gain(p, 3, 0.575, 31, 10e9, [fc_lag])[0]
+    pm_static_there = 180 + math.degrees(np.angle(static))
+    assert pm_static_there - pm_lag == pytest.approx(math.degrees(math.atan(2 * math.pi * fc_lag * tau)), abs=0.05)
+    assert abs(static) * math.cos(math.atan(2 * math.pi * fc_lag * tau)) == pytest.approx(1, rel=1e-3)
+    assert fc_lag < fc
+
+    # at fc itself the pole takes exactly 45 degrees and 3 dB
+    ratio = (open_loop_gain(lagged, 3, 0.575, 31, 10e9, [fc])[0] / open_loop_gain(p, 3, 0.575, 31, 10e9, [fc])[0])
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-45, abs=0.05)
+    assert abs(ratio) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
 
 
 def test_open_loop_of_the_typical_case(typical):
