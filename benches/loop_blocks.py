@@ -28,7 +28,7 @@ UNUSED = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv
 # bias drifts for about 15 ns after start-up. Each point is held for a few ns and its settled
 # frequency extrapolated from exponentials fitted to the cycles, to keep the runs short.
 T_FIRST = 12e-9           # first point, from start-up
-T_POINT = 6.5e-9          # every later point, from its step
+T_POINT = 5.5e-9          # every later point, from its step
 T_SKIP = 3e-9             # start-up transient, not fitted
 T_SETTLE = 1e-9           # after a step, not fitted
 T_SHAPE = 21e-9           # long hold of the step response's shape, at code 3 only
@@ -94,13 +94,16 @@ def pump(corner, vc=None):
 
 # PFD OVERLAP
 def overlap(corner):
-    """UP and DN both on after a zero-skew comparison (s), from the phase_offset deck."""
+    """UP and DN both on after a zero-skew comparison (s), the wider of phase_offset's two trim codes."""
     period = 2 / (corner["fref_min"] + corner["fref_max"])
     text, ref, _ = phase_offset.deck(corner, [mid_window(corner)], period)
     ngrun.run(corner["dir"], "overlap", text)
-    data = measure.read_wrdata(str(corner["dir"] / "offset_0.txt"), ["ihold", "up", "dn"])
-    _, widths = phase_offset.cycle_figures(data, ref, period, corner["vdd"])
-    return float(widths[phase_offset.SETTLE_CYCLES - 1])
+    widest = []
+    for code in phase_offset.TRIM_CODES:
+        data = measure.read_wrdata(str(corner["dir"] / f"offset_{code}_0.txt"), ["ihold", "up", "dn"])
+        _, widths = phase_offset.cycle_figures(data, ref, period, corner["vdd"])
+        widest.append(float(widths[phase_offset.SETTLE_CYCLES - 1]))
+    return max(widest)
 
 
 # LOOP FILTER AND PRESETS

@@ -12,18 +12,20 @@ preset. The code is in `benches/loop_blocks.py`.
 | parameter | run | how it is read |
 |---|---|---|
 | f(code, vc) | one transient per bank code, the oscillator on its real loads (feedback divider and fbbuf, output path in /1, c_spine), vc stepped through vc_min, vpre_lo, vpre_mid, vpre_hi and vc_max | settled frequency at each step, extrapolated as the note on the slow settling of the tuning input describes |
+| tune_tau, tune_tau_fast, tune_fast_share | code 3's run of the same set, which ends with a step from vc_max to vpre_mid and a 20 ns hold | two exponentials fitted freely to that hold. Code 3 is the middle band, in which most references lock, and no other code is held long enough for a fit of its own |
 | div_delay | the same runs | tank crossing to the rising edge at the PFD's fb pin, summed stage by stage; the largest over the codes is kept |
 | i_sink, i_source | bias cell and cp, DC sweep of the trim code from 1 to 63 with UP or DN held on and vc held at mid window | current through the source that holds vc |
 | overlap | the phase_offset deck (refbuf, fbbuf, pfd, cp, lpf) at mid window | UP and DN both high in the settled cycle with zero skew |
-| R1, C1, C2 | lpf with the pump idle and the oscillator's vc input attached, AC from 10 kHz to 200 MHz | least-squares fit of the filter's admittance, so C2 includes the load of the vc node |
+| R1, C1, C2 | lpf with the pump idle and the oscillator's vc input attached, AC from 10 kHz to 50 MHz | least-squares fit of the filter's admittance, so C2 includes the load of the vc node |
 | vpre | the operating point of the same deck | the three ladder outputs |
 
 The divider delay is exact, not a bound. Every TSPC stage, cml2cmos and fbbuf moves on its input's
 rising edge and is faster than its input's period. The CML stage toggles on one tank edge and is
 taken from the nearer tank crossing, since its delay is well under half a tank period.
 
-The admittance fit stops at 200 MHz because the rppd's distributed capacitance makes the lumped
-model drift above a few hundred MHz. A fit that misses any point by more than 5 % is refused.
+The admittance fit stops at 50 MHz because the distributed capacitance of the 30 kOhm rppd makes
+the lumped model drift above that (see the note on the filter fit range). A fit that misses any
+point by more than 5 % is refused.
 
 Up to four ngspice runs go at once (eight tuning runs, the pump sweep and the overlap run). The
 environment variable ENKLO_JOBS lowers that while working on a shared machine.

@@ -51,6 +51,30 @@ A delay shorter than one period only changes which part of the first period the 
 sees, so at low offsets it acts like a slightly shorter zero time constant rather than a phase
 lag. A margin estimated with the continuous picture is therefore about 3° pessimistic for this loop.
 
+## Tuning lag
+
+The oscillator's frequency does not follow vc at once. After a step of vc the tank settles with two
+time constants, so the parameters carry the tuning input's step response as `tune_tau` (the slow
+part), `tune_tau_fast` and `tune_fast_share` (the part of a step carried by the fast one). All three
+default to zero, which is a static tuning input, so older parameter files load unchanged.
+
+We apply the lag to vc, not to the frequency, and the tank runs at f(code, x) where x is the lagged
+control voltage. A bank switch is fast in the circuit and stays instantaneous in the model.
+
+- In the event loop each part of the lag is a first-order state. Over a sub-step vc is a ramp plus
+  the C2 exponential, so each state and its mean over the sub-step have a closed form. The tank
+  phase of a sub-step is its length times f(code, mean x), and the sub-steps are cut so that x also
+  moves by at most 5 mV.
+- In the sampled gain each part adds its pole to the charge-to-phase response. The response is
+  still a ramp, a step and decaying exponentials (one per pole), and the z-transforms are summed in
+  closed form as before. Where a part falls on the filter's own pole, the double pole's t·exp(−t/τ)
+  term is used instead.
+
+With the lag at zero both give exactly the figures of the static model. The unit tests check the
+sampled gain against the alias sum of the continuous gain with the lag, the event loop against a
+linear loop whose impulse response is integrated numerically, and the tank phase after a preset
+step against its closed form.
+
 ## Behaviour to be aware of
 
 - ph_err is high in every cycle with loop_en low, as the PFD holds it while disabled, and in
@@ -58,8 +82,9 @@ lag. A margin estimated with the continuous picture is therefore about 3° pessi
 - An edge that arrives while the reset is pending is lost, as in the flip-flops. This is how a
   cycle slip appears, and it needs no special case.
 - The pump stops at 0 V and at `vdd` (1.2 V unless the parameters say otherwise) and vc is
-  clipped there. The real pump loses current gradually near the rails, so runs that reach a rail
-  are only qualitative.
+  clipped there. Within the sub-step that reaches a rail, the lag states follow the unclipped vc.
+  The real pump loses current gradually near the rails, so runs that reach a rail are only
+  qualitative.
 - Beyond the measured vc grid the tuning curve is extended along its end slope.
 - `Loop(..., fb_offset=e)` places the first feedback edge e after the first reference edge,
   reckoned at the starting vc. Where e exceeds `div_delay`, the pump moves vc before the tank edge,
