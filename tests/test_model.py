@@ -426,10 +426,14 @@ def impulse_phase(p, parts, t, dt=2e-12):
     return np.interp(t, grid, phase)
 
 
-def test_loop_with_a_lag_follows_the_sampled_linear_loop(typical):
+@pytest.mark.parametrize("fast", [2.3e-9, None])
+def test_loop_with_a_lag_follows_the_sampled_linear_loop(typical, fast):
     """The lagged event model against a linear loop whose impulse response is integrated numerically."""
+    # None places the fast part on the filter's own pole
     p = copy.deepcopy(typical)
-    p.tune_tau, p.tune_tau_fast, p.tune_fast_share = 5e-9, 2.3e-9, 0.2
+    if fast is None:
+        fast = p.r1 * p.c1 * p.c2 / (p.c1 + p.c2)
+    p.tune_tau, p.tune_tau_fast, p.tune_fast_share = 5e-9, fast, 0.2
     fref, step = 200e6, 20e-12
     period = 1 / fref
     vc = p.vc_for(3, p.n * fref)
