@@ -32,7 +32,8 @@ through the small-signal resistance of the diode. That RC network is the slow po
 - Code 3's run ends with a step from vc_max back to vpre_mid and a 20 ns hold. Two decaying
   exponentials fitted freely to that hold give the step response's shape (both time constants and
   the fast one's share).
-- Every other step of every code is held for 6.5 ns, and its settled frequency is the constant of a
+- Every other step of every code is held for 5.5 ns (6.5 ns until the check below), and its settled
+  frequency is the constant of a
   fit that holds that shape and frees only the amplitude. In the hand run above, with the shape
   taken from its own long hold, a 5.5 ns window fitted this way lands within 0.2 MHz of the fit over
   24 ns (6.2242 GHz). A free fit of two exponentials over 6.5 ns missed by 5 MHz, because a few
@@ -42,12 +43,30 @@ through the small-signal resistance of the diode. That RC network is the slow po
   constant is more than three times its window is refused, since that drift cannot be extrapolated.
 - loop_model prints the shape as `tuning_tau_fast_ns`, `tuning_tau_slow_ns` and `tuning_fast_share`.
 
+## Shorter holds
+
+We refitted the tt run of commit 9f6f50f (held 6.5 ns a step, on today's oscillator) offline with
+each window cut short, taking the shape from code 3's long hold as the bench does:
+
+| fitted window after a step | long hold of code 3, against its 20 ns free fit | every step of the eight codes, against the 5.5 ns window |
+|---|---|---|
+| 4.5 ns | −0.001 % | 0.020 % at most |
+| 3.5 ns | −0.004 % | 0.045 % at most |
+| 3.0 ns | −0.007 % | 0.060 % at most |
+
+We took the 4.5 ns window, so each step is held 5.5 ns. The first point cannot be cut in the same
+way, because its free fit from start-up moves by up to 0.07 % when its 9 ns window is cut to 7 ns,
+and is refused at shorter windows. That point is therefore the least certain of the five.
+
+## Lag in the loop model
+
+loop_model passes the shape of code 3's long hold to the model as the tuning input's lag. On
+today's oscillator (tt, commit 9f6f50f) the fit gave 4.48 ns carrying 64 % of a step and 5.56 ns
+carrying the rest. Two time constants this close are not told apart well by a free fit, and the
+pair acts much like one pole near 5 ns. The redesigned V to I has therefore not made the tuning
+input faster.
+
 ## What stays open
 
-- The CPU time of loop_model is dominated by these holds (eight codes, 38 ns of simulated time
-  each) and does not fit in 10 minutes a corner. See the results table of the note on the loop
-  model bench.
-- The loop model treats the tuning input as static. A pole at a time constant of 5 ns lies near
-  32 MHz and takes about 7 ° of phase at a 4 MHz crossover, so the model's phase margin reads high
-  by about that much until the pole is added to the model or the tuning path is made faster in the
-  redesign of the V to I.
+- The CPU time of loop_model is still dominated by these runs. See the cost section of the note on
+  the loop model bench.
