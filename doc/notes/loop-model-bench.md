@@ -36,7 +36,7 @@ The nine references are fref_min, fref_max, each band boundary inside the range,
 points between them. A boundary is where the band search's margins of two neighbouring codes tie
 (halfway between the lower code at vpre_hi and the higher code at vpre_lo). Each reference runs
 `benches/rtl_loop.py` from reset release. The bandwidth and phase margin are those of the fitted
-model at the bank, trim and vc where that run locked.
+model, with the tuning input's lag, at the bank, trim and vc where that run locked.
 
 A reference that does not lock, or ends in cal_fail, leaves lock_time_us, bw_min_mhz, bw_max_mhz and
 pm_min_deg unprinted, with the reason on stderr, so those rows fail. A lock run that cannot run at
@@ -45,36 +45,38 @@ message.
 
 ## Results
 
-`signoff sim signoff/enklo.toml loop_model --corner tt` of commit b77f473 and `--corner slow` of
-commit c715964 (the same bench code) printed the figures below. The parameters come from schematic
-runs at the corner, and the rows from the model fitted to them. Jitter and phase noise are estimates
-from the noise runs of `benches/noise_blocks.py`. The fast corner was not run.
+`signoff sim signoff/enklo.toml loop_model --corner tt` of commit 8418132 printed the figures below,
+on the circuits with the filter rescaled to 30 kOhm, 5.2 pF and 50 fF drawn and the redesigned V to
+I. The parameters come from schematic runs at the corner, and the rows from the model fitted to
+them, with the tuning input's lag. Jitter and phase noise are estimates from the noise runs of
+`benches/noise_blocks.py`. Figures of the first cut are in the note on the phase margin and the
+tuning input's lag.
 
-| row | limit | tt | slow |
-|---|---|---|---|
-| bw_min_mhz | at least 3 | 3.653 | 3.515 |
-| bw_max_mhz | at most 5 | 4.109 | 4.111 |
-| pm_min_deg | at least 55 | 61.77 | 61.57 |
-| lock_time_us | at most 20 | 16.14 | 15.93 |
-| jitter_ps (estimate, worse end) | at most 1.5 | 0.300 | 0.439 |
-| pn_1mhz_dbc (estimate, stretch) | at most −110 | −103.0 | −99.0 |
-
-| record | tt | slow |
+| row | limit | tt |
 |---|---|---|
-| bank at the nine references | 5, 4, 4, 3, 3, 3, 3, 2, 2 | 4, 4, 3, 3, 3, 3, 2, 2, 2 |
-| trim at lock | 33 to 40 | 34 to 38 |
-| local oscillator gain over codes and the five points (MHz/V) | 115 to 360 | 147 to 375 |
-| R1, C1, C2 with the vc node's load | 11.97 kΩ, 13.03 pF, 0.796 pF | 13.38 kΩ, 14.33 pF, 0.858 pF |
-| pump current at code 63 (µA) | 385 | 318 |
-| UP and DN overlap (ps) | 354 | 503 |
-| divider delay (ps) | 658 | 909 |
-| tuning input's time constants (ns) and the slow one's share | 2.34, 4.99, 97 % | 1.89, 5.56, 94 % |
-| least margin with the tuning lag added (deg) | 54.76 | 53.84 |
-| jitter by source at the worse end (ps) | oscillator 0.174, pump 0.233, edges 0.008, resistor 0.074 | oscillator 0.295, pump 0.312, edges 0.014, resistor 0.092 |
-| CPU time (s) | 2610 | 2005 |
+| bw_min_mhz | at least 3 | 3.629 |
+| bw_max_mhz | at most 5 | 4.207 |
+| pm_min_deg | at least 55 | 56.37 |
+| lock_time_us | at most 20 | 16.09 |
+| jitter_ps (estimate, worse end) | at most 1.5 | 0.482 |
+| pn_1mhz_dbc (estimate, stretch) | at most −110 | −102.0 (missed) |
 
-The tt references were 192.000, 192.193, 193.751, 195.309, 196.123, 196.937, 197.752, 198.566 and
-200.000 MHz, with band boundaries at 192.193, 195.309 and 198.566 MHz.
+| record | tt |
+|---|---|
+| bank at the nine references | 4, 4, 3, 3, 2, 2, 2, 1, 1 |
+| trim at lock | 14 to 18 |
+| local oscillator gain over codes and the five points (MHz/V) | 107 to 318 |
+| R1, C1, C2 with the vc node's load | 30.11 kΩ, 5.231 pF, 0.277 pF |
+| pump current at code 63 (µA) | 385 |
+| UP and DN overlap (ps) | 356 |
+| divider delay (ps) | 658 |
+| tuning input's time constants (ns) and the fast one's share | 4.02, 4.99, 14 % |
+| least margin and bandwidth with static tuning | 63.25 °, 3.653 to 4.245 MHz |
+| jitter by source at the worse end (ps) | oscillator 0.205, pump 0.421, edges 0.009, resistor 0.115 |
+| CPU time (s) | 2358 |
+
+The tt references were 192.000, 192.832, 193.663, 195.116, 196.569, 198.104, 198.872, 199.639 and
+200.000 MHz.
 
 Note that trim settles on codes 33 to 40, above the 31 of the first cut, and that the pump's
 current was measured in DC at mid window only. The dump stage's behaviour at those codes near the
@@ -82,14 +84,21 @@ window ends (finding LR-1 of the design review) is not covered by this bench.
 
 ## Cost
 
-The bench took 2610 s of CPU at the typical corner and 2005 s at the slow one, against about 600 s
-planned. Most of it goes to
-the eight tuning runs with the real loads, about 2000 s by difference, because each code needs 12 ns
-for start-up and 6.5 ns for each of four steps (code 3 holds 21 ns more for the step response) at
+The bench took 2358 s of CPU at tt, against about 600 s planned, and 2610 s before the holds were
+shortened. Most of it goes to the eight tuning runs with the real loads. Each code needs 12 ns for
+start-up and 5.5 ns for each of four steps, and code 3 holds 21 ns more for the step response, at
 about 6 s of CPU for each simulated nanosecond on a shared machine. Each noise estimate takes about
 200 s and runs at both ends of the range. The lock runs and the small block runs take under two
 minutes together.
 
-The start-up and the settling after each step are set by the circuit, so the tuning runs cannot be
-much shorter while every code starts on its own. Running several codes in one transient, with the
-bank switched while the tank runs, would save most of the seven extra start-ups. It was not tried.
+Shortening the holds from 6.5 to 5.5 ns cut 32 ns of the 325 ns simulated. We checked it twice at
+tt. Offline, every window of the 6.5 ns run was refitted cut short, as the note on the slow settling
+of the tuning input shows. Then the bench was run again with the 5.5 ns holds (commit 8418132)
+and its table compared with the table of the 6.5 ns run (commit 9f6f50f). The first point of every
+code was identical, and the other 32 points differed by 0.021 % at most (+0.011 to +0.021 % at
+vpre_mid and vpre_hi, under 0.007 % elsewhere).
+
+The 600 s is not within reach of shorter holds alone. The start-up and first point cannot be cut
+without losing 0.05 % on that point. Running several codes in one transient, with the bank switched
+while the tank runs, would save at most 5.5 ns for each of seven start-ups (about 12 % of the tuning
+runs), if the bank switch settles as fast as a step of vc. It was not tried.
