@@ -28,7 +28,7 @@ UNUSED = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv
 # bias drifts for about 15 ns after start-up. Each point is held for a few ns and its settled
 # frequency extrapolated from exponentials fitted to the cycles, to keep the runs short.
 T_FIRST = 12e-9           # first point, from start-up
-T_POINT = 6.5e-9          # every later point, from its step
+T_POINT = 5.5e-9          # every later point, from its step
 T_SKIP = 3e-9             # start-up transient, not fitted
 T_SETTLE = 1e-9           # after a step, not fitted
 T_SHAPE = 21e-9           # long hold of the step response's shape, at code 3 only
@@ -94,18 +94,22 @@ def pump(corner, vc=None):
 
 # PFD OVERLAP
 def overlap(corner):
-    """UP and DN both on after a zero-skew comparison (s), from the phase_offset deck."""
+    """UP and DN both on after a zero-skew comparison (s), the wider of phase_offset's two trim codes."""
     period = 2 / (corner["fref_min"] + corner["fref_max"])
     text, ref, _ = phase_offset.deck(corner, [mid_window(corner)], period)
     ngrun.run(corner["dir"], "overlap", text)
-    first = corner["dir"] / f"offset_{phase_offset.TRIM_CODES[0]}_0.txt"
-    data = measure.read_wrdata(str(first), ["ihold", "up", "dn"])
-    _, widths = phase_offset.cycle_figures(data, ref, period, corner["vdd"])
-    return float(widths[phase_offset.SETTLE_CYCLES - 1])
+    widest = []
+    for code in phase_offset.TRIM_CODES:
+        data = measure.read_wrdata(str(corner["dir"] / f"offset_{code}_0.txt"), ["ihold", "up", "dn"])
+        _, widths = phase_offset.cycle_figures(data, ref, period, corner["vdd"])
+        widest.append(float(widths[phase_offset.SETTLE_CYCLES - 1]))
+    return max(widest)
 
 
 # LOOP FILTER AND PRESETS
-FILTER_FREQS = "dec 5 10k 25meg"      # R1's own capacitance bends the lumped model above about 30 MHz
+# The 30 kOhm rppd's own distributed capacitance pulls the lumped model off above about 30 MHz
+# (9 % at 50 MHz at slow), so the fit stops at 25 MHz, six times the crossover.
+FILTER_FREQS = "dec 5 10k 25meg"
 
 
 def filter_deck(corner):
@@ -381,9 +385,13 @@ def fit(corner):
     freq, shape = tuning_fit(runs, len(vc_points))
     delays = [delay for _, _, delay in runs]
 
+    # The lag is taken from SHAPE_CODE alone, the only code with a long hold. It is the middle band,
+    # in which most references lock.
+    fast, slow, share = shape
     params = LoopParams(corner=corner["corner"], vc=vc_points, freq=freq, trim_codes=codes, i_sink=sink,
                         i_source=source, r1=r1, c1=c1, c2=c2, overlap=width, div_delay=max(delays),
                         vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"],
+                        tune_tau=slow, tune_tau_fast=fast, tune_fast_share=share,
                         note=f"Fitted by benches/loop_model.py from schematic runs at corner {corner['corner']}.")
     params.validate()
     return params, {"div_delays": delays, "tuning_shape": shape}
