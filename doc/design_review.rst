@@ -25,7 +25,7 @@ that part.
      - Both reference edges are counted, and one more window on the neighbour code keeps the
        nearer code (target within 1.1 % of the centre). No retry, 17.0 µs.
      - lock_time row over nine references, logic_sim band-boundary case
-     - pending (logic, model)
+     - built in the logic (search at vpre_mid, then both window ends, LR-14); lock_time row, see the README
    * - DR-2
      - The bandwidth after trim spreads about ±28 %. The 5-bit pump rounds coarsely, the count
        measures period, and an NMOS-only V to I is dead below 0.5 V.
@@ -33,7 +33,7 @@ that part.
      - Complementary degenerated V to I, 6-bit pump with a 6.25 µA step, K = 160 on both edges,
        period scaled to frequency.
      - vco_bands prints the worst local gain over the secant; bandwidth and phase margin rows
-     - first cut built (V to I, 6-bit pump); rows pending (model)
+     - built; bandwidth rows from loop_model, see the README
    * - DR-3
      - The kit flip-flop's reset gives 0.26 to 0.55 ns of UP and DN overlap, so 60 ps allows only
        about 11 % pump mismatch. The reference buffer sat in one path only.
@@ -48,7 +48,7 @@ that part.
      - major
      - Calibration registers gated after lock; 35.0 mW analog and 1.0 mW logic.
      - power row on transistors, logic_power row from the flow
-     - power built; logic pending
+     - power met; the calibration blocks' clock gates close in lock (logic_sim checks it); logic_power pending (flow)
    * - DR-5
      - Each locked cycle leaves 2 to 12 mV of ripple on C2, so a bound of 2 mV on vc fails a
        healthy lock.
@@ -64,7 +64,7 @@ that part.
      - major
      - C2 from 0.8 to 0.6 pF.
      - phase_margin and reference_spur rows
-     - filter built; phase margin pending (model)
+     - the filter was rescaled for LR-1; phase_margin from loop_model with the tuning input's lag, see the README
    * - DR-7
      - With the primary core off, the passive primary damps the coupled modes, so a secondary with a
        loop gain of 1.3 still decays. A lost reference drives vc to about 1.05 V, outside the swept
@@ -78,7 +78,7 @@ that part.
      - major
      - Each register crosses as one word under a toggle handshake.
      - logic_sim case with register writes during calibration and lock
-     - pending (logic)
+     - covered: logic_sim register_writes case passes
    * - DR-9
      - The output ÷2's clock pair changes the tank's load with the mode, a 50 MHz step that loses
        lock. Gating a CML tail makes runt pulses.
@@ -86,7 +86,7 @@ that part.
      - cmlbuf, always on, is the only output load on the tank. outbuf's tail stays on. outmux has a
        parked state and retimed enables.
      - output_runts row, logic_sim mode-change case
-     - output path built; logic case pending
+     - covered: logic_sim mode_changes case passes with lock held; output_runts see LR-9
    * - DR-10
      - loop_tran repeated the whole band sweep before the loop run, over 30 minutes a corner.
      - minor
@@ -210,14 +210,14 @@ change, all on the schematics.
      - Both benches run the least and greatest code that trim can choose (10 and 31), ref_spur at
        the lock points of both ends of the range.
      - static_phase_error, reference_spur
-     - fixed in the benches; LR7_STATE
+     - fixed in the benches; static_phase_error and reference_spur, see the README
    * - LR-8
      - secondary damped the coupled modes through a 25 Ω hold and ran codes 0 and 7 only.
      - major
      - Only the DC level is held (vdd through 5 kΩ a side, the core's real off state), every bank
        code, coupled and alone printed apart.
      - secondary_stable
-     - LR8_STATE
+     - the repaired bench shows the secondary_stable row missed (0.81 at tt, 3.09 at fast); attempt 1 of a design fix recorded, the row is open
    * - LR-9
      - At slow cmlbuf has almost no gain, the first output ÷2 does not lock, and the retiming
        latches pass an enable while transparent.
@@ -247,7 +247,7 @@ change, all on the schematics.
      - minor
      - loop_tran runs its independent decks side by side and starts each oscillator point once.
      - CI wall and CPU time in the README
-     - LR12_STATE
+     - not met: loop_tran takes about an hour of CPU a corner and loop_model about 40 minutes, so CI's summed CPU is well over three hours (ci_cpu in the open items)
    * - LR-13
      - The schematics have no wires, and some comments are untrue.
      - major
@@ -261,4 +261,4 @@ change, all on the schematics.
      - The search counts code c at vpre_hi and c+1 at vpre_lo after the SAR and keeps the code with
        more margin.
      - logic_sim band-edge and boundary cases; lock_time row at nine references
-     - LR14_STATE
+     - logic_sim passes its band-edge and boundary cases; lock_time row, see the README

@@ -17,73 +17,64 @@ and 3). A 3-bit cap_cmim bank centres the band over corners.
  bias ──► every analog block (currents, vc presets)      (div_cml2 ×2, outmux with park, outbuf)
 ```
 
-This is the first cut: every analog block is transistors on the kit, sized by hand calculation
-and one bench. The calibration logic, the loop model, the vco_core layout and the other parts
-listed in `signoff/pending` come next.
+Every analog block is transistors on the kit. Synthesisable SystemVerilog logic (rtl/) starts the
+PLL, searches the bank, trims the pump current from the measured oscillator gain, closes the loop
+and watches for loss of lock. A sampled loop model (model/) is fitted at each corner from the block
+benches and closed around that logic. The vco_core layout, the logic's flow, the datasheet and the
+other parts listed in `signoff/pending` come next.
+
+The loop is designed from the measured oscillator gain (160 to 340 MHz/V in magnitude over codes,
+vc and corners), not from the plan's 510 MHz/V. The filter is R1 = 30 kΩ, C1 = 5.2 pF and 50 fF of
+C2 drawn (0.25 to 0.28 pF with the load on vc), and trim holds the pump code times the secant gain
+at the value in the TRIM register, which puts the crossover near 4 MHz with pump codes 10 to 31
+(6.2 µA a code at typical).
 
 ## Results
 
-All figures below come from one `signoff run signoff/enklo.toml` of commit 3709374 on a clean
-clone (the run that `.ci/run` makes), on the schematics with the kit's junction areas and estimated
-wire loads. No block is drawn yet, so nothing is extracted. The loop model does not exist yet, so no
-figure comes from a model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fast is ff,
+All figures below come from one run of `.ci/run` (`signoff run signoff/enklo.toml`) of commit
+ddf2d45 on a clean clone, with an empty HOME and a read-only copy of the lock beside it. Every
+analog figure comes from the schematics with the kit's junction areas and estimated wire loads
+(no block is drawn yet, so nothing is extracted). The loop rows come from the model fitted at each
+corner to that run's own block simulations, and the jitter and phase noise are estimates from block
+noise through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fast is ff,
 1.26 V, −40 °C with best-case passives.
 
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| band_low_end (MHz) | at most 6144 | 5867 | 5788 | 5867 | vco_bands |
-| band_high_end (MHz) | at least 6400 | 6747 | 6747 | 6696 | vco_bands |
-| band_overlap (% of step) | at least 20 | 27.4 | 27.4 | 70.6 | vco_bands |
-| secondary_stable (envelope ratio) | at most 0.5 | 0.096 | 0.107 | 0.371 | secondary |
-| static_phase_error_corners (ps) | at most 60 | 4.3 | 8.5 | 3.0 | phase_offset |
-| static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.4 to 15.4 | | | phase_offset |
-| reference_spur (dBc) | at most −40 | | −64.6 | | ref_spur |
-| lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two runs below |
-| power (mW) | at most 35.0 | 24.3 | | | loop_tran, ten transistor cycles |
-| output_swing (mVppd) | at least 400 | 584 | 386 | 716 | out_modes, unmet at slow |
-| output_duty (%) | at most 5 | 3.9 | 50 | 2.7 | out_modes, unmet at slow |
-| output_runts | 0 | 2 | 70 | 4 | out_modes, unmet |
+RESULTS_TABLE
 
-The bandwidth, phase margin, lock time, jitter and model agreement rows of the loop model, and every
-row of the logic, are not built yet and stand in `signoff/pending`, with the output rows. Note that
-vco_bands measures each point in a short window after start-up, while the bias of the tank is still
-settling, so its frequencies read 0.1 to 0.3 % high and its gains about 8 % low (see the note on
-the oscillator testbenches). loop_tran measures its own gain after 20 ns, when the drift is over.
-The power row is read over the ten transistor cycles, at the lock code and control voltage.
+At typical the model locks at nine references from 192 to 200 MHz with bank codes 4 to 1 and pump
+codes 14 to 18. Its lock points give crossovers of 3.64 to 4.22 MHz and margins of 56.5 to 57.1°
+with the tuning input's lag, which costs about 7° (63.4° with the tuning taken as static). The
+lag is a pole near 5 ns at the oscillator's V to I and the secondary's transconductor gates. The
+logic bench runs 17 cases around typical test figures and passes each, with lock in 15.0 to 15.9
+µs. References that no band reaches (180 and 218 MHz) end in cal_fail without lock. References
+outside 192 to 200 MHz that some band still reaches (185 and 210 MHz on the typical case) lock for
+real, because the logic has no time base of its own to reject them.
 
-More figures of the same run, for the record:
+MORE_FIGURES
 
-| figure | tt | slow | fast | run |
-|---|---|---|---|---|
-| oscillator gain mid-band (MHz/V) | −281 | −319 | −319 | vco_bands |
-| gain range over codes and vc (MHz/V) | 161 to 356 | 148 to 401 | 204 to 388 | vco_bands |
-| local gain over the window's secant | 0.77 to 1.15 | 0.64 to 1.17 | 0.79 to 1.14 | vco_bands |
-| oscillator core and tuning current (mA) | 5.15 | 4.24 | 6.06 | vco_bands |
-| UP and DN overlap (ps) | 359 | 509 | 257 | phase_offset |
-| lock code and pump trim code | 3, 31 | 3, 31 | 3, 31 | loop_tran |
-| oscillator gain at the lock point (MHz/V) | −301 | −323 | −346 | loop_tran |
-| pump sink and source current at the trim code (µA) | 193.0, 193.1 | 158.6, 158.7 | 232.8, 232.9 | loop_tran |
-| first phase error, settling time to 2 % (µs) | 153 ps, 0.42 | 156 ps, 0.47 | 147 ps, 0.33 | loop_tran settling run |
-| locked offset, spread, vc drift over 30 cycles | −0.32 ps, 0.08 ps, 0.16 mV | 1.73 ps, 0.21 ps, 0.13 mV | 1.26 ps, 0.06 ps, 0.10 mV | loop_tran settling run |
-| tank cycles per feedback period | 32 to 32 | 32 to 32 | 32 to 32 | loop_tran transistor run |
-| phase error over the ten cycles (ps) | 50.0 to 34.0 | 50.0 to 36.8 | 50.0 to 12.0 | loop_tran transistor run |
+The closed loop is judged in the specification's two-run form at every corner, since a whole
+transistor run from the presets to the lock criterion would take over an hour a corner. The
+settling run has every block but the oscillator and divider as transistors, with those two fitted
+at the corner from transistor runs across the window and around the lock point and the divider's
+measured delay. It starts from the preset that calibration releases, through the filter's own
+switch, and must acquire frequency and phase and meet the lock criterion. The transistor runs
+have every block as transistors for ten reference cycles from the lock point, once with the
+feedback edge 50 ps late and once 50 ps early, and must show ten counts of 32 tank cycles and a
+charge into the filter within ±30 % of Icp·e in each judged cycle. The notes on the closed loop's
+run time, its start and the fitted oscillator have the details.
 
-The closed loop is judged in two runs at every corner, because a whole transistor run from the
-phase error to the lock criterion would take about 77 minutes at the typical corner on one thread
-(loop_tran's own estimate from the speed of its transistor run, 61 at slow and 92 at fast), against
-20 minutes planned. The settling run has every block but the oscillator and the divider as transistors, with those two
-fitted at the corner from loop_tran's own oscillator runs. It starts with a phase error of about
-150 ps at the PFD pins and must meet the lock criterion. The transistor run has every block as
-transistors for ten reference cycles from the lock code and control voltage, with the feedback edge
-50 ps late, and must show 32 tank cycles in every feedback period and a pump correction of the
-right sign in every cycle. The note on the closed loop's run time has the details.
-
-The whole `.ci/run` took 44 minutes on 8 cores, and loop_tran 29 to 36 minutes of CPU a corner
-(tt 1739 s, slow 1432 s, fast 2165 s), of which the ten transistor cycles took 630, 457 and 877 s.
+CI_TIMES
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
 ![Lock from a phase error at the typical corner](doc/lock_tt.png)
+
+![Phase noise by source at the typical corner, an estimate](doc/phase_noise_tt.png)
+
+The tuning and lock plots are still those of the first cut (commit 3709374). The phase noise plot
+is drawn by doc/plot_noise.py from the noise table of loop_model at typical in the run above, at
+200 MHz. It is an estimate: block noise from `.noise` and the impulse sensitivity function of the
+schematic, carried through the fitted model.
 
 ## Ports that differ from the plan
 
@@ -95,6 +86,8 @@ The whole `.ci/run` took 44 minutes on 8 cores, and loop_tran 29 to 36 minutes o
 - The PLL's top level (spice/pll.spice) has loop_en for the PFD, while the pump's enable follows the
   PLL enable. The pump's replica loop needs tens of nanoseconds to start, and the PFD closes the
   loop only once it has.
+- The logic's top (rtl/enklo_logic.sv) has two status outputs besides the analog controls, lock and
+  cal_fail, which are also read in STATUS.
 
 ## Set-up and commands
 
@@ -103,20 +96,27 @@ packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `sig
 with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in `signoff/pending`.
 
-On a fresh machine, this netlists the cells and runs the whole loop at the typical corner:
+On a fresh machine, this netlists the cells and runs the closed loop at the typical corner (about 40
+minutes; the Makefile says what runs and where its log is):
 
 ```
 python3 -m pip install -r requirements.txt && make loop
 ```
 
-This netlists the cells and passes the unit tests:
+This netlists the cells, lints the logic in Verilator and Icarus, and passes the unit tests of the
+measurements, the model, the noise transfer and the logic bench's own checks:
 
 ```
 python3 -m pip install -r requirements.txt && make test
 ```
 
 `.ci/run` does both set-ups, runs `make test`, prints the open items and runs
-`signoff run signoff/enklo.toml` on every corner.
+`signoff run signoff/enklo.toml` on every corner. It needs Icarus Verilog and Verilator on the PATH
+besides the tools above.
+
+`python3 -m model.bench` prints the model's wall time for 4000 reference cycles (0.35 to 0.5 s on
+a loaded machine here). `python3 doc/plot_noise.py RUN/noise_table.csv doc/phase_noise_tt.png`
+draws the phase noise by source from a loop_model run folder.
 
 ## Layout of the repository
 
@@ -124,7 +124,9 @@ python3 -m pip install -r requirements.txt && make test
 |---|---|
 | xschem/ | leaf cells and their symbols, sizes explained beside the devices |
 | spice/ | levels above the leaves, the transformer model, behavioural views for development |
-| benches/ | bench scripts that print figures, the measurement module, development decks |
-| tests/ | unit tests of the measurements, their inputs in tests/cases/ |
+| benches/ | bench scripts that print figures, the block measurements and the noise runs, development decks |
+| rtl/ | calibration logic: sequencer, band search, trim, lock detect, registers |
+| model/ | sampled loop model: parameters and their checks, closed loop, open-loop gain, noise transfer |
+| tests/ | unit tests, the cocotb bench of the logic (tests/logic/), test cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked rows, the configuration and the open items |
 | doc/ | design review, design notes and failure notes, plots and their generator |
