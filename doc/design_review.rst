@@ -165,7 +165,7 @@ change, all on the schematics.
        code limits in the logic follow.
      - loop_model bandwidth and phase margin rows; pump development bench at codes 10 to 31 at
        every corner, fed by the bias cell
-     - LR1_STATE
+     - fixed in the filter: the pump bench gives 1.2 to 1.5 % linearity, 0.3 % sink to source and the dump within 8 mV at codes 10 to 31 at every corner; loop_model picks codes 14 to 18 at typical for crossovers of 3.6 to 4.2 MHz; the rows at the other corners are in the README
    * - LR-2
      - The V to I's NMOS half has 0.10 V across it at vc_max at slow, so the local gain runs 0.64
        to 1.17 of the secant.
@@ -188,14 +188,14 @@ change, all on the schematics.
      - The settling run starts at the preset that calibration releases, through the filter's own
        switch, and acquires frequency and phase.
      - lock_tt, lock_corners, lock_settling_run
-     - LR4_STATE
+     - built; lock rows in the README
    * - LR-5
      - The behavioural oscillator is a secant to one window end, and the divider has no delay.
      - major
      - f(vc) fitted at the chosen code from settled transistor runs across the window and around
        the lock point, with the divider's measured delay.
      - model_agreement
-     - LR5_STATE
+     - built; model_agreement in the README
    * - LR-6
      - The ten transistor cycles start late only, any fall of C1 counts, and nine counts of 32
        pass.
@@ -203,7 +203,7 @@ change, all on the schematics.
      - Late and early runs, each cycle's charge into C1 and C2 within ±30 % of Icp·e, ten counts
        of 32.
      - lock_transistor_count, lock_transistor_correction
-     - LR6_STATE
+     - built; lock_transistor_count and lock_transistor_correction in the README
    * - LR-7
      - phase_offset and ref_spur run pump code 21 while the loop runs another.
      - major
