@@ -39,7 +39,31 @@ corner to that run's own block simulations, and the jitter and phase noise are e
 noise through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fast is ff,
 1.26 V, −40 °C with best-case passives.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | run, source |
+|---|---|---|---|---|---|
+| band_low_end (MHz) | at most 6144 | 5853.9 | 5773.3 | 5849.6 | vco_bands, schematic |
+| band_high_end (MHz) | at least 6400 | 6633.2 | 6627.9 | 6578.8 | vco_bands, schematic |
+| band_overlap (% of step) | at least 20 | 25.4 | 31.5 | 61.8 | vco_bands, schematic |
+| secondary_stable (envelope ratio) | at most 0.5 | 0.81 | 0.045 | 3.09 | secondary, schematic, unmet |
+| bandwidth_low (MHz) | at least 3 | 3.64 | not measured | 3.94 | loop_model, model |
+| bandwidth_high (MHz) | at most 5 | 4.22 | not measured | 4.58 | loop_model, model |
+| phase_margin (°) | at least 55 | 56.5 | not measured | 56.4 | loop_model, model |
+| lock_time (µs) | at most 20 | 16.1 | not measured | 16.2 | loop_model, logic RTL around the model |
+| jitter (ps rms) | at most 1.5 | 0.48 | not measured | 0.38 | loop_model, estimate |
+| phase_noise, stretch (dBc/Hz) | at most −110 | −102.0 | | | loop_model, estimate, unmet |
+| reference_spur (dBc) | at most −40 | | −51.0 | | ref_spur, schematic |
+| static_phase_error_corners (ps) | at most 60 | 5.33 | 9.07 | 4.80 | phase_offset, schematic |
+| static_phase_error, 20 mismatch samples (ps) | at most 60 | up to 21.5 | | | phase_offset, schematic |
+LOOP_TRAN_ROWS
+| output_swing (mVppd) | at least 400 | 718 | 429 | 813 | out_modes, schematic |
+| output_duty (%) | at most 5 | 2.36 | 50 | 1.23 | out_modes, schematic, unmet at slow |
+| output_runts | 0 | 4 | 79 | 0 | out_modes, schematic, unmet at tt and slow |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
+| logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
+
+At slow the fit of loop_model is refused, because the tuning input's step response fits two time
+constants with a negative share on the faster one, which the model's parameters do not accept yet.
+So no loop row is measured at slow, and those rows stay open. The logic flow's rows are not built.
 
 At typical the model locks at nine references from 192 to 200 MHz with bank codes 4 to 1 and pump
 codes 14 to 18. Its lock points give crossovers of 3.64 to 4.22 MHz and margins of 56.5 to 57.1°
@@ -50,7 +74,22 @@ logic bench runs 17 cases around typical test figures and passes each, with lock
 outside 192 to 200 MHz that some band still reaches (185 and 210 MHz on the typical case) lock for
 real, because the logic has no time base of its own to reject them.
 
-MORE_FIGURES
+More figures of the same run, for the record:
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| oscillator gain mid-band (MHz/V) | −237.5 | −266.5 | −262.9 | vco_bands |
+| gain over codes and the window's secant (MHz/V) | 165 to 289 | 180 to 335 | 190 to 320 | vco_bands |
+| local gain over the window's secant | 0.85 to 1.08 | 0.85 to 1.09 | 0.84 to 1.09 | vco_bands |
+| gain A at the window ends | 1.70 to 1.83 | 1.77 to 1.99 | 1.67 to 1.76 | vco_bands |
+| oscillator core and tuning current (mA) | 5.27 | 4.29 | 6.29 | vco_bands |
+| least tank swing (mVppd) | 884 | 538 | 1044 | vco_bands |
+| UP and DN overlap (ps) | 360 | 512 | 258 | phase_offset |
+| pump current at codes 10 and 31 (µA) | 65.6, 198.2 | 54.5, 165.3 | 79.4, 237.0 | phase_offset |
+| filter R1, C1, C2 with the vc load, fitted | 30.2 kΩ, 5.23 pF, 0.275 pF | | 26.9 kΩ, 4.71 pF, 0.258 pF | loop_model |
+| feedback divider delay (ps) | 658 | | 489 | loop_model |
+| bank and pump codes at 192 to 200 MHz | 4 to 1, 14 to 18 | | 4 to 1, 13 to 14 | loop_model |
+LOOP_TRAN_MORE
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
 transistor run from the presets to the lock criterion would take over an hour a corner. The
