@@ -54,7 +54,12 @@ noise through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, a
 | reference_spur (dBc) | at most −40 | | −51.0 | | ref_spur, schematic |
 | static_phase_error_corners (ps) | at most 60 | 5.33 | 9.07 | 4.80 | phase_offset, schematic |
 | static_phase_error, 20 mismatch samples (ps) | at most 60 | up to 21.5 | | | phase_offset, schematic |
-LOOP_TRAN_ROWS
+| lock_tt, lock_corners | locked | 1 | 0 | 0 | loop_tran, two-run form, unmet at slow and fast |
+| lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, fitted oscillator and divider |
+| lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs |
+| lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 0 | 0 | loop_tran transistor runs, unmet at slow and fast |
+| model_agreement (%) | at most 20 | 5.8 | 11.4 | 1.2 | loop_tran settling run against the model |
+| power (mW) | at most 35.0 | 27.2 | | | loop_tran transistor runs, /1 mode |
 | output_swing (mVppd) | at least 400 | 718 | 429 | 813 | out_modes, schematic |
 | output_duty (%) | at most 5 | 2.36 | 50 | 1.23 | out_modes, schematic, unmet at slow |
 | output_runts | 0 | 4 | 79 | 0 | out_modes, schematic, unmet at tt and slow |
@@ -89,10 +94,19 @@ More figures of the same run, for the record:
 | filter R1, C1, C2 with the vc load, fitted | 30.2 kΩ, 5.23 pF, 0.275 pF | | 26.9 kΩ, 4.71 pF, 0.258 pF | loop_model |
 | feedback divider delay (ps) | 658 | | 489 | loop_model |
 | bank and pump codes at 192 to 200 MHz | 4 to 1, 14 to 18 | | 4 to 1, 13 to 14 | loop_model |
-LOOP_TRAN_MORE
+| code, pump code, vc at lock (V) | 3, 17, 0.464 | 2, 16, 0.693 | 2, 13, 0.664 | loop_tran |
+| pump sink and source at that code (µA) | 104.1, 104.2 | 83.1, 83.2 | 99.2, 99.3 | loop_tran |
+| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.422, 0.446 | 187 ps, 0.597, 0.529 | 181 ps, 0.379, 0.384 | loop_tran settling run |
+| locked offset of the settling run (ps) | 3.9 | 11.5 | 15.0 | loop_tran settling run |
+| charge into the filter over Icp·e, late and early runs | 0.76 to 0.94, 0.86 to 1.10 | 0.62 to 0.82, 0.93 to 1.38 | 0.42 to 0.68, 0.92 to 1.43 | loop_tran transistor runs |
+
+At slow and fast the late run's cycles put markedly less charge into the filter than Icp·e. The
+counts are right and the errors fall, so the loop corrects in the right direction, but the charge
+check fails there and the lock rows at those corners stay open. We have not yet found whether the
+pump's switch charge on the smaller C2 or the way the check reads C1 and C2 is the cause.
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
-transistor run from the presets to the lock criterion would take over an hour a corner. The
+transistor run from the presets to the lock criterion would take well over 30 minutes a corner. The
 settling run has every block but the oscillator and divider as transistors, with those two fitted
 at the corner from transistor runs across the window and around the lock point and the divider's
 measured delay. It starts from the preset that calibration releases, through the filter's own
@@ -102,7 +116,9 @@ feedback edge 50 ps late and once 50 ps early, and must show ten counts of 32 ta
 charge into the filter within ±30 % of Icp·e in each judged cycle. The notes on the closed loop's
 run time, its start and the fitted oscillator have the details.
 
-CI_TIMES
+The whole `.ci/run` took 4776 s (80 minutes) on 8 cores, over the aim of 30. loop_tran took 4118,
+3292 and 4863 s of CPU at tt, slow and fast, and loop_model 2686 s at tt and 3358 s at fast, so
+the summed CPU is well over three hours (LR-12, listed as open).
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
