@@ -302,17 +302,23 @@ def runt_count(t, vp, vn, min_width):
 
 # CLOSED-LOOP CHECKS
 
+def _finite_pair(a, b, what, least):
+    """Two equal 1-D float arrays of at least `least` finite samples, or a MeasureError."""
+    try:
+        a = np.asarray(a, dtype=float)
+        b = np.asarray(b, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"non-numeric {what}") from None
+    if a.ndim != 1 or a.shape != b.shape or a.size < least:
+        raise MeasureError(f"{what} must be equal lists of {least} or more")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise MeasureError(f"NaN or infinity in the {what}")
+    return a, b
+
+
 def filter_charges(vz, vc, c1, c2):
     """Net charge into the filter between successive idle samples of C1's node and vc."""
-    try:
-        vz = np.asarray(vz, dtype=float)
-        vc = np.asarray(vc, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError("non-numeric filter samples") from None
-    if vz.ndim != 1 or vz.shape != vc.shape or vz.size < 2:
-        raise MeasureError("C1 and vc samples must be equal lists of two or more")
-    if not (np.all(np.isfinite(vz)) and np.all(np.isfinite(vc))):
-        raise MeasureError("NaN or infinity in the filter samples")
+    vz, vc = _finite_pair(vz, vc, "C1 and vc samples", 2)
     if not (c1 > 0 and c2 > 0):
         raise MeasureError("C1 and C2 must be positive")
     return c1 * np.diff(vz) + c2 * np.diff(vc)
@@ -324,15 +330,7 @@ def charge_ratios(error, charge, i_sink, i_source, floor):
     A late fb (error > 0) turns UP on, which sinks i_sink from vc, so the ideal charge is
     -i_sink * error; an early one sources i_source. Cycles with |error| <= floor come back as NaN.
     """
-    try:
-        error = np.asarray(error, dtype=float)
-        charge = np.asarray(charge, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError("non-numeric phase errors or charges") from None
-    if error.ndim != 1 or error.shape != charge.shape or error.size < 1:
-        raise MeasureError("phase errors and charges must be equal, non-empty lists")
-    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(charge))):
-        raise MeasureError("NaN or infinity in the phase errors or charges")
+    error, charge = _finite_pair(error, charge, "phase errors and charges", 1)
     if not (i_sink > 0 and i_source > 0):
         raise MeasureError("pump currents must be positive")
     if floor < 0:

@@ -568,19 +568,10 @@ def test_open_loop_uses_the_local_gain(typical, vc):
 
 
 def test_open_loop_gain_against_the_alias_sum(typical):
-    fref = 200e6
-    vc = 0.575
-    current = np.mean(typical.icp(31))
-    gain = abs(typical.kvco(3, vc))
-    total = typical.c1 + typical.c2
-    tau_z = typical.r1 * typical.c1
-    tau_p = tau_z * typical.c2 / total
-    k = np.arange(-200000, 200001)
+    # A single part with no time constant is the static tuning
     for f in (2e5, 3e6, 40e6):
-        s = 2j * np.pi * (f + k * fref)
-        terms = (current * gain * (1 + s * tau_z) * np.exp(-s * typical.div_delay)
-                 / (typical.n * total * s ** 2 * (1 + s * tau_p)))
-        assert open_loop_gain(typical, 3, vc, 31, fref, [f])[0] == pytest.approx(terms.sum(), rel=1e-6)
+        expected = lagged_alias_sum(typical, 0.575, 200e6, f, [(1.0, 0.0)])
+        assert open_loop_gain(typical, 3, 0.575, 31, 200e6, [f])[0] == pytest.approx(expected, rel=1e-6)
 
 
 def lagged_alias_sum(p, vc, fref, f, parts):
