@@ -165,7 +165,7 @@ change, all on the schematics.
        code limits in the logic follow.
      - loop_model bandwidth and phase margin rows; pump development bench at codes 10 to 31 at
        every corner, fed by the bias cell
-     - fixed in the filter: the pump bench gives 1.2 to 1.5 % linearity, 0.3 % sink to source and the dump within 8 mV at codes 10 to 31 at every corner; loop_model picks codes 14 to 18 at typical for crossovers of 3.6 to 4.2 MHz; the rows at the other corners are in the README
+     - fixed in the filter: the pump development bench (benches/dev/corners.sh cp, schematic, runs named in the pump note) gives 1.2 to 1.5 % linearity, 0.3 % sink to source and the dump within 8 mV at codes 10 to 31 at every corner; loop_model in the clean-clone run of ddf2d45 (model) picks codes 14 to 18 at typical for crossovers of 3.6 to 4.2 MHz; the rows at the other corners are in the README
    * - LR-2
      - The V to I's NMOS half has 0.10 V across it at vc_max at slow, so the local gain runs 0.64
        to 1.17 of the secant.
