@@ -23,8 +23,8 @@ late run's charge into the filter (C1·ΔvC1 + C2·Δvc, sampled with the pump i
 of Icp·e at slow and 0.42 to 0.68 at fast, against ±30 %. At tt it is 0.76 to 0.94. The early runs
 reach 1.38 and 1.43.
 
-- Cause: not found yet. Two candidates are the output switches' charge on the smaller C2, which
-  already gives the 13 ps closed-loop offset of the note on the filter ripple, and the C2 that the
-  check takes from the filter fit.
-- Fix, not yet made: run one late cycle at slow with the pump's output current probed, and compare
-  the integrated current with the charge that the check reads.
+- Cause: a charge of +0.62 fC (slow) and +1.01 fC (fast) in every cycle that does not scale with
+  e, the pump's ripple charge on the smaller C2. The pump's gain is 0.93 and 0.88 of Icp, and the
+  charge is 7.5 and 10.2 ps of Icp. The note on the charge check at slow and fast gives the fit.
+- Fix, not yet made: smaller output switches or dummy switches in the pump, which is a cp change.
+  loop_tran is unchanged.
