@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist lint test signoff loop clean
+.PHONY: all netlist lint test signoff loop crossing clean
 
 all: netlist
 
@@ -43,6 +43,20 @@ loop: netlist
 	@echo "run beside two ten-cycle transistor runs, up to 3 ngspice processes, 30 to 45 minutes"
 	@echo "progress: tail -f $(LOOP_LOG)"
 	signoff sim signoff/enklo.toml loop_tran --corner tt
+
+# CROSSING CORNERS
+# One bench at one corner at a time, since vco_bands and out_modes run two ngspice processes each
+CROSSING_BENCHES := phase_offset vco_bands out_modes
+CROSSING_CORNERS := slow_cold fast_hot slow_fast_passives fast_slow_passives
+
+crossing: netlist
+	@mkdir -p build/crossing
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "signoff sim signoff/crossing.toml $$bench --corner $$corner --samples 0"; \
+	  signoff sim signoff/crossing.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossing/$$bench.$$corner.log 2>&1 || status=1; \
+	  cat build/crossing/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
