@@ -1,0 +1,79 @@
+# Crossing corners
+
+The sign-off runs the PLL at tt, slow (ss, 1.14 V, 125 °C, worst-case passives) and fast (ff,
+1.26 V, −40 °C, best-case passives). The supply and temperature ranges also allow corners that
+cross these, so we run each block group's shortest bench once, outside CI, at four more corners.
+They are held by `signoff/crossing.toml`, a configuration of kind models with the same cells,
+[spice] entries and benches as `signoff/enklo.toml`, and with the specification's limits on the same
+figures. No limit is eased. The corner params (reference range, control window and spine load) are
+those of the locked corners. The design has no HBT, so the bipolar corner follows the transistors.
+
+| corner | process | vdd (V) | temp (°C) | res, cap | hbt |
+|---|---|---|---|---|---|
+| slow_cold | ss | 1.14 | −40 | wcs | wcs |
+| fast_hot | ff | 1.14 | 125 | bcs | bcs |
+| slow_fast_passives | ss | 1.2 | 27 | bcs | wcs |
+| fast_slow_passives | ff | 1.2 | 27 | wcs | bcs |
+
+## Running
+
+`make crossing` builds the netlists and runs
+`signoff sim signoff/crossing.toml BENCH --corner CORNER --samples 0` for phase_offset, vco_bands
+and out_modes at the four corners, one run at a time, because vco_bands and out_modes start two
+ngspice processes each. Every log is kept in `build/crossing/`, and the target fails if any run
+fails. `CROSSING_BENCHES` and `CROSSING_CORNERS` select part of the set. loop_model and loop_tran
+are never run here, since they take an hour or more a corner.
+
+phase_offset runs with nominal devices (`--samples 0`), the sign-off's static_phase_error_corners
+case. The crossing row is named static_phase_error.
+
+## Results
+
+All figures come from the schematics with the kit's junction areas and estimated wire loads, at
+commit d479c0d (design files as at a38bf38), by the commands above. phase_offset at slow_cold ran
+at a38bf38 with `signoff/crossing.toml` as committed in cf4dd34, just before that commit.
+
+| bench | corner | row (figure) | limit | value | met |
+|---|---|---|---|---|---|
+| phase_offset | slow_cold | static_phase_error (error_ps) | at most 60 ps | 10.81 | yes |
+| phase_offset | fast_hot | static_phase_error (error_ps) | at most 60 ps | 18.21 | yes |
+| phase_offset | slow_fast_passives | static_phase_error (error_ps) | at most 60 ps | 6.35 | yes |
+| phase_offset | fast_slow_passives | static_phase_error (error_ps) | at most 60 ps | 3.37 | yes |
+| vco_bands | slow_cold | band_low_end (f_low_mhz) | at most 6144 MHz | not measured | no |
+| vco_bands | slow_cold | band_high_end (f_high_mhz) | at least 6400 MHz | not measured | no |
+| vco_bands | slow_cold | band_overlap (overlap_min_pct) | at least 20 % of step | not measured | no |
+| vco_bands | fast_hot | band_low_end (f_low_mhz) | at most 6144 MHz | 5825.3 | yes |
+| vco_bands | fast_hot | band_high_end (f_high_mhz) | at least 6400 MHz | 6520.6 | yes |
+| vco_bands | fast_hot | band_overlap (overlap_min_pct) | at least 20 % of step | 37.6 | yes |
+| vco_bands | slow_fast_passives | band_low_end (f_low_mhz) | at most 6144 MHz | 5924.1 | yes |
+| vco_bands | slow_fast_passives | band_high_end (f_high_mhz) | at least 6400 MHz | 6667.7 | yes |
+| vco_bands | slow_fast_passives | band_overlap (overlap_min_pct) | at least 20 % of step | 68.8 | yes |
+| vco_bands | fast_slow_passives | band_low_end (f_low_mhz) | at most 6144 MHz | 5721.7 | yes |
+| vco_bands | fast_slow_passives | band_high_end (f_high_mhz) | at least 6400 MHz | 6545.6 | yes |
+| vco_bands | fast_slow_passives | band_overlap (overlap_min_pct) | at least 20 % of step | 26.7 | yes |
+
+At slow_cold vco_bands stops at its first step, the operating point used for nodesets, with a
+singular matrix in the fourth feedback divide-by-2. The note on the vco_bands operating point at
+slow and cold has the run and the fix still to be made.
+
+Other figures printed by the same runs, for the record:
+
+| figure | slow_cold | fast_hot | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|
+| phase_offset UP and DN overlap (ps) | 488 | 332.5 | 435.2 | 295 |
+| pump current at codes 10 and 31 (µA) | 42.7, 129.6 | 69.8, 209.9 | 68.8, 205.9 | 63.1, 189.3 |
+| oscillator gain mid-band (MHz/V) | | −219.3 | −297.3 | −246.2 |
+| gain over codes and the window's secant (MHz/V) | | 147 to 281.4 | 185.5 to 357.8 | 171 to 305.9 |
+| least tank swing (mVppd) | | 812 | 658 | 886 |
+| oscillator core and tuning current (mA) | | 6.124 | 5.261 | 5.035 |
+
+Note that the pump current at slow_cold is 22 % below that of the slow corner (54.5 µA at code 10)
+and 35 % below typical (65.6 µA),
+which the loop's trim must absorb. loop_model was not run at these corners, so the bandwidth there
+is not known.
+
+## Not run
+
+- out_modes at all four corners (see below for the one that was started).
+- loop_model, loop_tran, secondary and ref_spur at every crossing corner.
+- phase_offset under mismatch (20 samples) at any crossing corner.
