@@ -51,10 +51,15 @@ at a38bf38 with `signoff/crossing.toml` as committed in cf4dd34, just before tha
 | vco_bands | fast_slow_passives | band_low_end (f_low_mhz) | at most 6144 MHz | 5721.7 | yes |
 | vco_bands | fast_slow_passives | band_high_end (f_high_mhz) | at least 6400 MHz | 6545.6 | yes |
 | vco_bands | fast_slow_passives | band_overlap (overlap_min_pct) | at least 20 % of step | 26.7 | yes |
+| out_modes | slow_cold | output_swing (swing_min_mvppd) | at least 400 mVppd | 657.7 | yes |
+| out_modes | slow_cold | output_duty (duty_err_max_pct) | at most 5 % | 2.82 | yes |
+| out_modes | slow_cold | output_runts (runt_pulses) | at most 0 | 19 | no |
 
 At slow_cold vco_bands stops at its first step, the operating point used for nodesets, with a
 singular matrix in the fourth feedback divide-by-2. The note on the vco_bands operating point at
-slow and cold has the run and the fix still to be made.
+slow and cold has the run and the fix still to be made. out_modes at slow_cold divides in every
+mode (duty within 2.82 %) but leaves 19 runt pulses on the mode changes, as the note on output
+runts at slow and cold records. Its output path draws 12.22 mA there.
 
 Other figures printed by the same runs, for the record:
 
@@ -74,6 +79,6 @@ is not known.
 
 ## Not run
 
-- out_modes at all four corners (see below for the one that was started).
+- out_modes at fast_hot, slow_fast_passives and fast_slow_passives, for lack of time.
 - loop_model, loop_tran, secondary and ref_spur at every crossing corner.
 - phase_offset under mismatch (20 samples) at any crossing corner.
