@@ -31,7 +31,8 @@ case. The crossing row is named static_phase_error.
 
 All figures come from the schematics with the kit's junction areas and estimated wire loads, at
 commit d479c0d (design files as at a38bf38), by the commands above. phase_offset at slow_cold ran
-at a38bf38 with `signoff/crossing.toml` as committed in cf4dd34, just before that commit.
+at a38bf38 with `signoff/crossing.toml` as committed in cf4dd34, just before that commit, and
+out_modes at slow_cold ran at 479aae7.
 
 | bench | corner | row (figure) | limit | value | met |
 |---|---|---|---|---|---|
