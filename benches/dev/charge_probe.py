@@ -10,9 +10,15 @@ folder.mkdir(parents=True, exist_ok=True)
 spice = pathlib.Path(re.search(r"^\.include (\S*pll\.spice)$", source.read_text(), re.M).group(1))
 
 # pump output through a 0 V source, so its current can be integrated
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        sys.exit(f"charge_probe: expected one '{old}' in the deck, found {text.count(old)}")
+    return text.replace(old, new)
+
+
 pll = spice.read_text().replace(".include ", f".include {spice.parent}/")
-pll = pll.replace("xcp vdd vss up upb dn dnb vc ib_cp", "xcp vdd vss up upb dn dnb vc_cp ib_cp")
-pll = pll.replace("* OSCILLATOR AND DIVIDERS", "vicp vc_cp vc 0\n\n* OSCILLATOR AND DIVIDERS")
+pll = replace_once(pll, "xcp vdd vss up upb dn dnb vc ib_cp", "xcp vdd vss up upb dn dnb vc_cp ib_cp")
+pll = replace_once(pll, "* OSCILLATOR AND DIVIDERS", "vicp vc_cp vc 0\n\n* OSCILLATOR AND DIVIDERS")
 (folder / "pll.spice").write_text(pll)
 
 saved = "v(xpll.ref) v(xpll.fb) v(xpll.up) v(xpll.dn) v(xpll.vc) v(xpll.xlpf.vz) i(v.xpll.vicp)"

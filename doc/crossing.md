@@ -74,8 +74,7 @@ Other figures printed by the same runs, for the record:
 | oscillator core and tuning current (mA) | | 6.124 | 5.261 | 5.035 |
 
 Note that the pump current at slow_cold is 22 % below that of the slow corner (54.5 µA at code 10)
-and 35 % below typical (65.6 µA),
-which the loop's trim must absorb. loop_model was not run at these corners, so the bandwidth there
+and 35 % below typical (65.6 µA), which the loop's trim must absorb. loop_model was not run at these corners, so the bandwidth there
 is not known.
 
 ## Not run

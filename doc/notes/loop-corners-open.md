@@ -24,7 +24,8 @@ of Icp·e at slow and 0.42 to 0.68 at fast, against ±30 %. At tt it is 0.76 to 
 reach 1.38 and 1.43.
 
 - Cause: a charge of +0.62 fC (slow) and +1.01 fC (fast) in every cycle that does not scale with
-  e, the pump's ripple charge on the smaller C2. The pump's gain is 0.93 and 0.88 of Icp, and the
+  e, most likely the pump's ripple charge on the smaller C2 (its split against sink and source
+  mismatch is not measured yet). The pump's gain is 0.93 and 0.88 of Icp, and the
   charge is 7.5 and 10.2 ps of Icp. The note on the charge check at slow and fast gives the fit.
 - Fix, not yet made: smaller output switches or dummy switches in the pump, which is a cp change.
   loop_tran is unchanged.
