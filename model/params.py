@@ -103,7 +103,7 @@ class LoopParams:
     vdd: float = 1.2  # pump compliance, vc is clipped to 0..vdd
     tune_tau: float = 0.0  # slow time constant of the tuning input (s)
     tune_tau_fast: float = 0.0
-    tune_fast_share: float = 0.0  # part of a step carried by tune_tau_fast
+    tune_fast_share: float = 0.0  # part of a step carried by tune_tau_fast, -1 to 1
     note: str = field(default="", compare=False)
 
     def validate(self):
@@ -118,10 +118,21 @@ class LoopParams:
                 raise FitError(f"{name} = {value:g} s must not be negative")
         for name in LAG:
             value = _number(getattr(self, name), name)
-            if value < 0:
-                raise FitError(f"{name} = {value:g} must not be negative")
-        if self.tune_fast_share > 1:
-            raise FitError(f"tune_fast_share = {self.tune_fast_share:g} must not exceed 1")
+            if name != "tune_fast_share" and value < 0:
+                raise FitError(f"{name} = {value:g} s must not be negative")
+        share, fast, slow = self.tune_fast_share, self.tune_tau_fast, self.tune_tau
+        if not -1 <= share <= 1:
+            raise FitError(f"tune_fast_share = {share:g} must lie from -1 to 1")
+        # A negative share is a delayed start: 1 - share exp(-t/fast) - (1 - share) exp(-t/slow).
+        # It rises at every t only when the fast part is the faster one and the slope at t = 0,
+        # share/fast + (1 - share)/slow, is not negative; the fast term then dies first.
+        if share < 0:
+            if not 0 < fast < slow:
+                raise FitError(f"tune_fast_share = {share:g} is negative, so tune_tau_fast = {fast:g} s "
+                               f"must be positive and below tune_tau = {slow:g} s")
+            if share / fast + (1 - share) / slow < 0:
+                raise FitError(f"tune_fast_share = {share:g} with tune_tau_fast = {fast:g} s and tune_tau = "
+                               f"{slow:g} s gives a step response that starts by falling")
         if self.vc_max <= self.vc_min:
             raise FitError(f"vc_max = {self.vc_max:g} V must lie above vc_min = {self.vc_min:g} V")
         if isinstance(self.n, bool) or not isinstance(self.n, numbers.Integral) or self.n < 1:
@@ -206,7 +217,7 @@ class LoopParams:
     def tuning_lag(self):
         """(weight, time constant) of each first-order part of the tuning input's step response."""
         parts = [(self.tune_fast_share, self.tune_tau_fast), (1.0 - self.tune_fast_share, self.tune_tau)]
-        return [(weight, tau) for weight, tau in parts if weight > 0]
+        return [(weight, tau) for weight, tau in parts if weight != 0]
 
     def icp(self, trim):
         return (_linear(self.trim_codes, self.i_sink, trim),

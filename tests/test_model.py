@@ -130,6 +130,18 @@ def test_lag_is_optional_and_survives_a_round_trip(tmp_path, typical):
     assert lagged != typical
 
 
+def test_negative_fast_share_is_a_delayed_start(tmp_path):
+    # the slow fit at the slow corner: the step response starts flat and never overshoots
+    delayed = LoopParams.from_dict(broken(tune_tau=5e-9, tune_tau_fast=1.5e-9, tune_fast_share=-0.38))
+    assert delayed.tuning_lag() == [(-0.38, 1.5e-9), (1.38, 5e-9)]
+    t = np.linspace(0, 60e-9, 2001)
+    step = 1 - sum(weight * np.exp(-t / tau) for weight, tau in delayed.tuning_lag())
+    assert step[0] == pytest.approx(0, abs=1e-12)
+    assert np.all(np.diff(step) >= 0) and step[-1] < 1
+    delayed.save(tmp_path / "p.json")
+    assert LoopParams.load(tmp_path / "p.json") == delayed
+
+
 def test_fitted_arrays_are_accepted_and_saved_as_lists(tmp_path, typical):
     fitted = LoopParams(**{**typical.to_dict(), "vc": np.array(typical.vc), "freq": np.array(typical.freq),
                            "i_sink": np.array(typical.i_sink), "n": np.int64(32)})
@@ -163,6 +175,10 @@ def test_fitted_arrays_are_accepted_and_saved_as_lists(tmp_path, typical):
     (dict(tune_tau_fast=float("nan")), "tune_tau_fast"),
     (dict(tune_fast_share=1.5), "tune_fast_share"),
     (dict(tune_fast_share=-0.1), "tune_fast_share"),
+    (dict(tune_tau=5e-9, tune_tau_fast=1.5e-9, tune_fast_share=-1.2), "from -1 to 1"),
+    (dict(tune_tau=5e-9, tune_tau_fast=1.5e-9, tune_fast_share=1.2), "from -1 to 1"),
+    (dict(tune_tau=5e-9, tune_tau_fast=8e-9, tune_fast_share=-0.38), "below tune_tau"),
+    (dict(tune_tau=5e-9, tune_tau_fast=1e-9, tune_fast_share=-0.8), "starts by falling"),
 ])
 def test_fit_error_names_the_figure(change, words):
     with pytest.raises(FitError, match=words):
@@ -426,14 +442,14 @@ def impulse_phase(p, parts, t, dt=2e-12):
     return np.interp(t, grid, phase)
 
 
-@pytest.mark.parametrize("fast", [2.3e-9, None])
-def test_loop_with_a_lag_follows_the_sampled_linear_loop(typical, fast):
+@pytest.mark.parametrize("fast, share", [(2.3e-9, 0.2), (None, 0.2), (1.5e-9, -0.38)])
+def test_loop_with_a_lag_follows_the_sampled_linear_loop(typical, fast, share):
     """The lagged event model against a linear loop whose impulse response is integrated numerically."""
-    # None places the fast part on the filter's own pole
+    # None places the fast part on the filter's own pole; a negative share is a delayed start
     p = copy.deepcopy(typical)
     if fast is None:
         fast = p.r1 * p.c1 * p.c2 / (p.c1 + p.c2)
-    p.tune_tau, p.tune_tau_fast, p.tune_fast_share = 5e-9, fast, 0.2
+    p.tune_tau, p.tune_tau_fast, p.tune_fast_share = 5e-9, fast, share
     fref, step = 200e6, 20e-12
     period = 1 / fref
     vc = p.vc_for(3, p.n * fref)
@@ -587,7 +603,7 @@ def lagged_alias_sum(p, vc, fref, f, parts):
             / (p.n * total * s ** 2 * (1 + s * tau_p))).sum()
 
 
-@pytest.mark.parametrize("fast, share", [(2.3e-9, 0.03), (0.0, 0.5), (None, 0.4)])
+@pytest.mark.parametrize("fast, share", [(2.3e-9, 0.03), (0.0, 0.5), (None, 0.4), (1.5e-9, -0.38)])
 def test_lagged_gain_against_the_alias_sum(typical, fast, share):
     # None places the fast part on the filter's own pole, the double-pole case
     p = copy.deepcopy(typical)
