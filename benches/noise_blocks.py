@@ -121,6 +121,30 @@ def kick_plan(f_osc):
     return np.array(times), np.array(charges)
 
 
+def kick_phases(data, times):
+    """Phase of the cycle (0 to 1) at which each planned kick landed, and the local period (s)."""
+    crossings, index, falling = crossing_index(data["time"], data["vd"])
+    found = [kick_shift(crossings, index, falling, t_kick) for t_kick in times]
+    return np.array([phase for _, _, phase in found]), np.array([period for _, period, _ in found])
+
+
+def coverage_gap(phases):
+    ordered = np.sort(phases)
+    return max(np.diff(ordered).max(), 1 - ordered[-1] + ordered[0])
+
+
+def replan(times, phases, periods):
+    """Kick times moved so that kick k lands on phase k * 7/24 plus a common offset.
+
+    The bias drifts and every kick moves the phase a little, so kicks spaced from the short
+    frequency run can bunch. Each kick is moved by its own miss, read from the run that bunched.
+    """
+    slots = np.arange(len(times)) * (KICK_CYCLES % 1.0)
+    offset = np.angle(np.mean(np.exp(2j * math.pi * (phases - slots)))) / (2 * math.pi)
+    miss = (slots + offset - phases + 0.5) % 1.0 - 0.5
+    return np.asarray(times) + miss * periods
+
+
 def kick_source(times, charges):
     peak = 2 / KICK_WIDTH
     points = ["0 0"]
@@ -223,8 +247,7 @@ def sensitivity(data, times, charges):
     dphi = -2 * math.pi * shifts / periods
 
     main = charges == KICK_CHARGE
-    ordered = np.sort(phases[main])
-    gap = max(np.diff(ordered).max(), 1 - ordered[-1] + ordered[0])
+    gap = coverage_gap(phases[main])
     if gap > 3 / KICKS:
         raise NoiseBenchError(f"the kicks leave {gap:.2f} of the cycle without a point")
     h = dphi[main] / KICK_CHARGE
@@ -456,6 +479,13 @@ def estimate(corner, params, code, vc, trim, fref):
         log = ngrun.run(folder, "noise_frequency", frequency_deck(corner, code, vc))
         times, charges = kick_plan(ngrun.values(log, ["f_tank"])["f_tank"])
         ngrun.run(folder, "noise_kicks", kick_deck(corner, code, vc, times, charges))
+
+        # one second run, with each kick moved by its miss, when the first leaves a gap
+        data = measure.read_wrdata(str(folder / "kicks.txt"), ["vd"])
+        phases, periods = kick_phases(data, times)
+        if coverage_gap(phases[charges == KICK_CHARGE]) > 3 / KICKS:
+            times = replan(times, phases, periods)
+            ngrun.run(folder, "noise_kicks_replanned", kick_deck(corner, code, vc, times, charges))
         return times, charges
 
     with ThreadPoolExecutor(max_workers=1) as pool:

@@ -211,6 +211,26 @@ def test_sensitivity_recovers_a_cosine_isf():
     assert found["floor"] < 0.02
 
 
+def test_replanned_kicks_fill_the_cycle_after_a_bunched_run():
+    # kicks spaced from a frequency 0.4 % off, as when the bias drifts after the short run
+    times, charges = noise_blocks.kick_plan(F_TANK * 0.996)
+    main = charges == noise_blocks.KICK_CHARGE
+    peak = 2e12
+    t, v = kicked_wave(times, cosine_steps(times, charges, peak))
+    phases, periods = noise_blocks.kick_phases({"time": t, "vd": v}, times)
+    assert noise_blocks.coverage_gap(phases[main]) > 3 / noise_blocks.KICKS
+    with pytest.raises(noise_blocks.NoiseBenchError, match="without a point"):
+        noise_blocks.sensitivity({"time": t, "vd": v}, times, charges)
+
+    moved = noise_blocks.replan(times, phases, periods)
+    t, v = kicked_wave(moved, cosine_steps(moved, charges, peak))
+    again, _ = noise_blocks.kick_phases({"time": t, "vd": v}, moved)
+    assert noise_blocks.coverage_gap(again[main]) < 1.5 / noise_blocks.KICKS
+    found = noise_blocks.sensitivity({"time": t, "vd": v}, moved, charges)
+    grid = np.arange(64) / 64
+    assert found["fit"](grid) == pytest.approx(peak * np.cos(2 * math.pi * grid), abs=0.02 * peak)
+
+
 def test_sensitivity_flags_a_compressed_large_kick():
     times, charges = noise_blocks.kick_plan(F_TANK)
     gain = np.where(charges > noise_blocks.KICK_CHARGE, 0.7, 1.0)

@@ -18,3 +18,18 @@ phase step by under 0.01 cycle. The estimate stops with an error when the measur
 leave a gap wider than 3/24 of the cycle, so a badly spread set can never reach the fit. In the
 run at commit 649aa0f the largest gap was within that limit and the fit's residual was 0.8 % of the
 peak sensitivity. The extra run costs about 15 s of CPU at typical.
+
+## Again at slow
+
+With the negative fast share of the tuning lag accepted, loop_model at slow
+(`ENKLO_JOBS=2 signoff sim signoff/enklo.toml loop_model --corner slow` at commit 529a776, on the
+schematics) fitted the loop and met bandwidth and phase margin, then stopped in the noise estimate
+with "the kicks leave 0.13 of the cycle without a point". At slow the bias drifts further between
+the short frequency run and the kicks, and each kick moves the phase a little, so the spacing from
+the short run no longer spreads them.
+
+The gap check is kept as it was. When the first kick run leaves a gap wider than 3/24 of the
+cycle, a second run moves each kick by the phase it missed its slot by in the first, so kick k lands
+near k·7/24 of the cycle plus a common offset. The figures come from the second run. At tt and
+fast the first run passes, so nothing changes there. A unit test bunches the kicks with a
+frequency 0.4 % off and shows the second run's gap under 1.5/24.
