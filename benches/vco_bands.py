@@ -24,7 +24,7 @@ CELL_FILES = ("vco.spice", "fbdiv.spice", "outpath.spice")
 KICK = "ikick p n pulse(0 6m 0 10p 10p 50p 1)"
 # The default trtol cuts the step to 1.6 ps on the divider's rail-to-rail edges at the fast
 # corner. At 20 the tank frequency moves by 0.03 % and a point takes about 15 % less time.
-OPTIONS = ".options method=trap klu trtol=20"
+OPTIONS = ".options method=trap klu trtol=20 rshunt=1e12"
 
 
 def logic(name, level):

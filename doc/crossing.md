@@ -40,9 +40,9 @@ out_modes at slow_cold ran at 479aae7.
 | phase_offset | fast_hot | static_phase_error (error_ps) | at most 60 ps | 18.21 | yes |
 | phase_offset | slow_fast_passives | static_phase_error (error_ps) | at most 60 ps | 6.35 | yes |
 | phase_offset | fast_slow_passives | static_phase_error (error_ps) | at most 60 ps | 3.37 | yes |
-| vco_bands | slow_cold | band_low_end (f_low_mhz) | at most 6144 MHz | not measured | no |
-| vco_bands | slow_cold | band_high_end (f_high_mhz) | at least 6400 MHz | not measured | no |
-| vco_bands | slow_cold | band_overlap (overlap_min_pct) | at least 20 % of step | not measured | no |
+| vco_bands | slow_cold | band_low_end (f_low_mhz) | at most 6144 MHz | 5759.6 | yes |
+| vco_bands | slow_cold | band_high_end (f_high_mhz) | at least 6400 MHz | 6590.6 | yes |
+| vco_bands | slow_cold | band_overlap (overlap_min_pct) | at least 20 % of step | 29.3 | yes |
 | vco_bands | fast_hot | band_low_end (f_low_mhz) | at most 6144 MHz | 5825.3 | yes |
 | vco_bands | fast_hot | band_high_end (f_high_mhz) | at least 6400 MHz | 6520.6 | yes |
 | vco_bands | fast_hot | band_overlap (overlap_min_pct) | at least 20 % of step | 37.6 | yes |
@@ -56,9 +56,10 @@ out_modes at slow_cold ran at 479aae7.
 | out_modes | slow_cold | output_duty (duty_err_max_pct) | at most 5 % | 2.82 | yes |
 | out_modes | slow_cold | output_runts (runt_pulses) | at most 0 | 19 | no |
 
-At slow_cold vco_bands stops at its first step, the operating point used for nodesets, with a
-singular matrix in the fourth feedback divide-by-2. The note on the vco_bands operating point at
-slow and cold has the run and the fix still to be made. out_modes at slow_cold divides in every
+The vco_bands figures at slow_cold come from a later run, at commit 3fd6c19 with the bench's
+1 TΩ shunt on every node (below). Before it the bench stopped at its first step, the operating
+point used for nodesets, with a singular matrix in the fourth feedback divide-by-2, as the note on
+the vco_bands operating point at slow and cold records. out_modes at slow_cold divides in every
 mode (duty within 2.82 %) but leaves 19 runt pulses on the mode changes, as the note on output
 runts at slow and cold records. Its output path draws 12.22 mA there.
 
@@ -68,10 +69,10 @@ Other figures printed by the same runs, for the record:
 |---|---|---|---|---|
 | phase_offset UP and DN overlap (ps) | 488 | 332.5 | 435.2 | 295 |
 | pump current at codes 10 and 31 (µA) | 42.7, 129.6 | 69.8, 209.9 | 68.8, 205.9 | 63.1, 189.3 |
-| oscillator gain mid-band (MHz/V) | | −219.3 | −297.3 | −246.2 |
-| gain over codes and the window's secant (MHz/V) | | 147 to 281.4 | 185.5 to 357.8 | 171 to 305.9 |
-| least tank swing (mVppd) | | 812 | 658 | 886 |
-| oscillator core and tuning current (mA) | | 6.124 | 5.261 | 5.035 |
+| oscillator gain mid-band (MHz/V) | −282.7 | −219.3 | −297.3 | −246.2 |
+| gain over codes and the window's secant (MHz/V) | 144.4 to 347.2 | 147 to 281.4 | 185.5 to 357.8 | 171 to 305.9 |
+| least tank swing (mVppd) | 555 | 812 | 658 | 886 |
+| oscillator core and tuning current (mA) | 3.65 | 6.124 | 5.261 | 5.035 |
 
 Note that the pump current at slow_cold is 22 % below that of the slow corner (54.5 µA at code 10)
 and 35 % below typical (65.6 µA), which the loop's trim must absorb. loop_model was not run at these corners, so the bandwidth there

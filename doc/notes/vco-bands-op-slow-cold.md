@@ -17,3 +17,16 @@ crossing corners and at tt, slow and fast.
   state on the TSPC stages), run the op alone at slow_cold, then run vco_bands there. If the
   oscillator runs, the three band rows at slow_cold can be read. The case stays a row of
   `signoff/crossing.toml` until then.
+
+## Fix
+
+Cause: at ss and −40 °C the stacked devices of the TSPC stages are off so hard that an inner
+node has only gmin to the rest of the circuit, and the matrix goes singular. The bench now gives
+every node a 1 TΩ shunt (`rshunt=1e12`), as out_modes already did for its disabled dividers. At
+1.2 V that is 1.2 pA, far below any device current in the oscillator or its loads.
+
+- `signoff sim signoff/crossing.toml vco_bands --corner slow_cold --samples 0` with the shunt
+  found the operating point and met the three band rows there: 5759.6 MHz, 6590.6 MHz and 29.3 %
+  of step (schematics, cpu_s 229).
+- `signoff sim signoff/enklo.toml vco_bands --corner tt` with and without the shunt, on the same
+  tree, printed the same figures except gain_over_secant_min, 0.848 with it against 0.851 without.
