@@ -56,7 +56,7 @@ out_modes at slow_cold ran at 479aae7.
 | out_modes | slow_cold | output_duty (duty_err_max_pct) | at most 5 % | 2.82 | yes |
 | out_modes | slow_cold | output_runts (runt_pulses) | at most 0 | 19 | no |
 
-The vco_bands figures at slow_cold come from a later run, at commit 3fd6c19 with the bench's
+The vco_bands figures at slow_cold come from a later run, with the change of commit 8c06bc2, the bench's
 1 TΩ shunt on every node (below). Before it the bench stopped at its first step, the operating
 point used for nodesets, with a singular matrix in the fourth feedback divide-by-2, as the note on
 the vco_bands operating point at slow and cold records. out_modes at slow_cold divides in every

@@ -25,7 +25,7 @@ node has only gmin to the rest of the circuit, and the matrix goes singular. The
 every node a 1 TΩ shunt (`rshunt=1e12`), as out_modes already did for its disabled dividers. At
 1.2 V that is 1.2 pA, far below any device current in the oscillator or its loads.
 
-- `signoff sim signoff/crossing.toml vco_bands --corner slow_cold --samples 0` with the shunt
+- `signoff sim signoff/crossing.toml vco_bands --corner slow_cold --samples 0` with the shunt (the tree of commit 8c06bc2)
   found the operating point and met the three band rows there: 5759.6 MHz, 6590.6 MHz and 29.3 %
   of step (schematics, cpu_s 229).
 - `signoff sim signoff/enklo.toml vco_bands --corner tt` with and without the shunt, on the same
