@@ -4,94 +4,126 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 160 0 0 {name=p5 lab=out}
-T {Differential pair at the CML common mode (about 1 V), well above threshold, so it stays fast at ss and 125 C} 0 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 60 0 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 80 -30 0 1 {name=l1 lab=an}
-C {lab_pin.sym} 40 0 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 80 30 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} 80 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=ap}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 0 {name=M3 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 520 0 0 0 {name=l10 lab=vt}
-C {lab_pin.sym} 560 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 560 0 0 1 {name=l12 lab=vss}
-T {Local tail reference of about (vdd - vgs) / 6 kohm, since the cell has no bias pin} 0 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 220 0 0 {name=R1 w=0.5u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 190 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 60 250 0 1 {name=l14 lab=vt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 190 0 1 {name=l15 lab=vt}
-C {lab_pin.sym} 280 220 0 0 {name=l16 lab=vt}
-C {lab_pin.sym} 320 250 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 320 220 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 540 220 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 540 190 0 1 {name=l19 lab=vt}
-C {lab_pin.sym} 540 250 0 1 {name=l20 lab=vss}
-T {Mirror load folds both sides into one output with nearly full swing} 0 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 60 440 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
-C {lab_pin.sym} 80 470 0 1 {name=l21 lab=an}
-C {lab_pin.sym} 40 440 0 0 {name=l22 lab=an}
-C {lab_pin.sym} 80 410 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 80 440 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 300 440 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
-C {lab_pin.sym} 320 470 0 1 {name=l25 lab=ap}
-C {lab_pin.sym} 280 440 0 0 {name=l26 lab=an}
-C {lab_pin.sym} 320 410 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 320 440 0 1 {name=l28 lab=vdd}
-T {The mirror output is AC-coupled into an inverter held at its own trip point, which centres the edges at every corner. Its 2 um/4 um drives the driver with a fanout of 1.5} 0 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 660 0 0 {name=C7 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 60 630 0 1 {name=l29 lab=ap}
-C {lab_pin.sym} 60 690 0 1 {name=l30 lab=x}
-C {sg13g2_pr/rppd.sym} 300 660 0 0 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 630 0 1 {name=l31 lab=b}
-C {lab_pin.sym} 300 690 0 1 {name=l32 lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 660 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 560 690 0 1 {name=l33 lab=b}
-C {lab_pin.sym} 520 660 0 0 {name=l34 lab=x}
-C {lab_pin.sym} 560 630 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 560 660 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 630 0 1 {name=l37 lab=b}
-C {lab_pin.sym} 760 660 0 0 {name=l38 lab=x}
-C {lab_pin.sym} 800 690 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 800 660 0 1 {name=l40 lab=vss}
-T {Driver sized for the first TSPC clock} 0 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 880 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 910 0 1 {name=l41 lab=out}
-C {lab_pin.sym} 40 880 0 0 {name=l42 lab=b}
-C {lab_pin.sym} 80 850 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 80 880 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 880 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 850 0 1 {name=l45 lab=out}
-C {lab_pin.sym} 280 880 0 0 {name=l46 lab=b}
-C {lab_pin.sym} 320 910 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 320 880 0 1 {name=l48 lab=vss}
-T {Wire loads} 0 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 1100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 60 1070 0 1 {name=l49 lab=an}
-C {lab_pin.sym} 60 1130 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1100 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 1070 0 1 {name=l51 lab=ap}
-C {lab_pin.sym} 300 1130 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 540 1100 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 1 {name=l53 lab=tail}
-C {lab_pin.sym} 540 1130 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1100 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 780 1070 0 1 {name=l55 lab=b}
-C {lab_pin.sym} 780 1130 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1020 1100 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1020 1070 0 1 {name=l57 lab=out}
-C {lab_pin.sym} 1020 1130 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 1100 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1260 1070 0 1 {name=l59 lab=x}
-C {lab_pin.sym} 1260 1130 0 1 {name=l60 lab=vss}
+T {mirror load folds both sides
+into one output} 460 40 0 0 0.2 0.2 {}
+T {pair sits at the CML common mode
+near 1 V, so it stays fast at ss, 125 C} 100 520 0 0 0.2 0.2 {}
+T {local tail reference, (vdd - vgs) / 6 kohm
+since the cell has no bias pin} -160 520 0 0 0.2 0.2 {}
+T {AC coupled into an inverter held at its own
+trip point, which centres the edges at every corner,
+2u/4u for a fanout of 1.5 into the driver} 660 580 0 0 0.2 0.2 {}
+T {driver sized for the first TSPC clock} 940 80 0 0 0.2 0.2 {}
+N 180 100 140 100 {lab=vdd}
+N 180 100 420 100 {lab=vdd}
+N 180 130 180 100 {lab=vdd}
+N 420 130 420 100 {lab=vdd}
+N 220 160 300 160 {lab=an}
+N 300 160 380 160 {lab=an}
+N 300 220 300 160 {lab=an}
+N 180 190 180 220 {lab=an}
+N 180 220 180 270 {lab=an}
+N 180 220 300 220 {lab=an}
+N 420 190 420 220 {lab=ap}
+N 420 220 420 270 {lab=ap}
+N 420 220 520 220 {lab=ap}
+N 140 300 100 300 {lab=inp}
+N 460 300 480 300 {lab=inn}
+N 180 330 180 360 {lab=tail}
+N 420 330 420 360 {lab=tail}
+N 180 360 300 360 {lab=tail}
+N 300 360 420 360 {lab=tail}
+N 420 360 500 360 {lab=tail}
+N 300 360 300 400 {lab=tail}
+N 20 310 20 280 {lab=vdd}
+N 20 370 20 380 {lab=vt}
+N 20 380 20 400 {lab=vt}
+N 20 380 100 380 {lab=vt}
+N 100 380 100 430 {lab=vt}
+N 60 430 100 430 {lab=vt}
+N 100 430 180 430 {lab=vt}
+N 180 430 260 430 {lab=vt}
+N 20 460 20 480 {lab=vss}
+N 300 460 300 480 {lab=vss}
+N 520 220 640 220 {lab=ap}
+N 640 220 640 410 {lab=ap}
+N 640 470 640 480 {lab=x}
+N 640 480 720 480 {lab=x}
+N 720 480 760 480 {lab=x}
+N 720 480 720 220 {lab=x}
+N 720 220 720 40 {lab=x}
+N 720 40 730 40 {lab=x}
+N 720 220 740 220 {lab=x}
+N 740 160 740 220 {lab=x}
+N 740 220 740 280 {lab=x}
+N 780 130 780 110 {lab=vdd}
+N 780 190 780 220 {lab=b}
+N 780 220 780 250 {lab=b}
+N 780 310 780 330 {lab=vss}
+N 790 40 860 40 {lab=b}
+N 860 40 860 160 {lab=b}
+N 780 220 860 220 {lab=b}
+N 860 160 860 220 {lab=b}
+N 860 220 860 280 {lab=b}
+N 860 280 860 330 {lab=b}
+N 860 160 940 160 {lab=b}
+N 860 280 940 280 {lab=b}
+N 980 130 980 110 {lab=vdd}
+N 980 190 980 220 {lab=out}
+N 980 220 980 250 {lab=out}
+N 980 310 980 330 {lab=vss}
+N 980 220 1060 220 {lab=out}
+N 1060 220 1100 220 {lab=out}
+C {iopin.sym} -300 100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 140 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 180 0 0 {name=p3 lab=inp}
+C {ipin.sym} -300 220 0 0 {name=p4 lab=inn}
+C {opin.sym} -300 260 0 0 {name=p5 lab=out}
+C {lab_pin.sym} 140 100 0 0 {name=l1 lab=vdd}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 200 160 0 1 {name=M4 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
+C {lab_pin.sym} 180 160 0 0 {name=l2 lab=vdd}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 400 160 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
+C {lab_pin.sym} 420 160 0 1 {name=l3 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 280 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 250 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 520 280 0 1 {name=l5 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 160 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 180 300 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 100 300 0 0 {name=l7 lab=inp}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 440 300 0 1 {name=M2 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 420 300 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 480 300 0 1 {name=l9 lab=inn}
+C {sg13g2_pr/cap_cpara.sym} 500 390 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 420 0 1 {name=l10 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 430 0 0 {name=M3 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 430 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 300 480 0 0 {name=l12 lab=vss}
+C {lab_pin.sym} 20 280 0 0 {name=l13 lab=vdd}
+C {sg13g2_pr/rppd.sym} 20 340 0 1 {name=R1 w=0.5u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 430 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 20 480 0 0 {name=l15 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 180 460 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 180 490 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 440 0 0 {name=C7 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 510 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 760 540 0 0 {name=l21 lab=vss}
+C {sg13g2_pr/rppd.sym} 760 40 1 1 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 160 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 110 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 780 160 0 1 {name=l18 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 280 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 280 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 780 330 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 860 360 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 860 390 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 160 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 110 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 980 160 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 280 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 280 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 980 330 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1060 250 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1060 280 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1100 220 0 1 {name=l28 lab=out}
