@@ -127,3 +127,9 @@ C {lab_pin.sym} 980 330 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1060 250 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1060 280 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1100 220 0 1 {name=l28 lab=out}
+C {lab_wire.sym} 300 220 0 0 {name=w1 lab=an}
+C {lab_wire.sym} 520 220 0 0 {name=w2 lab=ap}
+C {lab_wire.sym} 300 360 0 0 {name=w3 lab=tail}
+C {lab_wire.sym} 100 430 0 0 {name=w4 lab=vt}
+C {lab_wire.sym} 720 220 0 0 {name=w5 lab=x}
+C {lab_wire.sym} 860 220 0 0 {name=w6 lab=b}

@@ -22,7 +22,8 @@ N 140 150 140 200 {lab=q}
 N 140 150 40 150 {lab=q}
 N 140 0 180 0 {lab=q}
 N 140 200 180 200 {lab=q}
-N 220 30 220 70 {lab=x1}
+N 220 30 220 50 {lab=x1}
+N 220 50 220 70 {lab=x1}
 N 220 130 220 150 {lab=a}
 N 220 150 220 170 {lab=a}
 N 220 150 340 150 {lab=a}
@@ -35,7 +36,8 @@ N 560 0 560 50 {lab=b}
 N 560 50 560 200 {lab=b}
 N 560 0 660 0 {lab=b}
 N 560 200 660 200 {lab=b}
-N 460 130 460 170 {lab=x2}
+N 460 130 460 150 {lab=x2}
+N 460 150 460 170 {lab=x2}
 N 700 30 700 50 {lab=q}
 N 700 50 700 70 {lab=q}
 N 700 50 820 50 {lab=q}
@@ -44,7 +46,8 @@ N 860 0 860 50 {lab=q}
 N 860 50 860 100 {lab=q}
 N 860 0 900 0 {lab=q}
 N 860 100 900 100 {lab=q}
-N 700 130 700 170 {lab=x3}
+N 700 130 700 150 {lab=x3}
+N 700 150 700 170 {lab=x3}
 N 940 30 940 50 {lab=out}
 N 940 50 940 70 {lab=out}
 N 940 50 1020 50 {lab=out}
@@ -104,3 +107,9 @@ C {lab_pin.sym} 940 100 0 1 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1020 80 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1020 110 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1060 50 0 1 {name=l28 lab=out}
+C {lab_wire.sym} 820 50 0 0 {name=w1 lab=q}
+C {lab_wire.sym} 340 150 0 0 {name=w2 lab=a}
+C {lab_wire.sym} 560 50 0 0 {name=w3 lab=b}
+C {lab_wire.sym} 220 50 0 0 {name=w4 lab=x1}
+C {lab_wire.sym} 460 150 0 0 {name=w5 lab=x2}
+C {lab_wire.sym} 700 150 0 0 {name=w6 lab=x3}

@@ -67,3 +67,4 @@ C {lab_pin.sym} 220 380 0 0 {name=l12 lab=ib}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 430 0 0 {name=M1 l=0.3u w=400u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 430 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l14 lab=vss}
+C {lab_wire.sym} 480 360 0 0 {name=w1 lab=tail}

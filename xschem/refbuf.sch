@@ -57,3 +57,4 @@ C {lab_pin.sym} 500 270 0 0 {name=l11 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 190 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 600 220 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 640 160 0 1 {name=l13 lab=out}
+C {lab_wire.sym} 320 160 0 0 {name=w1 lab=mid}

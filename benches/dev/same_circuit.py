@@ -36,11 +36,12 @@ def read(path):
         model = "__".join([words[first - 1]] + sizes).replace("=", "_")
         lines.append(" ".join(["X" + words[0], *words[1:first - 1], model]))
     lines += [".ends", ".end"]
-    return ports.group(1).split(), Counter(devices), "\n".join(lines) + "\n"
+    named = sorted(line for line in text.splitlines() if line[:1] in "XxMmRrCc")
+    return ports.group(1).split(), Counter(devices), "\n".join(lines) + "\n", named
 
 
-old_ports, old_devices, old_text = read(old)
-new_ports, new_devices, new_text = read(new)
+old_ports, old_devices, old_text, old_named = read(old)
+new_ports, new_devices, new_text, new_named = read(new)
 if old_ports != new_ports:
     sys.exit(f"same_circuit: ports differ\n  old {old_ports}\n  new {new_ports}")
 if old_devices != new_devices:
@@ -69,5 +70,6 @@ if results[-1].strip() != "Circuits match uniquely." or "Property errors" in rep
 counts = re.findall(r"^Number of devices: (\d+) +\|Number of devices: (\d+)", report, re.M)
 if not counts or counts[-1] != (str(sum(old_devices.values())),) * 2:
     sys.exit(f"same_circuit: {cell}: Netgen counted other devices than the netlist holds")
-note = f" (duplicate names: {' '.join(duplicates)})" if duplicates else ""
+note = ", net names kept" if old_named == new_named else ", some net names differ"
+note += f", duplicate names {' '.join(duplicates)}" if duplicates else ""
 print(f"{cell}: Circuits match uniquely, {counts[-1][0]} devices, {len(old_ports)} ports{note}")
