@@ -12,28 +12,28 @@ T {local tail reference, (vdd - vgs) / 6 kohm
 since the cell has no bias pin} -160 520 0 0 0.2 0.2 {}
 T {AC coupled into an inverter held at its own
 trip point, which centres the edges at every corner,
-2u/4u for a fanout of 1.5 into the driver} 660 580 0 0 0.2 0.2 {}
+2u/4u for a fanout of 1.5 into the driver} 800 620 0 0 0.2 0.2 {}
 T {driver sized for the first TSPC clock} 940 80 0 0 0.2 0.2 {}
-N 180 100 140 100 {lab=vdd}
-N 180 100 420 100 {lab=vdd}
-N 180 130 180 100 {lab=vdd}
-N 420 130 420 100 {lab=vdd}
-N 220 160 300 160 {lab=an}
-N 300 160 380 160 {lab=an}
+N 140 100 100 100 {lab=vdd}
+N 140 100 460 100 {lab=vdd}
+N 140 130 140 100 {lab=vdd}
+N 460 130 460 100 {lab=vdd}
+N 180 160 300 160 {lab=an}
+N 300 160 420 160 {lab=an}
 N 300 220 300 160 {lab=an}
-N 180 190 180 220 {lab=an}
-N 180 220 180 270 {lab=an}
-N 180 220 300 220 {lab=an}
-N 420 190 420 220 {lab=ap}
-N 420 220 420 270 {lab=ap}
-N 420 220 520 220 {lab=ap}
-N 140 300 100 300 {lab=inp}
-N 460 300 480 300 {lab=inn}
-N 180 330 180 360 {lab=tail}
-N 420 330 420 360 {lab=tail}
-N 180 360 300 360 {lab=tail}
-N 300 360 420 360 {lab=tail}
-N 420 360 500 360 {lab=tail}
+N 140 190 140 220 {lab=an}
+N 140 220 140 270 {lab=an}
+N 140 220 300 220 {lab=an}
+N 460 190 460 220 {lab=ap}
+N 460 220 460 270 {lab=ap}
+N 460 220 560 220 {lab=ap}
+N 100 300 60 300 {lab=inp}
+N 500 300 520 300 {lab=inn}
+N 140 330 140 360 {lab=tail}
+N 460 330 460 360 {lab=tail}
+N 140 360 300 360 {lab=tail}
+N 300 360 460 360 {lab=tail}
+N 460 360 500 360 {lab=tail}
 N 300 360 300 400 {lab=tail}
 N 20 310 20 280 {lab=vdd}
 N 20 370 20 380 {lab=vt}
@@ -45,12 +45,12 @@ N 100 430 180 430 {lab=vt}
 N 180 430 260 430 {lab=vt}
 N 20 460 20 480 {lab=vss}
 N 300 460 300 480 {lab=vss}
-N 520 220 640 220 {lab=ap}
-N 640 220 640 410 {lab=ap}
-N 640 470 640 480 {lab=x}
-N 640 480 720 480 {lab=x}
-N 720 480 760 480 {lab=x}
-N 720 480 720 220 {lab=x}
+N 560 220 640 220 {lab=ap}
+N 640 220 640 450 {lab=ap}
+N 640 510 640 520 {lab=x}
+N 640 520 720 520 {lab=x}
+N 720 520 760 520 {lab=x}
+N 720 520 720 220 {lab=x}
 N 720 220 720 40 {lab=x}
 N 720 40 730 40 {lab=x}
 N 720 220 740 220 {lab=x}
@@ -79,21 +79,21 @@ C {iopin.sym} -300 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 180 0 0 {name=p3 lab=inp}
 C {ipin.sym} -300 220 0 0 {name=p4 lab=inn}
 C {opin.sym} -300 260 0 0 {name=p5 lab=out}
-C {lab_pin.sym} 140 100 0 0 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 200 160 0 1 {name=M4 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
-C {lab_pin.sym} 180 160 0 0 {name=l2 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 400 160 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
-C {lab_pin.sym} 420 160 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 100 100 0 0 {name=l1 lab=vdd}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 160 160 0 1 {name=M4 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
+C {lab_pin.sym} 140 160 0 0 {name=l2 lab=vdd}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 440 160 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
+C {lab_pin.sym} 460 160 0 1 {name=l3 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 300 280 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 250 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 280 0 1 {name=l5 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 160 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 180 300 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 100 300 0 0 {name=l7 lab=inp}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 440 300 0 1 {name=M2 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 420 300 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 480 300 0 1 {name=l9 lab=inn}
+C {sg13g2_pr/cap_cpara.sym} 560 250 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 560 280 0 1 {name=l5 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 120 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 140 300 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 60 300 0 0 {name=l7 lab=inp}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 300 0 1 {name=M2 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 460 300 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 520 300 0 1 {name=l9 lab=inn}
 C {sg13g2_pr/cap_cpara.sym} 500 390 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 500 420 0 1 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 430 0 0 {name=M3 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -106,9 +106,9 @@ C {lab_pin.sym} 20 430 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l15 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 180 460 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 180 490 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 440 0 0 {name=C7 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 760 510 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 760 540 0 0 {name=l21 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 480 0 0 {name=C7 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 550 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 760 580 0 0 {name=l21 lab=vss}
 C {sg13g2_pr/rppd.sym} 760 40 1 1 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 160 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 110 0 0 {name=l17 lab=vdd}
@@ -128,7 +128,7 @@ C {sg13g2_pr/cap_cpara.sym} 1060 250 0 0 {name=C5 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 1060 280 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1100 220 0 1 {name=l28 lab=out}
 C {lab_wire.sym} 300 220 0 0 {name=w1 lab=an}
-C {lab_wire.sym} 520 220 0 0 {name=w2 lab=ap}
+C {lab_wire.sym} 560 220 0 0 {name=w2 lab=ap}
 C {lab_wire.sym} 300 360 0 0 {name=w3 lab=tail}
 C {lab_wire.sym} 100 430 0 0 {name=w4 lab=vt}
 C {lab_wire.sym} 720 220 0 0 {name=w5 lab=x}
