@@ -11,8 +11,8 @@ T {PHASE ERROR} 900 280 0 0 0.3 0.3 {}
 T {WIRE LOADS} -80 860 0 0 0.3 0.3 {}
 T {UP and DN sides are mirror images with equal loads,
 so ref to up matches fb to dn} 160 -200 0 0 0.2 0.2 {}
-T {outputs are gated by the delayed reset, because the
-flip-flop reset to Q alone takes 0.68 ns slow} 180 -150 0 0 0.2 0.2 {}
+T {outputs are gated by the delayed reset, because waiting for
+the flip-flop reset to Q gave 0.68 ns of overlap slow} 180 -150 0 0 0.2 0.2 {}
 T {always-on pass gate, 0.5u n and 0.75u p: upb falls 14 ps before up
 rises at tt. The pump error moves about 1 ps per ps of this skew,
 so keep the sizes.} 400 160 0 0 0.2 0.2 {}
