@@ -80,51 +80,51 @@ C {ipin.sym} -300 180 0 0 {name=p3 lab=inp}
 C {ipin.sym} -300 220 0 0 {name=p4 lab=inn}
 C {opin.sym} -300 260 0 0 {name=p5 lab=out}
 C {lab_pin.sym} 100 100 0 0 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 160 160 0 1 {name=M4 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
-C {lab_pin.sym} 140 160 0 0 {name=l2 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 440 160 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
-C {lab_pin.sym} 460 160 0 1 {name=l3 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 280 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 250 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 560 280 0 1 {name=l5 lab=vss}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 120 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 300 0 1 {name=M2 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 430 0 0 {name=M3 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 20 340 0 1 {name=R1 w=0.5u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 430 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 180 460 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 160 160 0 1 {name=M4 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 440 160 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 480 0 0 {name=C7 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 760 40 1 1 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 160 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 280 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 160 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 280 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 250 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 390 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 860 360 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1060 250 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 550 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 140 160 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 460 160 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 300 280 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 560 280 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 140 300 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 60 300 0 0 {name=l7 lab=inp}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 300 0 1 {name=M2 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 460 300 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l9 lab=inn}
-C {sg13g2_pr/cap_cpara.sym} 500 390 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 500 420 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 430 0 0 {name=M3 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 300 480 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 20 280 0 0 {name=l13 lab=vdd}
-C {sg13g2_pr/rppd.sym} 20 340 0 1 {name=R1 w=0.5u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 430 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l15 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 180 460 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 180 490 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 480 0 0 {name=C7 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 760 550 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 760 580 0 0 {name=l21 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 40 1 1 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 160 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 110 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 160 0 1 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 280 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 280 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 780 330 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 360 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 860 390 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 160 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 110 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 980 160 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 280 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 280 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 980 330 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1060 250 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1060 280 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1100 220 0 1 {name=l28 lab=out}
 C {lab_wire.sym} 300 220 0 0 {name=w1 lab=an}

@@ -102,62 +102,85 @@ C {opin.sym} -400 -90 0 0 {name=p8 lab=dnb}
 C {opin.sym} -400 -60 0 0 {name=p9 lab=ph_err}
 C {ipin.sym} -400 -30 0 0 {name=p10 lab=en}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=XFU VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 260 0 0 0 {name=XGU VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 -80 0 0 {name=XIU1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 580 -80 0 0 {name=XIU2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=MU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 80 0 1 {name=MU2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 700 130 0 0 {name=XIU3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} -40 940 0 0 {name=CU1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 80 940 0 0 {name=CU2 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 940 0 0 {name=CU3 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 940 0 0 {name=CU4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 440 940 0 0 {name=CU6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 940 0 0 {name=CU5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 600 0 0 {name=XFD VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 260 600 0 0 {name=XGD VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 520 0 0 {name=XID1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 580 520 0 0 {name=XID2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 680 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 680 0 1 {name=MD2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 700 730 0 0 {name=XID3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} 680 940 0 0 {name=CD1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 940 0 0 {name=CD2 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 920 940 0 0 {name=CD3 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 940 0 0 {name=CD4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1160 940 0 0 {name=CD6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1280 940 0 0 {name=CD5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 440 0 0 {name=XR0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 300 300 0 0 {name=XR1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} -40 1080 0 0 {name=CR1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 480 300 0 0 {name=XR4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} 200 1080 0 0 {name=CR4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 640 300 0 0 {name=XR5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} 320 1080 0 0 {name=CR5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 80 1080 0 0 {name=CR3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 960 380 0 0 {name=XE11 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} 440 1080 0 0 {name=CE11 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1120 380 0 0 {name=XE12 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} 560 1080 0 0 {name=CE12 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 960 540 0 0 {name=XE21 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} 680 1080 0 0 {name=CE21 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1120 540 0 0 {name=XE22 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} 800 1080 0 0 {name=CE22 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1340 400 0 0 {name=XE3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1340 560 0 0 {name=XE4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1580 460 0 0 {name=XE5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_pr/cap_cpara.sym} 1160 1080 0 0 {name=CE1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 920 1080 0 0 {name=CE4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 1080 0 0 {name=CE5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -130 -20 0 0 {name=l1 lab=ref}
 C {lab_pin.sym} -90 0 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} -90 20 0 0 {name=l3 lab=rstb}
 C {lab_pin.sym} 90 0 0 1 {name=l4 lab=qun}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 260 0 0 0 {name=XGU VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 200 20 0 0 {name=l5 lab=gate}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 -80 0 0 {name=XIU1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 580 -80 0 0 {name=XIU2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 800 -80 0 1 {name=l6 lab=upb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 80 0 0 {name=MU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 80 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 420 80 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 80 0 1 {name=MU2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 80 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 620 80 0 0 {name=l10 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 700 130 0 0 {name=XIU3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 800 130 0 1 {name=l11 lab=up}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 600 0 0 {name=XFD VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -130 580 0 0 {name=l12 lab=fb}
 C {lab_pin.sym} -90 600 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -90 620 0 0 {name=l14 lab=rstb}
 C {lab_pin.sym} 90 600 0 1 {name=l15 lab=qdn}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 260 600 0 0 {name=XGD VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 200 620 0 0 {name=l16 lab=gate}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 520 0 0 {name=XID1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 580 520 0 0 {name=XID2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 800 520 0 1 {name=l17 lab=dnb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 680 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 680 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 680 0 1 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 680 0 1 {name=MD2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 680 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 620 680 0 0 {name=l21 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 700 730 0 0 {name=XID3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 800 730 0 1 {name=l22 lab=dn}
-C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 300 300 0 0 {name=XR1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 440 0 0 {name=XR0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 220 440 0 0 {name=l23 lab=en}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 480 300 0 0 {name=XR4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 640 300 0 0 {name=XR5 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 740 300 0 1 {name=l24 lab=gate}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 960 380 0 0 {name=XE11 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 920 380 0 0 {name=l25 lab=qu}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1120 380 0 0 {name=XE12 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1340 400 0 0 {name=XE3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1250 400 0 0 {name=l26 lab=qd}
 C {lab_pin.sym} 1250 420 0 0 {name=l27 lab=en}
 C {lab_pin.sym} 1430 400 0 1 {name=l28 lab=dnseenb}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 960 540 0 0 {name=XE21 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 920 540 0 0 {name=l29 lab=qd}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1120 540 0 0 {name=XE22 VDD=vdd VSS=vss prefix=sg13g2_}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1340 560 0 0 {name=XE4 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1250 560 0 0 {name=l30 lab=qu}
 C {lab_pin.sym} 1250 580 0 0 {name=l31 lab=en}
 C {lab_pin.sym} 1430 560 0 1 {name=l32 lab=upseenb}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1580 460 0 0 {name=XE5 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1720 460 0 1 {name=l33 lab=ph_err}
 C {lab_wire.sym} 140 -20 0 0 {name=w1 lab=qu}
 C {lab_wire.sym} 340 0 0 0 {name=w2 lab=qug}
@@ -176,72 +199,49 @@ C {lab_wire.sym} 1040 540 0 0 {name=w14 lab=qdd1}
 C {lab_wire.sym} 1200 540 0 0 {name=w15 lab=qdd}
 C {lab_wire.sym} 1480 380 0 0 {name=w16 lab=dnseen}
 C {lab_wire.sym} 1500 540 0 0 {name=w17 lab=upseen}
-C {sg13g2_pr/cap_cpara.sym} -40 940 0 0 {name=CU1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -40 910 0 0 {name=l34 lab=up}
 C {lab_pin.sym} -40 970 0 0 {name=l35 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 940 0 0 {name=CU2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 80 910 0 0 {name=l36 lab=upb}
 C {lab_pin.sym} 80 970 0 0 {name=l37 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 940 0 0 {name=CU3 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 200 910 0 0 {name=l38 lab=qu}
 C {lab_pin.sym} 200 970 0 0 {name=l39 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 940 0 0 {name=CU4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 320 910 0 0 {name=l40 lab=qu1}
 C {lab_pin.sym} 320 970 0 0 {name=l41 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 940 0 0 {name=CU6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 440 910 0 0 {name=l42 lab=qug}
 C {lab_pin.sym} 440 970 0 0 {name=l43 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 940 0 0 {name=CU5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 560 910 0 0 {name=l44 lab=qut}
 C {lab_pin.sym} 560 970 0 0 {name=l45 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 940 0 0 {name=CD1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 680 910 0 0 {name=l46 lab=dn}
 C {lab_pin.sym} 680 970 0 0 {name=l47 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 940 0 0 {name=CD2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 910 0 0 {name=l48 lab=dnb}
 C {lab_pin.sym} 800 970 0 0 {name=l49 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 920 940 0 0 {name=CD3 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 920 910 0 0 {name=l50 lab=qd}
 C {lab_pin.sym} 920 970 0 0 {name=l51 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 940 0 0 {name=CD4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1040 910 0 0 {name=l52 lab=qd1}
 C {lab_pin.sym} 1040 970 0 0 {name=l53 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1160 940 0 0 {name=CD6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1160 910 0 0 {name=l54 lab=qdg}
 C {lab_pin.sym} 1160 970 0 0 {name=l55 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 940 0 0 {name=CD5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1280 910 0 0 {name=l56 lab=qdt}
 C {lab_pin.sym} 1280 970 0 0 {name=l57 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -40 1080 0 0 {name=CR1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -40 1050 0 0 {name=l58 lab=enb}
 C {lab_pin.sym} -40 1110 0 0 {name=l59 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 1080 0 0 {name=CR3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 80 1050 0 0 {name=l60 lab=rstb}
 C {lab_pin.sym} 80 1110 0 0 {name=l61 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1080 0 0 {name=CR4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 1050 0 0 {name=l62 lab=gd1}
 C {lab_pin.sym} 200 1110 0 0 {name=l63 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1080 0 0 {name=CR5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 320 1050 0 0 {name=l64 lab=gate}
 C {lab_pin.sym} 320 1110 0 0 {name=l65 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 1080 0 0 {name=CE11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 440 1050 0 0 {name=l66 lab=qud1}
 C {lab_pin.sym} 440 1110 0 0 {name=l67 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 1080 0 0 {name=CE12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 560 1050 0 0 {name=l68 lab=qud}
 C {lab_pin.sym} 560 1110 0 0 {name=l69 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 1080 0 0 {name=CE21 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 680 1050 0 0 {name=l70 lab=qdd1}
 C {lab_pin.sym} 680 1110 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1080 0 0 {name=CE22 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 800 1050 0 0 {name=l72 lab=qdd}
 C {lab_pin.sym} 800 1110 0 0 {name=l73 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 920 1080 0 0 {name=CE4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 920 1050 0 0 {name=l74 lab=dnseen}
 C {lab_pin.sym} 920 1110 0 0 {name=l75 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1080 0 0 {name=CE5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1040 1050 0 0 {name=l76 lab=upseen}
 C {lab_pin.sym} 1040 1110 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1160 1080 0 0 {name=CE1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1160 1050 0 0 {name=l78 lab=ph_err}
 C {lab_pin.sym} 1160 1110 0 0 {name=l79 lab=vss}

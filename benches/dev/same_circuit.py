@@ -36,7 +36,7 @@ def read(path):
         model = "__".join([words[first - 1]] + sizes).replace("=", "_")
         lines.append(" ".join(["X" + words[0], *words[1:first - 1], model]))
     lines += [".ends", ".end"]
-    named = sorted(line for line in text.splitlines() if line[:1] in "XxMmRrCc")
+    named = [line for line in text.splitlines() if line[:1] in "XxMmRrCc"]
     return ports.group(1).split(), Counter(devices), "\n".join(lines) + "\n", named
 
 
@@ -70,6 +70,12 @@ if results[-1].strip() != "Circuits match uniquely." or "Property errors" in rep
 counts = re.findall(r"^Number of devices: (\d+) +\|Number of devices: (\d+)", report, re.M)
 if not counts or counts[-1] != (str(sum(old_devices.values())),) * 2:
     sys.exit(f"same_circuit: {cell}: Netgen counted other devices than the netlist holds")
-note = ", net names kept" if old_named == new_named else ", some net names differ"
+# a new device order can move the mismatch samples, so the order is reported as well
+if old_named == new_named:
+    note = ", device lines identical and in the same order"
+elif sorted(old_named) == sorted(new_named):
+    note = ", net names kept, device order differs"
+else:
+    note = ", some net names differ"
 note += f", duplicate names {' '.join(duplicates)}" if duplicates else ""
 print(f"{cell}: Circuits match uniquely, {counts[-1][0]} devices, {len(old_ports)} ports{note}")
