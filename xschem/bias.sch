@@ -293,7 +293,7 @@ C {sg13g2_pr/cap_cpara.sym} 1620 1500 0 0 {name=CCP2 model=cparasitic C=2f spice
 C {sg13g2_pr/rppd.sym} 1940 800 0 0 {name=RCP w=1u l=55.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 700 0 0 {name=MCP6 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1200 0 0 {name=MCP7 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 940 0 1 {name=MCP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 940 0 1 {name=MCP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2060 1060 0 1 {name=CCP3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1780 1500 0 0 {name=CCP4 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -300 1660 0 0 {name=CCP5 model=cparasitic C=10f spiceprefix=X}

@@ -17,6 +17,5 @@ same type, and any tool that needs unique instance names, will fail on it.
 
 ## Fix
 
-Rename the PMOS pull-up (for example to MCP9) in a change of its own, then rerun the bias
-development testbench and the benches that use the cell. This is not done yet, since the redraw
-had to keep every device name.
+The PMOS pull-up is now MCP9. The netlist differs from the one before only in that instance's
+name (a diff of build/xschem/bias.spice before and after). No bench was rerun for the rename alone.
