@@ -253,7 +253,7 @@ change, all on the schematics.
      - major
      - Each changed cell is redrawn with wires, comments cut to labels and hazards.
      - read at review
-     - redrawn: vco_core, div_cml2, lpf, cmlbuf, outmux; the others are not yet
+     - redrawn: vco_core, div_cml2, lpf, cmlbuf, outmux, refbuf, pfd, bias, cml2cmos, div_tspc2, outbuf (the last six with netlists unchanged, compared by Netgen); cp not yet
    * - LR-14
      - The search's nearer-code rule assumed bands 4.5 % wide, so the target can lie outside the
        chosen code's window.
