@@ -55,6 +55,15 @@ out_modes at slow_cold ran at 479aae7.
 | out_modes | slow_cold | output_swing (swing_min_mvppd) | at least 400 mVppd | 657.7 | yes |
 | out_modes | slow_cold | output_duty (duty_err_max_pct) | at most 5 % | 2.82 | yes |
 | out_modes | slow_cold | output_runts (runt_pulses) | at most 0 | 19 | no |
+| out_modes | fast_hot | output_swing (swing_min_mvppd) | at least 400 mVppd | 459.6 | yes |
+| out_modes | fast_hot | output_duty (duty_err_max_pct) | at most 5 % | 50 | no |
+| out_modes | fast_hot | output_runts (runt_pulses) | at most 0 | 76 | no |
+| out_modes | slow_fast_passives | output_swing (swing_min_mvppd) | at least 400 mVppd | 657.9 | yes |
+| out_modes | slow_fast_passives | output_duty (duty_err_max_pct) | at most 5 % | 50 | no |
+| out_modes | slow_fast_passives | output_runts (runt_pulses) | at most 0 | 56 | no |
+| out_modes | fast_slow_passives | output_swing (swing_min_mvppd) | at least 400 mVppd | 654.7 | yes |
+| out_modes | fast_slow_passives | output_duty (duty_err_max_pct) | at most 5 % | 2.57 | yes |
+| out_modes | fast_slow_passives | output_runts (runt_pulses) | at most 0 | 1 | no |
 
 The vco_bands figures at slow_cold come from a later run, with the change of commit 8c06bc2, the bench's
 1 TΩ shunt on every node (below). Before it the bench stopped at its first step, the operating
@@ -62,6 +71,12 @@ point used for nodesets, with a singular matrix in the fourth feedback divide-by
 the vco_bands operating point at slow and cold records. out_modes at slow_cold divides in every
 mode (duty within 2.82 %) but leaves 19 runt pulses on the mode changes, as the note on output
 runts at slow and cold records. Its output path draws 12.22 mA there.
+
+out_modes at the other three corners ran at commit 2aa79d2 (schematics, `make crossing`'s
+command for each corner). At fast_hot and slow_fast_passives a duty error of 50 % means that one
+divided mode gave no divided output, and both leave many runts (76 and 56). At fast_slow_passives
+every mode divides and one runt is left. The output path draws 16.26, 16.24 and 12.91 mA. The note
+on out_modes at the crossing corners has what is known of the cause.
 
 Other figures printed by the same runs, for the record:
 
@@ -80,6 +95,5 @@ is not known.
 
 ## Not run
 
-- out_modes at fast_hot, slow_fast_passives and fast_slow_passives, for lack of time.
 - loop_model, loop_tran, secondary and ref_spur at every crossing corner.
 - phase_offset under mismatch (20 samples) at any crossing corner.

@@ -1,0 +1,29 @@
+# out_modes at the crossing corners
+
+## What we saw
+
+`signoff sim signoff/crossing.toml out_modes --corner C --samples 0` at commit 2aa79d2, on the
+schematics:
+
+| corner | least swing (mVppd) | duty error (%) | runts | output path (mA) |
+|---|---|---|---|---|
+| fast_hot | 459.6 | 50 | 76 | 16.26 |
+| slow_fast_passives | 657.9 | 50 | 56 | 16.24 |
+| fast_slow_passives | 654.7 | 2.57 | 1 | 12.91 |
+
+A duty error of 50 % is what the bench prints when a divided mode gives no output at the divided
+rate. At the sign-off's slow corner the same figure comes from the second output divide-by-2 not
+dividing, as recorded in the open item for output_duty.
+
+## Cause
+
+Not found for these corners. The runs' waveforms were not read. Both failing corners draw about
+16.2 mA in the output path against 12.9 mA at fast_slow_passives, which points at the output
+dividers' bias with fast passives. This is a guess that no run has tested yet. The runts are the
+same failure as at tt, slow and slow_cold, where the retiming latches park the output after the
+bench's window.
+
+## Fix
+
+None made. The output path has had three recorded attempts, and its rows stay open until it is
+redesigned. The next attempt must include these corners.
