@@ -1,0 +1,90 @@
+# Scratch variants of vco_core for sec_scan.py
+
+def pair_source(ohms, width=None):
+    edits = [(r"^XMN3 sp sn vss vss", "XMN3 sp sn spx vss"), (r"^XMN4 sn sp vss vss", "XMN4 sn sp snx vss")]
+    if width:
+        edits += [(r"^(XMN[34] .*) w=12u l=0.13u ng=6", r"\1 w=%gu l=0.13u ng=%d" % (width, round(width / 2)))]
+    return edits, ["Rspx spx vss %g" % ohms, "Rsnx snx vss %g" % ohms]
+
+
+def pair_width(width, ng=None):
+    return [(r"^(XMN[34] .*) w=12u l=0.13u ng=6", r"\1 w=%gu l=0.13u ng=%d" % (width, ng or round(width / 2)))], []
+
+
+def load(ohms, width=None):
+    edits = [(r"^XR5 sp sn vss rppd w=4u l=6.5u m=1 b=0", "* R5 replaced")]
+    if width:
+        edits += pair_width(width)[0]
+    return edits, ["R5x sp sn %g" % ohms]
+
+
+def gm_source(ohms):
+    return [(r"^XMP3 sp gn vdd vdd", "XMP3 sp gn tpx vdd"), (r"^XMP4 sn gp vdd vdd", "XMP4 sn gp tnx vdd")], \
+        ["Rtpx vdd tpx %g" % ohms, "Rtnx vdd tnx %g" % ohms]
+
+
+VARIANTS = {
+    "ps20": pair_source(20),
+    "ps40": pair_source(40),
+    "ps60": pair_source(60),
+    "ps30w10": pair_source(30, 10),
+    "w10": pair_width(10),
+    "r440": load(440),
+    "r350": load(350),
+    "r300w10": load(300, 10),
+    "ts20": gm_source(20),
+}
+VARIANTS.update({
+    "ps30": pair_source(30),
+    "ps25": pair_source(25),
+    "ps30w14": pair_source(30, 14),
+    "ps40w16": pair_source(40, 16),
+})
+
+
+def bleed(width, length, pair=None):
+    edits = pair_width(pair)[0] if pair else []
+    return edits, ["XMB1 sp vc vss vss sg13_lv_nmos w=%gu l=%gu ng=1 m=1" % (width, length),
+                   "XMB2 sn vc vss vss sg13_lv_nmos w=%gu l=%gu ng=1 m=1" % (width, length)]
+
+
+VARIANTS.update({
+    "b8": bleed(8, 0.5),
+    "b16": bleed(16, 0.5),
+    "b24": bleed(24, 0.5),
+})
+
+
+def gate_series(ohms):
+    return [(r"^XC2 n gn ", "XC2 n gnx "), (r"^XC3 p gp ", "XC3 p gpx ")], \
+        ["Rgnx gnx gn %g" % ohms, "Rgpx gpx gp %g" % ohms]
+
+
+def sec_rc(ohms, farads):
+    return [], ["Rrc1 sp rcx %g" % ohms, "Crc1 rcx sn %g" % farads]
+
+
+VARIANTS.update({
+    "g100": gate_series(100),
+    "g300": gate_series(300),
+    "rc200": sec_rc(200, 40e-15),
+    "b4": bleed(4, 0.5),
+})
+
+
+def combine(*parts):
+    return [e for p in parts for e in p[0]], [x for p in parts for x in p[1]]
+
+
+VARIANTS.update({
+    "g100b4": combine(gate_series(100), bleed(4, 0.5)),
+    "g150": gate_series(150),
+    "g100b6": combine(gate_series(100), bleed(6, 0.5)),
+})
+VARIANTS.update({
+    "g50b6": combine(gate_series(50), bleed(6, 0.5)),
+    "g70b4": combine(gate_series(70), bleed(4, 0.5)),
+})
+VARIANTS.update({
+    "g50": gate_series(50),
+})
