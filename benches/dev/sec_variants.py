@@ -88,3 +88,12 @@ VARIANTS.update({
 VARIANTS.update({
     "g50": gate_series(50),
 })
+
+
+def core_tail(width):
+    return [(r"^XMN5 tail gc vss vss sg13_lv_nmos w=350u l=0.13u ng=100", "XMN5 tail gc vss vss sg13_lv_nmos w=%gu l=0.13u ng=%d" % (width, round(width / 3.5)))], []
+
+
+VARIANTS.update({
+    "g150t500": combine(gate_series(150), core_tail(500)),
+})
