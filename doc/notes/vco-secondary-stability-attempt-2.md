@@ -55,6 +55,8 @@ The scratch slow check on the unchanged netlist settles at every point tried:
 | R5 as an ideal 440 Ohm | 3.032 | not run | not run | not run |
 | R5 as an ideal 350 Ohm | 2.796 | 1.998 | not run | not run |
 | pair 10 um, R5 300 Ohm | 0.195 | 0.054 | dies (code 0 vc_max 0.105 to 0.017 V) | not run |
+| 20 Ohm in each transconductor source (MP3, MP4) | 1.783 | 1.931 | not run | not run |
+| 200 Ohm and 40 fF in series across the secondary | 2.310 | 1.990 | not run | not run |
 | 20 Ohm in each pair source | 0.613 | 0.255 | not run | not run |
 | 30 Ohm in each pair source | 0.125 | 0.041 | not settled at vc_max (code 0 0.330 to 0.203 V) | not run |
 | 40 Ohm in each pair source | 0.006 | 0.058 | not settled at vc_max (code 0 0.272 to 0.127 V) | not run |
@@ -82,9 +84,8 @@ settling even at 50 Ohm.
 ## Cause
 
 In the two kinds of change that damp the ring without raising the common mode (the bleed and the
-gate resistor),
-the stability gained with the core off is paid for in normal operation, either in band width or in
-the core's margin at slow. Our reading is that the tuning comes from the negative resistance the
+gate resistor), the stability gained with the core off is paid for in normal operation, either in
+band width or in the core's margin at slow. Our reading is that the tuning comes from the negative resistance the
 transconductor loop and the pair reflect into the primary, and that the same negative resistance
 undamps the coupled modes once the core is off. The margins of the 12 um design are thin on both
 sides, so no single device in the secondary moves the design out of that trade. The ratio also
