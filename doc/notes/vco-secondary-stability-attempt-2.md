@@ -35,9 +35,9 @@ applied, with the scripts as committed beside this note.
 | cpu_s | 249.6 | 313.0 |
 
 Run: `signoff sim signoff/enklo.toml vco_bands --corner C` on commit 1ff21d4, schematic. At slow
-the first attempt gave 31.4 % on the 12 um pair (commit dc3dc76), so tt sets the overlap margin. The overlap is
-(band width - step) / step, so at tt the width per code can lose only about 4 % before the row is
-missed.
+the first attempt gave 31.4 % on the 12 um pair (commit dc3dc76), so tt sets the overlap margin.
+The overlap is (band width - step) / step, so at tt the width per code can lose only about 4 %
+before the row is missed.
 
 The scratch slow check on the unchanged netlist settles at every point tried:
 
