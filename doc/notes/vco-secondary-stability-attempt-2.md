@@ -73,24 +73,24 @@ The scratch slow check on the unchanged netlist settles at every point tried:
 
 Resistors in these runs are ideal. The source resistors raise the secondary's common mode by the
 pair current times the resistor. We take this to push MP3 and MP4 into triode at slow and vc_max
-(the failure described in vco-slow-headroom), though their operating point was not read. The bleed takes pair current only as vc rises, lowers the
-common mode and keeps the slow swing (code 0 vc_max 0.548 to 0.527 V). It damps the ring at tt as
-well (0.090 at code 3 vc_max, 0.055 at code 7 vdd). But it also flattens the tuning: at tt Kvco
-mid-band falls to -123.9 MHz/V and the bands no longer overlap (f_low 5863.4, f_high 6580.9 MHz).
-The gate resistor delays the transconductor drive. That widens the tuning (Kvco -320.3 MHz/V at
-100 Ohm) but adds loss to the primary at the operating frequency, so the swing at slow stops
-settling even at 50 Ohm.
+(the failure described in vco-slow-headroom), though their operating point was not read. The bleed
+takes pair current only as vc rises, lowers the common mode and keeps the slow swing (code 0 vc_max
+0.548 to 0.527 V). It damps the ring at tt as well (0.090 at code 3 vc_max, 0.055 at code 7 vdd).
+But it also flattens the tuning: at tt Kvco mid-band falls to -123.9 MHz/V and the bands no longer
+overlap (f_low 5863.4, f_high 6580.9 MHz). The gate resistor delays the transconductor drive. That
+widens the tuning (Kvco -320.3 MHz/V at 100 Ohm) but adds loss to the primary at the operating
+frequency, so the swing at slow stops settling even at 50 Ohm.
 
 ## Cause
 
 In the two kinds of change that damp the ring without raising the common mode (the bleed and the
 gate resistor), the stability gained with the core off is paid for in normal operation, either in
-band width or in the core's margin at slow. Our reading is that the tuning comes from the negative resistance the
-transconductor loop and the pair reflect into the primary, and that the same negative resistance
-undamps the coupled modes once the core is off. The margins of the 12 um design are thin on both
-sides, so no single device in the secondary moves the design out of that trade. The ratio also
-changes steeply with each size (a 4 um bleed gives 2.4 and an 8 um bleed 0.23), which leaves little
-room for mismatch.
+band width or in the core's margin at slow. Our reading is that the tuning comes from the negative
+resistance the transconductor loop and the pair reflect into the primary, and that the same negative
+resistance undamps the coupled modes once the core is off. The margins of the 12 um design are thin
+on both sides, so no single device in the secondary moves the design out of that trade. The ratio
+also changes steeply with each size (a 4 um bleed gives 2.4 and an 8 um bleed 0.23), which leaves
+little room for mismatch.
 
 We did not hold the bias to the core's state (for example by taking the secondary pair's current
 from the core's tail gate). With the core off that would remove the secondary's bias, which is the
