@@ -25,7 +25,7 @@ TRIM_RULE = {"crossover_hz": 4e6, "codes": range(10, 32)}   # the logic's PUMP_C
 
 N = 32
 CODE_FIRST = 3               # middle of the bank, where every corner has landed so far
-WORKERS = 3                  # ngspice processes at once
+WORKERS = int(os.environ.get("ENKLO_JOBS", "3"))  # ngspice processes at once
 PHASE_ERROR_SETTLE = 175e-12 # fb behind ref at the release, at the PFD pins
 PHASE_ERROR_TRAN = 50e-12
 TRAN_CYCLES = 10
