@@ -40,19 +40,77 @@ pulled 70 fC from vc through the sink alone.
 
 ## Run time
 
-Independent decks run as separate ngspice processes, at most three at once: the tuning points of
-three codes, then the settling run beside the late and the early transistor runs. The pump is one
-DC sweep over the trim codes, and the transistor runs save only the nodes that are read, from 2 ns
-before the loop closes.
+Independent decks run as separate ngspice processes, at most three at once in loop_tran and four
+in loop_model. ENKLO_JOBS lowers both on a shared machine. The pump is one DC sweep over the trim
+codes, and the transistor runs save only the nodes that are read, from 2 ns before the loop closes.
 
-| corner | commit | CPU (s) | wall (s) | machine |
-|---|---|---|---|---|
-| tt | 1e1f09f | 3900 | 2528 | shared with seven other helpers, about 10 ngspice processes |
+We ran both benches at tt on commit d156a9f with ENKLO_JOBS=2, on a machine shared with three other
+helpers (load average 6 to 16 on 8 cores), and read each ngspice process's CPU time every 5 s.
+The bench totals are the benches' own cpu_s.
 
-The slow corner has not run to its end yet. Its last run stopped after 9 minutes, in the model's
-check of the tuning fit, before the settling and transistor runs.
+| bench | run | simulated | CPU (s) |
+|---|---|---|---|
+| loop_tran | tuning points, codes 2 to 4 at vpre_lo and vpre_hi, code 3 at vpre_mid | 6 × 17 ns, 22 ns | 309 |
+| loop_tran | filter, overlap and the tuning deck's operating point | | 51 |
+| loop_tran | pump sweep | | 15 |
+| loop_tran | open run, whole PLL | 30 ns | 169 |
+| loop_tran | settling run | 0.93 µs | 214 |
+| loop_tran | late run, whole PLL | 82 ns | 456 |
+| loop_tran | early run, whole PLL | 82 ns | 498 |
+| loop_tran | total | | 1728 |
+| loop_model | tuning runs, eight codes | 7 × 34 ns, 55 ns | 693 |
+| loop_model | pump, overlap, filter and operating point | | 17 |
+| loop_model | noise estimates at both ends of the range | | about 125 |
+| loop_model | lock runs and the bench's own Python | | about 84 |
+| loop_model | total | | 917 |
 
-The CPU time went up against the first two-run form (1739 s at tt), because the review asked for
-more runs: seven tuning points in place of three, a second ten-cycle transistor run, and a
-settling run that also acquires frequency. The two ten-cycle runs are the largest part. On a
-loaded machine the same deck also takes more CPU time, since the cores are shared.
+The two ten-cycle runs take 55 % of loop_tran, and the tuning runs 76 % of loop_model. The
+whole PLL takes 5.6 to 6.1 s of CPU for each simulated nanosecond, and the oscillator on its loads
+2.1 to 3.0 s.
+
+## CPU against the CI run
+
+| bench | corner | run | CPU (s) |
+|---|---|---|---|
+| loop_tran | tt | clean-clone CI run of ddf2d45 | 4118 |
+| loop_tran | tt | d156a9f, ENKLO_JOBS=2 | 1728 |
+| loop_model | tt | clean-clone CI run of ddf2d45 | 2686 |
+| loop_model | tt | d156a9f, ENKLO_JOBS=2 | 917 |
+
+No deck changed between the two commits, and the d156a9f runs printed the figures that the README
+gives for the CI run (code 3, trim 17, vc 0.464 V, charge ratios 0.76 to 0.94 and 0.86 to 1.10,
+bandwidth 3.64 to 4.22 MHz, margin 56.5°). The same work therefore took 2.4 and 2.9 times less CPU
+than in the CI run. We have not found why. The CPU time of one deck also moves by about 10 % with
+the machine's load here (late 456 s, early 498 s for the same span).
+
+## What was tried
+
+No change of the decks was kept, because none cut the CPU without moving a printed figure.
+
+- Every long run is held at the 3 ps maximum step (69 % of the open run's saved steps, 80 % of
+  a tuning run's), so the CPU follows the simulated span. A larger step was not tried, since
+  loop_tran prints the tank frequency to 0.01 MHz, and trtol = 20 alone moved it by 0.03 % in
+  vco_bands.
+- The warm-up cannot be shortened, because the tank has not settled when it is read. The open
+  run's tank fell from 6276.8 to 6274.3 MHz between 19 and 30 ns (1 ns windows). In a hand run of
+  the tuning deck at code 3 and 0.4635 V for 30 ns it fell from 6285.2 MHz (1 to 3 ns) to 6272.2
+  MHz (29 to 30 ns), with a time constant of about 5.6 ns. open_freq_mhz, vc_lock and the first
+  errors of the ten-cycle runs (41.5 and −58.5 ps against the planned ±50 ps) carry that drift,
+  so any shorter warm-up moves them.
+- The drift is not a slow start state that `.ic` or nodesets could set. In the same hand run gn,
+  gp and vt sit at 0.527 V at the operating point. Within the first 3 ns, while the tank grows,
+  gn and gp rise by about 18 mV and vt by 8 mV, and all three return to 0.527 V with that time
+  constant. We take this to be charge that the growing swing pushes onto the secondary's gates
+  through their coupling capacitors, which leaves only through the rppd from vt. It was not
+  checked further. With gn, gp, vt, sp and sn set by `.ic` to their values at 30 ns, the run fell
+  from 6290.4 to 6272.2 MHz, no better.
+- A warm-up shared by the late and early runs needs the simulator's state saved and reloaded.
+  ngspice's snsave writes a snapshot, but `resume` after snload ended in a segmentation fault on a
+  three-stage ring of kit PSP devices. A `uic` start from saved node voltages was not tried,
+  because the operating point of the tuning deck lists about 3,300 internal nodes and implicit
+  equations of the OSDI models, which `.ic` does not name.
+- The whole PLL's operating point takes 5.8 s (the late deck with `op` only), so nodesets from the
+  open run would save under 12 s.
+- loop_model's holds are already cut to 5.5 ns a step. A 3.5 ns window moved the settled points
+  by up to 0.045 % (note on the slow settling of the tuning input), which is 2.8 MHz against 6 to
+  74 MHz between neighbouring points, so the local gains would move by several percent.
