@@ -102,3 +102,7 @@ The 600 s is not within reach of shorter holds alone. The start-up and first poi
 without losing 0.05 % on that point. Running several codes in one transient, with the bank switched
 while the tank runs, would save at most 5.5 ns for each of seven start-ups (about 12 % of the tuning
 runs), if the bank switch settles as fast as a step of vc. It was not tried.
+
+On commit d156a9f, with ENKLO_JOBS=2 on a shared machine, the bench took 917 s at tt, of which
+693 s went to the tuning runs (2.1 to 2.5 s of CPU for each simulated nanosecond) and about 125 s
+to the two noise estimates. The note on the closed loop's run time compares it with the CI run.

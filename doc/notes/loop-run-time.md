@@ -107,8 +107,8 @@ No change of the decks was kept, because none cut the CPU without moving a print
 - A warm-up shared by the late and early runs needs the simulator's state saved and reloaded.
   ngspice's snsave writes a snapshot, but `resume` after snload ended in a segmentation fault on a
   three-stage ring of kit PSP devices. A `uic` start from saved node voltages was not tried,
-  because the operating point of the tuning deck lists about 3,300 internal nodes and implicit
-  equations of the OSDI models, which `.ic` does not name.
+  because the operating point of the tuning deck lists 3,337 internal nodes and implicit
+  equations of the OSDI models among its unknowns, which `.ic` does not name.
 - The whole PLL's operating point takes 5.8 s (the late deck with `op` only), so nodesets from the
   open run would save under 12 s.
 - loop_model's holds are already cut to 5.5 ns a step. A 3.5 ns window moved the settled points
