@@ -74,6 +74,8 @@ whole PLL takes 5.6 to 6.1 s of CPU for each simulated nanosecond, and the oscil
 |---|---|---|---|
 | loop_tran | tt | clean-clone CI run of ddf2d45 | 4118 |
 | loop_tran | tt | d156a9f, ENKLO_JOBS=2 | 1728 |
+| loop_tran | slow | clean-clone CI run of ddf2d45 | 3292 |
+| loop_tran | slow | d156a9f, ENKLO_JOBS=2 | 1264 |
 | loop_tran | fast | clean-clone CI run of ddf2d45 | 4863 |
 | loop_tran | fast | d156a9f, ENKLO_JOBS=2 | 2157 |
 | loop_model | tt | clean-clone CI run of ddf2d45 | 2686 |
@@ -83,8 +85,9 @@ whole PLL takes 5.6 to 6.1 s of CPU for each simulated nanosecond, and the oscil
 
 No deck changed between the two commits, and the d156a9f runs printed the figures that the README
 gives for the CI run (at tt code 3, trim 17, vc 0.464 V, charge ratios 0.76 to 0.94 and 0.86 to
-1.10, bandwidth 3.64 to 4.22 MHz, margin 56.5°; at fast code 2, trim 13, vc 0.664 V, bandwidth
-3.94 to 4.58 MHz). The same work therefore took 2.3 to 2.9 times less CPU than in the CI run.
+1.10, bandwidth 3.64 to 4.22 MHz, margin 56.5°; at slow code 2, trim 16, vc 0.693 V, charge
+ratios 0.62 to 0.82 and 0.93 to 1.38; at fast code 2, trim 13, vc 0.664 V, bandwidth 3.94 to 4.58
+MHz). The same work therefore took 2.3 to 2.9 times less CPU than in the CI run.
 At fast the ten-cycle runs took 639 and 659 s and the tuning runs of loop_model 952 s. We have not found why. The CPU time of one deck also moves by about 10 % with
 the machine's load here (late 456 s, early 498 s for the same span).
 
