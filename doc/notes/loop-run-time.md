@@ -87,9 +87,12 @@ No deck changed between the two commits, and the d156a9f runs printed the figure
 gives for the CI run (at tt code 3, trim 17, vc 0.464 V, charge ratios 0.76 to 0.94 and 0.86 to
 1.10, bandwidth 3.64 to 4.22 MHz, margin 56.5°; at slow code 2, trim 16, vc 0.693 V, charge
 ratios 0.62 to 0.82 and 0.93 to 1.38; at fast code 2, trim 13, vc 0.664 V, bandwidth 3.94 to 4.58
-MHz). The same work therefore took 2.3 to 2.9 times less CPU than in the CI run.
-At fast the ten-cycle runs took 639 and 659 s and the tuning runs of loop_model 952 s. We have not found why. The CPU time of one deck also moves by about 10 % with
-the machine's load here (late 456 s, early 498 s for the same span).
+MHz). The same work therefore took 2.2 to 2.9 times less CPU than in the CI run. We have not found
+why. The CPU time of one deck also moves by about 10 % with the machine's load here (late 456 s,
+early 498 s at tt for the same span and step count).
+
+At fast the ten-cycle runs took 639 and 659 s and loop_model's tuning runs 952 s. At slow the
+ten-cycle runs took 291 and 300 s.
 
 ## What was tried
 
