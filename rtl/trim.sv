@@ -20,7 +20,7 @@ module trim
 
   localparam int SETTLE_CYCLES = 60;
   localparam int T             = 8 * TRIM_K;
-  localparam int W             = 40;      // divider datapath, holds 128 * spread * T^2
+  localparam int W             = 46;      // divider datapath, holds 128 * spread * T^2 * ratio
   localparam int CW            = 34;      // band and preset checks, holds 10 * T * count
 
   localparam logic [W-1:0]         T_SQUARED = W'(T * T);
@@ -59,13 +59,25 @@ module trim
   assign near_low     = 3 * T_CHECK * n_high + T_CHECK * n_low < 4 * p;
   assign near_high    = T_CHECK * n_high + 3 * T_CHECK * n_low > 4 * p;
 
-  // ROUNDED QUOTIENT TARGET * P / (SPREAD * T^2)
+  // LOCK POINT IN SIXTEENTHS OF THE SPAN
+  logic [4:0] position;
+  logic [GAIN_RATIO_WIDTH-1:0] ratio;
+
+  always_comb begin
+    position = '0;
+    for (int k = 0; k <= 16; k++)
+      if (CW'(16) * p <= T_CHECK * (CW'(16 - k) * n_high + CW'(k) * n_low)) position = 5'(k + 1);
+  end
+
+  assign ratio = GAIN_RATIO[GAIN_RATIO_WIDTH*position +: GAIN_RATIO_WIDTH];
+
+  // ROUNDED QUOTIENT 32 * TARGET * P / (SPREAD * T^2 * RATIO)
   logic [W-1:0] denominator, rounded;
   logic [5:0] code_clamped;
 
   assign sum         = multiplier[0] ? accumulator + multiplicand : accumulator;
-  assign denominator = W'(spread) * T_SQUARED;
-  assign rounded     = (accumulator << 1) + denominator;
+  assign denominator = W'(spread) * T_SQUARED * W'(ratio);
+  assign rounded     = (accumulator << 6) + denominator;
 
   assign code_clamped = quotient < 7'(PUMP_CODE_MIN) ? 6'(PUMP_CODE_MIN)
                       : quotient > 7'(PUMP_CODE_MAX) ? 6'(PUMP_CODE_MAX)

@@ -24,8 +24,18 @@ def package_value(name):
     return int(found.group(1))
 
 
+def package_list(name):
+    """A packed localparam of the package, written as a list of sized decimals, last entry first."""
+    found = re.search(rf"localparam\s+logic\s*\[[^\]]*\]\s*{name}\s*=\s*\{{([^}}]*)\}}\s*;",
+                      PACKAGE.read_text())
+    if not found:
+        raise ValueError(f"{PACKAGE} has no packed localparam {name}")
+    return [int(value) for value in re.findall(r"\d+'d(\d+)", found.group(1))][::-1]
+
+
 PUMP_CODE_MIN = package_value("PUMP_CODE_MIN")
 PUMP_CODE_MAX = package_value("PUMP_CODE_MAX")
+GAIN_RATIO = package_list("GAIN_RATIO")
 
 # REGISTER MAP
 CTRL, MODE, STATUS, BANK, TRIM, COUNT = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
@@ -273,9 +283,18 @@ def reachable(params, code, fref):
             <= params.frequency(code, params.vc_min))
 
 
+def lock_position(params, code, fref):
+    """Sixteenths of the span from vpre_lo's frequency to vpre_hi's above the target, as trim counts them."""
+    f_low_end = params.frequency(code, params.vpre[0])
+    f_high_end = params.frequency(code, params.vpre[2])
+    x = (f_low_end - params.n * fref) / (f_low_end - f_high_end)
+    return 0 if x < 0 else min(math.floor(16 * x) + 1, 17)
+
+
 def expected_pump_code(params, code, fref, trim_value, k=160):
     """Pump code that the trim rule picks from exact counts at vpre_lo and vpre_hi."""
     f_low_end = params.frequency(code, params.vpre[0])
     f_high_end = params.frequency(code, params.vpre[2])
     spread = 8 * k * (f_low_end - f_high_end) / (params.n * fref)
-    return min(max(round(trim_value / spread), PUMP_CODE_MIN), PUMP_CODE_MAX)
+    ratio = GAIN_RATIO[lock_position(params, code, fref)] / 32
+    return min(max(round(trim_value / (spread * ratio)), PUMP_CODE_MIN), PUMP_CODE_MAX)

@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "tests" / "logic"), str(ROOT / "benches")]
 
 import logic_sim  # noqa: E402
-from harness import PUMP_CODE_MAX, PUMP_CODE_MIN, OutputOrder, expected_code, expected_pump_code, reachable  # noqa: E402
+from harness import (GAIN_RATIO, PUMP_CODE_MAX, PUMP_CODE_MIN, OutputOrder, expected_code,  # noqa: E402
+                     expected_pump_code, lock_position, reachable)
 from model import LoopParams  # noqa: E402
 
 TYPICAL = ROOT / "tests" / "cases" / "loop_typical.json"
@@ -49,9 +50,26 @@ def test_expected_pump_code_known_answer():
     code = 4
     spread = 1280 * (p.frequency(code, 0.35) - p.frequency(code, 0.80)) / (32 * 196e6)
     assert spread == pytest.approx(24.5, abs=0.5)
-    assert expected_pump_code(p, code, 196e6, 398) == round(398 / spread) == 16
+    assert lock_position(p, code, 196e6) == 11
+    assert expected_pump_code(p, code, 196e6, 398) == round(398 * 32 / (spread * GAIN_RATIO[11])) == 14
     assert expected_pump_code(p, code, 196e6, 4 * 398) == PUMP_CODE_MAX
     assert expected_pump_code(p, code, 196e6, 100) == PUMP_CODE_MIN
+
+
+def test_gain_ratio_table():
+    assert len(GAIN_RATIO) == 18
+    assert GAIN_RATIO[8] == 32
+    assert all(16 <= ratio < 64 for ratio in GAIN_RATIO)
+
+
+def test_lock_position_ends():
+    p = LoopParams.load(TYPICAL)
+    code = 4
+    top, bottom = (p.frequency(code, vc) / p.n for vc in (p.vpre[0], p.vpre[2]))
+    assert lock_position(p, code, top * 1.001) == 0
+    assert lock_position(p, code, top * 0.9999) == 1
+    assert lock_position(p, code, bottom * 1.0001) == 16
+    assert lock_position(p, code, bottom) == 17
 
 
 def test_expected_code_follows_the_reference():

@@ -28,9 +28,12 @@ sign, and this keeps the search to five windows.
 
 Trim counts the chosen code at vpre_lo (n_lo) and vpre_hi (n_hi) and finds
 d = (n_hi − n_lo)(8K)² / (n_lo n_hi), the secant gain in counts scaled to the target frequency. The
-pump code is TRIM / d rounded, held between PUMP_CODE_MIN and PUMP_CODE_MAX. The same counts give
-the band check and the lock point, and all the products are made by one shift-add multiplier and
-a restoring divider over about 35 cycles.
+tuning curve steepens towards vpre_hi, so the gain at the lock point differs from d. Trim places
+the target in sixteenths of the span between the two counted frequencies and looks up the ratio
+of local to secant gain there (GAIN_RATIO). The pump code is 32·TRIM / (d·ratio) rounded, held
+between PUMP_CODE_MIN and PUMP_CODE_MAX. The same counts give the band check and the lock point,
+and all the products are made by one shift-add multiplier and a restoring divider over about 35
+cycles.
 
 - Calibration fails (STATUS.cal_fail, lock low, loop open at vpre_mid) when the target lies
   outside the code's band extrapolated linearly in frequency to vc_min and vc_max, when n_hi is
@@ -47,8 +50,9 @@ These live in `rtl/enklo_pkg.sv` and must follow the pump and the filter.
 
 | localparam | value | meaning |
 |---|---|---|
-| TRIM_RESET | 985 | pump code × d for a 4 MHz crossover with R1 = 12 kΩ, 6.25 µA a code, N = 32, vpre_hi − vpre_lo = 0.45 V and 6.27 GHz; it scales as 1 / (R1 · I_lsb) |
-| PUMP_CODE_MIN, PUMP_CODE_MAX | 8, 63 | range of the pump code that trim can set |
+| TRIM_RESET | 398 | pump code × local gain in counts for a 4 MHz crossover with R1 = 30 kΩ, 6.19 µA a code, N = 32, vpre_hi − vpre_lo = 0.45 V and 6.27 GHz; it scales as 1 / (R1 · I_lsb) |
+| PUMP_CODE_MIN, PUMP_CODE_MAX | 10, 31 | range of the pump code that trim can set |
+| GAIN_RATIO | 18 entries, 32nds | local over secant gain for each position of the lock point, see the note on the trim at the lock point |
 | WINDOW_EXTEND_NUM / _DEN | 1 / 9 | (vpre_lo − vc_min) / (vpre_hi − vpre_lo), used for the band check |
 
 ## Lock detection
