@@ -25,9 +25,10 @@ other parts listed in `signoff/pending` come next.
 
 The loop is designed from the measured oscillator gain (160 to 340 MHz/V in magnitude over codes,
 vc and corners), not from the plan's 510 MHz/V. The filter is R1 = 30 kΩ, C1 = 5.2 pF and 50 fF of
-C2 drawn (0.25 to 0.28 pF with the load on vc), and trim holds the pump code times the secant gain
-at the value in the TRIM register, which puts the crossover near 4 MHz with pump codes 10 to 31
-(6.2 µA a code at typical).
+C2 drawn (0.25 to 0.28 pF with the load on vc), and trim holds the pump code times the gain at the
+lock point (the secant over the window, scaled for where the lock point lies in it) at the value in
+the TRIM register, which puts the crossover near 4 MHz with pump codes 10 to 31 (6.2 µA a code at
+typical).
 
 ## Results
 

@@ -104,28 +104,28 @@ typical test case (bands from 5.90 to 6.86 GHz) 185 and 210 MHz lock correctly, 
 ## Bench results
 
 `python3 benches/logic_sim.py` runs 17 cases in one Icarus run around the loop model, in about
-50 s on one core. The figures below come from that command on the logic branch after the merge
-of the model's commit 1ee0c7f. Lock times are from reset release to lock asserted, on the model with
-tests/cases/loop_typical.json and the two logic test cases derived from it
-(logic_high_gain.json and logic_low_gain.json scale every tuning curve by 1.3 and 0.8 about
+15 s on one core. The figures below come from `signoff sim signoff/enklo.toml logic_sim` of commit
+8c9fbfa, the first with the trim at the lock point. Lock times are from reset release to lock
+asserted, on the model with tests/cases/loop_typical.json and the two logic test cases derived from
+it (logic_high_gain.json and logic_low_gain.json scale every tuning curve by 1.3 and 0.8 about
 vpre_mid).
 
 | case | outcome | lock time (µs) | bank, pump code |
 |---|---|---|---|
-| lock_mid (196 MHz) | lock | 15.56 | 4, 39 |
-| lock_192 | lock | 15.61 | 5, 41 |
-| lock_200 | lock | 14.99 | 3, 41 |
-| lock_boundary (198.42 MHz, code 3 at vpre_hi and code 4 at vpre_lo equally far) | lock | 15.42 | 3, 40 |
-| lock_mid_frequency_boundary (196.46 MHz, code 4 at vpre_mid) | lock | 15.51 | 4, 41 |
-| lock_high_gain_192, _200 | lock | 15.90, 15.28 | 5, 30 and 3, 30 |
-| lock_low_gain_192, _200 | lock | 15.78, 15.21 | 5, 51 and 3, 49 |
+| lock_mid (196 MHz) | lock | 15.58 | 4, 14 |
+| lock_192 | lock | 15.62 | 5, 14 |
+| lock_200 | lock | 14.99 | 3, 16 |
+| lock_boundary (198.42 MHz, code 3 at vpre_hi and code 4 at vpre_lo equally far) | lock | 15.44 | 3, 14 |
+| lock_mid_frequency_boundary (196.46 MHz, code 4 at vpre_mid) | lock | 15.52 | 4, 16 |
+| lock_high_gain_192, _200 | lock | 15.91, 15.30 | 5, 11 and 3, 11 |
+| lock_low_gain_192, _200 | lock | 15.81, 15.22 | 5, 18 and 3, 19 |
 | fail_low_reference (180 MHz), fail_high_reference (218 MHz) | cal_fail, never locked | | 7 and 0 |
 | no_false_lock_outside_range (185 and 210 MHz) | real lock | | 7 and 0 |
-| reset_mid_calibration | lock after the second release | 15.33 | 4, 41 |
-| register_writes (195 MHz) | BANK and TRIM written during search used only by the next calibration, MODE 1 to 2 with no other selection | 15.60 | 4, then 5 and 63 |
-| mode_changes | /1, /2, /4, /1 in park order, lock held | 15.56 | |
-| reference_loss | STATUS lock low and loss set, relock | 15.56, relock 14.29 | |
-| phase_error_loss | 3 errors in 16 cycles keep lock, 4 drop it, relock | 15.56, relock 14.38 | |
+| reset_mid_calibration | lock after the second release | 15.33 | 4, 15 |
+| register_writes (195 MHz) | BANK and TRIM written during search used only by the next calibration, MODE 1 to 2 with no other selection | 15.63 | 5 and 31 after the writes |
+| mode_changes | /1, /2, /4, /1 in park order, lock held | 15.58 | |
+| reference_loss | STATUS lock low and loss set, relock | 15.58, relock 14.40 | |
+| phase_error_loss | 3 errors in 16 cycles keep lock, 4 drop it, relock | 15.58, relock 14.39 | |
 
 The reset test (`python3 benches/logic_reset.py`) starts the clocks only after reset is asserted,
 so that a flop left out of the reset keeps its power-up X. It samples every output bit each
