@@ -7,10 +7,16 @@ between the two counted frequencies, looks up the ratio of local to secant gain 
 (GAIN_RATIO in rtl/enklo_pkg.sv, in 32nds) and sets the pump code to 32·TRIM / (d·ratio), rounded.
 
 The position comes from the same two counts, with no extra window, so the lock time is unchanged.
-The position is one more than the largest k from 0 to 16 for which
-16·n_lo·n_hi ≤ 8K·((16 − k)·n_hi + k·n_lo) holds, and 0 where none does. The close-preset choice
-already made the same test at quarters. The ratio goes into the divider's
-denominator, and the divider datapath is 46 bits wide in place of 40 to hold it.
+It is one more than the largest k from 0 to 16 for which 16·n_lo·n_hi ≤ 8K·((16 − k)·n_hi + k·n_lo)
+holds, and 0 where none does. The close-preset choice already made the same test at quarters. The
+ratio goes into the divider's denominator, and the divider datapath is 46 bits wide in place of 40
+to hold it.
+
+The position test costs 17 comparisons of 28 bits, each against a sum of two constant products,
+and the ratio adds a 46 by 6 bit product to the denominator. Yosys (read_slang, proc, flatten, opt)
+counts 848 coarse cells against 759 before. A full `synth` of the new logic did not finish its ABC
+mapping within 15 minutes on the shared machine, and the old logic was not tried for comparison. If
+the area matters in the logic flow, the search can run one k a cycle in the divider's idle cycles.
 
 ## What we saw
 
@@ -47,7 +53,7 @@ mostly the trim's own error:
 
 A sweep of 33 references from 192 to 200 MHz on the same parameters, with the RTL around the model
 (benches/dev/pm_sweep.py), gave 2.838 to 4.515 MHz and 54.58 °. At 192.5 MHz the lock point lies
-at 0.373 V, just above vpre_lo of code 4, where the gain is about 0.7 of the secant, and the loop
+at 0.373 V, just above vpre_lo of code 4, where the gain is 0.76 of the secant, and the loop
 ran at 2.84 MHz, below the 3 MHz limit of bandwidth_low. The nine references of the bench do not
 include such a point. Lowering TRIM_RESET alone cannot meet both limits, since the sweep's spread of
 1.59 is wider than the 1.46 the margin allows.
@@ -108,12 +114,22 @@ the RTL around it at nine references.
 | `signoff sim signoff/enklo.toml loop_model` | c30b6e4 | slow | 3.372 to 4.512 | 54.59 | 16.12 | 0.70 | 912 |
 | same | c30b6e4 | tt | 3.635 to 4.215 | 56.46 | 16.09 | 0.48 | not kept |
 | same | c30b6e4 | fast | 3.942 to 4.584 | 56.39 | 16.17 | 0.38 | not kept |
+| same | 8c9fbfa | slow | 3.538 to 4.037 | 55.99 | 16.11 | 0.72 | 864 |
+| same | 8c9fbfa | tt | 3.529 to 3.983 | 56.79 | 16.11 | 0.50 | 1025 |
+| same | 8c9fbfa | fast | 3.576 to 4.220 | 56.33 | 16.17 | 0.38 | 1118 |
+
+Every loop row of loop_model is now met at the three corners. The fits of the new runs are the
+same as those of c30b6e4 at each corner, since only the logic changed. At slow the least margin is
+55.99 ° at 195.79 MHz (code 15, 4.037 MHz), and 63.64 ° with the tuning input taken as static. The
+phase noise row (a stretch at tt) is unchanged at −102.0 dBc/Hz. Lock time is set by the windows
+and did not move.
 
 ## Other repairs considered
 
 - TRIM_RESET alone, ruled out above.
 - A filter change, not made, since it needs the closed-loop transistor runs again. On the slow
-  parameters at 195.79 MHz and code 17, C1 at 1.25 times (7.2 pF, about 870 um² more cmim) raises
+  parameters at 195.79 MHz and code 17, C1 at 1.25 times its value (6.5 pF drawn in place of 5.2 pF, about
+  870 um² more cmim) raises
   the margin from 54.59 to 56.42 °. C2 cannot go down by much, because 0.24 of its 0.29 pF is the
   load on vc and only 50 fF is drawn.
 - A third trim window at vpre_mid would measure the curvature, but it adds about 3.5 us to a lock
