@@ -122,7 +122,7 @@ Every loop row of loop_model is now met at the three corners. The fits of the ne
 same as those of c30b6e4 at each corner, since only the logic changed. At slow the least margin is
 55.99 ° at 195.79 MHz (code 15, 4.037 MHz), and 63.64 ° with the tuning input taken as static. The
 phase noise row (a stretch at tt) is unchanged at −102.0 dBc/Hz. Lock time is set by the windows
-and did not move.
+and moved by under 0.03 us.
 
 ## Other repairs considered
 
