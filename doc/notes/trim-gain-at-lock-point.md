@@ -14,9 +14,18 @@ to hold it.
 
 The position test costs 17 comparisons of 28 bits, each against a sum of two constant products,
 and the ratio adds a 46 by 6 bit product to the denominator. Yosys (read_slang, proc, flatten, opt)
-counts 848 coarse cells against 759 before. A full `synth` of the new logic did not finish its ABC
-mapping within 15 minutes on the shared machine, and the old logic was not tried for comparison. If
-the area matters in the logic flow, the search can run one k a cycle in the divider's idle cycles.
+counts 848 coarse cells against 759 before.
+
+## Synthesis not finished
+
+The logic passes `make lint`, and Yosys with read_slang elaborates it and runs `synth -noabc` in
+2.4 s. A full `synth -flatten` did not finish its ABC mapping within 15 minutes, where the logic of
+c30b6e4 maps in 2 s (4505 cells). With the ratio tied to a constant the new logic maps in 3.5 s, so
+the variable ratio in the divider's denominator is what slows ABC. Narrowing that product to 12 by
+6 bits, or taking the ratio from a register, still did not map within 1 to 4 minutes, and these
+variants were not kept. The cause is still to be found before the logic flow is written. A
+sequential form, which steps k one cycle at a time and multiplies the ratio in the shift-add
+multiplier, is the likely repair.
 
 ## What we saw
 
