@@ -29,7 +29,8 @@ module trim
   localparam logic signed [CW-1:0] EXT_DEN   = CW'(WINDOW_EXTEND_DEN);
 
   typedef enum logic [3:0] {IDLE, LOW_SETTLE, LOW_COUNT, HIGH_SETTLE, HIGH_COUNT,
-                            MULTIPLY_PRODUCT, MULTIPLY_TARGET, DIVIDE, FINISH} state_t;
+                            MULTIPLY_PRODUCT, POSITION_SEARCH, RATIO_LOAD, MULTIPLY_RATIO,
+                            MULTIPLY_TARGET, DIVIDE, FINISH} state_t;
 
   state_t state;
   logic [5:0] timer;
@@ -37,6 +38,7 @@ module trim
   logic [COUNT_WIDTH-1:0] low_count, high_count;
   logic [TRIM_WIDTH-1:0] target_held;
   logic [W-1:0] accumulator, multiplicand;      // remainder and divisor while dividing
+  logic [W-1:0] divisor;                        // spread * T^2 * ratio
   logic [2*COUNT_WIDTH-1:0] product;
   logic [W-1:0] sum;
   logic [COUNT_WIDTH-1:0] multiplier;
@@ -60,24 +62,24 @@ module trim
   assign near_high    = T_CHECK * n_high + 3 * T_CHECK * n_low > 4 * p;
 
   // LOCK POINT IN SIXTEENTHS OF THE SPAN
-  logic [4:0] position;
+  // Step k tests 16 p <= T ((16 - k) n_high + k n_low), with k T spread built up one step at a
+  // time, and position is one above the last k that passes.
+  logic [4:0] position, sixteenth;
+  logic signed [CW-1:0] span_part;
   logic [GAIN_RATIO_WIDTH-1:0] ratio;
+  logic in_span;
 
-  always_comb begin
-    position = '0;
-    for (int k = 0; k <= 16; k++)
-      if (CW'(16) * p <= T_CHECK * (CW'(16 - k) * n_high + CW'(k) * n_low)) position = 5'(k + 1);
-  end
-
-  assign ratio = GAIN_RATIO[GAIN_RATIO_WIDTH*position +: GAIN_RATIO_WIDTH];
+  assign in_span = CW'(16) * p <= CW'(16) * T_CHECK * n_high - span_part;
+  assign ratio   = GAIN_RATIO[GAIN_RATIO_WIDTH*position +: GAIN_RATIO_WIDTH];
 
   // ROUNDED QUOTIENT 32 * TARGET * P / (SPREAD * T^2 * RATIO)
-  logic [W-1:0] denominator, rounded;
+  // The ratio goes through the shift-add multiplier, since a variable factor in a combinational
+  // divisor keeps ABC from mapping the block.
+  logic [W-1:0] rounded;
   logic [5:0] code_clamped;
 
-  assign sum         = multiplier[0] ? accumulator + multiplicand : accumulator;
-  assign denominator = W'(spread) * T_SQUARED * W'(ratio);
-  assign rounded     = (accumulator << 6) + denominator;
+  assign sum     = multiplier[0] ? accumulator + multiplicand : accumulator;
+  assign rounded = (accumulator << 6) + divisor;
 
   assign code_clamped = quotient < 7'(PUMP_CODE_MIN) ? 6'(PUMP_CODE_MIN)
                       : quotient > 7'(PUMP_CODE_MAX) ? 6'(PUMP_CODE_MAX)
@@ -100,6 +102,10 @@ module trim
       target_held  <= '0;
       accumulator  <= '0;
       multiplicand <= '0;
+      divisor      <= '0;
+      position     <= '0;
+      sixteenth    <= '0;
+      span_part    <= '0;
       multiplier   <= '0;
       product      <= '0;
       quotient     <= '0;
@@ -147,7 +153,7 @@ module trim
           end
 
         // SHIFT-ADD PRODUCTS
-        MULTIPLY_PRODUCT, MULTIPLY_TARGET: begin
+        MULTIPLY_PRODUCT, MULTIPLY_RATIO, MULTIPLY_TARGET: begin
           accumulator  <= sum;
           multiplicand <= multiplicand << 1;
           multiplier   <= multiplier >> 1;
@@ -155,9 +161,15 @@ module trim
           if (step == 4'(COUNT_WIDTH - 1)) begin
             step <= '0;
             if (state == MULTIPLY_PRODUCT) begin
-              product      <= sum[2*COUNT_WIDTH-1:0];
+              product   <= sum[2*COUNT_WIDTH-1:0];
+              position  <= '0;
+              sixteenth <= '0;
+              span_part <= '0;
+              state     <= POSITION_SEARCH;
+            end else if (state == MULTIPLY_RATIO) begin
+              divisor      <= sum;
               accumulator  <= '0;
-              multiplicand <= sum;
+              multiplicand <= W'(product);
               multiplier   <= COUNT_WIDTH'(target_held);
               state        <= MULTIPLY_TARGET;
             end else begin
@@ -166,12 +178,26 @@ module trim
           end
         end
 
+        POSITION_SEARCH: begin
+          if (in_span) position <= sixteenth + 5'd1;
+          span_part <= span_part + T_CHECK * spread;
+          sixteenth <= sixteenth + 5'd1;
+          if (sixteenth == 5'd16) state <= RATIO_LOAD;
+        end
+
+        RATIO_LOAD: begin
+          accumulator  <= '0;
+          multiplicand <= W'(spread) * T_SQUARED;
+          multiplier   <= COUNT_WIDTH'(ratio);
+          state        <= MULTIPLY_RATIO;
+        end
+
         // RESTORING DIVIDE, ONE QUOTIENT BIT A CYCLE
         DIVIDE: begin
           step <= step + 4'd1;
           if (step == 4'd0) begin
             accumulator  <= rounded;
-            multiplicand <= denominator << 7;
+            multiplicand <= divisor << 7;
             quotient     <= '0;
           end else begin
             if (accumulator >= multiplicand) begin

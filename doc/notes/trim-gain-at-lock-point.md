@@ -12,20 +12,22 @@ holds, and 0 where none does. The close-preset choice already made the same test
 ratio goes into the divider's denominator, and the divider datapath is 46 bits wide in place of 40
 to hold it.
 
-The position test costs 17 comparisons of 28 bits, each against a sum of two constant products,
-and the ratio adds a 46 by 6 bit product to the denominator. Yosys (read_slang, proc, flatten, opt)
-counts 848 coarse cells against 759 before.
+The position search steps k from 0 to 16, one reference clock a step, with k·T·spread built up by
+one adder and tested by one comparator. The ratio then goes through the shift-add multiplier that
+already forms the product and the target, so the divisor comes from a register. Trim takes 30
+more cycles of the reference clock, about 0.15 µs.
 
-## Synthesis not finished
+## Synthesis
 
-The logic passes `make lint`, and Yosys with read_slang elaborates it and runs `synth -noabc` in
-2.4 s. A full `synth -flatten` did not finish its ABC mapping within 15 minutes, where the logic of
-c30b6e4 maps in 2 s (4505 cells). With the ratio tied to a constant the new logic maps in 3.5 s, so
-the variable ratio in the divider's denominator is what slows ABC. Narrowing that product to 12 by
-6 bits, or taking the ratio from a register, still did not map within 1 to 4 minutes, and these
-variants were not kept. The cause is still to be found before the logic flow is written. A
-sequential form, which steps k one cycle at a time and multiplies the ratio in the shift-add
-multiplier, is the likely repair.
+A first form tested all 17 positions at once and put the ratio into a combinational divisor. Yosys
+(read_slang, `synth -top enklo_logic`) did not finish its ABC mapping of that form within 15
+minutes, against 2 s for the logic of c30b6e4 (4505 cells). Moving only the ratio into the
+shift-add multiplier still did not map within 10 minutes, so the 17 parallel comparisons were the
+larger part. The sequential form maps in under 3 s to 5338 cells, lints clean in Verilator and
+Icarus, and gives the same pump code in every case of the logic tests (228 unit tests, and
+`signoff sim signoff/enklo.toml logic_sim logic_reset`: 17 cases, 0 failures, 0 unknown outputs).
+The loop_model runs in the table below were made with the first form. Their pump codes are the
+same, and their lock times are about 0.15 µs shorter than the sequential form will give.
 
 ## What we saw
 
