@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist lint test signoff loop crossing clean
+.PHONY: all netlist lint test signoff loop crossing drift recovery clean
 
 all: netlist
 
@@ -57,6 +57,30 @@ crossing: netlist
 	    > build/crossing/$$bench.$$corner.log 2>&1 || status=1; \
 	  cat build/crossing/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# TEMPERATURE DRIFT AND RAIL RECOVERY
+# Outside CI. Each fit runs ENKLO_JOBS ngspice processes (2 unless set) for about 15 minutes.
+ENKLO_JOBS ?= 2
+export ENKLO_JOBS
+RECOVERY_CORNERS := tt
+
+build/drift/params_%.json: | netlist
+	@mkdir -p build/drift
+	signoff sim signoff/drift.toml drift_fit --corner $* --out build/signoff/drift_fit_$* \
+	  > build/drift/drift_fit.$*.log 2>&1; status=$$?; cat build/drift/drift_fit.$*.log; test $$status = 0
+	cp build/signoff/drift_fit_$*/spec/drift_fit/$*/params.json $@
+
+drift: build/drift/params_tt_cold.json build/drift/params_tt_hot.json
+	python3 benches/drift.py build/drift/params_tt_cold.json build/drift/params_tt_hot.json \
+	  | tee build/drift/drift.log
+
+recovery: $(foreach corner,$(RECOVERY_CORNERS),build/drift/params_$(corner).json)
+	@status=0; for corner in $(RECOVERY_CORNERS); do \
+	  echo "signoff sim signoff/drift.toml recovery --corner $$corner"; \
+	  signoff sim signoff/drift.toml recovery --corner $$corner --out build/signoff/recovery_$$corner \
+	    > build/drift/recovery.$$corner.log 2>&1 || status=1; \
+	  cat build/drift/recovery.$$corner.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build
