@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist lint test signoff loop crossing drift recovery clean
+.PHONY: all netlist lint test signoff loop crossing drift drift_process recovery clean
 
 all: netlist
 
@@ -70,9 +70,22 @@ build/drift/params_%.json: | netlist
 	  > build/drift/drift_fit.$*.log 2>&1; status=$$?; cat build/drift/drift_fit.$*.log; test $$status = 0
 	cp build/signoff/drift_fit_$*/spec/drift_fit/$*/params.json $@
 
-drift: build/drift/params_tt_cold.json build/drift/params_tt_hot.json
+# The ends first, then each end against 27 C, since the bands at tt lie above both ends
+drift: build/drift/params_tt_cold.json build/drift/params_tt_hot.json build/drift/params_tt.json
 	python3 benches/drift.py build/drift/params_tt_cold.json build/drift/params_tt_hot.json \
-	  | tee build/drift/drift.log
+	  --names cold hot --temps -40 125 --out build/drift/ends > build/drift/drift.log; status=$$?; cat build/drift/drift.log; test $$status = 0
+	python3 benches/drift.py build/drift/params_tt_cold.json build/drift/params_tt.json \
+	  --names cold tt --temps -40 27 --out build/drift/cold_tt > build/drift/drift_cold_tt.log; status=$$?; cat build/drift/drift_cold_tt.log; test $$status = 0
+	python3 benches/drift.py build/drift/params_tt.json build/drift/params_tt_hot.json \
+	  --names tt hot --temps 27 125 --out build/drift/tt_hot > build/drift/drift_tt_hot.log; status=$$?; cat build/drift/drift_tt_hot.log; test $$status = 0
+
+# Slow and fast devices from -40 to 125 C, each at its locked corner's supply
+drift_process: build/drift/params_ss_cold.json build/drift/params_slow.json build/drift/params_fast.json \
+               build/drift/params_ff_hot.json
+	python3 benches/drift.py build/drift/params_ss_cold.json build/drift/params_slow.json \
+	  --names ss_cold slow --temps -40 125 --out build/drift/ss > build/drift/drift_ss.log; status=$$?; cat build/drift/drift_ss.log; test $$status = 0
+	python3 benches/drift.py build/drift/params_fast.json build/drift/params_ff_hot.json \
+	  --names fast ff_hot --temps -40 125 --out build/drift/ff > build/drift/drift_ff.log; status=$$?; cat build/drift/drift_ff.log; test $$status = 0
 
 recovery: $(foreach corner,$(RECOVERY_CORNERS),build/drift/params_$(corner).json)
 	@status=0; for corner in $(RECOVERY_CORNERS); do \

@@ -88,22 +88,24 @@ def main():
     parser.add_argument("cold", help="LoopParams fitted at the cold corner")
     parser.add_argument("hot", help="LoopParams fitted at the hot corner")
     parser.add_argument("--temps", nargs=2, type=float, default=(-40.0, 125.0))
+    parser.add_argument("--names", nargs=2, default=("cold", "hot"), help="labels of the two fits")
     parser.add_argument("--out", default="build/drift")
     args = parser.parse_args()
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    fits = {name: {"name": name, "path": path, "params": LoopParams.load(path)} for name, path in (("cold", args.cold), ("hot", args.hot))}
-    cold, hot = fits["cold"]["params"], fits["hot"]["params"]
+    low, high = args.names
+    fits = {name: {"name": name, "path": path, "params": LoopParams.load(path)} for name, path in ((low, args.cold), (high, args.hot))}
+    cold, hot = fits[low]["params"], fits[high]["params"]
 
     # CODE DRIFT
     for row in code_drift(cold, hot, *args.temps):
-        print(f"code{row['code']}_vpre_mid_mhz = {row['f_cold_mhz']:.1f} cold, {row['f_hot_mhz']:.1f} hot, "
+        print(f"code{row['code']}_vpre_mid_mhz = {row['f_cold_mhz']:.1f} {low}, {row['f_hot_mhz']:.1f} {high}, "
               f"{row['drift_pct']:+.3f} %, {row['ppm_per_k']:+.1f} ppm/K")
 
     # CROSSED RUNS
     rows = []
-    for calibrated, judged in (("cold", "hot"), ("hot", "cold"), ("cold", "cold"), ("hot", "hot")):
+    for calibrated, judged in ((low, high), (high, low), (low, low), (high, high)):
         for fref in FREFS:
             name = f"{calibrated}_to_{judged}_{fref / 1e6:.0f}"
             try:
