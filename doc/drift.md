@@ -65,9 +65,84 @@ The loop with the code and trim of the other end:
 
 The calibration picks the same code at both ends, and only the trim moves (17 against 20 at
 192 MHz, 15 against 16 at 200 MHz), because the gain at the lock point falls with temperature. The
-loop locks within the logic's 64 cycles in every run. For comparison, calibrated and run at the same end the bandwidth is
-3.81 and 4.28 MHz at −40 °C and 4.14 and 3.91 MHz at 125 °C, with 56.0 to 57.2 ° of phase margin.
+loop locks within the logic's 64 cycles in every run. For comparison, calibrated and run at the
+same end the bandwidth is 3.81 and 4.28 MHz at −40 °C and 4.14 and 3.91 MHz at 125 °C, with 56.0
+to 57.2 ° of phase margin.
 
-SR-1 is met at typical devices and supply. The process corners were not crossed with temperature
-here (slow and fast sit at one end each), and the model holds no oscillator noise or pump
-mismatch.
+The fit at tt (27 °C) puts every band above both ends, by 0.09 to 0.17 % against −40 °C and 0.22
+to 0.28 % against 125 °C, so the largest change in service is from a calibration at room
+temperature to 125 °C (−22.8 to −28.8 ppm/K over those 98 K). That is still under the 0.4 % left by
+the review. `make drift` also runs each end against the tt fit:
+
+| calibrated at | run at | fref (MHz) | code | trim | vc at lock (V) | margin to the window (V) | bandwidth (MHz) | phase margin (°) | met |
+|---|---|---|---|---|---|---|---|---|---|
+| 27 °C | 125 °C | 192 | 4 | 17 | 0.5514 | 0.251 | 3.58 | 56.7 | yes |
+| 27 °C | 125 °C | 200 | 1 | 16 | 0.6828 | 0.167 | 3.91 | 56.3 | yes |
+| 125 °C | 27 °C | 192 | 4 | 20 | 0.6191 | 0.231 | 4.46 | 56.1 | yes |
+| 125 °C | 27 °C | 200 | 1 | 16 | 0.7207 | 0.129 | 4.38 | 56.2 | yes |
+| −40 °C | 27 °C | 192 | 4 | 17 | 0.6191 | 0.231 | 3.86 | 56.9 | yes |
+| −40 °C | 27 °C | 200 | 1 | 15 | 0.7207 | 0.129 | 4.13 | 56.6 | yes |
+| 27 °C | −40 °C | 192 | 4 | 17 | 0.5899 | 0.260 | 3.81 | 57.2 | yes |
+| 27 °C | −40 °C | 200 | 1 | 16 | 0.6849 | 0.165 | 4.54 | 56.2 | yes |
+
+The tt fit was made by `make recovery` at commit c2b0628 (the bench files as in 4357ff3), and
+drift.py of 4357ff3 was run on the pairs by hand. `make drift` runs the same pairs since db1f9a5.
+
+SR-1 is met at typical devices and supply. The model holds no oscillator noise or pump mismatch.
+
+| fit | corner | tuning gain over codes and window (MHz/V) | pump at code 31 (µA) | R1 (kΩ) | C1 (pF) | C2 (pF) | cpu_s |
+|---|---|---|---|---|---|---|---|
+| drift_fit | tt_cold | 109.9 to 319.8 | 191.8 | 29.80 | 5.233 | 0.271 | 1081 |
+| drift_fit | tt | 114.4 to 307.6 | 192.0 | 30.15 | 5.233 | 0.275 | 901 |
+| drift_fit | tt_hot | 97.7 to 273.0 | 190.6 | 30.89 | 5.232 | 0.281 | 758 |
+
+## Recovery from each rail (SR-4)
+
+The recovery bench (`benches/recovery.py`) is loop_tran's settling run: refbuf, fbbuf, PFD, pump,
+filter and bias as transistors, with the oscillator and divider as a phase integrator on the fitted
+tuning curve. It differs from loop_tran's deck in four points.
+
+- vc and the filter's inner node start at the rail (0 V or vdd), with no preset, and the loop
+  closes at 1 ns.
+- The pump is a copy of the cp cell, written by the bench into its own deck, with a source in
+  series with the replica amplifier's sense input (between node sense and the gates of both
+  sense-side input devices). With +10 mV the replica node settles 10 mV above the sensed vc. The
+  product's netlist is not changed.
+- The oscillator is drift_fit's curve of the calibrated code at the same corner, a polynomial
+  inside the window (within 0.02 % of the fitted curve), and beyond it the curve's end slopes out to
+  the rails. The tank's frequency at the rails is therefore an estimate, and only its direction
+  and rough size matter here.
+- The divider's delay is the fit's delay to the PFD pin, so fbbuf's own delay (about 30 ps) is
+  counted twice.
+
+10 mV is used for the offset. From the kit's mismatch figures (3.9 mV·µm for lv NMOS and 2.2 mV·µm
+for lv PMOS threshold) the replica amplifier's input pairs have 3 σ of 7.4 mV (NMOS, 10/0.5 µm) and
+2.9 mV (PMOS, 20/0.5 µm), so 10 mV leaves room for the folded load's share.
+
+The start at 0 V takes the lowest reference (192 MHz), where the fast oscillator is furthest from
+its target, and the start at vdd the highest (200 MHz). Code and trim come from the logic around
+the model on the same fit. The run lasts 1.6 times the model's recovery (at least 1 µs) plus 40
+cycles. The lock criterion is loop_tran's: over the last 30 cycles the phase offset within 60 ps
+and its spread within 5 ps, and vc within the window with under 2 mV of drift. The recovery time is
+taken from the release to the first reference edge after which every comparison stays within the
+PFD's ±200 ps.
+
+Figures from the schematics (pump, PFD, buffers, filter, bias) with the fitted oscillator, at commit
+c2b0628 (bench files as in 4357ff3), by `make recovery`:
+
+| corner | start | fref (MHz) | code | trim | offset (mV) | locked | recovery (µs) | vc in window after (µs) | model recovery (µs) | vc at lock (V) | phase offset (ps) | least sensed vc (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 V | 192 | 4 | 17 | +10 | yes | 0.324 | 0.078 | 0.281 | 0.6187 | 8.69 | 0.246 |
+| tt | 0 V | 192 | 4 | 17 | −10 | yes | 0.329 | 0.078 | 0.281 | 0.6186 | 7.85 | 0.246 |
+| tt | vdd | 200 | 1 | 16 | +10 | yes | 0.251 | 0.110 | 0.240 | 0.7220 | 12.40 | 0.130 |
+| tt | vdd | 200 | 1 | 16 | −10 | yes | 0.251 | 0.100 | 0.240 | 0.7220 | 10.66 | 0.148 |
+
+The recovery bench at tt used 1194 s of CPU (744 s wall) for the four runs and the two logic
+calibrations.
+
+From 0 V the clamp holds the sensed node at 0.246 V, so the source keeps its current and vc enters
+the window within 78 ns with either sign of offset. From vdd the phase error grows to 1.8 to 1.9 ns
+before the oscillator catches up, and during those long UP pulses vc falls below the filter's inner
+node by the drop across R1. vc itself reaches 0.07 V for a few ns at about 140 ns, and the sensed
+node 0.13 V, while vc sampled 1 ns ahead of each reference edge (pump idle) stays at or above
+0.336 V. The loop recovers from that as well.
