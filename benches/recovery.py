@@ -61,7 +61,7 @@ def offset_pump(netlist, offset):
 
 
 # FITTED OSCILLATOR BETWEEN THE RAILS
-def tuning_expression(params, code, node="v(vc)", degree=4):
+def tuning_expression(params, code, node="v(vc)", degree=6):
     """Tank frequency (Hz) as an expression of vc: a polynomial fitted to the code's curve inside the
     window, extended by the curve's end slopes to the rails.
     """

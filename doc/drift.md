@@ -109,7 +109,7 @@ tuning curve. It differs from loop_tran's deck in four points.
   sense-side input devices). With +10 mV the replica node settles 10 mV above the sensed vc. The
   product's netlist is not changed.
 - The oscillator is drift_fit's curve of the calibrated code at the same corner, a polynomial
-  inside the window (within 0.02 % of the fitted curve), and beyond it the curve's end slopes out to
+  inside the window (within 0.02 % of the fitted curve, degree 4 at tt and slow and 6 at fast, where 4 missed by 0.02 %), and beyond it the curve's end slopes out to
   the rails. The tank's frequency at the rails is therefore an estimate, and only its direction
   and rough size matter here.
 - The divider's delay is the fit's delay to the PFD pin, so fbbuf's own delay (about 30 ps) is
