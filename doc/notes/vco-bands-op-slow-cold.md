@@ -17,3 +17,8 @@ crossing corners and at tt, slow and fast.
   state on the TSPC stages), run the op alone at slow_cold, then run vco_bands there. If the
   oscillator runs, the three band rows at slow_cold can be read. The case stays a row of
   `signoff/crossing.toml` until then.
+
+drift_fit meets the same failure at ss_cold of `signoff/drift.toml`, which has the settings of
+slow_cold. `signoff sim signoff/drift.toml drift_fit --corner ss_cold` at commit e8d414a stopped at
+its nodeset `op` with the same singular matrix at `xout.xdiv4.xm11`, so the loop of slow devices
+was not fitted at −40 °C and SR-1 was not run for them (drift record).
