@@ -107,7 +107,10 @@ that part.
      - Measure each code's drift from −40 to 125 °C and widen the bands to cover it, then run the
        loop at each extreme with the code and trim found at the other.
      - oscillator drift run; loop at one temperature extreme with the other's code
-     - drift measured at code 3 (−7.5 ppm/K, typical models, hand runs); loop runs pending
+     - met at typical devices (model, make drift): every code within 0.19 % from −40 to 125 °C
+       and 0.28 % from 27 to 125 °C, and the loop locks at each end with the other's code and trim
+       (vc at least 0.13 V inside the window, 3.58 to 4.54 MHz, at least 56.0 °); slow devices
+       not run at −40 °C (no operating point), see the drift record
    * - SR-2
      - The secondary bench turned the primary tail off, which moves p and n to a rail, starves the
        transconductors and the secondary pair, and passes whatever the sizes.
@@ -130,7 +133,9 @@ that part.
      - major
      - The voltage the replica loop senses is clamped just below vc_min.
      - pump development bench at vc = 0 V and vdd; recovery run from each rail
-     - clamp built (at vc = 0 V the source still gives 115 to 187 µA); recovery run pending
+     - clamp built (at vc = 0 V the source still gives 115 to 187 µA); make recovery relocks from
+       0 V and vdd with ±10 mV of replica offset at tt and slow, in 0.25 to 0.40 µs (settling run
+       with the fitted oscillator), see the drift record
    * - SR-5
      - phase_offset took the skew at the PFD pins, after both buffers, so buffer mismatch could
        never fail the row.

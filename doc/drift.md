@@ -5,17 +5,25 @@ the loop must then hold lock while the die moves across the whole range. The pum
 vc back from either rail, with the replica amplifier's offset of either sign, once the reference
 returns to a reachable frequency. These two cases (SR-1 and SR-4 of the design review) are run
 outside CI by `make drift` and `make recovery`, from `signoff/drift.toml`. That configuration has
-the same cells and [spice] entries as `signoff/enklo.toml`, two corners at the ends of the
-temperature range (tt_cold and tt_hot: typical devices and passives, 1.2 V, −40 and 125 °C) and
-copies of tt, slow and fast with the locked corners' settings. No limit is held there, so both
-targets print their figures and judge them themselves.
+the same cells and [spice] entries as `signoff/enklo.toml`, copies of tt, slow and fast with the
+locked corners' settings, and four more corners:
+
+| corner | process | vdd (V) | temp (°C) | res, cap, hbt | pairs with |
+|---|---|---|---|---|---|
+| tt_cold | tt | 1.2 | −40 | typical | tt_hot, tt |
+| tt_hot | tt | 1.2 | 125 | typical | tt_cold, tt |
+| ss_cold | ss | 1.14 | −40 | wcs | slow |
+| ff_hot | ff | 1.26 | 125 | bcs | fast |
+
+No limit is held there, so the targets print their figures and judge them themselves.
 
 ## Running
 
 | target | runs | ngspice processes | time |
 |---|---|---|---|
-| `make drift` | drift_fit at tt_cold and tt_hot, then `benches/drift.py` on the two fits | 2 (ENKLO_JOBS) | about 25 minutes |
-| `make recovery` | drift_fit, then recovery, at each of RECOVERY_CORNERS (tt unless set) | 2 (ENKLO_JOBS) | about 40 minutes a corner |
+| `make drift` | drift_fit at tt_cold, tt_hot and tt, then `benches/drift.py` on the three pairs | 2 (ENKLO_JOBS) | about 40 minutes |
+| `make drift_process` | drift_fit at ss_cold, slow, fast and ff_hot, then drift.py on the two pairs | 2 | about 50 minutes |
+| `make recovery` | drift_fit, then recovery, at each of RECOVERY_CORNERS (tt unless set) | 2 | about 25 minutes a corner |
 
 Every log is kept in `build/drift/`, and the fits are copied there as `params_CORNER.json`. A fit
 that is already there is not run again.
@@ -109,11 +117,11 @@ tuning curve. It differs from loop_tran's deck in four points.
   sense-side input devices). With +10 mV the replica node settles 10 mV above the sensed vc. The
   product's netlist is not changed.
 - The oscillator is drift_fit's curve of the calibrated code at the same corner, a polynomial
-  inside the window (within 0.02 % of the fitted curve, degree 4 at tt and slow and 6 at fast, where 4 missed by 0.02 %), and beyond it the curve's end slopes out to
-  the rails. The tank's frequency at the rails is therefore an estimate, and only its direction
-  and rough size matter here.
-- The divider's delay is the fit's delay to the PFD pin, so fbbuf's own delay (about 30 ps) is
-  counted twice.
+  inside the window and the curve's end slopes beyond it, out to the rails. The polynomial is of
+  degree 4 at tt and slow and of degree 6 at fast, where degree 4 missed a code's curve by 0.02 %.
+  The tank's frequency at the rails is therefore an estimate, and only its direction and rough
+  size matter here.
+- The divider's delay is the fit's delay to the PFD pin, so fbbuf's own delay is counted twice.
 
 10 mV is used for the offset. From the kit's mismatch figures (3.9 mV·µm for lv NMOS and 2.2 mV·µm
 for lv PMOS threshold) the replica amplifier's input pairs have 3 σ of 7.4 mV (NMOS, 10/0.5 µm) and
@@ -127,8 +135,9 @@ and its spread within 5 ps, and vc within the window with under 2 mV of drift. T
 taken from the release to the first reference edge after which every comparison stays within the
 PFD's ±200 ps.
 
-Figures from the schematics (pump, PFD, buffers, filter, bias) with the fitted oscillator, at commit
-c2b0628 (bench files as in 4357ff3), by `make recovery`:
+Figures from the schematics (pump, PFD, buffers, filter, bias) with the fitted oscillator, by
+`make recovery`: tt at commit c2b0628 and slow at e8d414a (bench files as in 4357ff3), fast at
+451f3ff.
 
 | corner | start | fref (MHz) | code | trim | offset (mV) | locked | recovery (µs) | vc in window after (µs) | model recovery (µs) | vc at lock (V) | phase offset (ps) | least sensed vc (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -136,13 +145,17 @@ c2b0628 (bench files as in 4357ff3), by `make recovery`:
 | tt | 0 V | 192 | 4 | 17 | −10 | yes | 0.329 | 0.078 | 0.281 | 0.6186 | 7.85 | 0.246 |
 | tt | vdd | 200 | 1 | 16 | +10 | yes | 0.251 | 0.110 | 0.240 | 0.7220 | 12.40 | 0.130 |
 | tt | vdd | 200 | 1 | 16 | −10 | yes | 0.251 | 0.100 | 0.240 | 0.7220 | 10.66 | 0.148 |
+| slow | 0 V | 192 | 4 | 18 | +10 | yes | 0.397 | 0.172 | 0.339 | 0.4484 | 6.82 | 0.233 |
+| slow | 0 V | 192 | 4 | 18 | −10 | yes | 0.402 | 0.172 | 0.339 | 0.4484 | 4.87 | 0.233 |
+| slow | vdd | 200 | 1 | 16 | +10 | yes | 0.276 | 0.105 | 0.290 | 0.6652 | 11.36 | 0.094 |
+| slow | vdd | 200 | 1 | 16 | −10 | yes | 0.271 | 0.095 | 0.290 | 0.6653 | 10.18 | 0.124 |
 
-The recovery bench at tt used 1194 s of CPU (744 s wall) for the four runs and the two logic
-calibrations.
+The recovery bench used 1194 s of CPU (744 s wall) at tt and 1311 s (711 s wall) at slow, for the
+four runs and the two logic calibrations.
 
 From 0 V the clamp holds the sensed node at 0.246 V, so the source keeps its current and vc enters
 the window within 78 ns with either sign of offset. From vdd the phase error grows to 1.8 to 1.9 ns
 before the oscillator catches up, and during those long UP pulses vc falls below the filter's inner
 node by the drop across R1. vc itself reaches 0.07 V for a few ns at about 140 ns, and the sensed
 node 0.13 V, while vc sampled 1 ns ahead of each reference edge (pump idle) stays at or above
-0.336 V. The loop recovers from that as well.
+0.336 V (0.248 V at slow, briefly below the window). The loop recovers from that as well.
