@@ -134,7 +134,7 @@ that part.
      - The voltage the replica loop senses is clamped just below vc_min.
      - pump development bench at vc = 0 V and vdd; recovery run from each rail
      - clamp built (at vc = 0 V the source still gives 115 to 187 µA); make recovery relocks from
-       0 V and vdd with ±10 mV of replica offset at tt and slow, in 0.25 to 0.40 µs (settling run
+       0 V and vdd with ±10 mV of replica offset at tt, slow and fast, in 0.25 to 0.40 µs (settling run
        with the fitted oscillator), see the drift record
    * - SR-5
      - phase_offset took the skew at the PFD pins, after both buffers, so buffer mismatch could

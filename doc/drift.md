@@ -149,13 +149,23 @@ Figures from the schematics (pump, PFD, buffers, filter, bias) with the fitted o
 | slow | 0 V | 192 | 4 | 18 | −10 | yes | 0.402 | 0.172 | 0.339 | 0.4484 | 4.87 | 0.233 |
 | slow | vdd | 200 | 1 | 16 | +10 | yes | 0.276 | 0.105 | 0.290 | 0.6652 | 11.36 | 0.094 |
 | slow | vdd | 200 | 1 | 16 | −10 | yes | 0.271 | 0.095 | 0.290 | 0.6653 | 10.18 | 0.124 |
+| fast | 0 V | 192 | 4 | 15 | +10 | yes | 0.277 | 0.078 | 0.224 | 0.5457 | 7.90 | 0.259 |
+| fast | 0 V | 192 | 4 | 15 | −10 | yes | 0.277 | 0.078 | 0.224 | 0.5457 | 6.52 | 0.259 |
+| fast | vdd | 200 | 1 | 13 | +10 | yes | 0.296 | 0.110 | 0.250 | 0.5516 | 9.21 | 0.059 |
+| fast | vdd | 200 | 1 | 13 | −10 | yes | 0.291 | 0.105 | 0.250 | 0.5519 | 7.84 | 0.083 |
 
-The recovery bench used 1194 s of CPU (744 s wall) at tt and 1311 s (711 s wall) at slow, for the
-four runs and the two logic calibrations.
+The recovery bench used 1194 s of CPU (744 s wall) at tt, 1311 s (711 s wall) at slow and 1277 s
+(655 s wall) at fast, for the four runs and the two logic calibrations. Every one of the twelve
+runs locks, with either sign of offset, and the offset moves the recovery time by under 2 %.
 
-From 0 V the clamp holds the sensed node at 0.246 V, so the source keeps its current and vc enters
-the window within 78 ns with either sign of offset. From vdd the phase error grows to 1.8 to 1.9 ns
-before the oscillator catches up, and during those long UP pulses vc falls below the filter's inner
-node by the drop across R1. vc itself reaches 0.07 V for a few ns at about 140 ns, and the sensed
-node 0.13 V, while vc sampled 1 ns ahead of each reference edge (pump idle) stays at or above
-0.336 V (0.248 V at slow, briefly below the window). The loop recovers from that as well.
+From 0 V the clamp holds the sensed node at 0.233 to 0.259 V over the three corners, so the source
+keeps its current and vc enters the window within 78 to 172 ns with either sign of offset. From
+vdd the phase error grows to 1.8 to 2.3 ns before the oscillator catches up, and during those long
+UP pulses vc falls below the filter's inner node by the drop across R1. At tt vc itself reaches
+0.07 V for a few ns at about 140 ns, and the sensed node 0.13 V (0.06 V at fast), while vc sampled
+1 ns ahead of each reference edge (pump idle) stays at or above 0.336 V at tt, 0.295 V at fast and
+0.248 V at slow, the last two briefly below the window. The loop recovers from that as well.
+
+SR-4 is met at tt, slow and fast for the pump as drawn, with its sense clamp. The runs hold the
+reference fixed from the release, and the logic's own reaction to a loss of lock is not part of
+them.
