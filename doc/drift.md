@@ -98,6 +98,17 @@ drift.py of 4357ff3 was run on the pairs by hand. `make drift` runs the same pai
 
 SR-1 is met at typical devices and supply. The model holds no oscillator noise or pump mismatch.
 
+Slow and fast devices were not crossed with temperature. `make drift_process` fitted slow and fast
+(which recovery also uses), but its fits at the other end failed before a model could be made:
+
+- ss_cold (ss, 1.14 V, −40 °C) has no operating point for the nodesets, with the same singular
+  matrix in the fourth feedback divide-by-2 as vco_bands at slow_cold (note on the vco_bands
+  operating point at slow and cold).
+- ff_hot (ff, 1.26 V, 125 °C) ran seven of the eight codes, and code 4's stepped run stopped at its
+  first transient step with "timestep too small", at node bank2 (note on the fit at ff_hot).
+
+Both fits ran at commit 35b76ac (bench files as in 4357ff3).
+
 | fit | corner | tuning gain over codes and window (MHz/V) | pump at code 31 (µA) | R1 (kΩ) | C1 (pF) | C2 (pF) | cpu_s |
 |---|---|---|---|---|---|---|---|
 | drift_fit | tt_cold | 109.9 to 319.8 | 191.8 | 29.80 | 5.233 | 0.271 | 1081 |
