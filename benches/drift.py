@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import rtl_loop  # noqa: E402
-from model import Loop, LoopParams, open_loop  # noqa: E402
+from model import FitError, Loop, LoopParams, open_loop  # noqa: E402
 
 # The logic's lock detector: 64 clean comparisons in a row, lost at more than 4 errors in 16
 LOCK_CYCLES = 64
@@ -124,4 +124,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except FitError as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -110,7 +110,8 @@ that part.
      - met at typical devices (model, make drift): every code within 0.19 % from −40 to 125 °C
        and 0.28 % from 27 to 125 °C, and the loop locks at each end with the other's code and trim
        (vc at least 0.13 V inside the window, 3.58 to 4.54 MHz, at least 56.0 °); slow devices
-       not run at −40 °C (no operating point), see the drift record
+       not fitted at −40 °C (no operating point) nor fast devices at 125 °C (code 4's run stops),
+       see the drift record
    * - SR-2
      - The secondary bench turned the primary tail off, which moves p and n to a rail, starves the
        transconductors and the secondary pair, and passes whatever the sizes.

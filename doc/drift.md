@@ -114,6 +114,12 @@ Both fits ran at commit 35b76ac (bench files as in 4357ff3).
 | drift_fit | tt_cold | 109.9 to 319.8 | 191.8 | 29.80 | 5.233 | 0.271 | 1081 |
 | drift_fit | tt | 114.4 to 307.6 | 192.0 | 30.15 | 5.233 | 0.275 | 901 |
 | drift_fit | tt_hot | 97.7 to 273.0 | 190.6 | 30.89 | 5.232 | 0.281 | 758 |
+| drift_fit | slow | 19.1 to 392.8 | 159.0 | 33.86 | 5.753 | 0.294 | 727 |
+| drift_fit | fast | 82.7 to 329.6 | 232.1 | 26.85 | 4.713 | 0.258 | 1193 |
+
+The slow and fast fits ran at commit e8d414a (bench files as in 4357ff3) for the recovery runs.
+Note that at slow the gain of code 5 falls to 19.1 MHz/V at vc_min, the flattest point of any fit.
+It was not looked into further here.
 
 ## Recovery from each rail (SR-4)
 
