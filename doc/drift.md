@@ -58,8 +58,8 @@ Each code's frequency at vpre_mid (0.576 V) on the two fits:
 | 6 | 5974.2 | 5963.9 | −0.173 % | −10.5 ppm/K |
 | 7 | 5894.2 | 5883.1 | −0.189 % | −11.4 ppm/K |
 
-The worst drift between the two ends is 0.19 %, under half of the 0.4 % that the review left for it. The
-tuning gain falls with temperature (97.7 to 273 MHz/V over the codes and the window at 125 °C,
+The worst drift between the two ends is 0.19 %, under half of the 0.4 % that the review left for
+it. The tuning gain falls with temperature (97.7 to 273 MHz/V over the codes and the window at 125 °C,
 against 109.9 to 319.8 MHz/V at −40 °C), and the pump current moves by under 1 %.
 
 The loop with the code and trim of the other end:
