@@ -30,3 +30,8 @@ every node a 1 TΩ shunt (`rshunt=1e12`), as out_modes already did for its disab
   of step (schematics, cpu_s 229).
 - `signoff sim signoff/enklo.toml vco_bands --corner tt` with and without the shunt, on the same
   tree, printed the same figures except gain_over_secant_min, 0.848 with it against 0.851 without.
+
+drift_fit, whose tuning decks have no such shunt, meets the same failure at ss_cold of `signoff/drift.toml`, which has the settings of
+slow_cold. `signoff sim signoff/drift.toml drift_fit --corner ss_cold` at commit e8d414a stopped at
+its nodeset `op` with the same singular matrix at `xout.xdiv4.xm11`, so the loop of slow devices
+was not fitted at −40 °C and SR-1 was not run for them (drift record).
