@@ -233,6 +233,18 @@ C {lab_pin.sym} 1300 790 0 0 {name=l160 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=CSW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 930 0 0 {name=l161 lab=dump}
 C {lab_pin.sym} 0 990 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=MDU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of MSW1 on the opposite phase, takes back its gate charge} 240 1002 0 0 0.15 0.15 {}
+C {lab_pin.sym} 280 930 0 0 {name=l427 lab=vc}
+C {lab_pin.sym} 240 960 0 0 {name=l428 lab=upb}
+C {lab_pin.sym} 280 990 0 0 {name=l429 lab=vc}
+C {lab_pin.sym} 280 960 0 0 {name=l430 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 960 0 0 {name=MDU2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of MSW3 on the opposite phase} 500 1002 0 0 0.15 0.15 {}
+C {lab_pin.sym} 540 990 0 0 {name=l431 lab=vc}
+C {lab_pin.sym} 500 960 0 0 {name=l432 lab=dn}
+C {lab_pin.sym} 540 930 0 0 {name=l433 lab=vc}
+C {lab_pin.sym} 540 960 0 0 {name=l434 lab=vdd}
 T {source and replica source, sized for 394 uA with 0.25 V across at vc_max and low supply} 0 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MSR1 l=0.5u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 0 {name=l163 lab=source}
