@@ -35,7 +35,7 @@ EDGE = 100e-12          # ref and fb source edges, as phase_offset
 PULSE_EDGE = 150e-12    # direct UP and DN edges, near the PFD's own
 CYCLES = 12
 AVERAGED = 4            # last cycles, after vc and the dump have settled
-PUMP_LOAD = "150f"      # oscillator tuning input, so that vc carries 0.24 to 0.28 pF in all
+PUMP_LOAD = "200f"      # oscillator tuning input, so that vc carries about 0.3 pF in all, as loop_tran fits
 
 
 def header(corner):
@@ -49,6 +49,14 @@ def header(corner):
 def pump_variant(text, variant):
     """Output switches and their replicas at half width, or full ones with half-size dummies."""
     if variant in ("base", "drawn"):
+        return text
+    if variant.startswith("du:"):
+        # dummy widths n and p in um, 0 takes a dummy out
+        for name, width in zip(("XMDU1", "XMDU2"), variant.split(":")[1:]):
+            line = re.search(rf"(?m)^{name} .*$", text).group(0)
+            fingers = max(1, round(float(width) / 4 + 0.49))
+            new = "" if float(width) == 0 else re.sub(r"w=\S+ l=0.13u ng=\d+", f"w={width}u l=0.13u ng={fingers}", line)
+            text = text.replace(line + "\n", new + "\n" if new else "")
         return text
     if variant == "half":
         for name, old, new in (("XMSW1", "w=8u l=0.13u ng=2", "w=4u l=0.13u ng=1"),
