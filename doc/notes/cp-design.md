@@ -17,6 +17,9 @@ nodes do not move when they are switched.
   folded cascode, which keeps both pairs in saturation from 0 V to vdd at 1.14 V. The dump amplifier
   adds a class A stage of 250 uA, so the dump can take the whole pump current when only one side is
   on. The replica amplifier has a 1 pF Miller capacitor across the source.
+- Two dummy switches sit on vc, each with drain and source on vc and driven by the opposite phase:
+  2 um NMOS on upb against MSW1 and 4 um PMOS on dn against MSW3. They take up the charge that the
+  output switches kick onto the small C2 at every edge (see the note on the dummy switches).
 - vc reaches the replica amplifier through 50 kOhm. A small OTA and an NMOS follower hold this sensed
   node at 0.21 vdd (0.25 V) or above. When vc collapses to 0 V the replica node stays at 0.25 V,
   where the sink still conducts, so the source keeps its current and can pull vc back. The clamp then
@@ -114,5 +117,6 @@ benches/dev/cp.sp is a plain ngspice deck at the typical corner. `benches/dev/co
 it at tt, slow and fast after `make netlist`, each in its own folder under build/dev, by changing the
 .lib lines, the supply and the temperature. It stops on any error or failed measure in the log and
 prints the lines that the tables above come from. The tables come from the run of commit f7cd700,
-on the schematic. benches/dev/cp_mismatch.sh runs the same deck with the mismatch models, one
+on the schematic. They were not rerun after the dummy switches were added, which load
+vc and the PFD's upb and dn outputs but take no DC current. benches/dev/cp_mismatch.sh runs the same deck with the mismatch models, one
 ngspice process for each seed and code, because the kit draws its mismatch when the deck is read.

@@ -49,3 +49,9 @@ The probed development run (benches/dev/charge_probe.py, pump output through a 0
 late, stop at 60 ns) was started and stopped unfinished at the deadline. The figures above come
 from the CI run's waveforms alone, so the split of e0 between switch charge and sink and source
 mismatch over the reset overlap is not measured yet.
+
+The split was measured later with a development deck of pump, filter and PFD, and the pump was
+changed (note on the dummy switches against the pump's fixed charge). Holding vc takes 80 to 100 %
+of the fixed charge away, so it came from the switches' kick on vc. Switches of half width did not
+reduce it, and dummy switches on vc did. With them loop_tran passes its charge check at slow (fixed
+charge −0.08 fC a cycle, from +0.62). The results at fast and tt are in that note.

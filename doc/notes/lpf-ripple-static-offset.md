@@ -32,6 +32,9 @@ switches of half the width, or half-size dummies driven by the opposite phase, s
 by about half. Either changes the pump and must come with its redrawn schematic. A larger C2 is no
 fix, because it costs phase margin that the worst corner does not have.
 
+Later measurements showed that switches of half width leave the charge as it was, and the pump
+now has dummy switches on vc instead (note on the dummy switches against the pump's fixed charge).
+
 Note that phase_offset cannot see this offset, because it holds vc with a source. Holding C1's node
 (xlpf.vz) in its place would show it.
 

@@ -1,0 +1,94 @@
+# Dummy switches against the pump's fixed charge a cycle
+
+## What we saw
+
+In the clean-clone CI run of commit ddf2d45 the charge check of loop_tran failed at slow and fast.
+Each transistor cycle put −g·(e − e0) into the filter, with a fixed charge of +0.32, +0.62 and
++1.01 fC a cycle at tt, slow and fast (see the note on the charge check at the corners). The
+output switches' kick on the small C2 was the likely source, but its split against sink and
+source mismatch over the reset overlap had not been measured.
+
+## Measurement
+
+benches/dev/charge_split.py runs refbuf, pfd, cp and lpf as in the locked loop, with the bias cell,
+200 fF on vc for the oscillator's tuning input and the pump's output current through a 0 V source.
+vc is held for 30 ns while the pump's amplifiers settle and then left to the filter. Each run is
+one ngspice process of 12 reference periods at one phase error, and the charge is the mean of the
+last four cycles. The trim code is the one loop_tran chose at each corner (16 at slow, 13 at fast,
+17 at tt). Three modes split the charge:
+
+- pfd: the PFD drives the pump, feedback edge 0 or ±20 ps late at the buffers' inputs.
+- held: the same with vc held by a source throughout, so the switches' kick cannot move vc.
+- direct: UP and DN as equal pulses of one and two overlaps with 150 ps edges, no PFD. The charge
+  is then Qs + ΔI·w, which splits it into a part that does not depend on the width and the source
+  minus sink current while both sides are on.
+
+Charge a cycle at zero phase error, original pump, vc at 0.55 V (commit cf8ff5b, schematic):
+
+| run | slow | fast | tt |
+|---|---|---|---|
+| pfd, vc free (fC) | +0.49 | +0.49 | +0.47 |
+| held, vc held (fC) | +0.10 | −0.01 | +0.05 |
+| slope g from ±20 ps (µA) | 82 | 91 | 102 |
+| direct, ΔI while both are on (µA) | 0.65 | 2.3 | 1.35 |
+| direct, ΔI over the PFD's overlap (fC) | +0.32 | +0.60 | +0.49 |
+| direct, width-independent part Qs (fC) | −0.35 | −1.38 | −0.88 |
+
+## Cause
+
+Holding vc takes 80 to 100 % of the fixed charge away, so it comes from vc moving under the
+switches, not from the currents themselves. The PMOS switch MSW3 has twice the gate area of the
+NMOS switch MSW1, so the gate edges at the start of a pulse pull vc down by several mV and those at
+its end push it back. With vc free the switches conduct while vc is displaced, and the charges of
+the two edges no longer cancel.
+
+Mismatch is not negligible while both sides are on. The direct runs give 0.65 to 2.3 µA, far
+above the DC mismatch of under 0.3 % in the pump note, which puts +0.3 to +0.6 fC on vc over the
+overlap. It is offset by the switches' own charge with ideal edges (Qs), and with the PFD's edges
+the held runs leave 0.1 fC or less. The direct runs do not reproduce the PFD-driven total, since
+their edges are symmetric and the PFD's are not, so they bound the mismatch share and no more.
+
+Switches of half width do not help. With MSW1 to MSW4 at 4 and 8 µm (and the replica's MSW5 and
+MSW6 with them) the charge was +0.55, +0.42 and +0.46 fC at slow, fast and tt. Half the width
+halves the kick but doubles the drop across each switch, and the charge stays about the same.
+
+## Fix
+
+Dummy switches on vc, each with drain and source on vc and driven by the opposite phase: MDU1
+(NMOS, gate upb) against MSW1 and MDU2 (PMOS, gate dn) against MSW3. They take up the charge that
+the switches put on vc at every edge. Dummies of half the switches' size cancel best at 0.55 V but
+overcorrect at the slow lock point (0.693 V), as loop_tran showed, so they are drawn at a quarter
+(2 µm NMOS and 4 µm PMOS). Dummies on the dump side as well, to keep the four PFD outputs equally
+loaded, did worse.
+
+Charge a cycle at zero phase error in the development deck (fC):
+
+| pump | slow, 0.55 V | slow, 0.693 V | fast, 0.55 V | fast, 0.70 V | tt, 0.55 V |
+|---|---|---|---|---|---|
+| original | +0.49 | +0.40 | +0.49 | +0.66 | +0.47 |
+| switches at half width | +0.55 | | +0.42 | | +0.46 |
+| dummies 4 and 8 µm (half) | −0.07 | −0.46 | −0.07 | | −0.08 |
+| dummies on vc and on the dump, 4 and 8 µm | −0.16 | | −0.21 | | −0.26 |
+| dummies 1.5 and 3 µm | | 0.00 | +0.16 | +0.24 | |
+| dummies 2 and 4 µm (drawn) | | −0.13 | +0.11 | +0.11 | |
+
+The runs with 0.693 V and 0.70 V were made after the first slow loop_tran run, at commit 7ff97ac
+and before it, with the widths edited in the run's netlist (variant du:N:P of charge_split.py).
+The drawn pump is the du:2:4 variant.
+
+The dummies load upb and dn, so the PFD's overlap shrinks by 10 to 20 ps (487 ps at slow in
+loop_tran, 248 ps at fast in the development deck, against 0.25 ns aimed for in the PFD note).
+
+The schematic was redrawn with wires at the same time. A connectivity check of the netlists before
+and after the redraw (same devices, parameters and pin groups) found no difference. Internal nets
+other than dump, sink, replica, replica_sink, source_gate, sense, bias_n, bias_p, bias_casp,
+bias_casn, dump_drive and enb no longer carry names. The two fault patches of the pump were
+rewritten against the new schematic with the same edits.
+
+## Results
+
+LOOP_RESULTS
+
+## Not done
+
+NOT_DONE
