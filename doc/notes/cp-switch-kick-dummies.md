@@ -72,9 +72,11 @@ Charge a cycle at zero phase error in the development deck (fC):
 | dummies 1.5 and 3 µm | | 0.00 | +0.16 | +0.24 | |
 | dummies 2 and 4 µm (drawn) | | −0.13 | +0.11 | +0.11 | |
 
-The runs with 0.693 V and 0.70 V were made after the first slow loop_tran run, at commit 7ff97ac
-and before it, with the widths edited in the run's netlist (variant du:N:P of charge_split.py).
-The drawn pump is the du:2:4 variant.
+The columns at 0.55 V ran on the netlists of commit cf8ff5b (the original pump and the half-size
+dummies) with the switch widths edited in the run's copy. The columns at 0.693 V and 0.70 V, the
+lock points of loop_tran at slow and near it at fast, ran after the first slow loop_tran run on
+the netlist of cf8ff5b with the dummies' widths edited or removed (variant du:N:P of
+charge_split.py). The drawn pump of commit 7ff97ac is the du:2:4 variant.
 
 The dummies load upb and dn, so the PFD's overlap shrinks by 10 to 20 ps (487 ps at slow in
 loop_tran, 248 ps at fast in the development deck, against 0.25 ns aimed for in the PFD note).
@@ -87,7 +89,28 @@ rewritten against the new schematic with the same edits.
 
 ## Results
 
-LOOP_RESULTS
+loop_tran on the schematics, `signoff sim signoff/enklo.toml loop_tran --corner CORNER -j 3`. The
+fixed charge and e0 come from benches/dev/charge_fit.py, which fits −g·(e − e0) to the twenty
+judged and unjudged cycles of the late and early runs, as was done for the CI run.
+
+| corner, pump | commit | late ratios | early ratios | fixed charge (fC) | e0 (ps) | settling offset (ps) | charge check | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| slow, original (CI run) | ddf2d45 | 0.62 to 0.82 | up to 1.38 | +0.62 | 7.5 | 11.5 | missed | |
+| slow, dummies 4 and 8 µm | cf8ff5b | 0.92 to 1.28 | 0.56 to 0.84 | −0.51 | −6.6 | −4.4 | missed | 1303 |
+| slow, dummies 2 and 4 µm | 7ff97ac | 0.81 to 1.01 | 0.79 to 0.96 | −0.08 | −1.0 | 1.5 | met | 1397 |
+| fast, original (CI run) | ddf2d45 | 0.42 to 0.68 | up to 1.43 | +1.01 | 10.2 | 15.0 | missed | |
+| fast, dummies 2 and 4 µm | 7ff97ac | 0.72 to 0.85 | 0.81 to 1.03 | +0.25 | 2.9 | 4.2 | met | 2168 |
+| tt, dummies 2 and 4 µm | 7ff97ac | TT_LATE | TT_EARLY | TT_Q0 | TT_E0 | TT_OFFSET | TT_CHECK | TT_CPU |
+
+The fixed charge falls to an eighth at slow and a quarter at fast. The fast late cycles keep the
+least margin (0.723 against 0.70), since the fixed charge is still positive there. Every run
+counted 32 tank cycles in each period and locked in its settling run. The PFD overlap that
+loop_tran measured was 495.6 ps at slow and 248.8 ps at fast.
+
+phase_offset at tt (`--samples 0`, vc held) gives a worst static phase error of 7.14 ps with the
+drawn pump (commit b479e33, same pump as 7ff97ac), 9.33 ps with the half-size dummies (cf8ff5b) and
+5.33 ps before, all within the 60 ps limit. Holding vc hides the kick, so the dummies' own charge
+shows there as a few ps at code 31.
 
 ## Not done
 
