@@ -100,18 +100,31 @@ judged and unjudged cycles of the late and early runs, as was done for the CI ru
 | slow, dummies 2 and 4 µm | 7ff97ac | 0.81 to 1.01 | 0.79 to 0.96 | −0.08 | −1.0 | 1.5 | met | 1397 |
 | fast, original (CI run) | ddf2d45 | 0.42 to 0.68 | up to 1.43 | +1.01 | 10.2 | 15.0 | missed | |
 | fast, dummies 2 and 4 µm | 7ff97ac | 0.72 to 0.85 | 0.81 to 1.03 | +0.25 | 2.9 | 4.2 | met | 2168 |
-| tt, dummies 2 and 4 µm | 7ff97ac | TT_LATE | TT_EARLY | TT_Q0 | TT_E0 | TT_OFFSET | TT_CHECK | TT_CPU |
+| tt, original (CI run) | ddf2d45 | | | +0.32 | 3.1 | 3.9 | met | |
+| tt, dummies 2 and 4 µm | 7ff97ac | 0.85 to 1.05 | 0.82 to 1.03 | −0.07 | −0.7 | −0.4 | met | 1665 |
 
-The fixed charge falls to an eighth at slow and a quarter at fast. The fast late cycles keep the
+The fixed charge falls to an eighth at slow, a quarter at fast and a fifth at tt, and lock_corners,
+lock_tt and lock_transistor_correction are met at all three corners. The fast late cycles keep the
 least margin (0.723 against 0.70), since the fixed charge is still positive there. Every run
 counted 32 tank cycles in each period and locked in its settling run. The PFD overlap that
-loop_tran measured was 495.6 ps at slow and 248.8 ps at fast.
+loop_tran measured was 495.6 ps at slow, 248.8 ps at fast and 348.4 ps at tt. The lock points
+were 0.693 V (trim 16), 0.664 V (trim 13) and 0.464 V (trim 17).
 
 phase_offset at tt (`--samples 0`, vc held) gives a worst static phase error of 7.14 ps with the
 drawn pump (commit b479e33, same pump as 7ff97ac), 9.33 ps with the half-size dummies (cf8ff5b) and
-5.33 ps before, all within the 60 ps limit. Holding vc hides the kick, so the dummies' own charge
+5.33 ps before, all within the 60 ps limit. With the drawn pump it gives 11.57 ps at slow and
+4.23 ps at fast (commit 92695bb, same pump as 7ff97ac); those corners were not run on the original
+pump here. Holding vc hides the kick, so the dummies' own charge
 shows there as a few ps at code 31.
 
 ## Not done
 
-NOT_DONE
+- The twenty mismatch samples of phase_offset at tt were started on the half-size dummies and
+  stopped, to keep the core budget, and were not run on the drawn pump. Only `--samples 0` runs
+  were made.
+- benches/dev/cp.sp (DC tables of the pump note) was not rerun with the dummies.
+- The development deck puts a capacitor where the oscillator's tuning input is, and its fixed
+  charge for the original pump is 0.2 fC (slow) and 0.35 fC (fast) below loop_tran's. The dummies' size
+  was set from it at slow and fast only, and fast keeps a positive +0.25 fC in loop_tran.
+- The PFD overlap at fast is now 248.8 ps in loop_tran, just under the 0.25 ns that the PFD
+  note aimed for. No limit reads it.

@@ -54,4 +54,5 @@ The split was measured later with a development deck of pump, filter and PFD, an
 changed (note on the dummy switches against the pump's fixed charge). Holding vc takes 80 to 100 %
 of the fixed charge away, so it came from the switches' kick on vc. Switches of half width did not
 reduce it, and dummy switches on vc did. With them loop_tran passes its charge check at slow (fixed
-charge −0.08 fC a cycle, from +0.62). The results at fast and tt are in that note.
+charge −0.08 fC a cycle, from +0.62), at fast (+0.25 fC, from +1.01) and at tt (−0.07 fC, from
++0.32), in runs of commit 7ff97ac.
