@@ -23,7 +23,8 @@ last four cycles. The trim code is the one loop_tran chose at each corner (16 at
   is then Qs + ΔI·w, which splits it into a part that does not depend on the width and the source
   minus sink current while both sides are on.
 
-Charge a cycle at zero phase error, original pump, vc at 0.55 V (commit cf8ff5b, schematic):
+Charge a cycle at zero phase error, original pump of commit 529a776 in the deck of commit cf8ff5b,
+vc at 0.55 V, on the schematic:
 
 | run | slow | fast | tt |
 |---|---|---|---|
@@ -37,10 +38,10 @@ Charge a cycle at zero phase error, original pump, vc at 0.55 V (commit cf8ff5b,
 ## Cause
 
 Holding vc takes 80 to 100 % of the fixed charge away, so it comes from vc moving under the
-switches, not from the currents themselves. The PMOS switch MSW3 has twice the gate area of the
-NMOS switch MSW1, so the gate edges at the start of a pulse pull vc down by several mV and those at
-its end push it back. With vc free the switches conduct while vc is displaced, and the charges of
-the two edges no longer cancel.
+switches, not from the currents themselves. At slow, vc dips by about 9 mV at the start of a pulse
+and comes back at its end. The PMOS switch MSW3 has twice the gate area of the NMOS switch MSW1, so
+their gate edges do not cancel on vc. With vc free the switches conduct while vc is displaced, and
+the charges of the two edges no longer cancel. We did not split this part further.
 
 Mismatch is not negligible while both sides are on. The direct runs give 0.65 to 2.3 µA, far
 above the DC mismatch of under 0.3 % in the pump note, which puts +0.3 to +0.6 fC on vc over the
@@ -50,7 +51,8 @@ their edges are symmetric and the PFD's are not, so they bound the mismatch shar
 
 Switches of half width do not help. With MSW1 to MSW4 at 4 and 8 µm (and the replica's MSW5 and
 MSW6 with them) the charge was +0.55, +0.42 and +0.46 fC at slow, fast and tt. Half the width
-halves the kick but doubles the drop across each switch, and the charge stays about the same.
+halves the kick but also doubles the drop across each switch, which is the likely reason that the
+charge stays about the same. This was not checked further.
 
 ## Fix
 
@@ -72,8 +74,9 @@ Charge a cycle at zero phase error in the development deck (fC):
 | dummies 1.5 and 3 µm | | 0.00 | +0.16 | +0.24 | |
 | dummies 2 and 4 µm (drawn) | | −0.13 | +0.11 | +0.11 | |
 
-The columns at 0.55 V ran on the netlists of commit cf8ff5b (the original pump and the half-size
-dummies) with the switch widths edited in the run's copy. The columns at 0.693 V and 0.70 V, the
+The columns at 0.55 V ran on the netlist of commit 529a776 (the original pump) with the switch
+widths or the dummies edited into the run's copy. The half-size dummies drawn in commit cf8ff5b
+gave the same figures. The columns at 0.693 V and 0.70 V, the
 lock points of loop_tran at slow and near it at fast, ran after the first slow loop_tran run on
 the netlist of cf8ff5b with the dummies' widths edited or removed (variant du:N:P of
 charge_split.py). The drawn pump of commit 7ff97ac is the du:2:4 variant.
