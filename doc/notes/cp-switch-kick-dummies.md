@@ -79,7 +79,9 @@ widths or the dummies edited into the run's copy. The half-size dummies drawn in
 gave the same figures. The columns at 0.693 V and 0.70 V, the
 lock points of loop_tran at slow and near it at fast, ran after the first slow loop_tran run on
 the netlist of cf8ff5b with the dummies' widths edited or removed (variant du:N:P of
-charge_split.py). The drawn pump of commit 7ff97ac is the du:2:4 variant.
+charge_split.py). The drawn pump of commit 7ff97ac is the du:2:4 variant. Run on its own netlist (commit 92695bb),
+it gives −0.13 fC at slow and 0.693 V and +0.14 fC at fast and 0.664 V, against +0.40 and +0.65 fC
+for the original pump at the same points, so the fixed charge is cut to a third or less at both.
 
 The dummies load upb and dn, so the PFD's overlap shrinks by 10 to 20 ps (487 ps at slow in
 loop_tran, 248 ps at fast in the development deck, against 0.25 ns aimed for in the PFD note).
@@ -117,7 +119,8 @@ phase_offset at tt (`--samples 0`, vc held) gives a worst static phase error of 
 drawn pump (commit b479e33, same pump as 7ff97ac), 9.33 ps with the half-size dummies (cf8ff5b) and
 5.33 ps before, all within the 60 ps limit. With the drawn pump it gives 11.57 ps at slow and
 4.23 ps at fast (commit 92695bb, same pump as 7ff97ac); those corners were not run on the original
-pump here. Holding vc hides the kick, so the dummies' own charge
+pump here. ref_spur at tt gives −62.5 dBc (limit −40 dBc, commit 92695bb), also not compared
+with the original pump. Holding vc hides the kick, so the dummies' own charge
 shows there as a few ps at code 31.
 
 ## Not done
