@@ -259,7 +259,7 @@ change, all on the schematics.
      - major
      - Each changed cell is redrawn with wires, comments cut to labels and hazards.
      - read at review
-     - redrawn: vco_core, div_cml2, lpf, cmlbuf, outmux, refbuf, pfd, bias, cml2cmos, div_tspc2, outbuf (the last six with netlists unchanged, compared by Netgen); cp not yet
+     - every cell redrawn; refbuf, pfd, bias, cml2cmos, div_tspc2 and outbuf with netlists unchanged (Netgen), and cp with its connections compared before and after the redraw and its dummy switches added
    * - LR-14
      - The search's nearer-code rule assumed bands 4.5 % wide, so the target can lie outside the
        chosen code's window.
