@@ -33,78 +33,82 @@ typical).
 ## Results
 
 All figures below come from one run of `.ci/run` (`signoff run signoff/enklo.toml`) of commit
-ddf2d45 on a clean clone, with an empty HOME and a read-only copy of the lock beside it. Every
-analog figure comes from the schematics with the kit's junction areas and estimated wire loads
-(no block is drawn yet, so nothing is extracted). The loop rows come from the model fitted at each
-corner to that run's own block simulations, and the jitter and phase noise are estimates from block
-noise through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fast is ff,
-1.26 V, −40 °C with best-case passives.
+860261b on a clean clone, with an empty HOME and a read-only copy of the lock beside it. It ended
+SIGNOFF OPEN: 22 of 29 rows met, and the seven others are on the list of open items. Every analog
+figure comes from the schematics with the kit's junction areas and estimated wire loads (no block
+is drawn yet, so nothing is extracted). The loop rows come from the model fitted at each corner to
+that run's own block simulations, and the jitter and phase noise are estimates from block noise
+through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fast is ff, 1.26 V,
+−40 °C with best-case passives.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
-| band_low_end (MHz) | at most 6144 | 5853.9 | 5773.3 | 5849.6 | vco_bands, schematic |
-| band_high_end (MHz) | at least 6400 | 6633.2 | 6627.9 | 6578.8 | vco_bands, schematic |
+| band_low_end (MHz) | at most 6144 | 5853.9 | 5773.3 | 5849.8 | vco_bands, schematic |
+| band_high_end (MHz) | at least 6400 | 6633.2 | 6627.9 | 6578.6 | vco_bands, schematic |
 | band_overlap (% of step) | at least 20 | 25.4 | 31.5 | 61.8 | vco_bands, schematic |
 | secondary_stable (envelope ratio) | at most 0.5 | 0.81 | 0.045 | 3.09 | secondary, schematic, unmet |
-| bandwidth_low (MHz) | at least 3 | 3.64 | not measured | 3.94 | loop_model, model |
-| bandwidth_high (MHz) | at most 5 | 4.22 | not measured | 4.58 | loop_model, model |
-| phase_margin (°) | at least 55 | 56.5 | not measured | 56.4 | loop_model, model |
-| lock_time (µs) | at most 20 | 16.1 | not measured | 16.2 | loop_model, logic RTL around the model |
-| jitter (ps rms) | at most 1.5 | 0.48 | not measured | 0.38 | loop_model, estimate |
+| bandwidth_low (MHz) | at least 3 | 3.51 | 3.53 | 3.59 | loop_model, model |
+| bandwidth_high (MHz) | at most 5 | 3.97 | 4.02 | 4.26 | loop_model, model |
+| phase_margin (°) | at least 55 | 56.3 | 55.5 | 55.9 | loop_model, model |
+| lock_time (µs) | at most 20 | 15.9 | 16.5 | 16.1 | loop_model, logic RTL around the model |
+| jitter (ps rms) | at most 1.5 | 0.49 | 0.72 | 0.37 | loop_model, estimate |
 | phase_noise, stretch (dBc/Hz) | at most −110 | −102.0 | | | loop_model, estimate, unmet |
-| reference_spur (dBc) | at most −40 | | −51.0 | | ref_spur, schematic |
-| static_phase_error_corners (ps) | at most 60 | 5.33 | 9.07 | 4.80 | phase_offset, schematic |
-| static_phase_error, 20 mismatch samples (ps) | at most 60 | up to 21.5 | | | phase_offset, schematic |
-| lock_tt, lock_corners | locked | 1 | 0 | 0 | loop_tran, two-run form, unmet at slow and fast |
+| reference_spur (dBc) | at most −40 | | −58.3 | | ref_spur, schematic |
+| static_phase_error_corners (ps) | at most 60 | 7.14 | 11.57 | 4.23 | phase_offset, schematic |
+| static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.5 to 19.9 | | | phase_offset, schematic |
+| lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two-run form |
 | lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, fitted oscillator and divider |
 | lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs |
-| lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 0 | 0 | loop_tran transistor runs, unmet at slow and fast |
-| model_agreement (%) | at most 20 | 5.8 | 11.4 | 1.2 | loop_tran settling run against the model |
+| lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs |
+| model_agreement (%) | at most 20 | 7.0 | 3.0 | 1.9 | loop_tran settling run against the model |
 | power (mW) | at most 35.0 | 27.2 | | | loop_tran transistor runs, /1 mode |
 | output_swing (mVppd) | at least 400 | 718 | 429 | 813 | out_modes, schematic |
 | output_duty (%) | at most 5 | 2.36 | 50 | 1.23 | out_modes, schematic, unmet at slow |
-| output_runts | 0 | 4 | 79 | 0 | out_modes, schematic, unmet at tt and slow |
+| output_runts | 0 | 4 | 79 | 1 | out_modes, schematic, unmet at every corner |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
 
-At slow the fit of loop_model is refused, because the tuning input's step response fits two time
-constants with a negative share on the faster one, which the model's parameters do not accept yet.
-So no loop row is measured at slow, and those rows stay open. The logic flow's rows are not built.
+The two planted faults (a search in the wrong direction in the logic, and a wrong replica bit in
+the pump) were each caught by their rows. The logic flow's rows are not built.
 
-At typical the model locks at nine references from 192 to 200 MHz with bank codes 4 to 1 and pump
-codes 14 to 18. Its lock points give crossovers of 3.64 to 4.22 MHz and margins of 56.5 to 57.1°
-with the tuning input's lag, which costs about 7° (63.4° with the tuning taken as static). The
-lag is a pole near 5 ns at the oscillator's V to I and the secondary's transconductor gates. The
-logic bench runs 17 cases around typical test figures and passes each, with lock in 15.0 to 15.9
-µs. References that no band reaches (180 and 218 MHz) end in cal_fail without lock. References
-outside 192 to 200 MHz that some band still reaches (185 and 210 MHz on the typical case) lock for
-real, because the logic has no time base of its own to reject them.
+At typical the model locks at nine references from 192 to 200 MHz. Trim sets the pump code from
+the gain at the lock point: the secant that it measures between the two presets, scaled by a
+table of local over secant gain for where the lock point lies between them. That holds the
+crossover within 3.51 to 4.26 MHz over the corners. With the secant alone, loop_model at slow
+(commit c30b6e4, before the pump's dummy switches) gave 3.37 to 4.51 MHz and missed the phase
+margin by 0.4°. The tuning input's lag, a pole near
+5 ns at the oscillator's V to I and the secondary's transconductor gates, costs 5.2 to 7.6° of
+margin (62.8, 63.1 and 61.1° at tt, slow and fast with the tuning taken as static). At slow the lag's step response has
+a delayed start, which the model takes as a negative share of its faster part. The least margin,
+55.5° at slow, leaves half a degree. The logic bench runs 17 cases around typical test figures and
+passes each. References that no band reaches (180 and 218 MHz) end in cal_fail without lock.
+References outside 192 to 200 MHz that some band still reaches (185 and 210 MHz on the typical
+case) lock for real, because the logic has no time base of its own to reject them.
+
+The charge check of the transistor cycles now holds at every corner. Each cycle used to put a
+fixed charge of +0.3 to +1.0 fC into the filter besides −Icp·e, from the pump's output switches
+kicking vc. Two dummy switches on vc, driven by the opposite phase, took it to −0.08 to +0.25 fC,
+and the settling runs' locked offsets fell from 11.5 and 15.0 ps to 1.4 and 4.3 ps at slow and
+fast. Fast keeps the least margin, with late cycles at 0.722 of Icp·e against 0.70.
 
 More figures of the same run, for the record:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| oscillator gain mid-band (MHz/V) | −237.5 | −266.5 | −262.9 | vco_bands |
-| gain over codes and the window's secant (MHz/V) | 165 to 289 | 180 to 335 | 190 to 320 | vco_bands |
-| local gain over the window's secant | 0.85 to 1.08 | 0.85 to 1.09 | 0.84 to 1.09 | vco_bands |
-| gain A at the window ends | 1.70 to 1.83 | 1.77 to 1.99 | 1.67 to 1.76 | vco_bands |
+| oscillator gain mid-band (MHz/V) | −237.5 | −266.6 | −262.1 | vco_bands |
+| gain over codes and the window's secant (MHz/V) | 165 to 289 | 180 to 335 | 188 to 317 | vco_bands |
+| local gain over the window's secant | 0.85 to 1.08 | 0.85 to 1.09 | 0.85 to 1.08 | vco_bands |
+| gain A at the window ends | 1.69 to 1.84 | 1.77 to 1.99 | 1.64 to 1.78 | vco_bands |
 | oscillator core and tuning current (mA) | 5.27 | 4.29 | 6.29 | vco_bands |
 | least tank swing (mVppd) | 884 | 538 | 1044 | vco_bands |
-| UP and DN overlap (ps) | 360 | 512 | 258 | phase_offset |
-| pump current at codes 10 and 31 (µA) | 65.6, 198.2 | 54.5, 165.3 | 79.4, 237.0 | phase_offset |
-| filter R1, C1, C2 with the vc load, fitted | 30.2 kΩ, 5.23 pF, 0.275 pF | | 26.9 kΩ, 4.71 pF, 0.258 pF | loop_model |
-| feedback divider delay (ps) | 658 | | 489 | loop_model |
-| bank and pump codes at 192 to 200 MHz | 4 to 1, 14 to 18 | | 4 to 1, 13 to 14 | loop_model |
+| UP and DN overlap (ps) | 354 | 503 | 253 | phase_offset |
+| filter R1, C1, C2 with the vc load, fitted | 30.2 kΩ, 5.23 pF, 0.288 pF | 33.9 kΩ, 5.75 pF, 0.307 pF | 26.9 kΩ, 4.71 pF, 0.272 pF | loop_model |
+| feedback divider delay (ps) | 658 | 907 | 489 | loop_model |
 | code, pump code, vc at lock (V) | 3, 17, 0.464 | 2, 16, 0.693 | 2, 13, 0.664 | loop_tran |
 | pump sink and source at that code (µA) | 104.1, 104.2 | 83.1, 83.2 | 99.2, 99.3 | loop_tran |
-| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.422, 0.446 | 187 ps, 0.597, 0.529 | 181 ps, 0.379, 0.384 | loop_tran settling run |
-| locked offset of the settling run (ps) | 3.9 | 11.5 | 15.0 | loop_tran settling run |
-| charge into the filter over Icp·e, late and early runs | 0.76 to 0.94, 0.86 to 1.10 | 0.62 to 0.82, 0.93 to 1.38 | 0.42 to 0.68, 0.92 to 1.43 | loop_tran transistor runs |
-
-At slow and fast the late run's cycles put markedly less charge into the filter than Icp·e. The
-counts are right and the errors fall, so the loop corrects in the right direction, but the charge
-check fails there and the lock rows at those corners stay open. We have not yet found whether the
-pump's switch charge on the smaller C2 or the way the check reads C1 and C2 is the cause.
+| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.418, 0.447 | 187 ps, 0.513, 0.528 | 181 ps, 0.376, 0.383 | loop_tran settling run |
+| locked offset of the settling run (ps) | −0.4 | 1.4 | 4.3 | loop_tran settling run |
+| charge into the filter over Icp·e, late and early runs | 0.85 to 1.05, 0.82 to 1.03 | 0.81 to 1.01, 0.79 to 0.96 | 0.72 to 0.85, 0.81 to 1.03 | loop_tran transistor runs |
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
 transistor run from the presets to the lock criterion would take well over 30 minutes a corner. The
@@ -117,9 +121,11 @@ feedback edge 50 ps late and once 50 ps early, and must show ten counts of 32 ta
 charge into the filter within ±30 % of Icp·e in each judged cycle. The notes on the closed loop's
 run time, its start and the fitted oscillator have the details.
 
-The whole `.ci/run` took 4776 s (80 minutes) on 8 cores, over the aim of 30. loop_tran took 4118,
-3292 and 4863 s of CPU at tt, slow and fast, and loop_model 2686 s at tt and 3358 s at fast, so
-the summed CPU is well over three hours (LR-12, listed as open).
+The whole `.ci/run` took 2250 s (38 minutes) on 8 cores, and its processes summed 218 minutes of
+CPU (user and system, as `times` printed it), over the three hours aimed for (LR-12, listed as
+open). Each loop bench now runs two ngspice processes, since signoff already runs the benches side
+by side. loop_tran took 1653, 1288 and 2113 s of CPU at tt, slow and fast, and loop_model 1109,
+953 and 1220 s.
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
@@ -127,10 +133,11 @@ the summed CPU is well over three hours (LR-12, listed as open).
 
 ![Phase noise by source at the typical corner, an estimate](doc/phase_noise_tt.png)
 
-The tuning and lock plots are still those of the first cut (commit 3709374). The phase noise plot
-is drawn by doc/plot_noise.py from the noise table of loop_model at typical in the run above, at
-200 MHz. It is an estimate: block noise from `.noise` and the impulse sensitivity function of the
-schematic, carried through the fitted model.
+The three plots are drawn from the same CI run of 860261b: the tuning curves at tt from
+vco_bands, the settling run at tt from loop_tran, both by doc/plot.py, and the phase noise by source
+by doc/plot_noise.py from loop_model's noise table at tt, at 200 MHz. The phase noise plot is an
+estimate: block noise from `.noise` and the impulse sensitivity function of the schematic, carried
+through the fitted model.
 
 ## Ports that differ from the plan
 
