@@ -209,7 +209,8 @@ change, all on the schematics.
      - Late and early runs, each cycle's charge into C1 and C2 within ±30 % of Icp·e, ten counts
        of 32.
      - lock_transistor_count, lock_transistor_correction
-     - built; lock_transistor_count and lock_transistor_correction in the README
+     - met at tt, slow and fast in the CI run of 860261b, after dummy switches on vc took away the
+       pump's fixed charge a cycle (README)
    * - LR-7
      - phase_offset and ref_spur run pump code 21 while the loop runs another.
      - major
@@ -253,7 +254,7 @@ change, all on the schematics.
      - minor
      - loop_tran runs its independent decks side by side and starts each oscillator point once.
      - CI wall and CPU time in the README
-     - not met: loop_tran takes about an hour of CPU a corner and loop_model about 40 minutes, so CI's summed CPU is well over three hours (ci_cpu in the open items)
+     - not met: the CI run of 860261b took 38 minutes on 8 cores and 218 minutes of summed CPU, against three hours (ci_cpu in the open items)
    * - LR-13
      - The schematics have no wires, and some comments are untrue.
      - major
