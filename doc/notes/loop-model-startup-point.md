@@ -29,3 +29,29 @@ and drops the start-up point, so every control point is fitted with the step res
 tt_cold the first segment's gain is then −123 to −167 MHz/V, falling steadily from code 0 to code 7.
 loop_blocks is not changed here (another branch owns it), so loop_model at tt, slow and fast still
 takes vc_min from its start-up window. The same change there is proposed and not made.
+
+## The same start in loop_model, tried and not kept
+
+The stepped start was put into loop_blocks on a branch (commit 14593b1, not merged) and loop_model
+ran at tt, slow and fast on it (`ENKLO_JOBS=2 signoff sim signoff/enklo.toml loop_model`, model
+fitted to the schematics). Every row stayed met at tt and fast, but the least phase margin at slow
+fell from 55.50° (CI run of 860261b) to 54.76°, with bandwidth up to 4.28 MHz. The slow table's
+first segment (0.300 to 0.334 V) came out at only −41 to −55 MHz/V, against −182 to −271 MHz/V
+in the next.
+
+Hand runs of copies of the tuning decks, with vc held at vc_min for 40 ns, then showed that the
+stepped reading is the worse one. The settled frequency is the same from either start within
+0.1 MHz, and against it:
+
+| corner, code | stepped from vpre_mid | held from start-up |
+|---|---|---|
+| tt, 3 | −0.062 % | +0.003 % |
+| slow, 3 | −0.107 % | +0.001 % |
+| slow, 0 | −0.126 % | −0.012 % |
+| fast, 3 | −0.070 % | −0.057 % |
+
+The step down to vc_min settles with 6.2 to 10.6 ns, slower than the 4.0 to 5.0 ns shape of code
+3's hold at vpre_mid, so the fitted shape reads it low. The start-up fit's error at vpre_mid (−0.04
+to −0.15 %) does not carry over to vc_min. So loop_model keeps its start-up point, and drift_fit's
+vc_min, taken by the step, is probably low by about 0.1 %. The fix still to be made is a settled
+reading of vc_min in both benches, for example a long hold there.
