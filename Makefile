@@ -52,8 +52,8 @@ CROSSING_CORNERS := slow_cold fast_hot slow_fast_passives fast_slow_passives
 crossing: netlist
 	@mkdir -p build/crossing
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  echo "signoff sim signoff/crossing.toml $$bench --corner $$corner --samples 0"; \
-	  signoff sim signoff/crossing.toml $$bench --corner $$corner --samples 0 \
+	  echo "signoff sim corners/crossing.toml $$bench --corner $$corner --samples 0"; \
+	  signoff sim corners/crossing.toml $$bench --corner $$corner --samples 0 \
 	    > build/crossing/$$bench.$$corner.log 2>&1 || status=1; \
 	  cat build/crossing/$$bench.$$corner.log; \
 	done; done; exit $$status
@@ -66,7 +66,7 @@ RECOVERY_CORNERS := tt
 
 build/drift/params_%.json: | netlist
 	@mkdir -p build/drift
-	signoff sim signoff/drift.toml drift_fit --corner $* --out build/signoff/drift_fit_$* \
+	signoff sim corners/drift.toml drift_fit --corner $* --out build/signoff/drift_fit_$* \
 	  > build/drift/drift_fit.$*.log 2>&1; status=$$?; cat build/drift/drift_fit.$*.log; test $$status = 0
 	cp build/signoff/drift_fit_$*/spec/drift_fit/$*/params.json $@
 
@@ -89,8 +89,8 @@ drift_process: build/drift/params_ss_cold.json build/drift/params_slow.json buil
 
 recovery: $(foreach corner,$(RECOVERY_CORNERS),build/drift/params_$(corner).json)
 	@status=0; for corner in $(RECOVERY_CORNERS); do \
-	  echo "signoff sim signoff/drift.toml recovery --corner $$corner"; \
-	  signoff sim signoff/drift.toml recovery --corner $$corner --out build/signoff/recovery_$$corner \
+	  echo "signoff sim corners/drift.toml recovery --corner $$corner"; \
+	  signoff sim corners/drift.toml recovery --corner $$corner --out build/signoff/recovery_$$corner \
 	    > build/drift/recovery.$$corner.log 2>&1 || status=1; \
 	  cat build/drift/recovery.$$corner.log; \
 	done; exit $$status

@@ -177,12 +177,13 @@ python3 -m pip install -r requirements.txt && make test
 `signoff run signoff/enklo.toml` on every corner. It needs Icarus Verilog and Verilator on the PATH
 besides the tools above.
 
-Three sets of runs stay outside CI, each with its own configuration and a record in doc/:
+Three sets of runs stay outside CI, each with its own configuration in corners/ (CI runs every
+configuration in signoff/) and a record in doc/:
 
 | command | what runs | record |
 |---|---|---|
-| `make crossing` | phase_offset, vco_bands and out_modes at four crossing corners (signoff/crossing.toml) | doc/crossing.md |
-| `make drift` | loop fits at −40, 27 and 125 °C with typical devices, each end's loop on the other end's code and trim (SR-1, signoff/drift.toml) | doc/drift.md |
+| `make crossing` | phase_offset, vco_bands and out_modes at four crossing corners (corners/crossing.toml) | doc/crossing.md |
+| `make drift` | loop fits at −40, 27 and 125 °C with typical devices, each end's loop on the other end's code and trim (SR-1, corners/drift.toml) | doc/drift.md |
 | `make recovery` | the settling run from vc at 0 V and at vdd with ±10 mV on the pump's replica amplifier, at the corners in RECOVERY_CORNERS (tt unless set, recorded at tt, slow and fast) (SR-4) | doc/drift.md |
 
 `python3 -m model.bench` prints the model's wall time for 4000 reference cycles (0.35 to 0.5 s on
@@ -199,5 +200,6 @@ draws the phase noise by source from a loop_model run folder.
 | rtl/ | calibration logic: sequencer, band search, trim, lock detect, registers |
 | model/ | sampled loop model: parameters and their checks, closed loop, open-loop gain, noise transfer |
 | tests/ | unit tests, the cocotb bench of the logic (tests/logic/), test cases in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the locked rows, the configuration and the open items |
+| signoff/ | the locked rows, the configuration that CI runs and the open items |
+| corners/ | the configurations of the runs outside CI (crossing corners, drift and recovery) |
 | doc/ | design review, design notes and failure notes, plots and their generator |

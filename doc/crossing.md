@@ -3,7 +3,8 @@
 The sign-off runs the PLL at tt, slow (ss, 1.14 V, 125 °C, worst-case passives) and fast (ff,
 1.26 V, −40 °C, best-case passives). The supply and temperature ranges also allow corners that
 cross these, so we run each block group's shortest bench once, outside CI, at four more corners.
-They are held by `signoff/crossing.toml`, a configuration of kind models with the same cells,
+They are held by `corners/crossing.toml` (corners/ holds the configurations that CI does not run,
+since CI runs every configuration in signoff/), a configuration of kind models with the same cells,
 [spice] entries and benches as `signoff/enklo.toml`, and with the specification's limits on the same
 figures. No limit is eased. The corner params (reference range, control window and spine load) are
 those of the locked corners. The design has no HBT, so the bipolar corner follows the transistors.
@@ -18,7 +19,7 @@ those of the locked corners. The design has no HBT, so the bipolar corner follow
 ## Running
 
 `make crossing` builds the netlists and runs
-`signoff sim signoff/crossing.toml BENCH --corner CORNER --samples 0` for phase_offset, vco_bands
+`signoff sim corners/crossing.toml BENCH --corner CORNER --samples 0` for phase_offset, vco_bands
 and out_modes at the four corners, one run at a time, because vco_bands and out_modes start two
 ngspice processes each. Every log is kept in `build/crossing/`, and the target fails if any run
 fails. `CROSSING_BENCHES` and `CROSSING_CORNERS` select part of the set. loop_model and loop_tran
@@ -31,8 +32,8 @@ case. The crossing row is named static_phase_error.
 
 All figures come from the schematics with the kit's junction areas and estimated wire loads, at
 commit d479c0d (design files as at a38bf38), by the commands above. phase_offset at slow_cold ran
-at a38bf38 with `signoff/crossing.toml` as committed in cf4dd34, just before that commit, and
-out_modes at slow_cold ran at 479aae7.
+at a38bf38 with the configuration as committed in cf4dd34 (then `signoff/crossing.toml`), just
+before that commit, and out_modes at slow_cold ran at 479aae7.
 
 | bench | corner | row (figure) | limit | value | met |
 |---|---|---|---|---|---|
@@ -92,6 +93,11 @@ Other figures printed by the same runs, for the record:
 Note that the pump current at slow_cold is 22 % below that of the slow corner (54.5 µA at code 10)
 and 35 % below typical (65.6 µA), which the loop's trim must absorb. loop_model was not run at these corners, so the bandwidth there
 is not known.
+
+After the pump's dummy switches on vc, and with the configuration moved to corners/,
+`make crossing CROSSING_BENCHES=phase_offset CROSSING_CORNERS=slow_cold` on the design files of dc2ec07
+(schematic) gave static_phase_error 13.54 ps at slow_cold, met (10.81 ps in the table above).
+The other crossing runs were not repeated on that commit.
 
 ## Not run
 

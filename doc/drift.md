@@ -4,7 +4,7 @@ The band search picks a bank code and a pump trim once, at the temperature of th
 the loop must then hold lock while the die moves across the whole range. The pump must also bring
 vc back from either rail, with the replica amplifier's offset of either sign, once the reference
 returns to a reachable frequency. These two cases (SR-1 and SR-4 of the design review) are run
-outside CI by `make drift` and `make recovery`, from `signoff/drift.toml`. That configuration has
+outside CI by `make drift` and `make recovery`, from `corners/drift.toml`. That configuration has
 the same cells and [spice] entries as `signoff/enklo.toml`, copies of tt, slow and fast with the
 locked corners' settings, and four more corners:
 
