@@ -68,8 +68,12 @@ through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fas
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
 
-The two planted faults (a search in the wrong direction in the logic, and a wrong replica bit in
-the pump) were each caught by their rows. The logic flow's rows are not built.
+The two planted faults in the configuration (a search in the wrong direction in the logic, and a
+wrong replica bit in the pump) were each caught by their rows. A third, the pump's input diode at
+double width, halves every unit current, and one run of loop_model at tt on a patched copy of
+dc2ec07 caught it: bandwidth_low 2.008 MHz and phase_margin 53.5° (model). It is not yet in the
+configuration, since its rerun at every corner would add about 55 minutes of CPU to CI (the note
+on the planted fault on the loop model). The logic flow's rows are not built.
 
 At typical the model locks at nine references from 192 to 200 MHz. Trim sets the pump code from
 the gain at the lock point: the secant that it measures between the two presets, scaled by a
