@@ -131,8 +131,8 @@ open). Each loop bench now runs two ngspice processes, since signoff already run
 by side. loop_tran took 1653, 1288 and 2113 s of CPU at tt, slow and fast, and loop_model 1109,
 953 and 1220 s. A later clean-clone run of 9d134f1, with no circuit, bench or model change, printed
 the same row figures and verdict in 2435 s and 234 minutes of summed CPU, with loop_tran at 1859,
-1469 and 2353 s and loop_model at 1135, 969 and 1329 s, so the CPU of the same decks varies by
-about 7 % from run to run.
+1469 and 2353 s and loop_model at 1135, 969 and 1329 s: on the same decks, 7 % more CPU in all
+and 2 to 14 % more a bench than the run of 860261b.
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
