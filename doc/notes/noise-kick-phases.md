@@ -34,6 +34,6 @@ near k·7/24 of the cycle plus a common offset. The figures come from the second
 fast the first run passes, so nothing changes there. A unit test bunches the kicks with a
 frequency 0.4 % off and shows the second run's gap under 1.5/24.
 
-In the clean-clone CI runs of 860261b and 6965ba5 the second kick run was made at slow only
+In the clean-clone CI runs of 860261b, 6965ba5 and 9d134f1 the second kick run was made at slow only
 (noise_kicks_replanned in the slow run folder), and the estimate there was 0.716 ps rms jitter at
 the worst end of the range (model with block noise from the schematics, an estimate).

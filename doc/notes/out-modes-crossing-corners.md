@@ -30,7 +30,7 @@ redesigned. The next attempt must include these corners.
 
 ## At fast in CI
 
-The CI runs of 860261b and 6965ba5 counted 1 runt at the sign-off's fast corner, where the run of
+The CI runs of 860261b, 6965ba5 and 9d134f1 counted 1 runt at the sign-off's fast corner, where the run of
 ddf2d45 counted none. Between those commits the output path's cells changed only in their
 drawing (netlists compared unchanged) and in the bias cell's renamed device. Why one runt appears
 now has not been looked into, and output_runts was already open at tt and slow.
