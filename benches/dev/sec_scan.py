@@ -81,7 +81,7 @@ def netlist(variant, path):
 def main():
     corner, variant, kind = sys.argv[1:4]
     load_variants()
-    run_dir = os.path.abspath("build/dev/sec/%s_%s_%s" % (variant, corner, kind))
+    run_dir = os.path.abspath("build/dev/sec/%s_%s_%s%s" % (variant, corner, kind, os.environ.get("SEC_TAG", "")))
     os.makedirs(run_dir, exist_ok=True)
     # the kit's model plug-ins are loaded by the .spiceinit that signoff writes
     shutil.copy("build/signoff/enklo.sim.vco_bands/spice/.spiceinit", run_dir)
@@ -127,6 +127,24 @@ def main():
             ip = abs(secondary.time_mean(t, d["ip"], 0.1e-9, secondary.KICK))
             print("%s %s %s code %d vc %.2f: ratio %.3f period %.1f ps  held ip %.3f mA"
                   % (variant, corner, kind, code, vc, ratio, period * 1e12, ip * 1e3), flush=True)
+    elif kind == "long":
+        # a longer start-up at each point, with the swing and the supply current by 0.5 ns window
+        vco_bands.STOP = float(os.environ.get("SEC_STOP", "6e-9"))
+        for code, vc in points:
+            lines = vco_bands.circuit(vc, code)
+            lines += vco_bands.nodesets(lines, os.path.join(run_dir, "op_%d" % code))
+            ngrun.run(run_dir, "long_%d" % code, vco_bands.deck(lines, [code], [vc], os.path.join(run_dir, "long")))
+            d = measure.read_wrdata(os.path.join(run_dir, "long_%d_0.txt" % code), ["time", "vd", "sd", "iosc"])
+            t, vd = d["time"], d["vd"]
+            edges = np.arange(0.5e-9, vco_bands.STOP + 1e-12, 0.5e-9)
+            swings = ["%.3f" % np.ptp(vd[(t >= a) & (t < b)]) for a, b in zip(edges[:-1], edges[1:])]
+            late = t > vco_bands.STOP - 1e-9
+            current = np.trapezoid(d["iosc"][late], t[late]) / (t[late][-1] - t[late][0])
+            gain = np.ptp(d["sd"][late]) / np.ptp(vd[late])
+            freq = measure.frequency(t, vd, 0.0, vco_bands.STOP - 2e-9, vco_bands.STOP)
+            print("%s %s long code %d vc %.2f: swing by 0.5 ns %s  f %.1f MHz  A %.2f  i %.2f mA"
+                  % (variant, corner, code, vc, " ".join(swings), freq / 1e6, gain, current * 1e3),
+                  flush=True)
     else:
         for code, vc in points:
             lines = vco_bands.circuit(vc, code)

@@ -97,3 +97,46 @@ def core_tail(width):
 VARIANTS.update({
     "g150t500": combine(gate_series(150), core_tail(500)),
 })
+
+
+# ATTEMPT 3
+VARIANTS.update({
+    "w8": pair_width(8),
+    "w9": pair_width(9, 4),
+})
+
+
+def tail_switch(width=350):
+    """The tail as a switch fully on, so the pairs alone set the core current."""
+    return [(r"^XMN5 tail gc vss vss sg13_lv_nmos w=350u l=0.13u ng=100",
+             "XMN5 tail vdd vss vss sg13_lv_nmos w=%gu l=0.13u ng=%d" % (width, round(width / 3.5)))], []
+
+
+VARIANTS.update({
+    "w8t500": combine(pair_width(8), core_tail(500)),
+    "w8t700": combine(pair_width(8), core_tail(700)),
+    "w8sw": combine(pair_width(8), tail_switch()),
+    "sw": tail_switch(),
+    "w9sw": combine(pair_width(9, 4), tail_switch()),
+})
+
+
+def pair_gate(ohms, width=None):
+    """Series resistors in the secondary pair's cross-coupling, to lag its drive at the upper mode."""
+    edits = [(r"^XMN3 sp sn vss vss", "XMN3 sp sgn vss vss"), (r"^XMN4 sn sp vss vss", "XMN4 sn sgp vss vss")]
+    if width:
+        edits += pair_width(width)[0]
+    return edits, ["Rsgn sn sgn %g" % ohms, "Rsgp sp sgp %g" % ohms]
+
+
+VARIANTS.update({
+    "pg300": pair_gate(300),
+    "pg1k": pair_gate(1000),
+    "pg3k": pair_gate(3000),
+    "w8t1000": combine(pair_width(8), core_tail(1000)),
+})
+VARIANTS.update({
+    "pg600": pair_gate(600),
+    "pg1500": pair_gate(1500),
+    "pg2k": pair_gate(2000),
+})
