@@ -140,3 +140,32 @@ VARIANTS.update({
     "pg1500": pair_gate(1500),
     "pg2k": pair_gate(2000),
 })
+VARIANTS.update({
+    "w10": pair_width(10),
+    "w11": pair_width(11, 5),
+})
+VARIANTS.update({
+    "w9t700": combine(pair_width(9, 4), core_tail(700)),
+    "w9t1000": combine(pair_width(9, 4), core_tail(1000)),
+})
+VARIANTS.update({
+    "w9t500": combine(pair_width(9, 4), core_tail(500)),
+    "w9t600": combine(pair_width(9, 4), core_tail(600)),
+})
+
+
+def tail_source(width, diode, length=0.13, pair=9):
+    """A wide tail with its own diode at the same density, in saturation at slow's 0.13 V."""
+    fingers = round(width / 3.5)
+    return combine(pair_width(pair, 4) if pair == 9 else pair_width(pair), (
+        [(r"^XMN5 tail gc vss vss sg13_lv_nmos w=350u l=0.13u ng=100",
+          "XMN5 tail gc vss vss sg13_lv_nmos w=%gu l=%gu ng=%d" % (width, length, fingers)),
+         (r"^XMN6 ibc ibc vss vss sg13_lv_nmos w=5u l=0.13u ng=1",
+          "XMN6 ibc ibc vss vss sg13_lv_nmos w=%gu l=%gu ng=%d" % (diode, length, max(1, round(diode / 3.5))))], []))
+
+
+VARIANTS.update({
+    "cs1400": tail_source(1400, 27),
+    "cs2000l2": tail_source(2000, 38, 0.2),
+    "cs1400w12": tail_source(1400, 27, pair=12),
+})
