@@ -2,7 +2,7 @@
 """Kick runs of the secondary bench and start-up runs of vco_bands on an edited vco_core.
 
 Usage: sec_scan.py CORNER VARIANT KIND POINTS...
-KIND is kick (POINT = code:vc, coupled) or osc (POINT = code:vc, normal oscillation).
+KIND is kick (POINT = code:vc, coupled), alone (k = 0) or osc (POINT = code:vc, normal oscillation).
 vc is a number or one of min, max, vdd. VARIANT names an entry of VARIANTS below.
 Run from the worktree after a vco_bands run at tt, whose cells.spice is the base netlist.
 """
@@ -108,14 +108,15 @@ def main():
     if kind == "bands":
         # the band bench's own script on the edited netlist, for a first look only
         sys.exit(vco_bands.main())
-    if kind == "kick":
+    if kind in ("kick", "alone"):
+        tag, k = ("alone", 0.0) if kind == "alone" else ("coupled", 0.6)
         lines = secondary.circuit(True, 0.6, vdd)
         lines += vco_bands.nodesets(lines, os.path.join(run_dir, "held_op"))
-        deck = secondary.kick_deck(lines, [("coupled", 0.6, code, vcs.index(vc)) for code, vc in points],
+        deck = secondary.kick_deck(lines, [(tag, k, code, vcs.index(vc)) for code, vc in points],
                                    vcs, [vdd] * len(vcs), run_dir)
         ngrun.run(run_dir, "kick", deck)
         for code, vc in points:
-            d = measure.read_wrdata(os.path.join(run_dir, "coupled_%d_%d.txt" % (code, vcs.index(vc))),
+            d = measure.read_wrdata(os.path.join(run_dir, "%s_%d_%d.txt" % (tag, code, vcs.index(vc))),
                                     ["time", "sd", "cm", "ip", "in"])
             t, sd = d["time"], d["sd"]
             ring = sd - secondary.time_mean(t, sd, 0.1e-9, secondary.KICK)
@@ -126,8 +127,16 @@ def main():
             period = min(period, (secondary.STOP - secondary.KICK - secondary.STEP) / 20.5)
             ratio = measure.envelope_ratio(t, ring, secondary.KICK, period)
             ip = abs(secondary.time_mean(t, d["ip"], 0.1e-9, secondary.KICK))
-            print("%s %s %s code %d vc %.2f: ratio %.3f period %.1f ps  held ip %.3f mA"
-                  % (variant, corner, kind, code, vc, ratio, period * 1e12, ip * 1e3), flush=True)
+            # the mode left over the last nanosecond, whatever period the first edges gave
+            grid = np.arange(secondary.STOP - 1e-9, secondary.STOP, 1e-12)
+            late = np.interp(grid, t, ring)
+            spectrum = np.abs(np.fft.rfft((late - late.mean()) * np.hanning(grid.size), n=1 << 16))
+            freqs = np.fft.rfftfreq(1 << 16, 1e-12)
+            above = freqs > 2e9
+            mode = freqs[above][np.argmax(spectrum[above])]
+            print("%s %s %s code %d vc %.2f: ratio %.3f period %.1f ps  late mode %.2f GHz  late pp %.3f V"
+                  "  held ip %.3f mA" % (variant, corner, kind, code, vc, ratio, period * 1e12, mode / 1e9,
+                                        np.ptp(late), ip * 1e3), flush=True)
     elif kind == "long":
         # a longer start-up at each point, with the swing and the supply current by 0.5 ns window
         vco_bands.STOP = float(os.environ.get("SEC_STOP", "6e-9"))

@@ -169,3 +169,29 @@ VARIANTS.update({
     "cs2000l2": tail_source(2000, 38, 0.2),
     "cs1400w12": tail_source(1400, 27, pair=12),
 })
+
+
+# ATTEMPT 3, SECONDARY SIDE
+def load_silicide(ohms, width=None, ng=None):
+    """R5 as an rsil resistor, whose value falls at fast and rises at slow far more than rppd."""
+    edits = [(r"^XR5 sp sn vss rppd w=4u l=6.5u m=1 b=0",
+              "XR5 sp sn vss rsil w=1u l=%.2fu m=1 b=0" % ((ohms - 9.0) / 7.0))]
+    if width:
+        edits += pair_width(width, ng)[0]
+    return edits, []
+
+
+VARIANTS.update({
+    "sil440": load_silicide(440),
+    "sil440w10": load_silicide(440, 10),
+    "sil440w9": load_silicide(440, 9, 4),
+    "sil400w10": load_silicide(400, 10),
+})
+VARIANTS.update({
+    "sil440w11": load_silicide(440, 11),
+    "sil440w9.5": load_silicide(440, 9.5, 5),
+})
+VARIANTS.update({
+    "sil350": load_silicide(350),
+    "sil380w11": load_silicide(380, 11),
+})
