@@ -195,3 +195,75 @@ VARIANTS.update({
     "sil350": load_silicide(350),
     "sil380w11": load_silicide(380, 11),
 })
+
+
+# ATTEMPT 3, CORNER SPREAD OF THE SECONDARY'S BIAS
+def tuning_rhigh(negative=True, positive=False):
+    """The V to I resistors as rhigh of the same value at tt, whose -2300 ppm/K lifts the hot current."""
+    edits = []
+    if negative:
+        edits.append((r"^XR1 net2 vss vss rppd w=0.5u l=12u m=1 b=0", "XR1 net2 vss vss rhigh w=1u l=4.34u m=1 b=0"))
+    if positive:
+        edits.append((r"^XR2 vdd net4 vss rppd w=0.5u l=26u m=1 b=0", "XR2 vdd net4 vss rhigh w=1u l=9.42u m=1 b=0"))
+    return edits, []
+
+
+def transconductor_width(width):
+    return [(r"^(XMP[34] .*) w=80u l=0.2u ng=40", r"\1 w=%gu l=0.2u ng=%d" % (width, round(width / 2)))], []
+
+
+VARIANTS.update({
+    "rh1": tuning_rhigh(),
+    "rh12": tuning_rhigh(True, True),
+    "w8m96": combine(pair_width(8), transconductor_width(96)),
+    "w8m112": combine(pair_width(8), transconductor_width(112)),
+})
+
+
+def proportional_bleed(fraction, length=0.3, diode=3, pair=None):
+    """NMOS sinks on sp and sn that take a fixed fraction of the transconductor current.
+
+    A one-to-one copy of the tuning diode feeds an NMOS diode that the sinks mirror. Taking
+    current away from the pair lowers its gm with its gate-source voltage, where a narrower pair
+    would raise that voltage and squeeze the transconductors at slow.
+    """
+    edits = pair_width(pair)[0] if pair else []
+    sink = diode * 16 * fraction
+    return edits, [
+        "XMPR vr vt vdd vdd sg13_lv_pmos w=5u l=0.2u ng=2 m=1",
+        "XMNR vr vr vss vss sg13_lv_nmos w=%gu l=%gu ng=1 m=1" % (diode, length),
+        "XMB1 sp vr vss vss sg13_lv_nmos w=%gu l=%gu ng=%d m=1" % (sink, length, max(1, round(sink / 4))),
+        "XMB2 sn vr vss vss sg13_lv_nmos w=%gu l=%gu ng=%d m=1" % (sink, length, max(1, round(sink / 4))),
+    ]
+
+
+VARIANTS.update({
+    "pb33": proportional_bleed(1 / 3),
+    "pb25": proportional_bleed(1 / 4),
+})
+VARIANTS.update({
+    "pb45": proportional_bleed(0.45),
+    "pb55": proportional_bleed(0.55),
+})
+
+
+def offset_bleed(gain, offset=1, length=0.3, diode=2):
+    """The proportional bleed less a fixed current from ibt, so it stays off low in the window.
+
+    The copy of the tuning diode current first feeds an NMOS sink of ibt times offset, and only
+    the rest reaches the diode that the sinks on sp and sn mirror gain times.
+    """
+    sink = diode * gain
+    return [], [
+        "XMPR vr vt vdd vdd sg13_lv_pmos w=5u l=0.2u ng=2 m=1",
+        "XMNO vr ibt vss vss sg13_lv_nmos w=%gu l=1u ng=1 m=1" % (2 * offset),
+        "XMNR vr vr vss vss sg13_lv_nmos w=%gu l=%gu ng=1 m=1" % (diode, length),
+        "XMB1 sp vr vss vss sg13_lv_nmos w=%gu l=%gu ng=%d m=1" % (sink, length, max(1, round(sink / 4))),
+        "XMB2 sn vr vss vss sg13_lv_nmos w=%gu l=%gu ng=%d m=1" % (sink, length, max(1, round(sink / 4))),
+    ]
+
+
+VARIANTS.update({
+    "ob15": offset_bleed(15),
+    "ob12": offset_bleed(12),
+})
