@@ -267,3 +267,15 @@ VARIANTS.update({
     "ob15": offset_bleed(15),
     "ob12": offset_bleed(12),
 })
+
+
+def sink_load(width, length=0.3):
+    """The bleed's sinks with their gates at vss, for their capacitance on the secondary alone."""
+    return [], ["XMB1 sp vss vss vss sg13_lv_nmos w=%gu l=%gu ng=%d m=1" % (width, length, max(1, round(width / 4))),
+                "XMB2 sn vss vss vss sg13_lv_nmos w=%gu l=%gu ng=%d m=1" % (width, length, max(1, round(width / 4)))]
+
+
+VARIANTS.update({
+    "sink16": sink_load(16),
+    "pb33s": proportional_bleed(1 / 3, length=0.13, diode=1.3),
+})
