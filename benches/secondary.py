@@ -14,6 +14,7 @@ from vco_bands import OPTIONS, header, nodesets, run, tank_loads  # noqa: E402
 STEP = 3e-12
 KICK = 0.25e-9
 STOP = 3.9e-9          # 20 cycles of 178 ps after the kick
+RING_FROM = 0.5e-9     # the ring is timed once the kick's fast modes have died away
 # The core PMOS pair has no tail and still conducts with ibc = 0. Holding p and n at vdd turns it
 # off, and 5 kOhm a side holds only that level, with 10 kOhm across a primary whose own loss is
 # about 400 ohm.
@@ -172,11 +173,9 @@ def main():
             if tag == "coupled" and code == 0:
                 held[j] = (ip, inn)
             ring = sd - time_mean(t, sd, 0.1e-9, KICK)
-            after = t > KICK + 20e-12
-            edges = measure.crossings(t[after], ring[after], 0.0, "rise")
-            if edges.size >= 3:
-                period = np.mean(np.diff(edges[:3]))
-            else:
+            try:
+                period = measure.ring_period(t, ring, KICK + RING_FROM)
+            except measure.MeasureError:
                 period = 1 / 6.3e9          # no ringing to time: take the tank's period
             if KICK + 20.5 * period > STOP:
                 print("%s code %d vc %.2f: a %.0f ps period does not fit 20 cycles, timed at"

@@ -120,10 +120,10 @@ def main():
                                     ["time", "sd", "cm", "ip", "in"])
             t, sd = d["time"], d["sd"]
             ring = sd - secondary.time_mean(t, sd, 0.1e-9, secondary.KICK)
-            # the ring's own period, timed after its fast content has died away
-            after = t > secondary.KICK + 0.5e-9
-            edges = measure.crossings(t[after], ring[after], 0.0, "rise")
-            period = np.mean(np.diff(edges)) if edges.size >= 3 else 1 / 6.3e9
+            try:
+                period = measure.ring_period(t, ring, secondary.KICK + secondary.RING_FROM)
+            except measure.MeasureError:
+                period = 1 / 6.3e9
             period = min(period, (secondary.STOP - secondary.KICK - secondary.STEP) / 20.5)
             ratio = measure.envelope_ratio(t, ring, secondary.KICK, period)
             ip = abs(secondary.time_mean(t, d["ip"], 0.1e-9, secondary.KICK))
