@@ -235,15 +235,24 @@ def settled_frequency(t_cross, start, stop):
     """Settled frequency (Hz), time constants (s) and the fast one's share, fitted freely over one window.
 
     The tuning input settles with at least two time constants, so the cycles are fitted with
-    f_end + a exp(-t / tau1) + b exp(-t / tau2), the pair taken from a grid.
+    f_end + a exp(-t / tau1) + b exp(-t / tau2), the pair taken from a grid. Only pairs that make a
+    step response the model accepts are kept: a fast term much shorter than the window's start is
+    barely seen in the cycles, and alone it can turn a delayed start into one that first falls.
     """
+    from model.params import lag_rises
+
     best = None
     for i, fast in enumerate(TAUS):
         for slow in TAUS[i + 1:]:
             residual, settled, (a, b) = decay_fit(t_cross, start, stop, [lambda t, tau=fast: np.exp(-t / tau),
                                                                          lambda t, tau=slow: np.exp(-t / tau)])
+            share = a / (a + b) if a + b else 0.0
+            if not (-1 <= share <= 1 and lag_rises(share, fast, slow)):
+                continue
             if best is None or residual < best[0]:
-                best = (residual, settled, fast, slow, a / (a + b) if a + b else 0.0)
+                best = (residual, settled, fast, slow, share)
+    if best is None:
+        raise measure.MeasureError("no pair of time constants gives a step response that never falls")
     _, settled, fast, slow, share = best
     if slow > 3 * (stop - start):
         raise measure.MeasureError(f"the tank frequency drifts too slowly to extrapolate (tau {slow * 1e9:.1f} ns)")

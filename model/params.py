@@ -123,14 +123,11 @@ class LoopParams:
         share, fast, slow = self.tune_fast_share, self.tune_tau_fast, self.tune_tau
         if not -1 <= share <= 1:
             raise FitError(f"tune_fast_share = {share:g} must lie from -1 to 1")
-        # A negative share is a delayed start: 1 - share exp(-t/fast) - (1 - share) exp(-t/slow).
-        # It rises at every t only when the fast part is the faster one and the slope at t = 0,
-        # share/fast + (1 - share)/slow, is not negative; the fast term then dies first.
         if share < 0:
             if not 0 < fast < slow:
                 raise FitError(f"tune_fast_share = {share:g} is negative, so tune_tau_fast = {fast:g} s "
                                f"must be positive and below tune_tau = {slow:g} s")
-            if share / fast + (1 - share) / slow < 0:
+            if not lag_rises(share, fast, slow):
                 raise FitError(f"tune_fast_share = {share:g} with tune_tau_fast = {fast:g} s and tune_tau = "
                                f"{slow:g} s gives a step response that starts by falling")
         if self.vc_max <= self.vc_min:
@@ -267,6 +264,18 @@ class LoopParams:
 
 
 # HELPERS
+
+def lag_rises(share, fast, slow):
+    """Whether 1 - share exp(-t/fast) - (1 - share) exp(-t/slow) never falls.
+
+    A negative share is a delayed start. It rises at every t only when the fast part is the faster
+    one and the slope at t = 0, share/fast + (1 - share)/slow, is not negative; the fast term then
+    dies first.
+    """
+    if share >= 0:
+        return True
+    return 0 < fast < slow and share / fast + (1 - share) / slow >= 0
+
 
 def _number(value, name):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):

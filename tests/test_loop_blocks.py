@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from loop_blocks import (TRIM_CODES, divider_delay_from, fit_filter, pump_table, settled_frequency,  # noqa: E402
                          settled_tuning, shaped_frequency, stage_delay)
 from measure import MeasureError  # noqa: E402
+from model.params import lag_rises  # noqa: E402
 
 R1, C1, C2 = 12e3, 13e-12, 0.8e-12
 
@@ -103,6 +104,26 @@ def test_settled_frequency_refuses_a_drift_that_does_not_settle():
     crossings = drifting_crossings(6.3e9, 60e6, 500e-9, 7e-9)
     with pytest.raises(MeasureError):
         settled_frequency(crossings, 1e-9, 7e-9)
+
+
+def test_settled_frequency_keeps_a_delayed_start_rising():
+    # critically damped: f_end - 60 MHz (1 + t/tau) exp(-t/tau), a step that starts late
+    tau, f_end, stop = 2.5e-9, 6.3e9, 20e-9
+    t = np.linspace(0, stop, 400001)
+    freq = f_end - 60e6 * (1 + t / tau) * np.exp(-t / tau)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))))
+    crossings = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    settled, (fast, slow, share) = settled_frequency(crossings, 1e-9, stop)
+    assert -1 <= share <= 1 and lag_rises(share, fast, slow)
+    # two exponentials cannot follow this shape exactly
+    assert settled == pytest.approx(f_end, rel=1e-4)
+
+
+def test_lag_rises():
+    assert lag_rises(0.3, 1e-9, 5e-9)
+    assert lag_rises(-0.2, 1e-9, 5e-9)
+    assert not lag_rises(-0.2, 0.3e-9, 5e-9)
+    assert not lag_rises(-0.2, 6e-9, 5e-9)
 
 
 def test_settled_frequency_needs_cycles():
