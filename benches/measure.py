@@ -144,6 +144,139 @@ def settling_time(t, x, final, band):
     return float(t[i] + e0 * (t[i + 1] - t[i]) / (e0 - e1))
 
 
+# OSCILLATION MODES
+
+def _tones(times, values, frequencies, drift=0):
+    """Least-squares offset plus a cosine and sine at each frequency: amplitudes and residual power.
+
+    drift > 0 also fits the first tone times powers of time up to that order, so that its amplitude
+    and phase may move slowly; its amplitude is then the one at times = 0.
+    """
+    columns = [np.ones_like(times)]
+    for f in frequencies:
+        phase = 2 * math.pi * f * times
+        columns += [np.cos(phase), np.sin(phase)]
+    scale = times / np.max(np.abs(times))
+    phase = 2 * math.pi * frequencies[0] * times
+    for power in range(1, drift + 1):
+        columns += [scale ** power * np.cos(phase), scale ** power * np.sin(phase)]
+    basis = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ coefficients
+    last = 2 * len(frequencies) + 1
+    return (np.hypot(coefficients[1:last:2], coefficients[2:last:2]),
+            float(np.mean(residual ** 2)))
+
+
+def _refine(cost, centre, half_width, iterations=40):
+    """Golden-section minimum of cost within centre +- half_width."""
+    ratio = (math.sqrt(5) - 1) / 2
+    low, high = centre - half_width, centre + half_width
+    a = high - ratio * (high - low)
+    b = low + ratio * (high - low)
+    cost_a, cost_b = cost(a), cost(b)
+    for _ in range(iterations):
+        if cost_a < cost_b:
+            high, b, cost_b = b, a, cost_a
+            a = high - ratio * (high - low)
+            cost_a = cost(a)
+        else:
+            low, a, cost_a = a, b, cost_b
+            b = low + ratio * (high - low)
+            cost_b = cost(b)
+    return a if cost_a < cost_b else b
+
+
+def upper_mode_db(t, v, t_from, t_to, main_band, upper_band, harmonics=3, min_amplitude=0.0,
+                  min_cycles=10):
+    """Level of the strongest component in upper_band against the main tone, in dB.
+
+    The main tone is the strongest one in main_band, even when the upper one is larger. It is
+    fitted together with its harmonics and one upper tone by least squares, which keeps apart an
+    upper tone a bin or so from the second harmonic. Within half a bin of a harmonic the two cannot
+    be told apart, so no candidate is taken there and the second harmonic's level is returned on
+    its own.
+    """
+    t, v = _series(t, v)
+    main_low, main_high = main_band
+    upper_low, upper_high = upper_band
+    if not 0 < main_low < main_high < upper_low < upper_high:
+        raise MeasureError("the main band must lie below the upper band, both above 0 Hz")
+    if harmonics < 2:
+        raise MeasureError("the fit needs at least the second harmonic")
+
+    # window and sampling
+    if t_from < t[0] or t_to > t[-1] or t_to <= t_from:
+        raise MeasureError(f"window {t_from:.4g}..{t_to:.4g} s lies outside the data "
+                           f"{t[0]:.4g}..{t[-1]:.4g} s")
+    duration = t_to - t_from
+    if duration * main_low < min_cycles:
+        raise MeasureError(f"a {duration:.3g} s window holds fewer than {min_cycles} cycles at "
+                           f"{main_low:.4g} Hz")
+    count = np.count_nonzero((t >= t_from) & (t <= t_to))
+    highest = max(harmonics * main_high, upper_high)
+    if count < 2.5 * highest * duration:
+        raise MeasureError(f"{count} samples in the window are too few for {highest:.4g} Hz")
+
+    # even resampling
+    times = np.linspace(t_from, t_to, count)
+    values = np.interp(times, t, v)
+    times = times - (t_from + t_to) / 2
+    values = values - values.mean()
+
+    # main tone, first on a Hann-windowed spectrum a quarter bin apart
+    taper = np.hanning(count)
+    step = 1 / (4 * duration)
+    grid = np.arange(main_low, main_high + step / 2, step)
+    kernel = np.exp(-2j * math.pi * np.outer(grid, times))
+    level = 2 * np.abs(kernel @ (taper * values)) / taper.sum()
+    peak = int(np.argmax(level))
+    away = np.abs(grid - grid[peak]) > 2 / duration
+    if not np.any(away) or not level[peak] > 10 * np.median(level[away]):
+        raise MeasureError("no tone stands out in the main band")
+    if level[peak] < min_amplitude:
+        raise MeasureError(f"main tone of {level[peak]:.3g} V is under {min_amplitude:.3g} V")
+    main = _refine(lambda f: _tones(times, values, [f])[1], grid[peak], step)
+
+    # upper tone, fitted with the harmonics
+    guard = 1 / (2 * duration)
+
+    # The main tone's amplitude and phase may move slowly in this fit, because otherwise the
+    # leakage of a still settling oscillator sets a floor near -75 dB at the bottom of the band.
+    def joint(f_main, f_upper):
+        return _tones(times, values, [k * f_main for k in range(1, harmonics + 1)] + [f_upper],
+                      drift=2)
+
+    def clear(f_main, f_upper):
+        return all(abs(f_upper - k * f_main) >= guard for k in range(2, harmonics + 1))
+
+    def upper_cost(f):
+        inside = upper_low <= f <= upper_high and clear(main, f)
+        return joint(main, f)[1] if inside else math.inf
+
+    candidates = np.arange(upper_low, upper_high + step / 2, step)
+    costs = [upper_cost(f) for f in candidates]
+    best = int(np.argmin(costs))
+    if not math.isfinite(costs[best]):
+        raise MeasureError("every candidate in the upper band lies on a harmonic")
+    upper = _refine(upper_cost, candidates[best], step)
+    for _ in range(2):
+        main = _refine(lambda f: joint(f, upper)[1] if clear(f, upper) else math.inf, main, step / 4)
+        upper = _refine(upper_cost, upper, step / 4)
+
+    amplitudes, _ = joint(main, upper)
+    if amplitudes[0] < min_amplitude:
+        raise MeasureError(f"main tone of {amplitudes[0]:.3g} V is under {min_amplitude:.3g} V")
+    details = {
+        "f_main": float(main),
+        "f_upper": float(upper),
+        "main_amplitude": float(amplitudes[0]),
+        "upper_amplitude": float(amplitudes[-1]),
+        "second_db": 20 * math.log10(max(amplitudes[1], 1e-300) / amplitudes[0]),
+    }
+    return 20 * math.log10(max(amplitudes[-1], 1e-300) / amplitudes[0]), details
+
+
 # LOCK
 
 def lock_criterion(t_ref, t_fb, t_vc, vc, vc_min, vc_max, cycles=30, spread=5e-12,

@@ -3,7 +3,9 @@ import os
 import sys
 import time
 
-import numpy as np
+# One BLAS thread, because the mode fits are small and more threads only spin on a shared machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, "benches")
 import measure  # noqa: E402
@@ -23,6 +25,18 @@ NMOS = "@n.xcore.xmn3.nsg13_lv_nmos[ids]"
 
 # With k = 0 the windings are independent, so the bank code plays no part there
 CASES = tuple(("coupled", 0.6, code) for code in range(8)) + (("alone", 0.0, 0),)
+
+# Running core, kicked on the secondary
+MODE_CODES = (0, 7)
+MODE_VC = (2, 3)       # vc_max and vdd in vc_points
+MODE_STOP = 20e-9
+MODE_WINDOW = 8e-9
+MODE_KICK = "ikick_secondary sp sn pulse(0 2m %g 5p 5p 10p 1)" % KICK
+MAIN_BAND = (4.5e9, 8.0e9)
+# A fixed band, not one taken from the held kick, because at fast the held kick rings in the
+# lower mode. The top stays below the third harmonic of the lowest main tone (17.2 GHz).
+UPPER_BAND = (9.5e9, 16.0e9)
+MODE_SWING = 0.1       # least main-tone amplitude of v(p) - v(n), V
 
 
 def vc_points(vdd):
@@ -107,6 +121,25 @@ def kick_deck(lines, points, vc_list, vcm, run_dir):
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
+def mode_deck(lines, points, vc_list, path):
+    """Core running at codes 0 and 7, a charge kick on the secondary, the last 8 ns written."""
+    lines = control(lines)
+    for code, j in points:
+        lines += [
+            "alterparam b2=%d" % ((code >> 2) & 1),
+            "alterparam b1=%d" % ((code >> 1) & 1),
+            "alterparam b0=%d" % (code & 1),
+            "alterparam vcv=%.6f" % vc_list[j],
+            "reset",
+            "save v(p) v(n)",
+            "tran %g %g %g %g" % (STEP, MODE_STOP, MODE_STOP - MODE_WINDOW - 0.1e-9, STEP),
+            "let vd = v(p) - v(n)",
+            "wrdata %s_%d_%d.txt vd" % (path, code, j),
+            "destroy all",
+        ]
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
 def time_mean(t, x, t_from, t_to):
     """Average over time; the step is very uneven just after t = 0."""
     inside = (t >= t_from) & (t <= t_to)
@@ -124,7 +157,8 @@ def main():
     base = os.path.join(run_dir, "running")
     try:
         lines = circuit(False, 0.6, vdd / 2)
-        lines += nodesets(lines, base + "_op")
+        running_sets = nodesets(lines, base + "_op")
+        lines += running_sets
         held_lines = circuit(True, 0.6, vdd)
         run([(base, running_deck(lines, vc_list, base))], run_dir)
     except ngrun.SimulationError as error:
@@ -150,6 +184,13 @@ def main():
         decks = [(os.path.join(run_dir, "kick%d" % i), kick_deck(held_lines, part, vc_list, hold,
                                                                   run_dir))
                  for i, part in enumerate((points[:half], points[half:]))]
+
+        # RUNNING, KICKED ON THE SECONDARY
+        mode_lines = circuit(False, 0.6, vdd / 2) + [MODE_KICK] + running_sets
+        mode_base = os.path.join(run_dir, "mode")
+        decks += [(mode_base + str(code), mode_deck(mode_lines, [(code, j) for j in MODE_VC],
+                                                    vc_list, mode_base))
+                  for code in MODE_CODES]
         run(decks, run_dir)
     except ngrun.SimulationError as error:
         print(error, file=sys.stderr)
@@ -188,6 +229,25 @@ def main():
             if ratio > worst[tag][0]:
                 worst[tag] = (ratio, (tag, code, vc_list[j]))
 
+    # UPPER MODE, CORE RUNNING
+    upper_worst = None
+    for code in MODE_CODES:
+        for j in MODE_VC:
+            try:
+                d = measure.read_wrdata("%s_%d_%d.txt" % (mode_base, code, j), ["time", "vd"])
+                level, found = measure.upper_mode_db(d["time"], d["vd"], MODE_STOP - MODE_WINDOW,
+                                                     MODE_STOP, MAIN_BAND, UPPER_BAND,
+                                                     min_amplitude=MODE_SWING)
+            except measure.MeasureError as error:
+                print("running code %d vc %.2f V: %s" % (code, vc_list[j], error), file=sys.stderr)
+                return 1
+            print("running code %d vc %.2f V: main %.1f MHz at %.0f mVppd, upper band %.1f dB at"
+                  " %.1f MHz, second harmonic %.1f dB"
+                  % (code, vc_list[j], found["f_main"] / 1e6, found["main_amplitude"] * 2e3, level,
+                     found["f_upper"] / 1e6, found["second_db"]), file=sys.stderr)
+            if upper_worst is None or level > upper_worst[0]:
+                upper_worst = (level, code, vc_list[j])
+
     # BIAS, RUNNING AT CODE 3 AND HELD AT CODE 0
     print("vc (V)  running: transconductor, pair (mA)  held: transconductor, pair (mA)",
           file=sys.stderr)
@@ -202,6 +262,8 @@ def main():
     print("secondary_bias_ratio_min = %.3f" % min(ratio_bias))
     print("secondary_bias_ratio_max = %.3f" % max(ratio_bias))
     print("hold_error_mv = %.1f" % (hold_error * 1e3))
+    print("upper_mode_db = %.1f" % upper_worst[0])
+    print("worst upper mode at code %d, vc %.2f V" % upper_worst[1:], file=sys.stderr)
     child = os.times()
     print("cpu_s = %.1f" % (child.children_user + child.children_system + time.process_time() - t0))
     return 0

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import (MeasureError, crossings, cycle_counts, duty_error_pct, envelope_ratio, frequency,  # noqa: E402
                      lock_criterion, phase_errors, read_wrdata, runt_count, settling_time, spur_dbc,
-                     swing_ppd, wrong_corrections)
+                     swing_ppd, upper_mode_db, wrong_corrections)
 
 CASES = ROOT / "tests" / "cases"
 FREF = 196e6
@@ -128,6 +128,77 @@ def test_settling_time_never_settles():
         settling_time(t, 0.5 * np.cos(2 * np.pi * 1e7 * t), 0, 0.1)
     with pytest.raises(MeasureError):
         settling_time(t, np.ones(1000), 1, 0.1)
+
+
+# OSCILLATION MODES
+
+MAIN_BAND = (4.5e9, 8.0e9)
+UPPER_BAND = (9.5e9, 16.0e9)
+
+
+def running_tank(upper, f_upper=11.4e9, second=0.01, stop=20e-9):
+    """0.5 V at 5.8 GHz with 2nd and 3rd harmonics and an upper tone, on an uneven 1 to 3 ps step."""
+    steps = np.random.default_rng(7).uniform(1e-12, 3e-12, int(stop / 1.5e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = np.append(t[t < stop], stop)
+    v = (0.6 + 0.5 * np.cos(2 * np.pi * 5.8e9 * t + 0.3) + second * np.cos(2 * np.pi * 11.6e9 * t + 1.0)
+         + 0.003 * np.cos(2 * np.pi * 17.4e9 * t) + upper * np.cos(2 * np.pi * f_upper * t + 2.0))
+    return t, v
+
+
+@pytest.mark.parametrize("upper, f_upper", [(0.005, 11.4e9), (1.0, 11.4e9), (0.001, 11.48e9),
+                                            (0.05, 12.2e9)])
+def test_upper_mode_db_known_tones(upper, f_upper):
+    t, v = running_tank(upper, f_upper)
+    level, found = upper_mode_db(t, v, 12e-9, 20e-9, MAIN_BAND, UPPER_BAND)
+    assert level == pytest.approx(20 * math.log10(upper / 0.5), abs=0.2)
+    assert found["f_main"] == pytest.approx(5.8e9, abs=1e6)
+    assert found["f_upper"] == pytest.approx(f_upper, abs=5e6)
+    assert found["main_amplitude"] == pytest.approx(0.5, rel=0.01)
+    assert found["second_db"] == pytest.approx(20 * math.log10(0.01 / 0.5), abs=0.3)
+
+
+def test_upper_mode_db_second_harmonic_kept_apart():
+    # a bin search would take the second harmonic, 20 dB above the upper tone and 120 MHz off
+    t, v = running_tank(0.001, 11.48e9, second=0.01)
+    level, found = upper_mode_db(t, v, 12e-9, 20e-9, MAIN_BAND, UPPER_BAND)
+    assert level == pytest.approx(-54.0, abs=0.3)
+    assert abs(found["f_upper"] - 11.6e9) > 100e6
+
+
+def test_upper_mode_db_clean_tone_reads_low():
+    t, v = running_tank(0.0)
+    level, _ = upper_mode_db(t, v, 12e-9, 20e-9, MAIN_BAND, UPPER_BAND)
+    assert level < -80
+
+
+def test_upper_mode_db_drifting_main_tone():
+    # a main tone still settling, 8 MHz lower and 2 % smaller by the end of the window
+    t, _ = running_tank(0.0)
+    main = 0.5 * (1 - 0.05 * t / 20e-9) * np.cos(2 * np.pi * (6.4e9 * t - 0.5e15 * t ** 2))
+    level, _ = upper_mode_db(t, main, 12e-9, 20e-9, MAIN_BAND, UPPER_BAND)
+    assert level < -85
+    upper = 0.5 * 10 ** (-70 / 20) * np.cos(2 * np.pi * 12e9 * t)
+    level, found = upper_mode_db(t, main + upper, 12e-9, 20e-9, MAIN_BAND, UPPER_BAND)
+    assert level == pytest.approx(-70, abs=0.5)
+    assert found["f_upper"] == pytest.approx(12e9, abs=5e6)
+
+
+def test_upper_mode_db_bad_input():
+    t, v = running_tank(0.005)
+    noisy = np.random.default_rng(3).normal(0.0, 0.05, t.size)
+    garbled = v.copy()
+    garbled[t.size // 2] = np.nan
+    for trace, t_from, t_to in [(garbled, 12e-9, 20e-9), (v, 19e-9, 20e-9), (v, 12e-9, 21e-9),
+                                (np.full(t.size, 0.6), 12e-9, 20e-9), (noisy, 12e-9, 20e-9)]:
+        with pytest.raises(MeasureError):
+            upper_mode_db(t, trace, t_from, t_to, MAIN_BAND, UPPER_BAND)
+    with pytest.raises(MeasureError):
+        upper_mode_db(t, v, 12e-9, 20e-9, MAIN_BAND, (7e9, 13e9))
+    with pytest.raises(MeasureError):
+        upper_mode_db(t, 0.01 * v, 12e-9, 20e-9, MAIN_BAND, UPPER_BAND, min_amplitude=0.1)
+    with pytest.raises(MeasureError):
+        upper_mode_db(t[::20], v[::20], 12e-9, 19.9e-9, MAIN_BAND, UPPER_BAND)
 
 
 # LOCK
