@@ -3,8 +3,8 @@
 The oscillator core is a complementary cross-coupled pair on the primary (p, n) of the transformer.
 The secondary (sp, sn) is driven by the PMOS transconductors and de-damped by the NMOS pair. The two
 coupled windings have a lower mode, in which the oscillator runs (5.8 to 6.6 GHz), and an upper
-mode near 11.4 GHz with the core off. The held kick of the secondary bench (secondary_stable) shows
-whether the secondary rings with the core off. It does not show which mode the oscillator settles
+mode, which a small-signal analysis puts at 14 to 17 GHz. The held kick of the secondary bench
+(secondary_stable) shows whether the secondary rings with the core off. It does not show which mode the oscillator settles
 in while the core runs, and the row upper_mode was added for that.
 
 ## Testbench
@@ -70,8 +70,9 @@ of the lowest main tone (about 17.2 GHz).
 
 ## Results
 
-Runs: `signoff sim signoff/enklo.toml secondary --corner C` at fast and tt, on the schematics. Slow
-was not run. Levels and frequencies are those of the strongest component in the upper band.
+Runs: `signoff sim signoff/enklo.toml secondary --corner C` at fast and tt, on the schematics of
+commit db73d6c (the 12 um secondary pair and rppd R5, before the third stability attempt, and before
+the held kick was timed by its own period). Slow was not run. Levels and frequencies are those of the strongest component in the upper band.
 
 Fast (ff, 1.26 V, -40 °C):
 
