@@ -215,7 +215,11 @@ def kick_shift(times, index, falling, t_kick):
     coef, *_ = np.linalg.lstsq(basis, times[use], rcond=None)
     period = coef[1]
     phase = ((t_kick - coef[0]) / period + index[use].mean()) % 1.0
-    return coef[4], period, phase
+
+    # A kick on a zero crossing can add or hide a crossing pair and so move the count by a whole
+    # cycle. A kick of a few fC shifts the tank by far less than half a period.
+    shift = coef[4] - period * round(coef[4] / period)
+    return shift, period, phase
 
 
 def fourier_fit(phase, values, harmonics=HARMONICS):

@@ -190,6 +190,17 @@ def test_kick_shift_reads_a_delay_under_drift():
     assert period == pytest.approx(1 / F_TANK, rel=1e-3)
 
 
+def test_kick_shift_survives_a_crossing_added_by_the_kick():
+    t_kick = 5.013e-9
+    t, v = kicked_wave([t_kick], [0.05])
+    # a blip just after the first rising crossing past the kick adds a fall and a rise there
+    first = np.flatnonzero((t > t_kick) & (v > 0) & (np.roll(v, 1) <= 0))[0]
+    v[first + 1:first + 3] = -0.01
+    times, index, falling = noise_blocks.crossing_index(t, v)
+    shift, _, _ = noise_blocks.kick_shift(times, index, falling, t_kick)
+    assert shift == pytest.approx(-0.05 / (2 * math.pi * F_TANK), rel=0.02)
+
+
 def cosine_steps(times, charges, peak, gain=1.0, drift=6e14):
     """Phase steps of a cosine sensitivity, each read at the phase left by the steps before it."""
     gain = np.broadcast_to(gain, charges.shape)
