@@ -229,17 +229,25 @@ def main():
                 worst[tag] = (ratio, (tag, code, vc_list[j]))
 
     # UPPER MODE, CORE RUNNING
+    # A case that cannot be measured (a core too weak to hold its swing) leaves upper_mode_db
+    # unprinted, so its row fails, while the held-kick figures above still stand.
     upper_worst = None
+    unmeasured = 0
     for code in MODE_CODES:
         for j in MODE_VC:
             try:
                 d = measure.read_wrdata("%s_%d_%d.txt" % (mode_base, code, j), ["time", "vd"])
+            except measure.MeasureError as error:
+                print(error, file=sys.stderr)
+                return 1
+            try:
                 level, found = measure.upper_mode_db(d["time"], d["vd"], MODE_STOP - MODE_WINDOW,
                                                      MODE_STOP, MAIN_BAND, UPPER_BAND,
                                                      min_amplitude=MODE_SWING)
             except measure.MeasureError as error:
                 print("running code %d vc %.2f V: %s" % (code, vc_list[j], error), file=sys.stderr)
-                return 1
+                unmeasured += 1
+                continue
             print("running code %d vc %.2f V: main %.1f MHz at %.0f mVppd, upper band %.1f dB at"
                   " %.1f MHz, second harmonic %.1f dB"
                   % (code, vc_list[j], found["f_main"] / 1e6, found["main_amplitude"] * 2e3, level,
@@ -261,8 +269,12 @@ def main():
     print("secondary_bias_ratio_min = %.3f" % min(ratio_bias))
     print("secondary_bias_ratio_max = %.3f" % max(ratio_bias))
     print("hold_error_mv = %.1f" % (hold_error * 1e3))
-    print("upper_mode_db = %.1f" % upper_worst[0])
-    print("worst upper mode at code %d, vc %.2f V" % upper_worst[1:], file=sys.stderr)
+    if unmeasured:
+        print("upper_mode_db not printed: %d of %d running cases could not be measured"
+              % (unmeasured, len(MODE_CODES) * len(MODE_VC)), file=sys.stderr)
+    else:
+        print("upper_mode_db = %.1f" % upper_worst[0])
+        print("worst upper mode at code %d, vc %.2f V" % upper_worst[1:], file=sys.stderr)
     child = os.times()
     print("cpu_s = %.1f" % (child.children_user + child.children_system + time.process_time() - t0))
     return 0

@@ -238,14 +238,14 @@ T {offset} 1080 360 0 0 0.2 0.2 {}
 T {SECONDARY} 1400 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1600 0 0 0 {name=MP3 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1800 0 0 1 {name=MP4 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1640 200 0 1 {name=MN3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1760 200 0 0 {name=MN4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1640 200 0 1 {name=MN3 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1760 200 0 0 {name=MN4 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {lab_pin.sym} 1820 -60 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1820 500 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1560 100 0 0 {name=l27 lab=sp}
 C {lab_pin.sym} 1840 100 0 1 {name=l28 lab=sn}
-T {secondary pair, below oscillation.} 1660 260 0 0 0.2 0.2 {}
-T {Wider than 12 um it rings on its own} 1660 280 0 0 0.2 0.2 {}
+T {secondary pair, 10 um: at 11 um the held kick nears the limit at fast} 1660 260 0 0 0.2 0.2 {}
+T {and at 9.5 um the swing sinks at slow} 1660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 -60 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -120 0 0 {name=l29 lab=n}
 C {sg13g2_pr/rppd.sym} 1480 60 2 0 {name=R3 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -257,10 +257,10 @@ C {sg13g2_pr/rppd.sym} 1920 60 2 0 {name=R4 w=0.5u l=9.3u model=rppd body=vss sp
 C {lab_pin.sym} 1920 120 0 1 {name=l33 lab=vt}
 C {lab_pin.sym} 1880 0 0 1 {name=l34 lab=gp}
 T {transconductors, gates coupled from the tank} 1300 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 400 0 0 {name=R5 w=4u l=6.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1700 400 0 0 {name=R5 w=1u l=61.57u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 370 0 0 {name=l35 lab=sp}
 C {lab_pin.sym} 1700 430 0 0 {name=l36 lab=sn}
-T {secondary load} 1720 390 0 0 0.2 0.2 {}
+T {secondary load, rsil 432 ohm: more loss at fast, less at slow} 1720 390 0 0 0.2 0.2 {}
 T {BANK} 2220 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=C5 model=cap_cmim w=6.55u l=6.55u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2280 100 0 0 {name=MN13 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}

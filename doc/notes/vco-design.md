@@ -19,9 +19,11 @@ lowers the frequency, so the gain is negative.
   n and p through 390 fF. They inject into sp and sn a current in phase with the primary voltage.
   Their gates are biased through 5 kOhm from the tuning mirror diode, so each carries 16 times
   the diode current.
-- The secondary carries a 440 Ohm rppd across the winding and a 12 um NMOS cross-coupled pair that
-  is self-biased by the transconductor current. The pair cancels part of the load and stays below
-  oscillation at every corner.
+- The secondary carries an rsil resistor across the winding (432 Ohm at tt, 296 Ohm at fast and
+  641 Ohm at slow) and a 10 um NMOS cross-coupled pair that is self-biased by the transconductor
+  current. The pair cancels part of the load. rsil's spread over the corners follows the pair's gm,
+  so with the core off the secondary stays below oscillation at fast and still de-damps the tank at
+  slow (see the note on the third stability attempt).
 - The tuning current comes from a complementary V to I into the tuning diode MP11. An NMOS with
   about 6.4 kOhm of degeneration adds current as vc rises. Its drain goes to its own PMOS diode and
   is mirrored twice into MP11, so it keeps its headroom at the top of the window. A PMOS with about

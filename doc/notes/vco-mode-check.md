@@ -21,8 +21,10 @@ The cases run in benches/secondary.py, at every corner that the bench runs.
 | decks | one a code, in the bench's pool of two ngspice processes with the two held-kick decks |
 | figure | upper_mode_db, the worst of the four cases, at most -40 dB |
 
-A case fails the bench (exit 1) when its main tone is under 0.1 V (0.2 Vppd), when a waveform file
-is missing or garbled, when the window does not lie inside the data, or when ngspice fails. The
+The bench fails (exit 1) when a waveform file is missing or garbled or when ngspice fails. A case
+whose main tone is under 0.1 V (0.2 Vppd), or whose window does not lie inside the data, cannot be
+measured: the bench then leaves upper_mode_db unprinted, so the row fails, and still prints the
+held-kick figures. The
 bench's log gives each case's main frequency and swing, its upper-band level and frequency, and its
 second harmonic.
 
