@@ -269,3 +269,32 @@ change, all on the schematics.
        more margin.
      - logic_sim band-edge and boundary cases; lock_time row at nine references
      - logic_sim passes its band-edge and boundary cases; lock_time row, see the README
+
+Review of the model and logic landing
+-------------------------------------
+
+The landing of the calibration logic, the loop model and the corners was read from the netlists,
+the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 to LR-24. Those not
+listed below are taken up by the loop-margin and tuning-path work and are still open in
+signoff/pending or in the issues that carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 18 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - LR-15
+     - With the core off, the coupled kick on the secondary grows at fast and decays too slowly at
+       tt, code 7 at vc_max, and the first narrower pair stopped the core at slow.
+     - blocker
+     - R5 in rsil (about 432 Ω at tt, 296 Ω at fast, 641 Ω at slow) with a 10 µm pair, so the
+       secondary's loss follows the pair's gm over the corners. The bench times the ring by its own
+       period, since the ring that grows is the operating mode near 6 GHz and not an upper mode. A
+       mode check of the running core is added as a row of the project's own.
+     - secondary_stable and upper_mode at every corner
+     - secondary_stable met at tt, slow and fast (0.102, 0.051 and 0.291 in signoff sim runs of the core of a704de3, schematic); upper_mode met at tt and fast (-88.4 and -84.1 dB) and open at slow, where the running core at code 0 and vc = vdd sinks under the check's floor (signoff/pending)

@@ -279,3 +279,22 @@ VARIANTS.update({
     "sink16": sink_load(16),
     "pb33s": proportional_bleed(1 / 3, length=0.13, diode=1.3),
 })
+
+
+# TUNING CURRENT LIMIT ABOVE THE WINDOW
+def tuning_limit(width, base=None):
+    """An NMOS in series with MN23, gated from the ibt diode, caps the V to I's NMOS half."""
+    edits, extra = base or ([], [])
+    return edits + [(r"^XMN23 vt net3 vss vss", "XMN23 vt net3 tlim vss")], \
+        extra + ["XMNL tlim ibt vss vss sg13_lv_nmos w=%gu l=1u ng=1 m=1" % width]
+
+
+VARIANTS.update({
+    "sil440w10": VARIANTS["sil440w10"],
+    "lim24": tuning_limit(2.4, load_silicide(440, 10)),
+    "lim32": tuning_limit(3.2, load_silicide(440, 10)),
+})
+VARIANTS.update({
+    "lim48": tuning_limit(4.8, load_silicide(440, 10)),
+    "lim40": tuning_limit(4.0, load_silicide(440, 10)),
+})
