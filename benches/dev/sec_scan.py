@@ -78,6 +78,18 @@ def netlist(variant, path):
     open(path, "w").write(text[:start] + core + text[end:])
 
 
+def oscillate(run_dir, name, code, vc):
+    """One point of the band bench's deck in normal oscillation, up to vco_bands.STOP."""
+    import measure
+    import ngrun
+    import vco_bands
+
+    lines = vco_bands.circuit(vc, code)
+    lines += vco_bands.nodesets(lines, os.path.join(run_dir, "op_%d" % code))
+    ngrun.run(run_dir, "%s_%d" % (name, code), vco_bands.deck(lines, [code], [vc], os.path.join(run_dir, name)))
+    return measure.read_wrdata(os.path.join(run_dir, "%s_%d_0.txt" % (name, code)), ["time", "vd", "sd", "iosc"])
+
+
 def main():
     corner, variant, kind = sys.argv[1:4]
     load_variants()
@@ -141,10 +153,7 @@ def main():
         # a longer start-up at each point, with the swing and the supply current by 0.5 ns window
         vco_bands.STOP = float(os.environ.get("SEC_STOP", "6e-9"))
         for code, vc in points:
-            lines = vco_bands.circuit(vc, code)
-            lines += vco_bands.nodesets(lines, os.path.join(run_dir, "op_%d" % code))
-            ngrun.run(run_dir, "long_%d" % code, vco_bands.deck(lines, [code], [vc], os.path.join(run_dir, "long")))
-            d = measure.read_wrdata(os.path.join(run_dir, "long_%d_0.txt" % code), ["time", "vd", "sd", "iosc"])
+            d = oscillate(run_dir, "long", code, vc)
             t, vd = d["time"], d["vd"]
             edges = np.arange(0.5e-9, vco_bands.STOP + 1e-12, 0.5e-9)
             swings = ["%.3f" % np.ptp(vd[(t >= a) & (t < b)]) for a, b in zip(edges[:-1], edges[1:])]
@@ -157,10 +166,7 @@ def main():
                   flush=True)
     else:
         for code, vc in points:
-            lines = vco_bands.circuit(vc, code)
-            lines += vco_bands.nodesets(lines, os.path.join(run_dir, "op_%d" % code))
-            ngrun.run(run_dir, "osc_%d" % code, vco_bands.deck(lines, [code], [vc], os.path.join(run_dir, "osc")))
-            d = measure.read_wrdata(os.path.join(run_dir, "osc_%d_0.txt" % code), ["time", "vd", "sd", "iosc"])
+            d = oscillate(run_dir, "osc", code, vc)
             t, vd = d["time"], d["vd"]
             late = t > vco_bands.SETTLE
             first = np.ptp(vd[late & (t < vco_bands.SETTLE + 0.2e-9)])
