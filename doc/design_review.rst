@@ -254,7 +254,7 @@ change, all on the schematics.
      - minor
      - loop_tran runs its independent decks side by side and starts each oscillator point once.
      - CI wall and CPU time in the README
-     - not met: the CI run of 860261b took 38 minutes on 8 cores and 218 minutes of summed CPU, against three hours (ci_cpu in the open items)
+     - not met: the CI run of 0d6cb3a took 32 minutes on 8 cores and 198 minutes of summed CPU, against three hours (ci_cpu in the open items)
    * - LR-13
      - The schematics have no wires, and some comments are untrue.
      - major
@@ -297,4 +297,4 @@ signoff/pending or in the issues that carry them.
        period, since the ring that grows is the operating mode near 6 GHz and not an upper mode. A
        mode check of the running core is added as a row of the project's own.
      - secondary_stable and upper_mode at every corner
-     - secondary_stable met at tt, slow and fast (0.102, 0.051 and 0.291 in signoff sim runs of the core of a704de3, schematic); upper_mode met at tt and fast (-88.4 and -84.1 dB) and open at slow, where the running core at code 0 and vc = vdd sinks under the check's floor (signoff/pending)
+     - secondary_stable met at tt, slow and fast (0.102, 0.051 and 0.291 in the clean-clone CI run of 0d6cb3a, schematic); upper_mode met at tt and fast (-88.4 and -84.1 dB) and open at slow, where the running core at code 0 and vc = vdd sinks under the check's floor (signoff/pending)

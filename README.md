@@ -23,18 +23,18 @@ and watches for loss of lock. A sampled loop model (model/) is fitted at each co
 benches and closed around that logic. The vco_core layout, the logic's flow, the datasheet and the
 other parts listed in `signoff/pending` come next.
 
-The loop is designed from the measured oscillator gain (160 to 340 MHz/V in magnitude over codes,
+The loop is designed from the measured oscillator gain (135 to 380 MHz/V in magnitude over codes,
 vc and corners), not from the plan's 510 MHz/V. The filter is R1 = 30 kΩ, C1 = 5.2 pF and 50 fF of
 C2 drawn (0.25 to 0.28 pF with the load on vc), and trim holds the pump code times the gain at the
 lock point (the secant over the window, scaled for where the lock point lies in it) at the value in
-the TRIM register, which puts the crossover near 4 MHz with pump codes 10 to 31 (6.2 µA a code at
+the TRIM register, which puts the crossover near 4 MHz with pump codes 10 to 31 (6.1 µA a code at
 typical).
 
 ## Results
 
 All figures below come from one run of `.ci/run` (`signoff run signoff/enklo.toml`) of commit
-860261b on a clean clone, with an empty HOME and a read-only copy of the lock beside it. It ended
-SIGNOFF OPEN: 22 of 29 rows met, and the seven others are on the list of open items. Every analog
+0d6cb3a on a clean clone, with an empty HOME and a read-only copy of the lock beside it. It ended
+SIGNOFF OPEN: 21 of 30 rows met, and the nine others are on the list of open items. Every analog
 figure comes from the schematics with the kit's junction areas and estimated wire loads (no block
 is drawn yet, so nothing is extracted). The loop rows come from the model fitted at each corner to
 that run's own block simulations, and the jitter and phase noise are estimates from block noise
@@ -43,28 +43,29 @@ through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fas
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
-| band_low_end (MHz) | at most 6144 | 5853.9 | 5773.3 | 5849.8 | vco_bands, schematic |
-| band_high_end (MHz) | at least 6400 | 6633.2 | 6627.9 | 6578.6 | vco_bands, schematic |
-| band_overlap (% of step) | at least 20 | 25.4 | 31.5 | 61.8 | vco_bands, schematic |
-| secondary_stable (envelope ratio) | at most 0.5 | 0.81 | 0.045 | 3.09 | secondary, schematic, unmet |
-| bandwidth_low (MHz) | at least 3 | 3.51 | 3.53 | 3.59 | loop_model, model |
-| bandwidth_high (MHz) | at most 5 | 3.97 | 4.02 | 4.26 | loop_model, model |
-| phase_margin (°) | at least 55 | 56.3 | 55.5 | 55.9 | loop_model, model |
-| lock_time (µs) | at most 20 | 15.9 | 16.5 | 16.1 | loop_model, logic RTL around the model |
-| jitter (ps rms) | at most 1.5 | 0.49 | 0.72 | 0.37 | loop_model, estimate |
-| phase_noise, stretch (dBc/Hz) | at most −110 | −102.0 | | | loop_model, estimate, unmet |
-| reference_spur (dBc) | at most −40 | | −58.3 | | ref_spur, schematic |
+| band_low_end (MHz) | at most 6144 | 5854.1 | 5777.5 | 5882.1 | vco_bands, schematic |
+| band_high_end (MHz) | at least 6400 | 6642.5 | 6657.4 | 6590.1 | vco_bands, schematic |
+| band_overlap (% of step) | at least 20 | 31.8 | 48.2 | 41.6 | vco_bands, schematic |
+| secondary_stable (envelope ratio) | at most 0.5 | 0.102 | 0.051 | 0.291 | secondary, schematic |
+| upper_mode, own row (dB) | at most −40 | −88.4 | not measured | −84.1 | secondary, schematic, unmet at slow |
+| bandwidth_low (MHz) | at least 3 | 3.49 | 3.52 | 3.42 | loop_model, model |
+| bandwidth_high (MHz) | at most 5 | 4.25 | 4.21 | 5.19 | loop_model, model, unmet at fast |
+| phase_margin (°) | at least 55 | 56.0 | 54.95 | 55.3 | loop_model, model, unmet at slow |
+| lock_time (µs) | at most 20 | 16.0 | 16.0 | 16.4 | loop_model, logic RTL around the model |
+| jitter (ps rms) | at most 1.5 | 0.51 | 0.75 | 0.36 | loop_model, estimate |
+| phase_noise, stretch (dBc/Hz) | at most −110 | −100.9 | | | loop_model, estimate, unmet |
+| reference_spur (dBc) | at most −40 | | −56.8 | | ref_spur, schematic |
 | static_phase_error_corners (ps) | at most 60 | 7.14 | 11.57 | 4.23 | phase_offset, schematic |
 | static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.5 to 19.9 | | | phase_offset, schematic |
 | lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two-run form |
 | lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, fitted oscillator and divider |
 | lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs |
 | lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs |
-| model_agreement (%) | at most 20 | 7.0 | 3.0 | 1.9 | loop_tran settling run against the model |
-| power (mW) | at most 35.0 | 27.2 | | | loop_tran transistor runs, /1 mode |
-| output_swing (mVppd) | at least 400 | 718 | 429 | 813 | out_modes, schematic |
-| output_duty (%) | at most 5 | 2.36 | 50 | 1.23 | out_modes, schematic, unmet at slow |
-| output_runts | 0 | 4 | 79 | 1 | out_modes, schematic, unmet at every corner |
+| model_agreement (%) | at most 20 | 6.3 | 0.3 | 3.5 | loop_tran settling run against the model |
+| power (mW) | at most 35.0 | 27.1 | | | loop_tran transistor runs, /1 mode |
+| output_swing (mVppd) | at least 400 | 714 | 432 | 806 | out_modes, schematic |
+| output_duty (%) | at most 5 | 2.34 | 50 | 1.22 | out_modes, schematic, unmet at slow |
+| output_runts | 0 | 4 | 72 | 3 | out_modes, schematic, unmet at every corner |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
 
@@ -75,16 +76,32 @@ dc2ec07 caught it: bandwidth_low 2.008 MHz and phase_margin 53.5° (model). It i
 configuration, since its rerun at every corner would add about 55 minutes of CPU to CI (the note
 on the planted fault on the loop model). The logic flow's rows are not built.
 
+The oscillator's secondary no longer oscillates on its own. With the core off, the kick on the
+secondary used to grow at fast: the transconductors, the coupling and the secondary pair formed an
+oscillator at the operating mode near 6 GHz (the bench had timed the ring by the first crossings
+after the kick, which belong to modes near 15 to 20 GHz that die at once, and now times it by the
+ring's own period). The secondary load is now an rsil resistor, whose value falls at fast and
+rises at slow far more than rppd's, and the secondary pair is 10 µm wide, so the secondary's loss
+follows the pair's gm over the corners. The bands also overlap more (31.8 % at tt against 25.4 %).
+Two loop rows moved just past their limits on the new core, because the loop and the trim's gain
+table were fitted to the old one: the least phase margin is 54.95° at slow, and the widest
+crossover 5.19 MHz at fast with the lock point near vpre_hi. The loop-margin work resizes both.
+The new mode check of the running core finds nothing near the coupled upper mode at tt and fast,
+but at slow the core at code 0 with vc at vdd, above the control window, sinks to 0.19 Vppd in
+20 ns, under the check's floor, so that row is not measured there (the note on the third stability
+attempt).
+
 At typical the model locks at nine references from 192 to 200 MHz. Trim sets the pump code from
 the gain at the lock point: the secant that it measures between the two presets, scaled by a
 table of local over secant gain for where the lock point lies between them. That holds the
-crossover within 3.51 to 4.26 MHz over the corners. With the secant alone, loop_model at slow
+crossover within 3.42 to 5.19 MHz over the corners, and within 3.42 to 4.25 MHz but for the fast
+corner's lock points near vpre_hi. With the secant alone, loop_model at slow
 (commit c30b6e4, before the pump's dummy switches) gave 3.37 to 4.51 MHz and missed the phase
 margin by 0.4°. The tuning input's lag, a pole near
-5 ns at the oscillator's V to I and the secondary's transconductor gates, costs 5.2 to 7.6° of
-margin (62.8, 63.1 and 61.1° at tt, slow and fast with the tuning taken as static). At slow the lag's step response has
-a delayed start, which the model takes as a negative share of its faster part. The least margin,
-55.5° at slow, leaves half a degree. The logic bench runs 17 cases around typical test figures and
+5 ns at the oscillator's V to I and the secondary's transconductor gates, costs 5.4 to 8.0° of
+margin (62.7, 62.9 and 60.7° at tt, slow and fast with the tuning taken as static). At slow the lag's step response has
+a delayed start, which the model takes as a negative share of its faster part. The least margin is
+54.95° at slow. The logic bench runs 17 cases around typical test figures and
 passes each. References that no band reaches (180 and 218 MHz) end in cal_fail without lock.
 References outside 192 to 200 MHz that some band still reaches (185 and 210 MHz on the typical
 case) lock for real, because the logic has no time base of its own to reject them.
@@ -93,26 +110,27 @@ The charge check of the transistor cycles now holds at every corner. Each cycle 
 fixed charge of +0.3 to +1.0 fC into the filter besides −Icp·e, from the pump's output switches
 kicking vc. Two dummy switches on vc, driven by the opposite phase, took it to −0.08 to +0.25 fC,
 and the settling runs' locked offsets fell from 11.5 and 15.0 ps to 1.4 and 4.3 ps at slow and
-fast. Fast keeps the least margin, with late cycles at 0.722 of Icp·e against 0.70.
+fast (0.7 and 3.7 ps on the new core). Fast keeps the least margin, with late cycles at 0.732 of
+Icp·e against 0.70.
 
 More figures of the same run, for the record:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| oscillator gain mid-band (MHz/V) | −237.5 | −266.6 | −262.1 | vco_bands |
-| gain over codes and the window's secant (MHz/V) | 165 to 289 | 180 to 335 | 188 to 317 | vco_bands |
-| local gain over the window's secant | 0.85 to 1.08 | 0.85 to 1.09 | 0.85 to 1.08 | vco_bands |
-| gain A at the window ends | 1.69 to 1.84 | 1.77 to 1.99 | 1.64 to 1.78 | vco_bands |
-| oscillator core and tuning current (mA) | 5.27 | 4.29 | 6.29 | vco_bands |
-| least tank swing (mVppd) | 884 | 538 | 1044 | vco_bands |
+| oscillator gain mid-band (MHz/V) | −250.2 | −296.8 | −246.1 | vco_bands |
+| gain over codes and the window's secant (MHz/V) | 165 to 311 | 205 to 379 | 135 to 299 | vco_bands |
+| local gain over the window's secant | 0.84 to 1.08 | 0.85 to 1.10 | 0.61 to 1.15 | vco_bands |
+| gain A at the window ends | 1.70 to 1.84 | 1.74 to 1.99 | 1.66 to 1.81 | vco_bands |
+| oscillator core and tuning current (mA) | 5.13 | 4.18 | 6.18 | vco_bands |
+| least tank swing (mVppd) | 833 | 552 | 793 | vco_bands |
 | UP and DN overlap (ps) | 354 | 503 | 253 | phase_offset |
 | filter R1, C1, C2 with the vc load, fitted | 30.2 kΩ, 5.23 pF, 0.288 pF | 33.9 kΩ, 5.75 pF, 0.307 pF | 26.9 kΩ, 4.71 pF, 0.272 pF | loop_model |
-| feedback divider delay (ps) | 658 | 907 | 489 | loop_model |
-| code, pump code, vc at lock (V) | 3, 17, 0.464 | 2, 16, 0.693 | 2, 13, 0.664 | loop_tran |
-| pump sink and source at that code (µA) | 104.1, 104.2 | 83.1, 83.2 | 99.2, 99.3 | loop_tran |
-| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.418, 0.447 | 187 ps, 0.513, 0.528 | 181 ps, 0.376, 0.383 | loop_tran settling run |
-| locked offset of the settling run (ps) | −0.4 | 1.4 | 4.3 | loop_tran settling run |
-| charge into the filter over Icp·e, late and early runs | 0.85 to 1.05, 0.82 to 1.03 | 0.81 to 1.01, 0.79 to 0.96 | 0.72 to 0.85, 0.81 to 1.03 | loop_tran transistor runs |
+| feedback divider delay (ps) | 658 | 906 | 489 | loop_model |
+| code, pump code, vc at lock (V) | 3, 16, 0.476 | 3, 15, 0.401 | 2, 14, 0.736 | loop_tran |
+| pump sink and source at that code (µA) | 98.3, 98.4 | 75.6, 75.7 | 107.2, 107.3 | loop_tran |
+| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.407, 0.433 | 187 ps, 0.644, 0.646 | 182 ps, 0.308, 0.319 | loop_tran settling run |
+| locked offset of the settling run (ps) | −0.1 | 0.7 | 3.7 | loop_tran settling run |
+| charge into the filter over Icp·e, late and early runs | 0.85 to 1.05, 0.82 to 1.04 | 0.83 to 1.05, 0.84 to 1.10 | 0.73 to 0.84, 0.80 to 1.03 | loop_tran transistor runs |
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
 transistor run from the presets to the lock criterion would take well over 30 minutes a corner. The
@@ -125,14 +143,13 @@ feedback edge 50 ps late and once 50 ps early, and must show ten counts of 32 ta
 charge into the filter within ±30 % of Icp·e in each judged cycle. The notes on the closed loop's
 run time, its start and the fitted oscillator have the details.
 
-The whole `.ci/run` took 2250 s (38 minutes) on 8 cores, and its processes summed 218 minutes of
-CPU (user and system, as `times` printed it), over the three hours aimed for (LR-12, listed as
-open). Each loop bench now runs two ngspice processes, since signoff already runs the benches side
-by side. loop_tran took 1653, 1288 and 2113 s of CPU at tt, slow and fast, and loop_model 1109,
-953 and 1220 s. A later clean-clone run of 9d134f1, with no circuit, bench or model change, printed
-the same row figures and verdict in 2435 s and 234 minutes of summed CPU, with loop_tran at 1859,
-1469 and 2353 s and loop_model at 1135, 969 and 1329 s: on the same decks, 7 % more CPU in all
-and 2 to 14 % more a bench than the run of 860261b.
+The whole `.ci/run` took 1914 s (32 minutes) on 8 cores, and its processes summed 198 minutes of
+CPU (user and system, as `times` printed it), still over the three hours aimed for (LR-12, listed
+as open). loop_tran took 1533, 1394 and 1570 s of CPU at tt, slow and fast, loop_model 916, 842 and
+948 s, and secondary 572, 553 and 592 s with the mode check, which adds about 200 s a corner. The
+clean-clone run of 9d134f1, on the old core, summed 234 minutes in 2435 s, with loop_tran at 1859,
+1469 and 2353 s. We have not separated how much of the fall comes from the new core and how much
+from the load on the machine.
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
@@ -140,7 +157,7 @@ and 2 to 14 % more a bench than the run of 860261b.
 
 ![Phase noise by source at the typical corner, an estimate](doc/phase_noise_tt.png)
 
-The three plots are drawn from the same CI run of 860261b: the tuning curves at tt from
+The three plots are drawn from the same CI run of 0d6cb3a: the tuning curves at tt from
 vco_bands, the settling run at tt from loop_tran, both by doc/plot.py, and the phase noise by source
 by doc/plot_noise.py from loop_model's noise table at tt, at 200 MHz. The phase noise plot is an
 estimate: block noise from `.noise` and the impulse sensitivity function of the schematic, carried

@@ -119,3 +119,12 @@ the wall time.
 earlier runs of the same fast decks, with an earlier version of the measurement, gave 676 and
 756 s. The bench runs numpy on one BLAS thread, because the fits took 8.6 s of CPU on several
 threads against 1.7 s on one.
+
+## On the core of the third stability attempt
+
+In the clean-clone CI run of 0d6cb3a (10 um pair, R5 in rsil, schematic) upper_mode_db was -88.4 dB
+at tt and -84.1 dB at fast. At slow the case at code 0 and vc = vdd held a main tone of 0.0965 V
+(0.19 Vppd) from 12 to 20 ns, under the floor, so the figure was not printed and the row is open.
+The other slow cases held 443 mVppd (code 0, vc_max), 491 mVppd (code 7, vc_max) and 320 mVppd
+(code 7, vdd), each 89 dB or more below the main tone in the upper band. The bench took 572, 553
+and 592 s of CPU at tt, slow and fast.

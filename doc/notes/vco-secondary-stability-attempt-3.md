@@ -165,3 +165,10 @@ Both are model and bench faults that the old core did not happen to reach, and b
 tests. So on the new core phase_margin misses by 0.05 degrees at slow and bandwidth_high by
 0.19 MHz at fast. The loop was sized and the trim table built on the old core, and the loop-margin
 work resizes both, so the two rows are open there with these figures.
+
+## In CI
+
+The clean-clone CI run of 0d6cb3a printed the same figures as the runs above at every corner:
+secondary_stable 0.102, 0.051 and 0.291, the band rows as in the table, phase_margin 54.95 degrees
+at slow and bandwidth_high 5.19 MHz at fast. loop_tran met every lock row at every corner on the
+new core, with model_agreement at 6.3, 0.3 and 3.5 %.
