@@ -12,7 +12,7 @@ the bottom of the fit's grid, and it is barely seen in a window that starts 1 ns
 settled_frequency in benches/loop_blocks.py keeps only the pairs of time constants whose shape the
 model accepts: a share from -1 to 1 and a response that never falls, by lag_rises in
 model/params.py, which the model's own check now also uses. At slow the fit then gave -0.081 with
-0.41 and 4.99 ns and a settled frequency within 0.01 % of the refused one. tt and fast, whose free
+0.41 and 4.99 ns and a settled frequency of 6227.2 MHz. tt and fast, whose free
 fits were already accepted, are unchanged. A unit test fits a critically damped delayed start,
 whose free fit has a share of -6.3, and checks that the kept shape is accepted and the settled
 frequency holds within 0.01 %.
