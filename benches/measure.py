@@ -127,20 +127,6 @@ def envelope_ratio(t, v, t_kick, period, early_cycles=2, late_cycles=20):
     return late / early
 
 
-def ring_period(t, v, t_from):
-    """Mean period of a ring from its rising zero crossings after t_from.
-
-    A kick also starts fast modes that die within a few hundred picoseconds, so timing the first
-    crossings after the kick gives their period rather than that of the ring that lasts.
-    """
-    t, v = _series(t, v)
-    times = crossings(t, v, 0.0, "rise")
-    times = times[times >= t_from]
-    if times.size < 3:
-        raise MeasureError(f"{times.size} rising crossings after {t_from:.4g} s, need 3")
-    return float((times[-1] - times[0]) / (times.size - 1))
-
-
 def settling_time(t, x, final, band):
     t, x = _series(t, x)
     if band <= 0:

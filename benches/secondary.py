@@ -215,7 +215,7 @@ def main():
                 held[j] = (ip, inn)
             ring = sd - time_mean(t, sd, 0.1e-9, KICK)
             try:
-                period = measure.ring_period(t, ring, KICK + RING_FROM)
+                period = 1 / measure.frequency(t, ring, 0.0, KICK + RING_FROM, STOP)
             except measure.MeasureError:
                 period = 1 / 6.3e9          # no ringing to time: take the tank's period
             if KICK + 20.5 * period > STOP:

@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import (MeasureError, crossings, cycle_counts, duty_error_pct, envelope_ratio, frequency,  # noqa: E402
-                     lock_criterion, phase_errors, read_wrdata, ring_period, runt_count, settling_time, spur_dbc,
+                     lock_criterion, phase_errors, read_wrdata, runt_count, settling_time, spur_dbc,
                      swing_ppd, upper_mode_db, wrong_corrections)
 
 CASES = ROOT / "tests" / "cases"
@@ -114,22 +114,14 @@ def test_envelope_ratio_outside_data():
         envelope_ratio(t, np.zeros_like(t), 0, period, early_cycles=2, late_cycles=5)
 
 
-def test_ring_period_after_fast_content():
+def test_ring_timed_after_its_fast_content():
     # a 17 GHz tone that dies in 100 ps over a slowly growing 6.2 GHz ring
     t = np.linspace(0, 3.9e-9, 39001)
     v = (0.05 * np.exp(t / 3e-9) * np.sin(2 * np.pi * 6.2e9 * t)
          + 0.5 * np.exp(-t / 0.1e-9) * np.sin(2 * np.pi * 17e9 * t))
     early = crossings(t, v, 0.0, "rise")[:3]
     assert np.mean(np.diff(early)) < 1 / 9e9
-    assert ring_period(t, v, 0.75e-9) == pytest.approx(1 / 6.2e9, rel=1e-3)
-
-
-def test_ring_period_without_ring():
-    t = np.linspace(0, 1e-9, 1001)
-    with pytest.raises(MeasureError):
-        ring_period(t, np.exp(-t / 1e-10), 0.2e-9)
-    with pytest.raises(MeasureError):
-        ring_period(t, np.sin(2 * np.pi * 6e9 * t), 0.8e-9)
+    assert frequency(t, v, 0.0, 0.75e-9, t[-1]) == pytest.approx(6.2e9, rel=1e-3)
 
 
 @pytest.mark.parametrize("final", [1.0, -1.0])

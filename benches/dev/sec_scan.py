@@ -133,7 +133,7 @@ def main():
             t, sd = d["time"], d["sd"]
             ring = sd - secondary.time_mean(t, sd, 0.1e-9, secondary.KICK)
             try:
-                period = measure.ring_period(t, ring, secondary.KICK + secondary.RING_FROM)
+                period = 1 / measure.frequency(t, ring, 0.0, secondary.KICK + secondary.RING_FROM, secondary.STOP)
             except measure.MeasureError:
                 period = 1 / 6.3e9
             period = min(period, (secondary.STOP - secondary.KICK - secondary.STEP) / 20.5)

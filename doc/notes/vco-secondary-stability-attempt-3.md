@@ -18,9 +18,9 @@ coupled mode at 6.0 to 6.7 GHz, the one in which the oscillator runs. With the c
 transconductors, the coupling and the pair form a complete oscillator at the operating mode at
 fast, and nothing is left near 11.4 GHz at any corner.
 
-The bench now times the ring from its rising crossings after 0.5 ns past the kick
-(`ring_period` in benches/measure.py, with a unit test of a dying 17 GHz tone over a growing
-6.2 GHz ring). On the unchanged 12 um design, scored both ways from the same scratch runs:
+The bench now times the ring from its rising crossings after 0.5 ns past the kick, with the
+project's own `frequency` in benches/measure.py (a unit test covers a dying 17 GHz tone over a
+growing 6.2 GHz ring). On the unchanged 12 um design, scored both ways from the same scratch runs:
 
 | corner, code:vc | first three crossings | ring after 0.5 ns |
 |---|---|---|
