@@ -82,14 +82,16 @@ oscillator at the operating mode near 6 GHz (the bench had timed the ring by the
 after the kick, which belong to modes near 15 to 20 GHz that die at once, and now times it by the
 ring's own period). The secondary load is now an rsil resistor, whose value falls at fast and
 rises at slow far more than rppd's, and the secondary pair is 10 µm wide, so the secondary's loss
-follows the pair's gm over the corners. The bands also overlap more (31.8 % at tt against 25.4 %).
+follows the pair's gm over the corners. The bands also overlap more (31.8 % at tt, schematic,
+against 25.4 % on the old core in the CI run of 9d134f1).
 Two loop rows moved just past their limits on the new core, because the loop and the trim's gain
 table were fitted to the old one: the least phase margin is 54.95° at slow, and the widest
-crossover 5.19 MHz at fast with the lock point near vpre_hi. The loop-margin work resizes both.
+crossover 5.19 MHz at fast with the lock point near vpre_hi (model, against 55.5° and 4.26 MHz on
+the old core in the run of 9d134f1). The loop-margin work resizes both.
 The new mode check of the running core finds nothing near the coupled upper mode at tt and fast,
 but at slow the core at code 0 with vc at vdd, above the control window, sinks to 0.19 Vppd in
-20 ns, under the check's floor, so that row is not measured there (the note on the third stability
-attempt).
+20 ns, under the check's floor, so that row is not measured there (schematic, this run; the note on
+the third stability attempt).
 
 At typical the model locks at nine references from 192 to 200 MHz. Trim sets the pump code from
 the gain at the lock point: the secant that it measures between the two presets, scaled by a
@@ -110,7 +112,7 @@ The charge check of the transistor cycles now holds at every corner. Each cycle 
 fixed charge of +0.3 to +1.0 fC into the filter besides −Icp·e, from the pump's output switches
 kicking vc. Two dummy switches on vc, driven by the opposite phase, took it to −0.08 to +0.25 fC,
 and the settling runs' locked offsets fell from 11.5 and 15.0 ps to 1.4 and 4.3 ps at slow and
-fast (0.7 and 3.7 ps on the new core). Fast keeps the least margin, with late cycles at 0.732 of
+fast (0.7 and 3.7 ps on the new core in the run of 0d6cb3a). Fast keeps the least margin, with late cycles at 0.732 of
 Icp·e against 0.70.
 
 More figures of the same run, for the record:
