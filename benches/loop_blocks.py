@@ -24,15 +24,26 @@ BIAS = ("xbias{tag} vdd 0 en ibc{tag} ibt{tag} ib_cp{tag} ib_fbdiv{tag} ib_cmlbu
         "ib_odiv2{tag} ib_odiv4{tag} vpre_lo{tag} vpre_mid{tag} vpre_hi{tag} bias")
 UNUSED = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4")
 
-# The tuning input settles with time constants of several ns after each step of vc, and the tank's
-# bias drifts for about 15 ns after start-up. Each point is held for a few ns and its settled
-# frequency extrapolated from exponentials fitted to the cycles, to keep the runs short.
-T_FIRST = 12e-9           # first point, from start-up
-T_POINT = 5.5e-9          # every later point, from its step
-T_SKIP = 3e-9             # start-up transient, not fitted
-T_SETTLE = 1e-9           # after a step, not fitted
-T_SHAPE = 21e-9           # long hold of the step response's shape, at code 3 only
-SHAPE_CODE = 3
+# Every control point of the oscillator's table is a run of its own (LR-16). A run from the
+# operating point drifts by 0.3 % for about 20 ns: the tank's common mode rises by about 45 mV as
+# the swing grows, and C2 and C3 carry that step onto the secondary's gates, which settle back to
+# vt through R3, R4 and the tuning diode. So one long hold from the operating point at GUARD_CODE
+# and vpre_mid gives the settled common mode, and every point then starts with the tank held there
+# at the operating point; 9 ns reach the settled frequency within 0.006 % at tt. The guard hold
+# goes on with a step to vpre_hi, whose response is the tuning input's lag.
+T_SKIP = 3e-9             # start-up from the operating point, not fitted
+T_GUARD = 25e-9           # guard hold at GUARD_CODE and vpre_mid
+T_SHAPE = 20e-9           # then a step to vpre_hi, held
+T_SETTLE = 1e-9           # after the step, not fitted
+T_POINT = 9e-9            # every control point, from the settled common mode
+T_POINT_SKIP = 1e-9
+T_POINT_LONG = 27e-9      # a point still drifting at the end of T_POINT
+END_GAP = 1e-4            # settled value against the point's last eight cycles
+T_COMMON = 5e-9           # end of the guard hold over which the common mode is averaged
+GUARD_CODE = 3
+SHAPE_CODE = GUARD_CODE   # the lag is fitted at the guard's code
+GUARD_TOLERANCE = 2e-4    # the table's own point against the guard hold
+SEARCH_MARGIN = 0.006     # a search count's step (1 in 8 * SEARCH_K) and the table's error, as a ratio
 STEP = 3e-12
 
 
@@ -104,6 +115,61 @@ def overlap(corner):
         _, widths = phase_offset.cycle_figures(data, ref, period, corner["vdd"])
         widest.append(float(widths[phase_offset.SETTLE_CYCLES - 1]))
     return max(widest)
+
+
+# PFD AND PUMP DELAY
+PUMP_LEAD = 1.5e-9        # fb ahead of ref, so that the DN current is flat before UP starts
+
+
+def pump_delay_deck(corner):
+    """The chain of phase_offset at mid window, one zero-skew cycle, then fb PUMP_LEAD early."""
+    period = 2 / (corner["fref_min"] + corner["fref_max"])
+    start = phase_offset.LEAD
+    ref = [start, start + period]
+    fb = [start, start + period - PUMP_LEAD]
+    lines = [ngrun.head(corner, "* PFD fb pin to the pump current"),
+             *phase_offset.chain(corner, ref, fb, period, phase_offset.TRIM_CODES[0]),
+             f"vhold vc 0 {mid_window(corner):.5f}",
+             ".options method=trap reltol=1e-4", *ngrun.CONTROL]
+    for code in phase_offset.TRIM_CODES:
+        lines += [f"alterparam t{k}={bit}" for k, bit in zip(range(5, -1, -1), phase_offset.trim_bits(code))]
+        lines += ["reset", f"tran {phase_offset.STEP:g} {ref[-1] + 1e-9:.6g} 0 {phase_offset.STEP:g}",
+                  "let ihold = i(vhold)", f"wrdata pump_delay_{code}.txt ihold v(fb)", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), fb[-1]
+
+
+def current_delay(time, current, fb, t_fb, level):
+    """Time from the fb pin's rising edge after t_fb to the half-value of the current step it starts."""
+    edge = measure.crossings(time, fb, level, "rise")
+    edge = edge[edge > t_fb - 0.5e-9]
+    if edge.size == 0:
+        raise measure.MeasureError("no fb edge at the PFD pin in the pump delay run")
+    edge = edge[0]
+    before = current[(time > edge - 0.4e-9) & (time < edge)]
+    after = current[(time > edge + 0.5 * PUMP_LEAD) & (time < edge + 0.9 * PUMP_LEAD)]
+    if before.size < 3 or after.size < 3:
+        raise measure.MeasureError("the pump delay run has too few points around the fb edge")
+    base, flat = float(np.median(before)), float(np.median(after))
+    if abs(flat - base) < 1e-6:
+        raise measure.MeasureError(f"the DN current did not switch on after the fb edge ({abs(flat - base):.3g} A)")
+    later = time > edge
+    half = measure.crossings(time[later], current[later] - 0.5 * (base + flat), 0.0,
+                             "rise" if flat > base else "fall")
+    if half.size == 0 or half[0] > edge + 0.5 * PUMP_LEAD:
+        raise measure.MeasureError("the pump current did not reach half its step before it settled")
+    return float(half[0] - edge)
+
+
+def pump_delay(corner):
+    """PFD fb pin to the half-value of the DN current (s), the larger over trim's least and greatest code."""
+    text, t_fb = pump_delay_deck(corner)
+    ngrun.run(corner["dir"], "pump_delay", text)
+    delays = []
+    for code in phase_offset.TRIM_CODES:
+        data = measure.read_wrdata(str(corner["dir"] / f"pump_delay_{code}.txt"), ["ihold", "v(fb)"])
+        delays.append(current_delay(data["time"], data["ihold"], data["v(fb)"], t_fb, corner["vdd"] / 2))
+    return max(delays)
 
 
 # LOOP FILTER AND PRESETS
@@ -191,24 +257,6 @@ def filter_and_presets(corner):
 DIVIDER_NODES = ("c2", "ck1", "ck2", "ck3", "ck4", "fb_clk", "fb")
 
 
-def schedule(vc_points, shape=False):
-    """Fit windows (start, stop) and the PWL corners of the control voltage.
-
-    With shape set, the run ends with a step back to vpre_mid and a long hold, whose window is last.
-    """
-    windows = [(T_SKIP, T_FIRST)]
-    corners = [(0.0, vc_points[0])]
-    for previous, vc in zip(vc_points, vc_points[1:]):
-        step = windows[-1][1]
-        corners += [(step, previous), (step + 100e-12, vc)]
-        windows.append((step + T_SETTLE, step + T_POINT))
-    if shape:
-        step = windows[-1][1]
-        corners += [(step, vc_points[-1]), (step + 100e-12, vc_points[len(vc_points) // 2])]
-        windows.append((step + T_SETTLE, step + T_SHAPE))
-    return windows, corners
-
-
 TAUS = np.geomspace(0.3e-9, 60e-9, 50)
 
 
@@ -259,27 +307,6 @@ def settled_frequency(t_cross, start, stop):
     return settled, (fast, slow, share)
 
 
-def shaped_frequency(t_cross, start, stop, shape):
-    """Settled frequency (Hz) over one window, with the step response's shape held."""
-    fast, slow, share = shape
-    response = [lambda t: share * np.exp(-t / fast) + (1 - share) * np.exp(-t / slow)]
-    return decay_fit(t_cross, start, stop, response)[1]
-
-
-def settled_tuning(t_cross, windows, shape=None):
-    """Settled frequency at each point of a stepped run, and the step response's shape.
-
-    Short windows cannot pin two time constants, so every window after the first takes the shape
-    (both time constants and their shares) from a long hold after a large step. The first window is
-    start-up and is fitted freely. Without a shape given, the run's own last window serves.
-    """
-    if shape is None:
-        _, shape = settled_frequency(t_cross, *windows[-1])
-    freq = [settled_frequency(t_cross, *windows[0])[0]]
-    freq += [shaped_frequency(t_cross, start, stop, shape) for start, stop in windows[1:]]
-    return freq, shape
-
-
 def tuning_lines(code, corners):
     lines = vco_bands.header(f"* oscillator tuning at bank code {code} with its real loads") + vco_bands.tank_loads()
     b2, b1, b0 = bits(code, 3)
@@ -293,15 +320,17 @@ def tuning_lines(code, corners):
     return lines
 
 
-def tuning_deck(code, corners, stop, nodesets):
+def tuning_deck(code, corners, stop, nodesets, name=None):
+    """A run of one bank code with vc on the PWL corners; its waveforms go to name.txt."""
+    name = name or f"tuning_{code}"
     lines = tuning_lines(code, corners) + nodesets
     lines += [*ngrun.CONTROL,
               "save v(p) v(n) v(vc) v(xfbdiv.c2p) v(xfbdiv.c2n) v(xfbdiv.ck1) v(xfbdiv.ck2) v(xfbdiv.ck3) "
               "v(xfbdiv.ck4) v(fb_clk) v(fb)",
               f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
-              "let tank = v(p) - v(n)", "let c2 = v(xfbdiv.c2p) - v(xfbdiv.c2n)",
+              "let tank = v(p) - v(n)", "let common = (v(p) + v(n)) / 2", "let c2 = v(xfbdiv.c2p) - v(xfbdiv.c2n)",
               "let ck1 = v(xfbdiv.ck1)", "let ck2 = v(xfbdiv.ck2)", "let ck3 = v(xfbdiv.ck3)", "let ck4 = v(xfbdiv.ck4)",
-              f"wrdata tuning_{code}.txt tank vc c2 ck1 ck2 ck3 ck4 fb_clk fb",
+              f"wrdata {name}.txt tank common vc c2 ck1 ck2 ck3 ck4 fb_clk fb",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -336,35 +365,154 @@ def divider_delay_from(wave, vdd, t_from):
     return sum(delays), delays
 
 
-def tuning_run(corner, code, vc_points, nodesets):
-    """Tank crossings, fit windows and divider delay of one code's stepped run."""
-    windows, corners = schedule(vc_points, shape=code == SHAPE_CODE)
-    ngrun.run(corner["dir"], f"tuning_{code}", tuning_deck(code, corners, windows[-1][1], nodesets))
-    wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *DIVIDER_NODES])
-    t_cross = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
-    delay, _ = divider_delay_from(wave, corner["vdd"], T_SKIP)
-    return t_cross, windows, delay
-
-
-def tuning_fit(runs, points):
-    """freq[code][i] from every code's run, with the step response's shape from SHAPE_CODE's long hold."""
-    t_cross, windows, _ = runs[SHAPE_CODE]
-    _, shape = settled_frequency(t_cross, *windows[-1])
-    freq = [settled_tuning(t_cross, windows[:points], shape)[0] for t_cross, windows, _ in runs]
-    return freq, shape
-
-
 def tuning_nodesets(corner, vc_points):
-    return vco_bands.nodesets(tuning_lines(3, schedule(vc_points)[1]), str(corner["dir"] / "tuning_op"))
+    return vco_bands.nodesets(tuning_lines(GUARD_CODE, [(0.0, vc_points[0])]), str(corner["dir"] / "tuning_op"))
 
 
-def tuning(corner, vc_points):
-    """freq[code][i] (Hz) at each control voltage, and the divider delay (s) at each code."""
-    nodesets = tuning_nodesets(corner, vc_points)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        runs = list(pool.map(lambda code: tuning_run(corner, code, vc_points, nodesets), CODES))
-    freq, _ = tuning_fit(runs, len(vc_points))
-    return freq, [delay for _, _, delay in runs]
+def guard_run(corner, presets, nodesets, code=GUARD_CODE):
+    """Long hold at a code and vpre_mid from the operating point, then a step to vpre_hi.
+
+    Returns the hold's settled frequency, the tank's common mode over its last T_COMMON, the step
+    response's shape (fast and slow time constants and the fast one's share) and the divider delay
+    with its stages.
+    """
+    _, mid, high = presets
+    corners = [(0.0, mid), (T_GUARD, mid), (T_GUARD + 100e-12, high)]
+    ngrun.run(corner["dir"], "guard", tuning_deck(code, corners, T_GUARD + T_SHAPE, nodesets, "guard"))
+    wave = measure.read_wrdata(str(corner["dir"] / "guard.txt"), ["tank", "common", *DIVIDER_NODES])
+    t_cross = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
+    held, _ = settled_frequency(t_cross, T_SKIP, T_GUARD)
+    _, shape = settled_frequency(t_cross, T_GUARD + T_SETTLE, T_GUARD + T_SHAPE)
+    window = (wave["time"] > T_GUARD - T_COMMON) & (wave["time"] < T_GUARD)
+    times = wave["time"][window]
+    common = float(np.trapezoid(wave["common"][window], times) / (times[-1] - times[0]))
+    delay, stages = divider_delay_from({name: values[wave["time"] < T_GUARD] for name, values in wave.items()},
+                                       corner["vdd"], T_SKIP)
+    return {"held": held, "common": common, "shape": shape, "div_delay": delay, "stages": stages}
+
+
+def point_run(corner, code, index, vc, nodesets, common):
+    """Settled frequency (Hz) at one bank code and control voltage, the tank started at common.
+
+    Where the fit is refused, or its settled value lies more than END_GAP from the window's last eight
+    cycles, something slower than the common mode is still moving (at fast, the tuning diode at
+    low current near vc_min), and the point runs again for T_POINT_LONG.
+    """
+    for stop in (T_POINT, T_POINT_LONG):
+        name = f"point_{code}_{index}" + ("" if stop == T_POINT else "_long")
+        deck = tuning_deck(code, [(0.0, vc)], stop, nodesets + [f".ic v(p)={common:.4f} v(n)={common:.4f}"], name)
+        ngrun.run(corner["dir"], name, deck)
+        wave = measure.read_wrdata(str(corner["dir"] / f"{name}.txt"), ["tank"])
+        t_cross = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
+        try:
+            settled = settled_frequency(t_cross, T_POINT_SKIP, stop)[0]
+        except measure.MeasureError:
+            if stop == T_POINT_LONG:
+                raise
+            continue
+        last = t_cross[-9:]      # the last eight cycles, both phases of the CML divider twice
+        if abs(8 / (last[-1] - last[0]) / settled - 1) <= END_GAP or stop == T_POINT_LONG:
+            return settled
+    raise measure.MeasureError(f"no settled frequency at code {code}, vc {vc:.4f} V")
+
+
+# CODES THAT THE BAND SEARCH READS
+def search_reads(mid, target_low, target_high, margin=SEARCH_MARGIN):
+    """What the logic's band search reads for every target from target_low to target_high (Hz).
+
+    mid maps bank codes to their frequency at vpre_mid. The search tries one bit at a time from
+    code 4 and keeps it while the code runs at or above the target; it then compares code c at
+    vpre_hi with c + 1 at vpre_lo. A comparison within margin of the target can go either way, so
+    both branches are followed. Returns (codes still to be measured at vpre_mid, the search's
+    results c); the results are complete only when the first set is empty.
+    """
+    unknown, results = set(), set()
+
+    def walk(code, bit, low, high):
+        if low > high:
+            return
+        if bit == 0:
+            results.add(code)
+            return
+        trial = code | bit
+        if trial not in mid:
+            unknown.add(trial)
+            return
+        walk(trial, bit >> 1, low, min(high, mid[trial] * (1 + margin)))     # kept
+        walk(code, bit >> 1, max(low, mid[trial] * (1 - margin)), high)      # dropped
+
+    walk(0, 4, target_low, target_high)
+    return unknown, results
+
+
+def picked_codes(results):
+    """Codes that the search can settle on: each result and the code above it."""
+    return sorted({code for c in results for code in (c, c + 1) if 0 <= code < len(CODES)})
+
+
+def law_mid(rows, index):
+    """Frequency of every bank code at control point index, by the tank's law 1 / f^2 = L (C0 + code Cu).
+
+    rows maps measured codes to their rows; 1 / f^2 at that point is fitted as a straight line in the
+    code, which the binary-weighted bank makes it.
+    """
+    codes = sorted(rows)
+    if len(codes) < 2:
+        raise measure.MeasureError("the tank's law needs the rows of at least two bank codes")
+    slope, offset = np.polyfit(codes, [rows[code][index] ** -2 for code in codes], 1)
+    return [float((offset + slope * code) ** -0.5) for code in CODES]
+
+
+def scaled_row(rows, code, index, value):
+    """The row of the nearest measured code, scaled to run at value at control point index."""
+    nearest = min(rows, key=lambda measured: (abs(measured - code), measured))
+    return [f * value / rows[nearest][index] for f in rows[nearest]]
+
+
+def settled_table(corner, vc_points, presets, nodesets, common, every_code=False):
+    """freq[code][i] (Hz) and where each row comes from: 'measured', 'mid' or 'law'.
+
+    Every code that the search can settle on for a target from N fref_min to N fref_max is measured
+    at every control point. A code that the search only compares at vpre_mid is measured there; a
+    code that it never reads runs at vpre_mid where the tank's law puts it. Either takes the shape
+    of the nearest measured row through that frequency. With every_code set, all codes are measured.
+    """
+    mid_index = vc_points.index(presets[1])
+    measured = {}
+
+    def measure_points(points):
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            found = pool.map(lambda point: point_run(corner, point[0], point[1], vc_points[point[1]], nodesets, common),
+                             points)
+            measured.update(zip(points, found))
+
+    low, high = N * corner["fref_min"], N * corner["fref_max"]
+    if every_code:
+        picked = list(CODES)
+    else:
+        while True:
+            unknown, results = search_reads({code: measured[code, mid_index] for code, k in measured if k == mid_index},
+                                            low, high)
+            if not unknown:
+                break
+            measure_points([(code, mid_index) for code in sorted(unknown)])
+        picked = picked_codes(results)
+    measure_points([(code, k) for code in picked for k in range(len(vc_points)) if (code, k) not in measured])
+
+    rows = {code: [measured[code, k] for k in range(len(vc_points))] for code in picked}
+    law = law_mid(rows, mid_index)
+    freq, source = [], []
+    for code in CODES:
+        if code in rows:
+            freq.append(rows[code])
+            source.append("measured")
+        elif (code, mid_index) in measured:
+            freq.append(scaled_row(rows, code, mid_index, measured[code, mid_index]))
+            source.append("mid")
+        else:
+            freq.append(scaled_row(rows, code, mid_index, law[code]))
+            source.append("law")
+    return freq, source
 
 
 # MODEL
@@ -374,33 +522,38 @@ def control_points(corner, presets):
     return [vc for vc in points if corner["vc_min"] <= vc <= corner["vc_max"]]
 
 
-def fit(corner):
-    """Every block measured at this corner, as a validated LoopParams."""
-    from model import LoopParams
+def fit(corner, every_code=False):
+    """Every block measured at this corner, as a validated LoopParams, and the fit's own figures."""
+    from model import FitError, LoopParams
 
     (r1, c1, c2), presets = filter_and_presets(corner)
     vc_points = control_points(corner, presets)
     nodesets = tuning_nodesets(corner, vc_points)
 
-    # Tuning runs first, since they are the long ones
+    # The guard hold first, since every point starts from its common mode
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        order = [SHAPE_CODE] + [code for code in CODES if code != SHAPE_CODE]
-        submitted = {code: pool.submit(tuning_run, corner, code, vc_points, nodesets) for code in order}
+        guarded = pool.submit(guard_run, corner, presets, nodesets)
         pumped = pool.submit(pump, corner)
         width = pool.submit(overlap, corner)
-        runs = [submitted[code].result() for code in CODES]
+        delayed = pool.submit(pump_delay, corner)
+        guard = guarded.result()
         codes, sink, source = pumped.result()
-        width = width.result()
-    freq, shape = tuning_fit(runs, len(vc_points))
-    delays = [delay for _, _, delay in runs]
+        width, late = width.result(), delayed.result()
+    freq, source_of = settled_table(corner, vc_points, presets, nodesets, guard["common"], every_code)
+    if source_of[GUARD_CODE] == "law":
+        raise FitError(f"the guard's code {GUARD_CODE} is not measured, so the table is not guarded")
+    guard_error = freq[GUARD_CODE][vc_points.index(presets[1])] / guard["held"] - 1
+    if abs(guard_error) > GUARD_TOLERANCE:
+        raise FitError(f"the table reads code {GUARD_CODE} at vpre_mid {100 * guard_error:+.3f} % off its "
+                       f"{T_GUARD * 1e9:.0f} ns hold, against at most {100 * GUARD_TOLERANCE:.2f} %")
 
-    # The lag is taken from SHAPE_CODE alone, the only code with a long hold. It is the middle band,
-    # in which most references lock.
-    fast, slow, share = shape
+    fast, slow, share = guard["shape"]
     params = LoopParams(corner=corner["corner"], vc=vc_points, freq=freq, trim_codes=codes, i_sink=sink,
-                        i_source=source, r1=r1, c1=c1, c2=c2, overlap=width, div_delay=max(delays),
-                        vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"],
-                        tune_tau=slow, tune_tau_fast=fast, tune_fast_share=share,
-                        note=f"Fitted by benches/loop_model.py from schematic runs at corner {corner['corner']}.")
+                        i_source=source, r1=r1, c1=c1, c2=c2, overlap=width, div_delay=guard["div_delay"],
+                        pump_delay=late, measured=[code for code, kind in enumerate(source_of) if kind == "measured"],
+                        vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N,
+                        vdd=corner["vdd"], tune_tau=slow, tune_tau_fast=fast, tune_fast_share=share,
+                        note=f"Fitted by benches/loop_model.py from schematic runs at corner {corner['corner']}; "
+                             "rows by code: " + ", ".join(f"{code} {kind}" for code, kind in enumerate(source_of)))
     params.validate()
-    return params, {"div_delays": delays, "tuning_shape": shape}
+    return params, {"source": source_of, "guard": guard, "guard_error": guard_error}

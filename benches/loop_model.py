@@ -99,6 +99,10 @@ def main():
         if "error" in result:
             broken.append(f"{fref / 1e6:.3f} MHz: {result['error']}")
             continue
+        if extras["source"][result["bank"]] != "measured":
+            broken.append(f"{fref / 1e6:.3f} MHz: the search chose code {result['bank']}, whose row is "
+                          f"not measured ({extras['source'][result['bank']]})")
+            continue
         if not result["locked"] or result["cal_fail"]:
             failed.append(f"{fref / 1e6:.3f} MHz (locked {int(result['locked'])}, cal_fail {int(result['cal_fail'])})")
             continue
@@ -118,7 +122,8 @@ def main():
         print(f"ref{index}_lock_us = {result['lock_time_us']:.3f}")
         print(f"ref{index}_bw_mhz = {bandwidth / 1e6:.3f}")
         print(f"ref{index}_pm_deg = {margin:.2f}")
-    gains = [abs(params.kvco(code, vc)) for code in loop_blocks.CODES for vc in params.vc]
+    gains = [abs(params.kvco(code, vc)) for code in loop_blocks.CODES for vc in params.vc
+             if extras["source"][code] == "measured"]
     print(f"kvco_min_mhz_per_v = {min(gains) / 1e6:.1f}")
     print(f"kvco_max_mhz_per_v = {max(gains) / 1e6:.1f}")
     print(f"icp_max_ua = {min(params.i_sink[-1], params.i_source[-1]) * 1e6:.1f}")
@@ -127,7 +132,14 @@ def main():
     print(f"c2_pf = {params.c2 * 1e12:.4f}")
     print(f"overlap_ps = {params.overlap * 1e12:.1f}")
     print(f"div_delay_ps = {params.div_delay * 1e12:.1f}")
-    print(f"div_delay_min_ps = {min(extras['div_delays']) * 1e12:.1f}")
+    print(f"pump_delay_ps = {params.pump_delay * 1e12:.1f}")
+    print(f"codes_measured = {extras['source'].count('measured')}")
+    print(f"code_first_measured = {extras['source'].index('measured')}")
+    print(f"code_last_measured = {len(extras['source']) - 1 - extras['source'][::-1].index('measured')}")
+    print(f"guard_code = {loop_blocks.GUARD_CODE}")
+    print(f"guard_mhz = {extras['guard']['held'] / 1e6:.3f}")
+    print(f"guard_error_pct = {100 * extras['guard_error']:.4f}")
+    print(f"tank_common_v = {extras['guard']['common']:.4f}")
     print(f"tuning_shape_code = {loop_blocks.SHAPE_CODE}")
     print(f"tuning_tau_fast_ns = {params.tune_tau_fast * 1e9:.2f}")
     print(f"tuning_tau_slow_ns = {params.tune_tau * 1e9:.2f}")

@@ -18,10 +18,7 @@ import ngrun
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import FitError, Loop, LoopParams  # noqa: E402
-
-# Trim rule: the code whose measured Icp times the secant gain is nearest 2 pi N fc / R1, over every
-# code the pump decodes. The pump is being redesigned, so its code range is kept here only.
-TRIM_RULE = {"crossover_hz": 4e6, "codes": range(10, 32)}   # the logic's PUMP_CODE_MIN to PUMP_CODE_MAX
+from model.trim import package_value, pump_code  # noqa: E402
 
 N = 32
 CODE_FIRST = 3               # middle of the bank, where every corner has landed so far
@@ -37,10 +34,8 @@ T_RELEASE = 1e-9
 REF_DELAY = 2e-9
 SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.6 times the model's settling time, within these
 LOCK_CYCLES = 40
-# At the slow corner a 12 ns point left the fit on a 60 ns time constant, refused, and held one
-# feedback edge, so points run 17 ns and the one that gives the divider delay 22 ns.
+# At the slow corner a 12 ns point left the fit on a 60 ns time constant, refused, so points run 17 ns.
 POINT_SPAN = 17e-9
-DELAY_SPAN = 5e-9
 STEP = 3e-12
 MODEL_GRID = 12
 
@@ -99,26 +94,19 @@ def parallel(jobs):
 
 
 # OSCILLATOR, BANK CODE AND TRIM
-def tuning(corner, points, nodesets, delay=False):
-    """Settled tank frequency at (code, vc) points, each from its own start-up.
+def tuning(corner, points, nodesets):
+    """Settled tank frequency at (code, vc) points, each from its own start-up: {(code, vc): (frequency,)}.
 
     A vc step inside one run leaves the tank drifting for longer than a short window can fit, so
     every point gets its own start-up. The runs of one batch are of different codes, since a run's
-    files are named by its code. With delay set, each run goes on for another feedback period and
-    also returns the divider's delay to fb_clk and to fb: {(code, vc): (frequency, ...)}.
+    files are named by its code.
     """
     def one(point):
         code, vc = point
-        stop = POINT_SPAN + (DELAY_SPAN if delay else 0.0)
-        ngrun.run(corner["dir"], f"tuning_{code}", loop_blocks.tuning_deck(code, [(0.0, vc)], stop, nodesets))
-        wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank", "vc", *loop_blocks.DIVIDER_NODES])
+        ngrun.run(corner["dir"], f"tuning_{code}", loop_blocks.tuning_deck(code, [(0.0, vc)], POINT_SPAN, nodesets))
+        wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank"])
         tank = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
-        freq, _ = loop_blocks.settled_frequency(tank, loop_blocks.T_SKIP, stop)
-        if not delay:
-            return (freq,)
-        _, stages = loop_blocks.divider_delay_from(wave, corner["vdd"], loop_blocks.T_SKIP)
-        # the last stage is fbbuf, which the settling run has as transistors
-        return freq, sum(stages[:-1]), sum(stages)
+        return (loop_blocks.settled_frequency(tank, loop_blocks.T_SKIP, POINT_SPAN)[0],)
 
     results = {}
     pending = list(points)
@@ -137,7 +125,8 @@ def tuning(corner, points, nodesets, delay=False):
 def choose_code(corner, presets, target):
     """Window ends at vpre_lo and vpre_hi of the candidate codes; keep the one with most margin.
 
-    Returns the code and its frequencies at the three presets, with the divider's delays.
+    Returns the code, the windows, its frequencies at the three presets, the divider's delays to
+    fb_clk and to fb, and the tuning input's step response at that code.
     """
     nodesets = loop_blocks.tuning_nodesets(corner, list(presets))
     lo, mid, hi = presets
@@ -158,10 +147,11 @@ def choose_code(corner, presets, target):
         if not 0 <= codes[0] <= 7:
             raise ngrun.SimulationError(f"no bank code window holds {target / 1e9:.4f} GHz")
 
-    progress(f"code {code}: oscillator at vpre_mid, divider delay")
-    measured.update(tuning(corner, [(code, mid)], nodesets, delay=True))
-    runs = [measured[code, vc] for vc in presets]
-    return code, windows, [run[0] for run in runs], measured[code, mid][1], measured[code, mid][2]
+    progress(f"code {code}: oscillator held at vpre_mid, then a step to vpre_hi: divider delay and tuning lag")
+    guard = loop_blocks.guard_run(corner, presets, nodesets, code)
+    freqs = [measured[code, lo][0], guard["held"], measured[code, hi][0]]
+    # the last stage is fbbuf, which the settling run has as transistors
+    return code, windows, freqs, sum(guard["stages"][:-1]), guard["div_delay"], guard["shape"]
 
 
 def fit_lock(points, freqs, target, degree):
@@ -175,15 +165,6 @@ def fit_lock(points, freqs, target, degree):
     return vc_lock, float(slope), centre, coefficients
 
 
-def trim_code(pumps, secant, r1):
-    """Trim rule over the measured codes that TRIM_RULE allows."""
-    product = 2 * math.pi * N * TRIM_RULE["crossover_hz"] / r1
-    allowed = [code for code in pumps if code in TRIM_RULE["codes"]]
-    if not allowed:
-        raise measure.MeasureError("no measured pump code lies in the trim rule's range")
-    return min(allowed, key=lambda code: abs(sum(pumps[code]) / 2 * abs(secant) - product)), product
-
-
 # SETTLING RUN: TRANSISTOR BUFFERS, PFD, PUMP AND FILTER, FITTED OSCILLATOR AND DIVIDER
 def settle_deck(corner, trim, preset, fit, fref, t_stop):
     """Release from the preset at T_RELEASE with fb behind ref by PHASE_ERROR_SETTLE.
@@ -192,7 +173,20 @@ def settle_deck(corner, trim, preset, fit, fref, t_stop):
     stays small and the simulator's tolerance on it is a fraction of a femtosecond.
     """
     period = 1 / fref
-    x = f"(v(vc) - {fit['centre']:.6f})"
+    # The oscillator follows vc through the tuning input's lag, fitted at this code: each part is a
+    # first-order state that loads nothing, started at the preset like vc
+    fast, slow, share = fit["lag"]
+    lagged, lag_lines, lag_ics = [], [], []
+    for name, weight, tau in (("lagf", share, fast), ("lags", 1 - share, slow)):
+        if weight == 0:
+            continue
+        if tau == 0:
+            lagged.append(f"{weight:.6f} * v(vc)")
+            continue
+        lag_lines += [f"b{name} 0 {name} i = (v(vc) - v({name})) / {tau:.6e}", f"c{name} {name} 0 1"]
+        lag_ics.append(f"v({name})={fit['vc_start']:.5f}")
+        lagged.append(f"{weight:.6f} * v({name})")
+    x = f"({' + '.join(lagged)} - {fit['centre']:.6f})"
     terms = [f"{value:.9e}" for value in fit["coefficients"]]
     tuning = terms[-1]
     for term in reversed(terms[:-1]):
@@ -218,6 +212,7 @@ def settle_deck(corner, trim, preset, fit, fref, t_stop):
              f"bfb fb_s 0 v = {corner['vdd'] / 2:.4f} * (1 + tanh(15 * sin(2 * pi * ({phase}))))",
              "rfb fb_s fb_clk 50",
              "cfb fb_clk 0 10f",
+             *lag_lines,
              *bias_loads()]
     for control, level in levels(corner, 0, 0, trim, preset).items():
         if control.startswith("trim") or control == "en":
@@ -226,7 +221,7 @@ def settle_deck(corner, trim, preset, fit, fref, t_stop):
             lines.append(drive(control, level, corner, T_RELEASE))
         elif control.startswith("pre_"):
             lines.append(drive(control, level, corner))
-    lines += [".ic v(cycles)=0",
+    lines += [".ic " + " ".join(["v(cycles)=0", *lag_ics]),
               ".options method=trap klu trtol=1",
               *ngrun.CONTROL,
               "save v(ref) v(fb) v(vc)",
@@ -356,6 +351,7 @@ def loop_params(corner, blocks, fit, code):
         corner=corner["corner"], vc=grid.tolist(), freq=[row] * 8, trim_codes=codes,
         i_sink=[pumps[c][0] for c in codes], i_source=[pumps[c][1] for c in codes],
         r1=blocks["r1"], c1=blocks["c1"], c2=blocks["c2"], overlap=blocks["overlap"], div_delay=blocks["div_delay"],
+        pump_delay=blocks["pump_delay"], tune_tau_fast=fit["lag"][0], tune_tau=fit["lag"][1], tune_fast_share=fit["lag"][2],
         vpre=tuple(blocks["presets"][name] for name in PRESETS),
         vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N, vdd=corner["vdd"],
         note=f"loop_tran: code {code} measured, its row repeated for the other codes")
@@ -383,18 +379,21 @@ def main():
     # filter, presets and overlap
     progress(f"corner {corner['corner']}: loop filter, presets and PFD overlap")
     (r1, c1, c2), vpre = loop_blocks.filter_and_presets(corner)
-    blocks = {"r1": r1, "c1": c1, "c2": c2, "presets": dict(zip(PRESETS, vpre)), "overlap": loop_blocks.overlap(corner)}
+    blocks = {"r1": r1, "c1": c1, "c2": c2, "presets": dict(zip(PRESETS, vpre)), "overlap": loop_blocks.overlap(corner),
+              "pump_delay": loop_blocks.pump_delay(corner)}
     presets = blocks["presets"]
 
     # bank code, pump and trim
-    code, windows, freqs, behavioural_delay, blocks["div_delay"] = choose_code(corner, vpre, target)
+    code, windows, freqs, behavioural_delay, blocks["div_delay"], lag = choose_code(corner, vpre, target)
     cpu = {"blocks_and_tuning": children_cpu()}
     vc_guess, _, _, _ = fit_lock(list(vpre), freqs, target, 2)
     progress(f"code {code}: pump over the trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
     trim_codes, sinks, sources = loop_blocks.pump(corner, vc_guess)
     blocks["pumps"] = {trim: (sink, source) for trim, sink, source in zip(trim_codes, sinks, sources)}
     secant = (freqs[-1] - freqs[0]) / (presets["hi"] - presets["lo"])
-    trim, product = trim_code(blocks["pumps"], secant, r1)
+    trim = pump_code(freqs[0], freqs[-1], target)
+    if trim not in blocks["pumps"]:
+        raise measure.MeasureError(f"trim sets pump code {trim}, which the pump sweep did not measure")
     sink, source = blocks["pumps"][trim]
     ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_guess, fref, 0, T_CLOSE + 6e-9, "open", close=False))
     opened = open_run(corner, fref)
@@ -407,7 +406,7 @@ def main():
     preset = min(PRESETS, key=lambda name: abs(presets[name] - vc_lock))
     f_preset = float(np.polynomial.polynomial.polyval(presets[preset] - centre, coefficients))
     fit = {"centre": centre, "coefficients": coefficients, "delay": behavioural_delay,
-           "offset_preset": (f_preset - target) / N}
+           "offset_preset": (f_preset - target) / N, "lag": lag, "vc_start": presets[preset]}
     params = loop_params(corner, blocks, fit, code)
     params.save(corner["dir"] / "params.json")
 
@@ -428,7 +427,9 @@ def main():
 
     tran = {name: transistor_result(corner, name, fb_first, blocks, sink, source) for name in ("late", "early")}
     settle = settle_result(corner, fref)
-    t_model, _ = model_settling(params, code, trim, presets[preset], fref, settle["error"][0], settle["t_ref"].size)
+    t_model, model_run = model_settling(params, code, trim, presets[preset], fref, settle["error"][0], settle["t_ref"].size)
+    tran_over = measure.overshoot(settle["error"], settle["details"]["mean_offset"])
+    model_over = measure.overshoot(model_run.error, float(np.mean(model_run.error[-30:])))
 
     count_ok = all(run["count_ok"] for run in tran.values())
     sign_ok = all(run["sign_ok"] for run in tran.values())
@@ -439,12 +440,16 @@ def main():
         print(f"window_c{candidate}_mhz_lo_end = {high / 1e6:.1f}")
         print(f"window_c{candidate}_mhz_hi_end = {low / 1e6:.1f}")
     print(f"trim = {trim}")
-    print(f"trim_product = {product:.4e}")
+    print(f"trim_reset = {package_value('TRIM_RESET')}")
     print(f"kvco_secant_mhz_per_v = {secant / 1e6:.1f}")
     print(f"vc_lock = {vc_lock:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"open_freq_mhz = {opened['freq'] / 1e6:.2f}")
     print(f"div_delay_ps = {blocks['div_delay'] * 1e12:.1f}")
+    print(f"pump_delay_ps = {blocks['pump_delay'] * 1e12:.1f}")
+    print(f"tuning_tau_fast_ns = {lag[0] * 1e9:.2f}")
+    print(f"tuning_tau_slow_ns = {lag[1] * 1e9:.2f}")
+    print(f"tuning_fast_share = {lag[2]:.3f}")
     print(f"icp_sink_ua = {sink * 1e6:.2f}")
     print(f"icp_source_ua = {source * 1e6:.2f}")
     print(f"r1_kohm = {r1 / 1e3:.3f}")
@@ -464,6 +469,10 @@ def main():
     print(f"overlap_ps = {blocks['overlap'] * 1e12:.1f}")
     print(f"model_settle_time_us = {t_model * 1e6:.4f}")
     print(f"settle_err_pct = {100 * abs(t_model - settle['time']) / settle['time']:.2f}")
+    print(f"settle_overshoot_ps = {tran_over * 1e12:.2f}")
+    print(f"model_overshoot_ps = {model_over * 1e12:.2f}")
+    if tran_over > 0:
+        print(f"overshoot_err_pct = {100 * abs(model_over - tran_over) / tran_over:.2f}")
     print(f"tran_count_ok = {int(count_ok)}")
     print(f"tran_sign_ok = {int(sign_ok)}")
     for name, run in tran.items():

@@ -144,6 +144,15 @@ def settling_time(t, x, final, band):
     return float(t[i] + e0 * (t[i + 1] - t[i]) / (e0 - e1))
 
 
+def overshoot(x, final):
+    """Largest excursion of x beyond final on the side opposite to its first sample (0 if none)."""
+    x = np.asarray(x, dtype=float)
+    if x.size < 2 or not np.all(np.isfinite(x)):
+        raise MeasureError("an overshoot needs at least two finite samples")
+    side = -np.sign(x[0] - final)
+    return float(max(0.0, np.max(side * (x - final))))
+
+
 # OSCILLATION MODES
 
 def _tones(times, values, frequencies, drift=0):

@@ -35,9 +35,11 @@ def run(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    # ngspice writes notes to stderr unbuffered, and one could land inside a printed value's line,
+    # so the two streams are kept apart and the log holds stdout, then stderr
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    text = (done.stdout.decode(errors="replace") + "\n--- stderr ---\n" + done.stderr.decode(errors="replace"))
+    log.write_text(text)
     trouble = re.findall(r"(?m)^\s*(?:(?:Error|ERROR|Fatal)\b(?!\s*=)|error:).*$|^.*(?:simulation\(s\) aborted|[Tt]imestep too small|"
                          r"no such vector|Unable to open|Undefined parameter).*$", text)
     if done.returncode != 0 or trouble:

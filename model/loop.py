@@ -162,7 +162,7 @@ class Loop:
         # divider state
         self._pending = []  # feedback edges on their way to the PFD
         f0 = self._curve(self.vc)
-        lag = fb_offset - p.div_delay
+        lag = fb_offset - p.loop_delay()
         if lag >= 0:
             self._to_go = f0 * lag
         else:
@@ -330,7 +330,7 @@ class Loop:
                 t_next = sample_at
 
             if self._advance(t_next - self.time):
-                self._pending.append(self.time + self.p.div_delay)
+                self._pending.append(self.time + self.p.loop_delay())
                 self._to_go += self.p.n
                 continue
             self.time = t_next

@@ -29,7 +29,8 @@ def _sampled_gain(p, code, vc, trim, fref, f_hz):
 
     A charge Icp*e put on the filter at a reference edge shifts later feedback edges by
     T*|K|/N times the integral of the oscillator's frequency deviation, which follows vc through
-    the tuning lag. Sampling that response at the reference edges, delayed by div_delay, gives a
+    the tuning lag. Sampling that response at the reference edges, delayed by the loop's delay
+    (divider, then PFD and pump), gives a
     ramp, a step and decaying exponentials, whose z-transforms are summed below and evaluated on
     the unit circle.
     """
@@ -43,8 +44,9 @@ def _sampled_gain(p, code, vc, trim, fref, f_hz):
     scale = period * current * gain / (p.n * total)
 
     # first sample after the divider delay
-    first = math.floor(p.div_delay / period) + 1
-    t0 = first * period - p.div_delay
+    delay = p.loop_delay()
+    first = math.floor(delay / period) + 1
+    t0 = first * period - delay
 
     zinv = np.exp(-2j * np.pi * np.asarray(f_hz, dtype=float) * period)
     constant = t0

@@ -10,7 +10,7 @@ CODES = 8
 FIELDS = ("corner", "vc", "freq", "trim_codes", "i_sink", "i_source", "r1", "c1", "c2",
           "overlap", "div_delay", "vpre", "vc_min", "vc_max", "n")
 LAG = ("tune_tau", "tune_tau_fast", "tune_fast_share")
-OPTIONAL = ("vdd", "note") + LAG
+OPTIONAL = ("vdd", "note", "pump_delay", "measured") + LAG
 
 
 class FitError(ValueError):
@@ -104,17 +104,19 @@ class LoopParams:
     tune_tau: float = 0.0  # slow time constant of the tuning input (s)
     tune_tau_fast: float = 0.0
     tune_fast_share: float = 0.0  # part of a step carried by tune_tau_fast, -1 to 1
+    pump_delay: float = 0.0  # PFD's fb pin to the half-value of the pump current (s)
+    measured: list = None  # bank codes whose rows come from runs; the others follow the tank's law
     note: str = field(default="", compare=False)
 
     def validate(self):
         if not isinstance(self.corner, str) or not self.corner:
             raise FitError("corner must be a non-empty name")
 
-        for name in ("r1", "c1", "c2", "overlap", "div_delay", "vc_min", "vc_max", "vdd"):
+        for name in ("r1", "c1", "c2", "overlap", "div_delay", "pump_delay", "vc_min", "vc_max", "vdd"):
             value = _number(getattr(self, name), name)
             if name in ("r1", "c1", "c2", "vdd") and value <= 0:
                 raise FitError(f"{name} = {value:g} must be positive")
-            if name in ("overlap", "div_delay") and value < 0:
+            if name in ("overlap", "div_delay", "pump_delay") and value < 0:
                 raise FitError(f"{name} = {value:g} s must not be negative")
         for name in LAG:
             value = _number(getattr(self, name), name)
@@ -158,6 +160,12 @@ class LoopParams:
                 if row[k] >= row[k - 1]:
                     raise FitError(f"gain of code {code} is not negative between vc = {vc[k - 1]:g} "
                                    f"and {vc[k]:g} V ({row[k - 1]:g} to {row[k]:g} Hz)")
+
+        if self.measured is not None:
+            if not isinstance(self.measured, (list, tuple)) or not self.measured or any(
+                    isinstance(c, bool) or not isinstance(c, numbers.Integral) or not 0 <= c < CODES
+                    for c in self.measured):
+                raise FitError(f"measured = {self.measured!r} must list bank codes from 0 to {CODES - 1}")
 
         # pump table
         codes = _vector(self.trim_codes, "trim_codes")
@@ -216,6 +224,10 @@ class LoopParams:
         parts = [(self.tune_fast_share, self.tune_tau_fast), (1.0 - self.tune_fast_share, self.tune_tau)]
         return [(weight, tau) for weight, tau in parts if weight != 0]
 
+    def loop_delay(self):
+        """Tank edge to the pump's response: the divider to the PFD's fb pin, then the PFD and pump."""
+        return self.div_delay + self.pump_delay
+
     def icp(self, trim):
         return (_linear(self.trim_codes, self.i_sink, trim),
                 _linear(self.trim_codes, self.i_source, trim))
@@ -226,6 +238,9 @@ class LoopParams:
         data = {name: np.asarray(getattr(self, name)).tolist() for name in FIELDS}
         data["corner"] = self.corner
         data["vdd"] = float(self.vdd)
+        data["pump_delay"] = float(self.pump_delay)
+        if self.measured is not None:
+            data["measured"] = [int(code) for code in self.measured]
         for name in LAG:
             data[name] = float(getattr(self, name))
         if self.note:

@@ -8,8 +8,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop_blocks import (TRIM_CODES, divider_delay_from, fit_filter, pump_table, settled_frequency,  # noqa: E402
-                         settled_tuning, shaped_frequency, stage_delay)
+from loop_blocks import (PUMP_LEAD, TRIM_CODES, current_delay, divider_delay_from, fit_filter,  # noqa: E402
+                         law_mid, picked_codes, pump_table, scaled_row, search_reads, settled_frequency,
+                         stage_delay)
 from measure import MeasureError  # noqa: E402
 from model.params import lag_rises  # noqa: E402
 
@@ -81,23 +82,6 @@ def test_settled_frequency_extrapolates_both_ways(step):
     settled, (_, tau, _) = settled_frequency(crossings, 1e-9, 7e-9)
     assert settled == pytest.approx(6.3e9, rel=2e-5)
     assert tau == pytest.approx(5e-9, rel=0.25)
-
-
-@pytest.mark.parametrize("step", [60e6, -60e6])
-def test_held_shape_extrapolates_a_short_window(step):
-    crossings = drifting_crossings(6.3e9, step, 5e-9, 4e-9)
-    settled = shaped_frequency(crossings, 0.5e-9, 4e-9, (1e-9, 5e-9, 0.0))
-    assert settled == pytest.approx(6.3e9, rel=1e-5)
-    assert abs(shaped_frequency(crossings, 0.5e-9, 4e-9, (1e-9, 10e-9, 0.0)) - 6.3e9) > 5e6
-
-
-def test_stepped_run_takes_the_shape_from_its_last_window():
-    first = drifting_crossings(6.4e9, 10e6, 3e-9, 8e-9)
-    later = drifting_crossings(6.3e9, 50e6, 5e-9, 30e-9) + 8e-9
-    crossings = np.concatenate([first, later[later > first[-1] + 1e-10]])
-    freq, (_, slow, _) = settled_tuning(crossings, [(1e-9, 8e-9), (9e-9, 13e-9), (9e-9, 30e-9)])
-    assert freq[1] == pytest.approx(6.3e9, rel=2e-5)
-    assert slow == pytest.approx(5e-9, rel=0.25)
 
 
 def test_settled_frequency_refuses_a_drift_that_does_not_settle():
@@ -198,3 +182,104 @@ def test_pump_table_refuses_a_swapped_sign_or_a_short_sweep():
         pump_table(pump_sweep(sink_sign=-1.0))
     with pytest.raises(MeasureError):
         pump_table(pump_sweep(codes=range(1, 40)))
+
+
+# PFD AND PUMP DELAY
+
+def pump_step(t, edge, delay, plateau, kick=0.0):
+    """fb rising at edge (10 ps ramp), and a current that rises through its half-value at edge + delay.
+
+    A kick of the opposite sign just before the rise and an overshoot after it, as the pump's
+    switches give.
+    """
+    fb = np.clip((t - edge) / 10e-12 + 0.5, 0, 1) * 1.2
+    rise = 0.5 * (1 + np.tanh((t - edge - delay) / 20e-12))
+    dip = -kick * np.exp(-(((t - edge - delay + 80e-12) / 20e-12) ** 2))
+    late = t - edge - delay - 60e-12
+    overshoot = 0.6 * np.exp(-np.clip(late, 0, None) / 80e-12) * 0.5 * (1 + np.tanh(late / 10e-12))
+    return fb, plateau * (rise + overshoot) + plateau * dip
+
+
+@pytest.mark.parametrize("plateau", [60e-6, -160e-6])
+def test_current_delay_reads_the_half_value_of_either_sign(plateau):
+    t = np.arange(0, 6e-9, 2e-12)
+    fb, current = pump_step(t, 2e-9, 0.45e-9, plateau, kick=0.4)
+    assert current_delay(t, current, fb, 2e-9, 0.6) == pytest.approx(0.45e-9, abs=5e-12)
+
+
+def test_current_delay_refuses_a_pump_that_stays_off():
+    t = np.arange(0, 6e-9, 2e-12)
+    fb, _ = pump_step(t, 2e-9, 0.45e-9, 60e-6)
+    with pytest.raises(MeasureError, match="did not switch on"):
+        current_delay(t, np.zeros_like(t), fb, 2e-9, 0.6)
+
+
+def test_current_delay_refuses_a_step_later_than_its_window():
+    t = np.arange(0, 6e-9, 2e-12)
+    fb, current = pump_step(t, 2e-9, 0.8 * PUMP_LEAD, 60e-6)
+    with pytest.raises(MeasureError):
+        current_delay(t, current, fb, 2e-9, 0.6)
+
+
+# CODES THAT THE BAND SEARCH READS
+
+# vpre_mid frequencies of a bank like the tt corner's, 32 times 204.8 to 184.5 MHz
+MID = {code: 32e6 * f for code, f in enumerate((204.8, 201.6, 198.4, 195.4, 192.5, 189.8, 187.0, 184.5))}
+
+
+def sar(mid, target):
+    """The logic's search at vpre_mid, one bit at a time from code 4: the result c."""
+    code = 0
+    for bit in (4, 2, 1):
+        if mid[code | bit] >= target:
+            code |= bit
+    return code
+
+
+def test_search_reads_asks_one_level_at_a_time():
+    unknown, results = search_reads({}, 32 * 192e6, 32 * 200e6)
+    assert unknown == {4} and not results
+    unknown, _ = search_reads({4: MID[4]}, 32 * 192e6, 32 * 200e6)
+    assert unknown == {2, 6}
+
+
+def test_search_reads_covers_every_target_of_the_range():
+    unknown, results = search_reads(MID, 32 * 192e6, 32 * 200e6)
+    assert not unknown
+    every = {sar(MID, target) for target in np.linspace(32 * 192e6, 32 * 200e6, 2001)}
+    assert every <= results
+    assert picked_codes(results) == [1, 2, 3, 4, 5]
+
+
+def test_search_reads_follows_both_branches_near_a_comparison():
+    # a target 0.3 % under code 4's vpre_mid frequency can go either way at a 32-cycle count
+    target = MID[4] * 0.997
+    _, narrow = search_reads(MID, target, target, margin=0.0)
+    _, wide = search_reads(MID, target, target)
+    assert narrow == {4}
+    assert {3, 4} <= wide
+
+
+def test_picked_codes_stay_in_the_bank():
+    assert picked_codes({6, 7}) == [6, 7]
+    assert picked_codes({0}) == [0, 1]
+
+
+def test_law_mid_extends_the_measured_codes_by_the_tanks_law():
+    c0, cu, inductance = 400e-15, 20e-15, [1.50e-9, 1.52e-9, 1.55e-9]
+    exact = {code: [1 / (2 * math.pi * math.sqrt(l * (c0 + code * cu))) for l in inductance] for code in range(8)}
+    mid = law_mid({code: exact[code] for code in (2, 3, 4)}, 1)
+    assert mid == pytest.approx([exact[code][1] for code in range(8)], rel=1e-9)
+
+
+def test_scaled_row_takes_the_nearest_measured_shape():
+    rows = {2: [6.5e9, 6.4e9, 6.2e9], 3: [6.4e9, 6.3e9, 6.15e9]}
+    row = scaled_row(rows, 0, 1, 6.6e9)
+    assert row[1] == pytest.approx(6.6e9)
+    assert row == pytest.approx([f * 6.6 / 6.4 for f in rows[2]])
+    assert scaled_row(rows, 7, 1, 6.0e9) == pytest.approx([f * 6.0 / 6.3 for f in rows[3]])
+
+
+def test_law_mid_needs_two_codes():
+    with pytest.raises(MeasureError):
+        law_mid({3: [6.4e9, 6.2e9]}, 0)

@@ -551,6 +551,37 @@ def test_open_loop_delay_costs_margin():
     assert pm - pm_late == pytest.approx(360 * fc * 1e-9, rel=0.1)
 
 
+def test_pump_delay_costs_margin_as_a_loop_delay():
+    """The PFD and pump add to the divider's delay: the margin falls by 360 fc delay.
+
+    The filter is the project's and the tuning input lags by 5 ns, so the response to a charge
+    outlasts the 5.1 ns reference period. (Where it settles well within a period, the samples hardly
+    see a delay shorter than the period, and the sampled margin falls by much less.)
+    """
+    filter_and_lag = dict(r1=30e3, c1=5e-12, c2=0.3e-12, tune_tau=5e-9, div_delay=0.6e-9)
+    fc, pm = open_loop(linear_params(**filter_and_lag), 3, 0.575, 31, 196e6)
+    fc_late, pm_late = open_loop(linear_params(pump_delay=0.5e-9, **filter_and_lag), 3, 0.575, 31, 196e6)
+    assert 3e6 < fc < 5e6
+    assert fc_late == pytest.approx(fc, rel=0.01)
+    assert pm - pm_late == pytest.approx(360 * fc * 0.5e-9, rel=0.05)
+    whole = dict(filter_and_lag, div_delay=1.1e-9)
+    assert open_loop(linear_params(**whole), 3, 0.575, 31, 196e6)[1] == pytest.approx(pm_late, abs=1e-9)
+
+
+def test_pump_delay_delays_the_event_loop_like_the_divider():
+    split = Loop(linear_params(div_delay=0.6e-9, pump_delay=0.5e-9), 196e6, bank=3, trim=31, fb_offset=100e-12).run(60)
+    whole = Loop(linear_params(div_delay=1.1e-9), 196e6, bank=3, trim=31, fb_offset=100e-12).run(60)
+    assert np.allclose(split.error, whole.error, atol=1e-15)
+
+
+def test_pump_delay_is_saved_and_refused_when_negative(tmp_path):
+    p = linear_params(pump_delay=0.4e-9)
+    p.save(tmp_path / "p.json")
+    assert LoopParams.load(tmp_path / "p.json").pump_delay == pytest.approx(0.4e-9)
+    with pytest.raises(FitError, match="pump_delay"):
+        linear_params(pump_delay=-1e-12)
+
+
 def test_open_loop_sampling_costs_less_than_half_a_period():
     p = linear_params()
     fc, pm_continuous = open_loop(p, 3, 0.575, 31, 10e9)
@@ -708,3 +739,28 @@ def test_settling_time_refuses_bad_records():
         settling_time(t, np.linspace(1, 0, 100))
     with pytest.raises(ValueError, match="no step"):
         settling_time(t, np.zeros(100))
+
+
+# TRIM RULE OF THE LOGIC
+
+def test_trim_rule_reads_the_package_and_sets_the_code_of_the_secant():
+    from model.trim import lock_position, package_list, package_value, pump_code
+    ratio = package_list("GAIN_RATIO")
+    assert len(ratio) == 18 and ratio[8] == 32
+    trim, k = package_value("TRIM_RESET"), package_value("TRIM_K")
+    # target in the eighth sixteenth, where the ratio is 1: the code of the secant alone
+    f_lo, f_hi = 6.30e9, 6.18e9
+    target = f_lo - 7.5 / 16 * (f_lo - f_hi)
+    assert lock_position(f_lo, f_hi, target) == 8
+    expected = round(trim / (8 * k * (f_lo - f_hi) / target))
+    assert pump_code(f_lo, f_hi, target) == min(max(expected, package_value("PUMP_CODE_MIN")),
+                                                 package_value("PUMP_CODE_MAX"))
+    assert lock_position(f_lo, f_hi, f_lo + 1e6) == 0
+    assert lock_position(f_lo, f_hi, f_hi - 1e6) == 17
+
+
+def test_trim_rule_clamps_to_the_pump_codes():
+    from model.trim import package_value, pump_code
+    # a flat curve needs more current than the pump has, a steep one less than its least code
+    assert pump_code(6.30e9, 6.29e9, 6.295e9) == package_value("PUMP_CODE_MAX")
+    assert pump_code(6.30e9, 5.0e9, 5.65e9, trim=40) == package_value("PUMP_CODE_MIN")

@@ -1,7 +1,5 @@
 import heapq
 import math
-import re
-from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
@@ -9,30 +7,11 @@ from cocotb.triggers import Event, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model import Loop, LoopParams
+from model.trim import lock_position as trim_position, package_list, package_value, pump_code
 
 PCLK_PERIOD_NS = 20
 PRESET_NAMES = {(1, 0, 0): "lo", (0, 1, 0): "mid", (0, 0, 1): "hi", (0, 0, 0): None}
 OUTPUT_BITS = ("en1", "en2", "en4", "div2_en", "div4_en")
-PACKAGE = Path(__file__).resolve().parents[2] / "rtl" / "enklo_pkg.sv"
-
-
-def package_value(name):
-    """An integer localparam of the logic's package, so the bench never keeps its own copy."""
-    found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", PACKAGE.read_text())
-    if not found:
-        raise ValueError(f"{PACKAGE} has no integer localparam {name}")
-    return int(found.group(1))
-
-
-def package_list(name):
-    """A packed localparam of the package, written as a list of sized decimals, last entry first."""
-    found = re.search(rf"localparam\s+logic\s*\[[^\]]*\]\s*{name}\s*=\s*\{{([^}}]*)\}}\s*;",
-                      PACKAGE.read_text())
-    if not found:
-        raise ValueError(f"{PACKAGE} has no packed localparam {name}")
-    return [int(value) for value in re.findall(r"\d+'d(\d+)", found.group(1))][::-1]
-
-
 PUMP_CODE_MIN = package_value("PUMP_CODE_MIN")
 PUMP_CODE_MAX = package_value("PUMP_CODE_MAX")
 GAIN_RATIO = package_list("GAIN_RATIO")
@@ -285,16 +264,11 @@ def reachable(params, code, fref):
 
 def lock_position(params, code, fref):
     """Sixteenths of the span from vpre_lo's frequency to vpre_hi's above the target, as trim counts them."""
-    f_low_end = params.frequency(code, params.vpre[0])
-    f_high_end = params.frequency(code, params.vpre[2])
-    x = (f_low_end - params.n * fref) / (f_low_end - f_high_end)
-    return 0 if x < 0 else min(math.floor(16 * x) + 1, 17)
+    return trim_position(params.frequency(code, params.vpre[0]), params.frequency(code, params.vpre[2]),
+                         params.n * fref)
 
 
 def expected_pump_code(params, code, fref, trim_value, k=160):
     """Pump code that the trim rule picks from exact counts at vpre_lo and vpre_hi."""
-    f_low_end = params.frequency(code, params.vpre[0])
-    f_high_end = params.frequency(code, params.vpre[2])
-    spread = 8 * k * (f_low_end - f_high_end) / (params.n * fref)
-    ratio = GAIN_RATIO[lock_position(params, code, fref)] / 32
-    return min(max(round(trim_value / (spread * ratio)), PUMP_CODE_MIN), PUMP_CODE_MAX)
+    return pump_code(params.frequency(code, params.vpre[0]), params.frequency(code, params.vpre[2]),
+                     params.n * fref, trim_value, k)
