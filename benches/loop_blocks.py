@@ -38,7 +38,8 @@ T_SETTLE = 1e-9           # after the step, not fitted
 T_POINT = 9e-9            # every control point, from the settled common mode
 T_POINT_SKIP = 1e-9
 T_POINT_LONG = 27e-9      # a point still drifting at the end of T_POINT
-END_GAP = 1e-4            # settled value against the point's last eight cycles
+T_CHECK = 2e-9            # the fit is repeated this much shorter
+SHORT_GAP = 1e-4          # and may move by this much
 T_COMMON = 5e-9           # end of the guard hold over which the common mode is averaged
 GUARD_CODE = 3
 SHAPE_CODE = GUARD_CODE   # the lag is fitted at the guard's code
@@ -394,9 +395,9 @@ def guard_run(corner, presets, nodesets, code=GUARD_CODE):
 def point_run(corner, code, index, vc, nodesets, common):
     """Settled frequency (Hz) at one bank code and control voltage, the tank started at common.
 
-    Where the fit is refused, or its settled value lies more than END_GAP from the window's last eight
-    cycles, something slower than the common mode is still moving (at fast, the tuning diode at
-    low current near vc_min), and the point runs again for T_POINT_LONG.
+    Where the fit is refused, or a fit that stops T_CHECK earlier moves by more than SHORT_GAP, the
+    frequency still moves more slowly than the common mode settles (at slow near vc_max, where the
+    swing sinks; at fast near vpre_lo), and the point runs again for T_POINT_LONG.
     """
     for stop in (T_POINT, T_POINT_LONG):
         name = f"point_{code}_{index}" + ("" if stop == T_POINT else "_long")
@@ -406,12 +407,14 @@ def point_run(corner, code, index, vc, nodesets, common):
         t_cross = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
         try:
             settled = settled_frequency(t_cross, T_POINT_SKIP, stop)[0]
+            if stop == T_POINT_LONG:
+                return settled
+            earlier = settled_frequency(t_cross, T_POINT_SKIP, stop - T_CHECK)[0]
         except measure.MeasureError:
             if stop == T_POINT_LONG:
                 raise
             continue
-        last = t_cross[-9:]      # the last eight cycles, both phases of the CML divider twice
-        if abs(8 / (last[-1] - last[0]) / settled - 1) <= END_GAP or stop == T_POINT_LONG:
+        if abs(earlier / settled - 1) <= SHORT_GAP:
             return settled
     raise measure.MeasureError(f"no settled frequency at code {code}, vc {vc:.4f} V")
 

@@ -384,7 +384,7 @@ def main():
     presets = blocks["presets"]
 
     # bank code, pump and trim
-    code, windows, freqs, behavioural_delay, blocks["div_delay"], lag = choose_code(corner, vpre, target)
+    code, windows, freqs, behavioural_delay, blocks["div_delay"], tuning_lag = choose_code(corner, vpre, target)
     cpu = {"blocks_and_tuning": children_cpu()}
     vc_guess, _, _, _ = fit_lock(list(vpre), freqs, target, 2)
     progress(f"code {code}: pump over the trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
@@ -406,7 +406,7 @@ def main():
     preset = min(PRESETS, key=lambda name: abs(presets[name] - vc_lock))
     f_preset = float(np.polynomial.polynomial.polyval(presets[preset] - centre, coefficients))
     fit = {"centre": centre, "coefficients": coefficients, "delay": behavioural_delay,
-           "offset_preset": (f_preset - target) / N, "lag": lag, "vc_start": presets[preset]}
+           "offset_preset": (f_preset - target) / N, "lag": tuning_lag, "vc_start": presets[preset]}
     params = loop_params(corner, blocks, fit, code)
     params.save(corner["dir"] / "params.json")
 
@@ -447,9 +447,9 @@ def main():
     print(f"open_freq_mhz = {opened['freq'] / 1e6:.2f}")
     print(f"div_delay_ps = {blocks['div_delay'] * 1e12:.1f}")
     print(f"pump_delay_ps = {blocks['pump_delay'] * 1e12:.1f}")
-    print(f"tuning_tau_fast_ns = {lag[0] * 1e9:.2f}")
-    print(f"tuning_tau_slow_ns = {lag[1] * 1e9:.2f}")
-    print(f"tuning_fast_share = {lag[2]:.3f}")
+    print(f"tuning_tau_fast_ns = {tuning_lag[0] * 1e9:.2f}")
+    print(f"tuning_tau_slow_ns = {tuning_lag[1] * 1e9:.2f}")
+    print(f"tuning_fast_share = {tuning_lag[2]:.3f}")
     print(f"icp_sink_ua = {sink * 1e6:.2f}")
     print(f"icp_source_ua = {source * 1e6:.2f}")
     print(f"r1_kohm = {r1 / 1e3:.3f}")

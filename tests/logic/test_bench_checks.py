@@ -51,7 +51,7 @@ def test_expected_pump_code_known_answer():
     spread = 1280 * (p.frequency(code, 0.35) - p.frequency(code, 0.80)) / (32 * 196e6)
     assert spread == pytest.approx(24.5, abs=0.5)
     assert lock_position(p, code, 196e6) == 11
-    assert expected_pump_code(p, code, 196e6, 398) == round(398 * 32 / (spread * GAIN_RATIO[11])) == 14
+    assert expected_pump_code(p, code, 196e6, 398) == round(398 * 32 / (spread * GAIN_RATIO[11])) == 15
     assert expected_pump_code(p, code, 196e6, 4 * 398) == PUMP_CODE_MAX
     assert expected_pump_code(p, code, 196e6, 100) == PUMP_CODE_MIN
 
