@@ -32,12 +32,12 @@ UNUSED = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv
 # at the operating point; 9 ns reach the settled frequency within 0.006 % at tt. The guard hold
 # goes on with a step to vpre_hi, whose response is the tuning input's lag.
 T_SKIP = 3e-9             # start-up from the operating point, not fitted
-T_GUARD = 25e-9           # guard hold at GUARD_CODE and vpre_mid
-T_SHAPE = 20e-9           # then a step to vpre_hi, held
+T_GUARD = 20e-9           # guard hold at GUARD_CODE and vpre_mid
+T_SHAPE = 15e-9           # then a step to vpre_hi, held
 T_SETTLE = 1e-9           # after the step, not fitted
 T_POINT = 9e-9            # every control point, from the settled common mode
 T_POINT_SKIP = 1e-9
-T_POINT_LONG = 27e-9      # a point still drifting at the end of T_POINT
+T_POINT_LONG = 22e-9      # a point still drifting at the end of T_POINT
 T_CHECK = 2e-9            # the fit is repeated this much shorter
 SHORT_GAP = 1e-4          # and may move by this much
 T_COMMON = 5e-9           # end of the guard hold over which the common mode is averaged

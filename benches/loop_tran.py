@@ -32,10 +32,8 @@ T_SETTLED = 20e-9            # the tank's frequency drifts by 0.3 % while its bi
 T_CLOSE = 24e-9
 T_RELEASE = 1e-9
 REF_DELAY = 2e-9
-SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.6 times the model's settling time, within these
+SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.3 times the model's settling time, within these
 LOCK_CYCLES = 40
-# At the slow corner a 12 ns point left the fit on a 60 ns time constant, refused, so points run 17 ns.
-POINT_SPAN = 17e-9
 STEP = 3e-12
 MODEL_GRID = 12
 
@@ -94,48 +92,40 @@ def parallel(jobs):
 
 
 # OSCILLATOR, BANK CODE AND TRIM
-def tuning(corner, points, nodesets):
-    """Settled tank frequency at (code, vc) points, each from its own start-up: {(code, vc): (frequency,)}.
+def tuning(corner, points, nodesets, common):
+    """Settled tank frequency at (code, vc) points: {(code, vc): frequency}.
 
-    A vc step inside one run leaves the tank drifting for longer than a short window can fit, so
-    every point gets its own start-up. The runs of one batch are of different codes, since a run's
-    files are named by its code.
+    Each point is a run of its own, started with the tank at its settled common mode, as in the
+    loop model's table (loop_blocks.point_run).
     """
-    def one(point):
-        code, vc = point
-        ngrun.run(corner["dir"], f"tuning_{code}", loop_blocks.tuning_deck(code, [(0.0, vc)], POINT_SPAN, nodesets))
-        wave = measure.read_wrdata(str(corner["dir"] / f"tuning_{code}.txt"), ["tank"])
-        tank = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
-        return (loop_blocks.settled_frequency(tank, loop_blocks.T_SKIP, POINT_SPAN)[0],)
-
-    results = {}
-    pending = list(points)
+    index = {vc: k for k, vc in enumerate(sorted({vc for _, vc in points}))}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        while pending:
-            batch, codes = [], set()
-            for point in pending:
-                if point[0] not in codes and len(batch) < WORKERS:
-                    batch.append(point)
-                    codes.add(point[0])
-            pending = [point for point in pending if point not in batch]
-            results.update(zip(batch, pool.map(one, batch)))
-    return results
+        found = pool.map(lambda point: loop_blocks.point_run(corner, point[0], index[point[1]], point[1], nodesets,
+                                                             common), points)
+        return dict(zip(points, found))
 
 
 def choose_code(corner, presets, target):
     """Window ends at vpre_lo and vpre_hi of the candidate codes; keep the one with most margin.
+
+    A hold at vpre_mid and a step to vpre_hi at CODE_FIRST come first: they give the common mode
+    that every point starts from, and at the chosen code the divider delay and the tuning lag, so
+    that hold is repeated where another code is chosen.
 
     Returns the code, the windows, its frequencies at the three presets, the divider's delays to
     fb_clk and to fb, and the tuning input's step response at that code.
     """
     nodesets = loop_blocks.tuning_nodesets(corner, list(presets))
     lo, mid, hi = presets
+    progress(f"code {CODE_FIRST}: oscillator held at vpre_mid, then a step to vpre_hi: common mode, divider delay "
+             "and tuning lag")
+    guard = loop_blocks.guard_run(corner, presets, nodesets, CODE_FIRST)
     measured = {}
     codes = [code for code in (CODE_FIRST - 1, CODE_FIRST, CODE_FIRST + 1) if 0 <= code <= 7]
     while True:
-        progress(f"oscillator at codes {', '.join(map(str, codes))}, window ends (about {4 * len(codes) // WORKERS + 2} minutes)")
-        measured.update(tuning(corner, [(code, vc) for vc in (lo, hi) for code in codes], nodesets))
-        windows = {code: (measured[code, lo][0], measured[code, hi][0]) for code in {code for code, _ in measured}}
+        progress(f"oscillator at codes {', '.join(map(str, codes))}, window ends (about {2 * len(codes) // WORKERS + 2} minutes)")
+        measured.update(tuning(corner, [(code, vc) for vc in (lo, hi) for code in codes], nodesets, guard["common"]))
+        windows = {code: (measured[code, lo], measured[code, hi]) for code in {code for code, _ in measured}}
         code, margin = measure.best_window(windows, target)
         if margin >= 0:
             break
@@ -147,9 +137,10 @@ def choose_code(corner, presets, target):
         if not 0 <= codes[0] <= 7:
             raise ngrun.SimulationError(f"no bank code window holds {target / 1e9:.4f} GHz")
 
-    progress(f"code {code}: oscillator held at vpre_mid, then a step to vpre_hi: divider delay and tuning lag")
-    guard = loop_blocks.guard_run(corner, presets, nodesets, code)
-    freqs = [measured[code, lo][0], guard["held"], measured[code, hi][0]]
+    if code != CODE_FIRST:
+        progress(f"code {code}: oscillator held at vpre_mid, then a step to vpre_hi: divider delay and tuning lag")
+        guard = loop_blocks.guard_run(corner, presets, nodesets, code)
+    freqs = [measured[code, lo], guard["held"], measured[code, hi]]
     # the last stage is fbbuf, which the settling run has as transistors
     return code, windows, freqs, sum(guard["stages"][:-1]), guard["div_delay"], guard["shape"]
 
@@ -412,7 +403,7 @@ def main():
 
     # The settling run is sized by the model, from the planned first error
     t_sizing, _ = model_settling(params, code, trim, presets[preset], fref, PHASE_ERROR_SETTLE, int(SETTLE_SPAN[1] * fref))
-    t_settle = min(max(1.6 * t_sizing, SETTLE_SPAN[0]), SETTLE_SPAN[1]) + LOCK_CYCLES / fref
+    t_settle = min(max(1.3 * t_sizing, SETTLE_SPAN[0]), SETTLE_SPAN[1]) + LOCK_CYCLES / fref
 
     # settling run beside the two transistor runs
     progress(f"settling run of {t_settle * 1e6:.2f} us from vpre_{preset} beside ten transistor cycles late and early "
@@ -428,8 +419,8 @@ def main():
     tran = {name: transistor_result(corner, name, fb_first, blocks, sink, source) for name in ("late", "early")}
     settle = settle_result(corner, fref)
     t_model, model_run = model_settling(params, code, trim, presets[preset], fref, settle["error"][0], settle["t_ref"].size)
-    tran_over = measure.overshoot(settle["error"], settle["details"]["mean_offset"])
-    model_over = measure.overshoot(model_run.error, float(np.mean(model_run.error[-30:])))
+    tran_peak = measure.peak_excursion(settle["error"], settle["details"]["mean_offset"])
+    model_peak = measure.peak_excursion(model_run.error, float(np.mean(model_run.error[-30:])))
 
     count_ok = all(run["count_ok"] for run in tran.values())
     sign_ok = all(run["sign_ok"] for run in tran.values())
@@ -469,10 +460,9 @@ def main():
     print(f"overlap_ps = {blocks['overlap'] * 1e12:.1f}")
     print(f"model_settle_time_us = {t_model * 1e6:.4f}")
     print(f"settle_err_pct = {100 * abs(t_model - settle['time']) / settle['time']:.2f}")
-    print(f"settle_overshoot_ps = {tran_over * 1e12:.2f}")
-    print(f"model_overshoot_ps = {model_over * 1e12:.2f}")
-    if tran_over > 0:
-        print(f"overshoot_err_pct = {100 * abs(model_over - tran_over) / tran_over:.2f}")
+    print(f"settle_peak_error_ps = {tran_peak * 1e12:.2f}")
+    print(f"model_peak_error_ps = {model_peak * 1e12:.2f}")
+    print(f"peak_err_pct = {100 * abs(model_peak - tran_peak) / tran_peak:.2f}")
     print(f"tran_count_ok = {int(count_ok)}")
     print(f"tran_sign_ok = {int(sign_ok)}")
     for name, run in tran.items():

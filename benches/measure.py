@@ -144,13 +144,12 @@ def settling_time(t, x, final, band):
     return float(t[i] + e0 * (t[i + 1] - t[i]) / (e0 - e1))
 
 
-def overshoot(x, final):
-    """Largest excursion of x beyond final on the side opposite to its first sample (0 if none)."""
+def peak_excursion(x, final):
+    """Largest distance of x from its final value: the peak phase error of a settling run."""
     x = np.asarray(x, dtype=float)
     if x.size < 2 or not np.all(np.isfinite(x)):
-        raise MeasureError("an overshoot needs at least two finite samples")
-    side = -np.sign(x[0] - final)
-    return float(max(0.0, np.max(side * (x - final))))
+        raise MeasureError("a peak needs at least two finite samples")
+    return float(np.max(np.abs(x - final)))
 
 
 # OSCILLATION MODES

@@ -512,11 +512,11 @@ def test_best_window_margin_both_orders():
         best_window({}, 6.3e9)
 
 
-# OVERSHOOT
+# PEAK PHASE ERROR
 
-def test_overshoot_is_the_excursion_past_final_against_the_first_sample():
-    from measure import overshoot
-    assert overshoot([175e-12, 40e-12, -30e-12, -10e-12, 2e-12], 0.0) == pytest.approx(30e-12)
-    assert overshoot([-175e-12, -40e-12, 25e-12, 5e-12], 0.0) == pytest.approx(25e-12)
-    assert overshoot([175e-12, 80e-12, 20e-12, 5e-12], 0.0) == 0.0
-    assert overshoot([175e-12, 3e-12, -1e-12], 5e-12) == pytest.approx(6e-12)
+def test_peak_excursion_takes_the_farthest_sample_from_final():
+    from measure import peak_excursion
+    assert peak_excursion([184e-12, 220e-12, 150e-12, -3e-12, 1e-12], 0.0) == pytest.approx(220e-12)
+    assert peak_excursion([-175e-12, -40e-12, 25e-12], 5e-12) == pytest.approx(180e-12)
+    with pytest.raises(MeasureError):
+        peak_excursion([1e-12], 0.0)
