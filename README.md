@@ -24,11 +24,13 @@ benches and closed around that logic. The vco_core layout, the logic's flow, the
 other parts listed in `signoff/pending` come next.
 
 The loop is designed from the measured oscillator gain (135 to 380 MHz/V in magnitude over codes,
-vc and corners), not from the plan's 510 MHz/V. The filter is R1 = 30 kΩ, C1 = 5.2 pF and 50 fF of
-C2 drawn (0.25 to 0.28 pF with the load on vc), and trim holds the pump code times the gain at the
-lock point (the secant over the window, scaled for where the lock point lies in it) at the value in
-the TRIM register, which puts the crossover near 4 MHz with pump codes 10 to 31 (6.1 µA a code at
-typical).
+vc and corners), not from the plan's 510 MHz/V. The filter is R1 = 30 kΩ, C1 = 7.8 pF (1.5 times
+the first rescaled value, for phase margin) and 50 fF of C2 drawn (0.25 to 0.28 pF with the load on
+vc), and trim holds the pump code times the gain at the lock point (the secant over the window,
+scaled for where the lock point lies in it by a table generated from the settled tuning tables of
+the three corners) at the value in the TRIM register, which puts the crossover near 3.5 MHz with
+pump codes 10 to 31 (6.1 µA a code at typical). The phase margin counts every delay of the loop:
+the divider, and the PFD and pump up to the half-value of the current.
 
 ## Results
 

@@ -1,5 +1,9 @@
 # Loop model bench
 
+> Since 5601c9d the oscillator table no longer comes from stepped runs: every control point is a
+> settled run of its own (note on the oscillator table from settled holds). The stepped method
+> below is kept as the record of how the earlier figures were made.
+
 loop_model measures every block of the loop at the corner, fits the loop model's parameters from
 those runs, and closes the logic's RTL around the fitted model at nine references. Nothing is cached:
 each run measures again, and `params.json` in the run folder is only a record of that run.

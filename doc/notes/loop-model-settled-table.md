@@ -46,15 +46,15 @@ no longer kicks the gates. A run with `.ic v(p)=v(n)=0.729` at tt, code 3, vpre_
 0.01 % of the 60 ns hold by 6 ns and 0.002 % by 10 ns, against 0.095 % at 10 ns from the operating
 point.
 
-- **Guard.** One run holds GUARD_CODE (3) at vpre_mid for 25 ns from the operating point, then
-  steps to vpre_hi for 20 ns. The hold gives the settled frequency and the tank's common mode over
+- **Guard.** One run holds GUARD_CODE (3) at vpre_mid for 20 ns from the operating point, then
+  steps to vpre_hi for 15 ns (25 and 20 ns in the runs of d88a803). The hold gives the settled frequency and the tank's common mode over
   its last 5 ns; the step gives the tuning input's lag and the divider delay. loop_model refuses a
   table whose point at code 3 and vpre_mid lies more than 0.02 % from the hold.
 - **Points.** Every control point is a run of its own for 9 ns, started at that common mode and
   fitted freely from 1 ns. Against the 25 to 60 ns holds at tt these fits are within 0.006 %
-  (codes 0, 3 and 7, vc_min to vc_max). Where the fit is refused, or its settled value lies more
-  than 0.01 % from the last eight cycles, the point runs again for 27 ns. At fast every vpre_lo
-  point needs this: it still drifts by 0.03 to 0.05 % at 9 ns.
+  (codes 0, 3 and 7, vc_min to vc_max). Where the fit is refused, or a fit that stops 2 ns earlier moves
+  by more than 0.01 %, the point runs again for 22 ns. At fast every vpre_lo point needs this: it
+  still drifts by 0.03 to 0.05 % at 9 ns, and at slow the points at vc_max, where the swing sinks.
 - **Codes.** Only the codes that the band search can settle on get full rows. The search tries
   code 4 at vpre_mid, then 2 or 6, then the odd codes, and compares code c at vpre_hi with c + 1 at
   vpre_lo. The bench follows that search for every target from 32 times 192 MHz to 32 times 200 MHz,
@@ -67,10 +67,29 @@ point.
   codes.
 - **drift_fit** measures every code at every point, since it prints every band.
 
+## The slow points at fast
+
+A hand run of the fast corner's point at code 3 and vpre_lo, 20 ns with the core's nodes saved
+(netlist of the run of d88a803), shows why those points drift. vc = 0.368 V leaves 49 mV across the
+V to I's degeneration, so the tuning diode carries little current and vt settles with about 10 ns:
+it rises from 0.6408 to 0.6442 V over 20 ns while gc and the tail settle within 4 ns. The tuning
+input is therefore slower near vpre_lo at fast than at the guard's point, and the model's lag,
+fitted at code 3 and vpre_mid, is short for lock points there. No reference of the nine locks
+near vpre_lo at fast in the run of d88a803 (lowest lock point 0.60 V), so this is recorded, not
+modelled.
+
 ## Runs
 
 | command | commit | corner | codes measured | guard error | cpu_s |
 |---|---|---|---|---|---|
-| `signoff sim signoff/enklo.toml loop_model --corner tt` | working tree of this change, 10 ns points | tt | 1 to 5, and 6 at vpre_mid | +0.0039 % | 1006 |
+| `signoff sim signoff/enklo.toml loop_model --corner tt` | working tree before 5601c9d, 10 ns points, C1 5.2 pF | tt | 1 to 5, and 6 at vpre_mid | +0.0039 % | 1006 |
+| `ENKLO_JOBS=2 signoff sim signoff/enklo.toml loop_model --corner tt` | d88a803 | tt | 1 to 5, and 6 at vpre_mid | +0.0042 % | 1124 |
+| same | d88a803 | slow | 1 to 5, and 6 at vpre_mid | +0.0075 % | 1345 |
+| same | d88a803 | fast | 0 to 5, and 6 at vpre_mid | +0.0018 % | 1777 |
+
+The runs of d88a803 shared the machine's eight cores with nine to eleven other ngspice runs, so
+their CPU times are high. Six points at slow (vc_max and one vpre_hi) and six at fast (every
+vpre_lo and code 0 at vc_max) ran long. At slow near vc_max a 9 ns run read up to 0.7 % high, and
+the 27 ns fit moved by under 0.01 % between 22 and 27 ns, so the long runs are now 22 ns.
 
 The figures of the runs that close this work are in the note on the loop margin.

@@ -1,5 +1,9 @@
 # Loop model fit refused at −40 °C on its start-up point
 
+> Since 5601c9d the oscillator table no longer comes from stepped runs: every control point is a
+> settled run of its own (note on the oscillator table from settled holds). The stepped method
+> below is kept as the record of how the earlier figures were made.
+
 loop_blocks measures each bank code in one stepped run. The first control point (vc_min) is held
 from start-up and fitted freely, and every later point is reached by a step and fitted with the
 step response's shape from code 3's long hold. The first fit at tt_cold (typical devices, 1.2 V,

@@ -1,5 +1,9 @@
 # Slow settling of the oscillator's tuning input
 
+> Since 5601c9d the oscillator table no longer comes from stepped runs: every control point is a
+> settled run of its own (note on the oscillator table from settled holds). The stepped method
+> below is kept as the record of how the earlier figures were made.
+
 The loop model needs the settled tuning curve f(code, vc) of every bank code. We measure it in one
 transient per code, with the oscillator on its real loads (bias cell, feedback divider with fbbuf,
 output path in /1 with c_spine), and step vc through vc_min, the three presets and vc_max.
