@@ -35,8 +35,8 @@ the divider, and the PFD and pump up to the half-value of the current.
 ## Results
 
 All figures below come from one run of `.ci/run` (`signoff run signoff/enklo.toml`) of commit
-0d6cb3a on a clean clone, with an empty HOME and a read-only copy of the lock beside it. It ended
-SIGNOFF OPEN: 21 of 30 rows met, and the nine others are on the list of open items. Every analog
+751d80c on a clean clone, with an empty HOME and a read-only copy of the lock beside it. It ended
+SIGNOFF OPEN: 24 of 31 rows met, and the seven others are on the list of open items. Every analog
 figure comes from the schematics with the kit's junction areas and estimated wire loads (no block
 is drawn yet, so nothing is extracted). The loop rows come from the model fitted at each corner to
 that run's own block simulations, and the jitter and phase noise are estimates from block noise
@@ -50,12 +50,12 @@ through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fas
 | band_overlap (% of step) | at least 20 | 31.8 | 48.2 | 41.6 | vco_bands, schematic |
 | secondary_stable (envelope ratio) | at most 0.5 | 0.102 | 0.051 | 0.291 | secondary, schematic |
 | upper_mode, own row (dB) | at most −40 | −88.4 | not measured | −84.1 | secondary, schematic, unmet at slow |
-| bandwidth_low (MHz) | at least 3 | 3.49 | 3.52 | 3.42 | loop_model, model |
-| bandwidth_high (MHz) | at most 5 | 4.25 | 4.21 | 5.19 | loop_model, model, unmet at fast |
-| phase_margin (°) | at least 55 | 56.0 | 54.95 | 55.3 | loop_model, model, unmet at slow |
-| lock_time (µs) | at most 20 | 16.0 | 16.0 | 16.4 | loop_model, logic RTL around the model |
-| jitter (ps rms) | at most 1.5 | 0.51 | 0.75 | 0.36 | loop_model, estimate |
-| phase_noise, stretch (dBc/Hz) | at most −110 | −100.9 | | | loop_model, estimate, unmet |
+| bandwidth_low (MHz) | at least 3 | 3.34 | 3.14 | 3.64 | loop_model, model |
+| bandwidth_high (MHz) | at most 5 | 3.82 | 3.73 | 4.10 | loop_model, model |
+| phase_margin (°) | at least 55 | 60.50 | 58.24 | 61.02 | loop_model, model |
+| lock_time (µs) | at most 20 | 16.3 | 16.45 | 16.15 | loop_model, logic RTL around the model |
+| jitter (ps rms) | at most 1.5 | 0.49 | 0.74 | 0.36 | loop_model, estimate |
+| phase_noise, stretch (dBc/Hz) | at most −110 | −101.0 | | | loop_model, estimate, unmet |
 | reference_spur (dBc) | at most −40 | | −56.8 | | ref_spur, schematic |
 | static_phase_error_corners (ps) | at most 60 | 7.14 | 11.57 | 4.23 | phase_offset, schematic |
 | static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.5 to 19.9 | | | phase_offset, schematic |
@@ -63,7 +63,8 @@ through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fas
 | lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, fitted oscillator and divider |
 | lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs |
 | lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs |
-| model_agreement (%) | at most 20 | 6.3 | 0.3 | 3.5 | loop_tran settling run against the model |
+| model_agreement (%) | at most 20 | 3.72 | 0.33 | 1.62 | loop_tran settling run against the model |
+| model_peak_error, own row (%) | at most 20 | 0.37 | 0.17 | 5.09 | loop_tran settling run against the model |
 | power (mW) | at most 35.0 | 27.1 | | | loop_tran transistor runs, /1 mode |
 | output_swing (mVppd) | at least 400 | 714 | 432 | 806 | out_modes, schematic |
 | output_duty (%) | at most 5 | 2.34 | 50 | 1.22 | out_modes, schematic, unmet at slow |
@@ -71,51 +72,46 @@ through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fas
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
 
+The least phase margin is 58.24° at slow, at 196.07 MHz on bank code 2 with the loop at 3.73 MHz
+(model). It counts the divider's delay and the PFD and pump's (904 and 722 ps at slow) and the
+tuning input's lag, and it stands on an oscillator table whose every point is a settled run, which
+a 20 ns hold guards within 0.02 % (0.005, 0.008 and 0.002 % at tt, slow and fast). Before this
+change the least margin was 54.95°, at slow too (CI run of 0d6cb3a). The loop was resized for it:
+C1 is 1.5 times larger, trim's gain table is generated from the three corners' settled tables, and
+the TRIM register's reset value puts the crossover near 3.5 MHz (the note on the loop margin).
+
 The two planted faults in the configuration (a search in the wrong direction in the logic, and a
 wrong replica bit in the pump) were each caught by their rows. A third, the pump's input diode at
 double width, halves every unit current, and one run of loop_model at tt on a patched copy of
-dc2ec07 caught it: bandwidth_low 2.008 MHz and phase_margin 53.5° (model). It is not yet in the
-configuration, since its rerun at every corner would add about 55 minutes of CPU to CI (the note
+dc2ec07 caught it: bandwidth_low 2.008 MHz and phase_margin 53.5° (model). It is not in the
+configuration, since its rerun at every corner would now add about an hour of CPU to CI (the note
 on the planted fault on the loop model). The logic flow's rows are not built.
 
-The oscillator's secondary no longer oscillates on its own. With the core off, the kick on the
-secondary used to grow at fast: the transconductors, the coupling and the secondary pair formed an
-oscillator at the operating mode near 6 GHz (the bench had timed the ring by the first crossings
-after the kick, which belong to modes near 15 to 20 GHz that die at once, and now times it by the
-ring's own period). The secondary load is now an rsil resistor, whose value falls at fast and
-rises at slow far more than rppd's, and the secondary pair is 10 µm wide, so the secondary's loss
-follows the pair's gm over the corners. The bands also overlap more (31.8 % at tt, schematic,
-against 25.4 % on the old core in the CI run of 9d134f1).
-Two loop rows moved just past their limits on the new core, because the loop and the trim's gain
-table were fitted to the old one: the least phase margin is 54.95° at slow, and the widest
-crossover 5.19 MHz at fast with the lock point near vpre_hi (model, against 55.5° and 4.26 MHz on
-the old core in the run of 9d134f1). The loop-margin work resizes both.
-The new mode check of the running core finds nothing near the coupled upper mode at tt and fast,
-but at slow the core at code 0 with vc at vdd, above the control window, sinks to 0.19 Vppd in
-20 ns, under the check's floor, so that row is not measured there (schematic, this run; the note on
-the third stability attempt).
+The oscillator's secondary no longer oscillates on its own (the note on the third stability
+attempt): the secondary load is an rsil resistor, whose value falls at fast and rises at slow far
+more than rppd's, and the secondary pair is 10 µm wide, so the secondary's loss follows the pair's
+gm over the corners. The mode check of the running core finds nothing near the coupled upper mode
+at tt and fast, but at slow the core at code 0 with vc at vdd, above the control window, sinks to
+0.19 Vppd in 20 ns, under the check's floor, so that row is not measured there.
 
-At typical the model locks at nine references from 192 to 200 MHz. Trim sets the pump code from
+At every corner the model locks at nine references from 192 to 200 MHz. Trim sets the pump code from
 the gain at the lock point: the secant that it measures between the two presets, scaled by a
-table of local over secant gain for where the lock point lies between them. That holds the
-crossover within 3.42 to 5.19 MHz over the corners, and within 3.42 to 4.25 MHz but for the fast
-corner's lock points near vpre_hi. With the secant alone, loop_model at slow
-(commit c30b6e4, before the pump's dummy switches) gave 3.37 to 4.51 MHz and missed the phase
-margin by 0.4°. The tuning input's lag, a pole near
-5 ns at the oscillator's V to I and the secondary's transconductor gates, costs 5.4 to 8.0° of
-margin (62.7, 62.9 and 60.7° at tt, slow and fast with the tuning taken as static). At slow the lag's step response has
-a delayed start, which the model takes as a negative share of its faster part. The least margin is
-54.95° at slow. The logic bench runs 17 cases around typical test figures and
-passes each. References that no band reaches (180 and 218 MHz) end in cal_fail without lock.
-References outside 192 to 200 MHz that some band still reaches (185 and 210 MHz on the typical
-case) lock for real, because the logic has no time base of its own to reject them.
+table of local over secant gain for where the lock point lies between them. On the settled tables
+that gain lies within 0.92 to 1.08 of the secant inside the span, and the crossover stays within
+3.14 to 4.10 MHz over the corners. The tuning input's lag, from the secondary's transconductor
+gates and the tuning diode's node (time constants of 1.4 to 2.6 and 3.6 to 5.6 ns, a delayed start),
+costs 5.7 to 8.0° of margin
+(67.0, 66.3 and 66.7° at tt, slow and fast with the tuning taken as static). The logic bench runs
+17 cases around typical test figures and passes each. References that no band reaches (180 and
+218 MHz) end in cal_fail without lock. References outside 192 to 200 MHz that some band still
+reaches (185 and 210 MHz on the typical case) lock for real, because the logic has no time base of
+its own to reject them.
 
-The charge check of the transistor cycles now holds at every corner. Each cycle used to put a
-fixed charge of +0.3 to +1.0 fC into the filter besides −Icp·e, from the pump's output switches
-kicking vc. Two dummy switches on vc, driven by the opposite phase, took it to −0.08 to +0.25 fC,
-and the settling runs' locked offsets fell from 11.5 and 15.0 ps to 1.4 and 4.3 ps at slow and
-fast (0.7 and 3.7 ps on the new core in the run of 0d6cb3a). Fast keeps the least margin, with late cycles at 0.732 of
-Icp·e against 0.70.
+The settling run of loop_tran now follows vc through the tuning lag fitted at its own code, takes
+its pump code from the logic's trim rule, and its phase error peaks where the model's does (225.8
+against 225.0 ps at tt). The charge check of the transistor cycles holds at every corner; fast
+keeps the least margin, with late cycles at 0.726 of Icp·e against 0.70 (the note on the dummy
+switches).
 
 More figures of the same run, for the record:
 
@@ -128,13 +124,15 @@ More figures of the same run, for the record:
 | oscillator core and tuning current (mA) | 5.13 | 4.18 | 6.18 | vco_bands |
 | least tank swing (mVppd) | 833 | 552 | 793 | vco_bands |
 | UP and DN overlap (ps) | 354 | 503 | 253 | phase_offset |
-| filter R1, C1, C2 with the vc load, fitted | 30.2 kΩ, 5.23 pF, 0.288 pF | 33.9 kΩ, 5.75 pF, 0.307 pF | 26.9 kΩ, 4.71 pF, 0.272 pF | loop_model |
-| feedback divider delay (ps) | 658 | 906 | 489 | loop_model |
-| code, pump code, vc at lock (V) | 3, 16, 0.476 | 3, 15, 0.401 | 2, 14, 0.736 | loop_tran |
-| pump sink and source at that code (µA) | 98.3, 98.4 | 75.6, 75.7 | 107.2, 107.3 | loop_tran |
-| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.407, 0.433 | 187 ps, 0.644, 0.646 | 182 ps, 0.308, 0.319 | loop_tran settling run |
-| locked offset of the settling run (ps) | −0.1 | 0.7 | 3.7 | loop_tran settling run |
-| charge into the filter over Icp·e, late and early runs | 0.85 to 1.05, 0.82 to 1.04 | 0.83 to 1.05, 0.84 to 1.10 | 0.73 to 0.84, 0.80 to 1.03 | loop_tran transistor runs |
+| filter R1, C1, C2 with the vc load, fitted | 30.1 kΩ, 7.83 pF, 0.288 pF | 33.8 kΩ, 8.61 pF, 0.307 pF | 26.8 kΩ, 7.05 pF, 0.272 pF | loop_model |
+| feedback divider delay, PFD and pump delay (ps) | 658, 509 | 904, 722 | 489, 366 | loop_model |
+| codes measured at every point, guard hold against the table | 1 to 5, 0.005 % | 1 to 5, 0.008 % | 0 to 5, 0.002 % | loop_model |
+| code, pump code, vc at lock (V) | 3, 15, 0.475 | 3, 14, 0.402 | 2, 13, 0.736 | loop_tran |
+| pump sink and source at that code (µA) | 92.1, 92.2 | 70.7, 70.7 | 99.6, 99.7 | loop_tran |
+| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.712, 0.738 | 187 ps, 0.986, 0.982 | 181 ps, 0.571, 0.581 | loop_tran settling run |
+| peak phase error, transistors and model (ps) | 225.8, 225.0 | 186.3, 186.6 | 235.1, 223.1 | loop_tran settling run |
+| locked offset of the settling run (ps) | 0.3 | 0.2 | 4.6 | loop_tran settling run |
+| charge into the filter over Icp·e, late and early runs | 0.85 to 1.05, 0.82 to 1.04 | 0.84 to 1.06, 0.84 to 1.11 | 0.73 to 0.84, 0.81 to 1.07 | loop_tran transistor runs |
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
 transistor run from the presets to the lock criterion would take well over 30 minutes a corner. The
@@ -147,13 +145,15 @@ feedback edge 50 ps late and once 50 ps early, and must show ten counts of 32 ta
 charge into the filter within ±30 % of Icp·e in each judged cycle. The notes on the closed loop's
 run time, its start and the fitted oscillator have the details.
 
-The whole `.ci/run` took 1914 s (32 minutes) on 8 cores, and its processes summed 198 minutes of
-CPU (user and system, as `times` printed it), still over the three hours aimed for (LR-12, listed
-as open). loop_tran took 1533, 1394 and 1570 s of CPU at tt, slow and fast, loop_model 916, 842 and
-948 s, and secondary 572, 553 and 592 s with the mode check, which adds about 200 s a corner. The
-clean-clone run of 9d134f1, on the old core, summed 234 minutes in 2435 s, with loop_tran at 1859,
-1469 and 2353 s. We have not separated how much of the fall comes from the new core and how much
-from the load on the machine.
+The whole `.ci/run` took 2603 s (43 minutes) on 8 cores, and its processes summed 256 minutes of
+CPU (user and system, as `times` printed it), over the three hours aimed for and more than a 2-core
+machine finishes in CI's 120 minutes (LR-12, listed as open). loop_tran took 1920, 1813 and 2263 s
+of CPU at tt, slow and fast, loop_model 1090, 1242 and 1730 s, and secondary 657, 640 and 698 s.
+The run of 0d6cb3a summed 198 minutes in 1914 s, with loop_tran at 1533, 1394 and 1570 s and
+loop_model at 916, 842 and 948 s. The settled table costs loop_model 26 to 31 point runs and up to
+eight longer ones a corner, and the wider C1 lengthens loop_tran's settling run (1.21 µs at tt,
+against 0.91); benches that did not change (secondary, vco_bands, phase_offset) took 12 to 16 %
+more CPU than in that run, so part of the rise is the load on the machine.
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
@@ -161,7 +161,7 @@ from the load on the machine.
 
 ![Phase noise by source at the typical corner, an estimate](doc/phase_noise_tt.png)
 
-The three plots are drawn from the same CI run of 0d6cb3a: the tuning curves at tt from
+The three plots are drawn from the same CI run of 751d80c: the tuning curves at tt from
 vco_bands, the settling run at tt from loop_tran, both by doc/plot.py, and the phase noise by source
 by doc/plot_noise.py from loop_model's noise table at tt, at 200 MHz. The phase noise plot is an
 estimate: block noise from `.noise` and the impulse sensitivity function of the schematic, carried

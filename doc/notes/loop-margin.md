@@ -70,5 +70,16 @@ table and TRIM_RESET above (hand runs on a loaded machine, 25 ns guard hold, 27 
 | slow | 58.57 | 3.141 to 3.738 | 16.45 | 0.736 | 1345 |
 | fast | 61.01 | 3.644 to 4.101 | 16.15 | 0.362 | 1777 |
 
-The least margin is at slow, 196.5 MHz, code 2. The clean-clone CI run's figures are in the
-README.
+The clean-clone CI run of 751d80c (20 ns guard hold, 22 ns long points, loop_tran's window ends
+from the common mode) gave:
+
+| corner | least margin (°) | bandwidth (MHz) | lock time (µs) | jitter (ps, estimate) | cpu_s |
+|---|---|---|---|---|---|
+| tt | 60.50 | 3.337 to 3.821 | 16.31 | 0.488 | 1090 |
+| slow | 58.24 | 3.139 to 3.726 | 16.45 | 0.739 | 1242 |
+| fast | 61.02 | 3.643 to 4.100 | 16.15 | 0.362 | 1730 |
+
+The least margin is 58.24° at slow, 196.07 MHz, code 2, pump code 13, 3.73 MHz, so it keeps 3.2°
+above the specification's 55°. With the tuning taken as static it would be 66.3°. In the same
+run loop_tran met every lock row at every corner, and its settling run agreed with the model
+within 3.72 % on the settling time and 5.09 % on the peak phase error.
