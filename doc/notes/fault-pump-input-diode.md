@@ -37,3 +37,13 @@ tt, slow and fast in the CI run of 860261b, so the entry would add about 55 minu
 CPU of 218 minutes, against the three hours aimed for. The entry goes into signoff/enklo.toml with
 the work on the loop margin, which settles the tuning table and cuts loop_model's CPU. Until then
 the fault stays in the open items.
+
+## After the loop-margin work
+
+The loop-margin work settled the tuning table, and loop_model's CPU grew instead of falling: 1090,
+1242 and 1730 s at tt, slow and fast in the clean-clone CI run of 751d80c, whose processes summed
+256 minutes. The entry would add about an hour more, so it is still not in the configuration. A
+release-only entry (`release = true`) was considered and not made, since CI would then never plant
+it. The patch was not run again on the new filter and trim; with half of every unit current the
+crossover falls to about half, well under bandwidth_low's 3 MHz at every corner (3.14 to 3.64 MHz
+clean), but that is an estimate, not a run.
