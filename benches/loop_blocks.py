@@ -42,7 +42,6 @@ T_CHECK = 2e-9            # the fit is repeated this much shorter
 SHORT_GAP = 1e-4          # and may move by this much
 T_COMMON = 5e-9           # end of the guard hold over which the common mode is averaged
 GUARD_CODE = 3
-SHAPE_CODE = GUARD_CODE   # the lag is fitted at the guard's code
 GUARD_TOLERANCE = 2e-4    # the table's own point against the guard hold
 SEARCH_MARGIN = 0.006     # a search count's step (1 in 8 * SEARCH_K) and the table's error, as a ratio
 STEP = 3e-12

@@ -140,7 +140,6 @@ def main():
     print(f"guard_mhz = {extras['guard']['held'] / 1e6:.3f}")
     print(f"guard_error_pct = {100 * extras['guard_error']:.4f}")
     print(f"tank_common_v = {extras['guard']['common']:.4f}")
-    print(f"tuning_shape_code = {loop_blocks.SHAPE_CODE}")
     print(f"tuning_tau_fast_ns = {params.tune_tau_fast * 1e9:.2f}")
     print(f"tuning_tau_slow_ns = {params.tune_tau * 1e9:.2f}")
     print(f"tuning_fast_share = {params.tune_fast_share:.3f}")

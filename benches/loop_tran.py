@@ -2,7 +2,6 @@
 """Closed loop on transistors: lock from a preset code and control voltage with a phase error."""
 
 import concurrent.futures
-import math
 import os
 import resource
 import sys

@@ -83,9 +83,9 @@ the TRIM register's reset value puts the crossover near 3.5 MHz (the note on the
 The two planted faults in the configuration (a search in the wrong direction in the logic, and a
 wrong replica bit in the pump) were each caught by their rows. A third, the pump's input diode at
 double width, halves every unit current, and one run of loop_model at tt on a patched copy of
-dc2ec07 caught it: bandwidth_low 2.008 MHz and phase_margin 53.5° (model). It is not in the
-configuration, since its rerun at every corner would now add about an hour of CPU to CI (the note
-on the planted fault on the loop model). The logic flow's rows are not built.
+90f9433 caught it: bandwidth_low 1.846 MHz (model). It is not in the configuration, since its rerun
+at every corner would add about an hour of CPU to CI (the note on the planted fault on the loop
+model). The logic flow's rows are not built.
 
 The oscillator's secondary no longer oscillates on its own (the note on the third stability
 attempt): the secondary load is an rsil resistor, whose value falls at fast and rises at slow far

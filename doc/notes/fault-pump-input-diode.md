@@ -44,6 +44,7 @@ The loop-margin work settled the tuning table, and loop_model's CPU grew instead
 1242 and 1730 s at tt, slow and fast in the clean-clone CI run of 751d80c, whose processes summed
 256 minutes. The entry would add about an hour more, so it is still not in the configuration. A
 release-only entry (`release = true`) was considered and not made, since CI would then never plant
-it. The patch was not run again on the new filter and trim; with half of every unit current the
-crossover falls to about half, well under bandwidth_low's 3 MHz at every corner (3.14 to 3.64 MHz
-clean), but that is an estimate, not a run.
+it. `signoff sim signoff/enklo.toml loop_model --corner tt` on a patched copy of 90f9433 (the filter
+and trim of this work) printed bandwidth_low 1.846 MHz against at least 3 (3.337 in the CI run of
+751d80c), bandwidth 1.846 to 2.104 MHz and a least margin of 60.46° (model), in 1015 s of CPU. The
+fault is caught at tt; slow and fast were not run.
