@@ -5,7 +5,10 @@ period the only events are the reference edge, the feedback edge, the PFD reset 
 the later of the two, and the vc sample 1 ns before the next reference edge. Between events the pump
 current is constant, so the filter has a closed-form solution and nothing is integrated by Euler
 steps. The tank phase is integrated from the measured tuning table at the bank code, and every
-32nd tank cycle gives a feedback edge `div_delay` later.
+32nd tank cycle gives a feedback edge `div_delay` later. Since 5601c9d the edge comes
+`div_delay + pump_delay` later (`LoopParams.loop_delay`), the second part being the PFD and pump
+up to the half-value of the current (note on the PFD and pump in the loop's delay); the edges are
+then those the pump sees, in the open-loop gain as in the event loop.
 
 ## Filter update
 
