@@ -89,11 +89,11 @@ module enklo_logic
       .window_k(trim_k), .window_done(window_done), .count(count));
 
   // LOCK DETECT
-  logic lock_enable, loss, ref_gap, fb_stalled;
+  logic lock_enable, locked, loss, ref_gap, fb_stalled;
 
   lockdet u_lockdet (
       .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fb_clk(fb_clk), .fb_rst_n(fb_rst_n),
-      .enable(lock_enable), .ph_err(ph_err), .lock(lock), .loss(loss),
+      .enable(lock_enable), .ph_err(ph_err), .lock(locked), .lock_pin(lock), .loss(loss),
       .fb_stalled(fb_stalled), .ref_lost(ref_lost), .ref_gap(ref_gap),
       .window_start(monitor_window), .window_k(monitor_k), .window_busy(window_busy),
       .window_done(window_done), .count(count));
@@ -108,7 +108,7 @@ module enklo_logic
       .trim_start(trim_start), .trim_value(trim_value), .trim_done(trim_done),
       .trim_fail(trim_fail), .trim_code(trim_code), .trim_close_preset(trim_close_preset),
       .trim_preset(trim_preset),
-      .lock_enable(lock_enable), .lock(lock), .loss(loss), .ref_gap(ref_gap),
+      .lock_enable(lock_enable), .lock(locked), .loss(loss), .ref_gap(ref_gap),
       .fb_stalled(fb_stalled), .window_busy(window_busy),
       .en(en), .bank(bank), .trim(trim), .loop_en(loop_en), .pre_lo(pre_lo),
       .pre_mid(pre_mid), .pre_hi(pre_hi), .en1(en1), .en2(en2), .en4(en4),
@@ -122,7 +122,7 @@ module enklo_logic
       .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .run(run), .recalibrate(recalibrate),
       .mode(mode), .bank_manual(bank_manual), .bank_code(bank_code),
       .trim_target(trim_target),
-      .lock(lock), .cal_fail(cal_fail), .busy(busy), .loss_toggle(loss_toggle),
+      .lock(locked), .cal_fail(cal_fail), .busy(busy), .loss_toggle(loss_toggle),
       .bank(bank), .trim(trim), .mode_active(mode_active), .count_done(window_done),
       .count(count), .ref_lost(ref_lost));
 

@@ -9,6 +9,7 @@ module lockdet
     input  logic                   enable,        // loop closed
     input  logic                   ph_err,
     output logic                   lock,
+    output logic                   lock_pin,      // lock masked while the reference is missing
     output logic                   loss,          // pulse while locked
     output logic                   fb_stalled,
     output logic                   ref_lost,      // fb_clk domain
@@ -140,5 +141,21 @@ module lockdet
         end
       end
     end
+
+
+  // LOCK PIN
+  // The pin is masked from fb_clk, since lock is held on ref_clk and cannot fall with the
+  // reference gone. The mask holds until lock has dropped after the reference returns, so the
+  // pin shows no lock that the loop has not made again.
+  logic lock_fb, lock_mask;
+
+  sync2 u_lock_sync (.clk(fb_clk), .rst_n(fb_rst_n), .d(lock), .q(lock_fb));
+
+  always_ff @(posedge fb_clk or negedge fb_rst_n)
+    if (!fb_rst_n) lock_mask <= 1'b0;
+    else if (ref_lost) lock_mask <= 1'b1;
+    else if (!lock_fb) lock_mask <= 1'b0;
+
+  assign lock_pin = lock && !lock_mask;
 
 endmodule

@@ -293,16 +293,18 @@ async def reference_loss(dut):
     lock_us = await acquire(bench, "reference_loss")
     await hold_lock(bench, 100)
 
+    drops = bench.lock_drops
     bench.ref_running = False
     await bench.cycles(200)
+    assert not bench.last["lock"], "the lock pin is high without reference"
     fields = status_fields(await bench.apb.read(STATUS))
     assert not fields["lock"] and fields["loss"], f"STATUS {fields} without reference"
 
+    # the pin must stay low from the loss until the loop has locked again
     bench.ref_running = True
-    await bench.wait_for(lambda: not bench.last["lock"], 20)
-    assert not bench.last["lock"], "lock held after the reference came back"
     bench.release_ps, bench.lock_ps = bench.count * bench.period_ps + bench.origin_ps, None
     relock_us = await acquire(bench, "reference_loss relock")
+    assert bench.lock_drops == drops + 1, f"the lock pin fell {bench.lock_drops - drops} times, once expected"
     await bench.cycles(20)
     fields = status_fields(await bench.apb.read(STATUS))
     assert fields["lock"] and fields["loss"], f"STATUS {fields} after relock"
