@@ -9,7 +9,6 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent))
 
-import loop_tran  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 import phase_offset  # noqa: E402
@@ -45,10 +44,31 @@ GUARD_CODE = 3
 GUARD_TOLERANCE = 2e-4    # the table's own point against the guard hold
 SEARCH_MARGIN = 0.006     # a search count's step (1 in 8 * SEARCH_K) and the table's error, as a ratio
 STEP = 3e-12
+TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+PRESETS = ("lo", "mid", "hi")
 
 
 def bits(code, width):
     return [(code >> k) & 1 for k in reversed(range(width))]
+
+
+def levels(corner, code, loop_en, trim=21, preset=None):
+    """Static logic levels for every control port of the PLL, in /1 mode."""
+    high = dict(zip(("bank2", "bank1", "bank0"), bits(code, 3)))
+    high.update(zip(TRIM_BITS, bits(trim, 6)))
+    high.update(en=1, loop_en=loop_en, en1=1, en2=0, en4=0, div2_en=0, div4_en=0)
+    high.update({f"pre_{name}": int(name == preset) for name in PRESETS})
+    return high
+
+
+def drive(name, level, corner, toggle_at=None):
+    """A logic level through 1 kOhm, toggled at toggle_at if given."""
+    vdd = corner["vdd"]
+    if toggle_at is None:
+        source = f"{vdd * level:.4g}"
+    else:
+        source = f"pwl(0 {vdd * level:.4g} {toggle_at:.6g} {vdd * level:.4g} {toggle_at + 100e-12:.6g} {vdd * (1 - level):.4g})"
+    return f"v{name} {name}_s 0 {source}\nr{name} {name}_s {name} 1k"
 
 
 def body_tie():
@@ -67,7 +87,7 @@ def mid_window(corner):
 def pump_deck(corner, vc):
     """One DC sweep of the trim code; reset between codes would reload the kit for each."""
     lines = [ngrun.head(corner, "* pump sink and source current over every trim code"), *body_tie(),
-             "vdd vdd 0 {vdd}", "vcode code 0 1", loop_tran.drive("en", 1, corner)]
+             "vdd vdd 0 {vdd}", "vcode code 0 1", drive("en", 1, corner)]
     for k in range(6):
         bit = f"(floor(floor(v(code)+0.5)/{2 ** k})-2*floor(floor(v(code)+0.5)/{2 ** (k + 1)}))"
         lines += [f"btrim{k} trim{k}_s 0 v = {corner['vdd']:.4f}*{bit}", f"rtrim{k} trim{k}_s trim{k} 1k"]
@@ -75,8 +95,8 @@ def pump_deck(corner, vc):
         lines += [BIAS.format(tag=tag), *unused_loads(tag),
                   f"xcp{tag} vdd 0 up{tag} upb{tag} dn{tag} dnb{tag} vc{tag} ib_cp{tag} trim5 trim4 trim3 trim2 trim1 trim0 en cp",
                   f"vvc{tag} vc{tag} 0 {vc:.5f}",
-                  loop_tran.drive(f"up{tag}", up, corner), loop_tran.drive(f"upb{tag}", 1 - up, corner),
-                  loop_tran.drive(f"dn{tag}", 1 - up, corner), loop_tran.drive(f"dnb{tag}", up, corner)]
+                  drive(f"up{tag}", up, corner), drive(f"upb{tag}", 1 - up, corner),
+                  drive(f"dn{tag}", 1 - up, corner), drive(f"dnb{tag}", up, corner)]
 
     # UP draws current out of vc through the source, DN pushes it in
     lines += [*ngrun.CONTROL, f"dc vcode {TRIM_CODES[0]} {TRIM_CODES[-1]} 1",
@@ -188,11 +208,11 @@ def filter_deck(corner):
              "xvco vdd 0 p n vc ibc ibt bank2 bank1 bank0 en vco",
              f".include {corner['root'] / 'spice' / 'vco.spice'}",
              f"vprobe vc 0 dc {vc:.5f} ac 1"]
-    for name, level in loop_tran.levels(corner, 3, 1, 31).items():
+    for name, level in levels(corner, 3, 1, 31).items():
         if name.startswith(("trim", "bank")) or name in ("en", "pre_lo", "pre_mid", "pre_hi"):
-            lines.append(loop_tran.drive(name, level, corner))
+            lines.append(drive(name, level, corner))
     for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
-        lines.append(loop_tran.drive(name, level, corner))
+        lines.append(drive(name, level, corner))
     for name in ("ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4"):
         lines.append(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=1u ng=1")
     lines += [*ngrun.CONTROL, "op",
@@ -251,6 +271,95 @@ def filter_and_presets(corner):
         raise measure.MeasureError("the preset voltages are not in order: " + ", ".join(f"{v:.4f}" for v in presets))
     data = measure.read_wrdata(str(corner["dir"] / "filter.txt"), ["yr", "yi"])
     return fit_filter(data["time"], data["yr"] + 1j * data["yi"]), presets
+
+
+# PRESET SETTLING
+# The ladder's taps drive the whole filter capacitance through about 30 kOhm, so a preset settles
+# in a few hundred nanoseconds. One run steps the presets lo, hi, mid, lo, the other starts the
+# bias cell with vc and the C1 node at 0 V and vpre_mid selected, as the logic does after reset.
+PRESET_HOLD = 2e-6
+PRESET_ORDER = ("lo", "hi", "mid", "lo")
+PRESET_FIT = (0.3, 0.02)    # error, as a part of the step, over which the time constant is fitted
+EN_RISE = 10e-9
+START_STOP = 3e-6
+READY = 5e-3                # vc within this of vpre_mid counts as ready
+OSCILLATOR_INPUT = 35e-15   # the V to I's gates on vc; the note on the loop filter has the figure
+
+
+def preset_deck(corner, start_up):
+    """lpf with the pump idle and the bias cell; the presets stepped, or the bias started from 0 V."""
+    lines = [ngrun.head(corner, "* preset settling through the bias ladder"), *body_tie(),
+             "vdd vdd 0 {vdd}", BIAS.format(tag=""), *unused_loads(),
+             "xcp vdd 0 up upb dn dnb vc ib_cp trim5 trim4 trim3 trim2 trim1 trim0 en cp",
+             "xlpf vdd 0 vc vpre_lo vpre_mid vpre_hi pre_lo pre_mid pre_hi lpf",
+             f"cosc vc 0 {OSCILLATOR_INPUT:g}"]
+    for name, level in levels(corner, 3, 0, 31).items():
+        if name.startswith("trim"):
+            lines.append(drive(name, level, corner))
+    for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+        lines.append(drive(name, level, corner))
+    vdd = corner["vdd"]
+    if start_up:
+        lines += [drive("en", 0, corner, EN_RISE), drive("pre_mid", 1, corner),
+                  drive("pre_lo", 0, corner), drive("pre_hi", 0, corner),
+                  ".ic v(vc)=0 v(xlpf.vz)=0"]
+        stop = START_STOP
+    else:
+        lines.append(drive("en", 1, corner))
+        for name in PRESETS:
+            corners = ["0", f"{vdd * (PRESET_ORDER[0] == name):.4g}"]
+            for index, chosen in enumerate(PRESET_ORDER[1:], start=1):
+                t = index * PRESET_HOLD
+                corners += [f"{t:.6g}", corners[-1], f"{t + 100e-12:.6g}", f"{vdd * (chosen == name):.4g}"]
+            lines += [f"vpre_{name} pre_{name}_s 0 pwl({' '.join(corners)})", f"rpre_{name} pre_{name}_s pre_{name} 1k"]
+        stop = len(PRESET_ORDER) * PRESET_HOLD
+    lines += [".options method=trap reltol=1e-4", *ngrun.CONTROL,
+              f"tran 1n {stop:.6g} 0 2n",
+              f"wrdata {'preset_start' if start_up else 'preset_steps'}.txt v(vc) v(vpre_mid)",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settling_tau(time, vc, t_start, t_stop):
+    """Time constant of vc's approach to its level at t_stop, fitted on the log of the error."""
+    window = (time >= t_start) & (time <= t_stop)
+    t, v = time[window] - t_start, vc[window]
+    error = np.abs(v - v[-1])
+    step = error[0]
+    if step < 0.05:
+        raise measure.MeasureError(f"the preset step at {t_start * 1e6:.2f} us moved vc by only {step * 1e3:.1f} mV")
+    high, low = PRESET_FIT
+    fitted = (error < high * step) & (error > low * step)
+    fitted &= np.cumsum(~fitted & (error <= low * step)) == 0     # before the first fall under the floor
+    if np.count_nonzero(fitted) < 10:
+        raise measure.MeasureError(f"too few points to fit the preset settling at {t_start * 1e6:.2f} us")
+    slope, _ = np.polyfit(t[fitted], np.log(error[fitted]), 1)
+    if slope >= 0:
+        raise measure.MeasureError(f"vc does not settle after the preset step at {t_start * 1e6:.2f} us")
+    return float(-1 / slope)
+
+
+def ready_time(time, vc, t_from):
+    """Time from t_from until vc stays within READY of its final level."""
+    outside = np.nonzero(np.abs(vc - vc[-1]) > READY)[0]
+    if outside.size and outside[-1] >= time.size - 10:
+        raise measure.MeasureError("vc is still outside the ready band at the end of the start-up run")
+    return float((time[outside[-1] + 1] if outside.size else time[0]) - t_from)
+
+
+def preset_settling(corner):
+    """Settling time constants (s) to vpre_lo, vpre_mid and vpre_hi, and vc's start-up time (s)."""
+    ngrun.run(corner["dir"], "preset_steps", preset_deck(corner, False))
+    ngrun.run(corner["dir"], "preset_start", preset_deck(corner, True))
+    steps = measure.read_wrdata(str(corner["dir"] / "preset_steps.txt"), ["v(vc)", "v(vpre_mid)"])
+    taus = {}
+    for index, name in enumerate(PRESET_ORDER[1:], start=1):
+        t0 = index * PRESET_HOLD
+        taus[name] = settling_tau(steps["time"], steps["v(vc)"], t0, t0 + PRESET_HOLD)
+    start = measure.read_wrdata(str(corner["dir"] / "preset_start.txt"), ["v(vc)", "v(vpre_mid)"])
+    if abs(start["v(vc)"][-1] - start["v(vpre_mid)"][-1]) > READY:
+        raise measure.MeasureError("vc did not reach vpre_mid in the start-up run")
+    return tuple(taus[name] for name in PRESETS), ready_time(start["time"], start["v(vc)"], EN_RISE)
 
 
 # OSCILLATOR TUNING AND DIVIDER DELAY
@@ -538,9 +647,11 @@ def fit(corner, every_code=False):
         pumped = pool.submit(pump, corner)
         width = pool.submit(overlap, corner)
         delayed = pool.submit(pump_delay, corner)
+        settling = pool.submit(preset_settling, corner)
         guard = guarded.result()
         codes, sink, source = pumped.result()
         width, late = width.result(), delayed.result()
+        preset_tau, ready = settling.result()
     freq, source_of = settled_table(corner, vc_points, presets, nodesets, guard["common"], every_code)
     if source_of[GUARD_CODE] == "law":
         raise FitError(f"the guard's code {GUARD_CODE} is not measured, so the table is not guarded")
@@ -553,9 +664,10 @@ def fit(corner, every_code=False):
     params = LoopParams(corner=corner["corner"], vc=vc_points, freq=freq, trim_codes=codes, i_sink=sink,
                         i_source=source, r1=r1, c1=c1, c2=c2, overlap=width, div_delay=guard["div_delay"],
                         pump_delay=late, measured=[code for code, kind in enumerate(source_of) if kind == "measured"],
+                        preset_tau=preset_tau,
                         vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N,
                         vdd=corner["vdd"], tune_tau=slow, tune_tau_fast=fast, tune_fast_share=share,
                         note=f"Fitted by benches/loop_model.py from schematic runs at corner {corner['corner']}; "
                              "rows by code: " + ", ".join(f"{code} {kind}" for code, kind in enumerate(source_of)))
     params.validate()
-    return params, {"source": source_of, "guard": guard, "guard_error": guard_error}
+    return params, {"source": source_of, "guard": guard, "guard_error": guard_error, "preset_ready": ready}

@@ -16,6 +16,7 @@ import noise_blocks  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from model import FitError, open_loop  # noqa: E402
+from model.trim import package_value  # noqa: E402
 
 REFERENCES = 9
 
@@ -140,6 +141,12 @@ def main():
     print(f"guard_mhz = {extras['guard']['held'] / 1e6:.3f}")
     print(f"guard_error_pct = {100 * extras['guard_error']:.4f}")
     print(f"tank_common_v = {extras['guard']['common']:.4f}")
+    for name, tau in zip(loop_blocks.PRESETS, params.preset_tau):
+        print(f"preset_tau_{name}_ns = {tau * 1e9:.1f}")
+    window = (package_value("BIAS_CYCLES") + package_value("PRESET_CYCLES")) / corner["fref_max"]
+    print(f"preset_ready_us = {extras['preset_ready'] * 1e6:.3f}")
+    print(f"first_window_us = {window * 1e6:.3f}")
+    print(f"preset_ready_margin_us = {(window - extras['preset_ready']) * 1e6:.3f}")
     print(f"tuning_tau_fast_ns = {params.tune_tau_fast * 1e9:.2f}")
     print(f"tuning_tau_slow_ns = {params.tune_tau * 1e9:.2f}")
     print(f"tuning_fast_share = {params.tune_fast_share:.3f}")
@@ -163,8 +170,10 @@ def main():
         else:
             print(f"jitter_fref_min_ps = {low['jitter_ps']:.3f}")
             print(f"jitter_fref_max_ps = {top['jitter_ps']:.3f}")
-            for name in ("oscillator", "pump", "edges", "resistor"):
+            for name in noise_blocks.SOURCES:
                 print(f"jitter_{name}_ps = {worst[f'jitter_{name}_ps']:.3f}")
+            print(f"tuning_gain = {worst['tuning_gain']:.4f}")
+            print(f"tuning_1mhz_nv = {worst['tuning_1mhz_nv']:.1f}")
             print(f"jitter_ps = {worst['jitter_ps']:.3f}")
             print(f"pn_1mhz_dbc = {top['pn_1mhz_dbc']:.1f}")
 

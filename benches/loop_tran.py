@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 import loop_blocks
 import measure
 import ngrun
+from loop_blocks import PRESETS, drive, levels
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import FitError, Loop, LoopParams  # noqa: E402
@@ -43,35 +44,10 @@ OPTIONS = ".options method=trap klu rshunt=1e10"
 BIAS = ("xbias vdd 0 en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_odiv4 "
         "vpre_lo vpre_mid vpre_hi bias")
 UNUSED_BIAS = ("ibc", "ibt", "ib_fbdiv", "ib_cmlbuf", "ib_mux", "ib_outbuf", "ib_odiv2", "ib_odiv4")
-TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
-PRESETS = ("lo", "mid", "hi")
 
 
 def progress(message):
     print(f"loop_tran: {message}", file=sys.stderr, flush=True)
-
-
-def bits(code, width):
-    return [(code >> bit) & 1 for bit in reversed(range(width))]
-
-
-def levels(corner, code, loop_en, trim=21, preset=None):
-    """Static logic levels for every control port of the PLL, in /1 mode."""
-    high = dict(zip(("bank2", "bank1", "bank0"), bits(code, 3)))
-    high.update(zip(TRIM_BITS, bits(trim, 6)))
-    high.update(en=1, loop_en=loop_en, en1=1, en2=0, en4=0, div2_en=0, div4_en=0)
-    high.update({f"pre_{name}": int(name == preset) for name in PRESETS})
-    return high
-
-
-def drive(name, level, corner, toggle_at=None):
-    """A logic level through 1 kOhm, toggled at toggle_at if given."""
-    vdd = corner["vdd"]
-    if toggle_at is None:
-        source = f"{vdd * level:.4g}"
-    else:
-        source = f"pwl(0 {vdd * level:.4g} {toggle_at:.6g} {vdd * level:.4g} {toggle_at + 100e-12:.6g} {vdd * (1 - level):.4g})"
-    return f"v{name} {name}_s 0 {source}\nr{name} {name}_s {name} 1k"
 
 
 def bias_loads():

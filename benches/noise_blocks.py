@@ -46,6 +46,12 @@ STAGES_CML = 1             # div_cml2 on the tank
 # PUMP
 PUMP_FREQUENCIES = "dec 5 100 1g"
 
+# TUNING PATH
+TUNING_FREQUENCIES = "dec 5 1k 1g"
+
+
+SOURCES = ("oscillator", "pump", "edges", "resistor", "tuning")
+
 
 class NoiseBenchError(Exception):
     pass
@@ -339,6 +345,49 @@ def on_cycle(values, count):
         np.array([np.interp(grid, known, row, period=1.0) for row in values])
 
 
+# TUNING PATH
+
+def tuning_noise_deck(corner, code, vc):
+    """Noise at the common mode of the secondary's gates, with vc on an AC source.
+
+    vc acts on the frequency only through vt, R3 and R4 into those gates, so the noise there,
+    referred back to vc by the path's gain at 1 kHz, moves the tank as vc would. The tank decks
+    hold vc on an ideal source and see none of it.
+    """
+    lines = [line for line in tank(corner, code, vc, held_vc=True) if not line.startswith("vvc ")]
+    lines += [f"vvc vc 0 dc {vc:.5f} ac 1",
+              "egp gate_half 0 xcore.gp 0 0.5",
+              "egn gate_cm gate_half xcore.gn 0 0.5",
+              ".options rshunt=1e10",
+              *ngrun.CONTROL,
+              f"noise v(gate_cm) vvc {TUNING_FREQUENCIES}",
+              "setplot noise1", "wrdata tuning_noise.txt onoise_spectrum inoise_spectrum",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tuning_density(f, output, referred):
+    """The tuning path's noise referred to vc (V^2/Hz) as a function of offset, and the path's gain.
+
+    output is the density at the gates (V/rtHz) and referred the simulator's input-referred one,
+    whose ratio is the gain from vc at each frequency. The gates' noise is divided by the gain at
+    the lowest frequency, since the tank follows the gates within picoseconds and the lag of R3
+    and R4 is already in that noise.
+    """
+    f, output, referred = (np.asarray(x, dtype=float) for x in (f, output, referred))
+    for name, values in (("output", output), ("input-referred", referred)):
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise NoiseBenchError(f"tuning path {name} noise has a non-positive or non-finite point")
+    gain = float(output[0] / referred[0])
+    if not 0.01 < gain < 10:
+        raise NoiseBenchError(f"the tuning path's gain from vc to the gates is {gain:.3g}, not a working path")
+    density = (output / gain) ** 2
+
+    def at(x):
+        return np.exp(np.interp(np.log(np.asarray(x, dtype=float)), np.log(f), np.log(density)))
+    return at, gain
+
+
 # PUMP
 
 def pump_deck(corner, vc, trim):
@@ -495,6 +544,7 @@ def estimate(corner, params, code, vc, trim, fref):
     with ThreadPoolExecutor(max_workers=1) as pool:
         kicked = pool.submit(kick_run)
         ngrun.run(folder, "noise_pump", pump_deck(corner, vc, trim))
+        ngrun.run(folder, "noise_tuning", tuning_noise_deck(corner, code, vc))
         refbuf_log = ngrun.run(folder, "noise_refbuf", edge_noise_decks(corner, 0.0)["refbuf"])
         ngrun.run(folder, "noise_edges", edge_deck(corner, fref))
         times, charges = kicked.result()
@@ -521,6 +571,11 @@ def estimate(corner, params, code, vc, trim, fref):
     on_fraction = params.overlap * fref
     pump, pump_white, pump_flicker = pump_density(pump_data["time"], pump_data["onoise_spectrum"] ** 2, on_fraction)
 
+    # TUNING PATH
+    tuning_data = measure.read_wrdata(str(folder / "tuning_noise.txt"), ["onoise_spectrum", "inoise_spectrum"])
+    tuning, tuning_gain = tuning_density(tuning_data["time"], tuning_data["onoise_spectrum"],
+                                         tuning_data["inoise_spectrum"])
+
     # EDGES
     late = data["time"] > T_FIRST
     cm_cml = float(np.mean(data["cm_cml"][late]))
@@ -542,7 +597,8 @@ def estimate(corner, params, code, vc, trim, fref):
     edge_sigma = math.sqrt(sum(x * x for x in sigma.values()))
 
     # THROUGH THE LOOP
-    f, spectra, figures = noise.loop_jitter(params, code, vc, trim, fref, corner["temp"], vco, pump, edge_sigma)
+    f, spectra, figures = noise.loop_jitter(params, code, vc, trim, fref, corner["temp"], vco, pump, edge_sigma,
+                                           tuning)
     free = noise.dbc(vco(np.array([1e6])))[0]
     closed_1mhz = noise.dbc(np.interp(1e6, f, spectra["oscillator"]))
     write_table(folder / "noise_table.csv", f, vco(f), spectra)
@@ -558,8 +614,10 @@ def estimate(corner, params, code, vc, trim, fref):
               "pump_white_pa": math.sqrt(pump_white) * 1e12,
               "pump_flicker_corner_khz": pump_flicker / pump_white / 1e3 if pump_white else float("inf"),
               "pump_on_fraction": on_fraction,
-              "edge_sigma_fs": edge_sigma * 1e15}
-    for name in ("oscillator", "pump", "edges", "resistor"):
+              "edge_sigma_fs": edge_sigma * 1e15,
+              "tuning_gain": tuning_gain,
+              "tuning_1mhz_nv": float(np.sqrt(tuning(1e6))) * 1e9}
+    for name in SOURCES:
         result[f"jitter_{name}_ps"] = figures[name] * 1e12
     for name, value in sigma.items():
         result[f"edge_{name}_fs"] = value * 1e15
@@ -569,7 +627,7 @@ def estimate(corner, params, code, vc, trim, fref):
 
 def write_table(path, f, free, spectra):
     """Phase noise by source in dBc/Hz, the table behind doc/phase_noise_tt.png."""
-    names = ["oscillator", "pump", "edges", "resistor"]
+    names = list(SOURCES)
     total = sum(spectra[name] for name in names)
     rows = ["f_hz,free_running," + ",".join(names) + ",total"]
     for index, x in enumerate(f):

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+import loop_blocks  # noqa: E402
 import loop_tran  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
@@ -115,11 +116,11 @@ def recovery_deck(corner, params, code, trim, fref, vc_start, offset, t_stop):
              "rfb fb_s fb_clk 50",
              "cfb fb_clk 0 10f",
              *loop_tran.bias_loads()]
-    for control, level in loop_tran.levels(corner, 0, 0, trim).items():
+    for control, level in loop_blocks.levels(corner, 0, 0, trim).items():
         if control.startswith("trim") or control == "en" or control.startswith("pre_"):
-            lines.append(loop_tran.drive(control, level, corner))
+            lines.append(loop_blocks.drive(control, level, corner))
         elif control == "loop_en":
-            lines.append(loop_tran.drive(control, level, corner, loop_tran.T_RELEASE))
+            lines.append(loop_blocks.drive(control, level, corner, loop_tran.T_RELEASE))
     lines += [f".ic v(cycles)=0 v(vc)={vc_start:.4f} v(xlpf.vz)={vc_start:.4f}",
               ".options method=trap klu trtol=1",
               *ngrun.CONTROL,

@@ -51,14 +51,46 @@ def lock(table, out, run):
     figure.savefig(out)
 
 
+NOISE_CURVES = [  # column, legend, colour
+    ("free_running", "free running", "0.6"),
+    ("oscillator", "oscillator", "tab:blue"),
+    ("pump", "pump", "tab:red"),
+    ("edges", "edges", "tab:green"),
+    ("resistor", "resistor R1", "tab:purple"),
+    ("tuning", "tuning path", "tab:orange"),
+    ("total", "total", "black"),
+]
+
+
+def phase_noise(table, out, run):
+    data = rows(table)
+    missing = [column for column, _, _ in NOISE_CURVES + [("f_hz", "", "")] if not data or column not in data[0]]
+    if len(data) < 2 or missing:
+        raise SystemExit(f"{table}: not a noise table (missing {', '.join(missing) or 'rows'})")
+    f = [float(row["f_hz"]) for row in data]
+    figure, axes = plt.subplots(figsize=(6.5, 4), dpi=100)
+    for column, legend, colour in NOISE_CURVES:
+        axes.semilogx(f, [float(row[column]) for row in data], color=colour, label=legend,
+                      linewidth=1.6 if column == "total" else 1.0)
+    axes.set_ylim(-170, -70)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source, estimate, schematic ({run})", fontsize=9)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.grid(alpha=0.3, which="both")
+    figure.text(0.995, 0.005, "made by doc/plot.py", ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "noise"])
     parser.add_argument("table", type=Path)
     parser.add_argument("out", type=Path)
     parser.add_argument("--run", required=True, help="the run that made the table, named on the plot")
     arguments = parser.parse_args()
-    {"tuning": tuning, "lock": lock}[arguments.kind](arguments.table, arguments.out, arguments.run)
+    {"tuning": tuning, "lock": lock, "noise": phase_noise}[arguments.kind](arguments.table, arguments.out, arguments.run)
 
 
 if __name__ == "__main__":

@@ -39,6 +39,34 @@ class Filter:
         diff = settled + (vc - vz - settled) * decay
         return (charge + self.c1 * diff) / self.total
 
+    def drive(self, vc, vz, current):
+        """vc over the next interval as level + slope t + decay exp(-t / tau)."""
+        settled = current * self.swing
+        level = (self.c1 * vz + self.c2 * vc + self.c1 * settled) / self.total
+        return level, current / self.total, self.c1 * (vc - vz - settled) / self.total
+
+
+class Hold:
+    """A preset's gates join vc and vz, and the bias ladder pulls both to its voltage with tau."""
+
+    def __init__(self, target, tau):
+        self.target, self.tau = float(target), float(tau)
+
+    def _left(self, vc, dt):
+        return (vc - self.target) * math.exp(-dt / self.tau) if self.tau > 0 else 0.0
+
+    def step(self, vc, vz, current, dt):
+        level = self.target + self._left(vc, dt)
+        return level, level
+
+    def mean(self, vc, vz, current, dt):
+        if self.tau == 0:
+            return self.target
+        return self.target - (vc - self.target) * math.expm1(-dt / self.tau) * self.tau / dt
+
+    def drive(self, vc, vz, current):
+        return self.target, 0.0, (vc - self.target) if self.tau > 0 else 0.0
+
 
 # TUNING LAG
 
@@ -49,20 +77,15 @@ class Lag:
     closed-form response and its mean over the sub-step too.
     """
 
-    def __init__(self, parts, flt):
+    def __init__(self, parts):
         self.parts = [(weight, tau) for weight, tau in parts if tau > 0]
         self.direct = sum(weight for weight, tau in parts if tau == 0)
-        self.flt = flt
 
-    def drive(self, vc, vz, current):
-        flt = self.flt
-        settled = current * flt.swing
-        level = (flt.c1 * vz + flt.c2 * vc + flt.c1 * settled) / flt.total
-        return level, current / flt.total, flt.c1 * (vc - vz - settled) / flt.total
-
-    def _part(self, x0, tau, level, slope, decay, t):
-        """State and mean over [0, t] of one part that starts at x0."""
-        b = self.flt.tau
+    @staticmethod
+    def _part(x0, tau, level, slope, decay, b, t):
+        """State and mean over [0, t] of one part that starts at x0, driven by level + slope t + decay exp(-t / b)."""
+        if decay == 0 or b == 0:
+            decay, b = 0.0, 2 * tau
         if abs(tau - b) > 1e-9 * b:
             forced = decay * b / (b - tau)
             free = x0 - level + slope * tau - forced
@@ -82,19 +105,19 @@ class Lag:
         mean = level + slope * (0.5 * t - tau) + ramp - free * math.expm1(-t / tau) * tau / t
         return x, mean
 
-    def evaluate(self, states, vc, vz, current, t):
-        """Effective vc at t, its mean over [0, t] and the parts' states at t."""
-        level, slope, decay = self.drive(vc, vz, current)
+    def evaluate(self, states, vc, vz, current, t, flt):
+        """Effective vc at t, its mean over [0, t] and the parts' states at t, with vc from flt."""
+        level, slope, decay = flt.drive(vc, vz, current)
         end = mean = 0.0
         moved = []
         for x0, (weight, tau) in zip(states, self.parts):
-            x, average = self._part(x0, tau, level, slope, decay, t)
+            x, average = self._part(x0, tau, level, slope, decay, flt.tau, t)
             end += weight * x
             mean += weight * average
             moved.append(x)
         if self.direct:
-            end += self.direct * self.flt.step(vc, vz, current, t)[0]
-            mean += self.direct * (self.flt.mean(vc, vz, current, t) if t > 0 else vc)
+            end += self.direct * flt.step(vc, vz, current, t)[0]
+            mean += self.direct * (flt.mean(vc, vz, current, t) if t > 0 else vc)
         return end, mean, moved
 
 
@@ -144,7 +167,7 @@ class Loop:
         self.cycles = 0
 
         self._filter = Filter(p.r1, p.c1, p.c2)
-        self._lag = Lag(p.tuning_lag(), self._filter)
+        self._lag = Lag(p.tuning_lag())
         self._tuned = [self.vc] * len(self._lag.parts)  # lag states, in volts of vc
         self._curves = [p.curve(code) for code in range(CODES)]
         self._curve = self._curves[self._bank()]
@@ -188,8 +211,15 @@ class Loop:
         if self.preset is None:
             self._hold = None
         elif self.preset in PRESETS:
-            self._hold = self.p.vpre[PRESETS[self.preset]]
-            self.vc = self.vz = self._hold
+            index = PRESETS[self.preset]
+            hold = Hold(self.p.vpre[index], self.p.preset_tau[index])
+            if self._hold is None:
+                # the gates share charge between C1 and C2 at once, the ladder is slow
+                flt = self._filter
+                self.vc = self.vz = (flt.c1 * self.vz + flt.c2 * self.vc) / flt.total
+            if hold.tau == 0:
+                self.vc = self.vz = hold.target
+            self._hold = hold
         else:
             raise ValueError(f"preset = {self.preset!r} is not None, 'lo', 'mid' or 'hi'")
         if not self.loop_en:
@@ -235,11 +265,10 @@ class Loop:
             return False
         if self._lag.parts:
             return self._advance_lagged(dt)
-        flt, curve, current = self._filter, self._curve, self._pump()
+        flt, curve, current = self._hold or self._filter, self._curve, self._pump()
         vc, vz, rail = self.vc, self.vz, self.p.vdd
 
-        end_vc, end_vz = flt.step(vc, vz, current, dt)
-        swing = (abs(current) * dt + flt.c1 * abs((end_vc - end_vz) - (vc - vz))) / flt.total
+        swing = self._swing(flt, vc, vz, current, dt)
         steps = min(MAX_SUBSTEPS, 1 + int(swing / VC_STEP))
         h = dt / steps
 
@@ -273,22 +302,28 @@ class Loop:
         self.vc, self.vz = vc, vz
         return False
 
+    def _swing(self, flt, vc, vz, current, dt):
+        """Largest move of vc over dt, which sets the number of phase sub-steps."""
+        end_vc, end_vz = flt.step(vc, vz, current, dt)
+        if flt is self._hold:
+            return abs(end_vc - vc)
+        return (abs(current) * dt + flt.c1 * abs((end_vc - end_vz) - (vc - vz))) / flt.total
+
     def _advance_lagged(self, dt):
         """As _advance, with the tank following vc through the tuning lag."""
-        flt, lag, curve, current = self._filter, self._lag, self._curve, self._pump()
+        flt, lag, curve, current = self._hold or self._filter, self._lag, self._curve, self._pump()
         vc, vz, tuned, rail = self.vc, self.vz, self._tuned, self.p.vdd
 
-        end_vc, end_vz = flt.step(vc, vz, current, dt)
-        swing = (abs(current) * dt + flt.c1 * abs((end_vc - end_vz) - (vc - vz))) / flt.total
-        start = lag.evaluate(tuned, vc, vz, current, 0.0)[0]
-        swing = max(swing, abs(lag.evaluate(tuned, vc, vz, current, dt)[0] - start))
+        swing = self._swing(flt, vc, vz, current, dt)
+        start = lag.evaluate(tuned, vc, vz, current, 0.0, flt)[0]
+        swing = max(swing, abs(lag.evaluate(tuned, vc, vz, current, dt, flt)[0] - start))
         steps = min(MAX_SUBSTEPS, 1 + int(swing / VC_STEP))
         h = dt / steps
 
         for _ in range(steps):
             if (vc <= 0.0 and current < 0) or (vc >= rail and current > 0):
                 current = 0.0
-            _, mean, moved = lag.evaluate(tuned, vc, vz, current, h)
+            _, mean, moved = lag.evaluate(tuned, vc, vz, current, h, flt)
             phase = h * curve(mean)
             if phase < self._to_go:
                 vc, vz = flt.step(vc, vz, current, h)
@@ -301,12 +336,12 @@ class Loop:
             # tank edge inside this sub-step
             t = h * self._to_go / phase
             for _ in range(6):
-                end, mean, _ = lag.evaluate(tuned, vc, vz, current, t)
+                end, mean, _ = lag.evaluate(tuned, vc, vz, current, t, flt)
                 correction = (t * curve(mean) - self._to_go) / curve(end)
                 t = min(max(t - correction, 0.0), h)
                 if abs(correction) < 1e-18:
                     break
-            self._tuned = lag.evaluate(tuned, vc, vz, current, t)[2]
+            self._tuned = lag.evaluate(tuned, vc, vz, current, t, flt)[2]
             vc, vz = flt.step(vc, vz, current, t)
             self.vc, self.vz = min(max(vc, 0.0), rail), vz
             self.time += t

@@ -112,12 +112,13 @@ def resistor_to_vc(f, r1, c1, c2):
     return (1 / (s * c2)) / (r1 + 1 / (s * c1) + 1 / (s * c2))
 
 
-def output_spectra(f, gain, f_out, kvco, r1, c1, c2, temp_c, vco, pump, edges):
+def output_spectra(f, gain, f_out, kvco, r1, c1, c2, temp_c, vco, pump, edges, tuning):
     """Output phase density (rad^2/Hz) of each source, given the open-loop gain at f.
 
     vco is the free-running oscillator's phase density, pump the pump's current density into the
     filter (A^2/Hz, already scaled by the time it is on), edges the sum of the time-jitter
-    densities (s^2/Hz) of the edges at the PFD pins. kvco is in Hz/V.
+    densities (s^2/Hz) of the edges at the PFD pins, tuning the tuning path's own noise referred
+    to vc (V^2/Hz). kvco is in Hz/V.
     """
     f = np.asarray(f, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -136,6 +137,7 @@ def output_spectra(f, gain, f_out, kvco, r1, c1, c2, temp_c, vco, pump, edges):
         "pump": np.abs(filter_impedance(f, r1, c1, c2) * to_phase * error) ** 2 * pump,
         "edges": np.abs(2 * math.pi * f_out * tracking) ** 2 * edges,
         "resistor": np.abs(resistor_to_vc(f, r1, c1, c2) * to_phase * error) ** 2 * resistor_density,
+        "tuning": np.abs(to_phase * error) ** 2 * tuning,
     }
 
 
@@ -144,12 +146,13 @@ def edge_density(sigma, fref):
     return 2 * sigma ** 2 / fref
 
 
-def loop_jitter(params, code, vc, trim, fref, temp_c, vco, pump, edge_sigma, f=None,
+def loop_jitter(params, code, vc, trim, fref, temp_c, vco, pump, edge_sigma, tuning, f=None,
                 open_loop_gain=None):
     """Output phase density by source and jitter (s rms) at the loop's operating point.
 
     vco is a function of f giving the free-running oscillator's phase density, pump one giving the
-    pump's scaled current density, edge_sigma the root sum of squares of the edge jitter (s).
+    pump's scaled current density, edge_sigma the root sum of squares of the edge jitter (s) and
+    tuning a function giving the tuning path's noise referred to vc.
     """
     if open_loop_gain is None:
         from model import open_loop_gain
@@ -159,7 +162,7 @@ def loop_jitter(params, code, vc, trim, fref, temp_c, vco, pump, edge_sigma, f=N
     f_out = params.n * fref
     spectra = output_spectra(f, gain, f_out, params.kvco(code, vc), params.r1, params.c1, params.c2,
                              temp_c, vco(f), pump(f),
-                             edge_density(edge_sigma, fref) * np.ones_like(f))
+                             edge_density(edge_sigma, fref) * np.ones_like(f), tuning(f))
     figures = {name: jitter(f, s, f_out, name) for name, s in spectra.items()}
     figures["total"] = jitter(f, sum(spectra.values()), f_out, "total")
     return f, spectra, figures

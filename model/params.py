@@ -10,7 +10,7 @@ CODES = 8
 FIELDS = ("corner", "vc", "freq", "trim_codes", "i_sink", "i_source", "r1", "c1", "c2",
           "overlap", "div_delay", "vpre", "vc_min", "vc_max", "n")
 LAG = ("tune_tau", "tune_tau_fast", "tune_fast_share")
-OPTIONAL = ("vdd", "note", "pump_delay", "measured") + LAG
+OPTIONAL = ("vdd", "note", "pump_delay", "measured", "preset_tau") + LAG
 
 
 class FitError(ValueError):
@@ -106,6 +106,7 @@ class LoopParams:
     tune_fast_share: float = 0.0  # part of a step carried by tune_tau_fast, -1 to 1
     pump_delay: float = 0.0  # PFD's fb pin to the half-value of the pump current (s)
     measured: list = None  # bank codes whose rows come from runs; the others follow the tank's law
+    preset_tau: tuple = (0.0, 0.0, 0.0)  # vc settling to vpre_lo, vpre_mid and vpre_hi through the ladder (s)
     note: str = field(default="", compare=False)
 
     def validate(self):
@@ -183,6 +184,9 @@ class LoopParams:
                     raise FitError(f"{name} = {value:g} A at trim code {code:g} must be positive")
 
         # presets
+        taus = _vector(self.preset_tau, "preset_tau")
+        if len(taus) != 3 or any(tau < 0 for tau in taus):
+            raise FitError(f"preset_tau needs three time constants, none negative: {taus}")
         vpre = _vector(self.vpre, "vpre")
         if len(vpre) != 3:
             raise FitError("vpre needs three voltages (lo, mid, hi)")
@@ -241,6 +245,7 @@ class LoopParams:
         data["pump_delay"] = float(self.pump_delay)
         if self.measured is not None:
             data["measured"] = [int(code) for code in self.measured]
+        data["preset_tau"] = [float(tau) for tau in self.preset_tau]
         for name in LAG:
             data[name] = float(getattr(self, name))
         if self.note:
@@ -263,7 +268,9 @@ class LoopParams:
         if unknown:
             raise FitError(f"unknown figure: {', '.join(unknown)}")
         values = dict(data)
-        values["vpre"] = tuple(values["vpre"]) if isinstance(values["vpre"], list) else values["vpre"]
+        for name in ("vpre", "preset_tau"):
+            if isinstance(values.get(name), list):
+                values[name] = tuple(values[name])
         return cls(**values).validate()
 
     @classmethod

@@ -12,6 +12,10 @@ package enklo_pkg;
   localparam logic [1:0] MODE_DIV2 = 2'd1;
   localparam logic [1:0] MODE_DIV4 = 2'd2;
 
+  // START-UP TIMERS (ref_clk cycles)
+  localparam int BIAS_CYCLES   = 200;     // bias cell start-up with vc held at vpre_mid
+  localparam int PRESET_CYCLES = 60;      // then vpre_mid again before the first search window
+
   // COUNT WINDOWS (K cycles of fb_clk/4, both ref_clk edges counted, target 8K)
   localparam int COUNT_WIDTH  = 12;
   localparam int SEARCH_K     = 32;

@@ -50,8 +50,6 @@ module seq
     output logic [1:0]            mode_active
 );
 
-  localparam int BIAS_CYCLES    = 200;
-  localparam int PRESET_CYCLES  = 60;
   localparam int CLOSE_CYCLES   = 40;
   localparam int ACQUIRE_CYCLES = 4000;
   localparam int CAL_CYCLES     = 6000;

@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop_blocks import (PUMP_LEAD, TRIM_CODES, current_delay, divider_delay_from, fit_filter,  # noqa: E402
+from loop_blocks import (PUMP_LEAD, READY, ready_time, settling_tau, TRIM_CODES, current_delay, divider_delay_from, fit_filter,  # noqa: E402
                          law_mid, picked_codes, pump_table, scaled_row, search_reads, settled_frequency,
                          stage_delay)
 from measure import MeasureError  # noqa: E402
@@ -283,3 +283,34 @@ def test_scaled_row_takes_the_nearest_measured_shape():
 def test_law_mid_needs_two_codes():
     with pytest.raises(MeasureError):
         law_mid({3: [6.4e9, 6.2e9]}, 0)
+
+
+# PRESET SETTLING
+
+def preset_wave(tau=220e-9, start=0.35, end=0.8, t0=2e-6):
+    time = np.arange(0, 4e-6, 1e-9)
+    vc = np.where(time < t0, start, end + (start - end) * np.exp(-(time - t0) / tau))
+    return time, vc
+
+
+def test_settling_tau_recovers_the_time_constant():
+    time, vc = preset_wave()
+    assert settling_tau(time, vc, 2e-6, 4e-6) == pytest.approx(220e-9, rel=5e-3)
+
+
+def test_settling_tau_refuses_a_step_that_did_not_happen():
+    time, vc = preset_wave(start=0.8)
+    with pytest.raises(MeasureError):
+        settling_tau(time, vc, 2e-6, 4e-6)
+
+
+def test_ready_time_is_the_last_exit_from_the_band():
+    time, vc = preset_wave(tau=200e-9, start=0.0, end=0.576, t0=10e-9)
+    expected = 10e-9 + 200e-9 * math.log(0.576 / READY)
+    assert ready_time(time, vc, 10e-9) == pytest.approx(expected - 10e-9, abs=2e-9)
+
+
+def test_ready_time_refuses_a_run_that_never_settles():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        ready_time(time, 0.1 * np.sin(2 * np.pi * 5e6 * time), 0.0)

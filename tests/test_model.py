@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import math
 import pathlib
@@ -335,6 +336,7 @@ def test_disabled_pfd_puts_no_charge_but_edges_go_on(typical):
 
 
 def test_preset_holds_vc_and_the_c1_node(typical):
+    typical = dataclasses.replace(typical, preset_tau=(0.0, 0.0, 0.0))
     loop = Loop(typical, 200e6, bank=3, trim=31, vc=0.6, fb_offset=2e-9)
     loop.preset = "hi"
     for _ in range(5):
@@ -489,6 +491,55 @@ def test_tank_follows_a_preset_step_through_the_lag(tau):
     def cycles_after(t):
         return f_new * t - (f_new - f_old) * tau * (-math.expm1(-t / tau))
 
+    reached = [cycles_after(edge - start) for edge in edges]
+    assert reached == pytest.approx(phase + p.n * np.arange(len(edges)), abs=1e-6)
+
+
+def preset_step(p, cycles=40):
+    """Hold mid long enough to settle, then step the preset to hi with the loop open."""
+    loop = Loop(p, 200e6, bank=3, trim=31, vc=p.vpre[1])
+    loop.preset, loop.loop_en = "mid", False
+    for _ in range(20):
+        loop.cycle()
+    start, phase = loop.time, loop._to_go
+    loop.preset = "hi"
+    rows = [loop.cycle() for _ in range(cycles)]
+    return start, phase, rows
+
+
+def test_preset_settles_through_the_ladder():
+    p = linear_params(preset_tau=(100e-9, 150e-9, 120e-9))
+    start, _, rows = preset_step(p)
+    low, high = p.vpre[1], p.vpre[2]
+    for row in rows:
+        left = math.exp(-(row.t_ref + 5e-9 - 1e-9 - start) / 120e-9)
+        assert row.vc == pytest.approx(high + (low - high) * left, abs=1e-9)
+
+
+def test_preset_joins_vc_and_the_c1_node_by_their_charge():
+    p = linear_params(preset_tau=(100e-9, 150e-9, 120e-9), c1=3e-12, c2=1e-12)
+    loop = Loop(p, 200e6, bank=3, trim=31, vc=0.6)
+    loop.vz = 0.4
+    loop.preset = "hi"
+    loop._apply_settings()
+    assert loop.vc == loop.vz == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("lag", [0.0, 5e-9])
+def test_tank_follows_the_ladder_through_the_lag(lag):
+    """Straight tuning, so the tank phase while vc settles to the new preset is known in closed form."""
+    b = 120e-9
+    p = linear_params(preset_tau=(100e-9, 150e-9, b), tune_tau=lag)
+    start, phase, rows = preset_step(p)
+    f_old, f_new = p.frequency(3, p.vpre[1]), p.frequency(3, p.vpre[2])
+
+    def cycles_after(t):
+        settled = b * b * -math.expm1(-t / b)
+        if lag:
+            settled -= lag * lag * -math.expm1(-t / lag)
+        return f_new * t - (f_new - f_old) * settled / (b - lag)
+
+    edges = [edge for row in rows for edge in row.fb_edges]
     reached = [cycles_after(edge - start) for edge in edges]
     assert reached == pytest.approx(phase + p.n * np.arange(len(edges)), abs=1e-6)
 

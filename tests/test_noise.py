@@ -23,10 +23,10 @@ def charge_pump_gain(f):
     return ICP * noise.filter_impedance(f, R1, C1, C2) * abs(KVCO) / (N * s)
 
 
-def spectra(f, gain, vco=0.0, pump=0.0, edges=0.0):
+def spectra(f, gain, vco=0.0, pump=0.0, edges=0.0, tuning=0.0):
     ones = np.ones_like(f)
     return noise.output_spectra(f, gain, F_OUT, KVCO, R1, C1, C2, 27.0, vco * ones, pump * ones,
-                                edges * ones)
+                                edges * ones, tuning * ones)
 
 
 # INTEGRATION
@@ -138,6 +138,32 @@ def test_resistor_open_loop_hand_figure():
     assert out[0] == pytest.approx(expected, rel=1e-3)
 
 
+def test_tuning_open_loop_is_frequency_noise_through_the_gain():
+    f = np.array([1e5])
+    out = spectra(f, np.zeros(1, dtype=complex), tuning=1e-14)["tuning"]
+    # 100 nV/rtHz at vc is |K| * 1e-7 Hz/rtHz of frequency noise, (K * 1e-7 / f)^2 of phase
+    assert out[0] == pytest.approx((abs(KVCO) * 1e-7 / 1e5) ** 2, rel=1e-9)
+
+
+def test_tuning_inside_the_band_is_held_down_by_the_loop():
+    f = np.array([10e3])
+    held = spectra(f, charge_pump_gain(f), tuning=1e-14)["tuning"]
+    free = spectra(f, np.zeros(1, dtype=complex), tuning=1e-14)["tuning"]
+    assert held[0] == pytest.approx(free[0] / abs(1 + charge_pump_gain(f)[0]) ** 2, rel=1e-9)
+    assert held[0] < 1e-3 * free[0]
+
+
+def test_tuning_density_refers_the_gates_back_by_the_low_frequency_gain():
+    f = np.array([1e3, 1e6, 1e8])
+    output = np.array([1e-6, 4e-8, 2e-9])
+    referred = np.array([5e-6, 2e-7, 2e-7])      # gain 0.2, then falling with the path's lag
+    density, gain = noise_blocks.tuning_density(f, output, referred)
+    assert gain == pytest.approx(0.2)
+    assert density(np.array([1e6]))[0] == pytest.approx((4e-8 / 0.2) ** 2, rel=1e-9)
+    with pytest.raises(noise_blocks.NoiseBenchError):
+        noise_blocks.tuning_density(f, output, output * 1e4)
+
+
 def test_edge_density_integrates_back_to_sigma():
     fref = 200e6
     f = np.array([1.0, fref / 2])
@@ -157,8 +183,8 @@ def test_loop_jitter_sums_the_sources():
     stub = lambda p, code, vc, trim, fref, f: charge_pump_gain(f)  # noqa: E731
     f, out, figures = noise.loop_jitter(params, 3, 0.5, 20, fref, 27.0, lambda f: 1e-3 / f ** 2,
                                         lambda f: np.full_like(f, 1e-22), 0.3e-12,
-                                        open_loop_gain=stub)
-    parts = [figures[name] for name in ("oscillator", "pump", "edges", "resistor")]
+                                        lambda f: np.full_like(f, 1e-14), open_loop_gain=stub)
+    parts = [figures[name] for name in ("oscillator", "pump", "edges", "resistor", "tuning")]
     assert figures["total"] == pytest.approx(math.sqrt(sum(x * x for x in parts)), rel=1e-6)
     assert 0 < figures["edges"] <= 0.3e-12 * 1.3
 
@@ -298,18 +324,18 @@ def test_on_cycle_wraps_around():
 # PLOT
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
-import plot_noise  # noqa: E402
+import plot  # noqa: E402
 
 
 def test_plot_writes_a_png_and_refuses_a_short_table(tmp_path):
-    columns = ["f_hz", "free_running", "oscillator", "pump", "edges", "resistor", "total"]
-    rows = [",".join(columns)] + [f"{f:g}," + ",".join(["-120"] * 6) for f in (1e4, 1e6, 4e7)]
+    columns = ["f_hz", "free_running", "oscillator", "pump", "edges", "resistor", "tuning", "total"]
+    rows = [",".join(columns)] + [f"{f:g}," + ",".join(["-120"] * 7) for f in (1e4, 1e6, 4e7)]
     table = tmp_path / "table.csv"
     table.write_text("\n".join(rows) + "\n")
     image = tmp_path / "out.png"
-    plot_noise.main(str(table), str(image))
+    plot.phase_noise(table, image, "test table")
     assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
     table.write_text("f_hz,total\n1e4,-120\n1e6,-120\n")
     with pytest.raises(SystemExit):
-        plot_noise.main(str(table), str(image))
+        plot.phase_noise(table, image, "test table")

@@ -26,8 +26,10 @@ T {vpre_lo across RCP gives 25 uA, so Icp times R1 tracks the presets} 1400 500 
 T {about 14 kOhm} 1960 845 0 0 0.15 0.15 {}
 T {twice MCP6} 1960 1250 0 0 0.15 0.15 {}
 T {PRESET LADDER} 2760 470 0 0 0.3 0.3 {}
-T {10 uA, taps at 0.2917, 0.4792 and 0.6667 of vdd
-one width, lengths in ratio for the taps} 2760 500 0 0 0.2 0.2 {}
+T {50 uA, taps at 0.2917, 0.4792 and 0.6667 of vdd
+one width, lengths in ratio for the taps
+about 6 kOhm at a tap, so a preset settles the
+filter in about 60 ns, inside the search's wait} 2760 500 0 0 0.2 0.2 {}
 T {opens the ladder when en is low} 2700 1120 0 0 0.15 0.15 {}
 T {WIRE LOADS} -400 1400 0 0 0.3 0.3 {}
 N -280 70 -280 50 {}
@@ -273,11 +275,11 @@ C {sg13g2_pr/cap_cpara.sym} 1140 1660 0 0 {name=COUT4 model=cparasitic C=20f spi
 C {sg13g2_pr/cap_cpara.sym} 1300 1660 0 0 {name=COUT5 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1460 1660 0 0 {name=COUT6 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1620 1660 0 0 {name=COUT7 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2900 640 0 0 {name=RLD1 w=0.5u l=77.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2900 740 0 0 {name=RLD2 w=0.5u l=43.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2900 840 0 0 {name=RLD3 w=0.5u l=43.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2900 940 0 0 {name=RLD4 w=0.5u l=68.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1040 0 0 {name=MLD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2900 640 0 0 {name=RLD1 w=2.5u l=77.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2900 740 0 0 {name=RLD2 w=2.5u l=43.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2900 840 0 0 {name=RLD3 w=2.5u l=43.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2900 940 0 0 {name=RLD4 w=2.5u l=68.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1040 0 0 {name=MLD1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -140 1660 0 0 {name=CLD1 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 20 1660 0 0 {name=CLD2 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 180 1660 0 0 {name=CLD3 model=cparasitic C=20f spiceprefix=X}

@@ -36,8 +36,8 @@ takes vc_min from its start-up window. The same change there is proposed and not
 
 ## The same start in loop_model, tried and not kept
 
-The stepped start was put into loop_blocks on a branch (commit 14593b1, not merged) and loop_model
-ran at tt, slow and fast on it (`ENKLO_JOBS=2 signoff sim signoff/enklo.toml loop_model`, model
+The stepped start was put into loop_blocks on a branch that never landed, so these runs cannot be
+repeated from main. loop_model ran at tt, slow and fast on it (`ENKLO_JOBS=2 signoff sim signoff/enklo.toml loop_model`, model
 fitted to the schematics). Every row stayed met at tt and fast, but the least phase margin at slow
 fell from 55.50° (CI run of 860261b) to 54.76°, with bandwidth up to 4.28 MHz. The slow table's
 first segment (0.300 to 0.334 V) came out at only −41 to −55 MHz/V, against −182 to −271 MHz/V
