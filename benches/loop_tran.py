@@ -28,8 +28,8 @@ PHASE_ERROR_TRAN = 50e-12
 TRAN_CYCLES = 10
 CHARGE_TOLERANCE = 0.30
 CHARGE_FLOOR = 15e-12        # cycles with smaller errors are not judged
-T_SETTLED = 20e-9            # the tank's frequency drifts by 0.3 % while its bias settles
-T_CLOSE = 24e-9
+T_SETTLED = 8e-9             # the tank starts at the guard hold's common mode, so its bias has settled
+T_CLOSE = 12e-9
 T_RELEASE = 1e-9
 REF_DELAY = 2e-9
 SETTLE_SPAN = (0.5e-6, 2.0e-6) # settling run length: 1.3 times the model's settling time, within these
@@ -117,7 +117,7 @@ def choose_code(corner, presets, target):
         guard = loop_blocks.guard_run(corner, presets, nodesets, code)
     freqs = [measured[code, lo], guard["held"], measured[code, hi]]
     # the last stage is fbbuf, which the settling run has as transistors
-    return code, windows, freqs, sum(guard["stages"][:-1]), guard["div_delay"], guard["shape"]
+    return code, windows, freqs, sum(guard["stages"][:-1]), guard["div_delay"], guard["shape"], guard["common"]
 
 
 def fit_lock(points, freqs, target, degree):
@@ -218,7 +218,7 @@ def settle_result(corner, fref):
 
 
 # TEN REFERENCE CYCLES ON TRANSISTORS ALONE
-def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=True):
+def loop_deck(corner, code, trim, vc_lock, common, fref, ref_delay, t_stop, name, close=True):
     period = 1 / fref
     if close:
         saved, t_start = "v(xpll.ref) v(xpll.fb) v(xpll.vc) v(xpll.xlpf.vz) v(xpll.p) v(xpll.n) i(vdd)", T_CLOSE - 2e-9
@@ -235,7 +235,7 @@ def loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name, close=
              "rref ref_s ref_in 50"]
     for control, level in levels(corner, code, 0, trim).items():
         lines.append(drive(control, level, corner, T_CLOSE if control == "loop_en" and close else None))
-    lines += [f".ic v(xpll.vc)={vc_lock:.5f} v(xpll.xlpf.vz)={vc_lock:.5f} v(xpll.p)={corner['vdd'] / 2 + 0.02:.3f} v(xpll.n)={corner['vdd'] / 2 - 0.02:.3f}",
+    lines += [f".ic v(xpll.vc)={vc_lock:.5f} v(xpll.xlpf.vz)={vc_lock:.5f} v(xpll.p)={common + 0.02:.4f} v(xpll.n)={common - 0.02:.4f}",
               OPTIONS,
               *ngrun.CONTROL,
               f"save {saved}",
@@ -350,7 +350,7 @@ def main():
     presets = blocks["presets"]
 
     # bank code, pump and trim
-    code, windows, freqs, behavioural_delay, blocks["div_delay"], tuning_lag = choose_code(corner, vpre, target)
+    code, windows, freqs, behavioural_delay, blocks["div_delay"], tuning_lag, common = choose_code(corner, vpre, target)
     cpu = {"blocks_and_tuning": children_cpu()}
     vc_guess, _, _, _ = fit_lock(list(vpre), freqs, target, 2)
     progress(f"code {code}: pump over the trim codes, whole PLL open at {vc_guess:.4f} V (about 5 minutes)")
@@ -361,7 +361,8 @@ def main():
     if trim not in blocks["pumps"]:
         raise measure.MeasureError(f"trim sets pump code {trim}, which the pump sweep did not measure")
     sink, source = blocks["pumps"][trim]
-    ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_guess, fref, 0, T_CLOSE + 6e-9, "open", close=False))
+    ngrun.run(corner["dir"], "open", loop_deck(corner, code, trim, vc_guess, common, fref, 0, T_CLOSE + 6e-9, "open",
+                                                      close=False))
     opened = open_run(corner, fref)
     cpu["pump_and_open"] = children_cpu() - cpu["blocks_and_tuning"]
 
@@ -387,7 +388,7 @@ def main():
     jobs = [(corner["dir"], "settle", settle_deck(corner, trim, preset, fit, fref, t_settle))]
     for name, lag in (("late", PHASE_ERROR_TRAN), ("early", -PHASE_ERROR_TRAN)):
         ref_delay = (fb_first - lag - opened["ref_path"]) % (1 / fref)
-        jobs.append((corner["dir"], name, loop_deck(corner, code, trim, vc_lock, fref, ref_delay, t_stop, name)))
+        jobs.append((corner["dir"], name, loop_deck(corner, code, trim, vc_lock, common, fref, ref_delay, t_stop, name)))
     parallel(jobs)
     cpu["settle_late_early"] = children_cpu() - sum(cpu.values())
 
@@ -411,6 +412,7 @@ def main():
     print(f"vc_lock = {vc_lock:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"open_freq_mhz = {opened['freq'] / 1e6:.2f}")
+    print(f"tank_common_v = {common:.4f}")
     print(f"div_delay_ps = {blocks['div_delay'] * 1e12:.1f}")
     print(f"pump_delay_ps = {blocks['pump_delay'] * 1e12:.1f}")
     print(f"tuning_tau_fast_ns = {tuning_lag[0] * 1e9:.2f}")

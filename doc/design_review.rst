@@ -274,9 +274,7 @@ Review of the model and logic landing
 -------------------------------------
 
 The landing of the calibration logic, the loop model and the corners was read from the netlists,
-the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 to LR-24. Those not
-listed below (LR-19 to LR-24) are taken up by the tuning-path work and are still open in
-signoff/pending or in the issue that carries them.
+the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 to LR-24.
 
 .. list-table::
    :header-rows: 1
@@ -328,4 +326,49 @@ signoff/pending or in the issue that carries them.
        package), and the peak phase error is compared as well as the settling time.
      - model_agreement; model_peak_error, a row of the project's own
      - met in the CI run of 751d80c: settling 3.72, 0.33 and 1.62 %, peak 0.37, 0.17 and 5.09 % at tt, slow and fast
+   * - LR-19
+     - The jitter estimate has no tuning-path noise: every noise deck holds vc on an ideal source,
+       so the V to I, the vt diode node and R3 and R4 are absent.
+     - major
+     - ``.noise`` at the secondary's gate common mode with vc as the input, referred to vc by the
+       path's gain at 1 kHz, carried to the output through the oscillator's gain and 1/(1+L), and
+       drawn on the phase-noise plot. It is the largest source at every corner.
+     - jitter row; jitter_tuning_ps in loop_model; the phase-noise plot
+     - CIREF_JITTER
+   * - LR-20
+     - The lock pin stays high while the reference is missing, since lock is a ref_clk register
+       and only STATUS masks it.
+     - minor
+     - The pin is masked from fb_clk until lock has dropped after the reference returns.
+     - logic_sim reference_loss case, which asserts the pin and counts its falls
+     - CIREF_LOGIC
+   * - LR-21
+     - lock_time holds each preset at once, while the presets settle through the ladder in 0.65 to
+       1.0 µs, and the bias timer is not shown to cover the start-up.
+     - minor
+     - loop_model measures each preset's time constant and vc's start-up, the model holds the
+       presets with them, and the ladder runs at 50 µA (about 6 kΩ at a tap) so that trim's counts
+       are settled; an own row compares the start-up with the logic's timers.
+     - lock_time; preset_ready, a row of the project's own
+     - CIREF_PRESET
+   * - LR-22
+     - CI runs every configuration in signoff/, and crossing.toml and drift.toml there are runs
+       outside CI.
+     - minor
+     - Both live in corners/ with their make targets.
+     - read at review
+     - done; signoff/ holds enklo.toml and the copied limits files only
+   * - LR-23
+     - A note cites a commit that never landed as the source of a figure.
+     - minor
+     - Notes cite landed commits or say that a run cannot be repeated from main.
+     - read at review
+     - done; every commit named in doc/ and signoff/pending is on main
+   * - LR-24
+     - doc/plot.py imports matplotlib, which requirements.txt does not list, and the phase-noise
+       plot is drawn by hand with struct and zlib.
+     - minor
+     - Every plot is drawn by doc/plot.py with matplotlib, which requirements.txt lists.
+     - read at review
+     - done
 

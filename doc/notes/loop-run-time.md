@@ -125,3 +125,22 @@ No change of the decks was kept, because none cut the CPU without moving a print
 - loop_model's holds are already cut to 5.5 ns a step. A 3.5 ns window moved the settled points
   by up to 0.045 % (note on the slow settling of the tuning input), which is 2.8 MHz against 6 to
   74 MHz between neighbouring points, so the local gains would move by several percent.
+
+## Whole-PLL runs from the settled common mode
+
+The open, late and early runs started the tank at vdd/2 and let it settle for 24 ns before the
+loop closed. They now start it at the common mode of the guard hold at the chosen code, as every
+tuning point does, and close the loop at 12 ns, with the open run's frequency read from 8 to
+18 ns. At tt the open run's frequency moved by 0.02 % and the first errors of the late and early
+runs came closer to ±50 ps (48.3 and −51.7 ps against 42.8 and −57.2). Every row of loop_tran
+stayed met.
+
+| corner | cpu_s before | cpu_s after | whole-PLL and settling runs before (s) | after (s) |
+|---|---|---|---|---|
+| tt | 1496 | 1204 | 1087 | 888 |
+| slow | 1813 (CI run of 751d80c) | 1185 | | 875 |
+| fast | 2263 (CI run of 751d80c) | 1450 | | 893 |
+
+"Before" at tt is `ENKLO_JOBS=3 signoff sim signoff/enklo.toml loop_tran --corner tt` at 7900ee6
+beside one loop_model run. "After" is the same command at each corner, the three side by side, on
+the working tree of the commit that makes the change.

@@ -27,10 +27,16 @@ integration from 10 kHz to 40 MHz. No figure here comes from a transient with no
   last two div_tspc2 stages into fbbuf and the PFD, and the cml2cmos slope from div_cml2's output
   in the kick transient.
 - Filter resistor. 4kT·R1 at the corner's temperature in series with R1.
+- Tuning path. `.noise` of the common mode of the secondary's gates with vc on an AC source, in
+  the same tank deck at its DC operating point. vc reaches the frequency only through vt, R3 and
+  R4 into those gates, so their noise divided by the path's gain at 1 kHz is the tuning path's
+  noise referred to vc (note on the tuning path's noise). The tank decks above hold vc on an ideal
+  source and do not see it.
 
 The oscillator goes to the output through 1/(1+L), the edges through L/(1+L) as time jitter, the
-pump current through the filter impedance and the oscillator's gain over (1+L), and the resistor
-through the same path from its place in the filter. L is the sampled open-loop gain of the model
+pump current through the filter impedance and the oscillator's gain over (1+L), the resistor
+through the same path from its place in the filter, and the tuning path through the oscillator's
+gain over (1+L) from vc. L is the sampled open-loop gain of the model
 at the lock point.
 
 ## Results at typical
