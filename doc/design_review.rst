@@ -334,14 +334,14 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
        path's gain at 1 kHz, carried to the output through the oscillator's gain and 1/(1+L), and
        drawn on the phase-noise plot. It is the largest source at every corner.
      - jitter row; jitter_tuning_ps in loop_model; the phase-noise plot
-     - CIREF_JITTER
+     - met in the clean-clone CI run of 2bd2318: 0.994, 1.403 and 0.672 ps at tt, slow and fast (estimate), the tuning path 0.861, 1.193 and 0.562 ps of it; the plot draws it
    * - LR-20
      - The lock pin stays high while the reference is missing, since lock is a ref_clk register
        and only STATUS masks it.
      - minor
      - The pin is masked from fb_clk until lock has dropped after the reference returns.
      - logic_sim reference_loss case, which asserts the pin and counts its falls
-     - CIREF_LOGIC
+     - passes in the CI run of 2bd2318 (17 cases)
    * - LR-21
      - lock_time holds each preset at once, while the presets settle through the ladder in 0.65 to
        1.0 µs, and the bias timer is not shown to cover the start-up.
@@ -350,7 +350,7 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
        presets with them, and the ladder runs at 50 µA (about 6 kΩ at a tap) so that trim's counts
        are settled; an own row compares the start-up with the logic's timers.
      - lock_time; preset_ready, a row of the project's own
-     - CIREF_PRESET
+     - met in the CI run of 2bd2318: lock time 16.28, 16.38 and 16.14 µs, vc ready 0.99 to 1.11 µs before the first search window (model and schematic)
    * - LR-22
      - CI runs every configuration in signoff/, and crossing.toml and drift.toml there are runs
        outside CI.

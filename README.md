@@ -35,8 +35,8 @@ the divider, and the PFD and pump up to the half-value of the current.
 ## Results
 
 All figures below come from one run of `.ci/run` (`signoff run signoff/enklo.toml`) of commit
-751d80c on a clean clone, with an empty HOME and a read-only copy of the lock beside it. It ended
-SIGNOFF OPEN: 24 of 31 rows met, and the seven others are on the list of open items. Every analog
+2bd2318 on a clean clone, with an empty HOME and a read-only copy of the lock beside it. It ended
+SIGNOFF OPEN: 25 of 32 rows met, and the seven others are on the list of open items. Every analog
 figure comes from the schematics with the kit's junction areas and estimated wire loads (no block
 is drawn yet, so nothing is extracted). The loop rows come from the model fitted at each corner to
 that run's own block simulations, and the jitter and phase noise are estimates from block noise
@@ -47,24 +47,25 @@ through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fas
 |---|---|---|---|---|---|
 | band_low_end (MHz) | at most 6144 | 5854.1 | 5777.5 | 5882.1 | vco_bands, schematic |
 | band_high_end (MHz) | at least 6400 | 6642.5 | 6657.4 | 6590.1 | vco_bands, schematic |
-| band_overlap (% of step) | at least 20 | 31.8 | 48.2 | 41.6 | vco_bands, schematic |
+| band_overlap (% of step) | at least 20 | 31.8 | 48.2 | 41.8 | vco_bands, schematic |
 | secondary_stable (envelope ratio) | at most 0.5 | 0.102 | 0.051 | 0.291 | secondary, schematic |
-| upper_mode, own row (dB) | at most −40 | −88.4 | not measured | −84.1 | secondary, schematic, unmet at slow |
-| bandwidth_low (MHz) | at least 3 | 3.34 | 3.14 | 3.64 | loop_model, model |
-| bandwidth_high (MHz) | at most 5 | 3.82 | 3.73 | 4.10 | loop_model, model |
-| phase_margin (°) | at least 55 | 60.50 | 58.24 | 61.02 | loop_model, model |
-| lock_time (µs) | at most 20 | 16.3 | 16.45 | 16.15 | loop_model, logic RTL around the model |
-| jitter (ps rms) | at most 1.5 | 0.49 | 0.74 | 0.36 | loop_model, estimate |
+| upper_mode, own row (dB) | at most −40 | −88.4 | not measured | −84.6 | secondary, schematic, unmet at slow |
+| bandwidth_low (MHz) | at least 3 | 3.33 | 3.36 | 3.64 | loop_model, model |
+| bandwidth_high (MHz) | at most 5 | 3.74 | 3.68 | 3.92 | loop_model, model |
+| phase_margin (°) | at least 55 | 60.69 | 58.41 | 61.25 | loop_model, model |
+| lock_time (µs) | at most 20 | 16.28 | 16.38 | 16.14 | loop_model, logic RTL around the model, presets settling |
+| jitter (ps rms) | at most 1.5 | 0.99 | 1.40 | 0.67 | loop_model, estimate with the tuning path |
 | phase_noise, stretch (dBc/Hz) | at most −110 | −101.0 | | | loop_model, estimate, unmet |
 | reference_spur (dBc) | at most −40 | | −56.8 | | ref_spur, schematic |
-| static_phase_error_corners (ps) | at most 60 | 7.14 | 11.57 | 4.23 | phase_offset, schematic |
+| static_phase_error_corners (ps) | at most 60 | 7.13 | 11.56 | 4.23 | phase_offset, schematic |
 | static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.5 to 19.9 | | | phase_offset, schematic |
 | lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two-run form |
 | lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, fitted oscillator and divider |
 | lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs |
 | lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs |
-| model_agreement (%) | at most 20 | 3.72 | 0.33 | 1.62 | loop_tran settling run against the model |
-| model_peak_error, own row (%) | at most 20 | 0.37 | 0.17 | 5.09 | loop_tran settling run against the model |
+| model_agreement (%) | at most 20 | 4.63 | 0.86 | 1.48 | loop_tran settling run against the model |
+| model_peak_error, own row (%) | at most 20 | 0.44 | 0.08 | 5.32 | loop_tran settling run against the model |
+| preset_ready, own row (µs of margin) | at least 0 | 1.054 | 0.988 | 1.106 | loop_model, schematic |
 | power (mW) | at most 35.0 | 27.1 | | | loop_tran transistor runs, /1 mode |
 | output_swing (mVppd) | at least 400 | 714 | 432 | 806 | out_modes, schematic |
 | output_duty (%) | at most 5 | 2.34 | 50 | 1.22 | out_modes, schematic, unmet at slow |
@@ -72,20 +73,30 @@ through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fas
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
 
-The least phase margin is 58.24° at slow, at 196.07 MHz on bank code 2 with the loop at 3.73 MHz
+The least phase margin is 58.41° at slow, at 200 MHz on bank code 1 with the loop at 3.68 MHz
 (model). It counts the divider's delay and the PFD and pump's (904 and 722 ps at slow) and the
 tuning input's lag, and it stands on an oscillator table whose every point is a settled run, which
-a 20 ns hold guards within 0.02 % (0.005, 0.008 and 0.002 % at tt, slow and fast). Before this
-change the least margin was 54.95°, at slow too (CI run of 0d6cb3a). The loop was resized for it:
-C1 is 1.5 times larger, trim's gain table is generated from the three corners' settled tables, and
-the TRIM register's reset value puts the crossover near 3.5 MHz (the note on the loop margin).
+a 20 ns hold guards within 0.02 % (0.005, 0.008 and 0.002 % at tt, slow and fast). The model holds
+each preset with its measured settling through the bias ladder, which now runs at 50 µA so that
+trim counts on a settled vc (44 to 76 ns time constants; the note on presets that settle through
+the bias ladder), and vc is ready 0.19 to 0.31 µs after enable, against 1.30 µs before the first
+search window. Before the loop-margin work the least margin was 54.95°, at slow too (CI run of
+0d6cb3a). The loop was resized for it: C1 is 1.5 times larger, trim's gain table is generated
+from the three corners' settled tables, and the TRIM register's reset value puts the crossover
+near 3.5 MHz (the note on the loop margin).
+
+The jitter estimate now carries the tuning path's own noise (the V to I, the vt node, R3 and R4),
+which is its largest part at every corner: 0.86, 1.19 and 0.56 ps of 0.99, 1.40 and 0.67 ps at
+tt, slow and fast. The slow corner keeps 6 % below the 1.5 ps limit (the note on the tuning
+path's noise). The lock pin is masked while the reference is missing, and the logic bench's
+reference_loss case checks the pin.
 
 The two planted faults in the configuration (a search in the wrong direction in the logic, and a
 wrong replica bit in the pump) were each caught by their rows. A third, the pump's input diode at
 double width, halves every unit current, and one run of loop_model at tt on a patched copy of
 90f9433 caught it: bandwidth_low 1.846 MHz (model). It is not in the configuration, since its rerun
-at every corner would add about an hour of CPU to CI (the note on the planted fault on the loop
-model). The logic flow's rows are not built.
+at every corner would add loop_model's 53 minutes of CPU to CI's 191 (the note on the planted fault
+on the loop model). The logic flow's rows are not built.
 
 The oscillator's secondary no longer oscillates on its own (the note on the third stability
 attempt): the secondary load is an rsil resistor, whose value falls at fast and rises at slow far
@@ -98,18 +109,18 @@ At every corner the model locks at nine references from 192 to 200 MHz. Trim set
 the gain at the lock point: the secant that it measures between the two presets, scaled by a
 table of local over secant gain for where the lock point lies between them. On the settled tables
 that gain lies within 0.92 to 1.08 of the secant inside the span, and the crossover stays within
-3.14 to 4.10 MHz over the corners. The tuning input's lag, from the secondary's transconductor
+3.33 to 3.92 MHz over the corners. The tuning input's lag, from the secondary's transconductor
 gates and the tuning diode's node (time constants of 1.4 to 2.6 and 3.6 to 5.6 ns, a delayed start),
-costs 5.7 to 8.0° of margin
-(67.0, 66.3 and 66.7° at tt, slow and fast with the tuning taken as static). The logic bench runs
+costs 5.4 to 8.0° of margin
+(67.1, 66.4 and 66.7° at tt, slow and fast with the tuning taken as static). The logic bench runs
 17 cases around typical test figures and passes each. References that no band reaches (180 and
 218 MHz) end in cal_fail without lock. References outside 192 to 200 MHz that some band still
 reaches (185 and 210 MHz on the typical case) lock for real, because the logic has no time base of
 its own to reject them.
 
 The settling run of loop_tran now follows vc through the tuning lag fitted at its own code, takes
-its pump code from the logic's trim rule, and its phase error peaks where the model's does (225.8
-against 225.0 ps at tt). The charge check of the transistor cycles holds at every corner; fast
+its pump code from the logic's trim rule, and its phase error peaks where the model's does (227.7
+against 226.7 ps at tt). The charge check of the transistor cycles holds at every corner; fast
 keeps the least margin, with late cycles at 0.726 of Icp·e against 0.70 (the note on the dummy
 switches).
 
@@ -117,22 +128,22 @@ More figures of the same run, for the record:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| oscillator gain mid-band (MHz/V) | −250.2 | −296.8 | −246.1 | vco_bands |
-| gain over codes and the window's secant (MHz/V) | 165 to 311 | 205 to 379 | 135 to 299 | vco_bands |
+| oscillator gain mid-band (MHz/V) | −250.2 | −296.8 | −245.9 | vco_bands |
+| gain over codes and the window's secant (MHz/V) | 165 to 312 | 205 to 379 | 135 to 300 | vco_bands |
 | local gain over the window's secant | 0.84 to 1.08 | 0.85 to 1.10 | 0.61 to 1.15 | vco_bands |
 | gain A at the window ends | 1.70 to 1.84 | 1.74 to 1.99 | 1.66 to 1.81 | vco_bands |
 | oscillator core and tuning current (mA) | 5.13 | 4.18 | 6.18 | vco_bands |
-| least tank swing (mVppd) | 833 | 552 | 793 | vco_bands |
+| least tank swing (mVppd) | 833 | 553 | 794 | vco_bands |
 | UP and DN overlap (ps) | 354 | 503 | 253 | phase_offset |
 | filter R1, C1, C2 with the vc load, fitted | 30.1 kΩ, 7.83 pF, 0.288 pF | 33.8 kΩ, 8.61 pF, 0.307 pF | 26.8 kΩ, 7.05 pF, 0.272 pF | loop_model |
 | feedback divider delay, PFD and pump delay (ps) | 658, 509 | 904, 722 | 489, 366 | loop_model |
 | codes measured at every point, guard hold against the table | 1 to 5, 0.005 % | 1 to 5, 0.008 % | 0 to 5, 0.002 % | loop_model |
-| code, pump code, vc at lock (V) | 3, 15, 0.475 | 3, 14, 0.402 | 2, 13, 0.736 | loop_tran |
-| pump sink and source at that code (µA) | 92.1, 92.2 | 70.7, 70.7 | 99.6, 99.7 | loop_tran |
-| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.712, 0.738 | 187 ps, 0.986, 0.982 | 181 ps, 0.571, 0.581 | loop_tran settling run |
-| peak phase error, transistors and model (ps) | 225.8, 225.0 | 186.3, 186.6 | 235.1, 223.1 | loop_tran settling run |
-| locked offset of the settling run (ps) | 0.3 | 0.2 | 4.6 | loop_tran settling run |
-| charge into the filter over Icp·e, late and early runs | 0.85 to 1.05, 0.82 to 1.04 | 0.84 to 1.06, 0.84 to 1.11 | 0.73 to 0.84, 0.81 to 1.07 | loop_tran transistor runs |
+| code, pump code, vc at lock (V) | 3, 15, 0.473 | 3, 14, 0.400 | 2, 13, 0.735 | loop_tran |
+| pump sink and source at that code (µA) | 92.1, 92.2 | 70.6, 70.7 | 99.6, 99.7 | loop_tran |
+| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.711, 0.744 | 186 ps, 0.985, 0.977 | 181 ps, 0.573, 0.581 | loop_tran settling run |
+| peak phase error, transistors and model (ps) | 227.7, 226.7 | 186.3, 186.5 | 236.3, 223.7 | loop_tran settling run |
+| locked offset of the settling run (ps) | 0.3 | 0.1 | 4.6 | loop_tran settling run |
+| charge into the filter over Icp·e, late and early runs | 0.85 to 1.05, 0.82 to 1.03 | 0.84 to 1.06, 0.84 to 1.10 | 0.73 to 0.84, 0.81 to 1.06 | loop_tran transistor runs |
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
 transistor run from the presets to the lock criterion would take well over 30 minutes a corner. The
@@ -145,15 +156,13 @@ feedback edge 50 ps late and once 50 ps early, and must show ten counts of 32 ta
 charge into the filter within ±30 % of Icp·e in each judged cycle. The notes on the closed loop's
 run time, its start and the fitted oscillator have the details.
 
-The whole `.ci/run` took 2603 s (43 minutes) on 8 cores, and its processes summed 256 minutes of
-CPU (user and system, as `times` printed it), over the three hours aimed for and more than a 2-core
-machine finishes in CI's 120 minutes (LR-12, listed as open). loop_tran took 1920, 1813 and 2263 s
-of CPU at tt, slow and fast, loop_model 1090, 1242 and 1730 s, and secondary 657, 640 and 698 s.
-The run of 0d6cb3a summed 198 minutes in 1914 s, with loop_tran at 1533, 1394 and 1570 s and
-loop_model at 916, 842 and 948 s. The settled table costs loop_model 26 to 31 point runs and up to
-eight longer ones a corner, and the wider C1 lengthens loop_tran's settling run (1.21 µs at tt,
-against 0.91); benches that did not change (secondary, vco_bands, phase_offset) took 12 to 16 %
-more CPU than in that run, so part of the rise is the load on the machine.
+The whole `.ci/run` took 1890 s (31.5 minutes) on 8 cores, and its processes summed 191 minutes
+of CPU (user and system, as `times` printed it), still over the three hours aimed for (LR-12,
+listed as open). loop_tran took 1238, 1206 and 1456 s of CPU at tt, slow and fast, loop_model 839,
+1040 and 1313 s, and secondary 530, 512 and 558 s. The run of 751d80c summed 256 minutes in
+2603 s, with loop_tran at 1920, 1813 and 2263 s. Its whole-PLL runs now start the tank at the
+guard hold's common mode and close the loop at 12 ns instead of 24 (the note on the closed loop's
+run time).
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
@@ -161,9 +170,9 @@ more CPU than in that run, so part of the rise is the load on the machine.
 
 ![Phase noise by source at the typical corner, an estimate](doc/phase_noise_tt.png)
 
-The three plots are drawn from the same CI run of 751d80c: the tuning curves at tt from
-vco_bands, the settling run at tt from loop_tran, both by doc/plot.py, and the phase noise by source
-by doc/plot_noise.py from loop_model's noise table at tt, at 200 MHz. The phase noise plot is an
+The three plots are drawn by doc/plot.py from the same CI run of 2bd2318: the tuning curves at tt
+from vco_bands, the settling run at tt from loop_tran, and the phase noise by source, the tuning
+path among them, from loop_model's noise table at tt, at 200 MHz. The phase noise plot is an
 estimate: block noise from `.noise` and the impulse sensitivity function of the schematic, carried
 through the fitted model.
 
@@ -215,8 +224,9 @@ configuration in signoff/) and a record in doc/:
 | `make recovery` | the settling run from vc at 0 V and at vdd with ±10 mV on the pump's replica amplifier, at the corners in RECOVERY_CORNERS (tt unless set, recorded at tt, slow and fast) (SR-4) | doc/drift.md |
 
 `python3 -m model.bench` prints the model's wall time for 4000 reference cycles (0.35 to 0.5 s on
-a loaded machine here). `python3 doc/plot_noise.py RUN/noise_table.csv doc/phase_noise_tt.png`
-draws the phase noise by source from a loop_model run folder.
+a loaded machine here). `python3 doc/plot.py noise RUN/noise_table.csv doc/phase_noise_tt.png
+--run NAME` draws the phase noise by source from a loop_model run folder, and the kinds tuning and
+lock draw the other two plots.
 
 ## Layout of the repository
 

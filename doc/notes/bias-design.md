@@ -16,8 +16,9 @@ ib_cp is built separately from the supply ladder, and the same ladder gives the 
   few percent over the corners.
 - Each output is a 32 um PMOS with L = 2 um on the reference gate, which holds the current within
   2 % from 0.3 to 0.8 V at the output.
-- The ladder (10 uA) divides vdd at 0.2917, 0.4792 and 0.6667, which gives 0.35, 0.575 and 0.80 V at
-  1.2 V.
+- The ladder (50 uA, about 6 kOhm at a tap) divides vdd at 0.2917, 0.4792 and 0.6667, which gives
+  0.35, 0.575 and 0.80 V at 1.2 V. It ran at 10 uA until the presets were found to settle too
+  slowly for the logic's waits (note on presets that settle through the bias ladder).
 - ib_cp is vpre_lo across RCP (25 uA), mirrored twice. It follows vdd over rppd by design, so that
   Icp times R1 follows the presets and neither the resistor corner nor the supply. It therefore moves
   by -16 % and +19 % at the slow and fast corners, outside the 10 % that holds for the other

@@ -48,3 +48,10 @@ it. `signoff sim signoff/enklo.toml loop_model --corner tt` on a patched copy of
 and trim of this work) printed bandwidth_low 1.846 MHz against at least 3 (3.337 in the CI run of
 751d80c), bandwidth 1.846 to 2.104 MHz and a least margin of 60.46° (model), in 1015 s of CPU. The
 fault is caught at tt; slow and fast were not run.
+
+## After the tuning-path and preset work
+
+In the clean-clone CI run of 2bd2318 loop_model took 839, 1040 and 1313 s at tt, slow and fast
+and CI's processes summed 191 minutes, mostly because loop_tran's whole-PLL runs got shorter. The
+entry would bring that to about 244 minutes, so it is still not in the configuration. The patch
+was not run again on this commit.

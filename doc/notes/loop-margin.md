@@ -83,3 +83,15 @@ The least margin is 58.24° at slow, 196.07 MHz, code 2, pump code 13, 3.73 MHz,
 above the specification's 55°. With the tuning taken as static it would be 66.3°. In the same
 run loop_tran met every lock row at every corner, and its settling run agreed with the model
 within 3.72 % on the settling time and 5.09 % on the peak phase error.
+
+The clean-clone CI run of 2bd2318, with the presets held by their measured settling and the
+ladder at 50 µA (note on presets that settle through the bias ladder) and the tuning path's noise
+in the jitter (note on the tuning path's noise), gave:
+
+| corner | least margin (°) | bandwidth (MHz) | lock time (µs) | jitter (ps, estimate) | cpu_s |
+|---|---|---|---|---|---|
+| tt | 60.69 | 3.333 to 3.743 | 16.28 | 0.994 | 839 |
+| slow | 58.41 | 3.359 to 3.684 | 16.38 | 1.403 | 1040 |
+| fast | 61.25 | 3.642 to 3.924 | 16.14 | 0.672 | 1313 |
+
+The least margin is 58.41° at slow, 200 MHz, code 1, 3.68 MHz.

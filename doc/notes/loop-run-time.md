@@ -142,5 +142,5 @@ stayed met.
 | fast | 2263 (CI run of 751d80c) | 1450 | | 893 |
 
 "Before" at tt is `ENKLO_JOBS=3 signoff sim signoff/enklo.toml loop_tran --corner tt` at 7900ee6
-beside one loop_model run. "After" is the same command at each corner, the three side by side, on
-the working tree of the commit that makes the change.
+beside one loop_model run. "After" is the same command at each corner, the three side by side, at
+2a8d20f.

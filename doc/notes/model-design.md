@@ -78,6 +78,17 @@ sampled gain against the alias sum of the continuous gain with the lag, the even
 linear loop whose impulse response is integrated numerically, and the tank phase after a preset
 step against its closed form.
 
+## Presets
+
+A preset's gates join vc and the C1 node, and the bias ladder then pulls both to its tap through
+its own resistance. When a preset is first selected, vc and the C1 node take their charge-weighted
+mean at once. While it is held, both follow `vpre + (v0 - vpre) exp(-t / preset_tau)`, with one
+time constant for each preset, measured by loop_model on the filter and the bias cell. The pump
+is off. This is the same form as the filter's own exponential, so the lag states and the tank phase
+keep their closed forms. A change from one preset to another goes on from wherever vc has got to.
+`preset_tau` defaults to zero, which is a preset held at once, so older parameter files load
+unchanged.
+
 ## Behaviour to be aware of
 
 - ph_err is high in every cycle with loop_en low, as the PFD holds it while disabled, and in
