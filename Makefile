@@ -28,6 +28,38 @@ lint:
 	verilator --lint-only -Wall --top-module enklo_logic $(RTL)
 	iverilog -g2012 -Wall -s enklo_logic -o build/logic_lint.vvp $(RTL)
 
+# LAYOUT
+# Magic writes the cell and the kit's generated devices beside it
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/vco_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl < /dev/null > vco_core.log 2>&1; \
+	  status=$$?; if grep -i "error" vco_core.log; then exit 1; fi; test $$status = 0
+	$(PYTHON_EXE) -c "$$ADD_EXTBLOCK" $@
+	@test -s $@
+
+# Magic leaves EXTBlock (111/0) off its rppd resistors, which then extract as no device,
+# so the GDS gets it over each resistor's own pSD, as the kit's PCell draws it
+define ADD_EXTBLOCK
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+def region(number):
+    return db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+block = (region(14) & region(128).sized(700)).merged() - region(111)
+top.shapes(layout.layer(111, 0)).insert(block)
+layout.write(sys.argv[1])
+endef
+export ADD_EXTBLOCK
+PYTHON_EXE ?= python3
+
 # CHECKS
 test: netlist lint
 	python3 -m pytest -q tests

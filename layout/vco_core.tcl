@@ -1,0 +1,579 @@
+# HELPERS
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc centred {x y width height} {
+    set half_width [expr {$width / 2.0}]
+    set half_height [expr {$height / 2.0}]
+    box [expr {$x - $half_width}]um [expr {$y - $half_height}]um [expr {$x + $half_width}]um [expr {$y + $half_height}]um
+}
+
+# Metal pads are kept at 0.42 um square or more for the minimum area of Metal2 to Metal5
+proc pad {level x y} {
+    centred $x $y 0.42 0.42
+    paint m$level
+}
+
+# One cut from level to level + 1, drawn by the kit's via procedures, which measure in internal units
+proc cut {level x y} {
+    set size [expr {$level == 5 ? 0.9 : 0.2}]
+    centred $x $y $size $size
+    units internal
+    sg13g2::via${level}_draw
+    units microns
+}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        cut $level $x $y
+        pad $level $x $y
+    }
+    if {$to < 6} {pad $to $x $y}
+}
+
+proc wire {level x1 y1 x2 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect m$level [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } else {
+        rect m$level [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# A kit device with its origin at x y
+proc place {name device x y args} {
+    set turn 0
+    if {[dict exists $args rotate]} {
+        set turn [dict get $args rotate]
+        set args [dict remove $args rotate]
+    }
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    if {$turn} {rotate $turn}
+    lassign [box values] x1 y1 x2 y2
+    move e [expr {$x - ($x1 + $x2) / 2.0}]um
+    move n [expr {$y - ($y1 + $y2) / 2.0}]um
+    select clear
+}
+
+proc pitch {l} {expr {$l + 0.38}}
+
+proc column {x l fingers k} {expr {$x + ($k - $fingers / 2.0) * [pitch $l]}}
+
+proc gate_offset {w} {expr {$w / 2.0 + 0.22}}
+
+# Devices 0.42 um long or more get shorter source and drain vias, and ones under 0.58 um wide none,
+# since the kit's full-length Metal2 there comes within 0.15 um of the gate's.
+proc mos {name device x y w l fingers} {
+    set options [list w $w l $l nf $fingers conn_gates 1 guard 0]
+    if {$l >= 0.42} {lappend options viasrc 80 viadrn 80}
+    if {$w < 0.58} {lappend options viasrc 0 viadrn 0}
+    place $name $device $x $y {*}$options
+
+    # A single finger's gate pads are under the minimum area of Metal2
+    if {$fingers == 1} {
+        foreach side {1 -1} {
+            set gate_y [expr {$y + $side * [gate_offset $w]}]
+            rect m2 [expr {$x - 0.4}] [expr {$gate_y - 0.1}] [expr {$x + 0.4}] [expr {$gate_y + 0.1}]
+        }
+    }
+}
+
+# Vias from the drain and source columns to Metal3 at drain_y and source_y
+proc tap_columns {x y l fingers drain_y source_y} {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set column_x [column $x $l $fingers $k]
+        cut 2 $column_x [expr {$k % 2 ? $y + $source_y : $y + $drain_y}]
+    }
+}
+
+# Vias from the gate strip to Metal3, on the top (1) or bottom (-1) side
+proc tap_gate {x y w l fingers side} {
+    set gate_y [expr {$y + $side * [gate_offset $w]}]
+    if {$fingers == 1} {
+        cut 2 $x $gate_y
+        rect m3 [expr {$x - 0.3}] [expr {$gate_y - 0.13}] [expr {$x + 0.3}] [expr {$gate_y + 0.13}]
+    } else {
+        # One even strip, since the vias' own Metal2 would leave narrow notches between them
+        rect m2 [column $x $l $fingers 0] [expr {$gate_y - 0.145}] [column $x $l $fingers $fingers] [expr {$gate_y + 0.145}]
+        for {set k 1} {$k < $fingers} {incr k} {cut 2 [column $x $l $fingers $k] $gate_y}
+        strap [expr {[column $x $l $fingers 1] - 0.3}] [expr {[column $x $l $fingers [expr {$fingers - 1}]] + 0.3}] $gate_y 0.3
+    }
+    return $gate_y
+}
+
+proc strap {x1 x2 y height} {
+    rect m3 $x1 [expr {$y - $height / 2.0}] $x2 [expr {$y + $height / 2.0}]
+}
+
+# Guard rings from the kit: a substrate ring, or an n-well with its tap ring, on the box's outline
+proc ring {kind x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    if {$kind eq "nwell"} {sg13g2::nwell_draw} else {sg13g2::subconn_guard_draw}
+}
+
+# A point of a ring up to a Metal3 wire
+proc ring_tap {x y} {
+    rect m1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    cut 1 $x $y
+    pad 2 $x $y
+    cut 2 $x $y
+}
+
+# A ring's top right corner to its supply trunk on Metal3
+proc tie {x y net} {
+    global trunk
+    ring_tap $x $y
+    wire 3 $x $y [dict get $trunk $net] $y
+    reach $net $y
+}
+
+# Trunks run on Metal4 at the right; reach records where a Metal3 wire meets one
+set trunk [dict create]
+set trunk_x 40.0
+foreach net {vss vdd gc vt bank2 bank1 bank0 net13 net10 net7 en enb ibc net1 net3 net2 net4 vc ibt} {
+    dict set trunk $net $trunk_x
+    set trunk_x [expr {$trunk_x + 1.0}]
+}
+set reached [dict create]
+
+proc reach {net y} {
+    global reached
+    dict lappend reached $net $y
+}
+
+# Metal4 from a point on Metal3 to y, with a via at each end
+proc drop {x y1 y2} {
+    cut 3 $x $y1
+    cut 3 $x $y2
+    wire 4 $x $y1 $x $y2 0.2
+}
+
+load vco_core
+drc off
+box 0 0 0 0
+
+# TANK BUSES AND COIL PADS
+# Sizes are in microns, and x = 0 is the tank's axis. p and n run down on TopMetal1 over the core
+# and the bank capacitors, whose top plates they touch.
+
+set p_x -18.0
+set n_x 18.0
+set sp_x -31.0
+set sn_x 31.0
+set pad_y 0.0
+
+foreach {net x bottom} [list p $p_x -150 n $n_x -150 sp $sp_x -50 sn $sn_x -50] {
+    rect m6 [expr {$x - 2}] $bottom [expr {$x + 2}] [expr {$pad_y + 2}]
+    centred $x $pad_y 4 4
+    units internal
+    sg13g2::via6_draw
+    units microns
+    centred $x $pad_y 1 1
+    label $net c metal7
+}
+
+# From a strap up to a bus, without a Metal3 pad that would crowd the next strap
+proc to_bus {x y} {
+    cut 3 $x $y
+    stack $x $y 4 6
+}
+
+# SECONDARY BIAS RESISTOR
+# R5 lies across the top between the secondary's buses
+
+set y -6.0
+place xr5 rsil 0 $y w 1 l 61.57 bar 0 guard 0 rotate 90
+foreach {x net_x} [list -31.12 $sp_x 31.12 $sn_x] {
+    cut 2 $x $y
+    pad 2 $x $y
+    to_bus $net_x $y
+    wire 3 $x $y $net_x $y 0.42
+}
+ring psub -33.5 [expr {$y - 1.5}] 33.5 [expr {$y + 1.5}]
+tie 33.5 [expr {$y + 1.5}] vss
+
+# SECONDARY PMOS PAIR
+# MP3 and MP4 interdigitated ABBA, halves of 20 fingers
+
+set y -14.0
+set w 2.0
+set l 0.2
+set fingers 20
+foreach {name x} {xmp3a -19.8 xmp4a -6.6 xmp4b 6.6 xmp3b 19.8} {
+    mos $name sg13_lv_pmos $x $y $w $l $fingers
+    if {[string match xmp3* $name]} {
+        tap_columns $x $y $l $fingers 0.5 0
+        tap_gate $x $y $w $l $fingers 1
+    } else {
+        tap_columns $x $y $l $fingers -0.5 0
+        tap_gate $x $y $w $l $fingers -1
+    }
+}
+strap $sp_x 25.9 [expr {$y + 0.5}] 0.28
+strap -25.9 $sn_x [expr {$y - 0.5}] 0.28
+strap -27.5 27.5 $y 0.28
+to_bus $sp_x [expr {$y + 0.5}]
+to_bus $sn_x [expr {$y - 0.5}]
+set gn_y [expr {$y + [gate_offset $w]}]
+set gp_y [expr {$y - [gate_offset $w]}]
+strap -25.9 25.9 $gn_y 0.3
+strap -25.9 25.9 $gp_y 0.3
+# The sources reach the supply through the ring at both ends, so no supply wire runs beside sn alone
+ring nwell -27.5 [expr {$y - 2.5}] 27.5 [expr {$y + 2.5}]
+ring_tap -27.5 $y
+ring_tap 27.5 $y
+tie 27.5 [expr {$y + 2.5}] vdd
+
+# SECONDARY COUPLING CAPACITORS
+# C3 (p to gp) and C2 (n to gn) under the tank buses, and their bias resistors R4 and R3 between them
+
+set y -33.0
+place xc3 cap_cmim $p_x $y w 16 l 16
+place xc2 cap_cmim $n_x $y w 16 l 16
+place xr4 rppd -4 $y w 0.5 l 9.3 bar 0 guard 0
+place xr3 rppd 4 $y w 0.5 l 9.3 bar 0 guard 0
+set top [expr {$y + 4.89}]
+set bottom [expr {$y - 4.89}]
+foreach x {-4 4} {
+    stack $x $top 2 3
+    stack $x $bottom 2 3
+}
+# vt starts beyond the gp riser, so that it crosses gp as it crosses gn
+wire 3 -7.6 $top [dict get $trunk vt] $top
+reach vt $top
+foreach {side gate_y} [list -1 $gp_y 1 $gn_y] {
+    set x [expr {$side * 7.0}]
+    wire 3 [expr {$side * 4}] $bottom $x $bottom
+    drop $x $gate_y $bottom
+    # Bottom plate tab reaching the riser
+    rect m5 [expr {$side * 9.6}] [expr {$y - 0.5}] [expr {$side * 6.6}] [expr {$y + 0.5}]
+    cut 4 $x $y
+}
+ring psub -6 [expr {$y - 6.5}] 6 [expr {$y + 6.5}]
+tie 6 [expr {$y + 6.5}] vss
+
+# SECONDARY NMOS PAIR
+# MN3 and MN4 as single fingers, interdigitated
+
+set y -48.0
+set w 2.0
+set l 0.13
+for {set i 0} {$i < 10} {incr i} {
+    set x [expr {-7.2 + 1.6 * $i}]
+    mos xmn34_$i sg13_lv_nmos $x $y $w $l 1
+    if {$i % 2 == 0} {
+        tap_columns $x $y $l 1 0.5 0
+        tap_gate $x $y $w $l 1 1
+    } else {
+        tap_columns $x $y $l 1 -0.5 0
+        tap_gate $x $y $w $l 1 -1
+    }
+}
+set top [expr {$y + [gate_offset $w]}]
+set bottom [expr {$y - [gate_offset $w]}]
+strap $sp_x 7.7 [expr {$y + 0.5}] 0.28
+strap -7.7 $sn_x [expr {$y - 0.5}] 0.28
+strap -9 9 $y 0.28
+strap -7.7 $sn_x $top 0.3
+strap $sp_x 7.7 $bottom 0.3
+foreach {x offset} [list $sp_x 0.5 $sn_x -0.5] {to_bus $x [expr {$y + $offset}]}
+to_bus $sn_x $top
+to_bus $sp_x $bottom
+ring psub -9 [expr {$y - 2.5}] 9 [expr {$y + 2.5}]
+ring_tap -9 $y
+ring_tap 9 $y
+tie 9 [expr {$y + 2.5}] vss
+
+# CORE PMOS PAIR
+# MP1 and MP2 cross-coupled, ABBA halves of 25 fingers
+
+set y -58.0
+set w 4.0
+set l 0.13
+set fingers 25
+foreach {name x} {xmp1a -21.9 xmp2a -7.3 xmp2b 7.3 xmp1b 21.9} {
+    mos $name sg13_lv_pmos $x $y $w $l $fingers
+    if {[string match xmp1* $name]} {
+        tap_columns $x $y $l $fingers 1.0 0
+        tap_gate $x $y $w $l $fingers 1
+    } else {
+        tap_columns $x $y $l $fingers -1.0 0
+        tap_gate $x $y $w $l $fingers -1
+    }
+}
+set top [expr {$y + [gate_offset $w]}]
+set bottom [expr {$y - [gate_offset $w]}]
+strap -28.5 28.5 [expr {$y + 1.0}] 0.6
+strap -28.5 28.5 [expr {$y - 1.0}] 0.6
+strap -28.5 [dict get $trunk vdd] $y 0.6
+reach vdd $y
+strap -28.5 28.5 $top 0.3
+strap -28.5 28.5 $bottom 0.3
+to_bus $p_x [expr {$y + 1.0}]
+to_bus $p_x $bottom
+to_bus $n_x [expr {$y - 1.0}]
+to_bus $n_x $top
+ring nwell -30 [expr {$y - 3.3}] 30 [expr {$y + 3.3}]
+tie 30 [expr {$y + 3.3}] vdd
+
+# CORE NMOS PAIR
+# MN1 and MN2 cross-coupled, ABBA halves of 20 fingers
+
+set y -68.5
+set w 3.0
+set fingers 20
+foreach {name x} {xmn1a -18 xmn2a -6 xmn2b 6 xmn1b 18} {
+    mos $name sg13_lv_nmos $x $y $w $l $fingers
+    if {[string match xmn1* $name]} {
+        tap_columns $x $y $l $fingers 0.8 0
+        tap_gate $x $y $w $l $fingers 1
+    } else {
+        tap_columns $x $y $l $fingers -0.8 0
+        tap_gate $x $y $w $l $fingers -1
+    }
+}
+set top [expr {$y + [gate_offset $w]}]
+set bottom [expr {$y - [gate_offset $w]}]
+set tail_y $y
+strap -23.5 23.5 [expr {$y + 0.8}] 0.5
+strap -23.5 23.5 [expr {$y - 0.8}] 0.5
+strap -23.5 23.5 $y 0.5
+strap -23.5 23.5 $top 0.3
+strap -23.5 23.5 $bottom 0.3
+to_bus $p_x [expr {$y + 0.8}]
+to_bus $p_x $bottom
+to_bus $n_x [expr {$y - 0.8}]
+to_bus $n_x $top
+ring psub -25 [expr {$y - 2.8}] 25 [expr {$y + 2.8}]
+tie 25 [expr {$y + 2.8}] vss
+
+# TAIL
+# MN5 as two halves of 50 fingers, its drains tied to the pair's sources at six points
+
+set y -77.5
+set w 3.5
+set fingers 50
+foreach {name x} {xmn5a -13.5 xmn5b 13.5} {
+    mos $name sg13_lv_nmos $x $y $w $l $fingers
+    tap_columns $x $y $l $fingers 0.6 -0.6
+    tap_gate $x $y $w $l $fingers 1
+}
+strap -26.4 26.4 [expr {$y + 0.6}] 0.6
+strap -26.4 [dict get $trunk vss] [expr {$y - 0.6}] 0.6
+reach vss [expr {$y - 0.6}]
+set gc_y [expr {$y + [gate_offset $w]}]
+strap -26.4 [dict get $trunk gc] $gc_y 0.3
+reach gc $gc_y
+foreach x {-22 -10 -3 3 10 22} {drop $x $tail_y [expr {$y + 0.6}]}
+ring psub -28 [expr {$y - 3.0}] 28 [expr {$y + 3.0}]
+tie 28 [expr {$y + 3.0}] vss
+
+# SWITCHED BANK
+# Each bit: its capacitors under the tank buses, the switch between them, and the two bias
+# resistors beside the switch, fed from the bit's inverter below
+
+set bit_y -97.0
+foreach {bit size fingers common} {
+    2 13.1 24 net13
+    1 9.3 12 net10
+    0 6.55 6 net7
+} {
+    set y $bit_y
+    set w 2.0
+    place xc_bank${bit}_p cap_cmim $p_x $y w $size l $size
+    place xc_bank${bit}_n cap_cmim $n_x $y w $size l $size
+    mos xmn_bank$bit sg13_lv_nmos 0 $y $w $l $fingers
+    tap_columns 0 $y $l $fingers 0.5 -0.5
+    set gate_y [tap_gate 0 $y $w $l $fingers 1]
+    set half [expr {$fingers * [pitch $l] / 2.0}]
+    strap -10.3 $half [expr {$y + 0.5}] 0.28
+    strap -$half 10.3 [expr {$y - 0.5}] 0.28
+    strap -$half [dict get $trunk bank$bit] $gate_y 0.3
+    reach bank$bit $gate_y
+    foreach {side offset} {-1 0.5 1 -0.5} {
+        set x [expr {$side * 8.5}]
+        place xr_bank${bit}_$side rppd $x $y w 0.5 l 19 bar 0 guard 0
+        foreach end {9.74 -9.74} {stack $x [expr {$y + $end}] 2 3}
+        drop $x [expr {$y + $offset}] [expr {$y + 9.74}]
+        # Bottom plate tab, clear of the dielectric's edge
+        set cap_edge [expr {$n_x - $size / 2.0 - 0.6}]
+        rect m5 [expr {$side * ($cap_edge + 0.1)}] [expr {$y + $offset - 0.5}] [expr {$side * 9.9}] [expr {$y + $offset + 0.5}]
+        stack [expr {$side * 10.3}] [expr {$y + $offset}] 3 5
+    }
+    wire 3 -8.5 [expr {$y - 9.74}] [dict get $trunk $common] [expr {$y - 9.74}]
+    reach $common [expr {$y - 9.74}]
+    ring psub -9.8 [expr {$y - 10.6}] 9.8 [expr {$y + 10.6}]
+    tie 9.8 [expr {$y + 10.6}] vss
+    set bit_y [expr {$bit_y - 23.0}]
+}
+
+# BIAS ROWS
+# Small devices in two rows. Drains and sources rise on Metal4 to tracks above the row, gates
+# fall to tracks below, and every track ends on its trunk.
+
+proc track_y {row side net} {
+    global tracks
+    set index [lsearch [dict get $tracks $row $side] $net]
+    set edge [dict get $tracks $row ${side}_edge]
+    expr {$side eq "up" ? $edge + 0.6 * $index : $edge - 0.6 * $index}
+}
+
+proc to_track {row side net x y} {
+    global track_ends
+    set target [track_y $row $side $net]
+    drop $x $y $target
+    dict lappend track_ends "$row $side $net" $x
+}
+
+# A transistor of the bias rows: drain, gate and source nets; a diode's gate joins its drain
+proc bias_mos {row name device x y w l fingers drain gate source} {
+    mos $name $device $x $y $w $l $fingers
+    set first [column $x $l $fingers 0]
+    set second [column $x $l $fingers 1]
+    if {$w < 0.58} {
+        # Too short for a via on the columns: leave sideways on Metal1
+        rect m1 [expr {$first - 0.7}] [expr {$y - 0.13}] $first [expr {$y + 0.13}]
+        rect m1 $second [expr {$y - 0.13}] [expr {$second + 0.7}] [expr {$y + 0.13}]
+        set first [expr {$first - 0.6}]
+        set second [expr {$second + 0.6}]
+        stack $first $y 1 3
+        stack $second $y 1 3
+        set drain_y $y
+        set source_y $y
+    } elseif {$fingers == 1} {
+        cut 2 $first $y
+        cut 2 $second $y
+        rect m3 [expr {$first - 0.13}] [expr {$y - 0.3}] [expr {$first + 0.13}] [expr {$y + 0.3}]
+        rect m3 [expr {$second - 0.13}] [expr {$y - 0.3}] [expr {$second + 0.13}] [expr {$y + 0.3}]
+        set drain_y $y
+        set source_y $y
+    } else {
+        set drain_y [expr {$y + 0.35}]
+        set source_y [expr {$y - 0.35}]
+        tap_columns $x $y $l $fingers 0.35 -0.35
+        strap [expr {$first - 0.1}] [expr {[column $x $l $fingers $fingers] + 0.1}] $drain_y 0.3
+        strap [expr {$second - 0.3}] [expr {[column $x $l $fingers [expr {$fingers - 1}]] + 0.3}] $source_y 0.3
+    }
+    set gate_y [tap_gate $x $y $w $l $fingers -1]
+    to_track $row down $gate $x $gate_y
+    if {$drain eq $gate} {
+        cut 3 $first $drain_y
+        wire 4 $first $drain_y $first $gate_y 0.2
+        wire 4 $first $gate_y $x $gate_y 0.2
+    } else {
+        to_track $row up $drain $first $drain_y
+    }
+    to_track $row up $source $second $source_y
+}
+
+# A resistor of the bias rows, lying along the row
+proc bias_res {row name x y length left right} {
+    place $name rppd $x $y w 0.5 l $length bar 0 guard 0 rotate 90
+    foreach {end net} [list [expr {$x - $length / 2.0 - 0.24}] $left [expr {$x + $length / 2.0 + 0.24}] $right] {
+        cut 2 $end $y
+        pad 2 $end $y
+        rect m3 [expr {$end - 0.21}] [expr {$y - 0.21}] [expr {$end + 0.21}] [expr {$y + 0.21}]
+        to_track $row up $net $end $y
+    }
+}
+
+set tracks [dict create]
+set pmos_y -175.0
+set nmos_y -200.0
+dict set tracks pmos up {vdd enb net3 vt net4 net7 net10 net13}
+dict set tracks pmos down {en net1 vt vc bank0 bank1 bank2}
+dict set tracks nmos up {vss ibc gc enb net1 net2 vt net7 net10 net13 vdd net4}
+dict set tracks nmos down {ibc en enb vc net3 ibt bank0 bank1 bank2}
+dict set tracks pmos up_edge [expr {$pmos_y + 4.6}]
+dict set tracks pmos down_edge [expr {$pmos_y - 4.6}]
+dict set tracks nmos up_edge [expr {$nmos_y + 4.6}]
+dict set tracks nmos down_edge [expr {$nmos_y - 4.6}]
+set track_ends [dict create]
+
+set x -36.0
+foreach {name w l fingers drain gate source width} {
+    xmp9 1 0.13 1 enb en vdd 2.5
+    xmp13 5 0.5 2 net1 net1 vdd 4
+    xmp14 5 0.5 2 net3 net1 vdd 4
+    xmp11 2.5 0.2 2 vt vt vdd 3
+    xmp12 1 0.13 1 vt en vdd 2.5
+    xmp10 4 0.5 4 vt vc net4 5.5
+    xmp15 1 0.13 1 net7 bank0 vdd 2.5
+    xmp16 1 0.13 1 net10 bank1 vdd 2.5
+    xmp17 1 0.13 1 net13 bank2 vdd 2.5
+} {
+    set x [expr {$x + $width / 2.0}]
+    bias_mos pmos $name sg13_lv_pmos $x $pmos_y $w $l $fingers $drain $gate $source
+    set x [expr {$x + $width / 2.0}]
+}
+ring nwell -37 [expr {$pmos_y - 3.6}] [expr {$x + 1}] [expr {$pmos_y + 3.6}]
+tie [expr {$x + 1}] [expr {$pmos_y + 3.6}] vdd
+
+set x -36.0
+foreach {name w l fingers drain gate source width} {
+    xmn6 2.5 0.13 2 ibc ibc vss 3
+    xmn7 2 0.13 1 ibc en gc 2.5
+    xmn8 1 0.13 1 gc enb vss 2.5
+    xmn9 0.5 0.13 1 enb en vss 3
+    xmn10 4 1 1 net1 vc net2 3
+    xmn22 4 1 1 net3 net3 vss 3
+    xmn23 4 1 1 vt net3 vss 3
+    xmn12 3.2 1 1 vt ibt vss 3
+    xmn11 2 1 1 ibt ibt vss 3
+    xmn24 0.5 0.13 1 net7 bank0 vss 3
+    xmn25 0.5 0.13 1 net10 bank1 vss 3
+    xmn26 0.5 0.13 1 net13 bank2 vss 3
+} {
+    set x [expr {$x + $width / 2.0}]
+    bias_mos nmos $name sg13_lv_nmos $x $nmos_y $w $l $fingers $drain $gate $source
+    set x [expr {$x + $width / 2.0}]
+}
+bias_res nmos xr1 [expr {$x + 8.5}] [expr {$nmos_y + 1.5}] 12 net2 vss
+bias_res nmos xr2 [expr {$x + 14.5}] [expr {$nmos_y - 1.5}] 26 vdd net4
+
+# Tail bias capacitor C1, left of the rows
+set x -50.0
+place xc1 cap_cmim $x $nmos_y w 12 l 12
+rect m6 [expr {$x + 5}] [expr {$nmos_y + 1.5}] [expr {$x + 10.5}] [expr {$nmos_y + 3.5}]
+stack [expr {$x + 9.7}] [expr {$nmos_y + 2.5}] 3 6
+to_track nmos up gc [expr {$x + 9.7}] [expr {$nmos_y + 2.5}]
+rect m5 [expr {$x + 5}] [expr {$nmos_y - 3}] [expr {$x + 8.6}] [expr {$nmos_y - 2}]
+stack [expr {$x + 8.1}] [expr {$nmos_y - 2.5}] 3 5
+to_track nmos up vss [expr {$x + 8.1}] [expr {$nmos_y - 2.5}]
+
+ring psub -37 [expr {$nmos_y - 3.6}] 29 [expr {$nmos_y + 3.6}]
+tie 29 [expr {$nmos_y + 3.6}] vss
+
+# Tracks, each to its trunk
+dict for {key ends} $track_ends {
+    lassign $key row side net
+    set y [track_y $row $side $net]
+    wire 3 [tcl::mathfunc::min {*}$ends] $y [dict get $trunk $net] $y
+    reach $net $y
+}
+
+# TRUNKS AND PORT LABELS
+
+dict for {net heights} $reached {
+    set x [dict get $trunk $net]
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [tcl::mathfunc::max {*}$heights]
+    foreach y $heights {cut 3 $x $y}
+    wire 4 $x [expr {$low - 0.3}] $x [expr {$high + 0.3}] [expr {$net in {vss vdd} ? 0.6 : 0.3}]
+    if {$net in {vdd vss vc ibc ibt bank2 bank1 bank0 en}} {
+        centred $x $high 0.2 0.2
+        label $net c metal4
+    }
+}
+
+# OUTPUT
+
+select top cell
+writeall force
+gds write vco_core.gds
+quit -noprompt
