@@ -68,11 +68,11 @@ proc gate_offset {w} {expr {$w / 2.0 + 0.22}}
 
 # Devices 0.42 um long or more get shorter source and drain vias, and ones under 0.58 um wide none,
 # since the kit's full-length Metal2 there comes within 0.15 um of the gate's.
-proc mos {name device x y w l fingers} {
+proc mos {name device x y w l fingers {extra {}}} {
     set options [list w $w l $l nf $fingers conn_gates 1 guard 0]
     if {$l >= 0.42} {lappend options viasrc 80 viadrn 80}
     if {$w < 0.58} {lappend options viasrc 0 viadrn 0}
-    place $name $device $x $y {*}$options
+    place $name $device $x $y {*}$options {*}$extra
 
     # A single finger's gate pads are under the minimum area of Metal2
     if {$fingers == 1} {
@@ -157,9 +157,11 @@ load vco_core
 drc off
 box 0 0 0 0
 
-# TANK BUSES AND COIL PADS
-# Sizes are in microns, and x = 0 is the tank's axis. p and n run down on TopMetal1 over the core
-# and the bank capacitors, whose top plates they touch.
+# TANK PORTS
+# Sizes are in microns, and x = 0 is the tank's axis. Each pair is drawn as two blocks, the
+# device that drives p or sp under its own port and its partner under the other port with the
+# gate on the opposite side, so the two halves of the tank see the same wiring turned by 180
+# degrees. Cross-coupling wires run on the gate side and cross the axis once.
 
 set p_x -18.0
 set n_x 18.0
@@ -167,26 +169,43 @@ set sp_x -31.0
 set sn_x 31.0
 set pad_y 0.0
 
-foreach {net x bottom} [list p $p_x -150 n $n_x -150 sp $sp_x -50 sn $sn_x -50] {
-    rect m6 [expr {$x - 2}] $bottom [expr {$x + 2}] [expr {$pad_y + 2}]
-    centred $x $pad_y 4 4
-    units internal
-    sg13g2::via6_draw
-    units microns
-    centred $x $pad_y 1 1
-    label $net c metal7
-}
-
 # From a strap up to a bus, without a Metal3 pad that would crowd the next strap
 proc to_bus {x y} {
     cut 3 $x $y
     stack $x $y 4 6
 }
 
-# SECONDARY BIAS RESISTOR
-# R5 lies across the top between the secondary's buses
+# A pair device with its gate on one side only (1 on top, -1 below). The drains rise at the centre
+# to a Metal3 strap, and every source column runs on Metal1 to source_y on the far side, so the
+# drain columns stay short. Their vias are kept just long enough for the minimum area of Metal2.
+proc rf_mos {name device x y w l fingers side source_y} {
+    set cover [expr {min(100, int(ceil(100.0 * 0.8 / ($w - 0.15))))}]
+    set gate [expr {$side > 0 ? "topc 1 botc 0" : "topc 0 botc 1"}]
+    mos $name $device $x $y $w $l $fingers [list viasrc 0 viadrn $cover viagate 0 diffcov [expr {min(100, $cover + 8)}] {*}$gate]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set column_x [column $x $l $fingers $k]
+        if {$k % 2} {
+            rect m1 [expr {$column_x - 0.08}] $y [expr {$column_x + 0.08}] $source_y
+        } else {
+            cut 2 $column_x $y
+        }
+    }
+    strap [expr {[column $x $l $fingers 0] - 0.15}] [expr {[column $x $l $fingers [expr {$fingers - $fingers % 2}]] + 0.15}] $y 0.28
 
-set y -6.0
+    # The gates are joined by the kit's Metal1 row alone, since a Metal2 strip above it adds
+    # capacitance to the well. They rise once, at the row's end nearer the axis.
+    set gate_y [expr {$y + $side * [gate_offset $w]}]
+    set riser [expr {$x < 0 ? [column $x $l $fingers [expr {$fingers - 1}]] : [column $x $l $fingers 1]}]
+    cut 1 $riser $gate_y
+    pad 2 $riser $gate_y
+    cut 2 $riser $gate_y
+    return $gate_y
+}
+
+# SECONDARY BIAS RESISTOR
+# R5 lies between the secondary's ports
+
+set y -3.0
 place xr5 rsil 0 $y w 1 l 61.57 bar 0 guard 0 rotate 90
 foreach {x net_x} [list -31.12 $sp_x 31.12 $sn_x] {
     cut 2 $x $y
@@ -194,182 +213,155 @@ foreach {x net_x} [list -31.12 $sp_x 31.12 $sn_x] {
     to_bus $net_x $y
     wire 3 $x $y $net_x $y 0.42
 }
-ring psub -33.5 [expr {$y - 1.5}] 33.5 [expr {$y + 1.5}]
-tie 33.5 [expr {$y + 1.5}] vss
 
 # SECONDARY PMOS PAIR
-# MP3 and MP4 interdigitated ABBA, halves of 20 fingers
+# MP3 under sp with its gate on top, MP4 under sn with its gate below
 
-set y -14.0
+set y -9.0
 set w 2.0
 set l 0.2
-set fingers 20
-foreach {name x} {xmp3a -19.8 xmp4a -6.6 xmp4b 6.6 xmp3b 19.8} {
-    mos $name sg13_lv_pmos $x $y $w $l $fingers
-    if {[string match xmp3* $name]} {
-        tap_columns $x $y $l $fingers 0.5 0
-        tap_gate $x $y $w $l $fingers 1
-    } else {
-        tap_columns $x $y $l $fingers -0.5 0
-        tap_gate $x $y $w $l $fingers -1
-    }
+set fingers 40
+set ring_half 2.5
+set gn_y [rf_mos xmp3 sg13_lv_pmos -19.8 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
+set gp_y [rf_mos xmp4 sg13_lv_pmos 19.8 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
+set drain_y $y
+to_bus $sp_x $drain_y
+to_bus $sn_x $drain_y
+strap -8.2 -7.25 $drain_y 0.28
+strap 7.25 8.2 $drain_y 0.28
+ring nwell -33.5 [expr {$y - $ring_half}] 33.5 [expr {$y + $ring_half}]
+tie 33.5 [expr {$y + $ring_half}] vdd
+
+# Gate runs to the coupling capacitors on Metal5, crossing the axis once each
+set riser_x 8.9
+foreach {side gate_y} [list -1 $gn_y 1 $gp_y] {
+    # From the gate's via at the strip end to a Metal5 stack nearer the axis
+    strap [expr {$side * 8.9}] [expr {$side * 8.0}] $gate_y 0.3
+    stack [expr {$side * 8.0}] $gate_y 3 5
+    wire 5 [expr {$side * 8.0}] $gate_y [expr {-$side * $riser_x}] $gate_y 0.3
 }
-strap $sp_x 25.9 [expr {$y + 0.5}] 0.28
-strap -25.9 $sn_x [expr {$y - 0.5}] 0.28
-strap -27.5 27.5 $y 0.28
-to_bus $sp_x [expr {$y + 0.5}]
-to_bus $sn_x [expr {$y - 0.5}]
-set gn_y [expr {$y + [gate_offset $w]}]
-set gp_y [expr {$y - [gate_offset $w]}]
-strap -25.9 25.9 $gn_y 0.3
-strap -25.9 25.9 $gp_y 0.3
-# The sources reach the supply through the ring at both ends, so no supply wire runs beside sn alone
-ring nwell -27.5 [expr {$y - 2.5}] 27.5 [expr {$y + 2.5}]
-ring_tap -27.5 $y
-ring_tap 27.5 $y
-tie 27.5 [expr {$y + 2.5}] vdd
+
+# SECONDARY NMOS PAIR
+# MN3 and MN4 on the axis, cross-coupled through the sp and sn risers beside them
+
+set y -15.5
+set w 2.0
+set l 0.13
+set fingers 5
+set mn3_gate [rf_mos xmn3 sg13_lv_nmos -3 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
+set mn4_gate [rf_mos xmn4 sg13_lv_nmos 3 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
+set sp_riser -7.4
+set sn_riser 7.4
+strap $sp_riser -2.0 $y 0.28
+strap 2.0 $sn_riser $y 0.28
+strap -2.4 $sn_riser $mn3_gate 0.3
+strap $sp_riser 2.4 $mn4_gate 0.3
+foreach {x gate_y} [list $sp_riser $mn4_gate $sn_riser $mn3_gate] {
+    wire 4 $x $mn4_gate $x $drain_y 0.2
+    foreach join_y [list $gate_y $y $drain_y] {cut 3 $x $join_y}
+}
+ring psub -6 [expr {$y - $ring_half}] 6 [expr {$y + $ring_half}]
+set ring_bottom [expr {$y - $ring_half}]
 
 # SECONDARY COUPLING CAPACITORS
-# C3 (p to gp) and C2 (n to gn) under the tank buses, and their bias resistors R4 and R3 between them
+# C3 (p to gp) and C2 (n to gn) under the tank ports, R4 and R3 from vt between them
 
-set y -33.0
+set y -21.5
 place xc3 cap_cmim $p_x $y w 16 l 16
 place xc2 cap_cmim $n_x $y w 16 l 16
-place xr4 rppd -4 $y w 0.5 l 9.3 bar 0 guard 0
-place xr3 rppd 4 $y w 0.5 l 9.3 bar 0 guard 0
-set top [expr {$y + 4.89}]
-set bottom [expr {$y - 4.89}]
+set y_res -27.0
+place xr4 rppd -4 $y_res w 0.5 l 9.3 bar 0 guard 0
+place xr3 rppd 4 $y_res w 0.5 l 9.3 bar 0 guard 0
+set top [expr {$y_res + 4.89}]
+set bottom [expr {$y_res - 4.89}]
 foreach x {-4 4} {
     stack $x $top 2 3
     stack $x $bottom 2 3
 }
-# vt starts beyond the gp riser, so that it crosses gp as it crosses gn
-wire 3 -7.6 $top [dict get $trunk vt] $top
-reach vt $top
+wire 3 -4 $bottom [dict get $trunk vt] $bottom
+reach vt $bottom
 foreach {side gate_y} [list -1 $gp_y 1 $gn_y] {
-    set x [expr {$side * 7.0}]
-    wire 3 [expr {$side * 4}] $bottom $x $bottom
-    drop $x $gate_y $bottom
+    set x [expr {$side * $riser_x}]
+    wire 3 [expr {$side * 4}] $top $x $top
+    stack $x $top 3 5
+    # Both risers start level with gn, so the two carry equal lengths
+    wire 5 $x [expr {max($gn_y, $gp_y) - 0.2}] $x [expr {min($y, $top)}] 0.3
     # Bottom plate tab reaching the riser
-    rect m5 [expr {$side * 9.6}] [expr {$y - 0.5}] [expr {$side * 6.6}] [expr {$y + 0.5}]
-    cut 4 $x $y
+    rect m5 [expr {$side * 9.6}] [expr {$y - 0.5}] [expr {$side * 8.5}] [expr {$y + 0.5}]
 }
-ring psub -6 [expr {$y - 6.5}] 6 [expr {$y + 6.5}]
-tie 6 [expr {$y + 6.5}] vss
-
-# SECONDARY NMOS PAIR
-# MN3 and MN4 as single fingers, interdigitated
-
-set y -48.0
-set w 2.0
-set l 0.13
-for {set i 0} {$i < 10} {incr i} {
-    set x [expr {-7.2 + 1.6 * $i}]
-    mos xmn34_$i sg13_lv_nmos $x $y $w $l 1
-    if {$i % 2 == 0} {
-        tap_columns $x $y $l 1 0.5 0
-        tap_gate $x $y $w $l 1 1
-    } else {
-        tap_columns $x $y $l 1 -0.5 0
-        tap_gate $x $y $w $l 1 -1
-    }
-}
-set top [expr {$y + [gate_offset $w]}]
-set bottom [expr {$y - [gate_offset $w]}]
-strap $sp_x 7.7 [expr {$y + 0.5}] 0.28
-strap -7.7 $sn_x [expr {$y - 0.5}] 0.28
-strap -9 9 $y 0.28
-strap -7.7 $sn_x $top 0.3
-strap $sp_x 7.7 $bottom 0.3
-foreach {x offset} [list $sp_x 0.5 $sn_x -0.5] {to_bus $x [expr {$y + $offset}]}
-to_bus $sn_x $top
-to_bus $sp_x $bottom
-ring psub -9 [expr {$y - 2.5}] 9 [expr {$y + 2.5}]
-ring_tap -9 $y
-ring_tap 9 $y
-tie 9 [expr {$y + 2.5}] vss
+ring psub -6 [expr {$y_res - 6.5}] 6 [expr {$y_res + 6.5}]
+# The secondary NMOS ring is tied down the axis to this one, so no supply wire passes C2 alone
+rect m1 -0.25 [expr {$y_res + 6.5}] 0.25 $ring_bottom
+set ring_bottom [expr {$y_res - 6.5}]
+ring_tap 6 $ring_bottom
+wire 3 6 $ring_bottom [dict get $trunk vss] $ring_bottom
+reach vss $ring_bottom
 
 # CORE PMOS PAIR
-# MP1 and MP2 cross-coupled, ABBA halves of 25 fingers
+# MP1 under p with its gate on top, MP2 under n with its gate below
 
-set y -58.0
+set y -37.8
 set w 4.0
 set l 0.13
-set fingers 25
-foreach {name x} {xmp1a -21.9 xmp2a -7.3 xmp2b 7.3 xmp1b 21.9} {
-    mos $name sg13_lv_pmos $x $y $w $l $fingers
-    if {[string match xmp1* $name]} {
-        tap_columns $x $y $l $fingers 1.0 0
-        tap_gate $x $y $w $l $fingers 1
-    } else {
-        tap_columns $x $y $l $fingers -1.0 0
-        tap_gate $x $y $w $l $fingers -1
-    }
-}
-set top [expr {$y + [gate_offset $w]}]
-set bottom [expr {$y - [gate_offset $w]}]
-strap -28.5 28.5 [expr {$y + 1.0}] 0.6
-strap -28.5 28.5 [expr {$y - 1.0}] 0.6
-strap -28.5 [dict get $trunk vdd] $y 0.6
-reach vdd $y
-strap -28.5 28.5 $top 0.3
-strap -28.5 28.5 $bottom 0.3
-to_bus $p_x [expr {$y + 1.0}]
-to_bus $p_x $bottom
-to_bus $n_x [expr {$y - 1.0}]
-to_bus $n_x $top
-ring nwell -30 [expr {$y - 3.3}] 30 [expr {$y + 3.3}]
-tie 30 [expr {$y + 3.3}] vdd
+set fingers 50
+set ring_half 3.3
+set mp1_gate [rf_mos xmp1 sg13_lv_pmos -13.3 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
+set mp2_gate [rf_mos xmp2 sg13_lv_pmos 13.3 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
+strap -1.2 $n_x $mp1_gate 0.3
+strap $p_x 1.2 $mp2_gate 0.3
+to_bus $p_x $y
+to_bus $n_x $y
+to_bus $n_x $mp1_gate
+to_bus $p_x $mp2_gate
+ring nwell -28 [expr {$y - $ring_half}] 28 [expr {$y + $ring_half}]
+tie 28 [expr {$y + $ring_half}] vdd
 
 # CORE NMOS PAIR
-# MN1 and MN2 cross-coupled, ABBA halves of 20 fingers
+# MN1 under p with its gate on top, MN2 under n with its gate below. Their sources join on
+# Metal1 bars on the far sides, and the tail rises from the bars.
 
-set y -68.5
+set y -45.3
 set w 3.0
-set fingers 20
-foreach {name x} {xmn1a -18 xmn2a -6 xmn2b 6 xmn1b 18} {
-    mos $name sg13_lv_nmos $x $y $w $l $fingers
-    if {[string match xmn1* $name]} {
-        tap_columns $x $y $l $fingers 0.8 0
-        tap_gate $x $y $w $l $fingers 1
-    } else {
-        tap_columns $x $y $l $fingers -0.8 0
-        tap_gate $x $y $w $l $fingers -1
-    }
+set fingers 40
+set bar 2.4
+set mn1_gate [rf_mos xmn1 sg13_lv_nmos -11 $y $w $l $fingers 1 [expr {$y - $bar}]]
+set mn2_gate [rf_mos xmn2 sg13_lv_nmos 11 $y $w $l $fingers -1 [expr {$y + $bar}]]
+strap -1.4 $n_x $mn1_gate 0.3
+strap $p_x 1.4 $mn2_gate 0.3
+to_bus $p_x $y
+to_bus $n_x $y
+to_bus $n_x $mn1_gate
+to_bus $p_x $mn2_gate
+foreach {x side} {-11 -1 11 1} {
+    rect m1 [expr {[column $x $l $fingers 1] - 0.08}] [expr {$y + $side * $bar - 0.25}] [expr {[column $x $l $fingers 39] + 0.08}] [expr {$y + $side * $bar + 0.25}]
 }
-set top [expr {$y + [gate_offset $w]}]
-set bottom [expr {$y - [gate_offset $w]}]
-set tail_y $y
-strap -23.5 23.5 [expr {$y + 0.8}] 0.5
-strap -23.5 23.5 [expr {$y - 0.8}] 0.5
-strap -23.5 23.5 $y 0.5
-strap -23.5 23.5 $top 0.3
-strap -23.5 23.5 $bottom 0.3
-to_bus $p_x [expr {$y + 0.8}]
-to_bus $p_x $bottom
-to_bus $n_x [expr {$y - 0.8}]
-to_bus $n_x $top
-ring psub -25 [expr {$y - 2.8}] 25 [expr {$y + 2.8}]
-tie 25 [expr {$y + 2.8}] vss
+ring psub -23 [expr {$y - 3.2}] 23 [expr {$y + 3.2}]
+tie 23 [expr {$y + 3.2}] vss
+set pair_y $y
 
 # TAIL
-# MN5 as two halves of 50 fingers, its drains tied to the pair's sources at six points
+# MN5 as two halves of 50 fingers, its drains tied to the pair's source bars at six points
 
-set y -77.5
+set y -52.8
 set w 3.5
 set fingers 50
 foreach {name x} {xmn5a -13.5 xmn5b 13.5} {
-    mos $name sg13_lv_nmos $x $y $w $l $fingers
+    mos $name sg13_lv_nmos $x $y $w $l $fingers {topc 0 botc 1}
     tap_columns $x $y $l $fingers 0.6 -0.6
-    tap_gate $x $y $w $l $fingers 1
+    tap_gate $x $y $w $l $fingers -1
 }
 strap -26.4 26.4 [expr {$y + 0.6}] 0.6
 strap -26.4 [dict get $trunk vss] [expr {$y - 0.6}] 0.6
 reach vss [expr {$y - 0.6}]
-set gc_y [expr {$y + [gate_offset $w]}]
+set gc_y [expr {$y - [gate_offset $w]}]
 strap -26.4 [dict get $trunk gc] $gc_y 0.3
 reach gc $gc_y
-foreach x {-22 -10 -3 3 10 22} {drop $x $tail_y [expr {$y + 0.6}]}
+foreach {x side} {-19 -1 -11 -1 -3 -1 3 1 11 1 19 1} {
+    set bar_y [expr {$pair_y + $side * $bar}]
+    ring_tap $x $bar_y
+    pad 3 $x $bar_y
+    drop $x $bar_y [expr {$y + 0.6}]
+}
 ring psub -28 [expr {$y - 3.0}] 28 [expr {$y + 3.0}]
 tie 28 [expr {$y + 3.0}] vss
 
@@ -377,7 +369,7 @@ tie 28 [expr {$y + 3.0}] vss
 # Each bit: its capacitors under the tank buses, the switch between them, and the two bias
 # resistors beside the switch, fed from the bit's inverter below
 
-set bit_y -97.0
+set bit_y -67.3
 foreach {bit size fingers common} {
     2 13.1 24 net13
     1 9.3 12 net10
@@ -409,7 +401,22 @@ foreach {bit size fingers common} {
     reach $common [expr {$y - 9.74}]
     ring psub -9.8 [expr {$y - 10.6}] 9.8 [expr {$y + 10.6}]
     tie 9.8 [expr {$y + 10.6}] vss
+    set bank_bottom [expr {$y - $size / 2.0}]
     set bit_y [expr {$bit_y - 23.0}]
+}
+
+# TANK BUSES AND COIL PADS
+# p and n run down on TopMetal1 from their pads to the last bank bit, touching the capacitors'
+# top plates on the way. sp and sn stop just past the secondary pair.
+
+foreach {net x bottom} [list p $p_x $bank_bottom n $n_x $bank_bottom sp $sp_x -10.4 sn $sn_x -10.4] {
+    rect m6 [expr {$x - 2}] $bottom [expr {$x + 2}] [expr {$pad_y + 2}]
+    centred $x $pad_y 4 4
+    units internal
+    sg13g2::via6_draw
+    units microns
+    centred $x $pad_y 1 1
+    label $net c metal7
 }
 
 # BIAS ROWS
@@ -483,8 +490,8 @@ proc bias_res {row name x y length left right} {
 }
 
 set tracks [dict create]
-set pmos_y -175.0
-set nmos_y -200.0
+set pmos_y -138.0
+set nmos_y -163.0
 dict set tracks pmos up {vdd enb net3 vt net4 net7 net10 net13}
 dict set tracks pmos down {en net1 vt vc bank0 bank1 bank2}
 dict set tracks nmos up {vss ibc gc enb net1 net2 vt net7 net10 net13 vdd net4}

@@ -210,9 +210,14 @@ measurements, the model, the noise transfer and the logic bench's own checks:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does both set-ups, runs `make test`, prints the open items and runs
-`signoff run signoff/enklo.toml` on every corner. It needs Icarus Verilog and Verilator on the PATH
-besides the tools above.
+`make layout` draws the oscillator core with Magic into build/layout/vco_core.gds (layout/vco_core.tcl)
+and adds the EXTBlock layer over its rppd resistors with KLayout's Python module, which it finds
+through `$PYTHON_EXE`.
+
+`.ci/run` does both set-ups, runs `make layout` and `make test`, prints the open items and runs
+`signoff run` on every configuration in signoff/ (signoff/enklo.toml for the PLL, signoff/vco_core.toml
+for the drawn block) on every corner. It needs Icarus Verilog, Verilator and Magic on the PATH besides
+the tools above.
 
 Three sets of runs stay outside CI, each with its own configuration in corners/ (CI runs every
 configuration in signoff/) and a record in doc/:
