@@ -164,6 +164,16 @@ listed as open). loop_tran took 1238, 1206 and 1456 s of CPU at tt, slow and fas
 guard hold's common mode and close the loop at 12 ns instead of 24 (the note on the closed loop's
 run time).
 
+The clean-clone CI run of 3540430 added the drawn oscillator core's own configuration
+(signoff/vco_core.toml) and took 1972 s and 199 minutes of CPU. The core's layout is DRC-clean and
+matches its schematic in `signoff extract`, but it is not yet simulated in the PLL's benches: on the
+extracted block the band moves to 6240 to 7059 MHz at tt and the secondary grows on its own
+(secondary_alone 1.70, 1.18 and 2.34 at tt, slow and fast in that run, extracted), so it is listed
+as open (the note on the oscillator core's layout). doc/layout.py draws its picture from the built
+GDS.
+
+![vco_core as drawn, second cut](doc/vco_core_layout.png)
+
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
 ![Lock from a phase error at the typical corner](doc/lock_tt.png)

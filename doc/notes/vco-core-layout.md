@@ -51,4 +51,4 @@ secondary's damping.
 Simulate the schematic with the extracted devices' finger model and the layout's gate feeds apart
 from the wiring, then re-centre the bank and the secondary's loss on the extracted block before it
 replaces the schematic in the benches. Runs: `signoff sim` of vco_bands and vco_secondary at tt on
-the working trees of ec80845 (first cut) and of the commit that lands the second cut.
+ec80845 (first cut) and 3540430 (second cut).
