@@ -473,28 +473,6 @@ def test_loop_with_a_lag_follows_the_sampled_linear_loop(typical, fast, share):
     assert np.max(np.abs(static.error - linear)) > 0.1 * step
 
 
-@pytest.mark.parametrize("tau", [5e-9, 20e-9])
-def test_tank_follows_a_preset_step_through_the_lag(tau):
-    """Straight tuning, so the tank phase after a step of vc is known in closed form."""
-    p = linear_params(tune_tau=tau)
-    loop = Loop(p, 200e6, bank=3, trim=31, vc=p.vpre[1])
-    loop.preset, loop.loop_en = "mid", False
-    for _ in range(20):
-        loop.cycle()
-    start, phase = loop.time, loop._to_go
-    loop.preset = "hi"
-    edges = []
-    for _ in range(40):
-        edges += loop.cycle().fb_edges
-    f_old, f_new = p.frequency(3, p.vpre[1]), p.frequency(3, p.vpre[2])
-
-    def cycles_after(t):
-        return f_new * t - (f_new - f_old) * tau * (-math.expm1(-t / tau))
-
-    reached = [cycles_after(edge - start) for edge in edges]
-    assert reached == pytest.approx(phase + p.n * np.arange(len(edges)), abs=1e-6)
-
-
 def preset_step(p, cycles=40):
     """Hold mid long enough to settle, then step the preset to hi with the loop open."""
     loop = Loop(p, 200e6, bank=3, trim=31, vc=p.vpre[1])
@@ -505,6 +483,21 @@ def preset_step(p, cycles=40):
     loop.preset = "hi"
     rows = [loop.cycle() for _ in range(cycles)]
     return start, phase, rows
+
+
+@pytest.mark.parametrize("tau", [5e-9, 20e-9])
+def test_tank_follows_a_preset_step_through_the_lag(tau):
+    """Straight tuning, so the tank phase after a step of vc is known in closed form."""
+    p = linear_params(tune_tau=tau)
+    start, phase, rows = preset_step(p)
+    edges = [edge for row in rows for edge in row.fb_edges]
+    f_old, f_new = p.frequency(3, p.vpre[1]), p.frequency(3, p.vpre[2])
+
+    def cycles_after(t):
+        return f_new * t - (f_new - f_old) * tau * (-math.expm1(-t / tau))
+
+    reached = [cycles_after(edge - start) for edge in edges]
+    assert reached == pytest.approx(phase + p.n * np.arange(len(edges)), abs=1e-6)
 
 
 def test_preset_settles_through_the_ladder():
