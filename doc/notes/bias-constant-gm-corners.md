@@ -20,4 +20,5 @@ that this holds for the three specified corners. At a crossing such as ss with t
 current rises by about 10 %.
 
 Figures from development runs on the schematic of earlier versions of the bias cell
-(benches/dev/bias.sp or scratch decks like it), at tt unless a corner is named.
+(benches/dev/bias.sp or scratch decks like it), at tt unless a corner is named. The note "Bias
+cell", section Testbench, says how to run the deck.

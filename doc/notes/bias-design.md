@@ -57,6 +57,22 @@ take 0.45 mA.
 
 ## Testbench
 
-benches/dev/bias.sp is a plain ngspice deck. Run it from a scratch folder that holds the kit's
-.spiceinit, with PDK=ihp-sg13g2 set, after `make netlist`. The slow and fast corners are run by
-changing the .lib lines, `.param vdd` and `.temp`.
+benches/dev/bias.sp is a plain ngspice deck at tt. It includes build/xschem/bias.spice by a path
+relative to itself, so `make netlist` must come first, and it can be run from any scratch folder
+that holds the kit's .spiceinit:
+
+```
+PDK_ROOT=/opt/pdk make netlist
+mkdir -p build/dev/bias && cd build/dev/bias
+cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b ../../../benches/dev/bias.sp > bias.log
+```
+
+The log holds each output's current (`ibc_ua` to `ib_odiv4_ua`), `vpre_lo`, `vpre_mid`,
+`vpre_hi` and `supply_ua`, then the least and largest current of each output from 0.3 to 0.8 V,
+the currents at 3 us of the power-up run and a `disabled:` line with en low. The run takes about
+2 s. The slow and fast corners are run by changing the .lib lines, `.param vdd` and `.temp`.
+
+The deck was rerun at tt on commit 4b67ce4. The output currents and presets matched the table,
+and the supply read 589 uA, 40 uA above it, which is the ladder's rise from 10 to 50 uA (see the
+note on presets that settle through the bias ladder).

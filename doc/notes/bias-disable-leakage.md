@@ -16,4 +16,4 @@ Both OTAs got an NMOS switch, driven by en, in the common source of their mirror
 cell now draws under 0.2 uA at every corner.
 
 Figures from development runs on the schematic (benches/dev/bias.sp or scratch decks like it), at tt
-unless a corner is named.
+unless a corner is named. The note "Bias cell", section Testbench, says how to run the deck.

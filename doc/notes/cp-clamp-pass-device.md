@@ -18,4 +18,5 @@ to near 0 V above the clamp level, which turns the follower fully off. The sense
 within 1 uV at vc_min.
 
 Figures from development runs on the schematic of an earlier pump (benches/dev/cp.sp or scratch
-decks like it), at tt unless a corner is named.
+decks like it), at tt unless a corner is named. The note "Charge pump", section Testbench, says
+how to run the deck.

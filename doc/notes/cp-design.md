@@ -114,9 +114,32 @@ Two further runs were made by hand at the typical corner, on the earlier testben
 ## Testbench
 
 benches/dev/cp.sp is a plain ngspice deck at the typical corner. `benches/dev/corners.sh cp` runs
-it at tt, slow and fast after `make netlist`, each in its own folder under build/dev, by changing the
-.lib lines, the supply and the temperature. It stops on any error or failed measure in the log and
-prints the lines that the tables above come from. The tables come from the run of commit f7cd700,
-on the schematic. They were not rerun after the dummy switches were added, which load
-vc and the PFD's upb and dn outputs but take no DC current. benches/dev/cp_mismatch.sh runs the same deck with the mismatch models, one
-ngspice process for each seed and code, because the kit draws its mismatch when the deck is read.
+it at tt, slow and fast after `make netlist`, each in its own folder build/dev/cp_CORNER, by
+changing the .lib lines, the supply and the temperature. The script finds the repository from its
+own path, so it can be started from any folder. It copies the kit's .spiceinit from $PDK_ROOT and
+sets PDK for ngspice itself:
+
+```
+export PDK_ROOT=/opt/pdk
+make netlist
+sh benches/dev/corners.sh cp            # or name the corners, e.g. corners.sh cp tt slow
+```
+
+It stops on any error or failed measure in the log. For each corner it prints `== CORNER`, three
+lines for each code (`sink_ua`, `source_ua` and `mismatch_pct` at vc_min, mid and vc_max, the dump
+offsets, the currents at the rails and the supply), then `unit_ua`, `linearity_worst_pct`,
+`mismatch_worst_pct`, `dump_worst_mv` and the `disabled:` line. A corner takes about 35 s on one
+ngspice process. The tables come from the run of commit f7cd700, on the schematic, before the dummy
+switches were added, which load vc and the PFD's upb and dn outputs but take no DC current. A rerun
+at all three corners on commit 4b67ce4, with the dummies, gave the same summary table and sink
+currents within 0.1 uA of the table per code.
+
+benches/dev/cp_mismatch.sh runs the same deck with the mismatch models at tt, one ngspice process
+for each seed and code, because the kit draws its mismatch when the deck is read. It is started
+the same way (`sh benches/dev/cp_mismatch.sh`, PDK_ROOT set, after `make netlist`), works in
+build/dev/cp_mismatch and takes the codes from CODES (default `10 21 31`). It prints one line per
+seed and code with `sink_ua`, `source_ua` and `mismatch_pct` at vc_min, mid and vc_max. The worst
+mismatch and the rms spread in the table are taken over those lines. Each run takes about 2 s.
+A rerun at code 21 only (CODES=21) on commit 4b67ce4 gave a worst mismatch of 1.45 % and 0.73 %
+rms at mid vc. The netlist now holds the dummy switches, so the same seeds need not draw the same
+samples as in the table.

@@ -21,4 +21,4 @@ ground. It drops a few millivolts in operation and leaves the mirror without a p
 en is low. The disabled pump now draws under 0.2 uA at every corner.
 
 Figures from development runs on the schematic (benches/dev/cp.sp or scratch decks like it), at tt
-unless a corner is named.
+unless a corner is named. The note "Charge pump", section Testbench, says how to run the deck.

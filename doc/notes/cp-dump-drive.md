@@ -21,4 +21,5 @@ drifted 80 mV at the slow corner with UP held on. At 250 uA with a 24 um NMOS th
 above 31 are outside the trim range in use and are not covered.
 
 Figures from development runs on the schematic of an earlier pump (benches/dev/cp.sp or scratch
-decks like it), at tt unless a corner is named.
+decks like it), at tt unless a corner is named. The note "Charge pump", section Testbench, says
+how to run the deck.

@@ -20,4 +20,5 @@ Both amplifiers became folded cascodes. The NMOS pair now works into the PMOS ca
 every corner from vc_min to vc_max.
 
 Figures from development runs on the schematic of an earlier pump (benches/dev/cp.sp or scratch
-decks like it), at tt unless a corner is named.
+decks like it), at tt unless a corner is named. The note "Charge pump", section Testbench, says
+how to run the deck.

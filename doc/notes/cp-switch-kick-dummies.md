@@ -123,12 +123,52 @@ pump here. ref_spur at tt gives −62.5 dBc (limit −40 dBc, commit 92695bb), a
 with the original pump. Holding vc hides the kick, so the dummies' own charge
 shows there as a few ps at code 31.
 
+## Running the scripts
+
+The commands below are run from the repository root with PDK_ROOT=/opt/pdk. Both scripts find
+the netlists and the benches from their own path, and take FOLDER relative to the current folder.
+
+charge_split.py makes and runs one deck, one ngspice process, from the netlists in build/xschem, so
+`make netlist` must come first. The .spiceinit that it copies from the kit reads PDK, so PDK must be
+set as well:
+
+```
+export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+make netlist
+python3 benches/dev/charge_split.py CORNER CODE VC FOLDER VARIANT MODE VALUE
+python3 benches/dev/charge_split.py slow 16 0.693 build/dev/split/slow drawn pfd 0
+```
+
+MODE is pfd or held with VALUE the feedback edge's delay in ps, or direct with VALUE the pulse
+width in PFD overlaps. VARIANT drawn runs the netlist as it is. du:N:P sets the widths of the
+NMOS and PMOS dummies in um on the run's copy and removes a dummy given 0, so du:0:0 is the
+original pump on today's netlist. half halves the output and replica switches. The run works in FOLDER/VARIANT_MODE_VALUE
+and reuses a finished run of the same deck. It prints a line with the mean charge of the last four
+cycles (`q_fc`), their spread, the UP and DN overlap (`overlap_ps`) and the final vc, then the
+charge of every cycle (`cycles_fc`). A run takes about 40 s at tt. One run was made on commit
+4b67ce4 at tt, code 17 and 0.464 V (drawn, pfd 0), which gave +0.02 fC and an overlap of 348.4 ps.
+The other variants and the tables above were not rerun.
+
+charge_fit.py reads a finished loop_tran corner folder and runs no simulation:
+
+```
+signoff sim signoff/enklo.toml loop_tran --corner slow -j 3
+python3 benches/dev/charge_fit.py build/signoff/enklo.sim.loop_tran/spec/loop_tran/slow
+```
+
+It takes C1, C2 and the pump currents from the run's command.log and the waveforms from open.txt,
+late.txt and early.txt. It prints `e_ps`, `q_fc` and the charge ratio of each late and early cycle,
+then the fit as `g_ua`, `g_over_icp`, `q0_fc` (the fixed charge), `e0_ps` and `rms_fc`. It was not
+rerun on commit 4b67ce4, because no loop_tran run folder was in the tree and a loop_tran run takes
+20 to 40 minutes of CPU.
+
 ## Not done
 
 - The twenty mismatch samples of phase_offset at tt were started on the half-size dummies and
   stopped, to keep the core budget, and were not run on the drawn pump. Only `--samples 0` runs
   were made.
-- benches/dev/cp.sp (DC tables of the pump note) was not rerun with the dummies.
+- benches/dev/cp.sp (DC tables of the pump note) was not rerun with the dummies for this note.
+  A later rerun reproduced those tables (see the pump note).
 - The development deck puts a capacitor where the oscillator's tuning input is, and its fixed
   charge for the original pump is 0.2 fC (slow) and 0.35 fC (fast) below loop_tran's. The dummies' size
   was set from it at slow and fast only, and fast keeps a positive +0.25 fC in loop_tran.

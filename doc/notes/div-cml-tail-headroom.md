@@ -14,4 +14,5 @@ the latch current rises with the clock swing (class-AB), so the supply current a
 with 2 Vppd is higher than at typical.
 
 Figures from development runs on the schematic of the first div_cml2 (benches/dev/fbdiv.sp or
-scratch decks like it), at tt unless a corner is named.
+scratch decks like it), at tt unless a corner is named. The note "Feedback divider", section
+Running the testbench, says how to run the deck.

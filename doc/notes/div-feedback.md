@@ -86,3 +86,28 @@ The input capacitance is 18.2 fF a side at tt from a small-signal AC run at the 
 In the short runs used for sizing, the divider still divided at ss and 7.2 GHz with 0.6 Vppd, and at
 ff and 5.6 GHz with 0.4 Vppd. At ss and 7.2 GHz with 0.5 Vppd it free-ran, so the margin at the top
 of the band is about 0.2 Vppd under the smallest tank swing.
+
+## Running the testbench
+
+benches/dev/fbdiv.sp is a plain ngspice deck at tt, 6.4 GHz and 1.2 Vppd. It includes the
+build/xschem netlists and spice/fbdiv.spice by paths relative to itself, so `make netlist` must
+come first, and it runs from any scratch folder that holds the kit's .spiceinit:
+
+```
+PDK_ROOT=/opt/pdk make netlist
+mkdir -p build/dev/fbdiv && cd build/dev/fbdiv
+cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b ../../../benches/dev/fbdiv.sp > fbdiv.log
+```
+
+The log holds `cin_ff`, then `fin_mhz`, `fout_mhz`, `ratio`, `pmin`, `pmax`, `i_ma`,
+`cin_large_ff`, `duty_pct`, `rise_ps`, `fall_ps` and the delays `delay_ps`, `cml_ps`, `conv_ps` and
+`tspc_ps`, which are the columns of the table. A run takes about 6 s at tt. The other rows are run
+by changing the lines of the CORNER block as its comment says.
+
+The deck's current probe sits at the input of spice/fbdiv.spice, which has held its own 3 Ω and
+20 fF wire a side since commit 20a8c07. The runs in the table were made without that wire, so a
+run today reads it in `cin_ff` and `cin_large_ff` as well, and the source sees 40 fF of wire a
+side. A run at tt on commit 4b67ce4 (with uncommitted edits of div_cml2 and cml2cmos in the
+working tree) read 35.4 and 33.8 fF, a delay of 555 ps, and the tt row's ratio, current, duty
+cycle and edges to within 1 %.

@@ -45,10 +45,12 @@ corners. A larger C2 is no fix, because it costs phase margin.
 
 ## Not done
 
-The probed development run (benches/dev/charge_probe.py, pump output through a 0 V source, slow,
-late, stop at 60 ns) was started and stopped unfinished at the deadline. The figures above come
-from the CI run's waveforms alone, so the split of e0 between switch charge and sink and source
-mismatch over the reset overlap is not measured yet.
+The probed development run (pump output through a 0 V source, slow, late, stop at 60 ns) was
+started and stopped unfinished at the deadline. Its script was a one-off development copy of the
+loop_tran deck and is no longer in the tree. Commit 4b67ce4 is the last that has it, as
+benches/dev/charge_probe.py. The figures above come from the CI run's waveforms alone, so the
+split of e0 between switch charge and sink and source mismatch over the reset overlap is not
+measured yet.
 
 The split was measured later with a development deck of pump, filter and PFD, and the pump was
 changed (note on the dummy switches against the pump's fixed charge). Holding vc takes 80 to 100 %

@@ -74,5 +74,32 @@ corner's .lib lines, supply and temperature. The load stays within 0.19 to 0.22 
 
 benches/dev/lpf.sp is a plain ngspice deck at the typical corner. `benches/dev/corners.sh lpf` runs
 it at tt, slow and fast after `make netlist`, in build/dev/lpf_CORNER, and stops on any error or
-failed measure. The preset times above come from that run on the schematic (commit 19b5b4d), and
-the first cut's 2.0 us from a scratch copy of the deck with the first cut's netlist.
+failed measure. The script finds the repository from its own path, copies the kit's .spiceinit
+from $PDK_ROOT and sets PDK for ngspice itself:
+
+```
+export PDK_ROOT=/opt/pdk
+make netlist
+sh benches/dev/corners.sh lpf            # or name the corners, e.g. corners.sh lpf tt
+```
+
+For each corner it prints `== CORNER` and three lines: `from 0 V:` and `from vdd:` with the times
+of vc and the C1 node (`vc_ns`, `vz_ns`), the first also with the ladder's lowest vpre_mid, and
+`release:` with vpre_mid and the vc move. A corner takes about 25 s. The preset times above come from that run on the schematic
+(commit 19b5b4d), and the first cut's 2.0 us from a scratch copy of the deck with the first cut's
+netlist. A rerun on commit 4b67ce4 gave 258, 322 and 205 ns from 0 V at tt, slow and fast, because
+the ladder now runs at 50 uA (see the note on presets that settle through the bias ladder).
+
+benches/dev/vc_load.sp is a plain ngspice deck at tt. It includes the netlists by paths relative to
+itself, so it runs from any scratch folder that holds the kit's .spiceinit, after `make netlist`:
+
+```
+mkdir -p build/dev/vc_load && cd build/dev/vc_load
+cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b ../../../benches/dev/vc_load.sp > vc_load.log
+```
+
+It prints one line for vc_min and one for vc_max with the pump's and the oscillator's capacitance
+at 10 MHz (`pump_ff`, `vco_ff`), in about 2 s. The load figures above come from commit f7cd700. A
+rerun on commit 4b67ce4 gave 146 to 166 fF for the pump and 52 to 54 fF for the oscillator. Both
+cells have changed since f7cd700 (the pump's dummy switches on vc, the redrawn oscillator core).

@@ -20,8 +20,9 @@ the bias cell. The ladder plus the C1 gate must stay under about 9 kOhm for 0.3 
 which needs a ladder at about 40 uA or a buffer on each preset. Until then the lock-time budget must
 carry about 1 us for each preset step.
 
-Figures from `benches/dev/corners.sh lpf` at tt, slow and fast on the schematic (commit 19b5b4d), and from a scratch copy of
-benches/dev/lpf.sp with the first cut's netlist.
+Figures from `benches/dev/corners.sh lpf` at tt, slow and fast on the schematic (commit 19b5b4d),
+and from a scratch copy of benches/dev/lpf.sp with the first cut's netlist. The note "Loop filter",
+section Testbench, says how to run them.
 
 ## In the loop
 

@@ -95,8 +95,9 @@ simulations of the schematic.
 | static phase error | `signoff sim signoff/enklo.toml phase_offset --corner tt --samples 0`, schematic | tt | f7cd700 |
 | reference spur | `signoff sim signoff/enklo.toml ref_spur --corner slow --samples 0`, schematic | slow | f7cd700 |
 
-phase_offset and ref_spur run pump code 21. They were also run once at other codes by a local,
-uncommitted edit of CODE in benches/phase_offset.py, which ref_spur imports.
+The notes "Charge pump" and "Loop filter", sections Testbench, say how to run the two development
+decks. phase_offset and ref_spur run pump code 21. They were also run once at other codes by a
+local, uncommitted edit of CODE in benches/phase_offset.py, which ref_spur imports.
 
 | bench | corner | code 10 | code 11 | code 14 | code 21 | code 31 |
 |---|---|---|---|---|---|---|

@@ -27,6 +27,12 @@ mkdir -p build/dev/loop && cd build/dev/loop
 PDK=ihp-sg13g2 ngspice -b ../../../benches/dev/loop_behavioural.sp
 ```
 
+It uses no kit models and no build/xschem netlist, so it needs neither `make netlist` nor a
+.spiceinit, and PDK_ROOT plays no part. It prints the moved position of the first ref edge and,
+from `rusage`, the loop run's time and number of time points. Every other figure below comes from
+`loop_behavioural.txt`, read with benches/measure.py as described next. No script for that step
+is kept. The whole run takes about 4 minutes on one thread, and it was not rerun on commit 4b67ce4.
+
 It runs in two parts. A 40 ns run with the loop open finds the first fb edge after 20 ns and the
 delay from ref_in to the ref pin. The reference is then moved with `alterparam` so that its edge
 leads that fb edge by phase_error (200 ps) at the PFD pins, loop_en rises 1 ns before it, and the

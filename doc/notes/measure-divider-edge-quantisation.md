@@ -21,4 +21,5 @@ fix the offset moves smoothly, and the locked spread is well under 1 ps. The div
 least about 0.3 V of peak differential input.
 
 Figures from hand runs of benches/dev/loop_behavioural.sp, whose blocks are all behavioural
-development views.
+development views. The note "Behavioural loop for development", section Running it, says how to
+run the deck.

@@ -145,3 +145,29 @@ and moved by under 0.03 us.
   load on vc and only 50 fF is drawn.
 - A third trim window at vpre_mid would measure the curvature, but it adds about 3.5 us to a lock
   time of 16.1 us against 20.
+
+## Running the sweep and ratio scripts
+
+Both scripts read the params.json that a loop_model run leaves in its corner folder, and neither
+runs ngspice. pm_sweep.py needs Icarus and the packages of requirements.txt (cocotb). Both find
+the model from their own path, so they can be started from any folder, and take their paths
+relative to the current folder. From the repository root:
+
+```
+export PDK_ROOT=/opt/pdk
+make netlist
+signoff sim signoff/enklo.toml loop_model --corner slow,tt,fast
+python3 benches/dev/pm_sweep.py build/signoff/enklo.sim.loop_model/spec/loop_model/slow/params.json \
+    build/dev/pm_sweep/slow --points 33
+python3 benches/dev/pm_ratio.py build/signoff/enklo.sim.loop_model/spec/loop_model/{slow,tt,fast}/params.json
+```
+
+pm_sweep.py runs one Icarus lock run for each reference, two at a time (`--jobs`), in its second
+argument's folder, and takes `--refs` in MHz in place of the even spread of `--points`. It prints
+one line per reference with the bank and pump codes, vc, the lock time, the bandwidth and the
+margin, then a `summary:` line with the bandwidth range, the least margin, the longest lock and
+the failed count. pm_ratio.py prints, for each position, the range of the ratio in every parameter
+set given and, in the last column, the geometric middle over all of them in 32nds. The ratio
+table's entries take that middle over the slow and tt sets only, so that column comes from a run
+with those two. On commit 4b67ce4 both scripts were run on tests/cases/loop_typical.json only
+(pm_sweep.py at 196 MHz, 2.5 s). The fitted sets and the tables were not rerun.

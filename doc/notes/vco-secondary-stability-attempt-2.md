@@ -13,6 +13,7 @@ through 5 kOhm, k = 0.6) and the band bench's deck from the bench scripts' own f
 the netlist of a vco_bands run at tt on commit 1ff21d4, edits the vco_core subcircuit as listed in
 benches/dev/sec_variants.py, and writes its own corner header. Kicks are scored with the bench's
 envelope ratio. With no edit it gives 3.089 at fast, code 7 and vc_max, the same as the bench.
+The note on the third attempt says how to run the script.
 
 The slow check runs the band deck at single points and applies the band bench's settling test (the
 swing over the first 0.2 ns after 0.55 ns within 10 % of the swing over the last 0.2 ns). The

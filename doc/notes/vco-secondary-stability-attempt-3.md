@@ -44,6 +44,32 @@ benches/dev/sec_scan.py edits the vco_core subcircuit of a vco_bands netlist at 
 netlist). Resistors written as plain R in the variants are ideal. Every figure in this note comes
 from the schematics.
 
+sec_scan.py and sec_modes.py run from the repository root. sec_scan.py needs a vco_bands run at
+tt, whose .spiceinit it copies and whose cells.spice is the base netlist (SEC_BASE names another):
+
+```
+export PDK_ROOT=/opt/pdk
+make netlist
+signoff sim signoff/enklo.toml vco_bands --corner tt
+mkdir -p build/dev/sec
+cp build/signoff/enklo.sim.vco_bands/spec/vco_bands/tt/cells.spice build/dev/sec/cells_base.spice
+python3 benches/dev/sec_scan.py CORNER VARIANT KIND CODE:VC...
+python3 benches/dev/sec_scan.py fast base kick 7:max 3:max
+python3 benches/dev/sec_modes.py build/dev/sec/base_fast_kick
+```
+
+VARIANT is base or a name in sec_variants.py, and VC is a voltage or min, max or vdd. The variants
+edit lines of the core as it was at 1344a4c and stop with `no match` on a core that has changed
+them (today's R5 and pair, for example), so their base netlist must come from a vco_bands run on
+that commit. Each run works in build/dev/sec/VARIANT_CORNER_KIND (SEC_TAG is appended when set)
+and runs one ngspice process at a time, except `bands`, which runs the band bench's two.
+sec_scan.py prints one line per point: the envelope ratio, period, late mode, late swing and held
+pair current for `kick` and `alone`, the first and last swing and the frequency for `osc`, and the
+swing per 0.5 ns window, frequency, gain and current for `long` (SEC_STOP sets its stop time).
+sec_modes.py reads the `coupled_*.txt` of kick runs and prints each mode's frequency, its envelope
+factor over 20 of its cycles and its share of the ring. On commit 4b67ce4 one kick point (fast,
+base, 7:max, about 20 s) and sec_modes.py on it were run. The figures in this note were not rerun.
+
 ## Core margin at slow, then a narrower pair
 
 This is the route the second attempt pointed to. A 9 um pair damps the kick at fast (timed after
