@@ -14,6 +14,7 @@ T {AC coupled into an inverter held at its own
 trip point, which centres the edges at every corner,
 2u/4u for a fanout of 1.5 into the driver} 800 620 0 0 0.2 0.2 {}
 T {driver sized for the first TSPC clock} 940 80 0 0 0.2 0.2 {}
+T {plain lv devices merge and split alike, as the extraction writes each finger} 100 580 0 0 0.2 0.2 {}
 N 140 100 100 100 {lab=vdd}
 N 140 100 460 100 {lab=vdd}
 N 140 130 140 100 {lab=vdd}
@@ -80,14 +81,14 @@ C {ipin.sym} -300 180 0 0 {name=p3 lab=inp}
 C {ipin.sym} -300 220 0 0 {name=p4 lab=inn}
 C {opin.sym} -300 260 0 0 {name=p5 lab=out}
 C {lab_pin.sym} 100 100 0 0 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 120 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 300 0 1 {name=M2 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 300 0 1 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 430 0 0 {name=M3 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 20 340 0 1 {name=R1 w=0.5u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 430 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 180 460 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 160 160 0 1 {name=M4 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 440 160 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 160 0 1 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 160 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 640 480 0 0 {name=C7 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 760 40 1 1 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 160 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

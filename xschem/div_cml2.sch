@@ -152,10 +152,10 @@ C {lab_pin.sym} 480 90 0 1 {name=l8 lab=enb}
 C {lab_pin.sym} 440 -20 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 440 200 0 1 {name=l10 lab=vss}
 T {MASTER} -80 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -20 600 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 140 600 0 1 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 260 600 0 1 {name=M5 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 380 600 0 0 {name=M6 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 600 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 600 0 1 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 1 {name=M5 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 600 0 0 {name=M6 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 600 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 120 600 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 240 600 0 1 {name=l13 lab=vss}
@@ -167,18 +167,18 @@ C {sg13g2_pr/rppd.sym} 120 440 0 0 {name=R3 w=1u l=4.6u model=rppd body=vss spic
 C {lab_pin.sym} -40 410 0 0 {name=l17 lab=vt}
 C {lab_pin.sym} -70 600 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} 190 600 0 1 {name=l19 lab=outp}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 720 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 720 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 720 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 660 0 1 {name=l20 lab=sm}
 C {lab_pin.sym} 320 660 0 1 {name=l21 lab=hm}
 C {lab_pin.sym} -10 720 0 0 {name=l22 lab=ckp}
 C {lab_pin.sym} 250 720 0 0 {name=l23 lab=ckn}
 C {lab_pin.sym} 320 800 0 1 {name=l24 lab=vss}
 T {SLAVE} 620 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 680 600 0 0 {name=M9 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 840 600 0 1 {name=M10 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 600 0 1 {name=M11 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 600 0 0 {name=M12 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 600 0 0 {name=M9 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 1 {name=M10 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 1 {name=M11 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 600 0 0 {name=M12 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 600 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 940 600 0 1 {name=l27 lab=vss}
@@ -190,8 +190,8 @@ C {sg13g2_pr/rppd.sym} 820 440 0 0 {name=R5 w=1u l=4.6u model=rppd body=vss spic
 C {lab_pin.sym} 660 410 0 0 {name=l31 lab=vt}
 C {lab_pin.sym} 630 600 0 0 {name=l32 lab=mp}
 C {lab_pin.sym} 890 600 0 1 {name=l33 lab=mn}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 740 720 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 720 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 720 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 720 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 660 0 1 {name=l34 lab=ss}
 C {lab_pin.sym} 1020 660 0 1 {name=l35 lab=hs}
 C {lab_pin.sym} 690 720 0 0 {name=l36 lab=ckn}
@@ -199,6 +199,7 @@ C {lab_pin.sym} 950 720 0 0 {name=l37 lab=ckp}
 C {lab_pin.sym} 1020 800 0 1 {name=l38 lab=vss}
 T {Cross pairs 7 um against 6 um data pairs, so a second divider at 3.2 GHz} -60 840 0 0 0.2 0.2 {}
 T {does not race through. Wider breaks the feedback divider at ss and 7.2 GHz} -60 860 0 0 0.2 0.2 {}
+T {plain lv devices merge and split alike, as the extraction writes each finger} -60 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 380 0 0 {name=M22 l=0.13u w=60u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 410 0 1 {name=l39 lab=vt}
 C {lab_pin.sym} -230 380 0 0 {name=l40 lab=enb}
