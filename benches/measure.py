@@ -108,6 +108,25 @@ def frequency(t, v, level, t_from, t_to):
     return (times.size - 1) / (times[-1] - times[0])
 
 
+def phase_lead_deg(t, reference, signal, f, t_from, t_to):
+    """Phase of signal's fundamental against reference's at f, positive when signal leads."""
+    t, reference, signal = _series(t, reference, signal)
+    if not (np.isfinite(f) and f > 0):
+        raise MeasureError("frequency must be positive")
+    periods = math.floor((t_to - t_from) * f)
+    if periods < 1:
+        raise MeasureError(f"window {t_from:.4g}..{t_to:.4g} s holds no whole period at {f:.4g} Hz")
+    times = np.linspace(t_from, t_from + periods / f, 64 * periods + 1)
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError(f"window {t_from:.4g}..{t_to:.4g} s lies outside the data")
+    carrier = np.exp(-2j * np.pi * f * times)
+    ref = np.trapezoid(np.interp(times, t, reference) * carrier, times)
+    sig = np.trapezoid(np.interp(times, t, signal) * carrier, times)
+    if abs(ref) == 0 or abs(sig) == 0:
+        raise MeasureError("no fundamental to compare")
+    return float(np.degrees(np.angle(sig / ref)))
+
+
 # KICK RESPONSE AND SETTLING
 
 def envelope_ratio(t, v, t_kick, period, early_cycles=2, late_cycles=20):

@@ -46,7 +46,10 @@ def vc_points(vdd):
 
 def circuit(held, vc, vcm):
     lines = header("* secondary")
-    lines += tank_loads()
+    # With the core held, the feedback divider free-runs and its latches put a tone near 7.7 GHz
+    # on the primary, which the transconductors carry to the secondary as a floor that neither
+    # grows nor decays. It is held off there, so the kick's own ring is what is timed.
+    lines += tank_loads("0" if held else "en")
     lines += [
         ".param vcv=%.6f b2=0 b1=1 b0=1 kc=0.6 vcm=%.6f rhold=%g"
         % (vc, vcm, HOLD if held else 1e12),

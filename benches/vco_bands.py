@@ -32,7 +32,7 @@ def logic(name, level):
     return ["v%s %s_drive 0 {%s}" % (name, name, level), "r%s %s_drive %s 1k" % (name, name, name)]
 
 
-def tank_loads():
+def tank_loads(divider_enable="en"):
     """Bias cell, feedback divider and output path in /1, as in the PLL."""
     lines = [".include %s" % os.path.abspath(os.path.join("spice", name)) for name in CELL_FILES]
     lines += [
@@ -42,7 +42,7 @@ def tank_loads():
         "xbias vdd 0 en ibc ibt ib_cp ib_fbdiv ib_cmlbuf ib_mux ib_outbuf ib_odiv2 ib_odiv4",
         "+ vpre_lo vpre_mid vpre_hi bias",
         "xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=8u l=1.5u ng=8 m=1",
-        "xfbdiv vdd 0 p n fb_clk ib_fbdiv en fbdiv",
+        "xfbdiv vdd 0 p n fb_clk ib_fbdiv %s fbdiv" % divider_enable,
         "xfbbuf vdd 0 fb_clk fb refbuf",
         "cfb fb 0 5f",
         "xout vdd 0 p n en1 en2 en4 div2_en div4_en spine_p spine_n ib_cmlbuf",
@@ -176,6 +176,7 @@ def main():
     current = np.zeros((8, POINTS))
     swing = np.zeros((8, POINTS))
     gain = np.zeros((8, POINTS))
+    lead = np.zeros((8, POINTS))
     for code in CODES:
         for j in range(POINTS):
             data = measure.read_wrdata("%s_%d_%d.txt" % (base, code, j), ["time", "vd", "sd", "iosc"])
@@ -196,6 +197,8 @@ def main():
             # gain A of the tunable inductor, secondary over primary swing
             gain[code, j] = measure.swing_ppd(t[late], data["sd"][late], 0 * t[late]) \
                 / measure.swing_ppd(t[late], vd[late], 0 * t[late])
+            # phase of the secondary against the primary, lagging when negative
+            lead[code, j] = measure.phase_lead_deg(t, vd, data["sd"], freq[code, j], SETTLE, STOP)
             span = t[late][-1] - t[late][0]
             current[code, j] = np.trapezoid(data["iosc"][late], t[late]) / span
 
@@ -231,6 +234,10 @@ def main():
     print("gain_a_vc_min_max = %.3f" % gain[:, 0].max())
     print("gain_a_vc_max_min = %.3f" % gain[:, -1].min())
     print("gain_a_vc_max_max = %.3f" % gain[:, -1].max())
+    print("theta_vc_min_min_deg = %.1f" % lead[:, 0].min())
+    print("theta_vc_min_max_deg = %.1f" % lead[:, 0].max())
+    print("theta_vc_max_min_deg = %.1f" % lead[:, -1].min())
+    print("theta_vc_max_max_deg = %.1f" % lead[:, -1].max())
     print("swing_min_mvppd = %.0f" % (swing.min() * 1e3))
     print("i_vco_ma = %.3f" % (current[3:5, mid].mean() * 1e3))
     print("cpu_s = %.1f" % (child.children_user + child.children_system + time.process_time() - t0))

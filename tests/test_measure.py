@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import (MeasureError, crossings, cycle_counts, duty_error_pct, envelope_ratio, frequency,  # noqa: E402
-                     lock_criterion, phase_errors, read_wrdata, runt_count, settling_time, spur_dbc,
+                     lock_criterion, phase_errors, phase_lead_deg, read_wrdata, runt_count, settling_time, spur_dbc,
                      swing_ppd, upper_mode_db, wrong_corrections)
 
 CASES = ROOT / "tests" / "cases"
@@ -90,6 +90,29 @@ def test_frequency_too_few_crossings():
         frequency(t, v, 0.6, 0, 10e-9)
     with pytest.raises(MeasureError):
         frequency(t[:1], v[:1], 0.6, 0, 10e-9)
+
+
+@pytest.mark.parametrize("lead", [12.0, -7.5])
+def test_phase_lead(lead):
+    f = 6.3e9
+    t = np.linspace(0, 3e-9, 6001)
+    primary = 0.4 * np.cos(2 * np.pi * f * t) + 0.05 * np.cos(6 * np.pi * f * t)
+    secondary = 0.8 * np.cos(2 * np.pi * f * t + np.radians(lead)) + 0.3
+    assert phase_lead_deg(t, primary, secondary, f, 0.5e-9, 2.9e-9) == pytest.approx(lead, abs=0.05)
+    assert phase_lead_deg(t, secondary, primary, f, 0.5e-9, 2.9e-9) == pytest.approx(-lead, abs=0.05)
+
+
+def test_phase_lead_bad_input():
+    t = np.linspace(0, 3e-9, 6001)
+    v = np.cos(2 * np.pi * 6.3e9 * t)
+    with pytest.raises(MeasureError):
+        phase_lead_deg(t, v, v, 6.3e9, 0.5e-9, 0.6e-9)
+    with pytest.raises(MeasureError):
+        phase_lead_deg(t, v, v, 6.3e9, 2e-9, 3.5e-9)
+    with pytest.raises(MeasureError):
+        phase_lead_deg(t, v, np.zeros_like(t), 6.3e9, 0.5e-9, 2.9e-9)
+    with pytest.raises(MeasureError):
+        phase_lead_deg(t, v, v[:-1], 6.3e9, 0.5e-9, 2.9e-9)
 
 
 # KICK RESPONSE AND SETTLING

@@ -111,16 +111,24 @@ N 1780 -30 1780 -60 {}
 N 1620 -60 1820 -60 {}
 N 1620 230 1620 500 {}
 N 1780 230 1780 500 {}
-N 1620 500 1820 500 {}
+N 1560 500 1840 500 {}
+N 1560 100 1560 130 {}
+N 1560 190 1560 500 {}
+N 1840 100 1840 130 {}
+N 1840 190 1840 500 {}
 N 1620 100 1560 100 {}
 N 1780 100 1840 100 {}
-N 1580 0 1520 0 {}
+N 1520 0 1550 0 {}
+N 1550 60 1580 60 {}
+N 1580 60 1580 0 {}
 N 1520 -30 1520 0 {}
 N 1520 -90 1520 -120 {}
 N 1480 30 1480 0 {}
 N 1480 0 1520 0 {}
 N 1480 90 1480 120 {}
-N 1820 0 1880 0 {}
+N 1880 0 1850 0 {}
+N 1850 60 1820 60 {}
+N 1820 60 1820 0 {}
 N 1880 -30 1880 0 {}
 N 1880 -90 1880 -120 {}
 N 1920 30 1920 0 {}
@@ -181,10 +189,11 @@ N 3240 30 3240 0 {}
 N 3240 160 3240 190 {}
 N 3240 190 3240 220 {}
 T {CORE} -120 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 0 0 0 1 {name=MP1 l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 200 0 0 0 {name=MP2 l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 1 {name=MN1 l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 200 0 0 {name=MN2 l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+T {plain lv devices throughout: they merge and split alike, as the extraction writes fingers} -120 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 1 {name=MP1 l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 1 {name=MN1 l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN2 l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 -100 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -60 100 0 0 {name=l2 lab=p}
 C {lab_pin.sym} 260 100 0 1 {name=l3 lab=n}
@@ -210,42 +219,41 @@ C {lab_pin.sym} -500 250 0 0 {name=l13 lab=en}
 C {lab_pin.sym} -400 250 0 1 {name=l14 lab=enb}
 C {lab_pin.sym} -430 140 0 0 {name=l15 lab=vdd}
 T {V TO I} 620 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 1 {name=MP13 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP14 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 0 {name=MN10 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 1 {name=MP13 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP14 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 0 {name=MN10 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 610 200 0 0 {name=l16 lab=vc}
 C {lab_pin.sym} 680 200 0 1 {name=l17 lab=vss}
-C {sg13g2_pr/rppd.sym} 680 290 0 0 {name=R1 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 290 0 0 {name=R1 w=1.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {NMOS half folded through MP13 and MP14, so it keeps 0.27 V at vc_max at slow.} 380 380 0 0 0.2 0.2 {}
-T {Measured dI/dvc into MP11 is 108 to 125 uA/V at tt, 78 to 94 at slow, 136 to 156 at fast} 380 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 1 {name=MN22 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 200 0 0 {name=MN23 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 0 0 0 {name=MP11 l=0.2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tuning diode, transconductors x16} 980 -60 0 0 0.2 0.2 {}
+T {dI/dvc into MP11, tank held: 204 to 310 uA/V at tt, 111 to 222 at slow, 301 to 403 at fast} 380 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 1 {name=MN22 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 200 0 0 {name=MN23 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 0 0 0 {name=MP11 l=0.2u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tuning diode, transconductors x8} 980 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 1 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1090 0 0 1 {name=l18 lab=en}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 100 0 1 {name=MP10 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1100 20 0 0 {name=R2 w=0.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 100 0 1 {name=MP10 l=0.5u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1100 20 0 0 {name=R2 w=1.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1170 100 0 1 {name=l19 lab=vc}
 C {lab_pin.sym} 1100 100 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 640 -100 0 0 {name=l21 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 1 {name=MN12 l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 1 {name=MN12 l=1u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 300 0 0 {name=MN11 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 220 0 1 {name=l22 lab=ibt}
 C {lab_pin.sym} 1000 120 0 1 {name=l23 lab=vt}
 C {lab_pin.sym} 1180 500 0 1 {name=l24 lab=vss}
 T {offset} 1080 360 0 0 0.2 0.2 {}
 T {SECONDARY} 1400 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1600 0 0 0 {name=MP3 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1800 0 0 1 {name=MP4 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1640 200 0 1 {name=MN3 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1760 200 0 0 {name=MN4 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 1 {name=MP4 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 200 0 1 {name=MN3 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 200 0 0 {name=MN4 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -60 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1820 500 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1560 100 0 0 {name=l27 lab=sp}
 C {lab_pin.sym} 1840 100 0 1 {name=l28 lab=sn}
-T {secondary pair, 10 um: at 11 um the held kick nears the limit at fast} 1660 260 0 0 0.2 0.2 {}
-T {and at 9.5 um the swing sinks at slow} 1660 280 0 0 0.2 0.2 {}
+T {secondary pair, 10 um: at 12 um the held kick still decays at fast} 1660 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 -60 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -120 0 0 {name=l29 lab=n}
 C {sg13g2_pr/rppd.sym} 1480 60 2 0 {name=R3 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -262,9 +270,9 @@ C {lab_pin.sym} 1700 370 0 0 {name=l35 lab=sp}
 C {lab_pin.sym} 1700 430 0 0 {name=l36 lab=sn}
 T {secondary load, rsil 432 ohm: more loss at fast, less at slow} 1720 390 0 0 0.2 0.2 {}
 T {BANK} 2220 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=C5 model=cap_cmim w=6.55u l=6.55u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2280 100 0 0 {name=MN13 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/cap_cmim.sym} 2300 200 2 0 {name=C6 model=cap_cmim w=6.55u l=6.55u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=C5 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 100 0 0 {name=MN13 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 200 2 0 {name=C6 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -60 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 2300 260 0 0 {name=l38 lab=n}
 C {lab_pin.sym} 2230 100 0 0 {name=l39 lab=bank0}
@@ -276,9 +284,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2500 160 0 0 {name=MN24 l=0.13u w=0.5u ng=1 m=1 m
 C {lab_pin.sym} 2480 20 0 0 {name=l41 lab=bank0}
 C {lab_pin.sym} 2520 0 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 2520 220 0 1 {name=l43 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2660 0 0 0 {name=C7 model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2640 100 0 0 {name=MN16 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/cap_cmim.sym} 2660 200 2 0 {name=C8 model=cap_cmim w=9.3u l=9.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2660 0 0 0 {name=C7 model=cap_cmim w=8.44u l=8.44u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 100 0 0 {name=MN16 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2660 200 2 0 {name=C8 model=cap_cmim w=8.44u l=8.44u m=1 spiceprefix=X}
 C {lab_pin.sym} 2660 -60 0 0 {name=l44 lab=p}
 C {lab_pin.sym} 2660 260 0 0 {name=l45 lab=n}
 C {lab_pin.sym} 2590 100 0 0 {name=l46 lab=bank1}
@@ -290,9 +298,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2860 160 0 0 {name=MN25 l=0.13u w=0.5u ng=1 m=1 m
 C {lab_pin.sym} 2840 20 0 0 {name=l48 lab=bank1}
 C {lab_pin.sym} 2880 0 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 2880 220 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3020 0 0 0 {name=C9 model=cap_cmim w=13.1u l=13.1u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3000 100 0 0 {name=MN19 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {sg13g2_pr/cap_cmim.sym} 3020 200 2 0 {name=C10 model=cap_cmim w=13.1u l=13.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 0 0 0 {name=C9 model=cap_cmim w=11.89u l=11.89u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MN19 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 200 2 0 {name=C10 model=cap_cmim w=11.89u l=11.89u m=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -60 0 0 {name=l51 lab=p}
 C {lab_pin.sym} 3020 260 0 0 {name=l52 lab=n}
 C {lab_pin.sym} 2950 100 0 0 {name=l53 lab=bank2}
@@ -307,28 +315,29 @@ C {lab_pin.sym} 3240 220 0 1 {name=l57 lab=vss}
 T {An off switch has its drains pulled to vdd through R6 to R11,} 2300 300 0 0 0.2 0.2 {}
 T {so its junctions stay reverse biased under the tank swing} 2300 320 0 0 0.2 0.2 {}
 T {WIRE LOADS} 3320 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 0 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
+T {second cut's extracted values, until the drawn block replaces them} 3320 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 0 0 0 {name=C11 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 3400 -30 0 0 {name=l58 lab=p}
 C {lab_pin.sym} 3400 30 0 0 {name=l59 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3480 0 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3480 0 0 0 {name=C12 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 3480 -30 0 0 {name=l60 lab=n}
 C {lab_pin.sym} 3480 30 0 0 {name=l61 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3560 0 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3560 0 0 0 {name=C13 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 3560 -30 0 0 {name=l62 lab=sp}
 C {lab_pin.sym} 3560 30 0 0 {name=l63 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3640 0 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3640 0 0 0 {name=C14 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 3640 -30 0 0 {name=l64 lab=sn}
 C {lab_pin.sym} 3640 30 0 0 {name=l65 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3720 0 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3720 0 0 0 {name=C15 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 3720 -30 0 0 {name=l66 lab=gp}
 C {lab_pin.sym} 3720 30 0 0 {name=l67 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3800 0 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3800 0 0 0 {name=C16 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 3800 -30 0 0 {name=l68 lab=gn}
 C {lab_pin.sym} 3800 30 0 0 {name=l69 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3880 0 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3880 0 0 0 {name=C17 model=cparasitic C=144f spiceprefix=X}
 C {lab_pin.sym} 3880 -30 0 0 {name=l70 lab=tail}
 C {lab_pin.sym} 3880 30 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3960 0 0 0 {name=C18 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3960 0 0 0 {name=C18 model=cparasitic C=89f spiceprefix=X}
 C {lab_pin.sym} 3960 -30 0 0 {name=l72 lab=vt}
 C {lab_pin.sym} 3960 30 0 0 {name=l73 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4040 0 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
@@ -347,3 +356,17 @@ C {ipin.sym} -800 160 0 0 {name=p10 lab=bank2}
 C {ipin.sym} -800 200 0 0 {name=p11 lab=bank1}
 C {ipin.sym} -800 240 0 0 {name=p12 lab=bank0}
 C {ipin.sym} -800 280 0 0 {name=p13 lab=en}
+C {sg13g2_pr/rppd.sym} 1550 30 0 0 {name=R12 w=10u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1850 30 0 0 {name=R13 w=10u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {gate lag, about 75 ohm against the gate capacitance, so the secondary lags the primary} 1300 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 160 0 0 {name=R14 w=1u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1840 160 0 0 {name=R15 w=1u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 kohm a side to vss: the secondary's own loss, and a DC path} 1660 300 0 0 0.2 0.2 {}
+T {that keeps the pair's current and common mode down} 1660 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C20 model=cap_cmim w=11.6u l=11.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 -30 0 0 {name=l76 lab=p}
+C {lab_pin.sym} 2080 30 0 0 {name=l77 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2160 0 0 0 {name=C21 model=cap_cmim w=11.6u l=11.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2160 -30 0 0 {name=l78 lab=n}
+C {lab_pin.sym} 2160 30 0 0 {name=l79 lab=vss}
+T {fixed tank capacitance} 2060 60 0 0 0.2 0.2 {}
