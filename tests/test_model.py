@@ -790,13 +790,13 @@ def test_settling_time_refuses_bad_records():
 def test_trim_rule_reads_the_package_and_sets_the_code_of_the_secant():
     from model.trim import lock_position, package_list, package_value, pump_code
     ratio = package_list("GAIN_RATIO")
-    assert len(ratio) == 18 and ratio[8] == 32
+    assert len(ratio) == 18 and ratio[8] == 35
     trim, k = package_value("TRIM_RESET"), package_value("TRIM_K")
-    # target in the eighth sixteenth, where the ratio is 1: the code of the secant alone
+    # target in the eighth sixteenth: the code of the secant scaled by that position's ratio
     f_lo, f_hi = 6.30e9, 6.18e9
     target = f_lo - 7.5 / 16 * (f_lo - f_hi)
     assert lock_position(f_lo, f_hi, target) == 8
-    expected = round(trim / (8 * k * (f_lo - f_hi) / target))
+    expected = round(trim / (8 * k * (f_lo - f_hi) / target * 35 / 32))
     assert pump_code(f_lo, f_hi, target) == min(max(expected, package_value("PUMP_CODE_MIN")),
                                                  package_value("PUMP_CODE_MAX"))
     assert lock_position(f_lo, f_hi, f_lo + 1e6) == 0

@@ -256,12 +256,12 @@ C {lab_pin.sym} 1840 100 0 1 {name=l28 lab=sn}
 T {secondary pair, 10 um: at 12 um the held kick still decays at fast} 1660 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 -60 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -120 0 0 {name=l29 lab=n}
-C {sg13g2_pr/rppd.sym} 1480 60 2 0 {name=R3 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1480 60 2 0 {name=R3 w=0.5u l=4.65u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 120 0 0 {name=l30 lab=vt}
 C {lab_pin.sym} 1520 0 0 0 {name=l31 lab=gn}
 C {sg13g2_pr/cap_cmim.sym} 1880 -60 0 0 {name=C3 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 -120 0 1 {name=l32 lab=p}
-C {sg13g2_pr/rppd.sym} 1920 60 2 0 {name=R4 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 60 2 0 {name=R4 w=0.5u l=4.65u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 120 0 1 {name=l33 lab=vt}
 C {lab_pin.sym} 1880 0 0 1 {name=l34 lab=gp}
 T {transconductors, gates coupled from the tank} 1300 -160 0 0 0.2 0.2 {}
