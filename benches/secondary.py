@@ -11,7 +11,7 @@ sys.path.insert(0, "benches")
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from vco_bands import KICK as KICK_RUNNING, SETTLE as RUN_FROM, STOP as RUN_STOP  # noqa: E402
-from vco_bands import OPTIONS, header, nodesets, run, tank_loads  # noqa: E402
+from vco_bands import OPTIONS, header, nodesets, run, set_point, tank_loads  # noqa: E402
 
 STEP = 3e-12
 KICK = 0.25e-9
@@ -86,8 +86,7 @@ def running_deck(lines, vc_list, path):
     lines = control(lines)
     for j, vc in enumerate(vc_list):
         lines += [
-            "alterparam vcv=%.6f" % vc,
-            "reset",
+            "alter vctl dc=%.6f" % vc,
             "save v(p) v(n) %s %s" % (PMOS, NMOS),
             "tran %g %g 0 %g" % (STEP, RUN_STOP, STEP),
             "let cm = (v(p) + v(n)) / 2",
@@ -103,16 +102,15 @@ def running_deck(lines, vc_list, path):
 def kick_deck(lines, points, vc_list, vcm, run_dir):
     """Core off, p and n held at vdd, a charge kick on the secondary."""
     lines = control(lines)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    coupling = 0.6
     for tag, k, code, j in points:
-        vc = vc_list[j]
-        lines += [
-            "alterparam kc=%g" % k,
-            "alterparam b2=%d" % ((code >> 2) & 1),
-            "alterparam b1=%d" % ((code >> 1) & 1),
-            "alterparam b0=%d" % (code & 1),
-            "alterparam vcv=%.6f" % vc,
-            "alterparam vcm=%.6f" % vcm[j],
-            "reset",
+        # the coupling is a parameter of the coil's subcircuit, so only a change of k reloads
+        if k != coupling:
+            lines += ["alterparam kc=%g" % k, "reset"]
+            coupling = k
+        lines += set_point(code, vc_list[j], vdd) + [
+            "alter vcm dc=%.6f" % vcm[j],
             "save v(p) v(n) v(sp) v(sn) %s %s" % (PMOS, NMOS),
             "tran %g %g 0 %g" % (STEP, STOP, STEP),
             "let sd = v(sp) - v(sn)",
@@ -128,13 +126,9 @@ def kick_deck(lines, points, vc_list, vcm, run_dir):
 def mode_deck(lines, points, vc_list, path):
     """Core running at codes 0 and 7, a charge kick on the secondary, the last 8 ns written."""
     lines = control(lines)
+    vdd = float(os.environ["SIGNOFF_VDD"])
     for code, j in points:
-        lines += [
-            "alterparam b2=%d" % ((code >> 2) & 1),
-            "alterparam b1=%d" % ((code >> 1) & 1),
-            "alterparam b0=%d" % (code & 1),
-            "alterparam vcv=%.6f" % vc_list[j],
-            "reset",
+        lines += set_point(code, vc_list[j], vdd) + [
             "save v(p) v(n)",
             "tran %g %g %g %g" % (STEP, MODE_STOP, MODE_STOP - MODE_WINDOW - 0.1e-9, STEP),
             "let vd = v(p) - v(n)",

@@ -123,16 +123,22 @@ def circuit(vc, code):
     return lines
 
 
+def set_point(code, vc, vdd):
+    """Bank levels and vc changed in place.
+
+    alter on the sources needs no reset, which would reload the whole circuit (about 0.6 s a
+    point), and every tran still starts from its own operating point.
+    """
+    lines = ["alter vbank%d dc=%.6g" % (bit, vdd * ((code >> bit) & 1)) for bit in (2, 1, 0)]
+    return lines + ["alter vctl dc=%.6f" % vc]
+
+
 def deck(lines, codes, vc_list, path):
+    vdd = float(os.environ["SIGNOFF_VDD"])
     lines = lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         for j, vc in enumerate(vc_list):
-            lines += [
-                "alterparam b2=%d" % ((code >> 2) & 1),
-                "alterparam b1=%d" % ((code >> 1) & 1),
-                "alterparam b0=%d" % (code & 1),
-                "alterparam vcv=%.6f" % vc,
-                "reset",
+            lines += set_point(code, vc, vdd) + [
                 "save v(p) v(n) v(xvco.sp) v(xvco.sn) i(vosc)",
                 "tran %g %g 0 %g" % (STEP, STOP, STEP),
                 "let vd = v(p) - v(n)",

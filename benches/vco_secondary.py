@@ -10,7 +10,7 @@ sys.path.insert(0, "benches")
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from secondary import CASES, HOLD, KICK, RING_FROM, STEP, STOP, time_mean, vc_points  # noqa: E402
-from vco_bands import OPTIONS, header, logic, nodesets, run  # noqa: E402
+from vco_bands import OPTIONS, header, logic, nodesets, run, set_point  # noqa: E402
 
 # The bias cell is not part of this block, so ibt comes from an ideal source at its nominal value.
 # ibc is tied to vss and p and n are held at vdd, which turns both halves of the core off, as in
@@ -42,14 +42,14 @@ def circuit():
 
 def kick_deck(lines, points, vc_list, run_dir):
     lines = lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    coupling = 0.6
     for tag, k, code, j in points:
-        lines += [
-            "alterparam kc=%g" % k,
-            "alterparam b2=%d" % ((code >> 2) & 1),
-            "alterparam b1=%d" % ((code >> 1) & 1),
-            "alterparam b0=%d" % (code & 1),
-            "alterparam vcv=%.6f" % vc_list[j],
-            "reset",
+        # only a change of the coil's coupling needs the circuit reloaded
+        if k != coupling:
+            lines += ["alterparam kc=%g" % k, "reset"]
+            coupling = k
+        lines += set_point(code, vc_list[j], vdd) + [
             "save v(p) v(n) v(sp) v(sn)",
             "tran %g %g 0 %g" % (STEP, STOP, STEP),
             "let sd = v(sp) - v(sn)",
