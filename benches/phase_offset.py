@@ -114,22 +114,42 @@ def edges(period, skews, settle):
     return ref, fb, offsets
 
 
-def deck(corner, vc_points, period):
-    """Every trim code at every vc point, one file each."""
+def circuit(corner, vc, period):
     ref, fb, offsets = edges(period, SKEWS, SETTLE_CYCLES)
-    stop = ref[-1] + period
     lines = [ngrun.head(corner, "* phase_offset")] + chain(corner, ref, fb, period, TRIM_CODES[0]) + [
-        ".param vcv=%.6f" % vc_points[0],
+        ".param vcv=%.6f" % vc,
         "vhold vc 0 {vcv}",
         # net charge is 1 % of either pulse's charge, and reltol 1e-3 leaves steps of several ps in it
         ".options method=trap reltol=1e-4",
-    ] + ngrun.CONTROL
+    ]
+    return lines, ref, offsets
+
+
+def start_lines(corner, vc, period):
+    """The first case's operating point as nodesets for every case.
+
+    Without them each operating point takes about 700 iterations, a sixth of the bench.
+    """
+    from vco_bands import nodesets
+
+    lines, _, _ = circuit(corner, vc, period)
+    return nodesets(lines, os.path.join(corner["dir"], "phase_offset_op"))
+
+
+def deck(corner, vc_points, period, start=()):
+    """Every trim code at every vc point, one file each.
+
+    The trim bits and vc are set with alter, which needs no reset to reload the circuit.
+    """
+    lines, ref, offsets = circuit(corner, vc_points[0], period)
+    stop = ref[-1] + period
+    lines += list(start) + ngrun.CONTROL
     for code in TRIM_CODES:
         for j, vc in enumerate(vc_points):
-            lines += ["alterparam t%d=%s" % (k, bit) for k, bit in zip(range(5, -1, -1), trim_bits(code))]
+            lines += ["alter vtrim%d dc=%.6g" % (k, corner["vdd"] * int(bit))
+                      for k, bit in zip(range(5, -1, -1), trim_bits(code))]
             lines += [
-                "alterparam vcv=%.6f" % vc,
-                "reset",
+                "alter vhold dc=%.6f" % vc,
                 "tran %g %g 0 %g" % (STEP, stop, MAX_STEP),
                 "let ihold = i(vhold)",
                 "wrdata offset_%d_%d.txt ihold v(up) v(dn)" % (code, j),
@@ -180,8 +200,8 @@ def main():
     period = 1.0 / corner["fref_max"]
     vc_points = [corner["vc_min"], 0.5 * (corner["vc_min"] + corner["vc_max"]), corner["vc_max"]]
 
-    text, ref, offsets = deck(corner, vc_points, period)
     try:
+        text, ref, offsets = deck(corner, vc_points, period, start_lines(corner, vc_points[0], period))
         ngrun.run(corner["dir"], "phase_offset", text)
     except ngrun.SimulationError as error:
         print(error, file=sys.stderr)
