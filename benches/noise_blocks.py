@@ -496,9 +496,11 @@ def edge_deck(corner, fref):
              "xfbbuf vdd 0 fb_clk fb refbuf",
              "xpfd vdd 0 ref fb up upb dn dnb ph_err en pfd"]
     lines += drive("en", 1, corner)
+    # Only the first rising edges after 0.5 ns are read, and fb_clk runs at twice fref, so the
+    # run stops 0.75 of a reference period after ref's first edge
     lines += [".options method=trap",
               *ngrun.CONTROL,
-              f"tran 2p {1e-9 + 2.2 * period:.4g} 0 2p",
+              f"tran 2p {1e-9 + 0.75 * period:.4g} 0 2p",
               "wrdata edges.txt v(ref_in) v(fb_clk)",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
