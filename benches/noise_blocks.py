@@ -166,6 +166,7 @@ def frequency_deck(corner, code, vc):
     lines += ["istart p n pulse(0 6m 0 10p 10p 50p 1)",
               ".options method=trap klu rshunt=1e10",
               *ngrun.CONTROL,
+              "save v(p) v(n)",
               f"tran {STEP:.3g} {T_FIRST:.4g} 0 {STEP:.3g}",
               f"meas tran t_first when v(p)=v(n) rise=1 td={T_FIRST / 2:.4g}",
               f"meas tran t_last when v(p)=v(n) rise=11 td={T_FIRST / 2:.4g}",
@@ -182,6 +183,7 @@ def kick_deck(corner, code, vc, times, charges):
               kick_source(times, charges),
               ".options method=trap klu rshunt=1e10",
               *ngrun.CONTROL,
+              "save v(p) v(n) v(sp) v(sn) v(c2p) v(c2n)",
               f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
               "let vd = v(p) - v(n)",
               "let vsd = v(sp) - v(sn)",
@@ -500,6 +502,7 @@ def edge_deck(corner, fref):
     # run stops 0.75 of a reference period after ref's first edge
     lines += [".options method=trap",
               *ngrun.CONTROL,
+              "save v(ref_in) v(fb_clk)",
               f"tran 2p {1e-9 + 0.75 * period:.4g} 0 2p",
               "wrdata edges.txt v(ref_in) v(fb_clk)",
               "quit", ".endc", ".end", ""]

@@ -112,7 +112,9 @@ def deck(corner, phase, name):
               "+ ib_odiv2 ib_odiv4 ib_mux ib_outbuf outpath",
               "cspine_p spine_p 0 {c_spine}", "cspine_n spine_n 0 {c_spine}", ""]
 
-    lines += [".control", "set num_threads=1", f"tran {STEP:g} {stop:.4e} 0 {STEP:g}",
+    # only the spine and the output supply are read, and keeping every node costs about 6 %
+    lines += [".control", "set num_threads=1", "save v(spine_p) v(spine_n) i(vout)",
+              f"tran {STEP:g} {stop:.4e} 0 {STEP:g}",
               "let iout = -i(vout)", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat v(spine_p) v(spine_n) iout", ".endc", ".end", ""]
     return "\n".join(lines), windows, changes
