@@ -478,20 +478,23 @@ def tuning_nodesets(corner, vc_points):
     return vco_bands.nodesets(tuning_lines(GUARD_CODE, [(0.0, vc_points[0])]), str(corner["dir"] / "tuning_op"))
 
 
-def guard_run(corner, presets, nodesets, code=GUARD_CODE):
+def guard_run(corner, presets, nodesets, code=GUARD_CODE, step=True):
     """Long hold at a code and vpre_mid from the operating point, then a step to vpre_hi.
 
     Returns the hold's settled frequency, the tank's common mode over its last T_COMMON, the step
     response's shape (fast and slow time constants and the fast one's share) and the divider delay
-    with its stages.
+    with its stages. Without step the run ends with the hold and the shape is None.
     """
     _, mid, high = presets
-    corners = [(0.0, mid), (T_GUARD, mid), (T_GUARD + 100e-12, high)]
-    ngrun.run(corner["dir"], "guard", tuning_deck(code, corners, T_GUARD + T_SHAPE, nodesets, "guard"))
+    if step:
+        corners, stop = [(0.0, mid), (T_GUARD, mid), (T_GUARD + 100e-12, high)], T_GUARD + T_SHAPE
+    else:
+        corners, stop = [(0.0, mid), (T_GUARD, mid)], T_GUARD
+    ngrun.run(corner["dir"], "guard", tuning_deck(code, corners, stop, nodesets, "guard"))
     wave = measure.read_wrdata(str(corner["dir"] / "guard.txt"), ["tank", "common", *DIVIDER_NODES])
     t_cross = measure.crossings(wave["time"], wave["tank"], 0.0, "rise")
     held, _ = settled_frequency(t_cross, T_SKIP, T_GUARD)
-    _, shape = settled_frequency(t_cross, T_GUARD + T_SETTLE, T_GUARD + T_SHAPE)
+    shape = settled_frequency(t_cross, T_GUARD + T_SETTLE, T_GUARD + T_SHAPE)[1] if step else None
     window = (wave["time"] > T_GUARD - T_COMMON) & (wave["time"] < T_GUARD)
     times = wave["time"][window]
     common = float(np.trapezoid(wave["common"][window], times) / (times[-1] - times[0]))
