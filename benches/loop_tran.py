@@ -83,23 +83,23 @@ def tuning(corner, points, nodesets, common):
 def choose_code(corner, presets, target):
     """Window ends at vpre_lo and vpre_hi of the candidate codes; keep the one with most margin.
 
-    A hold at vpre_mid and a step to vpre_hi at CODE_FIRST come first: they give the common mode
-    that every point starts from, and at the chosen code the divider delay and the tuning lag, so
-    that hold is repeated where another code is chosen.
+    A hold at vpre_mid at CODE_FIRST comes first and gives the common mode that every point starts
+    from. The hold with its step to vpre_hi then runs at the chosen code, for the divider delay and
+    the tuning lag. The window rule picked code 2 in the tt run, and on loop_model's tables it
+    picks 2 at slow and 4 at fast, so the first hold leaves the step off.
 
     Returns the code, the windows, its frequencies at the three presets, the divider's delays to
     fb_clk and to fb, and the tuning input's step response at that code.
     """
     nodesets = loop_blocks.tuning_nodesets(corner, list(presets))
     lo, mid, hi = presets
-    progress(f"code {CODE_FIRST}: oscillator held at vpre_mid, then a step to vpre_hi: common mode, divider delay "
-             "and tuning lag")
-    guard = loop_blocks.guard_run(corner, presets, nodesets, CODE_FIRST)
+    progress(f"code {CODE_FIRST}: oscillator held at vpre_mid for the common mode")
+    common = loop_blocks.guard_run(corner, presets, nodesets, CODE_FIRST, step=False)["common"]
     measured = {}
     codes = [code for code in (CODE_FIRST - 1, CODE_FIRST, CODE_FIRST + 1) if 0 <= code <= 7]
     while True:
         progress(f"oscillator at codes {', '.join(map(str, codes))}, window ends (about {2 * len(codes) // WORKERS + 2} minutes)")
-        measured.update(tuning(corner, [(code, vc) for vc in (lo, hi) for code in codes], nodesets, guard["common"]))
+        measured.update(tuning(corner, [(code, vc) for vc in (lo, hi) for code in codes], nodesets, common))
         windows = {code: (measured[code, lo], measured[code, hi]) for code in {code for code, _ in measured}}
         code, margin = measure.best_window(windows, target)
         if margin >= 0:
@@ -112,9 +112,8 @@ def choose_code(corner, presets, target):
         if not 0 <= codes[0] <= 7:
             raise ngrun.SimulationError(f"no bank code window holds {target / 1e9:.4f} GHz")
 
-    if code != CODE_FIRST:
-        progress(f"code {code}: oscillator held at vpre_mid, then a step to vpre_hi: divider delay and tuning lag")
-        guard = loop_blocks.guard_run(corner, presets, nodesets, code)
+    progress(f"code {code}: oscillator held at vpre_mid, then a step to vpre_hi: divider delay and tuning lag")
+    guard = loop_blocks.guard_run(corner, presets, nodesets, code)
     freqs = [measured[code, lo], guard["held"], measured[code, hi]]
     # the last stage is fbbuf, which the settling run has as transistors
     return code, windows, freqs, sum(guard["stages"][:-1]), guard["div_delay"], guard["shape"], guard["common"]
