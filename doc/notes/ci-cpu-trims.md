@@ -56,7 +56,7 @@ otherwise. The printed figures were compared line by line.
 | vco_bands | 178.3 | 156.7 | identical, bands.csv identical |
 | secondary | 424.5 | 379.1 | identical, every case's envelope ratio identical |
 | out_modes | 179 | 146 | identical, waveforms identical (different load; one deck alone: 13.7 to 12.9 s) |
-| loop_model | 835 | 687 | all 106 identical (different load; edge decks 57 to 15.5 s) |
+| loop_model | 835 (791 on a quiet machine) | 687 | all 106 identical (different load; edge decks 43 to 15.5 s, the points moved by 10 % with no change) |
 | loop_tran | 1298 | 1073 | all 60 identical to a run of b37e598 by another session (different load; first hold 67 to 32 s) |
 | vco_secondary | 322.7 | 316.9 | identical, every case's envelope ratio identical |
 
