@@ -254,7 +254,7 @@ change, all on the schematics.
      - minor
      - loop_tran runs its independent decks side by side and starts each oscillator point once.
      - CI wall and CPU time in the README
-     - not met: the CI run of 0d6cb3a took 32 minutes on 8 cores and 198 minutes of summed CPU, against three hours (ci_cpu in the open items)
+     - met in the clean-clone CI run of 614497b: 24 minutes on 8 cores and 146.8 minutes of summed CPU (198 in the CI run of 0d6cb3a)
    * - LR-13
      - The schematics have no wires, and some comments are untrue.
      - major
@@ -372,3 +372,48 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
      - read at review
      - done
 
+   * - LR-25
+     - The RF device form counts gate and body resistance once per instance, while the extraction
+       writes every finger as its own instance; those lumped losses damped the secondary, so on
+       plain devices the coupled kick grows (1.81 and 2.04 at tt).
+     - blocker
+     - vco_core, div_cml2 and cml2cmos use the plain lv devices, which merge and split alike,
+       with the second cut's extracted wire loads; the secondary is damped by a drawn gate lag and
+       a loss of its own.
+     - secondary_stable at every corner; the note on the device form with its three-form table
+     - met in the clean-clone CI run of 614497b: secondary_stable 0.0040, 0.0003 and 0.0078 at tt, slow and fast (schematic); the three-form table is in the note on the device form
+   * - LR-26
+     - Band, gain and swing rest on the same lumped terms: on plain devices the bands move up
+       about 6.5 % and the gain halves.
+     - blocker
+     - The tuning path, the bank and a fixed capacitor are resized on the new form, so that the
+       bands keep 1 % at each end of the range and overlap by at least 30 % of a step.
+     - band rows at every corner; upper_mode at slow; out_modes at slow
+     - met in the clean-clone CI run of 614497b: bands 5915 to 6632, 5794 to 6517 and 6045 to 6806 MHz, overlap at least 32.0 %, upper_mode measured at slow (-97.1 dB); out_modes at slow still misses duty and runts (listed)
+   * - LR-27
+     - With the gain at about half, pump code 31 gives about 1.8 MHz of bandwidth.
+     - major
+     - The redesigned tuning path keeps the gain (142 to 361 MHz/V at tt), so the pump's range
+       and the filter stand; trim's gain-ratio table is regenerated from the new settled tables.
+     - bandwidth, phase-margin, spur, jitter and lock rows at every corner
+     - met in the clean-clone CI run of 614497b: bandwidth 3.345 to 4.155 MHz, margin at least 59.49° at slow, spur -60.7 dBc, jitter at most 0.78 ps (estimate), lock rows met at every corner (model and schematic)
+   * - LR-28
+     - The extraction is capacitance only, and the drawn gate rows are fed once by Metal1.
+     - major
+     - Redrawn with both-end gate feeds in the core's redraw, which follows this work.
+     - vco_secondary at fast with the computed gate resistance
+     - open: the layout is not redrawn yet, so vco_core:lvs and secondary_alone stay listed
+   * - LR-29
+     - CI sums 219 minutes of CPU, and the same run on two cores takes 133 minutes of wall time.
+     - blocker
+     - Cheaper oscillator runs on plain devices and better-chosen points in the benches.
+     - ci_cpu
+     - met in the clean-clone CI run of 614497b: 1431 s on 8 cores, 146.8 minutes of summed CPU (219 in the run of 4b67ce4); the third and fourth faults are not entered yet
+   * - LR-30
+     - The secondary's stability is set by the phase of its voltage against the primary's, and
+       the RF form's lumped terms were as large as the whole margin.
+     - major
+     - vco_bands prints the phase beside A at the window ends; a drawn gate resistor of about
+       75 Ω gives the transconductors a lag of their own.
+     - vco_bands' theta figures; secondary_stable
+     - met in the clean-clone CI run of 614497b: the secondary lags by 4.8 to 16.8° at the window ends, A 1.67 to 1.92

@@ -23,154 +23,131 @@ and watches for loss of lock. A sampled loop model (model/) is fitted at each co
 benches and closed around that logic. The vco_core layout, the logic's flow, the datasheet and the
 other parts listed in `signoff/pending` come next.
 
-The loop is designed from the measured oscillator gain (135 to 380 MHz/V in magnitude over codes,
-vc and corners), not from the plan's 510 MHz/V. The filter is R1 = 30 kΩ, C1 = 7.8 pF (1.5 times
-the first rescaled value, for phase margin) and 50 fF of C2 drawn (0.25 to 0.28 pF with the load on
-vc), and trim holds the pump code times the gain at the lock point (the secant over the window,
-scaled for where the lock point lies in it by a table generated from the settled tuning tables of
-the three corners) at the value in the TRIM register, which puts the crossover near 3.5 MHz with
-pump codes 10 to 31 (6.1 µA a code at typical). The phase margin counts every delay of the loop:
-the divider, and the PFD and pump up to the half-value of the current.
+The loop is designed from the measured oscillator gain (72 to 562 MHz/V in magnitude over the
+measured codes, vc and corners), not from the plan's 510 MHz/V. The filter is R1 = 30 kΩ, C1 = 7.8 pF
+and 50 fF of C2 drawn (0.34 to 0.38 pF with the load on vc), and trim holds the pump code times the
+gain at the lock point (the secant over the window, scaled for where the lock point lies in it by a
+table generated from the settled tuning tables of the three corners) at the value in the TRIM
+register, whose reset value of 400 puts the crossover near 3.7 MHz with pump codes 11 to 23 in use
+(6.1 µA a code at typical). The phase margin counts every delay of the loop: the divider, the PFD
+and pump up to the half-value of the current, and the tuning input's lag.
 
 ## Results
 
-All figures below come from one run of `.ci/run` (`signoff run signoff/enklo.toml`) of commit
-2bd2318 on a clean clone, with an empty HOME and a read-only copy of the lock beside it. It ended
-SIGNOFF OPEN: 25 of 32 rows met, and the seven others are on the list of open items. Every analog
-figure comes from the schematics with the kit's junction areas and estimated wire loads (no block
-is drawn yet, so nothing is extracted). The loop rows come from the model fitted at each corner to
-that run's own block simulations, and the jitter and phase noise are estimates from block noise
-through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fast is ff, 1.26 V,
-−40 °C with best-case passives.
+All figures below come from one run of `.ci/run` of commit 614497b on a clean clone, with an empty
+HOME, CI=true and a copy of the lock beside it. It ended SIGNOFF OPEN for both configurations:
+26 of 32 rows met in enklo, and every miss is on the list of open items. Every analog figure comes
+from the schematics with the kit's junction areas and estimated wire loads, since the drawn
+oscillator core is not yet put back into the PLL's benches. The loop rows come from the model
+fitted at each corner to that run's own block simulations, and the jitter and phase noise are
+estimates from block noise through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives,
+and fast is ff, 1.26 V, −40 °C with best-case passives.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
-| band_low_end (MHz) | at most 6144 | 5854.1 | 5777.5 | 5882.1 | vco_bands, schematic |
-| band_high_end (MHz) | at least 6400 | 6642.5 | 6657.4 | 6590.1 | vco_bands, schematic |
-| band_overlap (% of step) | at least 20 | 31.8 | 48.2 | 41.8 | vco_bands, schematic |
-| secondary_stable (envelope ratio) | at most 0.5 | 0.102 | 0.051 | 0.291 | secondary, schematic |
-| upper_mode, own row (dB) | at most −40 | −88.4 | not measured | −84.6 | secondary, schematic, unmet at slow |
-| bandwidth_low (MHz) | at least 3 | 3.33 | 3.36 | 3.64 | loop_model, model |
-| bandwidth_high (MHz) | at most 5 | 3.74 | 3.68 | 3.92 | loop_model, model |
-| phase_margin (°) | at least 55 | 60.69 | 58.41 | 61.25 | loop_model, model |
-| lock_time (µs) | at most 20 | 16.28 | 16.38 | 16.14 | loop_model, logic RTL around the model, presets settling |
-| jitter (ps rms) | at most 1.5 | 0.99 | 1.40 | 0.67 | loop_model, estimate with the tuning path |
-| phase_noise, stretch (dBc/Hz) | at most −110 | −101.0 | | | loop_model, estimate, unmet |
-| reference_spur (dBc) | at most −40 | | −56.8 | | ref_spur, schematic |
+| band_low_end (MHz) | at most 6144 | 5915.3 | 5794.3 | 6045.2 | vco_bands, schematic |
+| band_high_end (MHz) | at least 6400 | 6631.9 | 6517.4 | 6805.9 | vco_bands, schematic |
+| band_overlap (% of step) | at least 20 | 53.4 | 32.0 | 119.2 | vco_bands, schematic |
+| secondary_stable (envelope ratio) | at most 0.5 | 0.0040 | 0.0003 | 0.0078 | secondary, schematic |
+| upper_mode, own row (dB) | at most −40 | −93.0 | −97.1 | −86.8 | secondary, schematic |
+| bandwidth_low (MHz) | at least 3 | 3.620 | 3.345 | 3.647 | loop_model, model |
+| bandwidth_high (MHz) | at most 5 | 4.155 | 3.829 | 4.145 | loop_model, model |
+| phase_margin (°) | at least 55 | 60.63 | 59.49 | 61.64 | loop_model, model |
+| lock_time (µs) | at most 20 | 16.18 | 16.28 | 16.04 | loop_model, logic RTL around the model |
+| jitter (ps rms) | at most 1.5 | 0.663 | 0.780 | 0.626 | loop_model, estimate with the tuning path |
+| phase_noise, stretch (dBc/Hz) | at most −110 | −102.4 | | | loop_model, estimate, unmet |
+| reference_spur (dBc) | at most −40 | | −60.7 | | ref_spur, schematic |
 | static_phase_error_corners (ps) | at most 60 | 7.13 | 11.56 | 4.23 | phase_offset, schematic |
-| static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.5 to 19.9 | | | phase_offset, schematic |
+| static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.48 to 19.91 | | | phase_offset, schematic |
 | lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two-run form |
 | lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, fitted oscillator and divider |
 | lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs |
 | lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs |
-| model_agreement (%) | at most 20 | 4.63 | 0.86 | 1.48 | loop_tran settling run against the model |
-| model_peak_error, own row (%) | at most 20 | 0.44 | 0.08 | 5.32 | loop_tran settling run against the model |
+| model_agreement (%) | at most 20 | 1.16 | 1.53 | 1.47 | loop_tran settling run against the model |
+| model_peak_error, own row (%) | at most 20 | 0.97 | 0.27 | 0.91 | loop_tran settling run against the model |
 | preset_ready, own row (µs of margin) | at least 0 | 1.054 | 0.988 | 1.106 | loop_model, schematic |
-| power (mW) | at most 35.0 | 27.1 | | | loop_tran transistor runs, /1 mode |
-| output_swing (mVppd) | at least 400 | 714 | 432 | 806 | out_modes, schematic |
-| output_duty (%) | at most 5 | 2.34 | 50 | 1.22 | out_modes, schematic, unmet at slow |
-| output_runts | 0 | 4 | 72 | 3 | out_modes, schematic, unmet at every corner |
+| power (mW) | at most 35.0 | 29.0 | | | loop_tran transistor runs, /1 mode |
+| output_swing (mVppd) | at least 400 | 722 | 479 | 801 | out_modes, schematic |
+| output_duty (%) | at most 5 | 1.83 | 50 | 0.86 | out_modes, schematic, unmet at slow |
+| output_runts | 0 | 3 | 64 | 1 | out_modes, schematic, unmet at every corner |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
 
-The least phase margin is 58.41° at slow, at 200 MHz on bank code 1 with the loop at 3.68 MHz
-(model). It counts the divider's delay and the PFD and pump's (904 and 722 ps at slow) and the
-tuning input's lag, and it stands on an oscillator table whose every point is a settled run, which
-a 20 ns hold guards within 0.02 % (0.005, 0.008 and 0.002 % at tt, slow and fast). The model holds
-each preset with its measured settling through the bias ladder, which now runs at 50 µA so that
-trim counts on a settled vc (44 to 76 ns time constants; the note on presets that settle through
-the bias ladder), and vc is ready 0.19 to 0.31 µs after enable, against 1.30 µs before the first
-search window. Before the loop-margin work the least margin was 54.95°, at slow too (CI run of
-0d6cb3a). The loop was resized for it: C1 is 1.5 times larger, trim's gain table is generated
-from the three corners' settled tables, and the TRIM register's reset value puts the crossover
-near 3.5 MHz (the note on the loop margin).
+The least phase margin is 59.49° at slow (model), with the crossover at 3.35 to 3.83 MHz there.
+Every band row keeps at least 1 % to spare: the lowest band reaches 6045 MHz at fast (1.6 % under
+6144) and the highest 6517 MHz at slow (1.8 % over 6400), and the least overlap is 32 % of a step
+at slow. The two planted faults (a search in the wrong direction in the logic, and a wrong replica
+bit in the pump) were each caught by their rows.
 
-The jitter estimate now carries the tuning path's own noise (the V to I, the vt node, R3 and R4),
-which is its largest part at every corner: 0.86, 1.19 and 0.56 ps of 0.99, 1.40 and 0.67 ps at
-tt, slow and fast. The slow corner keeps 6 % below the 1.5 ps limit (the note on the tuning
-path's noise). The lock pin is masked while the reference is missing, and the logic bench's
-reference_loss case checks the pin.
+### The oscillator on plain devices
 
-The two planted faults in the configuration (a search in the wrong direction in the logic, and a
-wrong replica bit in the pump) were each caught by their rows. A third, the pump's input diode at
-double width, halves every unit current, and one run of loop_model at tt on a patched copy of
-90f9433 caught it: bandwidth_low 1.846 MHz (model). It is not in the configuration, since its rerun
-at every corner would add loop_model's 53 minutes of CPU to CI's 191 (the note on the planted fault
-on the loop model). The logic flow's rows are not built.
+The kit's RF device form counts gate and body resistance once per instance while the extraction
+writes every finger as its own instance, so the old schematic did not predict its layout. Moved to
+the plain lv devices with the second cut's extracted wire loads, the old core reproduced the
+extracted block at tt (band up 6 to 7 %, gain halved, coupled kick 2.0 against 1.7 extracted; the
+note on the device form). vco_core, div_cml2 and cml2cmos now use plain devices, and the core was
+redesigned on them (the note on the secondary damped by design):
 
-The oscillator's secondary no longer oscillates on its own (the note on the third stability
-attempt): the secondary load is an rsil resistor, whose value falls at fast and rises at slow far
-more than rppd's, and the secondary pair is 10 µm wide, so the secondary's loss follows the pair's
-gm over the corners. The mode check of the running core finds nothing near the coupled upper mode
-at tt and fast, but at slow the core at code 0 with vc at vdd, above the control window, sinks to
-0.19 Vppd in 20 ns, under the check's floor, so that row is not measured there.
+- A drawn rppd of about 75 Ω in series with each transconductor gate makes the secondary lag the
+  primary. vco_bands prints the phase at the window ends: 7.9 to 11.5° of lag at tt, 4.8 to 8.2°
+  at slow and 11.5 to 16.8° at fast, with A from 1.67 to 1.92.
+- 1 kΩ from sp and sn to vss gives the secondary a loss of its own and keeps the pair's common mode
+  down, so the core holds its swing at slow up to vc = vdd (upper_mode is now measured there).
+- The V to I runs at twice the current and R3 and R4 are halved, so the tuning lag fell from
+  3.6 to 5.6 ns to 1.7 to 2.1 ns and costs 2.6 to 3.8° of margin instead of 5.4 to 8°.
+- The bank is 0.825 of its old size, with a fixed cap_cmim on each side of the tank.
 
-At every corner the model locks at nine references from 192 to 200 MHz. Trim sets the pump code from
-the gain at the lock point: the secant that it measures between the two presets, scaled by a
-table of local over secant gain for where the lock point lies between them. On the settled tables
-that gain lies within 0.92 to 1.08 of the secant inside the span, and the crossover stays within
-3.33 to 3.92 MHz over the corners. The tuning input's lag, from the secondary's transconductor
-gates and the tuning diode's node (time constants of 1.4 to 2.6 and 3.6 to 5.6 ns, a delayed start),
-costs 5.4 to 8.0° of margin
-(67.1, 66.4 and 66.7° at tt, slow and fast with the tuning taken as static). The logic bench runs
-17 cases around typical test figures and passes each. References that no band reaches (180 and
-218 MHz) end in cal_fail without lock. References outside 192 to 200 MHz that some band still
-reaches (185 and 210 MHz on the typical case) lock for real, because the logic has no time base of
-its own to reject them.
-
-The settling run of loop_tran now follows vc through the tuning lag fitted at its own code, takes
-its pump code from the logic's trim rule, and its phase error peaks where the model's does (227.7
-against 226.7 ps at tt). The charge check of the transistor cycles holds at every corner; fast
-keeps the least margin, with late cycles at 0.726 of Icp·e against 0.70 (the note on the dummy
-switches).
+The coupled kick decays to 0.0003 to 0.0078 at every corner, and with the secondary pair 20 % wider
+it still decays at fast (0.246, a run on a scratch copy of the netlist). The gain did not halve, so
+the pump's range and the filter stand. Against the RF-form core (CI run of 2bd2318), the jitter
+estimate fell from 0.99, 1.40 and 0.67 ps to 0.66, 0.78 and 0.63 ps at tt, slow and fast, mostly
+because the tuning path's noise fell (0.86, 1.19 and 0.56 ps to 0.50, 0.56 and 0.49 ps). The phase
+noise estimate at 1 MHz moved from −101.0 to −102.4 dBc/Hz at tt. Trim's gain-ratio table was
+regenerated from the new settled tables (the note on the loop on the plain-device core).
 
 More figures of the same run, for the record:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| oscillator gain mid-band (MHz/V) | −250.2 | −296.8 | −245.9 | vco_bands |
-| gain over codes and the window's secant (MHz/V) | 165 to 312 | 205 to 379 | 135 to 300 | vco_bands |
-| local gain over the window's secant | 0.84 to 1.08 | 0.85 to 1.10 | 0.61 to 1.15 | vco_bands |
-| gain A at the window ends | 1.70 to 1.84 | 1.74 to 1.99 | 1.66 to 1.81 | vco_bands |
-| oscillator core and tuning current (mA) | 5.13 | 4.18 | 6.18 | vco_bands |
-| least tank swing (mVppd) | 833 | 553 | 794 | vco_bands |
+| oscillator gain mid-band (MHz/V) | −253.7 | −231.5 | −340.5 | vco_bands |
+| local gain over the window's secant | 0.66 to 1.18 | 0.69 to 1.15 | 0.56 to 1.36 | vco_bands |
+| gain A at the window ends | 1.71 to 1.83 | 1.76 to 1.92 | 1.67 to 1.76 | vco_bands |
+| secondary's phase at the window ends (°) | −11.5 to −7.9 | −8.2 to −4.8 | −16.8 to −11.5 | vco_bands |
+| oscillator core and tuning current (mA) | 6.12 | 5.10 | 7.29 | vco_bands |
+| least tank swing (mVppd) | 914 | 744 | 899 | vco_bands |
 | UP and DN overlap (ps) | 354 | 503 | 253 | phase_offset |
-| filter R1, C1, C2 with the vc load, fitted | 30.1 kΩ, 7.83 pF, 0.288 pF | 33.8 kΩ, 8.61 pF, 0.307 pF | 26.8 kΩ, 7.05 pF, 0.272 pF | loop_model |
-| feedback divider delay, PFD and pump delay (ps) | 658, 509 | 904, 722 | 489, 366 | loop_model |
-| codes measured at every point, guard hold against the table | 1 to 5, 0.005 % | 1 to 5, 0.008 % | 0 to 5, 0.002 % | loop_model |
-| code, pump code, vc at lock (V) | 3, 15, 0.473 | 3, 14, 0.400 | 2, 13, 0.735 | loop_tran |
-| pump sink and source at that code (µA) | 92.1, 92.2 | 70.6, 70.7 | 99.6, 99.7 | loop_tran |
-| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.711, 0.744 | 186 ps, 0.985, 0.977 | 181 ps, 0.573, 0.581 | loop_tran settling run |
-| peak phase error, transistors and model (ps) | 227.7, 226.7 | 186.3, 186.5 | 236.3, 223.7 | loop_tran settling run |
-| locked offset of the settling run (ps) | 0.3 | 0.1 | 4.6 | loop_tran settling run |
-| charge into the filter over Icp·e, late and early runs | 0.85 to 1.05, 0.82 to 1.03 | 0.84 to 1.06, 0.84 to 1.10 | 0.73 to 0.84, 0.81 to 1.06 | loop_tran transistor runs |
+| filter R1, C1, C2 with the vc load, fitted | 30.1 kΩ, 7.83 pF, 0.361 pF | 33.8 kΩ, 8.61 pF, 0.379 pF | 26.8 kΩ, 7.05 pF, 0.345 pF | loop_model |
+| feedback divider delay, PFD and pump delay (ps) | 645, 509 | 887, 722 | 477, 366 | loop_model |
+| tuning lag, fast and slow time constants (ns) | 1.10, 1.89 | 1.22, 2.10 | 0.88, 1.69 | loop_model |
+| code, pump code, vc at lock (V) | 2, 18, 0.701 | 2, 16, 0.381 | 4, 11, 0.536 | loop_tran |
+| first phase error, settling to 2 %, transistors and model (µs) | 185 ps, 0.696, 0.704 | 186 ps, 0.901, 0.887 | 181 ps, 0.544, 0.552 | loop_tran settling run |
+| charge into the filter over Icp·e, late and early runs | 0.85 to 1.00, 0.80 to 0.94 | 0.85 to 1.04, 0.88 to 1.11 | 0.88 to 1.01, 0.86 to 1.00 | loop_tran transistor runs |
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
 transistor run from the presets to the lock criterion would take well over 30 minutes a corner. The
 settling run has every block but the oscillator and divider as transistors, with those two fitted
 at the corner from transistor runs across the window and around the lock point and the divider's
-measured delay. It starts from the preset that calibration releases, through the filter's own
-switch, and must acquire frequency and phase and meet the lock criterion. The transistor runs
-have every block as transistors for ten reference cycles from the lock point, once with the
-feedback edge 50 ps late and once 50 ps early, and must show ten counts of 32 tank cycles and a
-charge into the filter within ±30 % of Icp·e in each judged cycle. The notes on the closed loop's
-run time, its start and the fitted oscillator have the details.
+measured delay. It starts from the preset that calibration releases and must acquire frequency and
+phase and meet the lock criterion. The transistor runs have every block as transistors for ten
+reference cycles from the lock point, once with the feedback edge 50 ps late and once 50 ps early,
+and must show ten counts of 32 tank cycles and a charge into the filter within ±30 % of Icp·e in
+each judged cycle. The notes on the closed loop's run time, its start and the fitted oscillator
+have the details.
 
-The whole `.ci/run` took 1890 s (31.5 minutes) on 8 cores, and its processes summed 191 minutes
-of CPU (user and system, as `times` printed it), still over the three hours aimed for (LR-12,
-listed as open). loop_tran took 1238, 1206 and 1456 s of CPU at tt, slow and fast, loop_model 839,
-1040 and 1313 s, and secondary 530, 512 and 558 s. The run of 751d80c summed 256 minutes in
-2603 s, with loop_tran at 1920, 1813 and 2263 s. Its whole-PLL runs now start the tank at the
-guard hold's common mode and close the loop at 12 ns instead of 24 (the note on the closed loop's
-run time).
+The whole `.ci/run` took 1431 s (23.9 minutes) on 8 cores, and its processes summed 146.8 minutes
+of CPU (146 min 14 s user and 33 s system, as `times` printed it), under the 150 minutes that a
+2-core machine needs (LR-29; it was 219 minutes in the run of 4b67ce4). loop_tran took 916, 1129
+and 913 s of CPU at tt, slow and fast, loop_model 714, 885 and 648 s, secondary 307, 298 and 305 s
+and vco_bands 128, 126 and 130 s. The plain devices make every oscillator run about 30 % cheaper,
+and the trims in the note on CI CPU removed work that no figure reads. This run was made on a
+quiet machine: the same benches ran 10 to 25 % slower in CPU on the loaded machine of the
+design work, so the margin under 150 minutes is thin.
 
-The clean-clone CI run of 3540430 added the drawn oscillator core's own configuration
-(signoff/vco_core.toml) and took 1972 s and 199 minutes of CPU. The core's layout is DRC-clean and
-matches its schematic in `signoff extract`, but it is not yet simulated in the PLL's benches: on the
-extracted block the band moves to 6240 to 7059 MHz at tt and the secondary grows on its own
-(secondary_alone 1.70, 1.18 and 2.34 at tt, slow and fast in that run, extracted), so it is listed
-as open (the note on the oscillator core's layout). doc/layout.py draws its picture from the built
-GDS.
+The drawn core (signoff/vco_core.toml) is DRC-clean, but its second cut predates the redesign: it
+has the old RF-form sizes and none of the new resistors and fixed capacitors, so lvs and
+secondary_alone stay open until it is redrawn (secondary_alone 2.20, 1.74 and 2.46 at tt, slow
+and fast on that old cut in this run; area 20064 µm², 943 fF of wiring). doc/layout.py draws its
+picture from the built GDS.
 
 ![vco_core as drawn, second cut](doc/vco_core_layout.png)
 
@@ -180,11 +157,11 @@ GDS.
 
 ![Phase noise by source at the typical corner, an estimate](doc/phase_noise_tt.png)
 
-The three plots are drawn by doc/plot.py from the same CI run of 2bd2318: the tuning curves at tt
-from vco_bands, the settling run at tt from loop_tran, and the phase noise by source, the tuning
-path among them, from loop_model's noise table at tt, at 200 MHz. The phase noise plot is an
-estimate: block noise from `.noise` and the impulse sensitivity function of the schematic, carried
-through the fitted model.
+The three plots are drawn by doc/plot.py from the CI run of 614497b: the tuning curves at tt from
+vco_bands, the settling run at tt from loop_tran, and the phase noise by source, the tuning path
+among them, from loop_model's noise table at tt. The phase noise plot is an estimate: block noise
+from `.noise` and the impulse sensitivity function of the schematic, carried through the fitted
+model.
 
 ## Ports that differ from the plan
 
