@@ -60,17 +60,16 @@ then clips. A smaller secondary inductance in the transformer model (2 and 2.8 n
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| secondary_stable (coupled, alone) | see CI | see CI | 0.0079 (0.0079, 0.0011) | secondary, schematic |
+| secondary_stable (coupled, alone) | 0.0040 (0.0040, 0.0008) | 0.0003 (0.0003, 0.0003) | 0.0078 (0.0078, 0.0010) | secondary, schematic |
 | pair at 12 um (coupled, alone) | | | 0.2464 (0.2464, 0.0011) | secondary on a scratch copy of the netlist |
-| upper_mode (dB) | -90.1 | -92.5 | -85.5 | secondary, schematic |
-| band ends (MHz) | 5916 to 6635 | 5815 to 6548 | 6066 to 6838 | vco_bands, schematic |
-| band overlap (% of step) | 53.5 | 32.5 | 121 | vco_bands, schematic |
-| least swing (mVppd) | 915 | 742 | 893 | vco_bands, schematic |
+| upper_mode (dB) | -93.0 | -97.1 | -86.8 | secondary, schematic |
+| band ends (MHz) | 5915 to 6632 | 5794 to 6517 | 6045 to 6806 | vco_bands, schematic |
+| band overlap (% of step) | 53.4 | 32.0 | 119.2 | vco_bands, schematic |
+| least swing (mVppd) | 914 | 744 | 899 | vco_bands, schematic |
 
-The fast and the 12 um runs are `signoff sim` runs of commit b37e598's netlist. The 12 um run
-edits MN3 and MN4 in a copy of the netlists under build/ and points a copy of the configuration
-at it. The band figures at slow and fast come from the netlist before the fixed capacitor grew
-from 11.2 to 11.6 um, which lowers the band by about 0.3 %.
+Every figure but the 12 um run comes from the clean-clone CI run of 614497b. The 12 um run is a
+`signoff sim` run of commit b37e598's netlist at fast (R3 and R4 not yet halved), with MN3 and MN4
+edited in a copy of the netlists under build/ and a copy of the configuration pointed at it.
 
 ## A tone on the held primary
 
