@@ -314,35 +314,6 @@ C {lab_pin.sym} 3240 0 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 3240 220 0 1 {name=l57 lab=vss}
 T {An off switch has its drains pulled to vdd through R6 to R11,} 2300 300 0 0 0.2 0.2 {}
 T {so its junctions stay reverse biased under the tank swing} 2300 320 0 0 0.2 0.2 {}
-T {WIRE LOADS} 3320 -200 0 0 0.3 0.3 {}
-T {second cut's extracted values, until the drawn block replaces them} 3320 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 0 0 0 {name=C11 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 3400 -30 0 0 {name=l58 lab=p}
-C {lab_pin.sym} 3400 30 0 0 {name=l59 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3480 0 0 0 {name=C12 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 3480 -30 0 0 {name=l60 lab=n}
-C {lab_pin.sym} 3480 30 0 0 {name=l61 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3560 0 0 0 {name=C13 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3560 -30 0 0 {name=l62 lab=sp}
-C {lab_pin.sym} 3560 30 0 0 {name=l63 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3640 0 0 0 {name=C14 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3640 -30 0 0 {name=l64 lab=sn}
-C {lab_pin.sym} 3640 30 0 0 {name=l65 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3720 0 0 0 {name=C15 model=cparasitic C=16f spiceprefix=X}
-C {lab_pin.sym} 3720 -30 0 0 {name=l66 lab=gp}
-C {lab_pin.sym} 3720 30 0 0 {name=l67 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3800 0 0 0 {name=C16 model=cparasitic C=16f spiceprefix=X}
-C {lab_pin.sym} 3800 -30 0 0 {name=l68 lab=gn}
-C {lab_pin.sym} 3800 30 0 0 {name=l69 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3880 0 0 0 {name=C17 model=cparasitic C=144f spiceprefix=X}
-C {lab_pin.sym} 3880 -30 0 0 {name=l70 lab=tail}
-C {lab_pin.sym} 3880 30 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3960 0 0 0 {name=C18 model=cparasitic C=89f spiceprefix=X}
-C {lab_pin.sym} 3960 -30 0 0 {name=l72 lab=vt}
-C {lab_pin.sym} 3960 30 0 0 {name=l73 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4040 0 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 4040 -30 0 0 {name=l74 lab=gc}
-C {lab_pin.sym} 4040 30 0 0 {name=l75 lab=vss}
 C {iopin.sym} -800 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -800 -160 0 0 {name=p2 lab=vss}
 C {iopin.sym} -800 -120 0 0 {name=p3 lab=p}
