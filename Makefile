@@ -43,6 +43,15 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 	$(PYTHON_EXE) -c "$$ADD_EXTBLOCK" $@
 	@test -s $@
 
+# EXTRACTED CORE
+# The benches of the PLL run Magic's extraction with identical fingers written once
+.PHONY: extract
+extract: build/extracted/vco_core_grouped.spice
+
+build/extracted/vco_core_grouped.spice: build/layout/vco_core.gds build/xschem/vco_core.spice layout/group_fingers.py
+	signoff extract signoff/vco_core.toml vco_core
+	python3 layout/group_fingers.py build/extracted/vco_core.spice $@
+
 # Magic leaves EXTBlock (111/0) off its rppd resistors, which then extract as no device,
 # so the GDS gets it over each resistor's own pSD, as the kit's PCell draws it
 define ADD_EXTBLOCK

@@ -21,8 +21,6 @@ RING_FROM = 0.5e-9     # the ring is timed once the kick's fast modes have died 
 # off, and 5 kOhm a side holds only that level, with 10 kOhm across a primary whose own loss is
 # about 400 ohm.
 HOLD = 5000
-PMOS = "@n.xcore.xmp3.nsg13_lv_pmos[ids]"
-NMOS = "@n.xcore.xmn3.nsg13_lv_nmos[ids]"
 
 # With k = 0 the windings are independent, so the bank code plays no part there
 CASES = tuple(("coupled", 0.6, code) for code in range(8)) + (("alone", 0.0, 0),)
@@ -87,13 +85,12 @@ def running_deck(lines, vc_list, path):
     for j, vc in enumerate(vc_list):
         lines += [
             "alter vctl dc=%.6f" % vc,
-            "save v(p) v(n) %s %s" % (PMOS, NMOS),
+            "save v(p) v(n) v(sp) v(sn)",
             "tran %g %g 0 %g" % (STEP, RUN_STOP, STEP),
             "let cm = (v(p) + v(n)) / 2",
-            "let ip = %s" % PMOS,
-            "let in = %s" % NMOS,
+            "let scm = (v(sp) + v(sn)) / 2",
             "let vd = v(p) - v(n)",
-            "wrdata %s_%d.txt cm ip in vd" % (path, j),
+            "wrdata %s_%d.txt cm scm vd" % (path, j),
             "destroy all",
         ]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
@@ -111,13 +108,12 @@ def kick_deck(lines, points, vc_list, vcm, run_dir):
             coupling = k
         lines += set_point(code, vc_list[j], vdd) + [
             "alter vcm dc=%.6f" % vcm[j],
-            "save v(p) v(n) v(sp) v(sn) %s %s" % (PMOS, NMOS),
+            "save v(p) v(n) v(sp) v(sn)",
             "tran %g %g 0 %g" % (STEP, STOP, STEP),
             "let sd = v(sp) - v(sn)",
             "let cm = (v(p) + v(n)) / 2",
-            "let ip = %s" % PMOS,
-            "let in = %s" % NMOS,
-            "wrdata %s_%d_%d.txt sd cm ip in" % (os.path.join(run_dir, tag), code, j),
+            "let scm = (v(sp) + v(sn)) / 2",
+            "wrdata %s_%d_%d.txt sd cm scm" % (os.path.join(run_dir, tag), code, j),
             "destroy all",
         ]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
@@ -164,14 +160,13 @@ def main():
         return 1
     bias_run = []
     for j in range(points_count):
-        d = measure.read_wrdata("%s_%d.txt" % (base, j), ["time", "cm", "ip", "in", "vd"])
+        d = measure.read_wrdata("%s_%d.txt" % (base, j), ["time", "cm", "scm", "vd"])
         t = d["time"]
         late = t > RUN_FROM
         if np.ptp(d["vd"][late]) < 0.1:
             print("vc %.3f: the primary does not run, so the bias ratio compares quiescent levels"
                   % vc_list[j], file=sys.stderr)
-        bias_run.append((abs(time_mean(t, d["ip"], RUN_FROM, RUN_STOP)),
-                         abs(time_mean(t, d["in"], RUN_FROM, RUN_STOP))))
+        bias_run.append(time_mean(t, d["scm"], RUN_FROM, RUN_STOP))
 
     # KICKS, COUPLED AND ALONE
     try:
@@ -201,15 +196,14 @@ def main():
     for tag, k, code in CASES:
         for j in range(points_count):
             d = measure.read_wrdata(os.path.join(run_dir, "%s_%d_%d.txt" % (tag, code, j)),
-                                    ["time", "sd", "cm", "ip", "in"])
+                                    ["time", "sd", "cm", "scm"])
             t, sd = d["time"], d["sd"]
             # the rf devices' internal charges settle within about 50 ps of t = 0
             hold_error = max(hold_error, abs(time_mean(t, d["cm"], 0.1e-9, KICK) - vdd))
-            ip = abs(time_mean(t, d["ip"], 0.1e-9, KICK))
-            inn = abs(time_mean(t, d["in"], 0.1e-9, KICK))
-            ratio_bias += [ip / bias_run[j][0], inn / bias_run[j][1]]
+            level = time_mean(t, d["scm"], 0.1e-9, KICK)
+            ratio_bias.append(level / bias_run[j])
             if tag == "coupled" and code == 0:
-                held[j] = (ip, inn)
+                held[j] = level
             ring = sd - time_mean(t, sd, 0.1e-9, KICK)
             try:
                 period = 1 / measure.frequency(t, ring, 0.0, KICK + RING_FROM, STOP)
@@ -253,18 +247,16 @@ def main():
                 upper_worst = (level, code, vc_list[j])
 
     # BIAS, RUNNING AT CODE 3 AND HELD AT CODE 0
-    print("vc (V)  running: transconductor, pair (mA)  held: transconductor, pair (mA)",
-          file=sys.stderr)
+    print("vc (V)  secondary common mode, running and held (mV)", file=sys.stderr)
     for j, vc in enumerate(vc_list):
-        print("%5.2f   %6.3f %6.3f   %6.3f %6.3f" % (vc, bias_run[j][0] * 1e3, bias_run[j][1] * 1e3,
-                                                   held[j][0] * 1e3, held[j][1] * 1e3), file=sys.stderr)
+        print("%5.2f   %6.1f %6.1f" % (vc, bias_run[j] * 1e3, held[j] * 1e3), file=sys.stderr)
 
     for tag in ("coupled", "alone"):
         print("envelope_ratio_%s = %.4f" % (tag, worst[tag][0]))
         print("worst %s at code %d, vc %.2f V" % worst[tag][1], file=sys.stderr)
     print("envelope_ratio_max = %.4f" % max(ratio for ratio, _ in worst.values()))
-    print("secondary_bias_ratio_min = %.3f" % min(ratio_bias))
-    print("secondary_bias_ratio_max = %.3f" % max(ratio_bias))
+    print("secondary_cm_ratio_min = %.3f" % min(ratio_bias))
+    print("secondary_cm_ratio_max = %.3f" % max(ratio_bias))
     print("hold_error_mv = %.1f" % (hold_error * 1e3))
     if unmeasured:
         print("upper_mode_db not printed: %d of %d running cases could not be measured"

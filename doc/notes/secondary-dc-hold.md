@@ -18,7 +18,10 @@ damps the secondary with its own loss and its loads alone.
   of the two.
 
 The running bias (code 3, normal oscillation) is still measured at each vc, and
-secondary_bias_ratio compares the held transconductor and pair currents with it.
+secondary_cm_ratio compares the held common mode of sp and sn with it. Until the drawn core went
+into the benches the figure was secondary_bias_ratio, the held currents of MP3 and MN3 over their
+running currents. The extraction renumbers every finger, so no device current can be probed by
+name, and the common mode of the secondary stands in for its bias.
 
 ## Choice of the held level
 
