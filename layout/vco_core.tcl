@@ -135,7 +135,7 @@ proc tie {x y net} {
 # Trunks run on Metal4 at the right; reach records where a Metal3 wire meets one
 set trunk [dict create]
 set trunk_x 40.0
-foreach net {vss vdd gc vt bank2 bank1 bank0 net13 net10 net7 en enb ibc net1 net3 net2 net4 vc ibt} {
+foreach net {vss vdd gc vt bank2 bank1 bank0 net15 net12 net9 en enb ibc net1 net3 net2 net4 vc ibt} {
     dict set trunk $net $trunk_x
     set trunk_x [expr {$trunk_x + 1.0}]
 }
@@ -175,6 +175,30 @@ proc to_bus {x y} {
     stack $x $y 4 6
 }
 
+# A gate strap up to the other port's bus. The single vias of to_bus would add about 20 ohm to
+# the gate row, so Metal3 to Metal5 get five vias each, on the strap's side of the bus.
+proc gate_to_bus {x y} {
+    set inward [expr {$x < 0 ? 1 : -1}]
+    for {set k 0} {$k < 5} {incr k} {
+        cut 3 [expr {$x + $inward * 0.5 * $k}] $y
+        cut 4 [expr {$x + $inward * 0.5 * $k}] $y
+    }
+    foreach level {3 4 5} {
+        rect m$level [expr {$x - $inward * 0.21}] [expr {$y - 0.21}] [expr {$x + $inward * 2.21}] [expr {$y + 0.21}]
+    }
+    cut 5 $x $y
+}
+
+# Three vias in a column on a resistor head's Metal2, up to the given level
+proc head_stack {x y top} {
+    foreach offset {-0.5 0 0.5} {
+        for {set level 2} {$level < $top} {incr level} {cut $level $x [expr {$y + $offset}]}
+    }
+    for {set level 3} {$level <= $top} {incr level} {
+        rect m$level [expr {$x - 0.21}] [expr {$y - 0.71}] [expr {$x + 0.21}] [expr {$y + 0.71}]
+    }
+}
+
 # A pair device with its gate on one side only (1 on top, -1 below). The drains rise at the centre
 # to a Metal3 strap, and every source column runs on Metal1 to source_y on the far side, so the
 # drain columns stay short. Their vias are kept just long enough for the minimum area of Metal2.
@@ -192,13 +216,19 @@ proc rf_mos {name device x y w l fingers side source_y} {
     }
     strap [expr {[column $x $l $fingers 0] - 0.15}] [expr {[column $x $l $fingers [expr {$fingers - $fingers % 2}]] + 0.15}] $y 0.28
 
-    # The gates are joined by the kit's Metal1 row alone, since a Metal2 strip above it adds
-    # capacitance to the well. They rise once, at the row's end nearer the axis.
+    # The kit's Metal1 gate row is strapped on Metal3, with a via stack every fourth finger and at
+    # the last one. A Metal2 strip along the row would add capacitance to the well.
     set gate_y [expr {$y + $side * [gate_offset $w]}]
-    set riser [expr {$x < 0 ? [column $x $l $fingers [expr {$fingers - 1}]] : [column $x $l $fingers 1]}]
-    cut 1 $riser $gate_y
-    pad 2 $riser $gate_y
-    cut 2 $riser $gate_y
+    set taps {}
+    for {set k 1} {$k < $fingers - 1} {incr k 4} {lappend taps $k}
+    lappend taps [expr {$fingers - 1}]
+    foreach k $taps {
+        set tap_x [column $x $l $fingers $k]
+        cut 1 $tap_x $gate_y
+        pad 2 $tap_x $gate_y
+        cut 2 $tap_x $gate_y
+    }
+    strap [expr {[column $x $l $fingers [lindex $taps 0]] - 0.21}] [expr {[column $x $l $fingers [lindex $taps end]] + 0.21}] $gate_y 0.5
     return $gate_y
 }
 
@@ -215,7 +245,8 @@ foreach {x net_x} [list -31.12 $sp_x 31.12 $sn_x] {
 }
 
 # SECONDARY PMOS PAIR
-# MP3 under sp with its gate on top, MP4 under sn with its gate below
+# MP3 under sp with its gate on top, MP4 under sn with its gate below, each in its own n-well
+# ring so that the gate resistors can sit on the substrate between them
 
 set y -9.0
 set w 2.0
@@ -229,25 +260,40 @@ to_bus $sp_x $drain_y
 to_bus $sn_x $drain_y
 strap -8.2 -7.25 $drain_y 0.28
 strap 7.25 8.2 $drain_y 0.28
-ring nwell -33.5 [expr {$y - $ring_half}] 33.5 [expr {$y + $ring_half}]
-tie 33.5 [expr {$y + $ring_half}] vdd
+ring nwell -33.5 [expr {$y - $ring_half}] -7.4 [expr {$y + $ring_half}]
+ring nwell 7.4 [expr {$y - $ring_half}] 33.5 [expr {$y + $ring_half}]
+ring_tap 33.5 [expr {$y + $ring_half}]
+tie -7.4 [expr {$y + $ring_half}] vdd
 
-# Gate runs to the coupling capacitors on Metal5, crossing the axis once each
+# GATE RESISTORS
+# R12 (gn to MP3) and R13 (gp to MP4) lie across the gap, their outer heads on the gate straps and
+# their inner heads on the Metal5 runs that cross the axis to the coupling capacitors.
+# Gate network of MP3 and MP4, 40 fingers of 2 um contacted at one end, strapped every fourth
+# finger: 42 ohm a finger, 7.7 ohm for the row from the resistor's head. With R12 or R13 (74.6 ohm)
+# and the Metal5 run from C2 or C3 it is 98 ohm, of which the extraction keeps only the resistor.
+
+set y -9.7
+place xr12 rppd -3 $y w 10 l 2.6 bar 0 guard 0 rotate 90
+place xr13 rppd 3 $y w 10 l 2.6 bar 0 guard 0 rotate 90
 set riser_x 8.9
 foreach {side gate_y} [list -1 $gn_y 1 $gp_y] {
-    # From the gate's via at the strip end to a Metal5 stack nearer the axis
-    strap [expr {$side * 8.9}] [expr {$side * 8.0}] $gate_y 0.3
-    stack [expr {$side * 8.0}] $gate_y 3 5
-    wire 5 [expr {$side * 8.0}] $gate_y [expr {-$side * $riser_x}] $gate_y 0.3
+    set outer [expr {$side * 4.54}]
+    set inner [expr {$side * 1.46}]
+    strap [expr {$side * 8.78}] $outer $gate_y 0.5
+    head_stack $outer $gate_y 3
+    head_stack $inner $gate_y 5
+    wire 5 $inner $gate_y [expr {-$side * $riser_x}] $gate_y 0.3
 }
 
 # SECONDARY NMOS PAIR
-# MN3 and MN4 on the axis, cross-coupled through the sp and sn risers beside them
+# MN3 and MN4 on the axis, cross-coupled through the sp and sn risers beside them, with R14 and
+# R15 from sp and sn to the ring
 
-set y -15.5
+set y -19.5
 set w 2.0
 set l 0.13
 set fingers 5
+set ring_half 3.5
 set mn3_gate [rf_mos xmn3 sg13_lv_nmos -3 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
 set mn4_gate [rf_mos xmn4 sg13_lv_nmos 3 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
 set sp_riser -7.4
@@ -260,7 +306,16 @@ foreach {x gate_y} [list $sp_riser $mn4_gate $sn_riser $mn3_gate] {
     wire 4 $x $mn4_gate $x $drain_y 0.2
     foreach join_y [list $gate_y $y $drain_y] {cut 3 $x $join_y}
 }
-ring psub -6 [expr {$y - $ring_half}] 6 [expr {$y + $ring_half}]
+set head_y [expr {$y + 3.8 / 2 + 0.24}]
+foreach {name side riser} [list xr14 -1 $sp_riser xr15 1 $sn_riser] {
+    set x [expr {$side * 6.0}]
+    place $name rppd $x $y w 1 l 3.8 bar 0 guard 0
+    cut 3 $riser $head_y
+    wire 3 $riser $head_y $x $head_y 0.3
+    cut 2 $x $head_y
+    rect m1 [expr {$x - 0.25}] [expr {$y - $ring_half}] [expr {$x + 0.25}] [expr {2 * $y - $head_y}]
+}
+ring psub -8 [expr {$y - $ring_half}] 8 [expr {$y + $ring_half}]
 set ring_bottom [expr {$y - $ring_half}]
 
 # SECONDARY COUPLING CAPACITORS
@@ -269,11 +324,12 @@ set ring_bottom [expr {$y - $ring_half}]
 set y -21.5
 place xc3 cap_cmim $p_x $y w 16 l 16
 place xc2 cap_cmim $n_x $y w 16 l 16
-set y_res -27.0
-place xr4 rppd -4 $y_res w 0.5 l 9.3 bar 0 guard 0
-place xr3 rppd 4 $y_res w 0.5 l 9.3 bar 0 guard 0
-set top [expr {$y_res + 4.89}]
-set bottom [expr {$y_res - 4.89}]
+set y_res -28.0
+set length 4.65
+place xr4 rppd -4 $y_res w 0.5 l $length bar 0 guard 0
+place xr3 rppd 4 $y_res w 0.5 l $length bar 0 guard 0
+set top [expr {$y_res + $length / 2 + 0.24}]
+set bottom [expr {$y_res - $length / 2 - 0.24}]
 foreach x {-4 4} {
     stack $x $top 2 3
     stack $x $bottom 2 3
@@ -289,16 +345,18 @@ foreach {side gate_y} [list -1 $gp_y 1 $gn_y] {
     # Bottom plate tab reaching the riser
     rect m5 [expr {$side * 9.6}] [expr {$y - 0.5}] [expr {$side * 8.5}] [expr {$y + 0.5}]
 }
-ring psub -6 [expr {$y_res - 6.5}] 6 [expr {$y_res + 6.5}]
+ring psub -6 [expr {$y_res - 3.5}] 6 [expr {$y_res + 3.5}]
 # The secondary NMOS ring is tied down the axis to this one, so no supply wire passes C2 alone
-rect m1 -0.25 [expr {$y_res + 6.5}] 0.25 $ring_bottom
-set ring_bottom [expr {$y_res - 6.5}]
+rect m1 -0.25 [expr {$y_res + 3.5}] 0.25 $ring_bottom
+set ring_bottom [expr {$y_res - 3.5}]
 ring_tap 6 $ring_bottom
 wire 3 6 $ring_bottom [dict get $trunk vss] $ring_bottom
 reach vss $ring_bottom
 
 # CORE PMOS PAIR
-# MP1 under p with its gate on top, MP2 under n with its gate below
+# MP1 under p with its gate on top, MP2 under n with its gate below.
+# Gate network of each, 50 fingers of 4 um, contacted at one end, strapped every fourth finger
+# and fed from the other port's bus: 92 ohm a finger, 13.3 ohm for the row, its lead and vias.
 
 set y -37.8
 set w 4.0
@@ -307,18 +365,20 @@ set fingers 50
 set ring_half 3.3
 set mp1_gate [rf_mos xmp1 sg13_lv_pmos -13.3 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
 set mp2_gate [rf_mos xmp2 sg13_lv_pmos 13.3 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
-strap -1.2 $n_x $mp1_gate 0.3
-strap $p_x 1.2 $mp2_gate 0.3
+strap -1.2 $n_x $mp1_gate 0.5
+strap $p_x 1.2 $mp2_gate 0.5
 to_bus $p_x $y
 to_bus $n_x $y
-to_bus $n_x $mp1_gate
-to_bus $p_x $mp2_gate
+gate_to_bus $n_x $mp1_gate
+gate_to_bus $p_x $mp2_gate
 ring nwell -28 [expr {$y - $ring_half}] 28 [expr {$y + $ring_half}]
 tie 28 [expr {$y + $ring_half}] vdd
 
 # CORE NMOS PAIR
 # MN1 under p with its gate on top, MN2 under n with its gate below. Their sources join on
 # Metal1 bars on the far sides, and the tail rises from the bars.
+# Gate network of each, 40 fingers of 3 um, contacted at one end, strapped every fourth finger
+# and fed from the other port's bus: 74 ohm a finger, 13.2 ohm for the row, its lead and vias.
 
 set y -45.3
 set w 3.0
@@ -326,12 +386,12 @@ set fingers 40
 set bar 2.4
 set mn1_gate [rf_mos xmn1 sg13_lv_nmos -11 $y $w $l $fingers 1 [expr {$y - $bar}]]
 set mn2_gate [rf_mos xmn2 sg13_lv_nmos 11 $y $w $l $fingers -1 [expr {$y + $bar}]]
-strap -1.4 $n_x $mn1_gate 0.3
-strap $p_x 1.4 $mn2_gate 0.3
+strap -1.4 $n_x $mn1_gate 0.5
+strap $p_x 1.4 $mn2_gate 0.5
 to_bus $p_x $y
 to_bus $n_x $y
-to_bus $n_x $mn1_gate
-to_bus $p_x $mn2_gate
+gate_to_bus $n_x $mn1_gate
+gate_to_bus $p_x $mn2_gate
 foreach {x side} {-11 -1 11 1} {
     rect m1 [expr {[column $x $l $fingers 1] - 0.08}] [expr {$y + $side * $bar - 0.25}] [expr {[column $x $l $fingers 39] + 0.08}] [expr {$y + $side * $bar + 0.25}]
 }
@@ -340,7 +400,10 @@ tie 23 [expr {$y + 3.2}] vss
 set pair_y $y
 
 # TAIL
-# MN5 as two halves of 50 fingers, its drains tied to the pair's source bars at six points
+# MN5 as two halves of 50 fingers, its drains tied to the pair's source bars at six points.
+# Gate network, 100 fingers of 3.5 um, contacted at the bottom end, Metal2 and Metal3 straps on
+# every column, fed from the gc trunk: 83 ohm a finger, 17.2 ohm for the row, its lead and the
+# via on the trunk.
 
 set y -52.8
 set w 3.5
@@ -365,15 +428,38 @@ foreach {x side} {-19 -1 -11 -1 -3 -1 3 1 11 1 19 1} {
 ring psub -28 [expr {$y - 3.0}] 28 [expr {$y + 3.0}]
 tie 28 [expr {$y + 3.0}] vss
 
+# FIXED TANK CAPACITORS
+# C20 and C21 from p and n to vss, under the buses just above the bank. Their bottom plates reach
+# the top corners of bit 2's ring, which is tied to vss.
+
+set bank_y -77.5
+set bank_ring_x 9.8
+set bank_ring_half 10.6
+set size 11.6
+set y [expr {$bank_y + 14.0}]
+place xc20 cap_cmim $p_x $y w $size l $size
+place xc21 cap_cmim $n_x $y w $size l $size
+set corner_y [expr {$bank_y + $bank_ring_half}]
+foreach side {-1 1} {
+    set x [expr {$side * $bank_ring_x}]
+    ring_tap $x $corner_y
+    stack $x $corner_y 3 5
+    set cap_edge [expr {$n_x - $size / 2.0 - 0.6}]
+    rect m5 $x [expr {$corner_y - 0.5}] [expr {$side * ($cap_edge + 0.1)}] [expr {$corner_y + 0.5}]
+}
+
 # SWITCHED BANK
 # Each bit: its capacitors under the tank buses, the switch between them, and the two bias
-# resistors beside the switch, fed from the bit's inverter below
+# resistors beside the switch, fed from the bit's inverter below.
+# Gate network of the switches, 2 um fingers contacted at both ends but fed on the top row only,
+# Metal2 and Metal3 straps on every column, fed from the bit's trunk: 56 ohm a finger, 37.6, 29.2
+# and 24.7 ohm for MN13, MN16 and MN19 with their leads and the via on each trunk.
 
-set bit_y -67.3
+set bit_y $bank_y
 foreach {bit size fingers common} {
-    2 13.1 24 net13
-    1 9.3 12 net10
-    0 6.55 6 net7
+    2 11.89 20 net15
+    1 8.44 10 net12
+    0 5.95 5 net9
 } {
     set y $bit_y
     set w 2.0
@@ -399,9 +485,10 @@ foreach {bit size fingers common} {
     }
     wire 3 -8.5 [expr {$y - 9.74}] [dict get $trunk $common] [expr {$y - 9.74}]
     reach $common [expr {$y - 9.74}]
-    ring psub -9.8 [expr {$y - 10.6}] 9.8 [expr {$y + 10.6}]
-    tie 9.8 [expr {$y + 10.6}] vss
+    ring psub -$bank_ring_x [expr {$y - $bank_ring_half}] $bank_ring_x [expr {$y + $bank_ring_half}]
+    tie $bank_ring_x [expr {$y + $bank_ring_half}] vss
     set bank_bottom [expr {$y - $size / 2.0}]
+    set ring_bottom [expr {$y - $bank_ring_half}]
     set bit_y [expr {$bit_y - 23.0}]
 }
 
@@ -479,8 +566,8 @@ proc bias_mos {row name device x y w l fingers drain gate source} {
 }
 
 # A resistor of the bias rows, lying along the row
-proc bias_res {row name x y length left right} {
-    place $name rppd $x $y w 0.5 l $length bar 0 guard 0 rotate 90
+proc bias_res {row name x y width length left right} {
+    place $name rppd $x $y w $width l $length bar 0 guard 0 rotate 90
     foreach {end net} [list [expr {$x - $length / 2.0 - 0.24}] $left [expr {$x + $length / 2.0 + 0.24}] $right] {
         cut 2 $end $y
         pad 2 $end $y
@@ -490,11 +577,11 @@ proc bias_res {row name x y length left right} {
 }
 
 set tracks [dict create]
-set pmos_y -138.0
-set nmos_y -163.0
-dict set tracks pmos up {vdd enb net3 vt net4 net7 net10 net13}
+set pmos_y [expr {$ring_bottom - 14.4}]
+set nmos_y [expr {$pmos_y - 25.0}]
+dict set tracks pmos up {vdd enb net3 vt net4 net9 net12 net15}
 dict set tracks pmos down {en net1 vt vc bank0 bank1 bank2}
-dict set tracks nmos up {vss ibc gc enb net1 net2 vt net7 net10 net13 vdd net4}
+dict set tracks nmos up {vss ibc gc enb net1 net2 vt net9 net12 net15 vdd net4}
 dict set tracks nmos down {ibc en enb vc net3 ibt bank0 bank1 bank2}
 dict set tracks pmos up_edge [expr {$pmos_y + 4.6}]
 dict set tracks pmos down_edge [expr {$pmos_y - 4.6}]
@@ -502,17 +589,18 @@ dict set tracks nmos up_edge [expr {$nmos_y + 4.6}]
 dict set tracks nmos down_edge [expr {$nmos_y - 4.6}]
 set track_ends [dict create]
 
+# Wide devices are folded into fingers of at most 5 um to keep the rows' height
 set x -36.0
 foreach {name w l fingers drain gate source width} {
     xmp9 1 0.13 1 enb en vdd 2.5
-    xmp13 5 0.5 2 net1 net1 vdd 4
-    xmp14 5 0.5 2 net3 net1 vdd 4
-    xmp11 2.5 0.2 2 vt vt vdd 3
+    xmp13 5 0.5 4 net1 net1 vdd 5
+    xmp14 5 0.5 4 net3 net1 vdd 5
+    xmp11 2.5 0.2 4 vt vt vdd 3.5
     xmp12 1 0.13 1 vt en vdd 2.5
-    xmp10 4 0.5 4 vt vc net4 5.5
-    xmp15 1 0.13 1 net7 bank0 vdd 2.5
-    xmp16 1 0.13 1 net10 bank1 vdd 2.5
-    xmp17 1 0.13 1 net13 bank2 vdd 2.5
+    xmp10 4 0.5 8 vt vc net4 8.5
+    xmp15 1 0.13 1 net9 bank0 vdd 2.5
+    xmp16 1 0.13 1 net12 bank1 vdd 2.5
+    xmp17 1 0.13 1 net15 bank2 vdd 2.5
 } {
     set x [expr {$x + $width / 2.0}]
     bias_mos pmos $name sg13_lv_pmos $x $pmos_y $w $l $fingers $drain $gate $source
@@ -527,34 +615,34 @@ foreach {name w l fingers drain gate source width} {
     xmn7 2 0.13 1 ibc en gc 2.5
     xmn8 1 0.13 1 gc enb vss 2.5
     xmn9 0.5 0.13 1 enb en vss 3
-    xmn10 4 1 1 net1 vc net2 3
-    xmn22 4 1 1 net3 net3 vss 3
-    xmn23 4 1 1 vt net3 vss 3
-    xmn12 3.2 1 1 vt ibt vss 3
+    xmn10 4 1 2 net1 vc net2 4.5
+    xmn22 4 1 2 net3 net3 vss 4.5
+    xmn23 4 1 2 vt net3 vss 4.5
+    xmn12 3.2 1 2 vt ibt vss 4.5
     xmn11 2 1 1 ibt ibt vss 3
-    xmn24 0.5 0.13 1 net7 bank0 vss 3
-    xmn25 0.5 0.13 1 net10 bank1 vss 3
-    xmn26 0.5 0.13 1 net13 bank2 vss 3
+    xmn24 0.5 0.13 1 net9 bank0 vss 3
+    xmn25 0.5 0.13 1 net12 bank1 vss 3
+    xmn26 0.5 0.13 1 net15 bank2 vss 3
 } {
     set x [expr {$x + $width / 2.0}]
     bias_mos nmos $name sg13_lv_nmos $x $nmos_y $w $l $fingers $drain $gate $source
     set x [expr {$x + $width / 2.0}]
 }
-bias_res nmos xr1 [expr {$x + 8.5}] [expr {$nmos_y + 1.5}] 12 net2 vss
-bias_res nmos xr2 [expr {$x + 14.5}] [expr {$nmos_y - 1.5}] 26 vdd net4
+bias_res nmos xr1 [expr {$x + 8.5}] [expr {$nmos_y + 1.5}] 1.5 12 net2 vss
+bias_res nmos xr2 [expr {$x + 14.5}] [expr {$nmos_y - 1.5}] 1.5 26 vdd net4
 
 # Tail bias capacitor C1, left of the rows
-set x -50.0
-place xc1 cap_cmim $x $nmos_y w 12 l 12
-rect m6 [expr {$x + 5}] [expr {$nmos_y + 1.5}] [expr {$x + 10.5}] [expr {$nmos_y + 3.5}]
-stack [expr {$x + 9.7}] [expr {$nmos_y + 2.5}] 3 6
-to_track nmos up gc [expr {$x + 9.7}] [expr {$nmos_y + 2.5}]
-rect m5 [expr {$x + 5}] [expr {$nmos_y - 3}] [expr {$x + 8.6}] [expr {$nmos_y - 2}]
-stack [expr {$x + 8.1}] [expr {$nmos_y - 2.5}] 3 5
-to_track nmos up vss [expr {$x + 8.1}] [expr {$nmos_y - 2.5}]
+set x_cap -50.0
+place xc1 cap_cmim $x_cap $nmos_y w 12 l 12
+rect m6 [expr {$x_cap + 5}] [expr {$nmos_y + 1.5}] [expr {$x_cap + 10.5}] [expr {$nmos_y + 3.5}]
+stack [expr {$x_cap + 9.7}] [expr {$nmos_y + 2.5}] 3 6
+to_track nmos up gc [expr {$x_cap + 9.7}] [expr {$nmos_y + 2.5}]
+rect m5 [expr {$x_cap + 5}] [expr {$nmos_y - 3}] [expr {$x_cap + 8.6}] [expr {$nmos_y - 2}]
+stack [expr {$x_cap + 8.1}] [expr {$nmos_y - 2.5}] 3 5
+to_track nmos up vss [expr {$x_cap + 8.1}] [expr {$nmos_y - 2.5}]
 
-ring psub -37 [expr {$nmos_y - 3.6}] 29 [expr {$nmos_y + 3.6}]
-tie 29 [expr {$nmos_y + 3.6}] vss
+ring psub -37 [expr {$nmos_y - 3.6}] [expr {$x + 30}] [expr {$nmos_y + 3.6}]
+tie [expr {$x + 30}] [expr {$nmos_y + 3.6}] vss
 
 # Tracks, each to its trunk
 dict for {key ends} $track_ends {
