@@ -402,7 +402,9 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
      - major
      - Redrawn with both-end gate feeds in the core's redraw, which follows this work.
      - vco_secondary at fast with the computed gate resistance
-     - open: the layout is not redrawn yet, so vco_core:lvs and secondary_alone stay listed
+     - open: the third cut (93f85f2, branch layout-redraw) straps every pair's gate row on Metal3 and passes
+       lvs; its gate resistances are worked by hand in the layout note, and vco_secondary has not run on it, so
+       secondary_alone stays listed
    * - LR-29
      - CI sums 219 minutes of CPU, and the same run on two cores takes 133 minutes of wall time.
      - blocker

@@ -143,13 +143,13 @@ and the trims in the note on CI CPU removed work that no figure reads. This run 
 quiet machine: the same benches ran 10 to 25 % slower in CPU on the loaded machine of the
 design work, so the margin under 150 minutes is thin.
 
-The drawn core (signoff/vco_core.toml) is DRC-clean, but its second cut predates the redesign: it
-has the old RF-form sizes and none of the new resistors and fixed capacitors, so lvs and
-secondary_alone stay open until it is redrawn (secondary_alone 2.20, 1.74 and 2.46 at tt, slow
-and fast on that old cut in this run; area 20064 µm², 943 fF of wiring). doc/layout.py draws its
-picture from the built GDS.
+The drawn core (signoff/vco_core.toml) is in its third cut, redrawn to the plain-device schematic.
+It is DRC-clean and matches the schematic, with 21269 µm² of area and 980 fF of wiring (`signoff
+run --only drc,lvs,pex` on 93f85f2 of branch layout-redraw). secondary_alone stays open until
+vco_secondary runs on it (2.20, 1.74 and 2.46 at tt, slow and fast on the second cut in the CI run
+of 614497b). doc/layout.py draws its picture from the built GDS.
 
-![vco_core as drawn, second cut](doc/vco_core_layout.png)
+![vco_core as drawn, third cut](doc/vco_core_layout.png)
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 

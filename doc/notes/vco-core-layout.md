@@ -1,10 +1,10 @@
-# Oscillator core layout, first and second cut
+# Oscillator core layout, first to third cut
 
 layout/vco_core.tcl draws vco_core (core, tuning transconductors and V to I, bank, no coil) with the
-kit's Magic generators and explicit wiring, and `make layout` writes build/layout/vco_core.gds. Both
-cuts are DRC-clean in the kit's KLayout deck, and `signoff extract signoff/vco_core.toml vco_core`
-matches every device. The lvs check itself refuses the schematic's nine estimated wire loads
-(cparasitic), which stay until the extracted block replaces the schematic in the PLL's benches.
+kit's Magic generators and explicit wiring, and `make layout` writes build/layout/vco_core.gds. The
+first two cuts are DRC-clean in the kit's KLayout deck, and `signoff extract signoff/vco_core.toml
+vco_core` matched every device of the schematic of their time. The lvs check itself refused that
+schematic's nine estimated wire loads (cparasitic), which were removed in 94f642c.
 
 ## What we saw
 
@@ -52,3 +52,82 @@ Simulate the schematic with the extracted devices' finger model and the layout's
 from the wiring, then re-centre the bank and the secondary's loss on the extracted block before it
 replaces the schematic in the benches. Runs: `signoff sim` of vco_bands and vco_secondary at tt on
 ec80845 (first cut) and 3540430 (second cut).
+
+## Third cut
+
+The third cut draws the plain-device schematic of 94f642c. R12 and R13 lie across the gap between
+the halves of the secondary PMOS pair, each beside its half's gate feed, so each half now has its
+own n-well ring. R14 and R15 sit beside MN3 and MN4 inside a wider ring, and C20 and C21 lie under
+the p and n buses just above the bank, with their bottom plates on the top corners of bit 2's
+ring. The bank, the V to I, R1, R2, R3 and R4 take the new sizes, and the wide bias devices are
+folded into fingers of at most 5 µm (MP13 and MP14 as four fingers of 5 µm, MP10 as eight of 4 µm).
+The block is 21269 µm² and carries 980 fF of wiring, against 20064 µm² and 943 fF for the second
+cut.
+
+Every pair's gate row is now strapped on Metal3, with a via stack onto the kit's Metal1 row every
+fourth finger and at the last one. The core pairs' cross straps are 0.5 µm wide and reach the other
+port's bus through five vias on each level below TopMetal1. The tail and the bank switches keep
+their Metal2 and Metal3 straps with a via on every column. Every pair keeps a substrate or well
+ring right around it.
+
+DRC shows no violation in the kit's deck, LVS matches 59 devices and 13 ports, and `signoff extract`
+writes build/extracted/vco_core.spice. These figures and the tables below come from `make netlist
+layout` and `signoff run signoff/vco_core.toml --only drc,lvs,pex` on 93f85f2 of branch
+layout-redraw, and the picture doc/vco_core_layout.png from the same build.
+
+| net (sum of extracted capacitors, fF) | second cut | third cut |
+|---|---|---|
+| p, n | 59.7, 60.6 | 66.5, 67.5 |
+| sp, sn | 14.9, 15.0 | 16.4, 16.3 |
+| gp, gn | 16.1, 16.2 | 10.7, 11.1 |
+| net5, net6 (MP3 and MP4 gates) | | 13.3, 13.5 |
+| tail | 143.7 | 144.6 |
+| vt | 88.9 | 95.2 |
+
+The gate straps cost about 3 fF on each of p and n, mostly as coupling between the two. A scratch
+build with every pair's strap cut back to one via stack read 3.2 fF less on p, 2.7 fF of it
+between p and n. The rest was not split further. The buses now run 10 µm further, past C20 and
+C21. gp and gn fall because the
+MP3 and MP4 gate straps now sit behind R12 and R13 on net5 and net6. vt grows with the larger V to I
+devices.
+
+### Gate resistance by hand
+
+The extraction is capacitance only, so these figures are the only record of the drawn gate
+resistance. They use the kit's typical values from sg13g2_typ.itf: GatPoly 7 Ω/sq, 15 Ω a poly
+contact, 9 Ω for each of Via1 to Via4, 2.2 Ω for TopVia1, and 0.11 and 0.088 Ω/sq for Metal1 and
+Metal2 to Metal5. A finger fed from one end counts 7·W/(3·L) for its gate, plus 4 to 5 Ω for the
+neck between the channel and the contact, plus one contact. The bank switches are contacted at
+both ends, but only their top row is fed, so their fingers count as fed from one end. The row
+total adds the fingers in parallel, the via stacks, the strap along the row with its feed at one
+end, the lead to the point that feeds the row and the vias at that point.
+
+| device | fingers | finger width (µm) | feed | per finger (Ω) | row total (Ω) |
+|---|---|---|---|---|---|
+| MP1, MP2 | 50 | 4 | Metal3 strap, taps every 4 fingers, from the other port's bus | 92 | 13.3 |
+| MN1, MN2 | 40 | 3 | Metal3 strap, taps every 4 fingers, from the other port's bus | 74 | 13.2 |
+| MN5 | 100 | 3.5 | Metal2 and Metal3 straps on every column, from the gc trunk | 83 | 17.2 |
+| MP3, MP4 | 40 | 2 | Metal3 strap, taps every 4 fingers, from R12 or R13 | 42 | 7.7 |
+| MN13 | 5 | 2 | Metal2 and Metal3 straps on every column, from the bank0 trunk | 56 | 37.6 |
+| MN16 | 10 | 2 | as MN13, from the bank1 trunk | 56 | 29.2 |
+| MN19 | 20 | 2 | as MN13, from the bank2 trunk | 56 | 24.7 |
+
+In the core pairs half of the row total is the cross strap and the vias up to the bus. The second
+cut fed each core row once, through single vias and the Metal1 row, which works out at about 51 Ω.
+The bank rows are dominated by the 0.3 µm Metal3 lead of about 40 µm from the trunk and its single
+via, which is small beside the switch's own gate reactance.
+
+R12 and R13 are 74.6 Ω each at tt (260 Ω/sq over 2.6/10 squares, plus 3.5 Ω at each end in the
+kit's model). From the bottom plate of C2 or C3 the Metal5 run and its vias add 16 Ω, so the gate
+network of MP3 and MP4 is 98 Ω in all. The benches see only the 74.6 Ω of the resistor, which
+should be kept in mind when the gate lag is re-centred on the extracted block.
+
+### Planted fault and what was not run
+
+tests/faults/vco_core_bank_drain.patch stops the bank switches' drain straps short of the stacks to
+the p-side capacitors, so C5, C7 and C9 float. Its [[fault]] entry in signoff/vco_core.toml rebuilds
+with `make netlist layout`, and `signoff run signoff/vco_core.toml --only faults` reports it caught
+by lvs (DRC stays clean on the patched copy).
+
+vco_secondary and vco_bands have not been run on the third cut, so secondary_alone stays open and
+the band figures above still describe the second cut.
