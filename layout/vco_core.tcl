@@ -435,8 +435,8 @@ tie 28 [expr {$y + 3.0}] vss
 set bank_y -77.5
 set bank_ring_x 9.8
 set bank_ring_half 10.6
-set size 11.6
-set y [expr {$bank_y + 14.0}]
+set size 13.0
+set y [expr {$bank_y + 14.6}]
 place xc20 cap_cmim $p_x $y w $size l $size
 place xc21 cap_cmim $n_x $y w $size l $size
 set corner_y [expr {$bank_y + $bank_ring_half}]
@@ -457,9 +457,9 @@ foreach side {-1 1} {
 
 set bit_y $bank_y
 foreach {bit size fingers common} {
-    2 11.89 20 net15
-    1 8.44 10 net12
-    0 5.95 5 net9
+    2 12.30 20 net15
+    1 8.73 10 net12
+    0 6.19 5 net9
 } {
     set y $bit_y
     set w 2.0

@@ -270,9 +270,9 @@ C {lab_pin.sym} 1700 370 0 0 {name=l35 lab=sp}
 C {lab_pin.sym} 1700 430 0 0 {name=l36 lab=sn}
 T {secondary load, rsil 432 ohm: more loss at fast, less at slow} 1720 390 0 0 0.2 0.2 {}
 T {BANK} 2220 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=C5 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 0 0 0 {name=C5 model=cap_cmim w=6.19u l=6.19u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 100 0 0 {name=MN13 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2300 200 2 0 {name=C6 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 200 2 0 {name=C6 model=cap_cmim w=6.19u l=6.19u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -60 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 2300 260 0 0 {name=l38 lab=n}
 C {lab_pin.sym} 2230 100 0 0 {name=l39 lab=bank0}
@@ -284,9 +284,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2500 160 0 0 {name=MN24 l=0.13u w=0.5u ng=1 m=1 m
 C {lab_pin.sym} 2480 20 0 0 {name=l41 lab=bank0}
 C {lab_pin.sym} 2520 0 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 2520 220 0 1 {name=l43 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2660 0 0 0 {name=C7 model=cap_cmim w=8.44u l=8.44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2660 0 0 0 {name=C7 model=cap_cmim w=8.73u l=8.73u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 100 0 0 {name=MN16 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2660 200 2 0 {name=C8 model=cap_cmim w=8.44u l=8.44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2660 200 2 0 {name=C8 model=cap_cmim w=8.73u l=8.73u m=1 spiceprefix=X}
 C {lab_pin.sym} 2660 -60 0 0 {name=l44 lab=p}
 C {lab_pin.sym} 2660 260 0 0 {name=l45 lab=n}
 C {lab_pin.sym} 2590 100 0 0 {name=l46 lab=bank1}
@@ -298,9 +298,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2860 160 0 0 {name=MN25 l=0.13u w=0.5u ng=1 m=1 m
 C {lab_pin.sym} 2840 20 0 0 {name=l48 lab=bank1}
 C {lab_pin.sym} 2880 0 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 2880 220 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3020 0 0 0 {name=C9 model=cap_cmim w=11.89u l=11.89u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 0 0 0 {name=C9 model=cap_cmim w=12.30u l=12.30u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MN19 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3020 200 2 0 {name=C10 model=cap_cmim w=11.89u l=11.89u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 200 2 0 {name=C10 model=cap_cmim w=12.30u l=12.30u m=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -60 0 0 {name=l51 lab=p}
 C {lab_pin.sym} 3020 260 0 0 {name=l52 lab=n}
 C {lab_pin.sym} 2950 100 0 0 {name=l53 lab=bank2}
@@ -334,10 +334,10 @@ C {sg13g2_pr/rppd.sym} 1560 160 0 0 {name=R14 w=1u l=3.8u model=rppd body=vss sp
 C {sg13g2_pr/rppd.sym} 1840 160 0 0 {name=R15 w=1u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {1 kohm a side to vss: the secondary's own loss, and a DC path} 1660 300 0 0 0.2 0.2 {}
 T {that keeps the pair's current and common mode down} 1660 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C20 model=cap_cmim w=11.6u l=11.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C20 model=cap_cmim w=13.0u l=13.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 -30 0 0 {name=l76 lab=p}
 C {lab_pin.sym} 2080 30 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2160 0 0 0 {name=C21 model=cap_cmim w=11.6u l=11.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 0 0 0 {name=C21 model=cap_cmim w=13.0u l=13.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 -30 0 0 {name=l78 lab=n}
 C {lab_pin.sym} 2160 30 0 0 {name=l79 lab=vss}
 T {fixed tank capacitance} 2060 60 0 0 0.2 0.2 {}
