@@ -1,8 +1,9 @@
-"""Write Magic's extraction of vco_core with its identical fingers as one device each.
+"""Write Magic's extraction of vco_core with the fingers of each transistor as one device.
 
-Magic writes every finger as a device of its own, about 440 for this block. Fingers on the same
-nets with the same parameters are written once with m, which ngspice evaluates once and
-multiplies. The result is the same circuit, and ngspice runs it about seven times faster. Fingers
+Magic writes every finger as a device of its own, about 450 for this block. Fingers on the same
+nets with the same length and width are written once with m, which ngspice evaluates once and
+multiplies, and with their mean junction areas and perimeters, since the junction model is linear
+in both. ngspice then runs the block six to eight times faster with the same waveforms. Fingers
 are never merged into one device with ng, because the kit's models scale the fringe capacitance
 with 1/ng and would lose about a third of the gate capacitance.
 
@@ -14,6 +15,13 @@ import sys
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+JUNCTION = ("ad", "as", "pd", "ps")
+SCALE = {"": 1.0, "u": 1e-6, "p": 1e-12, "n": 1e-9, "f": 1e-15}
+
+
+def number(text):
+    found = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]?)", text)
+    return float(found[1]) * SCALE[found[2].lower()]
 
 
 def grouped(lines):
@@ -33,20 +41,25 @@ def grouped(lines):
         if source < drain:
             drain, source = source, drain
             values = {SWAPPED.get(key, key): value for key, value in values.items()}
-        key = (drain, gate, source, bulk, words[5], tuple(sorted(values.items())))
+        rest = tuple(sorted((key, value) for key, value in values.items() if key not in JUNCTION))
+        key = (drain, gate, source, bulk, words[5], rest)
         if key not in groups:
             groups[key] = []
             order.append(key)
-        groups[key].append(words[0])
+        groups[key].append((words[0], values))
 
     for item in order:
         if isinstance(item, str):
             yield item
             continue
-        drain, gate, source, bulk, model, values = item
-        names = groups[item]
-        count = [] if len(names) == 1 else ["m=%d" % len(names)]
-        yield " ".join([names[0], drain, gate, source, bulk, model] + ["%s=%s" % pair for pair in values] + count)
+        drain, gate, source, bulk, model, rest = item
+        fingers = groups[item]
+        count = len(fingers)
+        junction = ["%s=%.6g" % (key, sum(number(values[key]) for _, values in fingers) / count)
+                    for key in JUNCTION if key in fingers[0][1]]
+        times = [] if count == 1 else ["m=%d" % count]
+        yield " ".join([fingers[0][0], drain, gate, source, bulk, model] + ["%s=%s" % pair for pair in rest]
+                       + junction + times)
 
 
 def main():
