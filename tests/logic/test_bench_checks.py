@@ -62,9 +62,6 @@ def test_gain_ratio_table():
     assert all(ratio < 64 for ratio in GAIN_RATIO)
 
 
-# A listed miss: beyond vpre_hi at slow the settled curve flattens to 0.29 of the secant, so the
-# last entry is 15 (open items, gain_ratio_floor)
-@pytest.mark.xfail(strict=True, reason="last entry 15 on the plain-device core; listed in signoff/pending")
 def test_gain_ratio_entries_at_least_half():
     assert all(16 <= ratio for ratio in GAIN_RATIO)
 
