@@ -49,7 +49,7 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 extract: build/extracted/vco_core_grouped.spice
 
 build/extracted/vco_core_grouped.spice: build/layout/vco_core.gds build/xschem/vco_core.spice layout/group_fingers.py
-	signoff extract signoff/vco_core.toml vco_core
+	signoff extract layout/extract.toml vco_core
 	python3 layout/group_fingers.py build/extracted/vco_core.spice $@
 
 # Magic leaves EXTBlock (111/0) off its rppd resistors, which then extract as no device,

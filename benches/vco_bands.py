@@ -71,18 +71,16 @@ def nodesets(lines, path):
     """Operating point of the first case, returned as .nodeset lines for every case.
 
     The TSPC chain and the output latches have no unique DC state, and without a good start the
-    operating point takes about as long as the transient.
+    operating point takes about as long as the transient. Where Newton's default 100 iterations
+    and ngspice's stepping fail (the whole tuning deck at fast on the extracted core), the point
+    is tried once more with 500 iterations; only this run takes them.
     """
-    deck = lines + [
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print all > %s.op" % path,
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    ngrun.run(os.path.dirname(path), os.path.basename(path), "\n".join(deck) + "\n")
+    control = [".control", "set num_threads=1", "op", "print all > %s.op" % path, "quit", ".endc", ".end"]
+    try:
+        ngrun.run(os.path.dirname(path), os.path.basename(path), "\n".join(lines + control) + "\n")
+    except ngrun.SimulationError:
+        ngrun.run(os.path.dirname(path), os.path.basename(path),
+                  "\n".join(lines + [".options itl1=500"] + control) + "\n")
     if not os.path.isfile(path + ".op"):
         raise ngrun.SimulationError("operating point wrote no %s.op" % path)
     result = []

@@ -287,7 +287,9 @@ foreach {side gate_y} [list -1 $gn_y 1 $gp_y] {
 
 # SECONDARY NMOS PAIR
 # MN3 and MN4 on the axis, cross-coupled through the sp and sn risers beside them, with R14 and
-# R15 from sp and sn to the ring
+# R15 from sp and sn to the ring.
+# Gate network, five 2 um fingers of 55 ohm fed from one end, two via stacks, the strap to the
+# other side's riser and its via: about 34 ohm a side.
 
 set y -19.5
 set w 2.0

@@ -108,6 +108,7 @@ end, the lead to the point that feeds the row and the vias at that point.
 | MN1, MN2 | 40 | 3 | Metal3 strap, taps every 4 fingers, from the other port's bus | 74 | 13.2 |
 | MN5 | 100 | 3.5 | Metal2 and Metal3 straps on every column, from the gc trunk | 83 | 17.2 |
 | MP3, MP4 | 40 | 2 | Metal3 strap, taps every 4 fingers, from R12 or R13 | 42 | 7.7 |
+| MN3, MN4 | 5 | 2 | Metal3 strap to the other side's riser, via stacks at fingers 1 and 4 | 55 | 34 |
 | MN13 | 5 | 2 | Metal2 and Metal3 straps on every column, from the bank0 trunk | 56 | 37.6 |
 | MN16 | 10 | 2 | as MN13, from the bank1 trunk | 56 | 29.2 |
 | MN19 | 20 | 2 | as MN13, from the bank2 trunk | 56 | 24.7 |
@@ -122,6 +123,18 @@ kit's model). From the bottom plate of C2 or C3 the Metal5 run and its vias add 
 network of MP3 and MP4 is 98 Ω in all. The benches see only the 74.6 Ω of the resistor, which
 should be kept in mind when the gate lag is re-centred on the extracted block.
 
+The MN3 and MN4 row was added afterwards by the same method: five fingers of 55 Ω in parallel
+(11 Ω), two via stacks to Metal3 in parallel (9 Ω), the Metal1 row and the 10 µm Metal3 strap
+(4 Ω) and the Via3 at the riser (9 Ω).
+
+### Re-centred bank
+
+On the extracted block the bands sat too high at fast (the note on the oscillator on its extracted
+core), so the bank bits are now 6.19, 8.73 and 12.30 µm squares and C20 and C21 13.0 µm. C20 and
+C21 moved up by 0.6 µm to keep their bottom plates 0.21 µm from bit 2's. DRC, LVS and pex pass on
+d733e42, with 21269 µm², 982 fF of wiring, and 66.7 and 67.7 fF on p and n. The picture is drawn
+from that build.
+
 ### Planted fault and what was not run
 
 tests/faults/vco_core_bank_drain.patch stops the bank switches' drain straps short of the stacks to
@@ -129,5 +142,5 @@ the p-side capacitors, so C5, C7 and C9 float. Its [[fault]] entry in signoff/vc
 with `make netlist layout`, and `signoff run signoff/vco_core.toml --only faults` reports it caught
 by lvs (DRC stays clean on the patched copy).
 
-vco_secondary and vco_bands have not been run on the third cut, so secondary_alone stays open and
-the band figures above still describe the second cut.
+The runs of vco_secondary and vco_bands on the third cut are in the note on the oscillator on its
+extracted core.
