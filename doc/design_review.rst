@@ -254,7 +254,7 @@ change, all on the schematics.
      - minor
      - loop_tran runs its independent decks side by side and starts each oscillator point once.
      - CI wall and CPU time in the README
-     - met in the clean-clone CI run of 614497b: 24 minutes on 8 cores and 146.8 minutes of summed CPU (198 in the CI run of 0d6cb3a)
+     - met in the clean-clone CI run of ad442cd: 33 minutes on 8 cores with the extracted core and four faults (24 minutes in that of 614497b); the summed CPU is LR-29's
    * - LR-13
      - The schematics have no wires, and some comments are untrue.
      - major
@@ -389,28 +389,28 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
      - The tuning path, the bank and a fixed capacitor are resized on the new form, so that the
        bands keep 1 % at each end of the range and overlap by at least 30 % of a step.
      - band rows at every corner; upper_mode at slow; out_modes at slow
-     - met in the clean-clone CI run of 614497b: bands 5915 to 6632, 5794 to 6517 and 6045 to 6806 MHz, overlap at least 32.0 %, upper_mode measured at slow (-97.1 dB); out_modes at slow still misses duty and runts (listed)
+     - met in the clean-clone CI run of 614497b on the schematic; on the extracted core, re-centred, the CI run of ad442cd gives bands 5925 to 6619, 5783 to 6463 and 6090 to 6865 MHz and at least 23.1 % overlap, about half the margin asked here (band_margin in signoff/pending); upper_mode -89.1 to -91.2 dB; out_modes at slow still misses duty and runts (listed)
    * - LR-27
      - With the gain at about half, pump code 31 gives about 1.8 MHz of bandwidth.
      - major
      - The redesigned tuning path keeps the gain (142 to 361 MHz/V at tt), so the pump's range
        and the filter stand; trim's gain-ratio table is regenerated from the new settled tables.
      - bandwidth, phase-margin, spur, jitter and lock rows at every corner
-     - met in the clean-clone CI run of 614497b: bandwidth 3.345 to 4.155 MHz, margin at least 59.49° at slow, spur -60.7 dBc, jitter at most 0.78 ps (estimate), lock rows met at every corner (model and schematic)
+     - met in the clean-clone CI run of 614497b on the schematic; on the extracted core, with trim's table regenerated, the CI run of ad442cd gives bandwidth 3.080 to 4.489 MHz, margin at least 56.88° at slow (phase_margin_slow in signoff/pending), spur -60.3 dBc, jitter at most 0.73 ps (estimate), lock rows met at every corner
    * - LR-28
      - The extraction is capacitance only, and the drawn gate rows are fed once by Metal1.
      - major
-     - Redrawn with both-end gate feeds in the core's redraw, which follows this work.
-     - vco_secondary at fast with the computed gate resistance
-     - open: the third cut (93f85f2, branch layout-redraw) straps every pair's gate row on Metal3 and passes
-       lvs; its gate resistances are worked by hand in the layout note, and vco_secondary has not run on it, so
-       secondary_alone stays listed
+     - The third cut straps every pair's gate row on Metal3 with a tap every fourth finger, and the
+       gate resistance of each row is worked by hand beside the script and in the layout note.
+     - vco_secondary at fast with the computed gate resistance; secondary_alone at every corner
+     - met: DRC, LVS and secondary_alone pass in the clean-clone CI run of ad442cd (0.0116, 0.0006 and 0.0194 at tt, slow and fast, extracted); with the hand gate resistance in series, vco_secondary at fast read 0.0042 against 0.0179 (one run on a scratch copy of the extracted netlist of 762a91e)
    * - LR-29
      - CI sums 219 minutes of CPU, and the same run on two cores takes 133 minutes of wall time.
      - blocker
-     - Cheaper oscillator runs on plain devices and better-chosen points in the benches.
+     - Cheaper oscillator runs on plain devices, the extraction's fingers grouped, and finished
+       runs reused where the circuit is the same.
      - ci_cpu
-     - met in the clean-clone CI run of 614497b: 1431 s on 8 cores, 146.8 minutes of summed CPU (219 in the run of 4b67ce4); the third and fourth faults are not entered yet
+     - open: 189.1 minutes of summed CPU and 1999 s on 8 cores in the clean-clone CI run of ad442cd, with the extracted core in every oscillator bench and all four faults (146.8 in the run of 614497b on the schematic with two faults); three attempts in the note on CI CPU with the extracted core, listed in signoff/pending
    * - LR-30
      - The secondary's stability is set by the phase of its voltage against the primary's, and
        the RF form's lumped terms were as large as the whole margin.

@@ -20,108 +20,112 @@ and 3). A 3-bit cap_cmim bank centres the band over corners.
 Every analog block is transistors on the kit. Synthesisable SystemVerilog logic (rtl/) starts the
 PLL, searches the bank, trims the pump current from the measured oscillator gain, closes the loop
 and watches for loss of lock. A sampled loop model (model/) is fitted at each corner from the block
-benches and closed around that logic. The vco_core layout, the logic's flow, the datasheet and the
+benches and closed around that logic. The oscillator core is drawn in Magic (layout/vco_core.tcl),
+and every bench that holds it simulates its extraction. The logic's flow, the datasheet and the
 other parts listed in `signoff/pending` come next.
 
-The loop is designed from the measured oscillator gain (72 to 562 MHz/V in magnitude over the
-measured codes, vc and corners), not from the plan's 510 MHz/V. The filter is R1 = 30 kΩ, C1 = 7.8 pF
-and 50 fF of C2 drawn (0.34 to 0.38 pF with the load on vc), and trim holds the pump code times the
-gain at the lock point (the secant over the window, scaled for where the lock point lies in it by a
-table generated from the settled tuning tables of the three corners) at the value in the TRIM
-register, whose reset value of 400 puts the crossover near 3.7 MHz with pump codes 11 to 23 in use
-(6.1 µA a code at typical). The phase margin counts every delay of the loop: the divider, the PFD
-and pump up to the half-value of the current, and the tuning input's lag.
+The loop is designed from the measured oscillator gain (128 to 754 MHz/V in magnitude over the
+measured codes, vc and corners of the extracted core), not from the plan's 510 MHz/V. The filter is
+R1 = 30 kΩ, C1 = 7.8 pF and 50 fF of C2 drawn (0.37 to 0.41 pF with the load on vc), and trim holds
+the pump code times the gain at the lock point (the secant over the window, scaled for where the
+lock point lies in it by a table generated from the settled tuning tables of the three corners) at
+the value in the TRIM register, whose reset value of 400 puts the crossover near 3.7 MHz with pump
+codes 10 to 31 in use (6.1 µA a code at typical). The phase margin counts every delay of the loop:
+the divider, the PFD and pump up to the half-value of the current, and the tuning input's lag.
 
 ## Results
 
-All figures below come from one run of `.ci/run` of commit 614497b on a clean clone, with an empty
-HOME, CI=true and a copy of the lock beside it. It ended SIGNOFF OPEN for both configurations:
-26 of 32 rows met in enklo, and every miss is on the list of open items. Every analog figure comes
-from the schematics with the kit's junction areas and estimated wire loads, since the drawn
-oscillator core is not yet put back into the PLL's benches. The loop rows come from the model
-fitted at each corner to that run's own block simulations, and the jitter and phase noise are
-estimates from block noise through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives,
-and fast is ff, 1.26 V, −40 °C with best-case passives.
+All figures below come from one run of `.ci/run` of commit ad442cd on a clean clone, with an empty
+HOME, CI=true and a copy of the lock beside it. It exited 0. signoff/enklo.toml ended SIGNOFF OPEN
+with 26 of 32 rows met, and every miss is on the list of open items. signoff/vco_core.toml ended
+SIGNOFF PASS. Every bench that holds vco_core simulates the extracted third cut (the grouped netlist
+of `make extract`), with the other blocks as schematics. signoff's row lines say "on the schematic"
+for these, because each bench also holds schematic cells. The loop rows come from the model fitted
+at each corner to that run's own block simulations, and the jitter and phase noise are estimates
+from block noise through the model. Slow is ss, 1.14 V, 125 °C with worst-case passives, and fast is
+ff, 1.26 V, −40 °C with best-case passives.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
-| band_low_end (MHz) | at most 6144 | 5915.3 | 5794.3 | 6045.2 | vco_bands, schematic |
-| band_high_end (MHz) | at least 6400 | 6631.9 | 6517.4 | 6805.9 | vco_bands, schematic |
-| band_overlap (% of step) | at least 20 | 53.4 | 32.0 | 119.2 | vco_bands, schematic |
-| secondary_stable (envelope ratio) | at most 0.5 | 0.0040 | 0.0003 | 0.0078 | secondary, schematic |
-| upper_mode, own row (dB) | at most −40 | −93.0 | −97.1 | −86.8 | secondary, schematic |
-| bandwidth_low (MHz) | at least 3 | 3.620 | 3.345 | 3.647 | loop_model, model |
-| bandwidth_high (MHz) | at most 5 | 4.155 | 3.829 | 4.145 | loop_model, model |
-| phase_margin (°) | at least 55 | 60.63 | 59.49 | 61.64 | loop_model, model |
-| lock_time (µs) | at most 20 | 16.18 | 16.28 | 16.04 | loop_model, logic RTL around the model |
-| jitter (ps rms) | at most 1.5 | 0.663 | 0.780 | 0.626 | loop_model, estimate with the tuning path |
-| phase_noise, stretch (dBc/Hz) | at most −110 | −102.4 | | | loop_model, estimate, unmet |
-| reference_spur (dBc) | at most −40 | | −60.7 | | ref_spur, schematic |
+| band_low_end (MHz) | at most 6144 | 5924.9 | 5783.1 | 6090.1 | vco_bands, extracted core |
+| band_high_end (MHz) | at least 6400 | 6618.8 | 6463.1 | 6864.7 | vco_bands, extracted core |
+| band_overlap (% of step) | at least 20 | 57.3 | 23.1 | 146.0 | vco_bands, extracted core |
+| secondary_stable (envelope ratio) | at most 0.5 | 0.0114 | 0.0007 | 0.0170 | secondary, extracted core |
+| secondary_alone (envelope ratio) | at most 0.5 | 0.0116 | 0.0006 | 0.0194 | vco_secondary, extracted core alone |
+| upper_mode, own row (dB) | at most −40 | −89.1 | −91.2 | −89.5 | secondary, extracted core |
+| bandwidth_low (MHz) | at least 3 | 3.555 | 3.080 | 3.558 | loop_model, model fitted to the extracted core |
+| bandwidth_high (MHz) | at most 5 | 3.943 | 4.216 | 4.489 | loop_model, model fitted to the extracted core |
+| phase_margin (°) | at least 55 | 60.28 | 56.88 | 60.30 | loop_model, model fitted to the extracted core |
+| lock_time (µs) | at most 20 | 16.19 | 16.04 | 15.98 | loop_model, logic RTL around the model |
+| jitter (ps rms) | at most 1.5 | 0.636 | 0.725 | 0.644 | loop_model, estimate with the tuning path |
+| phase_noise, stretch (dBc/Hz) | at most −110 | −104.3 | | | loop_model, estimate, unmet |
+| reference_spur (dBc) | at most −40 | | −60.3 | | ref_spur, extracted core |
 | static_phase_error_corners (ps) | at most 60 | 7.13 | 11.56 | 4.23 | phase_offset, schematic |
 | static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.48 to 19.91 | | | phase_offset, schematic |
-| lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two-run form |
-| lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, fitted oscillator and divider |
-| lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs |
-| lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs |
-| model_agreement (%) | at most 20 | 1.16 | 1.53 | 1.47 | loop_tran settling run against the model |
-| model_peak_error, own row (%) | at most 20 | 0.97 | 0.27 | 0.91 | loop_tran settling run against the model |
+| lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two-run form, extracted core |
+| lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, oscillator and divider fitted to the extracted core |
+| lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs, extracted core |
+| lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs, extracted core |
+| model_agreement (%) | at most 20 | 0.88 | 2.13 | 0.03 | loop_tran settling run against the model |
+| model_peak_error, own row (%) | at most 20 | 0.40 | 0.09 | 1.91 | loop_tran settling run against the model |
 | preset_ready, own row (µs of margin) | at least 0 | 1.054 | 0.988 | 1.106 | loop_model, schematic |
-| power (mW) | at most 35.0 | 29.0 | | | loop_tran transistor runs, /1 mode |
-| output_swing (mVppd) | at least 400 | 722 | 479 | 801 | out_modes, schematic |
-| output_duty (%) | at most 5 | 1.83 | 50 | 0.86 | out_modes, schematic, unmet at slow |
-| output_runts | 0 | 3 | 64 | 1 | out_modes, schematic, unmet at every corner |
+| power (mW) | at most 35.0 | 29.1 | | | loop_tran transistor runs, /1 mode, extracted core |
+| output_swing (mVppd) | at least 400 | 728 | 484 | 802 | out_modes, extracted core |
+| output_duty (%) | at most 5 | 1.86 | 50 | 0.94 | out_modes, extracted core, unmet at slow |
+| output_runts | 0 | 3 | 76 | 1 | out_modes, extracted core, unmet at every corner |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
 
-The least phase margin is 59.49° at slow (model), with the crossover at 3.35 to 3.83 MHz there.
-Every band row keeps at least 1 % to spare: the lowest band reaches 6045 MHz at fast (1.6 % under
-6144) and the highest 6517 MHz at slow (1.8 % over 6400), and the least overlap is 32 % of a step
-at slow. The two planted faults (a search in the wrong direction in the logic, and a wrong replica
-bit in the pump) were each caught by their rows.
+The least phase margin is 56.88° at slow (model), 1.9° over the row and less than the 3° we aimed
+for. It falls at 192.32 MHz on code 2 near vpre_hi, where slow's local gain is 0.87 to 0.99 of the
+secant while trim's table, which serves every corner, holds about 0.81, so the crossover lands at
+4.2 MHz. The band rows keep 0.9 % at fast (6090 against 6144 MHz) and 1.0 % at slow (6463 against
+6400 MHz), and the least overlap is 23.1 % of a step at slow. Both margins are about half of the
+schematic design's, and signoff/pending lists them as design gaps. The four planted faults (a
+search in the wrong direction in the logic, a wrong replica bit and a double-width input diode in
+the pump, and open drains in the drawn bank) were each caught.
 
-### The oscillator on plain devices
+### The drawn core
 
-The kit's RF device form counts gate and body resistance once per instance while the extraction
-writes every finger as its own instance, so the old schematic did not predict its layout. Moved to
-the plain lv devices with the second cut's extracted wire loads, the old core reproduced the
-extracted block at tt (band up 6 to 7 %, gain halved, coupled kick 2.0 against 1.7 extracted; the
-note on the device form). vco_core, div_cml2 and cml2cmos now use plain devices, and the core was
-redesigned on them (the note on the secondary damped by design):
+The third cut of layout/vco_core.tcl draws the plain-device core with the gate-lag resistors R12
+and R13, R14 and R15 from the secondary to vss, the fixed capacitors C20 and C21, and every pair's
+gate row strapped on Metal3 with a tap every fourth finger (the note on the oscillator core's
+layout, which also gives the gate resistance worked by hand). It is DRC-clean in the kit's deck,
+matches its schematic in LVS, covers 21269 µm² and carries 982 fF of wiring. vco_core's schematic
+no longer has estimated wire loads.
 
-- A drawn rppd of about 75 Ω in series with each transconductor gate makes the secondary lag the
-  primary. vco_bands prints the phase at the window ends: 7.9 to 11.5° of lag at tt, 4.8 to 8.2°
-  at slow and 11.5 to 16.8° at fast, with A from 1.67 to 1.92.
-- 1 kΩ from sp and sn to vss gives the secondary a loss of its own and keeps the pair's common mode
-  down, so the core holds its swing at slow up to vc = vdd (upper_mode is now measured there).
-- The V to I runs at twice the current and R3 and R4 are halved, so the tuning lag fell from
-  3.6 to 5.6 ns to 1.7 to 2.1 ns and costs 2.6 to 3.8° of margin instead of 5.4 to 8°.
-- The bank is 0.825 of its old size, with a fixed cap_cmim on each side of the tank.
+Magic writes 447 fingers. `make extract` writes them as 33 transistors, each finger group once with
+m and the mean junction areas, which gives the same waveforms (6965.792 against 6965.797 MHz in a
+free-running run) for an eighth to a twelfth of the CPU. Merging fingers into one device with ng
+would lose about a third of the gate capacitance in the kit's model. On the extracted block the
+bands moved 0.9 to 2.7 % up from the schematic with estimated loads and the mid-band gain by −9.8
+to +10.5 %, which took the fast corner's lowest band over its row. The bank bits were widened, bit 0 a
+little more than the others to even out the steps, and C20 and C21 enlarged (the note on the
+oscillator on its extracted core). Trim's gain-ratio table was regenerated from the extracted
+block's settled tables.
 
-The coupled kick decays to 0.0003 to 0.0078 at every corner, and with the secondary pair 20 % wider
-it still decays at fast (0.246, a run on a scratch copy of the netlist). The gain did not halve, so
-the pump's range and the filter stand. Against the RF-form core (CI run of 2bd2318), the jitter
-estimate fell from 0.99, 1.40 and 0.67 ps to 0.66, 0.78 and 0.63 ps at tt, slow and fast, mostly
-because the tuning path's noise fell (0.86, 1.19 and 0.56 ps to 0.50, 0.56 and 0.49 ps). The phase
-noise estimate at 1 MHz moved from −101.0 to −102.4 dBc/Hz at tt. Trim's gain-ratio table was
-regenerated from the new settled tables (the note on the loop on the plain-device core).
+With the hand gate resistance in series with each gate row of MP3, MP4, MN3 and MN4, vco_secondary
+at fast read 0.0042 against 0.0179 without it (one run on a scratch copy of the extracted netlist
+before the re-centring), so the kick still decays.
 
 More figures of the same run, for the record:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| oscillator gain mid-band (MHz/V) | −253.7 | −231.5 | −340.5 | vco_bands |
-| local gain over the window's secant | 0.66 to 1.18 | 0.69 to 1.15 | 0.56 to 1.36 | vco_bands |
-| gain A at the window ends | 1.71 to 1.83 | 1.76 to 1.92 | 1.67 to 1.76 | vco_bands |
-| secondary's phase at the window ends (°) | −11.5 to −7.9 | −8.2 to −4.8 | −16.8 to −11.5 | vco_bands |
-| oscillator core and tuning current (mA) | 6.12 | 5.10 | 7.29 | vco_bands |
-| least tank swing (mVppd) | 914 | 744 | 899 | vco_bands |
+| oscillator gain mid-band (MHz/V) | −230.8 | −194.9 | −352.2 | vco_bands |
+| local gain over the window's secant | 0.69 to 1.34 | 0.74 to 1.16 | 0.55 to 1.63 | vco_bands |
+| gain A at the window ends | 1.65 to 1.74 | 1.73 to 1.80 | 1.61 to 1.68 | vco_bands |
+| secondary's phase at the window ends (°) | −13.4 to −9.1 | −9.1 to −5.5 | −19.8 to −13.1 | vco_bands |
+| oscillator core and tuning current (mA) | 6.41 | 5.33 | 7.61 | vco_bands |
+| least tank swing (mVppd) | 1053 | 948 | 1041 | vco_bands |
+| secondary's held common mode over its running level | 1.14 to 1.25 | 1.14 to 1.21 | 1.14 to 1.22 | secondary |
 | UP and DN overlap (ps) | 354 | 503 | 253 | phase_offset |
-| filter R1, C1, C2 with the vc load, fitted | 30.1 kΩ, 7.83 pF, 0.361 pF | 33.8 kΩ, 8.61 pF, 0.379 pF | 26.8 kΩ, 7.05 pF, 0.345 pF | loop_model |
-| feedback divider delay, PFD and pump delay (ps) | 645, 509 | 887, 722 | 477, 366 | loop_model |
-| tuning lag, fast and slow time constants (ns) | 1.10, 1.89 | 1.22, 2.10 | 0.88, 1.69 | loop_model |
-| code, pump code, vc at lock (V) | 2, 18, 0.701 | 2, 16, 0.381 | 4, 11, 0.536 | loop_tran |
-| first phase error, settling to 2 %, transistors and model (µs) | 185 ps, 0.696, 0.704 | 186 ps, 0.901, 0.887 | 181 ps, 0.544, 0.552 | loop_tran settling run |
-| charge into the filter over Icp·e, late and early runs | 0.85 to 1.00, 0.80 to 0.94 | 0.85 to 1.04, 0.88 to 1.11 | 0.88 to 1.01, 0.86 to 1.00 | loop_tran transistor runs |
+| filter R1, C1, C2 with the vc load, fitted | 30.1 kΩ, 7.83 pF, 0.386 pF | 33.8 kΩ, 8.61 pF, 0.405 pF | 26.8 kΩ, 7.05 pF, 0.370 pF | loop_model |
+| feedback divider delay, PFD and pump delay (ps) | 645, 509 | 887, 722 | 478, 366 | loop_model |
+| tuning lag, fast and slow time constants (ns) | 1.10, 1.89 | 0.99, 2.34 | 1.22, 1.52 | loop_model |
+| code, pump code, vc at lock (V) | 2, 19, 0.663 | 1, 22, 0.594 | 4, 12, 0.626 | loop_tran |
+| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.760, 0.767 | 187 ps, 0.833, 0.815 | 181 ps, 0.518, 0.518 | loop_tran settling run |
+| charge into the filter over Icp·e, late and early runs | 0.87 to 1.03, 0.83 to 0.97 | 0.92 to 1.12, 0.83 to 1.03 | 0.83 to 0.95, 0.86 to 0.99 | loop_tran transistor runs |
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
 transistor run from the presets to the lock criterion would take well over 30 minutes a corner. The
@@ -134,20 +138,13 @@ and must show ten counts of 32 tank cycles and a charge into the filter within �
 each judged cycle. The notes on the closed loop's run time, its start and the fitted oscillator
 have the details.
 
-The whole `.ci/run` took 1431 s (23.9 minutes) on 8 cores, and its processes summed 146.8 minutes
-of CPU (146 min 14 s user and 33 s system, as `times` printed it), under the 150 minutes that a
-2-core machine needs (LR-29; it was 219 minutes in the run of 4b67ce4). loop_tran took 916, 1129
-and 913 s of CPU at tt, slow and fast, loop_model 714, 885 and 648 s, secondary 307, 298 and 305 s
-and vco_bands 128, 126 and 130 s. The plain devices make every oscillator run about 30 % cheaper,
-and the trims in the note on CI CPU removed work that no figure reads. This run was made on a
-quiet machine: the same benches ran 10 to 25 % slower in CPU on the loaded machine of the
-design work, so the margin under 150 minutes is thin.
-
-The drawn core (signoff/vco_core.toml) is in its third cut, redrawn to the plain-device schematic.
-It is DRC-clean and matches the schematic, with 21269 µm² of area and 980 fF of wiring (`signoff
-run --only drc,lvs,pex` on 93f85f2 of branch layout-redraw). secondary_alone stays open until
-vco_secondary runs on it (2.20, 1.74 and 2.46 at tt, slow and fast on the second cut in the CI run
-of 614497b). doc/layout.py draws its picture from the built GDS.
+The whole `.ci/run` took 1999 s (33.3 minutes) on 8 cores, and its processes summed 189.1 minutes
+of CPU (188 min 13 s user and 51 s system, as `times` printed it). That is over the 150 minutes
+that a 2-core machine needs (LR-29), and signoff/pending lists it with its attempts. loop_tran took
+1151, 1493 and 1047 s of CPU at tt, slow and fast, loop_model 994, 1453 and 965 s, secondary 378,
+372 and 378 s and vco_bands 158, 157 and 157 s. The pump fault's rerun of loop_model took 180, 127
+and 237 s, because it reused every finished run whose circuit the fault does not touch (the note
+on CI CPU with the extracted core).
 
 ![vco_core as drawn, third cut](doc/vco_core_layout.png)
 
@@ -157,11 +154,11 @@ of 614497b). doc/layout.py draws its picture from the built GDS.
 
 ![Phase noise by source at the typical corner, an estimate](doc/phase_noise_tt.png)
 
-The three plots are drawn by doc/plot.py from the CI run of 614497b: the tuning curves at tt from
-vco_bands, the settling run at tt from loop_tran, and the phase noise by source, the tuning path
-among them, from loop_model's noise table at tt. The phase noise plot is an estimate: block noise
-from `.noise` and the impulse sensitivity function of the schematic, carried through the fitted
-model.
+doc/layout.py draws the layout from the GDS built on d733e42. The three plots are drawn by
+doc/plot.py from the CI run of ad442cd: the tuning curves at tt from vco_bands, the settling run
+at tt from loop_tran, and the phase noise by source, the tuning path among them, from loop_model's
+noise table at tt. The phase noise plot is an estimate: block noise from `.noise` and the impulse
+sensitivity function of the extracted core, carried through the fitted model.
 
 ## Ports that differ from the plan
 
@@ -199,12 +196,15 @@ python3 -m pip install -r requirements.txt && make test
 
 `make layout` draws the oscillator core with Magic into build/layout/vco_core.gds (layout/vco_core.tcl)
 and adds the EXTBlock layer over its rppd resistors with KLayout's Python module, which it finds
-through `$PYTHON_EXE`.
+through `$PYTHON_EXE`. `make extract` has signoff extract it (layout/extract.toml) and writes the
+grouped netlist that both configurations simulate, build/extracted/vco_core_grouped.spice.
 
-`.ci/run` does both set-ups, runs `make layout` and `make test`, prints the open items and runs
-`signoff run` on every configuration in signoff/ (signoff/enklo.toml for the PLL, signoff/vco_core.toml
-for the drawn block) on every corner. It needs Icarus Verilog, Verilator and Magic on the PATH besides
-the tools above.
+`.ci/run` does both set-ups, runs `make layout`, `make extract` and `make test`, prints the open items
+and runs `signoff run` on every configuration in signoff/ (signoff/enklo.toml for the PLL,
+signoff/vco_core.toml for the drawn block) on every corner. It needs Icarus Verilog, Verilator and
+Magic on the PATH besides the tools above. The benches keep every finished ngspice run under
+build/ngspice and reuse it for a deck whose circuit is the same, so a second run of a bench in the
+same build takes seconds. Remove that folder to run everything again.
 
 Three sets of runs stay outside CI, each with its own configuration in corners/ (CI runs every
 configuration in signoff/) and a record in doc/:
@@ -228,6 +228,7 @@ lock draw the other two plots.
 | spice/ | levels above the leaves, the transformer model, behavioural views for development |
 | benches/ | bench scripts that print figures, the block measurements and the noise runs, development decks |
 | rtl/ | calibration logic: sequencer, band search, trim, lock detect, registers |
+| layout/ | the oscillator core's Magic script, the configuration that extracts it and the script that groups its fingers |
 | model/ | sampled loop model: parameters and their checks, closed loop, open-loop gain, noise transfer |
 | tests/ | unit tests, the cocotb bench of the logic (tests/logic/), test cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked rows, the configuration that CI runs and the open items |

@@ -41,3 +41,23 @@ did not converge), so a complete run would have summed about 218 minutes.
   decks that hold the pump. Unit tests cover the key and the outputs.
 - **Operating point.** vco_bands' nodesets helper tries an operating point that fails once more
   with 500 Newton iterations, which the whole tuning deck needs at fast on the extracted core.
+
+## Result
+
+The clean-clone CI run of ad442cd, with all of the above and the four faults in both
+configurations, took 1999 s on 8 cores and summed 189.1 minutes of CPU. Every figure but the CPU
+seconds is the same as in the run of 1a6470c where both ran.
+
+| bench, CPU (s) | tt | slow | fast |
+|---|---|---|---|
+| loop_model | 994 | 1453 | 965 |
+| loop_model under the pump fault | 180 | 127 | 237 |
+| loop_tran | 1151 | 1493 | 1047 |
+| secondary | 378 | 372 | 378 |
+| vco_bands | 158 | 157 | 157 |
+
+The same benches read 15 to 20 % more CPU than in the run of 1a6470c with the same decks, which is
+the spread between runs that we have seen before on this machine. The pump fault's reruns reused
+40 of 52, 54 of 62 and 39 of 53 of their decks at tt, slow and fast. The summed CPU stays over the
+150 minutes of LR-29 by about 40 minutes, nearly all of it loop_tran's and loop_model's transistor
+time, and signoff/pending lists it.

@@ -11,8 +11,9 @@ bench runs it. vco_core's own configuration runs vco_secondary on Magic's netlis
 Magic writes each of the 447 fingers as a device. Fingers on the same nets with the same length
 and width are written once with m and their mean junction areas and perimeters, which leaves 33
 transistors. ngspice evaluates such a device once and multiplies it, and the junction model is
-linear in areas and perimeters, so nothing is approximated. A free-running run of the second cut
-at tt (code 3, vc = 0.5 V, 8 ns) read the same frequency and swing both ways:
+linear in areas and perimeters, so nothing is approximated. A scratch deck outside signoff ran the
+second cut's extraction free-running with its devices as plain lv devices, with the coil and ideal
+bias currents, at tt (code 3, vc = 0.5 V, 8 ns). It read the same frequency and swing both ways:
 
 | netlist | frequency over the last ten cycles (MHz) | v(p) peak to peak, 6 to 8 ns (mV) | ngspice CPU (s) |
 |---|---|---|---|
@@ -97,6 +98,9 @@ gain at slow is 0.87 to 0.99 of the secant while the table, which serves every c
 0.81, so the crossover lands 17 % high. The margin keeps 1.9° over the 55° row, less than the 3°
 aimed at in the loop margin note. The regenerated table's last entry is 21, so the unit test that
 every entry is at least 16 passes again and its listed miss is gone.
+
+The clean-clone CI run of ad442cd gives the same bands, bandwidths, margins and lock times as these
+runs at every corner.
 
 At slow 20 of the 25 table points ran again for 22 ns, because the extracted block's frequency
 still drifts with a time constant of about 6 ns at 9 ns. That costs about 430 s of CPU a run.
