@@ -144,7 +144,9 @@ that a 2-core machine needs (LR-29), and signoff/pending lists it with its attem
 1151, 1493 and 1047 s of CPU at tt, slow and fast, loop_model 994, 1453 and 965 s, secondary 378,
 372 and 378 s and vco_bands 158, 157 and 157 s. The pump fault's rerun of loop_model took 180, 127
 and 237 s, because it reused every finished run whose circuit the fault does not touch (the note
-on CI CPU with the extracted core).
+on CI CPU with the extracted core). A second clean-clone run, of 4f9dc62, which changes only
+documents and the open items, gave every figure the same and summed 201.4 minutes in 2194 s, so the
+CPU of one run varies by about 6 % on this machine.
 
 ![vco_core as drawn, third cut](doc/vco_core_layout.png)
 

@@ -61,3 +61,7 @@ the spread between runs that we have seen before on this machine. The pump fault
 40 of 52, 54 of 62 and 39 of 53 of their decks at tt, slow and fast. The summed CPU stays over the
 150 minutes of LR-29 by about 40 minutes, nearly all of it loop_tran's and loop_model's transistor
 time, and signoff/pending lists it.
+
+A second clean-clone run, of 4f9dc62 (documents and the open items only), printed the same figures
+and summed 201.4 minutes of CPU in 2194 s, with loop_model at 1013, 1578 and 1013 s and loop_tran
+at 1219, 1655 and 1161 s.
