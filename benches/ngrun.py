@@ -114,7 +114,7 @@ def run(folder, name, deck):
     """Run one deck in batch mode on one thread; return its log.
 
     A deck whose circuit, kit and simulator equal an earlier run's takes that run's files and log
-    from CACHE. The fault runs and loop_tran repeat many oscillator decks of loop_model unchanged.
+    from CACHE. A fault's rerun of a bench repeats every deck whose circuit the fault leaves alone.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"

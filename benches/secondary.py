@@ -164,7 +164,7 @@ def main():
         t = d["time"]
         late = t > RUN_FROM
         if np.ptp(d["vd"][late]) < 0.1:
-            print("vc %.3f: the primary does not run, so the bias ratio compares quiescent levels"
+            print("vc %.3f: the primary does not run, so the common-mode ratio compares quiescent levels"
                   % vc_list[j], file=sys.stderr)
         bias_run.append(time_mean(t, d["scm"], RUN_FROM, RUN_STOP))
 
@@ -190,7 +190,7 @@ def main():
         return 1
 
     worst = {"coupled": (-1.0, None), "alone": (-1.0, None)}
-    ratio_bias = []
+    cm_ratio = []
     held = {}
     hold_error = 0.0
     for tag, k, code in CASES:
@@ -201,7 +201,7 @@ def main():
             # the rf devices' internal charges settle within about 50 ps of t = 0
             hold_error = max(hold_error, abs(time_mean(t, d["cm"], 0.1e-9, KICK) - vdd))
             level = time_mean(t, d["scm"], 0.1e-9, KICK)
-            ratio_bias.append(level / bias_run[j])
+            cm_ratio.append(level / bias_run[j])
             if tag == "coupled" and code == 0:
                 held[j] = level
             ring = sd - time_mean(t, sd, 0.1e-9, KICK)
@@ -255,8 +255,8 @@ def main():
         print("envelope_ratio_%s = %.4f" % (tag, worst[tag][0]))
         print("worst %s at code %d, vc %.2f V" % worst[tag][1], file=sys.stderr)
     print("envelope_ratio_max = %.4f" % max(ratio for ratio, _ in worst.values()))
-    print("secondary_cm_ratio_min = %.3f" % min(ratio_bias))
-    print("secondary_cm_ratio_max = %.3f" % max(ratio_bias))
+    print("secondary_cm_ratio_min = %.3f" % min(cm_ratio))
+    print("secondary_cm_ratio_max = %.3f" % max(cm_ratio))
     print("hold_error_mv = %.1f" % (hold_error * 1e3))
     if unmeasured:
         print("upper_mode_db not printed: %d of %d running cases could not be measured"

@@ -389,7 +389,7 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
      - The tuning path, the bank and a fixed capacitor are resized on the new form, so that the
        bands keep 1 % at each end of the range and overlap by at least 30 % of a step.
      - band rows at every corner; upper_mode at slow; out_modes at slow
-     - met in the clean-clone CI run of 614497b on the schematic; on the extracted core, re-centred, the CI run of ad442cd gives bands 5925 to 6619, 5783 to 6463 and 6090 to 6865 MHz and at least 23.1 % overlap, about half the margin asked here (band_margin in signoff/pending); upper_mode -89.1 to -91.2 dB; out_modes at slow still misses duty and runts (listed)
+     - met in the clean-clone CI run of 614497b on the schematic; on the extracted core, re-centred, the CI run of ad442cd gives bands 5925 to 6619, 5783 to 6463 and 6090 to 6865 MHz and at least 23.1 % overlap, short of the fix's 1 % at each end and 30 % of a step (band_margin in signoff/pending); upper_mode -89.1 to -91.2 dB; out_modes at slow still misses duty and runts (listed)
    * - LR-27
      - With the gain at about half, pump code 31 gives about 1.8 MHz of bandwidth.
      - major

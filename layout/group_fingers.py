@@ -3,7 +3,7 @@
 Magic writes every finger as a device of its own, about 450 for this block. Fingers on the same
 nets with the same length and width are written once with m, which ngspice evaluates once and
 multiplies, and with their mean junction areas and perimeters, since the junction model is linear
-in both. ngspice then runs the block six to eight times faster with the same waveforms. Fingers
+in both. ngspice then runs the block eight to twelve times faster with the same waveforms. Fingers
 are never merged into one device with ng, because the kit's models scale the fringe capacitance
 with 1/ng and would lose about a third of the gate capacitance.
 

@@ -202,7 +202,7 @@ proc head_stack {x y top} {
 # A pair device with its gate on one side only (1 on top, -1 below). The drains rise at the centre
 # to a Metal3 strap, and every source column runs on Metal1 to source_y on the far side, so the
 # drain columns stay short. Their vias are kept just long enough for the minimum area of Metal2.
-proc rf_mos {name device x y w l fingers side source_y} {
+proc pair_mos {name device x y w l fingers side source_y} {
     set cover [expr {min(100, int(ceil(100.0 * 0.8 / ($w - 0.15))))}]
     set gate [expr {$side > 0 ? "topc 1 botc 0" : "topc 0 botc 1"}]
     mos $name $device $x $y $w $l $fingers [list viasrc 0 viadrn $cover viagate 0 diffcov [expr {min(100, $cover + 8)}] {*}$gate]
@@ -253,8 +253,8 @@ set w 2.0
 set l 0.2
 set fingers 40
 set ring_half 2.5
-set gn_y [rf_mos xmp3 sg13_lv_pmos -19.8 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
-set gp_y [rf_mos xmp4 sg13_lv_pmos 19.8 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
+set gn_y [pair_mos xmp3 sg13_lv_pmos -19.8 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
+set gp_y [pair_mos xmp4 sg13_lv_pmos 19.8 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
 set drain_y $y
 to_bus $sp_x $drain_y
 to_bus $sn_x $drain_y
@@ -296,8 +296,8 @@ set w 2.0
 set l 0.13
 set fingers 5
 set ring_half 3.5
-set mn3_gate [rf_mos xmn3 sg13_lv_nmos -3 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
-set mn4_gate [rf_mos xmn4 sg13_lv_nmos 3 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
+set mn3_gate [pair_mos xmn3 sg13_lv_nmos -3 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
+set mn4_gate [pair_mos xmn4 sg13_lv_nmos 3 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
 set sp_riser -7.4
 set sn_riser 7.4
 strap $sp_riser -2.0 $y 0.28
@@ -365,8 +365,8 @@ set w 4.0
 set l 0.13
 set fingers 50
 set ring_half 3.3
-set mp1_gate [rf_mos xmp1 sg13_lv_pmos -13.3 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
-set mp2_gate [rf_mos xmp2 sg13_lv_pmos 13.3 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
+set mp1_gate [pair_mos xmp1 sg13_lv_pmos -13.3 $y $w $l $fingers 1 [expr {$y - $ring_half}]]
+set mp2_gate [pair_mos xmp2 sg13_lv_pmos 13.3 $y $w $l $fingers -1 [expr {$y + $ring_half}]]
 strap -1.2 $n_x $mp1_gate 0.5
 strap $p_x 1.2 $mp2_gate 0.5
 to_bus $p_x $y
@@ -386,8 +386,8 @@ set y -45.3
 set w 3.0
 set fingers 40
 set bar 2.4
-set mn1_gate [rf_mos xmn1 sg13_lv_nmos -11 $y $w $l $fingers 1 [expr {$y - $bar}]]
-set mn2_gate [rf_mos xmn2 sg13_lv_nmos 11 $y $w $l $fingers -1 [expr {$y + $bar}]]
+set mn1_gate [pair_mos xmn1 sg13_lv_nmos -11 $y $w $l $fingers 1 [expr {$y - $bar}]]
+set mn2_gate [pair_mos xmn2 sg13_lv_nmos 11 $y $w $l $fingers -1 [expr {$y + $bar}]]
 strap -1.4 $n_x $mn1_gate 0.5
 strap $p_x 1.4 $mn2_gate 0.5
 to_bus $p_x $y

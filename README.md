@@ -76,8 +76,8 @@ ff, 1.26 V, −40 °C with best-case passives.
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
 
-The least phase margin is 56.88° at slow (model), 1.9° over the row and less than the 3° we aimed
-for. It falls at 192.32 MHz on code 2 near vpre_hi, where slow's local gain is 0.87 to 0.99 of the
+The least phase margin is 56.88° at slow (model), 1.9° over the row and less than the 3° of design
+margin in the note on the loop margin. It falls at 192.32 MHz on code 2 near vpre_hi, where slow's local gain is 0.87 to 0.99 of the
 secant while trim's table, which serves every corner, holds about 0.81, so the crossover lands at
 4.2 MHz. The band rows keep 0.9 % at fast (6090 against 6144 MHz) and 1.0 % at slow (6463 against
 6400 MHz), and the least overlap is 23.1 % of a step at slow. Both margins are about half of the
@@ -96,7 +96,8 @@ no longer has estimated wire loads.
 
 Magic writes 447 fingers. `make extract` writes them as 33 transistors, each finger group once with
 m and the mean junction areas, which gives the same waveforms (6965.792 against 6965.797 MHz in a
-free-running run) for an eighth to a twelfth of the CPU. Merging fingers into one device with ng
+scratch free-running run of the second cut's extraction, in the note on the oscillator on its
+extracted core) for an eighth to a twelfth of the CPU. Merging fingers into one device with ng
 would lose about a third of the gate capacitance in the kit's model. On the extracted block the
 bands moved 0.9 to 2.7 % up from the schematic with estimated loads and the mid-band gain by −9.8
 to +10.5 %, which took the fast corner's lowest band over its row. The bank bits were widened, bit 0 a
@@ -105,10 +106,10 @@ oscillator on its extracted core). Trim's gain-ratio table was regenerated from 
 block's settled tables.
 
 With the hand gate resistance in series with each gate row of MP3, MP4, MN3 and MN4, vco_secondary
-at fast read 0.0042 against 0.0179 without it (one run on a scratch copy of the extracted netlist
-before the re-centring), so the kick still decays.
+at fast read 0.0042 against 0.0179 without it (one `signoff sim` run on a scratch copy of the
+extracted netlist of 762a91e, before the re-centring), so the kick still decays.
 
-More figures of the same run, for the record:
+More figures of the same run, all on the extracted core, for the record:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|

@@ -31,9 +31,12 @@ benches/gain_ratio.py rebuilt trim's table from the three corners' settled table
 below (entries 15 to 39 in 32nds, where the old table had 19 to 34). The last entry, for lock
 points beyond vpre_hi, is 15, under the unit test's floor of 16, so that test is kept as an
 expected failure and listed in the open items. No reference of the nine reaches that position at
-any corner.
+any corner. The table was built again from the extracted core's tables (the note on the
+oscillator on its extracted core), whose last entry is 21, and the test passes again.
 
-With the old table, slow spread 2.63 to 4.72 MHz with 53.7° at 193.4 MHz (a loop_model run at slow on b37e598, before R3 and R4 were halved). With the new table the spread falls to within ±8 % at each corner.
+With the old table, slow spread 2.63 to 4.72 MHz with 53.7° at 193.4 MHz (a loop_model run at slow
+on b37e598, before R3 and R4 were halved). With the new table the spread falls to within ±8 % at
+each corner.
 TRIM_RESET was then raised from 368 to 400 to centre the crossover. The figures below come from
 the logic's RTL around the fitted model (the loop_model bench's lock runs) on the parameters of
 the runs below, at the bench's nine references:

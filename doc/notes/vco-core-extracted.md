@@ -41,7 +41,7 @@ the clean-clone CI run of 614497b.
 | fast | 6195.0 to 7022.2 | 6211.1 to 6984.7 | 6045.2 to 6805.9 | −367.1, −376.2, −340.5 |
 
 Against the schematic with estimated loads, the extracted band ends sit 2.2 and 1.5 % higher at tt,
-1.9 and 0.9 % at slow and 2.7 and 2.6 % at fast, within the 3 % aimed at. The mid-band gain moves
+1.9 and 0.9 % at slow and 2.7 and 2.6 % at fast, all within 3 %. The mid-band gain moves
 by −2.1, −9.8 and +10.5 %, so the gain spreads more over the corners on the drawn block than the
 schematic predicted. The fast corner moves most, which took the lowest band end to 6211 MHz, over
 the 6144 MHz that band_low_end allows.
@@ -96,7 +96,7 @@ table regenerated from those three fits (benches/gain_ratio.py), on the same fit
 The least margin is at slow, 192.32 MHz, code 2 at vc = 0.743 V with pump code 31. There the local
 gain at slow is 0.87 to 0.99 of the secant while the table, which serves every corner, holds about
 0.81, so the crossover lands 17 % high. The margin keeps 1.9° over the 55° row, less than the 3°
-aimed at in the loop margin note. The regenerated table's last entry is 21, so the unit test that
+of design margin in the loop margin note. The regenerated table's last entry is 21, so the unit test that
 every entry is at least 16 passes again and its listed miss is gone.
 
 The clean-clone CI run of ad442cd gives the same bands, bandwidths, margins and lock times as these

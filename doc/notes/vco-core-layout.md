@@ -2,8 +2,8 @@
 
 layout/vco_core.tcl draws vco_core (core, tuning transconductors and V to I, bank, no coil) with the
 kit's Magic generators and explicit wiring, and `make layout` writes build/layout/vco_core.gds. The
-first two cuts are DRC-clean in the kit's KLayout deck, and `signoff extract signoff/vco_core.toml
-vco_core` matched every device of the schematic of their time. The lvs check itself refused that
+first two cuts are DRC-clean in the kit's KLayout deck, and `signoff extract` matched every device
+of the schematic of their time. `make extract` now runs it with layout/extract.toml. The lvs check itself refused that
 schematic's nine estimated wire loads (cparasitic), which were removed in 94f642c.
 
 ## What we saw
@@ -38,19 +38,16 @@ coupled at vc_max. The drawn secondary grows on its own.
 
 ## Cause
 
-Not settled. With lumped capacitors on the schematic, 67 fF on each of sp and sn lowers the band's
+With lumped capacitors on the schematic, 67 fF on each of sp and sn lowers the band's
 top by 6.8 % with the gain unchanged, and 211 fF on each of p and n lowers it by 5.4 % and cuts the
 gain to −205 MHz/V, so the wiring alone does not explain the halved gain or the second cut's band
 moving up. The extracted RF devices are simulated finger by finger, with more gate capacitance and
 their own gate and contact resistance, and the second cut contacts fewer drain columns and feeds
 each gate row from one side. Both act on the secondary's gm, which sets the tuning and the
-secondary's damping.
-
-## Next
-
-Simulate the schematic with the extracted devices' finger model and the layout's gate feeds apart
-from the wiring, then re-centre the bank and the secondary's loss on the extracted block before it
-replaces the schematic in the benches. Runs: `signoff sim` of vco_bands and vco_secondary at tt on
+secondary's damping. The note on the device form settled it: the RF device form counted gate and
+body resistance once per instance, while the extraction writes every finger as its own instance.
+The core was redesigned on plain lv devices (the note on the secondary damped by design) and
+redrawn in the third cut below. Runs: `signoff sim` of vco_bands and vco_secondary at tt on
 ec80845 (first cut) and 3540430 (second cut).
 
 ## Third cut
@@ -120,8 +117,9 @@ via, which is small beside the switch's own gate reactance.
 
 R12 and R13 are 74.6 Ω each at tt (260 Ω/sq over 2.6/10 squares, plus 3.5 Ω at each end in the
 kit's model). From the bottom plate of C2 or C3 the Metal5 run and its vias add 16 Ω, so the gate
-network of MP3 and MP4 is 98 Ω in all. The benches see only the 74.6 Ω of the resistor, which
-should be kept in mind when the gate lag is re-centred on the extracted block.
+network of MP3 and MP4 is 98 Ω in all. The benches see only the 74.6 Ω of the resistor. A
+vco_secondary run at fast with these figures in series with the gate rows is in the note on the
+oscillator on its extracted core, and the kick still decays there.
 
 The MN3 and MN4 row was added afterwards by the same method: five fingers of 55 Ω in parallel
 (11 Ω), two via stacks to Metal3 in parallel (9 Ω), the Metal1 row and the 10 µm Metal3 strap
@@ -131,11 +129,12 @@ The MN3 and MN4 row was added afterwards by the same method: five fingers of 55 
 
 On the extracted block the bands sat too high at fast (the note on the oscillator on its extracted
 core), so the bank bits are now 6.19, 8.73 and 12.30 µm squares and C20 and C21 13.0 µm. C20 and
-C21 moved up by 0.6 µm to keep their bottom plates 0.21 µm from bit 2's. DRC, LVS and pex pass on
+C21 moved up by 0.6 µm, because at their first place the larger bottom plates came within
+0.21 µm of bit 2's and DRC failed M5.b. DRC, LVS and pex pass on
 d733e42, with 21269 µm², 982 fF of wiring, and 66.7 and 67.7 fF on p and n. The picture is drawn
 from that build.
 
-### Planted fault and what was not run
+### Planted fault
 
 tests/faults/vco_core_bank_drain.patch stops the bank switches' drain straps short of the stacks to
 the p-side capacitors, so C5, C7 and C9 float. Its [[fault]] entry in signoff/vco_core.toml rebuilds
