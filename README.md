@@ -146,8 +146,11 @@ that a 2-core machine needs (LR-29), and signoff/pending lists it with its attem
 372 and 378 s and vco_bands 158, 157 and 157 s. The pump fault's rerun of loop_model took 180, 127
 and 237 s, because it reused every finished run whose circuit the fault does not touch (the note
 on CI CPU with the extracted core). A second clean-clone run, of 4f9dc62, which changes only
-documents and the open items, gave every figure the same and summed 201.4 minutes in 2194 s, so the
-CPU of one run varies by about 6 % on this machine.
+documents and the open items, gave every figure the same and summed 201.4 minutes in 2194 s. A third, of
+c4ca703 (renames and documents), gave the same figures again and summed 219.1 minutes in 2346 s,
+so the CPU of one run varies by up to 16 % on this machine. By the ratio of the earlier 2-core run,
+these runs would take about 115 to 133 minutes on two cores, which may exceed CI's 120 minutes
+there (no 2-core run was made).
 
 ![vco_core as drawn, third cut](doc/vco_core_layout.png)
 

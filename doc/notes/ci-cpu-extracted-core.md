@@ -65,3 +65,7 @@ time, and signoff/pending lists it.
 A second clean-clone run, of 4f9dc62 (documents and the open items only), printed the same figures
 and summed 201.4 minutes of CPU in 2194 s, with loop_model at 1013, 1578 and 1013 s and loop_tran
 at 1219, 1655 and 1161 s.
+
+A third, of c4ca703 (renames and documents), printed the same figures again and summed 219.1
+minutes in 2346 s. The CPU of one run therefore varies by up to 16 % here, and by the ratio of the
+2-core run of 4b67ce4 these runs would take about 115 to 133 minutes on two cores.
