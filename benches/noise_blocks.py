@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE.parent))
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from model import noise  # noqa: E402
+from model.noise import on_cycle  # noqa: E402
 
 # OSCILLATOR KICKS
 STEP = 2e-12
@@ -336,15 +337,6 @@ def tank_sources(folder, log, targets, f_osc, harmonics):
         floor.append(parts[1])
         flicker.append(parts[2])
     return np.array(near).T, np.array(floor), np.array(flicker)
-
-
-def on_cycle(values, count):
-    """Values at equally spaced phases, resampled periodically to count phases."""
-    values = np.asarray(values, dtype=float)
-    grid = np.arange(count) / count
-    known = np.arange(values.shape[-1]) / values.shape[-1]
-    return np.interp(grid, known, values, period=1.0) if values.ndim == 1 else \
-        np.array([np.interp(grid, known, row, period=1.0) for row in values])
 
 
 # TUNING PATH

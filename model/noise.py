@@ -97,6 +97,15 @@ def oscillator_psd(f, h, harmonic_density, low_white, low_flicker):
     return (upconverted + slow.reshape(f.shape)) / (2 * math.pi * f) ** 2
 
 
+def on_cycle(values, count):
+    """Values at equally spaced phases, resampled periodically to count phases."""
+    values = np.asarray(values, dtype=float)
+    grid = np.arange(count) / count
+    known = np.arange(values.shape[-1]) / values.shape[-1]
+    return np.interp(grid, known, values, period=1.0) if values.ndim == 1 else \
+        np.array([np.interp(grid, known, row, period=1.0) for row in values])
+
+
 # LOOP TRANSFERS
 
 def filter_impedance(f, r1, c1, c2):
