@@ -19,6 +19,7 @@ from model import FitError, open_loop  # noqa: E402
 from model.trim import package_value  # noqa: E402
 
 REFERENCES = 9
+NOISE_FOLDERS = ("noise_fref_min", "noise_fref_max")  # in the corner's folder, bottom and top end
 
 
 def cpu_seconds():
@@ -69,10 +70,16 @@ def summary(rows):
 
 
 def noise(corner, params, rows):
-    """Jitter at the worse end of the range, with its sources, and phase noise at the top end."""
-    ends = [rows[0], rows[-1]]
-    estimates = [noise_blocks.estimate(corner, params, result["bank"], result["vc"], result["trim"], fref)
-                 for fref, result, _, _ in ends]
+    """Jitter at the worse end of the range, with its sources, and phase noise at the top end.
+
+    Each end's decks write the same file names, so each end runs in a folder of its own, and the
+    run keeps both ends' block noise.
+    """
+    estimates = []
+    for name, (fref, result, _, _) in zip(NOISE_FOLDERS, (rows[0], rows[-1])):
+        end = dict(corner, dir=corner["dir"] / name)
+        end["dir"].mkdir(exist_ok=True)
+        estimates.append(noise_blocks.estimate(end, params, result["bank"], result["vc"], result["trim"], fref))
     return max(estimates, key=lambda estimate: estimate["jitter_ps"]), estimates
 
 

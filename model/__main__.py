@@ -28,6 +28,8 @@ def parser():
     result.add_argument("--fref", type=megahertz, default=200.0, metavar="MHZ",
                         help="reference frequency in MHz, 192 to 200 (default 200)")
     result.add_argument("--plot", metavar="FILE.png", help="write the lock transient to this image (needs matplotlib)")
+    result.add_argument("--fitted", metavar="FILE.json", default=fitted.FITTED,
+                        help="fitted file written by python3 -m model.export (default model/fitted.json)")
     return result
 
 
@@ -84,9 +86,12 @@ def main(argv=None):
         print("model: --plot needs matplotlib, which is not installed (pip install matplotlib)", file=sys.stderr)
         return 1
     try:
-        provenance, corners = fitted.load()
+        provenance, corners = fitted.load(args.fitted)
     except fitted.FittedError as error:
         print(f"model: {error}", file=sys.stderr)
+        return 1
+    if args.corner not in corners:
+        print(f"model: {args.fitted} holds no corner {args.corner}, only {', '.join(corners)}", file=sys.stderr)
         return 1
     corner = corners[args.corner]
     fref = args.fref * 1e6
@@ -100,7 +105,7 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     run, jitter = figures["run"], figures["jitter_s"]
-    measured = corner.noise.measured_at
+    measured = corner.block_noise(fref).measured_at
 
     print(f"ENKLO loop model, corner {corner.name}, reference {args.fref:.3f} MHz")
     print(f"fitted by the {provenance['run']}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .fitted import CORNERS, FITTED, PHASES, FittedError, load
+from .fitted import CORNERS, ENDS, FITTED, FORMAT, PHASES, FittedError, load
 from .params import FitError, LoopParams
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,7 +65,7 @@ def bank_code(text, vdd):
 
 
 def deck_point(folder, vdd):
-    """Bank code, vc, trim code and reference of the last noise decks, read from their sources."""
+    """Bank code, vc, trim code and reference of an end's noise decks, read from their sources."""
     tank = (folder / "noise_tank.sp").read_text()
     pump = (folder / "noise_pump.sp").read_text()
     edges = (folder / "noise_edges.sp").read_text()
@@ -98,6 +98,19 @@ def kick_times(folder, noise_blocks, ngrun, vc, code, vdd):
     moved = times.copy()
     moved[kicked] = peaks
     return moved, charges, True
+
+
+def end_point(folder, vdd, reference):
+    """The lock point at which an end's noise decks ran, checked against the reference's printed row."""
+    if not folder.is_dir():
+        raise ExportError(f"{folder} is missing: the run kept no noise decks of its own for this end")
+    code, vc, trim, fref = deck_point(folder, vdd)
+    row = reference["printed"]
+    if (code, trim) != (int(row["bank"]), int(row["trim"])) or abs(vc - float(row["vc"])) > 1e-4 \
+            or abs(fref / reference["fref_hz"] - 1) > 1e-5:
+        raise ExportError(f"{folder}: the noise decks ran at code {code}, trim {trim}, {vc} V and {fref / 1e6:g} MHz, "
+                          f"not at the lock point of {row['mhz']} MHz")
+    return code, vc, trim, reference["fref_hz"]
 
 
 def block_noise(folder, corner, point, modules):
@@ -176,17 +189,13 @@ def corner_entry(folder, modules):
             raise ExportError(f"{folder}: reference {index} at {fref / 1e6:.4f} MHz is not the printed {row['mhz']}")
         references.append({"fref_hz": float(fref), "printed": row})
 
-    # The bench estimates the noise at both ends of the range into the same files, so the decks
-    # left behind are those of the top end.
-    top = references[-1]["printed"]
-    code, vc, trim, fref = deck_point(folder, corner["vdd"])
-    if (code, trim, round(fref)) != (int(top["bank"]), int(top["trim"]), round(references[-1]["fref_hz"])) \
-            or abs(vc - float(top["vc"])) > 1e-4:
-        raise ExportError(f"{folder}: the noise decks ran at code {code}, trim {trim}, {vc} V and {fref / 1e6:g} MHz, "
-                          f"not at the top reference's lock point")
+    # block noise of each end, from its own folder
+    noise = {}
+    for end, name, reference in zip(ENDS, loop_model.NOISE_FOLDERS, (references[0], references[-1])):
+        point = end_point(folder / name, corner["vdd"], reference)
+        noise[end] = block_noise(folder / name, corner, point, modules)
     return {"params": params.to_dict(), "fref_min_hz": corner["fref_min"], "fref_max_hz": corner["fref_max"],
-            "noise": block_noise(folder, corner, (code, vc, trim, fref), modules),
-            "run_references": references, "run_figures": {name: figures[name] for name in SUMMARY}}
+            "noise": noise, "run_references": references, "run_figures": {name: figures[name] for name in SUMMARY}}
 
 
 def main(argv=None):
@@ -194,31 +203,32 @@ def main(argv=None):
                                      description="Writes the delivered model's fitted file from a finished "
                                                  "loop_model run, one run folder for each corner.")
     parser.add_argument("folders", nargs="+", type=Path, metavar="RUN_FOLDER",
-                        help="loop_model corner folder, named after its corner (tt, slow, fast)")
+                        help="loop_model corner folder, named after its corner (tt, slow, fast); the delivered "
+                             "file needs all three")
     parser.add_argument("--run", required=True, help="which run the folders come from, recorded in the file")
     parser.add_argument("-o", "--output", type=Path, default=FITTED, help=f"file to write (default {FITTED.name})")
     args = parser.parse_args(argv)
 
     names = [folder.name for folder in args.folders]
-    if sorted(names) != sorted(CORNERS):
-        parser.error(f"one folder for each of {', '.join(CORNERS)} is needed, got {', '.join(names)}")
+    if not set(names) <= set(CORNERS) or len(set(names)) != len(names):
+        parser.error(f"at most one folder for each of {', '.join(CORNERS)} is taken, got {', '.join(names)}")
     modules = benches()
     try:
         corners = {folder.name: corner_entry(folder, modules) for folder in args.folders}
     except (ExportError, OSError, ValueError, AttributeError) as error:
         print(f"model.export: {error}", file=sys.stderr)
         return 1
-    data = {"generated_by": GENERATOR, "run": args.run,
+    data = {"format": FORMAT, "generated_by": GENERATOR, "run": args.run,
             "note": "Generated file. Do not edit it: rerun the generator on the run's loop_model folders. "
                     "Jitter and phase noise from it are estimates.",
-            "corners": {name: corners[name] for name in CORNERS}}
+            "corners": {name: corners[name] for name in CORNERS if name in corners}}
     args.output.write_text(json.dumps(data, indent=1) + "\n")
     try:
         load(args.output)
     except FittedError as error:
         print(f"model.export: the written file does not load: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.output}")
+    print(f"wrote {args.output} with corners {', '.join(data['corners'])}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""The delivered model: loop parameters and block noise fitted by one loop_model run, read from fitted.json."""
+"""The delivered model: loop parameters and each end's block noise from one loop_model run, read from fitted.json."""
 
 import json
 import math
@@ -14,6 +14,8 @@ from .params import FitError, LoopParams
 
 FITTED = Path(__file__).resolve().with_name("fitted.json")
 CORNERS = ("tt", "slow", "fast")
+ENDS = ("fref_min", "fref_max")
+FORMAT = 2
 PHASES = 64  # points of the cycle at which the oscillator's sensitivity is summed
 
 
@@ -89,12 +91,34 @@ class Corner:
     params: LoopParams
     fref_min: float
     fref_max: float
-    noise: BlockNoise
+    ends: dict                     # BlockNoise by end of the range, fref_min and fref_max
     run_references: list
     run_figures: dict
 
     def in_range(self, fref):
         return self.fref_min <= fref <= self.fref_max
+
+    def nearer_end(self, fref):
+        """The end whose block noise stands for fref: the bottom end below the middle of the range."""
+        if "fref_min" not in self.ends:
+            return "fref_max"
+        return "fref_min" if fref < 0.5 * (self.fref_min + self.fref_max) else "fref_max"
+
+    def block_noise(self, fref):
+        return self.ends[self.nearer_end(fref)]
+
+
+def noise_ends(data, form):
+    """Block noise by end of the range from a corner's noise entry."""
+    if form == 1:
+        # LEGACY FILE
+        # The first form held one block noise, measured at the top end, and no format field. The
+        # committed file is of that form until it is regenerated from a run of the current bench.
+        return {"fref_max": BlockNoise.from_dict(data)}
+    missing = [end for end in ENDS if end not in data]
+    if missing:
+        raise FittedError(f"no block noise at {', '.join(missing)}")
+    return {end: BlockNoise.from_dict(data[end]) for end in ENDS}
 
 
 def load(path=FITTED):
@@ -106,18 +130,22 @@ def load(path=FITTED):
         raise FittedError(f"{path} is missing, regenerate it with python3 -m model.export") from None
     except json.JSONDecodeError as error:
         raise FittedError(f"{path}: not valid JSON ({error})") from None
+    form = data.get("format", 1) if isinstance(data, dict) else None
+    if form not in (1, FORMAT):
+        raise FittedError(f"{path}: format {form!r}, where this model reads 1 and {FORMAT}")
     try:
         corners = {}
         for name, entry in data["corners"].items():
             corners[name] = Corner(name=name, params=LoopParams.from_dict(entry["params"]),
                                    fref_min=float(entry["fref_min_hz"]), fref_max=float(entry["fref_max_hz"]),
-                                   noise=BlockNoise.from_dict(entry["noise"]),
+                                   ends=noise_ends(entry["noise"], form),
                                    run_references=list(entry["run_references"]),
                                    run_figures=dict(entry["run_figures"]))
         provenance = {name: data[name] for name in ("generated_by", "run")}
+        provenance["format"] = form
     except (KeyError, TypeError) as error:
         raise FittedError(f"{path}: missing or malformed entry {error}") from None
-    except FitError as error:
+    except (FitError, FittedError) as error:
         raise FittedError(f"{path}: {error}") from None
     return provenance, corners
 
@@ -125,16 +153,16 @@ def load(path=FITTED):
 # FIGURES
 
 def jitter(corner, code, vc, trim, fref):
-    """Jitter estimate (s rms) by source and in total, from the corner's block noise through the loop."""
-    p, block = corner.params, corner.noise
+    """Jitter estimate (s rms) by source and in total, from the nearer end's block noise through the loop."""
+    p, block = corner.params, corner.block_noise(fref)
     _, _, figures = noise.loop_jitter(p, code, vc, trim, fref, block.temp_c, block.oscillator,
                                       block.pump(p.overlap * fref), block.edges(), block.tuning)
     return figures
 
 
 def phase_noise_1mhz(corner):
-    """Free-running L(1 MHz) in dBc/Hz, an estimate."""
-    return float(noise.dbc(corner.noise.oscillator(np.array([1e6])))[0])
+    """Free-running L(1 MHz) in dBc/Hz at the top end, an estimate."""
+    return float(noise.dbc(corner.ends["fref_max"].oscillator(np.array([1e6])))[0])
 
 
 def evaluate(corner, fref):

@@ -11,9 +11,15 @@ sys.path.insert(0, str(ROOT))
 
 from model import fitted  # noqa: E402
 from model.__main__ import main  # noqa: E402
+from model.export import ExportError, end_point  # noqa: E402
 from model.export import main as export  # noqa: E402
 
-PROVENANCE, CORNERS = fitted.load()
+# The delivered file, and one of the current form from a tt run made on this branch
+BOTH_ENDS = ROOT / "tests" / "cases" / "fitted_tt_both_ends.json"
+FILES = {"delivered": fitted.FITTED, "tt_both_ends": BOTH_ENDS}
+LOADED = {name: fitted.load(path) for name, path in FILES.items()}
+PROVENANCE, CORNERS = LOADED["delivered"]
+CASES = [(file, corner) for file, (_, corners) in LOADED.items() for corner in corners]
 SOURCES = ("oscillator", "pump", "edges", "resistor", "tuning")
 
 
@@ -23,19 +29,29 @@ def cli(*args):
 
 @pytest.fixture(scope="module")
 def rows():
-    """The model at every reference of the run, corner by corner."""
-    return {name: [fitted.evaluate(corner, reference["fref_hz"]) for reference in corner.run_references]
-            for name, corner in CORNERS.items()}
+    """The model at every reference of the run, file by file and corner by corner."""
+    return {(file, name): [fitted.evaluate(corner, reference["fref_hz"]) for reference in corner.run_references]
+            for file, (_, corners) in LOADED.items() for name, corner in corners.items()}
 
 
 # PROVENANCE
 
-def test_file_says_what_made_it():
-    data = json.loads(fitted.FITTED.read_text())
+@pytest.mark.parametrize("file", FILES)
+def test_file_says_what_made_it(file):
+    data = json.loads(FILES[file].read_text())
     assert "model/export.py" in data["generated_by"]
     assert "loop_model" in data["run"]
     assert "Generated file" in data["note"]
+
+
+def test_delivered_file_holds_every_corner():
     assert sorted(CORNERS) == sorted(fitted.CORNERS)
+
+
+def test_file_of_the_current_form_holds_both_ends():
+    provenance, corners = LOADED["tt_both_ends"]
+    assert provenance["format"] == fitted.FORMAT
+    assert all(sorted(corner.ends) == sorted(fitted.ENDS) for corner in corners.values())
 
 
 def test_nothing_that_runs_a_bench_reads_the_file():
@@ -52,9 +68,10 @@ def test_nothing_that_runs_a_bench_reads_the_file():
 
 # AGREEMENT WITH THE RUN
 
-@pytest.mark.parametrize("name", fitted.CORNERS)
-def test_every_reference_agrees_with_the_run(rows, name):
-    for reference, row in zip(CORNERS[name].run_references, rows[name]):
+@pytest.mark.parametrize("case", CASES)
+def test_every_reference_agrees_with_the_run(rows, case):
+    file, name = case
+    for reference, row in zip(LOADED[file][1][name].run_references, rows[case]):
         printed, run = reference["printed"], row["run"]
         assert f"{reference['fref_hz'] / 1e6:.4f}" == printed["mhz"]
         assert (str(run.bank), str(run.trim)) == (printed["bank"], printed["trim"])
@@ -64,41 +81,62 @@ def test_every_reference_agrees_with_the_run(rows, name):
         assert f"{row['margin_deg']:.2f}" == printed["pm_deg"]
 
 
-@pytest.mark.parametrize("name", fitted.CORNERS)
-def test_summary_agrees_with_the_run(rows, name):
-    figures = CORNERS[name].run_figures
-    bandwidths = [row["bandwidth_hz"] / 1e6 for row in rows[name]]
-    assert f"{max(row['run'].lock_time_us for row in rows[name]):.3f}" == figures["lock_time_us"]
+@pytest.mark.parametrize("case", CASES)
+def test_summary_agrees_with_the_run(rows, case):
+    file, name = case
+    figures = LOADED[file][1][name].run_figures
+    bandwidths = [row["bandwidth_hz"] / 1e6 for row in rows[case]]
+    assert f"{max(row['run'].lock_time_us for row in rows[case]):.3f}" == figures["lock_time_us"]
     assert f"{min(bandwidths):.3f}" == figures["bw_min_mhz"]
     assert f"{max(bandwidths):.3f}" == figures["bw_max_mhz"]
-    assert f"{min(row['margin_deg'] for row in rows[name]):.3f}" == figures["pm_min_deg"]
+    assert f"{min(row['margin_deg'] for row in rows[case]):.3f}" == figures["pm_min_deg"]
 
 
-@pytest.mark.parametrize("name", fitted.CORNERS)
-def test_jitter_at_the_top_reference_agrees_with_the_run(rows, name):
-    corner = CORNERS[name]
-    figures, top = corner.run_figures, rows[name][-1]
-    assert corner.noise.measured_at["bank"] == top["run"].bank
-    assert corner.noise.measured_at["trim"] == top["run"].trim
-    assert f"{top['jitter_s']['total'] * 1e12:.3f}" == figures["jitter_fref_max_ps"]
+@pytest.mark.parametrize("case", CASES)
+def test_jitter_at_both_ends_agrees_with_the_run(rows, case):
+    file, name = case
+    form = LOADED[file][0]["format"]
+    corner = LOADED[file][1][name]
+    figures = corner.run_figures
+    for end, row in zip(fitted.ENDS, (rows[case][0], rows[case][-1])):
+        model = row["jitter_s"]["total"] * 1e12
+        if form == 1 and end == "fref_min":
+            # LEGACY FILE
+            # The first form holds the top end's block noise only, and the bottom end's estimate
+            # from it stays within 0.03 ps of the run's.
+            assert abs(model - float(figures["jitter_fref_min_ps"])) <= 0.03
+            continue
+        measured = corner.ends[end].measured_at
+        assert (measured["bank"], measured["trim"]) == (row["run"].bank, row["run"].trim)
+        assert f"{model:.3f}" == figures[f"jitter_{end}_ps"]
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_worse_end_and_phase_noise_agree_with_the_run(rows, case):
+    file, name = case
+    corner = LOADED[file][1][name]
+    figures = corner.run_figures
+    ends = dict(zip(fitted.ENDS, (rows[case][0], rows[case][-1])))
+    worse = max(ends, key=lambda end: ends[end]["jitter_s"]["total"])
+    assert worse in corner.ends
+    assert f"{ends[worse]['jitter_s']['total'] * 1e12:.3f}" == figures["jitter_ps"]
     for source in SOURCES:
-        assert f"{top['jitter_s'][source] * 1e12:.3f}" == figures[f"jitter_{source}_ps"]
-    worst = max(rows[name][0]["jitter_s"]["total"], top["jitter_s"]["total"])
-    assert f"{worst * 1e12:.3f}" == figures["jitter_ps"]
+        assert f"{ends[worse]['jitter_s'][source] * 1e12:.3f}" == figures[f"jitter_{source}_ps"]
+    block = corner.ends[worse]
+    assert f"{block.tuning_gain:.4f}" == figures["tuning_gain"]
+    assert f"{float(block.tuning(1e6)) ** 0.5 * 1e9:.1f}" == figures["tuning_1mhz_nv"]
     assert f"{fitted.phase_noise_1mhz(corner):.1f}" == figures["pn_1mhz_dbc"]
-    assert f"{corner.noise.tuning_gain:.4f}" == figures["tuning_gain"]
-    assert f"{float(corner.noise.tuning(1e6)) ** 0.5 * 1e9:.1f}" == figures["tuning_1mhz_nv"]
 
 
-@pytest.mark.parametrize("name", fitted.CORNERS)
-def test_jitter_at_the_bottom_reference_stays_near_the_run(rows, name):
-    """The run estimated the bottom end from block noise at its own lock point, but those files
-    were overwritten by the top end's, which is all the fitted file holds. The gap is the
-    difference between the two points' block noise (doc/notes/model-as-delivered.md).
-    """
-    run = float(CORNERS[name].run_figures["jitter_fref_min_ps"])
-    model = rows[name][0]["jitter_s"]["total"] * 1e12
-    assert abs(model - run) <= 0.03
+@pytest.mark.parametrize("file", FILES)
+def test_a_reference_takes_the_nearer_end(file):
+    for corner in LOADED[file][1].values():
+        middle = 0.5 * (corner.fref_min + corner.fref_max)
+        below = "fref_min" if "fref_min" in corner.ends else "fref_max"
+        assert corner.nearer_end(corner.fref_min) == below
+        assert corner.nearer_end(middle - 1) == below
+        assert corner.nearer_end(middle) == "fref_max"
+        assert corner.nearer_end(corner.fref_max) == "fref_max"
 
 
 # COMMAND LINE
@@ -131,6 +169,34 @@ def test_bad_input_is_refused(args, message):
     assert done.stdout == ""
 
 
+def test_bottom_end_names_its_own_block_noise():
+    done = cli("--fitted", str(BOTH_ENDS), "--corner", "tt", "--fref", "192")
+    assert done.returncode == 0
+    _, corners = LOADED["tt_both_ends"]
+    jitter = next(line for line in done.stdout.splitlines() if line.strip().startswith("jitter, estimate"))
+    assert corners["tt"].run_figures["jitter_fref_min_ps"] in jitter.split()
+    assert "bank 4, trim 16 and 192 MHz" in done.stdout
+
+
+def test_corner_missing_from_the_file_is_refused():
+    done = cli("--fitted", str(BOTH_ENDS), "--corner", "slow")
+    assert done.returncode == 1
+    assert "holds no corner slow" in done.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(format=3), "format 3"),
+    (lambda data: data["corners"]["tt"]["noise"].pop("fref_min"), "no block noise at fref_min"),
+])
+def test_malformed_file_is_refused(tmp_path, change, message):
+    data = json.loads(BOTH_ENDS.read_text())
+    change(data)
+    path = tmp_path / "fitted.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(fitted.FittedError, match=message):
+        fitted.load(path)
+
+
 def test_plot_without_matplotlib_fails_clearly(monkeypatch, tmp_path, capsys):
     import importlib.util
     find_spec = importlib.util.find_spec
@@ -149,9 +215,10 @@ def test_plot_writes_the_lock_transient(tmp_path):
 
 # GENERATOR
 
-def test_generator_needs_one_folder_a_corner(tmp_path):
+@pytest.mark.parametrize("names", [("tt", "tt"), ("tt", "typical")])
+def test_generator_takes_one_folder_a_corner(tmp_path, names):
     with pytest.raises(SystemExit) as stop:
-        export(["--run", "test", "-o", str(tmp_path / "out.json"), str(tmp_path / "tt")])
+        export(["--run", "test", "-o", str(tmp_path / "out.json"), *(str(tmp_path / name) for name in names)])
     assert stop.value.code == 2
 
 
@@ -163,6 +230,12 @@ def test_generator_refuses_an_unfinished_run(tmp_path, capsys):
     assert export(["--run", "test", "-o", str(output), *map(str, folders)]) == 1
     assert "model.export:" in capsys.readouterr().err
     assert not output.exists()
+
+
+def test_generator_refuses_an_end_without_its_folder(tmp_path):
+    reference = {"fref_hz": 192e6, "printed": {"mhz": "192.0000", "bank": "4", "trim": "16", "vc": "0.5525"}}
+    with pytest.raises(ExportError, match="is missing"):
+        end_point(tmp_path / "noise_fref_min", 1.2, reference)
 
 
 def test_missing_file_names_its_generator(tmp_path):

@@ -1,10 +1,11 @@
 # Loop model as delivered
 
 `python3 -m model` gives the loop's figures at one corner and one reference without any transistor
-run. It reads the loop parameters and the block noise that one loop_model run fitted, from the
-generated file `model/fitted.json`, and needs only numpy (matplotlib for `--plot`). No bench reads
-that file. Every bench still fits its own parameters at its corner, and a test checks that nothing
-under benches/ or tests/logic/ refers to it.
+run. It reads the loop parameters that one loop_model run fitted, and the block noise that run
+measured at both ends of the reference range, from the generated file `model/fitted.json`. It needs
+only numpy (matplotlib for `--plot`), and `--fitted FILE` reads another file of the same kind. No
+bench reads that file. Every bench still fits its own parameters at its corner, and a test checks
+that nothing under benches/ or tests/logic/ refers to it.
 
 ## How a figure is made
 
@@ -15,9 +16,10 @@ For a corner and a reference the model does what loop_model does for each of its
   100 locked cycles come from that run, and so does the lock time, from reset release to the lock
   pin.
 - `open_loop` gives the bandwidth and the phase margin at that code, trim and vc.
-- The jitter estimate carries the stored block noise through the sampled loop gain at that point,
-  from 10 kHz to 40 MHz, with `model/noise.py`. The pump's on fraction (overlap times fref) and the
-  edge density are worked out again for the reference.
+- The jitter estimate carries the block noise of the nearer end of the range through the sampled
+  loop gain at that point, from 10 kHz to 40 MHz, with `model/noise.py`. Below the middle of the
+  range that is the bottom end's, from the middle up the top end's. The pump's on fraction (overlap
+  times fref) and the edge density are worked out again for the reference.
 
 `model/logic.py` holds the registers of seq, bandsearch, trim, lockdet and frequency_counter, with
 the register interface at its reset values, and computes each clock edge from the registers as they
@@ -38,36 +40,52 @@ One lock run takes 0.4 to 0.7 s of CPU here, and `python3 -m model` takes 0.75 s
 
 ## The fitted file
 
+loop_model estimates the jitter at the bottom and the top reference, and runs each end's noise
+decks in a folder of its own in the corner's run folder, `noise_fref_min/` and `noise_fref_max/`.
 `python3 -m model.export` writes the file from the run's loop_model corner folders. It reuses the
 bench's own readers in benches/noise_blocks.py, so each stored input is what `estimate()` computed.
-The file names its generator and the run in its top-level fields `generated_by` and `run`. For each
-corner it holds the following.
+The file names its generator and the run in its top-level fields `generated_by` and `run`, and its
+form in `format`, now 2. For each corner it holds the following.
 
 | entry | content | from the run folder |
 |---|---|---|
 | params | LoopParams as fitted | params.json |
 | fref_min_hz, fref_max_hz | reference range | header.spice |
-| noise.oscillator | sensitivity at 64 phases, tank noise near 4 harmonics and near dc at 8 bias points | kicks.txt, tank_noise_*.txt, noise_tank.log |
-| noise.pump | white density and 1/f coefficient with UP and DN on | pump_noise.txt |
-| noise.edge_sigma_s | edge jitter of refbuf, fbbuf, cml2cmos, PFD and dividers | noise_refbuf.log, noise_cml2cmos.log, edges.txt, kicks.txt |
-| noise.tuning | tuning path's noise referred to vc, and its gain | tuning_noise.txt |
-| noise.temp_c, noise.measured_at | temperature, and the code, vc, trim and reference of the noise decks | header.spice, noise_*.sp |
+| noise.fref_min, noise.fref_max | block noise of each end, as below | noise_fref_min/, noise_fref_max/ |
 | run_references, run_figures | the nine references and the figures as the run printed them | command.log |
+
+| entry of each end | content | from the end's folder |
+|---|---|---|
+| oscillator | sensitivity at 64 phases, tank noise near 4 harmonics and near dc at 8 bias points | kicks.txt, tank_noise_*.txt, noise_tank.log |
+| pump | white density and 1/f coefficient with UP and DN on | pump_noise.txt |
+| edge_sigma_s | edge jitter of refbuf, fbbuf, cml2cmos, PFD and dividers | noise_refbuf.log, noise_cml2cmos.log, edges.txt, kicks.txt |
+| tuning | tuning path's noise referred to vc, and its gain | tuning_noise.txt |
+| temp_c, measured_at | temperature, and the code, vc, trim and reference of the end's noise decks | header.spice, noise_*.sp |
 
 To regenerate it from a finished run, with one folder for each corner named after it:
 
 ```
-python3 -m model.export --run "clean-clone CI run of commit c4ca703, signoff/enklo.toml, bench loop_model, corners tt, slow, fast" \
+python3 -m model.export --run "clean-clone CI run of commit HASH, signoff/enklo.toml, bench loop_model, corners tt, slow, fast" \
     RUN/loop_model/tt RUN/loop_model/slow RUN/loop_model/fast
 ```
 
-The generator refuses a folder whose noise decks did not run at the top reference's lock point, and
-a run that printed no figures. Run twice on the same folders it writes the same file.
+The generator refuses a folder that lacks either end's folder, an end whose noise decks did not run
+at that reference's lock point, and a run that printed no figures. It takes fewer corners too, for
+checks, but the delivered file must hold all three, which a test checks. Run twice on the same
+folders it writes the same file.
+
+We take the nearer end's block noise rather than an interpolation between the ends. The two ends
+lock on different bank and trim codes, and so do the references between them, so no law in fref
+joins the two measurements. The nearer end keeps each input as measured and gives the run's figures
+at both ends.
 
 ## Agreement with the run
 
 The committed file comes from the clean-clone CI run of commit c4ca703 (signoff/enklo.toml, bench
-loop_model, corners tt, slow and fast). The model figures below are from `python3 -m model` and from
+loop_model, corners tt, slow and fast). That run predates the end folders, so the file is of the
+first form, without a `format` field, and holds the top end's block noise only. The model reads it
+through a compatibility path marked LEGACY FILE in `model/fitted.py`, which gives every reference the
+top end's block noise. The model figures below are from `python3 -m model` and from
 `tests/test_model_cli.py`, which compares them with the printed ones at the printed precision. The
 bottom reference's jitter is the exception, explained in the next section.
 
@@ -86,21 +104,35 @@ so do the jitter by source, the tuning gain and the tuning noise at 1 MHz at the
 fast the kicks were replanned, and their times are read back from the replanned deck, which holds
 six digits. The figures still agree at the printed precision.
 
-## The bottom reference's jitter
+## Both ends' block noise
 
-The run estimated the jitter at both ends of the range, but `estimate()` writes its decks and their
-outputs under the same names for both, so the folder keeps only the top end's. The file therefore
-holds block noise from one operating point at each corner, the top reference's lock point. At any
-other reference the model applies that block noise at the new lock point. This is why
-jitter_fref_min_ps differs at tt and fast, by −0.008 and −0.023 ps.
+Before the end folders, `estimate()` wrote its decks and outputs under the same names at both ends,
+so a finished run folder kept only the top end's. That is why jitter_fref_min_ps from the committed
+file differs from the run at tt and fast, by −0.008 and −0.023 ps. At both corners the bottom end
+locks on a higher pump trim than the top end (16 against 14 at tt, 12 against 10 at fast). At slow
+both ends lock on trim 17 and the figure agrees. For a file of the first form the test holds the
+bottom end to within 0.03 ps of the run, and for a file of the current form it requires the printed
+figure at both ends.
 
-The difference follows the pump trim. At slow both ends lock on trim 17 and the figure agrees. At
-tt the bottom end runs trim 16 against 14, and at fast 12 against 10. We scaled the stored pump
-density with the pump current at the bottom end's trim, in a scratch script only. That gives
-0.578 and 0.544 ps in proportion to the current and 0.594 and 0.562 ps in proportion to its square,
-which brackets the run's 0.572 and 0.551 ps. The model does not scale it, since the bench measures
-no such law. A loop_model that kept each end's decks in a folder of its own would let the file hold
-both points. The test holds the bottom end to within 0.03 ps of the run.
+On branch model, with the end folders in loop_model, we ran
+`signoff sim signoff/enklo.toml loop_model --corner tt` at tt only. The netlists came from
+`make netlist`, while the layout, the extracted core and the ngspice cache were copied from another
+build of the same circuit. The cache's noise decks were left out, so both ends' noise decks ran in
+their own folders. The top end reused the bottom end's refbuf deck, which is the same circuit, and
+the fit's decks came from the cache (cpu_s 131, against 1093 in the CI run). Slow and fast were not
+run.
+
+| check of the tt run | result |
+|---|---|
+| printed lines against the c4ca703 run at tt | all equal, cpu_s aside |
+| noise_fref_min/ and noise_fref_max/ | both present, each with its own noise decks and noise_table.csv |
+| `python3 -m model --fitted FILE --corner tt --fref 192` | 0.572 ps, as jitter_fref_min_ps |
+| `python3 -m model --fitted FILE --corner tt --fref 200` | 0.636 ps, as jitter_fref_max_ps |
+
+FILE is the export of that run's tt folder, committed as `tests/cases/fitted_tt_both_ends.json` so
+that the tests exercise the current form. In a scratch script, `estimate()` rerun on that run's decks
+from the cache and the model from FILE gave the same jitter estimate at both ends to the last bit,
+in total (0.5723 and 0.6363 ps) and for each source.
 
 ## Failures and their fixes
 
@@ -125,6 +157,8 @@ both points. The test holds the bottom end to within 0.03 ps of the run.
 - A change to a state machine in rtl/ leaves model/logic.py as it was. It shows once the file is
   regenerated from a run of the changed RTL, since the test then holds the port to that run's lock
   results.
-- The block noise is that of one operating point per corner, as above.
+- The block noise is measured at the two ends only. A reference between them takes the nearer
+  end's, measured at another bank, trim and vc than its own lock point. At tt, 196.97 MHz locks on
+  bank 2 and trim 16 and takes the top end's noise, from bank 1 and trim 14.
 - The model reads rtl/enklo_pkg.sv and the modules' own constants at run time, so it runs from a
   clone of the repository, not from a copy of model/ alone.
