@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 """Writes trim's table of local over secant gain (GAIN_RATIO in rtl/enklo_pkg.sv) from fitted tables.
 
-Usage: gain_ratio.py PARAMS.json... [--write]
-
 Each PARAMS.json is a loop_model fit (params.json of its run folder), one for each corner. For every
 position of the lock point (0 above vpre_lo's frequency, 1 to 16 for the sixteenths of the span, 17
 below vpre_hi's) it takes the local gain over the secant of every measured bank code, at nine points
-inside that position, over all the files. The entry is the geometric middle of the least and
-greatest ratio, in 32nds, so that the worst error of the trimmed gain is the same on both sides.
-It prints the table and, with --write, puts it into the package between its GAIN_RATIO markers.
+inside that position. Only the corners whose calibration can put a lock point at that position, or
+one next to it, count there: the band search picks the code, so a corner with wide bands never locks
+near either preset. A position that no corner reaches takes every corner. The entry is the geometric
+middle of the least and greatest ratio, in 32nds, so that the worst error of the trimmed gain is the
+same on both sides. It prints the table and, with --write, puts it into the package between its
+GAIN_RATIO markers.
+
+Usage: gain_ratio.py --fref MIN MAX PARAMS.json... [--write], the reference range in MHz.
 """
 
 import math
@@ -21,11 +24,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+import loop_blocks  # noqa: E402
 from model import LoopParams  # noqa: E402
-from model.trim import PACKAGE  # noqa: E402
+from model.trim import PACKAGE, lock_position  # noqa: E402
 
 STEPS = 16
 EXTEND = 1 / 9          # the window reaches a ninth of the span beyond each preset
+EDGE_STEP = 2 / 512      # two counts of the search's K = 64 windows
 BEGIN = "  // GAIN_RATIO BEGIN"
 END = "  // GAIN_RATIO END"
 
@@ -47,15 +52,47 @@ def ratios(params, start, stop):
     return found
 
 
-def table(sets):
-    """Entries in 32nds, and (least, greatest) ratio of each corner, by position."""
+def picked(params, code, target):
+    """Codes that the search's last step can keep: code against code + 1, the target farther inside.
+
+    Counts run as target over frequency. Within EDGE_STEP of a tie either code can be kept.
+    """
+    low, _, high = params.vpre
+    if code == 7:
+        return {7}
+    inside_code = target / params.frequency(code, high) - 1
+    inside_next = 1 - target / params.frequency(code + 1, low)
+    if abs(inside_code - inside_next) <= EDGE_STEP:
+        return {code, code + 1}
+    return {code} if inside_next <= inside_code else {code + 1}
+
+
+def reached(params, fref_min, fref_max, targets=161):
+    """Positions at which the calibration can lock this corner, each widened by one on both sides."""
+    low, mid, high = params.vpre
+    at_mid = {code: params.frequency(code, mid) for code in range(8)}
+    found = set()
+    for target in np.linspace(params.n * fref_min, params.n * fref_max, targets):
+        _, results = loop_blocks.search_reads(at_mid, target, target)
+        for code in set().union(*(picked(params, c, target) for c in results)):
+            position = lock_position(params.frequency(code, low), params.frequency(code, high), target)
+            found.update({position - 1, position, position + 1})
+    return found
+
+
+def table(sets, fref_min, fref_max):
+    """Entries in 32nds, (least, greatest) ratio of each corner, and whether it counts, by position."""
     edges = position_edges()
+    reach = [reached(params, fref_min, fref_max) for params in sets]
     entries, spans = [], []
-    for start, stop in zip(edges, edges[1:]):
+    for position, (start, stop) in enumerate(zip(edges, edges[1:])):
         by_corner = [ratios(params, start, stop) for params in sets]
-        every = [r for found in by_corner for r in found]
+        counted = [position in found for found in reach]
+        if not any(counted):
+            counted = [True] * len(sets)
+        every = [r for found, used in zip(by_corner, counted) if used for r in found]
         entries.append(round(32 * math.sqrt(min(every) * max(every))))
-        spans.append([(min(found), max(found)) for found in by_corner])
+        spans.append([(min(found), max(found), used) for found, used in zip(by_corner, counted)])
     return entries, spans
 
 
@@ -79,15 +116,18 @@ def package_text(text, entries, sources):
 
 def main(argv):
     write = "--write" in argv
-    paths = [arg for arg in argv if arg != "--write"]
-    if not paths:
+    argv = [arg for arg in argv if arg != "--write"]
+    if len(argv) < 4 or argv[0] != "--fref":
         sys.exit(__doc__)
-    sets = [LoopParams.load(path) for path in paths]
-    entries, spans = table(sets)
+    fref_min, fref_max = float(argv[1]) * 1e6, float(argv[2]) * 1e6
+    sets = [LoopParams.load(path) for path in argv[3:]]
+    entries, spans = table(sets, fref_min, fref_max)
     edges = position_edges()
-    print("position  from     to  " + "  ".join(f"{p.corner:>15}" for p in sets) + "  entry")
+    print("position  from     to  " + "  ".join(f"{p.corner:>16}" for p in sets) + "  entry")
+    print("(a corner in brackets cannot lock at that position and does not count)")
     for position, (entry, span) in enumerate(zip(entries, spans)):
-        cells = "  ".join(f"{low:.3f} to {high:.3f}" for low, high in span)
+        cells = "  ".join((f" {low:.3f} to {high:.3f} " if used else f"({low:.3f} to {high:.3f})")
+                          for low, high, used in span)
         print(f"{position:8d} {edges[position]:6.3f} {edges[position + 1]:6.3f}  {cells}  {entry:5d}")
     if write:
         PACKAGE.write_text(package_text(PACKAGE.read_text(), entries, [p.corner for p in sets]))

@@ -15,9 +15,9 @@ POINTS = 7
 STEP = 3e-12           # about 50 steps a cycle
 SETTLE = 0.55e-9
 STOP = 1.35e-9
-# The tuning and tail bias keep drifting for about 15 ns after start-up, so this window reads 0.1
-# to 0.3 % above the settled frequency. A longer one does not fit the CPU budget with the divider
-# and the output path on the tank.
+# The tuning and tail bias keep drifting for about 15 ns after start-up. Started at the settled
+# common mode, this window still reads up to 0.4 % high on the extracted core, so it gives only the
+# curves' shape, and the band rows come from every code's two ends run as loop_model's points.
 
 CELL_FILES = ("vco.spice", "fbdiv.spice", "outpath.spice")
 # The kick starts the tank near its full swing at the slow corner, which otherwise takes over 2 ns
@@ -71,16 +71,17 @@ def nodesets(lines, path):
     """Operating point of the first case, returned as .nodeset lines for every case.
 
     The TSPC chain and the output latches have no unique DC state, and without a good start the
-    operating point takes about as long as the transient. Where Newton's default 100 iterations
-    and ngspice's stepping fail (the whole tuning deck at fast on the extracted core), the point
-    is tried once more with 500 iterations; only this run takes them.
+    operating point takes about as long as the transient. Newton gets 500 iterations before
+    ngspice's stepping: after 100, the whole tuning deck at fast on the extracted core went into
+    source stepping for over 20 minutes, where 500 converge in 5 s. Where that fails too, the
+    point is tried once more with the defaults.
     """
     control = [".control", "set num_threads=1", "op", "print all > %s.op" % path, "quit", ".endc", ".end"]
     try:
-        ngrun.run(os.path.dirname(path), os.path.basename(path), "\n".join(lines + control) + "\n")
-    except ngrun.SimulationError:
         ngrun.run(os.path.dirname(path), os.path.basename(path),
                   "\n".join(lines + [".options itl1=500"] + control) + "\n")
+    except ngrun.SimulationError:
+        ngrun.run(os.path.dirname(path), os.path.basename(path), "\n".join(lines + control) + "\n")
     if not os.path.isfile(path + ".op"):
         raise ngrun.SimulationError("operating point wrote no %s.op" % path)
     result = []
@@ -149,13 +150,35 @@ def deck(lines, codes, vc_list, path):
     return "\n".join(lines) + "\n"
 
 
+def settled_ends(corner, nodesets, common):
+    """Settled frequency (Hz) of every code at vc_min and vc_max, as loop_model's table points."""
+    import loop_blocks
+
+    points = [(code, index, vc) for code in CODES for index, vc in ((0, corner["vc_min"]), (1, corner["vc_max"]))]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(lambda point: loop_blocks.point_run(corner, *point, nodesets, common), points))
+    return np.array(found).reshape(len(CODES), 2)
+
+
 def main():
+    import loop_blocks
+
     t0 = time.process_time()
-    vc_min = float(os.environ["SIGNOFF_VC_MIN"])
-    vc_max = float(os.environ["SIGNOFF_VC_MAX"])
+    corner = ngrun.environment()
+    vc_min, vc_max = corner["vc_min"], corner["vc_max"]
     vc_list = np.linspace(vc_min, vc_max, POINTS)
     run_dir = os.environ["SIGNOFF_DIR"]
     base = os.path.join(run_dir, "bands")
+
+    # SETTLED COMMON MODE
+    # One hold from the operating point at code 3 and mid-window, as loop_model's guard
+    try:
+        held_nodesets = loop_blocks.tuning_nodesets(corner, [vc_min])
+        guard = loop_blocks.guard_run(corner, (vc_min, vc_list[POINTS // 2], vc_max), held_nodesets, step=False)
+    except (ngrun.SimulationError, measure.MeasureError) as error:
+        print("guard hold: %s" % error, file=sys.stderr)
+        return 1
+    common = guard["common"]
 
     # OPERATING POINT
     lines = circuit(vc_list[POINTS // 2], 3)
@@ -164,13 +187,15 @@ def main():
     except ngrun.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
+    lines.append(".ic v(p)=%.4f v(n)=%.4f" % (common, common))
 
-    # TWO PROCESSES, FOUR CODES EACH
+    # SHORT SWEEP AND SETTLED ENDS
     decks = [("%s%d" % (base, half), deck(lines, codes, vc_list, base))
              for half, codes in enumerate((range(0, 4), range(4, 8)))]
     try:
         run(decks, run_dir)
-    except ngrun.SimulationError as error:
+        ends = settled_ends(corner, held_nodesets, common)
+    except (ngrun.SimulationError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
     child = os.times()
@@ -211,14 +236,20 @@ def main():
         for code in CODES:
             f.write("%d," % code + ",".join("%.6e" % x for x in freq[code]) + "\n")
 
+    with open(os.path.join(run_dir, "bands_settled.csv"), "w") as f:
+        f.write("code,vc_%.4f,vc_%.4f\n" % (vc_min, vc_max))
+        for code in CODES:
+            f.write("%d,%.6e,%.6e\n" % (code, ends[code, 0], ends[code, 1]))
+
     # FIGURES
-    f_low = freq[:, -1].min()
-    f_high = freq[:, 0].max()
-    centres = 0.5 * (freq[:, 0] + freq[:, -1])
+    f_low = ends[:, 1].min()
+    f_high = ends[:, 0].max()
+    centres = 0.5 * (ends[:, 0] + ends[:, 1])
     overlap = []
     for code in range(7):
         step = abs(centres[code] - centres[code + 1])
-        overlap.append((freq[code + 1, 0] - freq[code, -1]) / step * 100)
+        overlap.append((ends[code + 1, 0] - ends[code, 1]) / step * 100)
+    short_over_settled = np.stack([freq[:, 0], freq[:, -1]], axis=1) / ends - 1
     secant = (freq[:, -1] - freq[:, 0]) / (vc_max - vc_min)
     local = np.diff(freq, axis=1) / np.diff(vc_list)
     ratio = local / secant[:, None]
@@ -229,6 +260,9 @@ def main():
     print("f_low_mhz = %.1f" % (f_low / 1e6))
     print("f_high_mhz = %.1f" % (f_high / 1e6))
     print("overlap_min_pct = %.1f" % min(overlap))
+    print("short_over_settled_min_pct = %.2f" % (100 * short_over_settled.min()))
+    print("short_over_settled_max_pct = %.2f" % (100 * short_over_settled.max()))
+    print("tank_common_v = %.4f" % common)
     print("gain_over_secant_max = %.3f" % ratio.max())
     print("gain_over_secant_min = %.3f" % ratio.min())
     print("kvco_mid_mhz_per_v = %.1f" % (kvco_mid / 1e6))

@@ -437,7 +437,7 @@ tie 28 [expr {$y + 3.0}] vss
 set bank_y -77.5
 set bank_ring_x 9.8
 set bank_ring_half 10.6
-set size 13.0
+set size 12.3
 set y [expr {$bank_y + 14.6}]
 place xc20 cap_cmim $p_x $y w $size l $size
 place xc21 cap_cmim $n_x $y w $size l $size

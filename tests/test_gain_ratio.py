@@ -13,6 +13,7 @@ from model import LoopParams  # noqa: E402
 from model.trim import PACKAGE  # noqa: E402
 
 VC = [0.3, 0.35, 0.575, 0.8, 0.85]
+FREF = (192e6, 200e6)
 
 
 def curved(bend, measured=None):
@@ -27,22 +28,34 @@ def curved(bend, measured=None):
 
 
 def test_a_straight_curve_gives_32_everywhere():
-    entries, _ = gain_ratio.table([curved(0.0)])
+    entries, _ = gain_ratio.table([curved(0.0)], *FREF)
     assert entries == [32] * 18
 
 
 def test_a_steepening_curve_rises_with_the_position():
-    entries, spans = gain_ratio.table([curved(0.6)])
+    entries, spans = gain_ratio.table([curved(0.6)], *FREF)
     assert entries[0] < entries[8] < entries[17]
     assert all(b >= a for a, b in zip(entries, entries[1:]))
     for entry, span in zip(entries, spans):
-        low, high = span[0]
+        low, high, _ = span[0]
         assert entry == round(32 * math.sqrt(low * high))
 
 
 def test_only_measured_codes_count():
     # the law's codes would be the same here, so a changed measured list changes nothing
-    assert gain_ratio.table([curved(0.6, measured=[2, 3])])[0] == gain_ratio.table([curved(0.6)])[0]
+    assert gain_ratio.table([curved(0.6, measured=[2, 3])], *FREF)[0] == gain_ratio.table([curved(0.6)], *FREF)[0]
+
+
+def test_only_corners_that_can_lock_at_a_position_count_there():
+    steep, flat = curved(0.6), curved(0.0)
+    entries, spans = gain_ratio.table([steep, flat], *FREF)
+    reach = [gain_ratio.reached(p, *FREF) for p in (steep, flat)]
+    assert reach[0] and reach[1]
+    for position, (entry, span) in enumerate(zip(entries, spans)):
+        counted = [position in found for found in reach]
+        assert [used for _, _, used in span] == (counted if any(counted) else [True, True])
+        ratios = [bound for low, high, used in span if used for bound in (low, high)]
+        assert entry == round(32 * math.sqrt(min(ratios) * max(ratios)))
 
 
 def test_the_package_block_round_trips_through_the_trim_reader(tmp_path, monkeypatch):

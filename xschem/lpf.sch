@@ -97,8 +97,8 @@ C {iopin.sym} -200 -300 0 1 {name=p3 lab=vc}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=1e-6 l=116.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {R1 30 kOhm so that trim stays} -250 -225 0 0 0.25 0.25 {}
 T {within pump codes 10 to 31} -250 -205 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=C1 model=cap_cmim w=72e-6 l=72e-6 spiceprefix=X m=1}
-T {C1 7.8 pF, zero at 0.68 MHz: 1.5 times 5.2 pF for phase margin} -230 205 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=C1 model=cap_cmim w=72e-6 l=108e-6 spiceprefix=X m=1}
+T {C1 11.7 pF, zero at 0.45 MHz: 3 deg more margin at slow on the extracted core} -230 205 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 250 0 0 {name=l1 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 80 220 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 80 250 0 0 {name=l2 lab=vss}

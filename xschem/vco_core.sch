@@ -334,10 +334,10 @@ C {sg13g2_pr/rppd.sym} 1560 160 0 0 {name=R14 w=1u l=3.8u model=rppd body=vss sp
 C {sg13g2_pr/rppd.sym} 1840 160 0 0 {name=R15 w=1u l=3.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {1 kohm a side to vss: the secondary's own loss, and a DC path} 1660 300 0 0 0.2 0.2 {}
 T {that keeps the pair's current and common mode down} 1660 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C20 model=cap_cmim w=13.0u l=13.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C20 model=cap_cmim w=12.3u l=12.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 -30 0 0 {name=l76 lab=p}
 C {lab_pin.sym} 2080 30 0 0 {name=l77 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2160 0 0 0 {name=C21 model=cap_cmim w=13.0u l=13.0u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 0 0 0 {name=C21 model=cap_cmim w=12.3u l=12.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 -30 0 0 {name=l78 lab=n}
 C {lab_pin.sym} 2160 30 0 0 {name=l79 lab=vss}
-T {fixed tank capacitance} 2060 60 0 0 0.2 0.2 {}
+T {fixed tank capacitance, centres the settled band ends at slow and fast} 2060 60 0 0 0.2 0.2 {}

@@ -32,3 +32,13 @@ tries a point that fails once more with `.options itl1=500`. A point that conver
 is unchanged, and the retried one serves only as nodesets for the transients. loop_model at fast
 then ran through (a `signoff sim` run at fast on 1a6470c with the fix), and the clean-clone CI run of ad442cd has every
 loop_model row at every corner.
+
+## Stepping that does not end
+
+With C20 and C21 at 12.3 µm, the same deck at fast (vco_bands' settled common mode, a `signoff sim`
+run) did not fail after 100 iterations but went on into ngspice's stepping, and was still in it
+after 20 minutes. The retry never came. By hand, the deck with `itl1=500` converged in 4.6 s.
+
+The helper now gives Newton 500 iterations first and falls back to the defaults only where that
+fails. The operating points of every oscillator bench change with it, which is harmless because
+they serve only as nodesets.
