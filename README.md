@@ -21,8 +21,9 @@ Every analog block is transistors on the kit. Synthesisable SystemVerilog logic 
 PLL, searches the bank, trims the pump current from the measured oscillator gain, closes the loop
 and watches for loss of lock. A sampled loop model (model/) is fitted at each corner from the block
 benches and closed around that logic. The oscillator core is drawn in Magic (layout/vco_core.tcl),
-and every bench that holds it simulates its extraction. The logic's flow, the datasheet and the
-other parts listed in `signoff/pending` come next.
+and every bench that holds it simulates its extraction. The logic goes through the kit's stock
+OpenROAD flow (flow/run.sh), and the bench logic_flow judges the routed block. The datasheet and
+the other parts listed in `signoff/pending` come next.
 
 The loop is designed from the measured oscillator gain (128 to 754 MHz/V in magnitude over the
 measured codes, vc and corners of the extracted core), not from the plan's 510 MHz/V. The filter is
@@ -75,6 +76,12 @@ ff, 1.26 V, −40 °C with best-case passives.
 | output_runts | 0 | 3 | 76 | 1 | out_modes, extracted core, unmet at every corner |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
+
+The logic_flow rows are not part of that run. `signoff sim signoff/enklo.toml logic_flow` on the
+commit that adds flow/ gave 0 route violations (logic_route, met), -0.825 ns of setup at the
+slow Liberty (logic_setup, unmet), 0.094 ns of hold at the fast one (logic_hold, met) and 5.88 mW
+in lock (logic_power, unmet), with the 5 % derate on both slacks, as the note on the logic
+through the kit's stock flow records.
 
 The least phase margin is 56.88° at slow (model), 1.9° over the row and less than the 3° of design
 margin in the note on the loop margin. It falls at 192.32 MHz on code 2 near vpre_hi, where slow's local gain is 0.87 to 0.99 of the
@@ -207,8 +214,9 @@ grouped netlist that both configurations simulate, build/extracted/vco_core_grou
 
 `.ci/run` does both set-ups, runs `make layout`, `make extract` and `make test`, prints the open items
 and runs `signoff run` on every configuration in signoff/ (signoff/enklo.toml for the PLL,
-signoff/vco_core.toml for the drawn block) on every corner. It needs Icarus Verilog, Verilator and
-Magic on the PATH besides the tools above. The benches keep every finished ngspice run under
+signoff/vco_core.toml for the drawn block) on every corner. It needs Icarus Verilog, Verilator,
+Magic, OpenROAD (openroad, sta), Yosys and the OpenROAD flow scripts (`$FLOW_HOME`, by default
+/opt/orfs/flow) besides the tools above. The benches keep every finished ngspice run under
 build/ngspice and reuse it for a deck whose circuit is the same, so a second run of a bench in the
 same build takes seconds. Remove that folder to run everything again.
 
@@ -234,6 +242,7 @@ lock draw the other two plots.
 | spice/ | levels above the leaves, the transformer model, behavioural views for development |
 | benches/ | bench scripts that print figures, the block measurements and the noise runs, development decks |
 | rtl/ | calibration logic: sequencer, band search, trim, lock detect, registers |
+| flow/ | the logic's OpenROAD flow: run script, configuration, constraints, synthesis view of the clock gate |
 | layout/ | the oscillator core's Magic script, the configuration that extracts it and the script that groups its fingers |
 | model/ | sampled loop model: parameters and their checks, closed loop, open-loop gain, noise transfer |
 | tests/ | unit tests, the cocotb bench of the logic (tests/logic/), test cases in tests/cases/, planted faults in tests/faults/ |
