@@ -536,6 +536,9 @@ def estimate(corner, params, code, vc, trim, fref):
         if coverage_gap(phases[charges == KICK_CHARGE]) > 3 / KICKS:
             times = replan(times, phases, periods)
             ngrun.run(folder, "noise_kicks_replanned", kick_deck(corner, code, vc, times, charges))
+
+        # the deck keeps six digits, so the delivered model reads the times from here
+        np.savetxt(folder / "kick_times.txt", np.column_stack([times, charges]), fmt="%.17g")
         return times, charges
 
     with ThreadPoolExecutor(max_workers=1) as pool:

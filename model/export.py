@@ -75,29 +75,13 @@ def deck_point(folder, vdd):
     return bank_code(tank, vdd), vc, trim, 1 / period
 
 
-def kick_times(folder, noise_blocks, ngrun, vc, code, vdd):
-    """Kick times and charges of the run that wrote kicks.txt.
-
-    A replanned run moves each kick by the miss read from the first run, whose kicks.txt it
-    overwrites, so its times can only be read back from its deck, to the 6 digits written there.
-    """
-    log = (folder / "noise_frequency.log").read_text()
-    times, charges = noise_blocks.kick_plan(ngrun.values(log, ["f_tank"])["f_tank"])
-    replanned = folder / "noise_kicks_replanned.sp"
-    if not replanned.is_file():
-        return times, charges, False
-    deck = replanned.read_text()
-    if f"vvc vc_s 0 {vc:.5f}" not in deck or code != bank_code(deck, vdd):
-        return times, charges, False
-    points = re.search(r"(?m)^ikick p n pwl\((.*)\)", deck).group(1).split()
-    pairs = np.array(points, dtype=float).reshape(-1, 2)
-    peaks = pairs[pairs[:, 1] > 0, 0]
-    kicked = charges > 0
-    if peaks.size != kicked.sum():
-        raise ExportError(f"{replanned} has {peaks.size} kicks against {kicked.sum()} planned")
-    moved = times.copy()
-    moved[kicked] = peaks
-    return moved, charges, True
+def kick_times(folder):
+    """Kick times and charges of the run that wrote kicks.txt, as the bench kept them."""
+    path = folder / "kick_times.txt"
+    if not path.is_file():
+        raise ExportError(f"{path} is missing: the run predates the bench that keeps its kick times")
+    table = np.loadtxt(path, ndmin=2)
+    return table[:, 0], table[:, 1], (folder / "noise_kicks_replanned.sp").is_file()
 
 
 def end_point(folder, vdd, reference):
@@ -119,7 +103,7 @@ def block_noise(folder, corner, point, modules):
     code, vc, trim, fref = point
 
     # oscillator
-    times, charges, replanned = kick_times(folder, noise_blocks, ngrun, vc, code, corner["vdd"])
+    times, charges, replanned = kick_times(folder)
     data = measure.read_wrdata(str(folder / "kicks.txt"), ["vd", "vsd", "vcml", "cm_cml"])
     isf = noise_blocks.sensitivity(data, times, charges)
     for name in ("nonlinearity", "floor"):

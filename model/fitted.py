@@ -108,13 +108,8 @@ class Corner:
         return self.ends[self.nearer_end(fref)]
 
 
-def noise_ends(data, form):
+def noise_ends(data):
     """Block noise by end of the range from a corner's noise entry."""
-    if form == 1:
-        # LEGACY FILE
-        # The first form held one block noise, measured at the top end, and no format field. The
-        # committed file is of that form until it is regenerated from a run of the current bench.
-        return {"fref_max": BlockNoise.from_dict(data)}
     missing = [end for end in ENDS if end not in data]
     if missing:
         raise FittedError(f"no block noise at {', '.join(missing)}")
@@ -130,15 +125,15 @@ def load(path=FITTED):
         raise FittedError(f"{path} is missing, regenerate it with python3 -m model.export") from None
     except json.JSONDecodeError as error:
         raise FittedError(f"{path}: not valid JSON ({error})") from None
-    form = data.get("format", 1) if isinstance(data, dict) else None
-    if form not in (1, FORMAT):
-        raise FittedError(f"{path}: format {form!r}, where this model reads 1 and {FORMAT}")
+    form = data.get("format") if isinstance(data, dict) else None
+    if form != FORMAT:
+        raise FittedError(f"{path}: format {form!r}, where this model reads {FORMAT}")
     try:
         corners = {}
         for name, entry in data["corners"].items():
             corners[name] = Corner(name=name, params=LoopParams.from_dict(entry["params"]),
                                    fref_min=float(entry["fref_min_hz"]), fref_max=float(entry["fref_max_hz"]),
-                                   ends=noise_ends(entry["noise"], form),
+                                   ends=noise_ends(entry["noise"]),
                                    run_references=list(entry["run_references"]),
                                    run_figures=dict(entry["run_figures"]))
         provenance = {name: data[name] for name in ("generated_by", "run")}

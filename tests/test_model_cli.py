@@ -15,8 +15,7 @@ from model.export import ExportError, end_point  # noqa: E402
 from model.export import main as export  # noqa: E402
 
 # The delivered file, and one of the current form from a tt run made on this branch
-BOTH_ENDS = ROOT / "tests" / "cases" / "fitted_tt_both_ends.json"
-FILES = {"delivered": fitted.FITTED, "tt_both_ends": BOTH_ENDS}
+FILES = {"delivered": fitted.FITTED}
 LOADED = {name: fitted.load(path) for name, path in FILES.items()}
 PROVENANCE, CORNERS = LOADED["delivered"]
 CASES = [(file, corner) for file, (_, corners) in LOADED.items() for corner in corners]
@@ -48,10 +47,9 @@ def test_delivered_file_holds_every_corner():
     assert sorted(CORNERS) == sorted(fitted.CORNERS)
 
 
-def test_file_of_the_current_form_holds_both_ends():
-    provenance, corners = LOADED["tt_both_ends"]
-    assert provenance["format"] == fitted.FORMAT
-    assert all(sorted(corner.ends) == sorted(fitted.ENDS) for corner in corners.values())
+def test_delivered_file_holds_both_ends():
+    assert PROVENANCE["format"] == fitted.FORMAT
+    assert all(sorted(corner.ends) == sorted(fitted.ENDS) for corner in CORNERS.values())
 
 
 def test_nothing_that_runs_a_bench_reads_the_file():
@@ -95,17 +93,10 @@ def test_summary_agrees_with_the_run(rows, case):
 @pytest.mark.parametrize("case", CASES)
 def test_jitter_at_both_ends_agrees_with_the_run(rows, case):
     file, name = case
-    form = LOADED[file][0]["format"]
     corner = LOADED[file][1][name]
     figures = corner.run_figures
     for end, row in zip(fitted.ENDS, (rows[case][0], rows[case][-1])):
         model = row["jitter_s"]["total"] * 1e12
-        if form == 1 and end == "fref_min":
-            # LEGACY FILE
-            # The first form holds the top end's block noise only, and the bottom end's estimate
-            # from it stays within 0.03 ps of the run's.
-            assert abs(model - float(figures["jitter_fref_min_ps"])) <= 0.03
-            continue
         measured = corner.ends[end].measured_at
         assert (measured["bank"], measured["trim"]) == (row["run"].bank, row["run"].trim)
         assert f"{model:.3f}" == figures[f"jitter_{end}_ps"]
@@ -170,16 +161,21 @@ def test_bad_input_is_refused(args, message):
 
 
 def test_bottom_end_names_its_own_block_noise():
-    done = cli("--fitted", str(BOTH_ENDS), "--corner", "tt", "--fref", "192")
+    done = cli("--corner", "tt", "--fref", "192")
     assert done.returncode == 0
-    _, corners = LOADED["tt_both_ends"]
+    corner = CORNERS["tt"]
     jitter = next(line for line in done.stdout.splitlines() if line.strip().startswith("jitter, estimate"))
-    assert corners["tt"].run_figures["jitter_fref_min_ps"] in jitter.split()
-    assert "bank 4, trim 16 and 192 MHz" in done.stdout
+    assert corner.run_figures["jitter_fref_min_ps"] in jitter.split()
+    measured = corner.ends["fref_min"].measured_at
+    assert f"bank {measured['bank']}, trim {measured['trim']} and 192 MHz" in done.stdout
 
 
-def test_corner_missing_from_the_file_is_refused():
-    done = cli("--fitted", str(BOTH_ENDS), "--corner", "slow")
+def test_corner_missing_from_the_file_is_refused(tmp_path):
+    data = json.loads(fitted.FITTED.read_text())
+    del data["corners"]["slow"]
+    path = tmp_path / "fitted.json"
+    path.write_text(json.dumps(data))
+    done = cli("--fitted", str(path), "--corner", "slow")
     assert done.returncode == 1
     assert "holds no corner slow" in done.stderr
 
@@ -189,7 +185,7 @@ def test_corner_missing_from_the_file_is_refused():
     (lambda data: data["corners"]["tt"]["noise"].pop("fref_min"), "no block noise at fref_min"),
 ])
 def test_malformed_file_is_refused(tmp_path, change, message):
-    data = json.loads(BOTH_ENDS.read_text())
+    data = json.loads(fitted.FITTED.read_text())
     change(data)
     path = tmp_path / "fitted.json"
     path.write_text(json.dumps(data))
