@@ -90,7 +90,7 @@ loop: netlist
 CROSSING_BENCHES := phase_offset vco_bands out_modes
 CROSSING_CORNERS := slow_cold fast_hot slow_fast_passives fast_slow_passives
 
-crossing: netlist
+crossing: netlist extract
 	@mkdir -p build/crossing
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  echo "signoff sim corners/crossing.toml $$bench --corner $$corner --samples 0"; \
@@ -105,7 +105,7 @@ ENKLO_JOBS ?= 2
 export ENKLO_JOBS
 RECOVERY_CORNERS := tt
 
-build/drift/params_%.json: | netlist
+build/drift/params_%.json: | netlist extract
 	@mkdir -p build/drift
 	signoff sim corners/drift.toml drift_fit --corner $* --out build/signoff/drift_fit_$* \
 	  > build/drift/drift_fit.$*.log 2>&1; status=$$?; cat build/drift/drift_fit.$*.log; test $$status = 0

@@ -18,7 +18,7 @@ def fit(corner):
     The drift runs print every band, so no row comes from the tank's law here.
     """
     params, extras = loop_blocks.fit(corner, every_code=True)
-    params.note = f"Fitted by benches/drift_fit.py from schematic runs at corner {corner['corner']}, every code measured."
+    params.note = f"Fitted by benches/drift_fit.py from ngspice runs at corner {corner['corner']}, every code measured."
     return params, extras
 
 

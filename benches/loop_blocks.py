@@ -670,7 +670,7 @@ def fit(corner, every_code=False):
                         preset_tau=preset_tau,
                         vpre=presets, vc_min=corner["vc_min"], vc_max=corner["vc_max"], n=N,
                         vdd=corner["vdd"], tune_tau=slow, tune_tau_fast=fast, tune_fast_share=share,
-                        note=f"Fitted by benches/loop_model.py from schematic runs at corner {corner['corner']}; "
+                        note=f"Fitted by benches/loop_model.py from ngspice runs at corner {corner['corner']}; "
                              "rows by code: " + ", ".join(f"{code} {kind}" for code, kind in enumerate(source_of)))
     params.validate()
     return params, {"source": source_of, "guard": guard, "guard_error": guard_error, "preset_ready": ready}

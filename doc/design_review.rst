@@ -99,7 +99,8 @@ that part.
      - minor
      - 1.8 % step, 4.5 % width, about 150 % overlap.
      - band rows at every corner and the crossing runs
-     - built; crossing runs pending
+     - built; the crossing runs on the extracted core meet the band rows at three of the four
+       corners and measure none at slow_cold, where the core does not oscillate at vc_min
    * - SR-1
      - A code chosen at −40 °C may not hold lock after the die warms to 125 °C. The 1.1 % search
        error leaves 0.4 % of the window for 165 K of drift.
@@ -107,11 +108,12 @@ that part.
      - Measure each code's drift from −40 to 125 °C and widen the bands to cover it, then run the
        loop at each extreme with the code and trim found at the other.
      - oscillator drift run; loop at one temperature extreme with the other's code
-     - met at typical devices (model, make drift): every code within 0.19 % from −40 to 125 °C
-       and 0.28 % from 27 to 125 °C, and the loop locks at each end with the other's code and trim
-       (vc at least 0.13 V inside the window, 3.58 to 4.54 MHz, at least 56.0 °); slow devices
-       not fitted at −40 °C (no operating point) nor fast devices at 125 °C (code 4's run stops),
-       see the drift record
+     - missed at typical devices on the extracted core (model, make drift): every code moves 0.46
+       to 0.66 % from −40 to 125 °C, and calibrated at 125 °C for 200 MHz the loop locks at −40 °C
+       16 mV above the window; the other three crossed runs meet (3.16 to 4.30 MHz, at least
+       59.6 °); with fast devices the codes move 1.34 to 1.61 % and all four crossed runs end
+       outside the window; slow devices not fitted at −40 °C (the core does not oscillate at
+       vc_min there); see the drift record
    * - SR-2
      - The secondary bench turned the primary tail off, which moves p and n to a rail, starves the
        transconductors and the secondary pair, and passes whatever the sizes.

@@ -203,7 +203,8 @@ python3 -m pip install -r requirements.txt && make test
 `make layout` draws the oscillator core with Magic into build/layout/vco_core.gds (layout/vco_core.tcl)
 and adds the EXTBlock layer over its rppd resistors with KLayout's Python module, which it finds
 through `$PYTHON_EXE`. `make extract` has signoff extract it (layout/extract.toml) and writes the
-grouped netlist that both configurations simulate, build/extracted/vco_core_grouped.spice.
+grouped netlist that both configurations simulate, build/extracted/vco_core_grouped.spice. The
+runs outside CI simulate it as well, so `make crossing` and the drift targets build it first.
 
 `.ci/run` does both set-ups, runs `make layout`, `make extract` and `make test`, prints the open items
 and runs `signoff run` on every configuration in signoff/ (signoff/enklo.toml for the PLL,

@@ -5,8 +5,8 @@ the loop must then hold lock while the die moves across the whole range. The pum
 vc back from either rail, with the replica amplifier's offset of either sign, once the reference
 returns to a reachable frequency. These two cases (SR-1 and SR-4 of the design review) are run
 outside CI by `make drift` and `make recovery`, from `corners/drift.toml`. That configuration has
-the same cells and [spice] entries as `signoff/enklo.toml`, copies of tt, slow and fast with the
-locked corners' settings, and four more corners:
+the same cells, extracted oscillator core and [spice] entries as `signoff/enklo.toml`, copies of
+tt, slow and fast with the locked corners' settings, and four more corners:
 
 | corner | process | vdd (V) | temp (°C) | res, cap, hbt | pairs with |
 |---|---|---|---|---|---|
@@ -21,8 +21,8 @@ No limit is held there, so the targets print their figures and judge them themse
 
 | target | runs | ngspice processes | time |
 |---|---|---|---|
-| `make drift` | drift_fit at tt_cold, tt_hot and tt, then `benches/drift.py` on the three pairs | 2 (ENKLO_JOBS) | about 40 minutes |
-| `make drift_process` | drift_fit at ss_cold, slow, fast and ff_hot, then drift.py on the two pairs | 2 | about 50 minutes |
+| `make drift` | drift_fit at tt_cold, tt_hot and tt, then `benches/drift.py` on the three pairs | 2 (ENKLO_JOBS) | about 36 minutes |
+| `make drift_process` | drift_fit at ss_cold, slow, fast and ff_hot, then drift.py on the two pairs | 2 | about 45 minutes |
 | `make recovery` | drift_fit, then recovery, at each of RECOVERY_CORNERS (tt unless set) | 2 | about 25 minutes a corner |
 
 Every log is kept in `build/drift/`, and the fits are copied there as `params_CORNER.json`. A fit
@@ -42,84 +42,112 @@ lock count is reached (64 comparisons in a row inside ±200 ps, not lost at more
 margin come from the sampled open loop at the final vc, and are judged against the specification's
 3 to 5 MHz and 55 °.
 
-All figures below are from the model fitted to schematic runs, at commit 4357ff3
-(`make drift`).
+All figures below are from the model fitted to ngspice runs of the extracted oscillator core
+(build/extracted/vco_core_grouped.spice) with the schematics of every other block, by `make drift`
+on commit 7fde9cd with the vco_core entry of `signoff/enklo.toml` added to `corners/drift.toml`.
+The target took 2175 s of wall time and stopped after the pair of ends, because drift.py exits with
+1 when a crossed run misses. The two pairs against the tt fit were then run by hand with the
+Makefile's commands on the same three fits.
 
-Each code's frequency at vpre_mid (0.576 V) on the two fits:
+Each code's frequency at vpre_mid (0.576 V) on the three fits:
 
-| code | −40 °C (MHz) | 125 °C (MHz) | change | per kelvin |
-|---|---|---|---|---|
-| 0 | 6535.4 | 6531.9 | −0.054 % | −3.3 ppm/K |
-| 1 | 6433.8 | 6428.4 | −0.084 % | −5.1 ppm/K |
-| 2 | 6332.2 | 6325.9 | −0.100 % | −6.0 ppm/K |
-| 3 | 6239.0 | 6230.9 | −0.129 % | −7.8 ppm/K |
-| 4 | 6147.5 | 6138.4 | −0.147 % | −8.9 ppm/K |
-| 5 | 6060.6 | 6050.9 | −0.160 % | −9.7 ppm/K |
-| 6 | 5974.2 | 5963.9 | −0.173 % | −10.5 ppm/K |
-| 7 | 5894.2 | 5883.1 | −0.189 % | −11.4 ppm/K |
+| code | −40 °C (MHz) | 27 °C (MHz) | 125 °C (MHz) | change, −40 to 125 °C | per kelvin |
+|---|---|---|---|---|---|
+| 0 | 6479.1 | 6462.3 | 6436.0 | −0.664 % | −40.2 ppm/K |
+| 1 | 6392.9 | 6377.3 | 6352.2 | −0.636 % | −38.5 ppm/K |
+| 2 | 6307.3 | 6293.5 | 6269.6 | −0.598 % | −36.2 ppm/K |
+| 3 | 6227.8 | 6215.2 | 6192.3 | −0.571 % | −34.6 ppm/K |
+| 4 | 6149.6 | 6138.1 | 6116.3 | −0.540 % | −32.7 ppm/K |
+| 5 | 6075.6 | 6065.5 | 6044.7 | −0.508 % | −30.8 ppm/K |
+| 6 | 6002.1 | 5993.2 | 5973.4 | −0.479 % | −29.1 ppm/K |
+| 7 | 5933.6 | 5925.4 | 5906.6 | −0.455 % | −27.6 ppm/K |
 
-The worst drift between the two ends is 0.19 %, under half of the 0.4 % that the review left for
-it. The tuning gain falls with temperature (97.7 to 273 MHz/V over the codes and the window at 125 °C,
-against 109.9 to 319.8 MHz/V at −40 °C), and the pump current moves by under 1 %.
+Every band falls as the die warms, by 0.14 to 0.26 % from −40 to 27 °C and by 0.32 to 0.41 % from
+27 to 125 °C. Over the whole range the drift is 0.46 to 0.66 %, more than the 0.4 % that the review
+left for it. The tuning gain falls with temperature as well (147.4 to 501.9 MHz/V over the codes
+and the window at −40 °C, 104.4 to 318.2 MHz/V at 125 °C), and the pump current moves by under 1 %.
 
 The loop with the code and trim of the other end:
 
 | calibrated at | run at | fref (MHz) | code | trim | vc at calibration (V) | vc at lock (V) | margin to the window (V) | locked | bandwidth (MHz) | phase margin (°) | met |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| −40 °C | 125 °C | 192 | 4 | 17 | 0.5899 | 0.5514 | 0.251 | yes | 3.58 | 56.7 | yes |
-| −40 °C | 125 °C | 200 | 1 | 15 | 0.6849 | 0.6828 | 0.167 | yes | 3.69 | 56.6 | yes |
-| 125 °C | −40 °C | 192 | 4 | 20 | 0.5514 | 0.5899 | 0.260 | yes | 4.40 | 56.4 | yes |
-| 125 °C | −40 °C | 200 | 1 | 16 | 0.6828 | 0.6849 | 0.165 | yes | 4.54 | 56.2 | yes |
+| −40 °C | 125 °C | 192 | 4 | 15 | 0.5957 | 0.4466 | 0.147 | yes | 3.16 | 61.4 | yes |
+| −40 °C | 125 °C | 200 | 1 | 13 | 0.5547 | 0.3834 | 0.083 | yes | 3.24 | 61.2 | yes |
+| 125 °C | −40 °C | 192 | 4 | 18 | 0.4465 | 0.5956 | 0.254 | yes | 4.30 | 59.6 | yes |
+| 125 °C | −40 °C | 200 | 0 | 27 | 0.7643 | 0.8663 | −0.016 | yes | 4.34 | 59.4 | no |
 
-The calibration picks the same code at both ends, and only the trim moves (17 against 20 at
-192 MHz, 15 against 16 at 200 MHz), because the gain at the lock point falls with temperature. The
-loop locks within the logic's 64 cycles in every run. For comparison, calibrated and run at the
-same end the bandwidth is 3.81 and 4.28 MHz at −40 °C and 4.14 and 3.91 MHz at 125 °C, with 56.0
-to 57.2 ° of phase margin.
+The run calibrated at 125 °C for 200 MHz misses. There the search takes code 0, whose band at
+125 °C spans 6387.9 to 6511.0 MHz. At −40 °C the same code reaches down only to 6403.1 MHz at
+vc_max, so the loop locks 16 mV above the window. The note on the extracted core's drift has the
+comparison with the schematic. The other three runs lock in 0.44 to 0.53 µs with vc at least
+83 mV inside the window. Calibrated and run at the same end, the bandwidth is 3.64 and
+3.87 MHz at −40 °C and 3.73 and 3.82 MHz at 125 °C, with 59.9 to 61.1 ° of phase margin.
 
-The fit at tt (27 °C) puts every band above both ends, by 0.09 to 0.17 % against −40 °C and 0.22
-to 0.28 % against 125 °C, so the largest change in service is from a calibration at room
-temperature to 125 °C (−22.8 to −28.8 ppm/K over those 98 K). That is still under the 0.4 % left by
-the review. `make drift` also runs each end against the tt fit:
+The pairs against the tt fit all meet:
 
 | calibrated at | run at | fref (MHz) | code | trim | vc at lock (V) | margin to the window (V) | bandwidth (MHz) | phase margin (°) | met |
 |---|---|---|---|---|---|---|---|---|---|
-| 27 °C | 125 °C | 192 | 4 | 17 | 0.5514 | 0.251 | 3.58 | 56.7 | yes |
-| 27 °C | 125 °C | 200 | 1 | 16 | 0.6828 | 0.167 | 3.91 | 56.3 | yes |
-| 125 °C | 27 °C | 192 | 4 | 20 | 0.6191 | 0.231 | 4.46 | 56.1 | yes |
-| 125 °C | 27 °C | 200 | 1 | 16 | 0.7207 | 0.129 | 4.38 | 56.2 | yes |
-| −40 °C | 27 °C | 192 | 4 | 17 | 0.6191 | 0.231 | 3.86 | 56.9 | yes |
-| −40 °C | 27 °C | 200 | 1 | 15 | 0.7207 | 0.129 | 4.13 | 56.6 | yes |
-| 27 °C | −40 °C | 192 | 4 | 17 | 0.5899 | 0.260 | 3.81 | 57.2 | yes |
-| 27 °C | −40 °C | 200 | 1 | 16 | 0.6849 | 0.165 | 4.54 | 56.2 | yes |
+| 27 °C | 125 °C | 192 | 4 | 16 | 0.4466 | 0.147 | 3.35 | 61.0 | yes |
+| 27 °C | 125 °C | 200 | 1 | 14 | 0.3834 | 0.083 | 3.46 | 60.8 | yes |
+| 125 °C | 27 °C | 192 | 4 | 18 | 0.5524 | 0.252 | 3.98 | 60.2 | yes |
+| 125 °C | 27 °C | 200 | 0 | 27 | 0.8322 | 0.018 | 4.16 | 59.7 | yes |
+| −40 °C | 27 °C | 192 | 4 | 15 | 0.5524 | 0.252 | 3.38 | 61.5 | yes |
+| −40 °C | 27 °C | 200 | 1 | 13 | 0.4999 | 0.200 | 3.64 | 61.0 | yes |
+| 27 °C | −40 °C | 192 | 4 | 16 | 0.5956 | 0.254 | 3.86 | 60.7 | yes |
+| 27 °C | −40 °C | 200 | 1 | 14 | 0.5547 | 0.255 | 4.13 | 60.0 | yes |
 
-The tt fit was made by `make recovery` at commit c2b0628 (the bench files as in 4357ff3), and
-drift.py of 4357ff3 was run on the pairs by hand. `make drift` runs the same pairs since db1f9a5.
+A calibration at 125 °C that cools to room temperature keeps only 18 mV at 200 MHz.
 
-SR-1 is met at typical devices and supply. The model holds no oscillator noise or pump mismatch.
-
-Slow and fast devices were not crossed with temperature. `make drift_process` fitted slow and fast
-(which recovery also uses), but its fits at the other end failed before a model could be made:
-
-- ss_cold (ss, 1.14 V, −40 °C) has no operating point for the nodesets, with the same singular
-  matrix in the fourth feedback divide-by-2 as vco_bands at slow_cold (note on the vco_bands
-  operating point at slow and cold).
-- ff_hot (ff, 1.26 V, 125 °C) ran seven of the eight codes, and code 4's stepped run stopped at its
-  first transient step with "timestep too small", at node bank2 (note on the fit at ff_hot).
-
-Both fits ran at commit 35b76ac (bench files as in 4357ff3).
+SR-1 is therefore missed at typical devices on the extracted core. The model holds no oscillator
+noise or pump mismatch.
 
 | fit | corner | tuning gain over codes and window (MHz/V) | pump at code 31 (µA) | R1 (kΩ) | C1 (pF) | C2 (pF) | cpu_s |
 |---|---|---|---|---|---|---|---|
-| drift_fit | tt_cold | 109.9 to 319.8 | 191.8 | 29.80 | 5.233 | 0.271 | 1081 |
-| drift_fit | tt | 114.4 to 307.6 | 192.0 | 30.15 | 5.233 | 0.275 | 901 |
-| drift_fit | tt_hot | 97.7 to 273.0 | 190.6 | 30.89 | 5.232 | 0.281 | 758 |
-| drift_fit | slow | 19.1 to 392.8 | 159.0 | 33.86 | 5.753 | 0.294 | 727 |
-| drift_fit | fast | 82.7 to 329.6 | 232.1 | 26.85 | 4.713 | 0.258 | 1193 |
+| drift_fit | tt_cold | 147.4 to 501.9 | 191.8 | 29.78 | 7.825 | 0.381 | 1832 |
+| drift_fit | tt | 140.8 to 420.9 | 192.0 | 30.11 | 7.825 | 0.386 | 1161 |
+| drift_fit | tt_hot | 104.4 to 318.2 | 190.6 | 30.81 | 7.828 | 0.394 | 1163 |
 
-The slow and fast fits ran at commit e8d414a (bench files as in 4357ff3) for the recovery runs.
-Note that at slow the gain of code 5 falls to 19.1 MHz/V at vc_min, the flattest point of any fit.
-It was not looked into further here.
+Slow and fast devices were crossed with temperature by `make -k drift_process` on the same tree
+(2691 s of wall time), so that the other fits ran after one failed. It fitted slow, fast and ff_hot,
+but refused the fit at ss_cold: "gain of code 0 is not negative between vc = 0.3 and 0.333243 V". At
+ss_cold, which has slow_cold's settings, the extracted core does not oscillate at the bottom of the
+window (18 mVppd at 0.30 V), so the fit read a tank that is not running. The note on the extracted
+core's swing at slow and cold has the runs. The slow pair was therefore not run, and neither was the
+recipe of the target. The fast pair was run by hand with the Makefile's command, and all four
+crossed runs miss:
+
+| calibrated at | run at | fref (MHz) | code | trim | vc at calibration (V) | vc at lock (V) | margin to the window (V) | locked | bandwidth (MHz) | phase margin (°) | met |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast (−40 °C) | ff_hot (125 °C) | 192 | 6 | 12 | 0.5864 | 0.2475 | −0.053 | yes | 3.65 | 60.8 | no |
+| fast (−40 °C) | ff_hot (125 °C) | 200 | 3 | 10 | 0.4948 | 0.1017 | −0.198 | yes | 3.09 | 61.1 | no |
+| ff_hot (125 °C) | fast (−40 °C) | 192 | 5 | 19 | 0.4937 | 0.8652 | −0.015 | yes | 3.44 | 61.5 | no |
+| ff_hot (125 °C) | fast (−40 °C) | 200 | 1 | 22 | 0.6547 | 1.028 | −0.178 | yes | 4.51 | 60.3 | no |
+
+With fast devices at 1.26 V each code moves −1.34 to −1.61 % from −40 to 125 °C (−81 to
+−98 ppm/K), more than twice the drift at typical devices. The model locks in every run, but only
+on its tuning curves extended beyond the window, so the vc at lock shows the direction and size of
+the miss and not an operating point of the oscillator. Calibrated and run at the same end, the fast
+fits lock inside the window at 3.70 to 4.49 MHz and 59.8 to 61.3 ° of phase margin.
+
+SR-1 is missed with fast devices as well, and was not run with slow devices.
+
+| fit | corner | tuning gain over codes and window (MHz/V) | pump at code 31 (µA) | R1 (kΩ) | C1 (pF) | C2 (pF) | cpu_s |
+|---|---|---|---|---|---|---|---|
+| drift_fit | slow | 120.6 to 282.9 | 159.0 | 33.81 | 8.607 | 0.405 | 1946 |
+| drift_fit | fast | 176.6 to 793.0 | 232.1 | 26.82 | 7.046 | 0.370 | 717 |
+| drift_fit | ff_hot | 89.1 to 349.6 | 230.4 | 27.74 | 7.049 | 0.385 | 1240 |
+
+The fit at ff_hot, which stopped on code 4's first step at 35b76ac, now runs all eight codes.
+
+### Earlier runs
+
+The first record, at commit 4357ff3, fitted the loop to the schematics of the RF-form 12 µm core.
+There each code moved by only 0.05 to 0.19 % from −40 to 125 °C, the bands at 27 °C lay above both
+ends, and all four crossed runs met (3.58 to 4.54 MHz, at least 56.2 ° of phase margin). The
+oscillator has since moved to plain lv devices and been drawn and extracted. `make drift_process` on
+35b76ac and e8d414a found no operating point at ss_cold, with the singular matrix in the fourth
+feedback divide-by-2 of the note on the vco_bands operating point at slow and cold, and stopped on
+code 4's first step at ff_hot (note on the fit at ff_hot).
 
 ## Recovery from each rail (SR-4)
 
@@ -154,7 +182,8 @@ PFD's ±200 ps.
 
 Figures from the schematics (pump, PFD, buffers, filter, bias) with the fitted oscillator, by
 `make recovery`: tt at commit c2b0628 and slow at e8d414a (bench files as in 4357ff3), fast at
-451f3ff.
+451f3ff. The oscillator curves of these runs were fitted to the schematics of the RF-form core.
+`make recovery` has not been run on fits of the extracted core.
 
 | corner | start | fref (MHz) | code | trim | offset (mV) | locked | recovery (µs) | vc in window after (µs) | model recovery (µs) | vc at lock (V) | phase offset (ps) | least sensed vc (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

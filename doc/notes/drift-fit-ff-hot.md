@@ -13,3 +13,10 @@ made, so SR-1 was not run for fast devices.
 - Fix, not yet made: find why the first step fails at this corner (for example with a smaller first
   step or a ramped bank drive in a copy of the deck), then repeat the fit at ff_hot and run
   `make drift_process` for the fast pair.
+
+## On the extracted core
+
+`make drift_process` on 7fde9cd with the extracted vco_core in corners/drift.toml fitted ff_hot
+with all eight codes, and code 4 ran through. The cause of the earlier stop was not looked into,
+since the deck it stopped in is no longer the one that runs. The fast pair's results are in the
+drift record.

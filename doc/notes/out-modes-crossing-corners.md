@@ -34,3 +34,18 @@ The CI runs of 860261b, 6965ba5 and 9d134f1 counted 1 runt at the sign-off's fas
 ddf2d45 counted none. Between those commits the output path's cells changed only in their
 drawing (netlists compared unchanged) and in the bias cell's renamed device. Why one runt appears
 now has not been looked into, and output_runts was already open at tt and slow.
+
+## On the extracted core
+
+`make crossing` on 7fde9cd with the extracted vco_core in corners/crossing.toml gave the same
+pattern. Both misses stay open, and nothing was changed in the output path.
+
+| corner | least swing (mVppd) | duty error (%) | runts | output path (mA) |
+|---|---|---|---|---|
+| slow_cold | 644.7 | 1.95 | 13 | 12.17 |
+| fast_hot | 439.6 | 50 | 75 | 16.28 |
+| slow_fast_passives | 653.1 | 50 | 24 | 16.29 |
+| fast_slow_passives | 668.8 | 2.18 | 2 | 12.92 |
+
+The runts at slow_fast_passives fell from 56 to 24 and at slow_cold from 19 to 13, while the
+dividers still fail at the same two corners. The cause of the change was not looked into.
