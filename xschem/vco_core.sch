@@ -219,26 +219,26 @@ C {lab_pin.sym} -500 250 0 0 {name=l13 lab=en}
 C {lab_pin.sym} -400 250 0 1 {name=l14 lab=enb}
 C {lab_pin.sym} -430 140 0 0 {name=l15 lab=vdd}
 T {V TO I} 620 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 1 {name=MP13 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP14 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 0 {name=MN10 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 1 {name=MP13 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP14 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 0 {name=MN10 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 610 200 0 0 {name=l16 lab=vc}
 C {lab_pin.sym} 680 200 0 1 {name=l17 lab=vss}
 C {sg13g2_pr/rppd.sym} 680 290 0 0 {name=R1 w=1.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {NMOS half folded through MP13 and MP14, so it keeps 0.27 V at vc_max at slow.} 380 380 0 0 0.2 0.2 {}
 T {dI/dvc into MP11, tank held: 204 to 310 uA/V at tt, 111 to 222 at slow, 301 to 403 at fast} 380 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 1 {name=MN22 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 200 0 0 {name=MN23 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 1 {name=MN22 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 200 0 0 {name=MN23 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 0 0 0 {name=MP11 l=0.2u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tuning diode, transconductors x8} 980 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 1 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1090 0 0 1 {name=l18 lab=en}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 100 0 1 {name=MP10 l=0.5u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 100 0 1 {name=MP10 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1100 20 0 0 {name=R2 w=1.5u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1170 100 0 1 {name=l19 lab=vc}
 C {lab_pin.sym} 1100 100 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 640 -100 0 0 {name=l21 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 1 {name=MN12 l=1u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 1 {name=MN12 l=1u w=6.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 300 0 0 {name=MN11 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 220 0 1 {name=l22 lab=ibt}
 C {lab_pin.sym} 1000 120 0 1 {name=l23 lab=vt}

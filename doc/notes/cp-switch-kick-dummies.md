@@ -174,3 +174,19 @@ rerun on commit 4b67ce4, because no loop_tran run folder was in the tree and a l
   was set from it at slow and fast only, and fast keeps a positive +0.25 fC in loop_tran.
 - The PFD overlap at fast is now 248.8 ps in loop_tran, just under the 0.25 ns that the PFD
   note aimed for. No limit reads it.
+
+## On the extracted core
+
+The dummies were sized on a development deck with a capacitor in place of the oscillator's tuning
+input. loop_tran's transistor runs hold the real input, and in the clean-clone CI run of 2b7d293
+(extracted core, C1 of 11.7 pF) the charge into the filter over Icp·e was:
+
+| corner | late runs | early runs |
+|---|---|---|
+| tt | 0.883 to 1.060 | 0.873 to 1.056 |
+| slow | 0.882 to 1.068 | 0.902 to 1.128 |
+| fast | 0.819 to 0.942 | 0.817 to 0.961 |
+
+The least ratio is 0.817 at fast, against the 0.70 of the check, where the schematic run of 7ff97ac
+left 0.723. The margin that the open items asked about is there on the drawn block, so the dummies
+stay as drawn and the item is closed.

@@ -194,6 +194,12 @@ that run after its first points.
   rather than with temperature alone, or a tuning network whose lowest vt does not rise cold. Both
   are design changes of the secondary, not a trim, and need the secondary bench at fast and
   vco_bands at slow beside vco_bands at slow_cold.
-- The schematic should carry the drawn finger widths of the V to I (MP10 ng = 8, MN12, MN10, MN22,
-  MN23 ng = 2, MP13, MP14 ng = 4). Until it does, schematic runs of the tuning network read vt about
-  40 mV low at every corner. This needs LVS on the changed schematic and was not done here.
+
+## Schematic with the drawn fingers
+
+The schematic now carries the drawn finger counts of the V to I (MP10 ng = 8, MN12, MN10, MN22 and
+MN23 ng = 2, MP13 and MP14 ng = 4), so a schematic run of the tuning network reads the vt of the
+drawn block. signoff/vco_core.toml passed again on it (DRC, LVS, pex, secondary_alone and the layout
+fault). Every bench of the sign-off already simulated the extraction, so no sign-off figure moves.
+The kit's netgen set-up merges parallel devices and does not compare ng, which is how LVS matched
+the single-finger schematic before.
