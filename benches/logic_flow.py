@@ -16,7 +16,18 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
-CLOCK_GATES = ["u_search_gate.u_cell", "u_trim_gate.u_cell"]
+CLOCK_GATES = {                 # gate and the clock it passes
+    "u_search_gate": "ref_clk",
+    "u_trim_gate": "ref_clk",
+    "u_seq_gate": "ref_clk",
+    "u_lockdet.u_lock_gate": "ref_clk",
+    "u_lockdet.u_monitor_gate": "ref_clk",
+    "u_counter.u_count_gate": "ref_clk",
+    "u_regs.u_crossing_gate": "ref_clk",
+    "u_regs.u_apb_gate": "pclk",
+}
+LOCKED_CASE = ROOT / "tests" / "cases" / "loop_typical.json"
+LOCKED_FREF = 196e6
 DATA_ACTIVITY = 0.1      # toggles per ref_clk cycle on inputs that move in lock
 LEAST_CELLS = 1000       # a netlist smaller than this lost the calibration logic
 
@@ -102,40 +113,85 @@ def corner_slacks(work, corner, liberty, env):
     return setup, hold
 
 
+# LOCKED ENABLES
+# The RTL locks around the loop model on the typical case and then runs on in lock. Each gate's
+# share of open cycles is counted there, after the start-up timers have run out.
+def locked_enables(work):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import rtl_loop
+    result = work / "locked_activity.json"
+    if result.exists():
+        result.unlink()
+    env = {"ENKLO_PARAMS": str(LOCKED_CASE), "ENKLO_FREF": repr(LOCKED_FREF),
+           "ENKLO_RESULT": str(result), "ENKLO_GATES": json.dumps(list(CLOCK_GATES))}
+    try:
+        outcome = rtl_loop.simulate(work / "locked_activity", "locked_activity",
+                                    testcase="locked_activity", env=env)
+    except rtl_loop.SimulationError as error:
+        raise FlowError(f"locked activity: {error}")
+    if outcome.get("locked_activity") is not True or not result.is_file():
+        raise FlowError(f"the locked activity run failed, see {work / 'locked_activity'}")
+    enabled = json.loads(result.read_text())["enabled"]
+    missing = [gate for gate in CLOCK_GATES if gate not in enabled]
+    if missing:
+        raise FlowError(f"no locked activity for {', '.join(missing)}")
+    return enabled
+
+
 # POWER
 # LOCKED STATE
-# ref_clk and fb_clk run, both clock gates are shut, and the APB is idle with pclk still
-# running, as a bus clock usually does. ph_err, the one input that moves in lock, toggles
-# DATA_ACTIVITY times a ref_clk cycle, and OpenSTA carries activity on through the registers and
-# the logic. The gates' outputs are annotated with no activity, since case analysis on the gate
-# stops OpenSTA's power engine with a crash.
+# ref_clk and fb_clk run, and the APB is idle with pclk still running, as a bus clock usually
+# does. ph_err, the one input that moves in lock, toggles DATA_ACTIVITY times a ref_clk cycle, and
+# OpenSTA carries activity on through the registers and the logic. Each gate's output is annotated
+# with its clock's activity scaled by the share of cycles the gate was open in the locked RTL run,
+# since case analysis on the gate stops OpenSTA's power engine with a crash. The bench then walks
+# each gated tree to its registers and checks that every one of them carries that activity.
 POWER_TCL = """\
 read_liberty {liberty}
 read_db {odb}
 read_spef {spef}
 set ::clock_tree_built 1
 read_sdc {sdc}
-set_power_activity -pins [get_pins {{{gates}}}] -activity 0 -duty 0
+{annotations}
 set_case_analysis 1 [get_ports rst_n]
 set_case_analysis 0 [get_ports {{psel penable}}]
 set_power_activity -input -activity {activity}
 set_power_activity -input_ports [get_ports {{pwrite paddr[*] pwdata[*]}}] -activity 0
-set gated 0
-foreach gate {{{gates}}} {{
-  foreach pin [get_pins -of_objects [get_nets -of_objects [get_pins $gate]]] {{
-    if {{[get_property $pin direction] eq "input"}} {{ incr gated }}
+set registers [dict create]
+foreach register [all_registers -cells] {{ dict set registers [get_full_name $register] 1 }}
+foreach {{gate clock expected}} {{{expected}}} {{
+  set density [expr {{$expected / ([get_property [get_clocks $clock] period] * 1e-9)}}]
+  set loads 0
+  set held 0
+  set worst 0.0
+  set nets [list [get_nets -of_objects [get_pins $gate/GCLK]]]
+  set seen [dict create]
+  while {{[llength $nets]}} {{
+    set net [lindex $nets 0]
+    set nets [lrange $nets 1 end]
+    foreach pin [get_pins -of_objects $net] {{
+      if {{[get_property $pin direction] ne "input"}} continue
+      set cell [get_full_name [get_cells -of_objects $pin]]
+      if {{[dict exists $seen $cell]}} continue
+      dict set seen $cell 1
+      incr loads
+      if {{[dict exists $registers $cell]}} {{
+        incr held
+        set activity [lindex [get_property $pin activity] 0]
+        if {{$density == 0.0}} {{
+          set worst [expr {{max($worst, abs($activity))}}]
+        }} else {{
+          set worst [expr {{max($worst, abs($activity / $density - 1.0))}}]
+        }}
+      }} else {{
+        foreach out [get_pins -of_objects [get_cells $cell] -filter "direction == output"] {{
+          lappend nets [get_nets -of_objects $out]
+        }}
+      }}
+    }}
   }}
+  puts "gated_tree $gate $loads $held $expected $worst"
 }}
-puts "gated_clock_loads $gated"
-set held 0
-set busiest 0.0
-foreach register [all_registers -cells] {{
-  set name [get_full_name $register]
-  if {{![string match u_trim.* $name] && ![string match u_bandsearch.* $name]}} continue
-  incr held
-  set busiest [expr {{max($busiest, [lindex [get_property [get_pins $name/CLK] activity] 0])}}]
-}}
-puts "gated_registers $held $busiest"
 report_power -digits 6
 foreach clock {{ref_clk fb_clk pclk}} {{
   set total 0.0
@@ -148,21 +204,30 @@ puts "power_total_w [lindex [sta::design_power [sta::cmd_scene]] 3]"
 """
 
 
-def locked_power(work, liberty, env):
+def locked_power(work, liberty, enabled, env):
     results = work / "results" / DESIGN
     script = work / "power_typical.tcl"
+    annotations, expected = [], []
+    for gate, clock in CLOCK_GATES.items():
+        share = enabled[gate]
+        annotations.append(f"set_power_activity -pins [get_pins {gate}.u_cell/GCLK] "
+                           f"-activity {2 * share:.6f} -duty {share / 2:.6f} -clock {clock}")
+        expected += [f"{gate}.u_cell", clock, f"{2 * share:.6f}"]
     script.write_text(POWER_TCL.format(liberty=liberty, odb=results / "6_final.odb",
                                        spef=results / "6_final.spef", sdc=SDC,
-                                       gates=" ".join(f"{gate}/GCLK" for gate in CLOCK_GATES),
-                                       activity=DATA_ACTIVITY))
+                                       annotations="\n".join(annotations),
+                                       expected=" ".join(expected), activity=DATA_ACTIVITY))
     text = run(["openroad", "-exit", "-no_splash", "-threads", "1", str(script)],
                work / "power_typical.log", env)
-    if number(r"^gated_clock_loads (\d+)$", text, "gated clock loads") == 0:
-        raise FlowError("the clock gates drive nothing")
-    held = re.search(r"^gated_registers (\d+) (\S+)$", text, re.M)
-    if not held or int(held.group(1)) == 0 or float(held.group(2)) != 0.0:
-        raise FlowError("the registers behind the clock gates are not held in the power run")
-    return number(r"^power_total_w (\S+)$", text, "total power") * 1e3
+    trees = re.findall(r"^gated_tree (\S+) (\d+) (\d+) (\S+) (\S+)$", text, re.M)
+    if len(trees) != len(CLOCK_GATES):
+        raise FlowError("the power run did not walk every gated tree")
+    for gate, loads, held, expected, worst in trees:
+        if int(held) == 0:
+            raise FlowError(f"{gate} drives no register")
+        if float(worst) > 1e-4:
+            raise FlowError(f"the registers behind {gate} do not carry its locked activity")
+    return number(r"^power_total_w (\S+)$", text, "total power") * 1e3, trees
 
 
 def main():
@@ -191,7 +256,8 @@ def main():
         violations = route_violations(flow)
         slacks = {corner: corner_slacks(flow, corner, liberty / name, env)
                   for corner, name in CORNERS.items()}
-        power = locked_power(flow, liberty / TYPICAL, env)
+        enabled = locked_enables(work)
+        power, trees = locked_power(flow, liberty / TYPICAL, enabled, env)
     except FlowError as error:
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1
@@ -199,6 +265,9 @@ def main():
     print(f"# {cells} cells after synthesis, run in {flow}")
     for corner, (setup, hold) in slacks.items():
         print(f"# {corner}: setup {setup:.4f} ns, hold {hold:.4f} ns")
+    for gate, loads, held, expected, _ in trees:
+        print(f"# {gate}: open {float(expected) / 2:.4f} of its clock's cycles in lock, "
+              f"{held} registers")
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {min(setup for setup, _ in slacks.values()):.4f}")
     print(f"hold_slack_ns = {min(hold for _, hold in slacks.values()):.4f}")

@@ -83,3 +83,10 @@ set trim_product [get_cells u_trim.product*]
 set trim_checks [get_cells {u_trim.fail* u_trim.close_preset*}]
 set_multicycle_path 2 -setup -from $trim_product -to $trim_checks
 set_multicycle_path 1 -hold -from $trim_product -to $trim_checks
+
+# The position search loads span_room from accumulator only in the middle cycle of each split step.
+# accumulator changes only as a step ends, so it has held for two cycles by then.
+set trim_accumulator [get_cells u_trim.accumulator*]
+set trim_span_room [get_cells u_trim.span_room*]
+set_multicycle_path 2 -setup -from $trim_accumulator -to $trim_span_room
+set_multicycle_path 1 -hold -from $trim_accumulator -to $trim_span_room

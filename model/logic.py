@@ -1,8 +1,9 @@
 """The calibration logic of rtl/ register by register, closed around the loop model as the lock run does.
 
 Each module keeps its registers, and every clock edge computes the next values from a copy of the
-registers before the edge, which is what nonblocking assignments do. The gated clocks of bandsearch
-and trim are taken as plain enables, since their enables hold every register that could change.
+registers before the edge, which is what nonblocking assignments do. The gated clocks of seq,
+bandsearch, trim, lockdet and the counter are taken as plain enables, since each enable holds every
+register that could change.
 The constants come from the RTL sources, so a changed count or timer needs no edit here, but a
 changed state machine does, and the regenerated fitted file then shows it (doc/notes/model-as-delivered.md).
 """
@@ -64,11 +65,15 @@ class Constants:
         self.search_settle = module_value("bandsearch", "SETTLE_CYCLES")
         self.trim_settle = module_value("trim", "SETTLE_CYCLES")
         self.divider_width = module_value("trim", "W")
+        self.check_width = module_value("trim", "CW")
+        self.low_width = module_value("trim", "LOW")
+        self.middle_width = module_value("trim", "MIDDLE")
         self.lock_cycles = module_value("lockdet", "LOCK_CYCLES")
         self.error_span = module_value("lockdet", "ERROR_SPAN")
         self.error_limit = module_value("lockdet", "ERROR_LIMIT")
         self.fb_stall_cycles = module_value("lockdet", "FB_STALL_CYCLES")
         self.ref_stall_cycles = module_value("lockdet", "REF_STALL_CYCLES")
+        self.monitor_spacing = module_value("lockdet", "MONITOR_SPACING")
 
 
 # REGISTERS
@@ -162,7 +167,14 @@ class Trim:
     quotient: int = 0
     position: int = 0
     sixteenth: int = 0
-    span_part: int = 0
+    part: int = 0
+    carry: int = 0
+    low_part: int = 0
+    middle_part: int = 0
+    top_operand: int = 0
+    whole: int = 0
+    subtract: int = 0
+    span_room: int = 0
 
 
 @dataclass
@@ -193,6 +205,7 @@ class LockDetect:
     lock_meta: int = 0
     lock_fb: int = 0
     lock_mask: int = 0
+    monitor_wait: int = 0
 
 
 # LOGIC
@@ -260,7 +273,7 @@ class Logic:
         self._lock_rise(old)
 
     def _window_request(self, old):
-        monitor = old.lockdet.lock and old.counter.state == "idle"
+        monitor = old.lockdet.lock and old.counter.state == "idle" and old.lockdet.monitor_wait == 0
         start = old.search.window_start or old.trim.window_start or monitor
         k = ((old.search.window_k if old.search.window_start else 0)
              | (old.trim.window_k if old.trim.window_start else 0)
@@ -488,58 +501,43 @@ class Logic:
                 reg.step = 0
                 reg.state = "multiply_product"
 
-        # shift-add products
-        elif was.state in ("multiply_product", "multiply_ratio", "multiply_target"):
-            total = (was.accumulator + was.multiplicand if was.multiplier & 1 else was.accumulator) & mask
-            reg.accumulator = total
-            reg.multiplicand = (was.multiplicand << 1) & mask
-            reg.multiplier = was.multiplier >> 1
-            reg.step = was.step + 1
-            if was.step == 11:
-                reg.step = 0
-                if was.state == "multiply_product":
-                    reg.product = total & ((1 << 24) - 1)
-                    reg.position = 0
-                    reg.sixteenth = 0
-                    reg.span_part = 0
-                    reg.state = "position_search"
-                elif was.state == "multiply_ratio":
-                    reg.divisor = total
-                    reg.accumulator = 0
-                    reg.multiplicand = was.product
-                    reg.multiplier = was.target_held & 0xFFF
-                    reg.state = "multiply_target"
-                else:
-                    reg.state = "divide"
-        elif was.state == "position_search":
-            spread = was.high_count - was.low_count
-            if 16 * was.product <= 16 * target * was.high_count - was.span_part:
-                reg.position = was.sixteenth + 1
-            reg.span_part = was.span_part + target * spread
-            reg.sixteenth = was.sixteenth + 1
-            if was.sixteenth == 16:
-                reg.state = "ratio_load"
+        # low, middle and top parts of each wide step, the carry held between them
+        elif was.state in ("multiply_product", "multiply_ratio", "multiply_target", "position_search",
+                           "divide"):
+            low_width, middle_width = rtl.low_width, rtl.middle_width
+            top_width = rtl.divider_width - low_width - middle_width
+            b = was.multiplicand if (was.whole or was.multiplier & 1) else 0
+            if was.subtract:
+                b ^= mask
+            a = was.accumulator
+            if was.part == 0:
+                low = (a & ((1 << low_width) - 1)) + (b & ((1 << low_width) - 1)) + was.subtract
+                reg.carry = low >> low_width
+                reg.low_part = low & ((1 << low_width) - 1)
+                reg.part = 1
+            elif was.part == 1:
+                if was.state == "position_search":
+                    span = _signed(was.accumulator, rtl.check_width)
+                    reg.span_room = _signed(16 * target * was.high_count - span, rtl.check_width)
+                middle_mask = (1 << middle_width) - 1
+                middle = ((a >> low_width) & middle_mask) + ((b >> low_width) & middle_mask) + was.carry
+                reg.carry = middle >> middle_width
+                reg.middle_part = middle & middle_mask
+                reg.top_operand = b >> (low_width + middle_width)
+                reg.part = 2
+            else:
+                reg.part = 0
+                top = (a >> (low_width + middle_width)) + was.top_operand + was.carry
+                no_borrow = top >> top_width
+                total = (((top & ((1 << top_width) - 1)) << (low_width + middle_width))
+                         | (was.middle_part << low_width) | was.low_part)
+                self._trim_step(reg, was, total, no_borrow)
         elif was.state == "ratio_load":
             spread = was.high_count - was.low_count
             reg.accumulator = 0
             reg.multiplicand = (spread * target * target) & mask
             reg.multiplier = rtl.gain_ratio[was.position]
             reg.state = "multiply_ratio"
-
-        # restoring divide, one quotient bit a cycle
-        elif was.state == "divide":
-            reg.step = was.step + 1
-            if was.step == 0:
-                reg.accumulator = ((was.accumulator << 6) + was.divisor) & mask
-                reg.multiplicand = (was.divisor << 7) & mask
-                reg.quotient = 0
-            else:
-                if was.accumulator >= was.multiplicand:
-                    reg.accumulator = was.accumulator - was.multiplicand
-                    reg.quotient = was.quotient | (1 << (7 - was.step))
-                reg.multiplicand = was.multiplicand >> 1
-                if was.step == 7:
-                    reg.state = "finish"
         elif was.state == "finish":
             low, high, product = was.low_count, was.high_count, was.product
             spread = high - low
@@ -553,6 +551,62 @@ class Logic:
             reg.close_preset = PRESET_LO if near_low else PRESET_HI if near_high else PRESET_MID
             reg.done = 1
             reg.state = "idle"
+
+    def _trim_step(self, reg, was, total, no_borrow):
+        """The step that the high half of the split adder completes."""
+        rtl = self.rtl
+        mask = (1 << rtl.divider_width) - 1
+        target = 8 * rtl.trim_k
+        if was.state in ("multiply_product", "multiply_ratio", "multiply_target"):
+            reg.accumulator = total
+            reg.multiplicand = (was.multiplicand << 1) & mask
+            reg.multiplier = was.multiplier >> 1
+            reg.step = was.step + 1
+            if was.step == 11:
+                reg.step = 0
+                if was.state == "multiply_product":
+                    reg.product = total & ((1 << 24) - 1)
+                    reg.position = 0
+                    reg.sixteenth = 0
+                    reg.accumulator = 0
+                    reg.multiplicand = (target * (was.high_count - was.low_count)) & mask
+                    reg.whole = 1
+                    reg.state = "position_search"
+                elif was.state == "multiply_ratio":
+                    reg.divisor = total
+                    reg.accumulator = 0
+                    reg.multiplicand = was.product
+                    reg.multiplier = was.target_held & 0xFFF
+                    reg.state = "multiply_target"
+                else:
+                    reg.accumulator = (total << 6) & mask
+                    reg.multiplicand = was.divisor
+                    reg.whole = 1
+                    reg.state = "divide"
+        elif was.state == "position_search":
+            if 16 * was.product <= was.span_room:
+                reg.position = was.sixteenth + 1
+            reg.accumulator = total
+            reg.sixteenth = was.sixteenth + 1
+            if was.sixteenth == 16:
+                reg.whole = 0
+                reg.state = "ratio_load"
+        else:
+            reg.step = was.step + 1
+            if was.step == 0:
+                reg.accumulator = total
+                reg.multiplicand = (was.divisor << 7) & mask
+                reg.quotient = 0
+                reg.subtract = 1
+            else:
+                if no_borrow:
+                    reg.accumulator = total
+                    reg.quotient = was.quotient | (1 << (7 - was.step))
+                reg.multiplicand = was.multiplicand >> 1
+                if was.step == 7:
+                    reg.whole = 0
+                    reg.subtract = 0
+                    reg.state = "finish"
 
     def _lock_rise(self, old):
         reg, was, rtl = self.lockdet, old.lockdet, self.rtl
@@ -575,6 +629,12 @@ class Logic:
         reg.ref_lost_ref = was.ref_lost_meta
         reg.ref_lost_seen = was.ref_lost_ref
         reg.ref_gap = int(was.ref_lost_ref != was.ref_lost_seen)
+
+        # monitor spacing
+        if not was.lock:
+            reg.monitor_wait = 0
+        elif was.ref_prescale == 3:
+            reg.monitor_wait = (was.monitor_wait + 1) & ((1 << rtl.monitor_spacing) - 1)
 
         # lock
         reg.loss = 0
@@ -802,3 +862,8 @@ def lock_run(params, fref, wait_cycles=WAIT_CYCLES, hold_cycles=HOLD_CYCLES):
 
 class _Finished(Exception):
     pass
+
+
+def _signed(value, width):
+    value &= (1 << width) - 1
+    return value - (1 << width) if value >> (width - 1) else value

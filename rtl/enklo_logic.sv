@@ -65,7 +65,8 @@ module enklo_logic
 
   // CALIBRATION
   // bandsearch and trim only see clock edges while they work, so that their registers draw
-  // no clock power once the loop is locked.
+  // no clock power once the loop is locked. seq, lockdet, the counter and the register block
+  // gate their own idle registers the same way.
   logic search_start, search_done, trim_start, trim_done, trim_fail;
   logic search_clock, search_clock_enable, trim_clock, trim_clock_enable;
   logic [2:0] search_bank;
@@ -99,8 +100,12 @@ module enklo_logic
       .window_done(window_done), .count(count));
 
   // SEQUENCER
+  logic seq_clock, seq_clock_enable;
+
+  clock_gate u_seq_gate (.clk(ref_clk), .enable(seq_clock_enable), .gated_clk(seq_clock));
+
   seq u_seq (
-      .clk(ref_clk), .rst_n(ref_rst_n),
+      .clk(seq_clock), .rst_n(ref_rst_n), .clock_enable(seq_clock_enable),
       .run(run), .recalibrate(recalibrate), .mode(mode), .bank_manual(bank_manual),
       .bank_code(bank_code), .trim_target(trim_target),
       .search_start(search_start), .search_done(search_done), .search_bank(search_bank),

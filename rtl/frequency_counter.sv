@@ -25,11 +25,19 @@ module frequency_counter
   logic [HALF_WIDTH-1:0] rising_count, falling_count;
   logic [HALF_WIDTH:0] total;
 
+  // CLOCK GATE
+  // Between windows both edge counts hold, so the counter stops. The falling-edge side takes the
+  // falling edge of the same gated clock, which comes half a cycle after each open rising edge
+  // and so covers every falling edge of a window.
+  logic count_clock;
+
+  clock_gate u_count_gate (.clk(ref_clk), .enable(start || busy || done), .gated_clk(count_clock));
+
   // REQUEST
   assign k_load = start && state == IDLE;
   assign busy   = state != IDLE;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  always_ff @(posedge count_clock or negedge ref_rst_n)
     if (!ref_rst_n) begin
       request <= 1'b0;
       k_held  <= 8'd1;
@@ -73,9 +81,9 @@ module frequency_counter
     end
 
   // GATE INTO BOTH EDGES OF REF_CLK
-  sync2 u_gate_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(gate), .q(gate_pos));
+  sync2 u_gate_sync (.clk(count_clock), .rst_n(ref_rst_n), .d(gate), .q(gate_pos));
 
-  always_ff @(negedge ref_clk or negedge ref_rst_n)
+  always_ff @(negedge count_clock or negedge ref_rst_n)
     if (!ref_rst_n) begin
       gate_neg_meta <= 1'b0;
       gate_neg      <= 1'b0;
@@ -87,12 +95,12 @@ module frequency_counter
     end
 
   // EDGE COUNTERS
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  always_ff @(posedge count_clock or negedge ref_rst_n)
     if (!ref_rst_n) rising_count <= '0;
     else if (clear) rising_count <= '0;
     else if (gate_pos && !(&rising_count)) rising_count <= rising_count + 1'b1;
 
-  always_ff @(negedge ref_clk or negedge ref_rst_n)
+  always_ff @(negedge count_clock or negedge ref_rst_n)
     if (!ref_rst_n) falling_count <= '0;
     else if (clear_neg) falling_count <= '0;
     else if (gate_neg && !(&falling_count)) falling_count <= falling_count + 1'b1;
@@ -102,7 +110,7 @@ module frequency_counter
   // SEQUENCE
   logic [1:0] settle;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  always_ff @(posedge count_clock or negedge ref_rst_n)
     if (!ref_rst_n) begin
       state  <= IDLE;
       clear  <= 1'b0;

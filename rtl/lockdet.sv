@@ -27,6 +27,7 @@ module lockdet
   localparam int FB_STALL_CYCLES  = 8;
   localparam int REF_STALL_CYCLES = 8;
   localparam int MONITOR_TARGET   = 8 * MONITOR_K;
+  localparam int MONITOR_SPACING  = 10;   // a monitor window every 4 * 2^10 ref_clk cycles
 
   // PHASE ERRORS
   logic error;
@@ -107,15 +108,35 @@ module lockdet
     end
 
   // MONITOR WINDOWS WHILE LOCKED
-  logic count_off;
+  // The first window opens as lock is declared and the next ones every 4096 cycles, stepped on
+  // ref_prescale so that the spacing counter sees a clock edge only every fourth cycle.
+  logic count_off, monitor_clock, monitor_clock_enable;
+  logic [MONITOR_SPACING-1:0] monitor_wait;
+
+  assign monitor_clock_enable = lock ? ref_prescale == 2'd3 : monitor_wait != 0;
+
+  clock_gate u_monitor_gate (.clk(ref_clk), .enable(monitor_clock_enable), .gated_clk(monitor_clock));
+
+  always_ff @(posedge monitor_clock or negedge ref_rst_n)
+    if (!ref_rst_n) monitor_wait <= '0;
+    else if (!lock) monitor_wait <= '0;
+    else if (ref_prescale == 2'd3) monitor_wait <= monitor_wait + 1'b1;
 
   assign window_k     = 8'(MONITOR_K);
-  assign window_start = lock && !window_busy;
+  assign window_start = lock && !window_busy && monitor_wait == 0;
   assign count_off    = count > COUNT_WIDTH'(MONITOR_TARGET + MONITOR_SPAN)
                      || count < COUNT_WIDTH'(MONITOR_TARGET - MONITOR_SPAN);
 
   // LOCK
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  // The clock stops while locked with a clean error history and nothing to judge.
+  logic lock_clock, lock_clock_enable;
+
+  assign lock_clock_enable = !enable || !lock || loss || error || error_history != 0
+                          || window_done || fb_stalled;
+
+  clock_gate u_lock_gate (.clk(ref_clk), .enable(lock_clock_enable), .gated_clk(lock_clock));
+
+  always_ff @(posedge lock_clock or negedge ref_rst_n)
     if (!ref_rst_n) begin
       clean_cycles  <= '0;
       error_history <= '0;
@@ -141,7 +162,6 @@ module lockdet
         end
       end
     end
-
 
   // LOCK PIN
   // The pin is masked from fb_clk, since lock is held on ref_clk and cannot fall with the

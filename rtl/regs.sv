@@ -45,6 +45,17 @@ module regs
 
   logic write, address_ok;
 
+  // CLOCK GATES
+  // Each side of the register block sees clock edges only while a word is written, pending,
+  // crossing or arriving, or a status bit changes.
+  logic apb_clock, apb_clock_enable, crossing_clock, crossing_clock_enable;
+  logic ctrl_active, mode_active_src, bank_active, trim_active, report_active;
+  logic ctrl_arriving, mode_arriving, bank_arriving, trim_arriving, report_arriving;
+  logic ref_lost_pclk, ref_lost_seen, loss_seen, report_loss;
+
+  clock_gate u_apb_gate (.clk(pclk), .enable(apb_clock_enable), .gated_clk(apb_clock));
+  clock_gate u_crossing_gate (.clk(ref_clk), .enable(crossing_clock_enable), .gated_clk(crossing_clock));
+
   assign write      = psel && penable && pwrite;
   assign address_ok = paddr[7:5] == 3'b000 && paddr[1:0] == 2'b00 && paddr[4:2] <= 3'd5;
   assign pready     = 1'b1;
@@ -66,7 +77,11 @@ module regs
   logic [TRIM_WIDTH-1:0] trim_held;
   logic mode_loaded, bank_loaded, trim_loaded;
 
-  always_ff @(posedge pclk or negedge presetn)
+  assign apb_clock_enable = write || ctrl_active || mode_active_src || bank_active || trim_active
+                         || report_arriving || ref_lost_pclk != ref_lost_seen
+                         || report_loss != loss_seen;
+
+  always_ff @(posedge apb_clock or negedge presetn)
     if (!presetn) begin
       ctrl_value   <= 2'b01;
       mode_value   <= MODE_DIV1;
@@ -93,24 +108,28 @@ module regs
     end
 
   word_cross #(.WIDTH(2), .RESET_WORD(2'b01)) u_ctrl_cross (
-      .src_clk(pclk), .src_rst_n(presetn), .send(ctrl_pending), .word(ctrl_value),
-      .busy(ctrl_busy), .held(ctrl_held),
-      .dst_clk(ref_clk), .dst_rst_n(ref_rst_n), .dst_word(ctrl_word), .loaded(ctrl_loaded));
+      .src_clk(apb_clock), .src_rst_n(presetn), .send(ctrl_pending), .word(ctrl_value),
+      .busy(ctrl_busy), .held(ctrl_held), .src_active(ctrl_active),
+      .dst_clk(ref_clk), .dst_gated_clk(crossing_clock), .dst_rst_n(ref_rst_n), .dst_word(ctrl_word), .loaded(ctrl_loaded),
+      .dst_active(ctrl_arriving));
 
   word_cross #(.WIDTH(2), .RESET_WORD(MODE_DIV1)) u_mode_cross (
-      .src_clk(pclk), .src_rst_n(presetn), .send(mode_pending), .word(mode_value),
-      .busy(mode_busy), .held(mode_held),
-      .dst_clk(ref_clk), .dst_rst_n(ref_rst_n), .dst_word(mode), .loaded(mode_loaded));
+      .src_clk(apb_clock), .src_rst_n(presetn), .send(mode_pending), .word(mode_value),
+      .busy(mode_busy), .held(mode_held), .src_active(mode_active_src),
+      .dst_clk(ref_clk), .dst_gated_clk(crossing_clock), .dst_rst_n(ref_rst_n), .dst_word(mode), .loaded(mode_loaded),
+      .dst_active(mode_arriving));
 
   word_cross #(.WIDTH(4), .RESET_WORD(4'b0000)) u_bank_cross (
-      .src_clk(pclk), .src_rst_n(presetn), .send(bank_pending), .word(bank_value),
-      .busy(bank_busy), .held(bank_held),
-      .dst_clk(ref_clk), .dst_rst_n(ref_rst_n), .dst_word(bank_word), .loaded(bank_loaded));
+      .src_clk(apb_clock), .src_rst_n(presetn), .send(bank_pending), .word(bank_value),
+      .busy(bank_busy), .held(bank_held), .src_active(bank_active),
+      .dst_clk(ref_clk), .dst_gated_clk(crossing_clock), .dst_rst_n(ref_rst_n), .dst_word(bank_word), .loaded(bank_loaded),
+      .dst_active(bank_arriving));
 
   word_cross #(.WIDTH(TRIM_WIDTH), .RESET_WORD(TRIM_WIDTH'(TRIM_RESET))) u_trim_cross (
-      .src_clk(pclk), .src_rst_n(presetn), .send(trim_pending), .word(trim_value),
-      .busy(trim_busy), .held(trim_held),
-      .dst_clk(ref_clk), .dst_rst_n(ref_rst_n), .dst_word(trim_target), .loaded(trim_loaded));
+      .src_clk(apb_clock), .src_rst_n(presetn), .send(trim_pending), .word(trim_value),
+      .busy(trim_busy), .held(trim_held), .src_active(trim_active),
+      .dst_clk(ref_clk), .dst_gated_clk(crossing_clock), .dst_rst_n(ref_rst_n), .dst_word(trim_target), .loaded(trim_loaded),
+      .dst_active(trim_arriving));
 
   assign run         = ctrl_word[0];
   assign recalibrate = ctrl_loaded && ctrl_word[1];
@@ -125,20 +144,24 @@ module regs
   logic [REPORT_WIDTH-1:0] report_word, report_held, report_pclk;
   logic report_busy, report_loaded;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
+  assign crossing_clock_enable = ctrl_arriving || mode_arriving || bank_arriving || trim_arriving
+                              || report_active || count_done;
+
+  always_ff @(posedge crossing_clock or negedge ref_rst_n)
     if (!ref_rst_n) count_last <= '0;
     else if (count_done) count_last <= count;
 
   assign report_word = {count_last, mode_active, trim, bank, loss_toggle, busy, cal_fail, lock};
 
   word_cross #(.WIDTH(REPORT_WIDTH)) u_report_cross (
-      .src_clk(ref_clk), .src_rst_n(ref_rst_n), .send(report_word != report_held),
-      .word(report_word), .busy(report_busy), .held(report_held),
-      .dst_clk(pclk), .dst_rst_n(presetn), .dst_word(report_pclk), .loaded(report_loaded));
+      .src_clk(crossing_clock), .src_rst_n(ref_rst_n), .send(report_word != report_held),
+      .word(report_word), .busy(report_busy), .held(report_held), .src_active(report_active),
+      .dst_clk(pclk), .dst_gated_clk(apb_clock), .dst_rst_n(presetn), .dst_word(report_pclk),
+      .loaded(report_loaded), .dst_active(report_arriving));
 
   // STICKY LOSS OF LOCK
-  logic ref_lost_pclk, ref_lost_seen, loss_seen, loss_sticky;
-  logic report_lock, report_cal_fail, report_busy_flag, report_loss;
+  logic loss_sticky;
+  logic report_lock, report_cal_fail, report_busy_flag;
   logic [2:0] report_bank;
   logic [5:0] report_trim;
   logic [1:0] report_mode;
@@ -149,7 +172,7 @@ module regs
 
   sync2 u_ref_lost_sync (.clk(pclk), .rst_n(presetn), .d(ref_lost), .q(ref_lost_pclk));
 
-  always_ff @(posedge pclk or negedge presetn)
+  always_ff @(posedge apb_clock or negedge presetn)
     if (!presetn) begin
       ref_lost_seen <= 1'b0;
       loss_seen     <= 1'b0;

@@ -4,6 +4,7 @@ module seq
 (
     input  logic                  clk,
     input  logic                  rst_n,
+    output logic                  clock_enable,
 
     input  logic                  run,
     input  logic                  recalibrate,
@@ -65,6 +66,13 @@ module seq
   logic [12:0] timer, watchdog;
   logic [1:0] preset, close_preset, mode_target;
   logic [TRIM_WIDTH-1:0] cal_trim;
+
+  logic [5:0] out_timer;
+
+  // The clock stops once the loop is locked, the timers have run out and the output is selected.
+  assign clock_enable = state != LOCKED || timer != 0 || watchdog != 0 || !run || recalibrate
+                     || ref_gap || loss || out_state != OUT_SELECTED || out_timer != 0
+                     || mode != mode_target;
 
   assign trim_value = cal_trim;
   assign busy       = state != IDLE && state != LOCKED && state != FAIL;
@@ -203,8 +211,6 @@ module seq
     end
 
   // OUTPUT MODE CHANGES: PARK, DIVIDERS, SELECT
-  logic [5:0] out_timer;
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       out_state   <= OUT_PARKED;

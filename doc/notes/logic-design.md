@@ -14,7 +14,7 @@ asynchronously, and each clock domain releases its reset on its own clock.
 | SAR over the bank code at vpre_mid | 3 × 40 settle | K = 32 |
 | code at vpre_hi, code + 1 at vpre_lo | 2 × 40 settle | K = 64 |
 | trim counts at vpre_lo and vpre_hi | 2 × 60 settle | K = 160 |
-| pump code and band check | about 30 | |
+| pump code and band check | 185 | |
 | preset nearest the lock point | 40 | |
 | loop closed, lock after 64 cycles without ph_err | | |
 
@@ -32,8 +32,19 @@ tuning curve steepens towards vpre_hi, so the gain at the lock point differs fro
 the target in sixteenths of the span between the two counted frequencies and looks up the ratio
 of local to secant gain there (GAIN_RATIO). The pump code is 32·TRIM / (d·ratio) rounded, held
 between PUMP_CODE_MIN and PUMP_CODE_MAX. The same counts give the band check and the lock point,
-and all the products are made by one shift-add multiplier and a restoring divider over about 35
+and all the products are made by one shift-add multiplier and a restoring divider over 185
 cycles.
+
+Every wide step of trim (each multiplier bit, each sixteenth of the position search, the rounding
+add and each quotient bit) takes three cycles. The adder works on accumulator and multiplicand
+only. It adds the low 16 bits, then the middle 15 with the carry held in a register, then the top
+15, where the step completes. Registered flags choose a plain add, a skipped multiplier bit or a
+subtract, so no state decode sits ahead of the carry chain, and the top part's operand is
+registered with the middle part, so the divider's borrow starts from registers alone. The
+position search keeps its running total in accumulator, takes the right-hand side of its test in
+the middle cycle and compares in the top one. This costs 122 cycles of start-up against the
+single-cycle steps. The pump code, band check and preset are the same as before for every pair of
+counts and every target.
 
 - Calibration fails (STATUS.cal_fail, lock low, loop open at vpre_mid) when the target lies
   outside the code's band extrapolated linearly in frequency to vc_min and vc_max, when n_hi is
@@ -41,8 +52,31 @@ cycles.
 - The loop is closed from vpre_lo, vpre_mid or vpre_hi, whichever is nearest the lock point
   interpolated between the two trim counts.
 - bandsearch and trim run on ref_clk through a latch-based clock gate (clock_gate), which is
-  open only from their start to their done pulse. While locked, only lockdet's monitor window,
-  seq and the register crossings are clocked.
+  open only from their start to their done pulse.
+
+## Clock gates
+
+Every group of registers that can sit still in lock has its own clock_gate, and each enable is
+true in every cycle where one of the group's registers could change. The enables below are open
+in lock only for the share of cycles given, measured in the locked RTL run of logic_flow.
+
+| gate | registers | open while | open in lock |
+|---|---|---|---|
+| u_search_gate, u_trim_gate | bandsearch, trim | from start to done | never |
+| u_seq_gate | seq, both state machines | not LOCKED, a timer running, run low, recalibrate, ref_gap, loss, or the output not settled on the selected mode | never, once the acquire timer and the watchdog have run out |
+| u_lockdet.u_lock_gate | clean_cycles, error_history, lock, loss | not locked, loop open, an error or one in the history, a window done, fb_stalled, loss | window ends and ph_err errors |
+| u_lockdet.u_monitor_gate | monitor spacing counter | every fourth cycle in lock | 1 in 4 |
+| u_counter.u_count_gate | counter sequence, rising and falling edge counts | a start, a window under way, done | about 1 in 15 |
+| u_regs.u_crossing_gate | ref_clk side of the register crossings, the report word, the last count | a word arriving, the report word changed or crossing, a count done | window ends |
+| u_regs.u_apb_gate | pclk registers, sources of the written words, report on pclk, sticky loss | a write, a word pending or crossing, a report arriving, a status flag moving | never with the bus idle |
+
+The falling-edge count takes the falling edge of the counter's gated clock, which falls half a
+cycle after each open rising edge. The gate is open from the start request to the done pulse, so
+every falling edge of a window still reaches the count. What stays on the free clocks in lock is
+the reset synchronisers, the ph_err synchroniser, the feedback stall check, the reference
+prescaler and the ref_gap detector on ref_clk, the request synchronisers of the four written
+words, the count window and the reference watchdog on fb_clk, and the report and ref_lost
+synchronisers on pclk.
 
 ## Pump trim settings
 
@@ -62,9 +96,17 @@ two-flop synchroniser). While locked, any of these drops lock, sets the loss tog
 new calibration:
 
 - 4 ph_err cycles within the last 16
-- a monitor count (K = 64) outside 512 ± 16
+- a monitor count (K = 64) outside 512 ± 16, from a window that opens as lock is declared and
+  then every 4096 cycles
 - no change of fb_clk/4 for 8 ref_clk cycles
 - no ref_clk edge for 8 cycles of fb_clk/4, timed in the fb_clk domain
+
+The monitor windows are spaced out so that the shared counter sleeps between them, and they take
+about 270 of every 4096 cycles. A frequency step large enough to move the count out of 512 ± 16 is
+caught at the end of the next window, within about 4370 cycles (22.8 µs at 192 MHz), against about
+540 with the windows back to back. Such a step also slips phase within a few cycles, so the ph_err
+test normally drops lock long before. A recalibration no longer waits for a running monitor
+window in PRESET unless one happens to be open.
 
 A lost reference freezes the ref_clk domain, so the fb_clk domain flags it. STATUS.lock reads low
 from that flag while the reference is missing, and the ref_clk domain recalibrates once edges
