@@ -237,7 +237,8 @@ The measured write latencies hold for the bench's pclk of 50 MHz.
 
 Every calibration after the first starts in PRESET and skips the bias timer. PRESET lasts 61
 cycles, or longer when a lock monitor window is still running, because the shared counter must be
-idle before the search starts. A monitor window lasts about 268 cycles. While the logic is not in
+idle before the search starts. A monitor window lasts about 268 cycles, and in lock one opens as
+lock is declared and then every 4096 cycles. While the logic is not in
 LOCKED, the output is parked and the dividers keep their last setting.
 
 | event | what the logic does | measured at 192 MHz, cycles (µs) | measured at 200 MHz, cycles (µs) |
@@ -253,7 +254,7 @@ These reactions were computed from the constants and not measured:
 
 | event | what the logic does | cycles from the constants | at 192 MHz (µs) | at 200 MHz (µs) |
 |---|---|---|---|---|
-| monitor count outside 512 ± 16 (3.1 % in frequency) | loss of lock at the end of the window, recalibration | within two monitor windows, about 540 | 2.81 | 2.70 |
+| monitor count outside 512 ± 16 (3.1 % in frequency) | loss of lock at the end of the window, recalibration | by the end of the next monitor window, within about 4370 | 22.76 | 21.85 |
 | fb_clk stopped while locked | no change of fb_clk/4 for 8 ref_clk cycles drops lock, and PRESET then goes to FAIL | about 12 to lock low, about 15 to cal_fail | 0.063, 0.078 | 0.060, 0.075 |
 | no lock in ACQUIRE | FAIL after ACQUIRE_CYCLES = 4000 | 4001 after the loop closes | 20.839 | 20.005 |
 | search or trim not finished | FAIL on the watchdog, CAL_CYCLES = 6000 from the end of PRESET | 6000 | 31.250 | 30.000 |

@@ -15,7 +15,7 @@ dont_use, which keeps it out of mapping and sizing but not out of a netlist that
 
 | item | value |
 |---|---|
-| cells after synthesis | 7,292, of which 685 sg13g2_dfrbpq_1 and 2 sg13g2_lgcp_1 |
+| cells after synthesis | 6,786, of which 759 sg13g2_dfrbpq_1 and 8 sg13g2_lgcp_1 |
 | cell area after synthesis | 91,300 µm² |
 | die | 512.65 µm × 512.65 µm, 17.5 µm core margin for the rings |
 | utilisation | 40 % asked, 44 % in the final report (99,545 µm² of cells) |
@@ -30,11 +30,12 @@ ideal clocks), so the flow uses it.
 
 | clock | period | registers |
 |---|---|---|
-| ref_clk | 5 ns, the highest reference | 246 always clocked, 316 behind the two gates |
+| ref_clk | 5 ns, the highest reference | 26 always clocked, 609 behind seven gates |
 | fb_clk | 20 ns, the feedback clock divided by 4 at up to 50 MHz | 31 |
-| pclk | 20 ns | 92 |
+| pclk | 20 ns | 6 always clocked, 87 behind one gate |
 
-The gated search and trim clocks are ref_clk through sg13g2_lgcp_1. OpenSTA propagates the clock
+The gated clocks are ref_clk or pclk through sg13g2_lgcp_1 (note on the calibration logic, clock
+gates). OpenSTA propagates the clock
 through the cell's CLK to GCLK arc and times the enable against the cell's own setup and hold,
 so the gates need no generated clocks, and the tree builder treats each gated net as a tree of
 its own.
@@ -63,7 +64,7 @@ the same output delay. Inputs are driven by sg13g2_buf_4 and outputs load 10 fF.
 
 ## Multicycle paths
 
-Three groups of paths are given two cycles. Each holds because the sequence in the RTL does not
+Four groups of paths are given two cycles. Each holds because the sequence in the RTL does not
 load the end register until the start register has been still for longer.
 
 - frequency_counter loads count four ref_clk cycles after gate_pos falls. The rising-edge count
@@ -74,6 +75,8 @@ load the end register until the start register has been still for longer.
   (low_count).
 - trim's product is read by the position search on the next cycle, which stays single-cycle, but
   by fail and close_preset only in FINISH, over forty cycles later.
+- trim's position search loads span_room from accumulator only in the middle cycle of each
+  three-cycle step, while accumulator changes only as a step ends, so it has held for two cycles.
 
 ## Flow settings
 
@@ -94,22 +97,29 @@ the violations listed in 5_route_drc.rpt. It then loads 6_final.odb and 6_final.
 once for each corner, with that corner's Liberty alone, reads the SDC with the tree built and
 the 5 % derate, requires a clean check_setup and takes the worst setup and hold slack over every
 path group, recovery and removal included. Power is OpenSTA's at the typical Liberty in the
-locked state: ref_clk and fb_clk running, both gates' outputs without activity, pclk running
-with the APB idle (psel and penable low, address and data still), rst_n high, and ph_err
-toggling 0.1 times a ref_clk cycle, carried through the registers and logic by OpenSTA.
+locked state: ref_clk and fb_clk running, pclk running with the APB idle (psel and penable low,
+address and data still), rst_n high, and ph_err toggling 0.1 times a ref_clk cycle, carried
+through the registers and logic by OpenSTA. Each gate's output carries its clock's activity times
+the share of cycles the gate was open in an RTL run of the logic, locked around the loop model on
+the typical case at 196 MHz and measured over 12,288 cycles once the start-up timers have run
+out. The bench walks each gated tree to its registers and checks that they carry that activity.
 
 | figure | value | specification's limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_ns | -0.825 at slow (1.835 at fast) | at least 0 |
-| hold_slack_ns | 0.094 at fast (0.290 at slow) | at least 0 |
-| power_mw | 5.88 | at most 1.0 |
+| setup_slack_ns | 0.053 at slow (1.803 at fast) | at least 0 |
+| hold_slack_ns | 0.094 at fast (0.298 at slow) | at least 0 |
+| power_mw | 1.40 | at most 1.0 |
 
 These come from `signoff sim signoff/enklo.toml logic_flow --out build/me/logic_flow` on the
-work tree of the commit that adds flow/, run under the environment of .ci/run (no FLOW_HOME
+work tree of commit 3a67f77 (three-part adder in trim and clock gates), which took 13 min 32 s of
+wall time and 24.5 CPU-minutes, detailed routing 10 min 8 s of it. Power in lock still misses and
+stays open (notes on setup at the slow corner and on the logic's power in lock).
+
+The figures before the RTL change were -0.825 ns, 0.094 ns and 5.88 mW, from the same command on
+the work tree of the commit that adds flow/, run under the environment of .ci/run (no FLOW_HOME
 set). The run took 11 min 15 s of wall time and 20.1 CPU-minutes (`/usr/bin/time -v`), of which
 detailed routing took 7 min 7 s and 13.7 CPU-minutes on its two threads. Our earlier run of the
 same flow (run 3, with the stock clock buffers) gave -0.775 ns of setup, 0.065 ns of hold and
 7.16 mW. A rerun of the committed files in another folder (build/flow, from synthesis on) gave
-the same four figures to the last digit. Setup at slow and power miss, and both stay open (notes on setup at the slow corner and
-on the logic's power in lock).
+the same four figures to the last digit.
