@@ -81,58 +81,28 @@ at both ends.
 
 ## Agreement with the run
 
-The committed file comes from the clean-clone CI run of commit c4ca703 (signoff/enklo.toml, bench
-loop_model, corners tt, slow and fast). That run predates the end folders, so the file is of the
-first form, without a `format` field, and holds the top end's block noise only. The model reads it
-through a compatibility path marked LEGACY FILE in `model/fitted.py`, which gives every reference the
-top end's block noise. The model figures below are from `python3 -m model` and from
-`tests/test_model_cli.py`, which compares them with the printed ones at the printed precision. The
-bottom reference's jitter is the exception, explained in the next section.
+The committed file comes from `signoff sim` runs of loop_model at tt, slow and fast on ee36f55
+(build/me/lm3_CORNER), the design and logic that the clean-clone CI run of 94e60de holds. Those
+runs keep each end's noise decks in a folder of their own and the kick times of the oscillator's
+sensitivity runs in kick_times.txt. `tests/test_model_cli.py` recomputes every figure below from the
+file and requires the printed value of the run, at the printed precision, together with every row
+of the nine references (bank, trim, vc, lock time, bandwidth and margin), the jitter by source, the
+tuning gain and the tuning noise at 1 MHz. All of them agree.
 
-| figure | tt, run and model | slow, run and model | fast, run and model |
+| figure | tt | slow | fast |
 |---|---|---|---|
-| bw_min_mhz | 3.555, 3.555 | 3.080, 3.080 | 3.558, 3.558 |
-| bw_max_mhz | 3.943, 3.943 | 4.216, 4.216 | 4.489, 4.489 |
-| pm_min_deg | 60.277, 60.277 | 56.878, 56.878 | 60.304, 60.304 |
-| lock_time_us | 16.193, 16.193 | 16.037, 16.037 | 15.980, 15.980 |
-| jitter_fref_max_ps (estimate) | 0.636, 0.636 | 0.725, 0.725 | 0.644, 0.644 |
-| jitter_fref_min_ps (estimate) | 0.572, 0.564 | 0.712, 0.712 | 0.551, 0.528 |
-| pn_1mhz_dbc (estimate) | −104.3, −104.3 | −103.5, −103.5 | −104.7, −104.7 |
+| bw_min_mhz | 3.589 | 3.318 | 3.547 |
+| bw_max_mhz | 3.924 | 4.229 | 4.319 |
+| pm_min_deg | 63.316 | 59.019 | 63.987 |
+| lock_time_us | 16.688 | 16.450 | 16.530 |
+| jitter_fref_min_ps (estimate) | 0.632 | 0.625 | 0.591 |
+| jitter_fref_max_ps (estimate) | 0.558 | 0.637 | 0.565 |
+| pn_1mhz_dbc (estimate) | −102.7 | −102.5 | −104.7 |
 
-Every row of the nine references (bank, trim, vc, lock time, bandwidth and margin) agrees too, and
-so do the jitter by source, the tuning gain and the tuning noise at 1 MHz at the top reference. At
-fast the kicks were replanned, and their times are read back from the replanned deck, which holds
-six digits. The figures still agree at the printed precision.
-
-## Both ends' block noise
-
-Before the end folders, `estimate()` wrote its decks and outputs under the same names at both ends,
-so a finished run folder kept only the top end's. That is why jitter_fref_min_ps from the committed
-file differs from the run at tt and fast, by −0.008 and −0.023 ps. At both corners the bottom end
-locks on a higher pump trim than the top end (16 against 14 at tt, 12 against 10 at fast). At slow
-both ends lock on trim 17 and the figure agrees. For a file of the first form the test holds the
-bottom end to within 0.03 ps of the run, and for a file of the current form it requires the printed
-figure at both ends.
-
-On branch model, with the end folders in loop_model, we ran
-`signoff sim signoff/enklo.toml loop_model --corner tt` at tt only. The netlists came from
-`make netlist`, while the layout, the extracted core and the ngspice cache were copied from another
-build of the same circuit. The cache's noise decks were left out, so both ends' noise decks ran in
-their own folders. The top end reused the bottom end's refbuf deck, which is the same circuit, and
-the fit's decks came from the cache (cpu_s 131, against 1093 in the CI run). Slow and fast were not
-run.
-
-| check of the tt run | result |
-|---|---|
-| printed lines against the c4ca703 run at tt | all equal, cpu_s aside |
-| noise_fref_min/ and noise_fref_max/ | both present, each with its own noise decks and noise_table.csv |
-| `python3 -m model --fitted FILE --corner tt --fref 192` | 0.572 ps, as jitter_fref_min_ps |
-| `python3 -m model --fitted FILE --corner tt --fref 200` | 0.636 ps, as jitter_fref_max_ps |
-
-FILE is the export of that run's tt folder, committed as `tests/cases/fitted_tt_both_ends.json` so
-that the tests exercise the current form. In a scratch script, `estimate()` rerun on that run's decks
-from the cache and the model from FILE gave the same jitter estimate at both ends to the last bit,
-in total (0.5723 and 0.6363 ps) and for each source.
+The first export of this form read the replanned kick times back from the replanned deck, which
+holds six digits, and the phase noise at 1 MHz then came out 0.06 dB off the runs on 0a716a0 at tt
+(−102.74 against −102.8). The noise bench now keeps the times at full precision in kick_times.txt, and the
+generator reads them there.
 
 ## Failures and their fixes
 
@@ -146,6 +116,9 @@ in total (0.5723 and 0.6363 ps) and for each source.
   through `repr` to a cocotb environment variable, such a value reads `np.float64(...)` and the
   harness cannot parse it. This came up in a scratch comparison script, since rtl_loop converts with
   `float()` first. The generator stores each reference as a plain float.
+- loop_model ran the noise decks of both reference ends under the same names in one folder, so a
+  finished run kept only the top end's block noise, and a model fitted from it missed the run's
+  jitter at 192 MHz by up to 0.023 ps (c4ca703's run at fast). Each end now has a folder of its own.
 - The test that no bench reads the file first looked for the word "fitted" and found it in eight
   bench files, where it names fitted parameters. It now looks for the file's name and for imports of
   `model.fitted`.
@@ -158,7 +131,7 @@ in total (0.5723 and 0.6363 ps) and for each source.
   regenerated from a run of the changed RTL, since the test then holds the port to that run's lock
   results.
 - The block noise is measured at the two ends only. A reference between them takes the nearer
-  end's, measured at another bank, trim and vc than its own lock point. At tt, 196.97 MHz locks on
-  bank 2 and trim 16 and takes the top end's noise, from bank 1 and trim 14.
+  end's, measured at another bank, trim and vc than its own lock point. A reference between the ends
+  therefore carries a further approximation on top of the estimate.
 - The model reads rtl/enklo_pkg.sv and the modules' own constants at run time, so it runs from a
   clone of the repository, not from a copy of model/ alone.
