@@ -16,7 +16,7 @@ STEP = 3e-12           # about 50 steps a cycle
 SETTLE = 0.55e-9
 STOP = 1.35e-9
 # The tuning and tail bias keep drifting for about 15 ns after start-up. Started at the settled
-# common mode, this window still reads up to 0.4 % high on the extracted core, so it gives only the
+# common mode, this window still reads up to 0.65 % high on the extracted core, so it gives only the
 # curves' shape, and the band rows come from every code's two ends run as loop_model's points.
 
 CELL_FILES = ("vco.spice", "fbdiv.spice", "outpath.spice")
