@@ -14,30 +14,32 @@ cap_cmim bank centres the band over the corners. The IP has two parts:
   watches for loss of lock and sequences the output mode changes
 
 The loop filter is on chip. The transformer is not part of the drawn block and is represented by a
-pi model (spice/xfmr.spice). Only the oscillator core is drawn, and every bench that holds it
-simulates its extraction. The other blocks are schematics.
+pi model (spice/xfmr.spice). Of the analog blocks only the oscillator core is drawn, and every bench
+that holds it simulates its extraction. The other analog blocks are schematics. The logic goes
+through the kit's stock OpenROAD flow (flow/run.sh) to a routed block, which the logic_flow bench
+times and measures.
 
 ## Key figures
 
-Unless a section says otherwise, the figures come from the clean-clone CI run of c4ca703, whose
-figures equal those of the run of ad442cd that the README lists. The limits are the
-specification's.
+Unless a section says otherwise, the figures come from the clean-clone CI run of 94e60de. The limits
+are the specification's.
 
 | quantity | value | bench, source |
 |---|---|---|
 | reference | 192 to 200 MHz | specification |
 | output frequency | 6144 to 6400 MHz (/1), 3072 to 3200 MHz (/2), 1536 to 1600 MHz (/4) | N = 32 |
 | supply, temperature | 1.2 V ±5 %, −40 to 125 °C | specification |
-| band cover, worst corner | lowest band end 6090.1 MHz (fast), highest 6463.1 MHz (slow) | vco_bands, extracted core |
-| loop crossover | 3.080 to 4.489 MHz | loop_model, model fitted to the extracted core |
-| phase margin | at least 56.88° (slow) | loop_model, model fitted to the extracted core |
-| lock time from reset release | at most 16.19 µs | loop_model, logic RTL around the model |
-| jitter, 10 kHz to 40 MHz | at most 0.725 ps rms (slow), an estimate | loop_model, estimate |
-| phase noise at 1 MHz, tt | −104.3 dBc/Hz, an estimate | loop_model, estimate |
-| reference spur, slow | −60.3 dBc | ref_spur, extracted core |
+| band cover, worst corner | lowest band end 6052.6 MHz (fast), highest 6488.3 MHz (slow) | vco_bands, extracted core, settled band ends |
+| loop crossover | 3.318 to 4.319 MHz | loop_model, model fitted to the extracted core |
+| phase margin | at least 59.02° (slow) | loop_model, model fitted to the extracted core |
+| lock time from reset release | at most 16.69 µs | loop_model, logic RTL around the model |
+| jitter, 10 kHz to 40 MHz | at most 0.637 ps rms (slow), an estimate | loop_model, estimate |
+| phase noise at 1 MHz, tt | −102.7 dBc/Hz, an estimate | loop_model, estimate |
+| reference spur, slow | −62.1 dBc | ref_spur, extracted core |
 | static phase error | at most 11.56 ps over the corners, at most 19.91 ps over 20 mismatch samples at tt | phase_offset, schematic |
-| power, analog, in lock at /1, tt | 29.1 mW | loop_tran transistor runs, extracted core |
-| output swing on 150 fF a side | at least 484 mVppd (slow) | out_modes, extracted core |
+| power, analog, in lock at /1, tt | 28.5 mW | loop_tran transistor runs, extracted core |
+| power, logic, in lock, typical Liberty | 1.40 mW, over the 1.0 mW limit | logic_flow, routed logic |
+| output swing on 150 fF a side | at least 491 mVppd (slow) | out_modes, extracted core |
 | oscillator core area | 21269 µm² | signoff/vco_core.toml, Magic layout |
 
 ## Block diagram
@@ -171,37 +173,44 @@ The counter's request, gate and result cross between ref_clk and fb_clk, which a
 cycles to each window. During search and trim vc sits at a preset, so the oscillator is off its
 target and a window is longer or shorter by the same fraction.
 
-We measured the cycles with `python3 doc/sequence_timing.py PARAMS`, where PARAMS is
-build/signoff/enklo/spec/loop_model/tt/params.json of the clean-clone CI run of c4ca703 (the model
+We measured the cycles with `python3 doc/sequence_timing.py PARAMS 192 200`, where PARAMS is
+build/signoff/enklo/spec/loop_model/tt/params.json of the clean-clone CI run of 94e60de (the model
 fitted at tt to the extracted core). doc/sequence_timing.py is a generator for the tables of this
 section. It runs the RTL in Icarus around the loop model, as the logic bench does, and traces the
-states of seq, bandsearch and trim.
+states of seq, bandsearch and trim. The numbers after PARAMS are the reference frequencies in MHz,
+192 and 200 by default.
 
 | step | what runs | cycles from the constants | at 192 MHz, computed (µs) | at 200 MHz, computed (µs) | measured at 192 MHz, cycles (µs) | measured at 200 MHz, cycles (µs) |
 |---|---|---|---|---|---|---|
 | reset release | two-flop reset synchroniser, then IDLE sets en | 3 | 0.016 | 0.015 | 3 (0.016) | 3 (0.015) |
 | BIAS | bias and oscillator start with vc at vpre_mid, BIAS_CYCLES = 200 | 201 | 1.047 | 1.005 | 201 (1.047) | 201 (1.005) |
 | PRESET | vpre_mid again, PRESET_CYCLES = 60, then the counter must be idle | 61 | 0.318 | 0.305 | 61 (0.318) | 61 (0.305) |
-| SEARCH | three SAR windows at vpre_mid (40 settle, SEARCH_K = 32), the code at vpre_hi and the next code at vpre_lo (40 settle, EDGE_K = 64) | 3·(41 + 128 + 12) + 2·(41 + 256 + 12) + 2 = 1163 | 6.057 | 5.815 | 1169 (6.089) | 1167 (5.835) |
-| TRIM | counts at vpre_lo and vpre_hi (60 settle, TRIM_K = 160), then 63 cycles of multiply, position search and divide | 2·(61 + 640 + 12) + 63 + 2 = 1491 | 7.766 | 7.455 | 1491 (7.766) | 1493 (7.465) |
+| SEARCH | three SAR windows at vpre_mid (40 settle, SEARCH_K = 32), the code at vpre_hi and the next code at vpre_lo (40 settle, EDGE_K = 64) | 3·(41 + 128 + 12) + 2·(41 + 256 + 12) + 2 = 1163 | 6.057 | 5.815 | 1163 (6.057) | 1168 (5.840) |
+| TRIM | counts at vpre_lo and vpre_hi (60 settle, TRIM_K = 160), then 185 cycles of multiply, position search and divide at three cycles a step | 2·(61 + 640 + 12) + 185 + 2 = 1613 | 8.401 | 8.065 | 1619 (8.432) | 1604 (8.020) |
 | CLOSE | the preset nearest the lock point, CLOSE_CYCLES = 40 | 41 | 0.214 | 0.205 | 41 (0.214) | 41 (0.205) |
-| ACQUIRE | loop closed, lock after 64 cycles with ph_err low | 64 plus about 4 of synchroniser and hand-off, at least 68, plus the loop's settling | 0.354 | 0.340 | 144 (0.750) | 115 (0.575) |
-| total | reset release to lock | at least 3028 | 15.771 | 15.140 | 3110 (16.198) | 3081 (15.405) |
+| ACQUIRE | loop closed, lock after 64 cycles with ph_err low | 64 plus about 4 of synchroniser and hand-off, at least 68, plus the loop's settling | 0.354 | 0.340 | 103 (0.536) | 90 (0.450) |
+| total | reset release to lock | at least 3150 | 16.406 | 15.750 | 3191 (16.620) | 3168 (15.840) |
 
 The measured totals are the computed ones plus the loop's phase settling in ACQUIRE and a few
-cycles of window length. The harness of the same run reports 16.193 µs at 192 MHz and 15.401 µs at
+cycles of window length. The harness of the same run reports 16.616 µs at 192 MHz and 15.837 µs at
 200 MHz from reset release, the same as loop_model's lock times at those two references in the
-CI run (ref0_lock_us and ref8_lock_us in its tt log, model). The lock_time row is the
-worst of nine references at each corner, 15.20 to 16.19 µs over the three corners, against at most
-20 µs. `python3 benches/logic_sim.py` on this branch passed its 17 cases with lock times of 15.21
-to 16.04 µs on its own test cases, as in the CI run.
+CI run (ref0_lock_us and ref8_lock_us in its tt log, model). The lock_time row is the worst of nine
+references at each corner, 16.69, 16.45 and 16.53 µs at tt, slow and fast, against at most 20 µs.
+Over the 27 references the lock times run from 15.78 to 16.69 µs. `python3 benches/logic_sim.py`
+on this branch passed its 17 cases with lock times of 15.96 to 16.61 µs on its own test cases.
 
 The band search keeps a SAR trial bit while the count is at or below 8K, since a larger code lowers
 the frequency, and then keeps the code whose window from vpre_hi to vpre_lo holds the target with
 more margin. When the SAR ends on code 7, the second edge window is skipped. Trim sets the pump code
 to 32·TRIM / (d·ratio), rounded and held between 10 and 31, where d is the secant gain from the two
 counts and ratio the local over secant gain at the lock point's position (GAIN_RATIO in
-rtl/enklo_pkg.sv).
+rtl/enklo_pkg.sv). Each entry of GAIN_RATIO counts only the corners whose calibration can lock at
+that position.
+
+Trim makes its products with one shift-add multiplier and a restoring divider on a split adder of
+16, 15 and 15 bits, so every wide step takes three cycles. The 185 cycles are 36 for the product
+of the two counts (12 bits), 51 for the position search over 17 sixteenths, 1 to load the ratio,
+36 each for the ratio and target products, 24 for the eight quotient steps and 1 to finish.
 
 ### Output modes
 
@@ -237,110 +246,128 @@ The measured write latencies hold for the bench's pclk of 50 MHz.
 
 Every calibration after the first starts in PRESET and skips the bias timer. PRESET lasts 61
 cycles, or longer when a lock monitor window is still running, because the shared counter must be
-idle before the search starts. A monitor window lasts about 268 cycles, and in lock one opens as
-lock is declared and then every 4096 cycles. While the logic is not in
-LOCKED, the output is parked and the dividers keep their last setting.
+idle before the search starts. A monitor window lasts about 268 cycles (K = 64), and in lock one
+opens as lock is declared and then every 4096 cycles (MONITOR_SPACING in rtl/lockdet.sv). While the
+logic is not in LOCKED, the output is parked and the dividers keep their last setting.
 
 | event | what the logic does | measured at 192 MHz, cycles (µs) | measured at 200 MHz, cycles (µs) |
 |---|---|---|---|
 | CTRL.run written 0 | en, loop_en and the selects low, pre_mid selected, lock low, STATUS.loss not set | en low 8 after the write (0.042) | 8 (0.040) |
-| CTRL.run written 1 | full start-up from BIAS | en high 8, lock 3038 after the write (15.823) | 9, 3108 (15.540) |
-| CTRL written 0x3 | recalibration from PRESET, ignored in IDLE and BIAS | lock low 9, lock again 3025 after the write (15.755) | 9, 3022 (15.110) |
-| BANK written 0x100 plus code, then CTRL 0x3 | recalibration from PRESET straight to trim on the given code | lock low 10, lock again 1831 after the write (9.536) | 9, 1852 (9.260) |
-| four cycles with ph_err in the last 16 (forced 4 cycles apart) | loss of lock, STATUS.loss set, recalibration from PRESET | lock low 17 after the first error (0.089), lock again 3023 after it (15.745) | 17 (0.085), 3021 (15.105) |
-| reference stopped for 200 cycles | after 8 cycles of fb_clk/4 with no ref_clk edge the lock pin and STATUS.lock fall and STATUS.loss is set, and the ref_clk domain recalibrates from PRESET once edges return | lock pin low 37 periods after the stop (0.193), lock 2905 after the return (15.130) | 39 (0.195), 2874 (14.370) |
+| CTRL.run written 1 | full start-up from BIAS | en high 9, lock 3185 after the write (16.589) | 8, 3160 (15.800) |
+| CTRL written 0x3 | recalibration from PRESET, ignored in IDLE and BIAS | lock low 10, lock again 2979 after the write (15.516) | 9, 2969 (14.845) |
+| BANK written 0x100 plus code, then CTRL 0x3 | recalibration from PRESET straight to trim on the given code | lock low 9, lock again 1834 after the write (9.552) | 9, 1801 (9.005) |
+| four cycles with ph_err in the last 16 (forced 4 cycles apart) | loss of lock, STATUS.loss set, recalibration from PRESET | lock low 17 after the first error (0.089), lock again 2989 after it (15.568) | 17 (0.085), 2973 (14.865) |
+| reference stopped for 200 cycles | after 8 cycles of fb_clk/4 with no ref_clk edge the lock pin and STATUS.lock fall and STATUS.loss is set, and the ref_clk domain recalibrates from PRESET once edges return | lock pin low 36 periods after the stop (0.188), lock 2973 after the return (15.484) | 36 (0.180), 2961 (14.805) |
 
 These reactions were computed from the constants and not measured:
 
 | event | what the logic does | cycles from the constants | at 192 MHz (µs) | at 200 MHz (µs) |
 |---|---|---|---|---|
-| monitor count outside 512 ± 16 (3.1 % in frequency) | loss of lock at the end of the window, recalibration | by the end of the next monitor window, within about 4370 | 22.76 | 21.85 |
+| monitor count outside 512 ± 16 (3.1 % in frequency) | loss of lock at the end of the window, recalibration | by the end of the next monitor window, within about 4096 + 268, or 4370 | 22.76 | 21.85 |
 | fb_clk stopped while locked | no change of fb_clk/4 for 8 ref_clk cycles drops lock, and PRESET then goes to FAIL | about 12 to lock low, about 15 to cal_fail | 0.063, 0.078 | 0.060, 0.075 |
 | no lock in ACQUIRE | FAIL after ACQUIRE_CYCLES = 4000 | 4001 after the loop closes | 20.839 | 20.005 |
 | search or trim not finished | FAIL on the watchdog, CAL_CYCLES = 6000 from the end of PRESET | 6000 | 31.250 | 30.000 |
 
 Trim fails, and the logic goes to FAIL, when the target lies outside the chosen code's band
 extrapolated to vc_min and vc_max or when the count at vpre_hi is not above the count at vpre_lo.
-With the run's tt model at 180 MHz, below every band, cal_fail rose 2557 cycles (14.206 µs) after
+With the run's tt model at 180 MHz, below every band, cal_fail rose 2663 cycles (14.794 µs) after
 reset release (doc/sequence_timing.py, same command). In FAIL the loop is open with vc at vpre_mid,
 en stays high and the output is parked. The logic leaves FAIL on CTRL bit 1, on CTRL.run going
 through 0, on a return of the reference after a loss, or on reset.
 
 The trim rule sets the pump code, and with it the loop's crossover, in proportion to TRIM
 (rtl/enklo_pkg.sv) while the code stays between 10 and 31. At the reset value of 400 the CI run's
-pump codes were 14 to 20 at tt, 17 to 31 at slow and 10 to 13 at fast (loop_model, model), so the
-code already reaches 31 at slow and 10 at fast.
+pump codes at lock over the nine references were 13 to 19 at tt, 19 to 29 at slow and 10 to 13 at
+fast (loop_model, model), so the code reaches 10 at fast and stays two codes under 31 at slow.
 
 ## Results
 
-All figures come from the clean-clone CI run of c4ca703 (`.ci/run` on a clean clone, empty HOME,
-CI=true). signoff/enklo.toml ended SIGNOFF OPEN with 26 of 32 rows met, and signoff/vco_core.toml
-ended SIGNOFF PASS. Every bench that holds vco_core simulates its extraction with the other blocks
+All figures come from the clean-clone CI run of 94e60de (`.ci/run` on a clean clone, empty HOME,
+CI=true). signoff/enklo.toml ends SIGNOFF OPEN with 29 of 32 rows met, and signoff/vco_core.toml
+ends SIGNOFF PASS. Every bench that holds vco_core simulates its extraction with the other blocks
 as schematics. The loop rows come from the model fitted at each corner to the run's own block
 simulations. Jitter and phase noise are estimates from block noise through the model. Slow is ss,
 1.14 V, 125 °C with worst-case passives, and fast is ff, 1.26 V, −40 °C with best-case passives.
 
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| band_low_end (MHz) | at most 6144 | 5924.9 | 5783.1 | 6090.1 | vco_bands | extracted core |
-| band_high_end (MHz) | at least 6400 | 6618.8 | 6463.1 | 6864.7 | vco_bands | extracted core |
-| band_overlap (% of step) | at least 20 | 57.3 | 23.1 | 146.0 | vco_bands | extracted core |
-| secondary_stable (envelope ratio) | at most 0.5 | 0.0114 | 0.0007 | 0.0170 | secondary | extracted core |
-| secondary_alone (envelope ratio) | at most 0.5 | 0.0116 | 0.0006 | 0.0194 | vco_secondary | extracted core alone |
-| upper_mode (dB) | at most −40 | −89.1 | −91.2 | −89.5 | secondary | extracted core |
-| bandwidth_low (MHz) | at least 3 | 3.555 | 3.080 | 3.558 | loop_model | model fitted to the extracted core |
-| bandwidth_high (MHz) | at most 5 | 3.943 | 4.216 | 4.489 | loop_model | model fitted to the extracted core |
-| phase_margin (°) | at least 55 | 60.28 | 56.88 | 60.30 | loop_model | model fitted to the extracted core |
-| lock_time (µs) | at most 20 | 16.19 | 16.04 | 15.98 | loop_model | logic RTL around the model |
-| jitter (ps rms) | at most 1.5 | 0.636 | 0.725 | 0.644 | loop_model | estimate, with the tuning path |
-| phase_noise at 1 MHz, stretch (dBc/Hz) | at most −110 | −104.3 | | | loop_model | estimate, unmet |
-| reference_spur (dBc) | at most −40 | | −60.3 | | ref_spur | extracted core |
+| band_low_end (MHz) | at most 6144 | 5913.7 | 5800.7 | 6052.6 | vco_bands, settled band ends | extracted core |
+| band_high_end (MHz) | at least 6400 | 6615.2 | 6488.3 | 6830.5 | vco_bands, settled band ends | extracted core |
+| band_overlap (% of step) | at least 20 | 78.4 | 31.5 | 178.6 | vco_bands, settled band ends | extracted core |
+| secondary_stable (envelope ratio) | at most 0.5 | 0.0108 | 0.0006 | 0.0163 | secondary | extracted core |
+| secondary_alone (envelope ratio) | at most 0.5 | 0.0109 | 0.0006 | 0.0185 | vco_secondary | extracted core alone |
+| upper_mode (dB) | at most −40 | −88.7 | −90.2 | −87.4 | secondary | extracted core |
+| bandwidth_low (MHz) | at least 3 | 3.589 | 3.318 | 3.547 | loop_model | model fitted to the extracted core |
+| bandwidth_high (MHz) | at most 5 | 3.924 | 4.229 | 4.319 | loop_model | model fitted to the extracted core |
+| phase_margin (°) | at least 55 | 63.32 | 59.02 | 63.99 | loop_model | model fitted to the extracted core |
+| lock_time (µs) | at most 20 | 16.69 | 16.45 | 16.53 | loop_model | logic RTL around the model |
+| jitter (ps rms) | at most 1.5 | 0.632 | 0.637 | 0.591 | loop_model | estimate, with the tuning path |
+| phase_noise at 1 MHz, stretch (dBc/Hz) | at most −110 | −102.7 | | | loop_model | estimate, unmet |
+| reference_spur (dBc) | at most −40 | | −62.1 | | ref_spur | extracted core |
 | static_phase_error_corners (ps) | at most 60 | 7.13 | 11.56 | 4.23 | phase_offset | schematic |
 | static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.48 to 19.91 | | | phase_offset | schematic |
 | lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two-run form | extracted core |
 | lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run | oscillator and divider fitted to the extracted core |
 | lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs | extracted core |
 | lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs | extracted core |
-| model_agreement (%) | at most 20 | 0.88 | 2.13 | 0.03 | loop_tran settling run against the model | extracted core and model |
-| model_peak_error (%) | at most 20 | 0.40 | 0.09 | 1.91 | loop_tran settling run against the model | extracted core and model |
-| preset_ready (µs of margin) | at least 0 | 1.054 | 0.988 | 1.106 | loop_model | schematic |
-| power (mW) | at most 35.0 | 29.1 | | | loop_tran transistor runs, /1 | extracted core |
-| output_swing (mVppd) | at least 400 | 728 | 484 | 802 | out_modes | extracted core |
-| output_duty (%) | at most 5 | 1.86 | 50 | 0.94 | out_modes | extracted core, unmet at slow |
-| output_runts | 0 | 3 | 76 | 1 | out_modes | extracted core, unmet at every corner |
+| model_agreement (%) | at most 20 | 2.07 | 1.28 | 6.10 | loop_tran settling run against the model | extracted core and model |
+| model_peak_error (%) | at most 20 | 0.81 | 0.58 | 1.67 | loop_tran settling run against the model | extracted core and model |
+| preset_ready (µs of margin) | at least 0 | 0.931 | 0.834 | 1.009 | loop_model | schematic |
+| power (mW) | at most 35.0 | 28.5 | | | loop_tran transistor runs, /1 | extracted core |
+| output_swing (mVppd) | at least 400 | 724 | 491 | 798 | out_modes | extracted core |
+| output_duty (%) | at most 5 | 1.91 | 50 | 0.99 | out_modes | extracted core, unmet at slow |
+| output_runts | 0 | 0 | 75 | 3 | out_modes | extracted core, unmet at slow and fast |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim | RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset | RTL in Icarus |
-| logic_route, logic_setup, logic_hold, logic_power | | | | | **logic flow: see open items** | |
+
+The logic flow's rows are timed at the kit's own Liberty corners, ss at 1.08 V and 125 °C and ff
+at 1.32 V and −40 °C, with a 5 % derate, and its power is taken at the typical Liberty. They do not
+fall on the PLL's corners, so they have a table of their own.
+
+| row | limit | figure | where | bench | source |
+|---|---|---|---|---|---|
+| logic_route (violations) | 0 | 0 | detailed route | logic_flow | routed logic |
+| logic_setup (ns) | at least 0 | 0.0532 | worst, at the slow Liberty (1.803 at the fast) | logic_flow | routed logic, OpenSTA |
+| logic_hold (ns) | at least 0 | 0.0938 | worst, at the fast Liberty | logic_flow | routed logic, OpenSTA |
+| logic_power (mW) | at most 1.0 | 1.3986 | typical Liberty, in lock | logic_flow | routed logic, OpenSTA, unmet |
 
 upper_mode, model_peak_error and preset_ready are rows of the project's own. The phase-noise row
-is a stretch row, and the run's report carries its figure but no check. Besides the four logic
-flow rows, which have no figures yet, three rows are unmet in this run:
+is a stretch row, and the run's report carries its figure but no check. The band rows come from
+settled band ends, where each code's two window ends are run from the tank's settled common mode,
+as loop_model's table is. These rows are unmet in this run:
 
 - output_duty at slow, where the second output divide-by-2 does not divide
-- output_runts at every corner
+- output_runts at slow and fast
+- logic_power, 1.40 mW in lock against 1.0 mW
 - the phase-noise stretch row
 
 ## Power
 
-No bench prints a breakdown by block. The run measures the whole analog macro and two blocks alone.
+No bench prints a breakdown by block. The run measures the whole analog macro, two blocks alone
+and the logic.
 
 | figure | tt | slow | fast | bench, source |
 |---|---|---|---|---|
-| analog macro in lock, /1, from vdd (mW) | 29.103 | 23.965 | 34.682 | loop_tran transistor runs, extracted core |
-| oscillator core and tuning current, codes 3 and 4 at mid vc (mA) | 6.405 | 5.329 | 7.611 | vco_bands, extracted core |
+| analog macro in lock, /1, from vdd (mW) | 28.533 | 23.457 | 35.593 | loop_tran transistor runs, extracted core |
+| oscillator core and tuning current, codes 3 and 4 at mid vc (mA) | 6.364 | 5.325 | 7.565 | vco_bands, extracted core |
 | output path in /1 with the spine load, without the bias cell (mA) | 14.53 | 12.94 | 16.25 | out_modes, extracted core |
-| rest of the macro by difference (mA) | 3.32 | 2.75 | 3.66 | computed from the three rows above |
+| rest of the macro by difference (mA) | 2.88 | 2.31 | 4.43 | computed from the three rows above |
+| logic in lock (mW) | 1.40 | | | logic_flow, routed logic at the typical Liberty |
 
 The power row is judged at tt only. loop_tran prints the slow and fast powers, which are not
-judged. We computed the last row as the macro's power over the corner's vdd minus the other two
-currents. It holds the bias cell, the buffers, the PFD, the pump, the filter and the feedback
+judged, and the fast figure of 35.6 mW lies above the row's 35.0 mW. We computed the rest of
+the macro as its power over the corner's vdd minus the other two currents. It holds the bias cell, the buffers, the PFD, the pump, the filter and the feedback
 divider, and it is only a rough figure, since the three benches run at different codes and vc.
+
+The logic's figure is OpenSTA's power of the routed block in the locked state, with ref_clk and
+fb_clk running, pclk running with the APB idle and ph_err at an activity of 0.1 transitions a
+ref_clk cycle. Each clock gate's output carries the share of cycles it was open in a locked RTL
+run of the logic. The figure misses the specification's 1.0 mW (open items).
 
 These are not measured by any run:
 
 - the current of each block inside the rest of the macro
 - the output path in /2 and /4, where the output dividers also run
-- the logic, whose 1.0 mW is held by the logic_power row of the logic flow (open items)
 - the current with en low
 
 ## Integration notes
@@ -363,14 +390,16 @@ These are not measured by any run:
   400 Ω to vss at each terminal. The secondary (sp, sn) is 4.0 nH with 5.0 Ω a side and 20 fF with
   1500 Ω at each terminal. At 6.4 GHz the primary's Q is 11.7 alone and 10.4 coupled, the secondary's
   10.4 and 10.2. The drawn coil must match this model, with its substrate returned to vss.
-- Loop filter. R1 = 30 kΩ in series with C1 = 7.8 pF, and C2 = 50 fF, are on chip. With the load
-  of the pump, the oscillator and the preset gates, vc carries 0.37 to 0.41 pF (loop_model fit).
-  vc has no pin.
+- Loop filter. R1 = 30 kΩ in series with C1 = 11.7 pF, and C2 = 50 fF, are on chip. C1 is one
+  cmim of 72 by 108 µm, which puts the zero at 0.45 MHz. loop_model's fit gives R1 = 30.1, 33.8
+  and 26.8 kΩ and C1 = 11.72, 12.89 and 10.55 pF at tt, slow and fast. With the load of the pump,
+  the oscillator and the preset gates, vc carries 0.386, 0.405 and 0.370 pF at the three corners. vc has no pin.
 - Logic clocks. The logic has three clock domains. ref_clk runs the sequencer, the search, trim,
   lock detection and the register crossings. fb_clk runs the count-window gate and the reference
   watchdog, and pclk the APB registers. fb_clk runs only while the oscillator runs, and the fb_clk
   domain leaves reset only after en has risen. The logic bench runs pclk at 50 MHz, and the
-  register words cross under full handshakes.
+  register words cross under full handshakes. The flow times ref_clk at 5 ns (200 MHz), fb_clk/4
+  at 20 ns and pclk at 20 ns, so pclk must not run above 50 MHz.
 - Crossings. These signals cross between domains:
   - register words from pclk to ref_clk and the STATUS and COUNT word back, each under a toggle
     handshake with two-flop synchronisers (rtl/word_cross.sv), where the word itself is held
@@ -381,19 +410,38 @@ These are not measured by any run:
     watchdog, and the loss of reference back to ref_clk and to pclk
   - lock into fb_clk for the lock pin's mask, and ph_err from the PFD into ref_clk
 
-  The held words and the window length are sampled without a synchroniser, so their paths must
-  arrive within about two periods of the receiving clock. The logic flow, which is not written
-  yet, must constrain them.
+  The held words and the window length are sampled without a synchroniser. flow/enklo_logic.sdc
+  bounds every path between two clocks to 5 ns, one ref_clk period, with
+  `set_max_delay -ignore_clock_latency` and no hold check, so the bits of a held word arrive
+  within a cycle of each other. ph_err and rst_n reach only synchronisers and keep the same bound.
+  The SDC also gives two cycles to four groups of paths inside ref_clk, from the counter's edge
+  counts into its result, from trim's two counts, from trim's product into its final checks, and
+  from accumulator into span_room in the position search. They hold only because of the sequence
+  in the RTL, so a change to the RTL around these registers must be checked against the SDC.
+- Logic outputs and the bus. The SDC times the controls to the macro (en, bank, trim, loop_en,
+  the presets, the selects and dividers) and lock and cal_fail with 2 ns of output delay against
+  ref_clk, so they settle within 3 ns of the clock edge at the logic's registers. lock's mask path
+  from fb_clk keeps the 5 ns crossing bound less the same delay. The APB inputs and outputs have
+  0 to 6 ns of delay against pclk. Inputs are driven by sg13g2_buf_4 and outputs load 10 fF.
 - Lock pin. lock is a ref_clk register masked by an fb_clk register. It is asynchronous to the
   integrating team's clocks and must be synchronised by the receiver.
-- Calibration clock gates. bandsearch and trim are clocked through latch-based gates
-  (rtl/clock_gate.sv), which must be mapped onto the kit's clock-gating cell. They are open only
-  during calibration.
+- Clock gates. Every register group that idles in lock is clocked through a latch-based gate
+  (rtl/clock_gate.sv). The eight gates are u_search_gate and u_trim_gate, open only during
+  calibration, u_seq_gate, u_lockdet.u_lock_gate, u_lockdet.u_monitor_gate,
+  u_counter.u_count_gate, u_regs.u_crossing_gate and u_regs.u_apb_gate. For synthesis
+  flow/clock_gate.v maps each of them to the kit's gating cell sg13g2_lgcp_1, which the kit's
+  Liberty marks dont_use, so it stays out of mapping and sizing but not out of a netlist that
+  instantiates it. The counter's falling-edge count runs on the falling edge of its gated clock.
+  The registers that stay on the free clocks in lock are the synchronisers, the feedback stall
+  check, the reference prescaler and ref_gap detector, the count window and the reference watchdog.
 
 ## Plots
 
-doc/plot.py drew the tuning, lock and phase-noise plots from the CI run of ad442cd, whose figures
-the run of c4ca703 repeats. doc/layout.py drew the layout plot from the GDS built on d733e42.
+doc/plot.py drew the tuning, lock and phase-noise plots from the CI run of ad442cd, and
+doc/layout.py drew the layout plot from the GDS built on d733e42. They show the design before
+C1 went to 11.7 pF and C20 and C21 to 12.3 µm, with the band ends read while the tank settled.
+The plots will be redrawn from the clean-clone CI run of 94e60de, and the figures in the tables
+above do not depend on them.
 
 ![Tuning curves at tt, vco_bands on the extracted core](tuning_tt.png)
 
@@ -410,29 +458,52 @@ extracted core, carried through the fitted model.
 
 These follow signoff/pending:
 
-- The output duty is 50 % at slow, because the second output divide-by-2 does not divide there
-  (div_cml2 needs about 0.9 Vppd at 3.2 GHz at ss). Four attempts are recorded in the notes on
-  the output path.
-- The output shows 3, 76 and 1 runt pulses at tt, slow and fast. At tt the retiming latches park
-  the output 1.65 to 1.8 periods after en1 falls, later than the bench's 1.5-period window, and at
-  slow the second divider runs free.
-- The logic flow is not written yet, and logic_route, logic_setup, logic_hold and logic_power have
-  no figures. It is to be the kit's stock OpenROAD flow, at the slow and fast corners with 5 %
-  derate.
-- The crossing corners (make crossing) and the temperature drift run (make drift) were made on an
-  earlier form of the oscillator core and have not been repeated on the plain-device core or its
-  extraction. The crossing runs missed output_runts at all four corners and output_duty at two.
-  The drift run met its checks at typical devices, and slow and fast devices were not crossed.
-- The least phase margin is 56.88° at slow, 1.9° over the row and less than the 3° of design
-  margin in the note on the loop margin.
-- The band rows keep 0.9 % at fast and 1.0 % at slow, and the least overlap is 23.1 % of a step at
-  slow, about half of the schematic design's margins.
-- The dummy switches against the pump's switch kick were sized on a development deck, and fast
-  keeps the least margin of the transistor runs' charge check.
-- vco_bands measures each point while the tank's bias settles, so its frequencies read 0.1 to
-  0.3 % high. loop_model and loop_tran use settled points instead.
-- The three clean-clone CI runs summed 189 to 219 minutes of CPU, over the 150 minutes that a
-  2-core machine needs (LR-29). By the ratio of an earlier 2-core run they would take about 115 to
-  133 minutes there, which may exceed CI's 120 minutes (no 2-core run was made).
-- The phase-noise stretch row is unmet (−104.3 against −110 dBc/Hz, an estimate). It is not on the
-  list of open items, and the run's report carries no check for it.
+- The output duty is 1.91, 50 and 0.99 % at tt, slow and fast. At slow the second output
+  divide-by-2 does not divide, since div_cml2 needs about 0.9 Vppd at 3.2 GHz at ss. Four attempts
+  are recorded in the notes on the output path.
+- The output shows 0, 75 and 3 runt pulses at tt, slow and fast. At slow the second divider runs
+  free. Earlier runs showed runts at tt too, where the retiming latches park the output 1.65 to
+  1.8 periods after en1 falls, later than the bench's 1.5-period window. The counts at tt and fast
+  have moved from run to run, and the cause of the changes has not been looked into.
+- The logic takes 1.40 mW in lock at the typical Liberty, against 1.0 mW. The RTL now gates every
+  register group that idles in lock, which brought the registers to 0.53 mW from 3.37 mW, and the
+  clock network is now the larger part. In the sign-off run of logic_flow on 3a67f77 the tree
+  buffers took 0.41 mW and 21 latency-balancing delay buffers at the clock roots 0.32 mW. Three
+  attempts gave 7.16 mW (stock clock buffers), 5.88 mW (buffers up to sg13g2_buf_8) and 1.40 mW
+  (clock gates in the RTL with spaced monitor windows). Leaving out the delay buffers, one
+  handshake for the four written words and smaller buffers above the gates have not been run
+  (note on the logic's power in lock).
+- The crossing corners (make crossing, outside CI) were run on the extracted core on 7fde9cd.
+  phase_offset met at all four corners (4.3 to 20.69 ps). vco_bands met at fast_hot,
+  slow_fast_passives and fast_slow_passives. At slow_cold (ss, 1.14 V, −40 °C) it gives no band
+  row, because the extracted core does not start at vc = 0.30 V (about 20 mVppd after 12 ns) and
+  holds only about 0.1 Vppd at 0.39 V, so the bench stops on its settling check. out_modes missed
+  output_runts at all four corners (13, 75, 24 and 2) and output_duty at fast_hot and
+  slow_fast_passives (50 %), like the open output rows. The cause at slow_cold is that the drawn
+  V to I fingers raise vt by about 40 mV and the cold rsil R5 loads the secondary, which leaves the
+  tank's net conductance at resonance at +1.02 mS. vco_core's schematic now carries the drawn
+  finger counts, so a schematic run reads the same vt. R5 at 90 µm starts the core but gives a
+  secondary_stable of 2.12 at fast, and R5 at 75 µm brings the overlap at slow to 24.1 % and
+  secondary_stable at fast to 0.39 while the slow_cold sweep still fails its settling check. A
+  redesign of the secondary's de-damping is left open (Crossing corners, and the note on the
+  extracted core's swing at the bottom of the window at slow and cold).
+- The temperature drift run (make drift, outside CI) on the extracted core, run on 7fde9cd, misses
+  SR-1 at typical devices. The codes move 0.46 to 0.66 % from −40 to 125 °C, over the 0.4 % that
+  the review leaves, and calibrated at 125 °C for 200 MHz (code 0, trim 27) the loop model locks at
+  −40 °C at vc = 0.866 V, 16 mV over vc_max. The other three crossed runs and the eight against
+  27 °C meet (3.16 to 4.30 MHz, at least 59.6°). The schematic of the same core drifts +0.13 to
+  +0.16 % and the extraction without its wiring capacitors still −0.90 %, and the cause has not been
+  found. make drift_process on the same tree moved fast devices 1.34 to 1.61 %, and all four
+  crossed runs of fast and ff_hot lock outside the window, 15 to 198 mV beyond its edges. Slow
+  devices were not crossed, since the fit at ss_cold is refused where the core does not start at
+  vc = 0.30 V (Temperature drift and rail recovery, and the note on the extracted core's drift).
+- LR-29 asks that CI fit a 2-core machine. The clean-clone CI run of 2b7d293 summed 232.5 minutes
+  of CPU (2558 s on 8 cores), over the 150 minutes that a 2-core machine needs. By the ratio of the
+  2-core run of 4b67ce4 (133 minutes for 219) it would take about 141 minutes there, over CI's
+  120 minutes, and no 2-core run was made. Against the runs of ad442cd to c4ca703 (189.1 to
+  219.1 minutes) it adds the logic flow, about 20 minutes, and vco_bands' settled band ends, 550,
+  890 and 481 s a corner against 157 s. Three attempts are recorded in the note on CI CPU with the
+  extracted core. What is left is transistor time, loop_tran 64 and loop_model 52 minutes, and the
+  flow's detailed routing takes 14.
+- The phase-noise stretch row is unmet (−102.7 against −110 dBc/Hz at tt, an estimate). It is not
+  on the list of open items, and the run's report carries no check for it.
