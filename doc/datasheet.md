@@ -356,8 +356,9 @@ and the logic.
 
 The power row is judged at tt only. loop_tran prints the slow and fast powers, which are not
 judged, and the fast figure of 35.6 mW lies above the row's 35.0 mW. We computed the rest of
-the macro as its power over the corner's vdd minus the other two currents. It holds the bias cell, the buffers, the PFD, the pump, the filter and the feedback
-divider, and it is only a rough figure, since the three benches run at different codes and vc.
+the macro as its power over the corner's vdd minus the other two currents. It holds the bias cell,
+the buffers, the PFD, the pump, the filter and the feedback divider, and it is only a rough
+figure, since the three benches run at different codes and vc.
 
 The logic's figure is OpenSTA's power of the routed block in the locked state, with ref_clk and
 fb_clk running, pclk running with the APB idle and ph_err at an activity of 0.1 transitions a
