@@ -438,11 +438,10 @@ These are not measured by any run:
 
 ## Plots
 
-doc/plot.py drew the tuning, lock and phase-noise plots from the CI run of ad442cd, and
-doc/layout.py drew the layout plot from the GDS built on d733e42. They show the design before
-C1 went to 11.7 pF and C20 and C21 to 12.3 µm, with the band ends read while the tank settled.
-The plots will be redrawn from the clean-clone CI run of 94e60de, and the figures in the tables
-above do not depend on them.
+doc/plot.py drew the tuning, lock and phase-noise plots from the clean-clone CI run of 94e60de,
+and doc/layout.py drew the layout plot from the GDS of the drawing with C20 and C21 at 12.3 µm. The
+tuning curves come from vco_bands' short sweep, which reads up to 0.37 % above the settled band ends
+at tt, so the band rows above come from the settled ends, not from this plot.
 
 ![Tuning curves at tt, vco_bands on the extracted core](tuning_tt.png)
 
