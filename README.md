@@ -20,26 +20,33 @@ and 3). A 3-bit cap_cmim bank centres the band over corners.
 Every analog block is transistors on the kit. Synthesisable SystemVerilog logic (rtl/) starts the
 PLL, searches the bank, trims the pump current from the measured oscillator gain, closes the loop
 and watches for loss of lock. A sampled loop model (model/) is fitted at each corner from the block
-benches and closed around that logic. The oscillator core is drawn in Magic (layout/vco_core.tcl),
-and every bench that holds it simulates its extraction. The logic goes through the kit's stock
-OpenROAD flow (flow/run.sh), and the bench logic_flow judges the routed block. The datasheet and
-the other parts listed in `signoff/pending` come next.
+benches and closed around that logic, and `python3 -m model` runs it as delivered. The oscillator
+core is drawn in Magic (layout/vco_core.tcl), and every bench that holds it simulates its
+extraction. The logic goes through the kit's stock OpenROAD flow (flow/run.sh), and the bench
+logic_flow judges the routed block. doc/datasheet.md is the datasheet for the integrating team:
+pins, register map, start-up and mode changes, results and integration notes.
 
-The loop is designed from the measured oscillator gain (128 to 754 MHz/V in magnitude over the
+The loop is designed from the measured oscillator gain (134 to 738 MHz/V in magnitude over the
 measured codes, vc and corners of the extracted core), not from the plan's 510 MHz/V. The filter is
-R1 = 30 kΩ, C1 = 7.8 pF and 50 fF of C2 drawn (0.37 to 0.41 pF with the load on vc), and trim holds
+R1 = 30 kΩ, C1 = 11.7 pF and 50 fF of C2 drawn (0.37 to 0.40 pF with the load on vc), and trim holds
 the pump code times the gain at the lock point (the secant over the window, scaled for where the
-lock point lies in it by a table generated from the settled tuning tables of the three corners) at
-the value in the TRIM register, whose reset value of 400 puts the crossover near 3.7 MHz with pump
-codes 10 to 31 in use (6.1 µA a code at typical). The phase margin counts every delay of the loop:
-the divider, the PFD and pump up to the half-value of the current, and the tuning input's lag.
+lock point lies in it by a table generated from the settled tuning tables of the corners that can
+lock there) at the value in the TRIM register, whose reset value of 400 puts the crossover near
+3.7 MHz with pump codes 10 to 31 in use (6.1 µA a code at typical). The phase margin counts every
+delay of the loop: the divider, the PFD and pump up to the half-value of the current, and the tuning
+input's lag.
 
 ## Results
 
-All figures below come from one run of `.ci/run` of commit ad442cd on a clean clone, with an empty
-HOME, CI=true and a copy of the lock beside it. It exited 0. signoff/enklo.toml ended SIGNOFF OPEN
-with 26 of 32 rows met, and every miss is on the list of open items. signoff/vco_core.toml ended
-SIGNOFF PASS. Every bench that holds vco_core simulates the extracted third cut (the grouped netlist
+All figures below come from the run of `.ci/run` of commit 94e60de on a clean clone, with an empty
+HOME, CI=true and a copy of the lock beside it, except the three band rows at slow. That run exited
+1: vco_bands at slow ran past the bench's default 30-minute time-out while a second sign-off run
+loaded the machine, so signoff/enklo.toml ended SIGNOFF FAIL with no band figures at slow. Every
+other row has its figure, 26 rows are met, and output_duty, output_runts and logic_power miss, all
+on the list of open items. The band rows at slow come from the clean-clone run of 2b7d293, which
+has the same oscillator, extraction and bench and gave the same band figures at tt and fast. That
+run exited 0 with SIGNOFF OPEN. signoff/vco_core.toml ended SIGNOFF PASS in both. Commit 5efc744
+gives vco_bands 60 minutes, and no CI run has been made on it yet. Every bench that holds vco_core simulates the extracted third cut (the grouped netlist
 of `make extract`), with the other blocks as schematics. signoff's row lines say "on the schematic"
 for these, because each bench also holds schematic cells. The loop rows come from the model fitted
 at each corner to that run's own block simulations, and the jitter and phase noise are estimates
@@ -48,49 +55,56 @@ ff, 1.26 V, −40 °C with best-case passives.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
-| band_low_end (MHz) | at most 6144 | 5924.9 | 5783.1 | 6090.1 | vco_bands, extracted core |
-| band_high_end (MHz) | at least 6400 | 6618.8 | 6463.1 | 6864.7 | vco_bands, extracted core |
-| band_overlap (% of step) | at least 20 | 57.3 | 23.1 | 146.0 | vco_bands, extracted core |
-| secondary_stable (envelope ratio) | at most 0.5 | 0.0114 | 0.0007 | 0.0170 | secondary, extracted core |
-| secondary_alone (envelope ratio) | at most 0.5 | 0.0116 | 0.0006 | 0.0194 | vco_secondary, extracted core alone |
-| upper_mode, own row (dB) | at most −40 | −89.1 | −91.2 | −89.5 | secondary, extracted core |
-| bandwidth_low (MHz) | at least 3 | 3.555 | 3.080 | 3.558 | loop_model, model fitted to the extracted core |
-| bandwidth_high (MHz) | at most 5 | 3.943 | 4.216 | 4.489 | loop_model, model fitted to the extracted core |
-| phase_margin (°) | at least 55 | 60.28 | 56.88 | 60.30 | loop_model, model fitted to the extracted core |
-| lock_time (µs) | at most 20 | 16.19 | 16.04 | 15.98 | loop_model, logic RTL around the model |
-| jitter (ps rms) | at most 1.5 | 0.636 | 0.725 | 0.644 | loop_model, estimate with the tuning path |
-| phase_noise, stretch (dBc/Hz) | at most −110 | −104.3 | | | loop_model, estimate, unmet |
-| reference_spur (dBc) | at most −40 | | −60.3 | | ref_spur, extracted core |
+| band_low_end (MHz) | at most 6144 | 5913.7 | 5800.7 (2b7d293) | 6052.6 | vco_bands, extracted core, settled ends |
+| band_high_end (MHz) | at least 6400 | 6615.2 | 6488.3 (2b7d293) | 6830.5 | vco_bands, extracted core, settled ends |
+| band_overlap (% of step) | at least 20 | 78.4 | 31.5 (2b7d293) | 178.6 | vco_bands, extracted core, settled ends |
+| secondary_stable (envelope ratio) | at most 0.5 | 0.0108 | 0.0006 | 0.0163 | secondary, extracted core |
+| secondary_alone (envelope ratio) | at most 0.5 | 0.0109 | 0.0006 | 0.0185 | vco_secondary, extracted core alone |
+| upper_mode, own row (dB) | at most −40 | −88.7 | −90.2 | −87.4 | secondary, extracted core |
+| bandwidth_low (MHz) | at least 3 | 3.589 | 3.318 | 3.547 | loop_model, model fitted to the extracted core |
+| bandwidth_high (MHz) | at most 5 | 3.924 | 4.229 | 4.319 | loop_model, model fitted to the extracted core |
+| phase_margin (°) | at least 55 | 63.32 | 59.02 | 63.99 | loop_model, model fitted to the extracted core |
+| lock_time (µs) | at most 20 | 16.69 | 16.45 | 16.53 | loop_model, logic RTL around the model |
+| jitter (ps rms) | at most 1.5 | 0.632 | 0.637 | 0.591 | loop_model, estimate with the tuning path |
+| phase_noise, stretch (dBc/Hz) | at most −110 | −102.7 | | | loop_model, estimate, unmet |
+| reference_spur (dBc) | at most −40 | | −62.1 | | ref_spur, extracted core |
 | static_phase_error_corners (ps) | at most 60 | 7.13 | 11.56 | 4.23 | phase_offset, schematic |
 | static_phase_error, 20 mismatch samples (ps) | at most 60 | 3.48 to 19.91 | | | phase_offset, schematic |
 | lock_tt, lock_corners | locked | 1 | 1 | 1 | loop_tran, two-run form, extracted core |
 | lock_settling_run | locked | 1 | 1 | 1 | loop_tran settling run, oscillator and divider fitted to the extracted core |
 | lock_transistor_count | 32 in ten cycles | 1 | 1 | 1 | loop_tran transistor runs, extracted core |
 | lock_transistor_correction | charge within ±30 % of Icp·e | 1 | 1 | 1 | loop_tran transistor runs, extracted core |
-| model_agreement (%) | at most 20 | 0.88 | 2.13 | 0.03 | loop_tran settling run against the model |
-| model_peak_error, own row (%) | at most 20 | 0.40 | 0.09 | 1.91 | loop_tran settling run against the model |
-| preset_ready, own row (µs of margin) | at least 0 | 1.054 | 0.988 | 1.106 | loop_model, schematic |
-| power (mW) | at most 35.0 | 29.1 | | | loop_tran transistor runs, /1 mode, extracted core |
-| output_swing (mVppd) | at least 400 | 728 | 484 | 802 | out_modes, extracted core |
-| output_duty (%) | at most 5 | 1.86 | 50 | 0.94 | out_modes, extracted core, unmet at slow |
-| output_runts | 0 | 3 | 76 | 1 | out_modes, extracted core, unmet at every corner |
+| model_agreement (%) | at most 20 | 2.07 | 1.28 | 6.10 | loop_tran settling run against the model |
+| model_peak_error, own row (%) | at most 20 | 0.81 | 0.58 | 1.67 | loop_tran settling run against the model |
+| preset_ready, own row (µs of margin) | at least 0 | 0.931 | 0.834 | 1.009 | loop_model, schematic |
+| power (mW) | at most 35.0 | 28.5 | | | loop_tran transistor runs, /1 mode, extracted core |
+| output_swing (mVppd) | at least 400 | 724 | 491 | 798 | out_modes, extracted core |
+| output_duty (%) | at most 5 | 1.91 | 50 | 0.99 | out_modes, extracted core, unmet at slow |
+| output_runts | 0 | 0 | 75 | 3 | out_modes, extracted core, unmet at slow and fast |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0, 17 | | | logic_sim, RTL around the model's test cases |
 | logic_reset (unknown output bits) | 0 | 0 | | | logic_reset, Icarus |
+| logic_route (violations) | 0 | 0 | | | logic_flow, the kit's stock flow |
+| logic_setup (ns, worst of slow and fast, 5 % derate) | at least 0 | 0.053 | | | logic_flow |
+| logic_hold (ns, worst of slow and fast, 5 % derate) | at least 0 | 0.094 | | | logic_flow |
+| logic_power (mW in lock, typical Liberty) | at most 1.0 | 1.40, unmet | | | logic_flow |
 
-The logic_flow rows are not part of that run. `signoff sim signoff/enklo.toml logic_flow` on the
-commit that adds flow/ gave 0 route violations (logic_route, met), -0.825 ns of setup at the
-slow Liberty (logic_setup, unmet), 0.094 ns of hold at the fast one (logic_hold, met) and 5.88 mW
-in lock (logic_power, unmet), with the 5 % derate on both slacks, as the note on the logic
-through the kit's stock flow records.
+The logic's flow holds setup at slow by 0.053 ns with the 5 % derate, after trim's wide adds were
+split into three cycles of 16, 15 and 15 bits (122 cycles more start-up, the same pump code for
+every input). Clock gates on every register group that idles in lock took the logic's power from
+5.88 to 1.40 mW, and the lock monitor's windows now open every 4096 cycles. The rest is mostly the
+clock network (notes on the logic through the kit's stock flow, on setup at the slow corner and on
+the logic's power in lock), and logic_power stays open.
 
-The least phase margin is 56.88° at slow (model), 1.9° over the row and less than the 3° of design
-margin in the note on the loop margin. It falls at 192.32 MHz on code 2 near vpre_hi, where slow's local gain is 0.87 to 0.99 of the
-secant while trim's table, which serves every corner, holds about 0.81, so the crossover lands at
-4.2 MHz. The band rows keep 0.9 % at fast (6090 against 6144 MHz) and 1.0 % at slow (6463 against
-6400 MHz), and the least overlap is 23.1 % of a step at slow. Both margins are about half of the
-schematic design's, and signoff/pending lists them as design gaps. The four planted faults (a
-search in the wrong direction in the logic, a wrong replica bit and a double-width input diode in
-the pump, and open drains in the drawn bank) were each caught.
+This landing moved three margins. vco_bands read its band ends 0.4 to 1.5 % high on the extracted
+core, because its 1.35 ns window fell inside the start-up of the tank's bias, so it now reads every
+code's two ends as settled points, as loop_model does (the note on vco_bands from settled band
+ends). On those figures C20 and C21 went from 13.0 to 12.3 µm, which leaves 1.4 and 1.5 % at the
+binding band ends and 31.5 % of overlap at slow (the note on the band margin on settled ends). C1
+grew to 11.7 pF, and trim's table now counts at each position only the corners whose calibration
+can lock there, which took the least phase margin from 56.88° at slow in the run of c4ca703 to
+59.02° (the note on the loop margin on the extracted core). The four planted faults (a search in
+the wrong direction in the logic, a wrong replica bit and a double-width input diode in the pump,
+and open drains in the drawn bank) were each caught.
 
 ### The drawn core
 
@@ -98,19 +112,14 @@ The third cut of layout/vco_core.tcl draws the plain-device core with the gate-l
 and R13, R14 and R15 from the secondary to vss, the fixed capacitors C20 and C21, and every pair's
 gate row strapped on Metal3 with a tap every fourth finger (the note on the oscillator core's
 layout, which also gives the gate resistance worked by hand). It is DRC-clean in the kit's deck,
-matches its schematic in LVS, covers 21269 µm² and carries 982 fF of wiring. vco_core's schematic
-no longer has estimated wire loads.
+matches its schematic in LVS and covers 21269 µm². vco_core's schematic has no estimated wire
+loads.
 
 Magic writes 447 fingers. `make extract` writes them as 33 transistors, each finger group once with
 m and the mean junction areas, which gives the same waveforms (6965.792 against 6965.797 MHz in a
 scratch free-running run of the second cut's extraction, in the note on the oscillator on its
 extracted core) for an eighth to a twelfth of the CPU. Merging fingers into one device with ng
-would lose about a third of the gate capacitance in the kit's model. On the extracted block the
-bands moved 0.9 to 2.7 % up from the schematic with estimated loads and the mid-band gain by −9.8
-to +10.5 %, which took the fast corner's lowest band over its row. The bank bits were widened, bit 0 a
-little more than the others to even out the steps, and C20 and C21 enlarged (the note on the
-oscillator on its extracted core). Trim's gain-ratio table was regenerated from the extracted
-block's settled tables.
+would lose about a third of the gate capacitance in the kit's model.
 
 With the hand gate resistance in series with each gate row of MP3, MP4, MN3 and MN4, vco_secondary
 at fast read 0.0042 against 0.0179 without it (one `signoff sim` run on a scratch copy of the
@@ -120,20 +129,21 @@ More figures of the same run, all on the extracted core, for the record:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| oscillator gain mid-band (MHz/V) | −230.8 | −194.9 | −352.2 | vco_bands |
-| local gain over the window's secant | 0.69 to 1.34 | 0.74 to 1.16 | 0.55 to 1.63 | vco_bands |
-| gain A at the window ends | 1.65 to 1.74 | 1.73 to 1.80 | 1.61 to 1.68 | vco_bands |
-| secondary's phase at the window ends (°) | −13.4 to −9.1 | −9.1 to −5.5 | −19.8 to −13.1 | vco_bands |
-| oscillator core and tuning current (mA) | 6.41 | 5.33 | 7.61 | vco_bands |
-| least tank swing (mVppd) | 1053 | 948 | 1041 | vco_bands |
-| secondary's held common mode over its running level | 1.14 to 1.25 | 1.14 to 1.21 | 1.14 to 1.22 | secondary |
+| oscillator gain mid-band (MHz/V) | −242.1 | −213.3 | −334.8 | vco_bands, short sweep |
+| local gain over the window's secant | 0.73 to 1.25 | 0.79 to 1.11 | 0.60 to 1.52 | vco_bands, short sweep |
+| short sweep over the settled ends (%) | +0.12 to +0.37 | −0.02 to +0.11 | +0.12 to +0.65 | vco_bands |
+| gain A at the window ends | 1.68 to 1.78 | 1.73 to 1.85 | 1.64 to 1.72 | vco_bands |
+| secondary's phase at the window ends (°) | −12.2 to −8.5 | −8.8 to −5.2 | −17.9 to −12.2 | vco_bands |
+| oscillator core and tuning current (mA) | 6.36 | 5.33 | 7.57 | vco_bands |
+| least tank swing (mVppd) | 1012 | 863 | 982 | vco_bands |
+| secondary's held common mode over its running level | 1.14 to 1.24 | 1.14 to 1.21 | 1.14 to 1.22 | secondary |
 | UP and DN overlap (ps) | 354 | 503 | 253 | phase_offset |
-| filter R1, C1, C2 with the vc load, fitted | 30.1 kΩ, 7.83 pF, 0.386 pF | 33.8 kΩ, 8.61 pF, 0.405 pF | 26.8 kΩ, 7.05 pF, 0.370 pF | loop_model |
+| filter R1, C1, C2 with the vc load, fitted | 30.1 kΩ, 11.72 pF, 0.386 pF | 33.8 kΩ, 12.89 pF, 0.405 pF | 26.8 kΩ, 10.55 pF, 0.370 pF | loop_model |
 | feedback divider delay, PFD and pump delay (ps) | 645, 509 | 887, 722 | 478, 366 | loop_model |
-| tuning lag, fast and slow time constants (ns) | 1.10, 1.89 | 0.99, 2.34 | 1.22, 1.52 | loop_model |
-| code, pump code, vc at lock (V) | 2, 19, 0.663 | 1, 22, 0.594 | 4, 12, 0.626 | loop_tran |
-| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.760, 0.767 | 187 ps, 0.833, 0.815 | 181 ps, 0.518, 0.518 | loop_tran settling run |
-| charge into the filter over Icp·e, late and early runs | 0.87 to 1.03, 0.83 to 0.97 | 0.92 to 1.12, 0.83 to 1.03 | 0.83 to 0.95, 0.86 to 0.99 | loop_tran transistor runs |
+| tuning lag, fast and slow time constants (ns) | 1.10, 1.89 | 1.36, 2.10 | 0.79, 1.69 | loop_tran |
+| code, pump code, vc at lock (V) | 3, 15, 0.537 | 2, 17, 0.422 | 4, 15, 0.776 | loop_tran |
+| first phase error, settling to 2 %, transistors and model (µs) | 184 ps, 0.779, 0.795 | 186 ps, 1.486, 1.467 | 181 ps, 0.799, 0.750 | loop_tran settling run |
+| charge into the filter over Icp·e, late and early runs | 0.88 to 1.06, 0.87 to 1.06 | 0.88 to 1.07, 0.90 to 1.13 | 0.82 to 0.94, 0.82 to 0.96 | loop_tran transistor runs |
 
 The closed loop is judged in the specification's two-run form at every corner, since a whole
 transistor run from the presets to the lock criterion would take well over 30 minutes a corner. The
@@ -146,18 +156,14 @@ and must show ten counts of 32 tank cycles and a charge into the filter within �
 each judged cycle. The notes on the closed loop's run time, its start and the fitted oscillator
 have the details.
 
-The whole `.ci/run` took 1999 s (33.3 minutes) on 8 cores, and its processes summed 189.1 minutes
-of CPU (188 min 13 s user and 51 s system, as `times` printed it). That is over the 150 minutes
-that a 2-core machine needs (LR-29), and signoff/pending lists it with its attempts. loop_tran took
-1151, 1493 and 1047 s of CPU at tt, slow and fast, loop_model 994, 1453 and 965 s, secondary 378,
-372 and 378 s and vco_bands 158, 157 and 157 s. The pump fault's rerun of loop_model took 180, 127
-and 237 s, because it reused every finished run whose circuit the fault does not touch (the note
-on CI CPU with the extracted core). A second clean-clone run, of 4f9dc62, which changes only
-documents and the open items, gave every figure the same and summed 201.4 minutes in 2194 s. A third, of
-c4ca703 (renames and documents), gave the same figures again and summed 219.1 minutes in 2346 s,
-so the CPU of one run varies by up to 16 % on this machine. By the ratio of the earlier 2-core run,
-these runs would take about 115 to 133 minutes on two cores, which may exceed CI's 120 minutes
-there (no 2-core run was made).
+The run of 2b7d293 took 2558 s on 8 cores, and its processes summed 232.5 minutes of CPU
+(230 min 47 s user and 1 min 44 s system, as `times` printed it). That is over the 150 minutes that
+a 2-core machine needs (LR-29), and signoff/pending lists it with its attempts. Against the 189.1
+minutes of ad442cd it adds the logic flow (about 20 minutes) and vco_bands' settled ends (550, 890
+and 481 s at tt, slow and fast, against 157 s a corner). By the ratio of the earlier 2-core run it
+would take about 141 minutes there, over CI's 120 (no 2-core run was made). The run of 94e60de
+summed 299.6 minutes in 4666 s, under the extra load of the second run, and is no measure of CI's
+cost.
 
 ![vco_core as drawn, third cut](doc/vco_core_layout.png)
 
@@ -167,11 +173,13 @@ there (no 2-core run was made).
 
 ![Phase noise by source at the typical corner, an estimate](doc/phase_noise_tt.png)
 
-doc/layout.py draws the layout from the GDS built on d733e42. The three plots are drawn by
-doc/plot.py from the CI run of ad442cd: the tuning curves at tt from vco_bands, the settling run
-at tt from loop_tran, and the phase noise by source, the tuning path among them, from loop_model's
-noise table at tt. The phase noise plot is an estimate: block noise from `.noise` and the impulse
-sensitivity function of the extracted core, carried through the fitted model.
+doc/layout.py draws the layout from the GDS built on fda3630, the drawing of f3ea885 with C20 and
+C21 at 12.3 µm. The three plots are drawn by doc/plot.py from the CI run of 94e60de: the tuning
+curves at tt from vco_bands' short sweep (which reads up to 0.37 % above the settled ends at tt),
+the settling run at tt from loop_tran, and the phase noise by source, the tuning path among them,
+from loop_model's noise table at tt at the top reference. The phase noise plot is an estimate: block
+noise from `.noise` and the impulse sensitivity function of the extracted core, carried through the
+fitted model.
 
 ## Ports that differ from the plan
 

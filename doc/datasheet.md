@@ -29,7 +29,7 @@ are the specification's.
 | reference | 192 to 200 MHz | specification |
 | output frequency | 6144 to 6400 MHz (/1), 3072 to 3200 MHz (/2), 1536 to 1600 MHz (/4) | N = 32 |
 | supply, temperature | 1.2 V ±5 %, −40 to 125 °C | specification |
-| band cover, worst corner | lowest band end 6052.6 MHz (fast), highest 6488.3 MHz (slow) | vco_bands, extracted core, settled band ends |
+| band cover, worst corner | lowest band end 6052.6 MHz (fast), highest 6488.3 MHz (slow, CI run of 2b7d293) | vco_bands, extracted core, settled band ends |
 | loop crossover | 3.318 to 4.319 MHz | loop_model, model fitted to the extracted core |
 | phase margin | at least 59.02° (slow) | loop_model, model fitted to the extracted core |
 | lock time from reset release | at most 16.69 µs | loop_model, logic RTL around the model |
@@ -282,18 +282,22 @@ fast (loop_model, model), so the code reaches 10 at fast and stays two codes und
 
 ## Results
 
-All figures come from the clean-clone CI run of 94e60de (`.ci/run` on a clean clone, empty HOME,
-CI=true). signoff/enklo.toml ends SIGNOFF OPEN with 29 of 32 rows met, and signoff/vco_core.toml
-ends SIGNOFF PASS. Every bench that holds vco_core simulates its extraction with the other blocks
+The figures come from the clean-clone CI run of 94e60de (`.ci/run` on a clean clone, empty HOME,
+CI=true), except the three band rows at slow. In that run vco_bands at slow ran past the bench's
+30-minute time-out on a loaded machine, so signoff/enklo.toml ended SIGNOFF FAIL with no band
+figures at slow, 26 rows met and output_duty, output_runts and logic_power missed. The band rows at
+slow come from the clean-clone CI run of 2b7d293, with the same oscillator, extraction and bench,
+which gave the same band figures at tt and fast and ended SIGNOFF OPEN. signoff/vco_core.toml ended
+SIGNOFF PASS in both. Every bench that holds vco_core simulates its extraction with the other blocks
 as schematics. The loop rows come from the model fitted at each corner to the run's own block
 simulations. Jitter and phase noise are estimates from block noise through the model. Slow is ss,
 1.14 V, 125 °C with worst-case passives, and fast is ff, 1.26 V, −40 °C with best-case passives.
 
 | row | limit | tt | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| band_low_end (MHz) | at most 6144 | 5913.7 | 5800.7 | 6052.6 | vco_bands, settled band ends | extracted core |
-| band_high_end (MHz) | at least 6400 | 6615.2 | 6488.3 | 6830.5 | vco_bands, settled band ends | extracted core |
-| band_overlap (% of step) | at least 20 | 78.4 | 31.5 | 178.6 | vco_bands, settled band ends | extracted core |
+| band_low_end (MHz) | at most 6144 | 5913.7 | 5800.7 (2b7d293) | 6052.6 | vco_bands, settled band ends | extracted core |
+| band_high_end (MHz) | at least 6400 | 6615.2 | 6488.3 (2b7d293) | 6830.5 | vco_bands, settled band ends | extracted core |
+| band_overlap (% of step) | at least 20 | 78.4 | 31.5 (2b7d293) | 178.6 | vco_bands, settled band ends | extracted core |
 | secondary_stable (envelope ratio) | at most 0.5 | 0.0108 | 0.0006 | 0.0163 | secondary | extracted core |
 | secondary_alone (envelope ratio) | at most 0.5 | 0.0109 | 0.0006 | 0.0185 | vco_secondary | extracted core alone |
 | upper_mode (dB) | at most −40 | −88.7 | −90.2 | −87.4 | secondary | extracted core |

@@ -5,8 +5,8 @@
 `make drift` on 7fde9cd with the extracted vco_core in corners/drift.toml fitted the loop at
 tt_cold, tt_hot and tt, and benches/drift.py on the two ends printed drift_met = 0. Each code moves
 −0.46 to −0.66 % from −40 to 125 °C, against −0.05 to −0.19 % on the schematic of the RF-form core
-in the earlier record, and more than the 0.4 % that the review left for drift after the search
-error.
+in the earlier record, and more than the 0.4 % of drift that SR-1 in the design review allows after the
+search error.
 
 One of the four crossed runs misses. Calibrated at 125 °C for 200 MHz, the search takes code 0 at
 vc = 0.764 V. Run at −40 °C with that code and trim the loop locks, but at vc = 0.866 V, 16 mV

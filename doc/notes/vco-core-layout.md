@@ -3,7 +3,7 @@
 layout/vco_core.tcl draws vco_core (core, tuning transconductors and V to I, bank, no coil) with the
 kit's Magic generators and explicit wiring, and `make layout` writes build/layout/vco_core.gds. The
 first two cuts are DRC-clean in the kit's KLayout deck, and `signoff extract` matched every device
-of the schematic of their time. `make extract` now runs it with layout/extract.toml. The lvs check itself refused that
+of the schematic of their time. `make extract` now runs it with layout/extract.toml. LVS did not match that
 schematic's nine estimated wire loads (cparasitic), which were removed in 94f642c.
 
 ## What we saw
@@ -131,8 +131,11 @@ On the extracted block the bands sat too high at fast (the note on the oscillato
 core), so the bank bits are now 6.19, 8.73 and 12.30 µm squares and C20 and C21 13.0 µm. C20 and
 C21 moved up by 0.6 µm, because at their first place the larger bottom plates came within
 0.21 µm of bit 2's and DRC failed M5.b. DRC, LVS and pex pass on
-d733e42, with 21269 µm², 982 fF of wiring, and 66.7 and 67.7 fF on p and n. The picture is drawn
-from that build.
+d733e42, with 21269 µm², 982 fF of wiring, and 66.7 and 67.7 fF on p and n.
+
+C20 and C21 were then cut to 12.3 µm to centre the settled band ends (the note on the band margin
+on settled ends). DRC, LVS, pex and the layout fault pass again on f3ea885, the block keeps its
+21269 µm², and the picture is drawn from that build.
 
 ### Planted fault
 
