@@ -256,13 +256,13 @@ change, all on the schematics.
      - minor
      - loop_tran runs its independent decks side by side and starts each oscillator point once.
      - CI wall and CPU time in the README
-     - met in the clean-clone CI run of ad442cd: 33 minutes on 8 cores with the extracted core and four faults (24 minutes in that of 614497b); the summed CPU is LR-29's
+     - met in the clean-clone CI run of 2b7d293: 43 minutes on 8 cores with the extracted core, the logic flow and four faults (33 minutes in that of ad442cd); the summed CPU is LR-29's
    * - LR-13
      - The schematics have no wires, and some comments are untrue.
      - major
      - Each changed cell is redrawn with wires, comments cut to labels and hazards.
      - read at review
-     - every cell redrawn; refbuf, pfd, bias, cml2cmos, div_tspc2 and outbuf with netlists unchanged (Netgen), and cp with its connections compared before and after the redraw and its dummy switches added
+     - every cell redrawn; refbuf, pfd, bias, cml2cmos, div_tspc2 and outbuf with netlists unchanged (Netgen), and cp with its connections compared before and after the redraw and its dummy switches added; pfd, cmlbuf, div_cml2, bias and outmux then drawn with wires inside each block, each new netlist matched uniquely against the old one with every property compared (note on the schematics drawn with wires); vco_core's schematic carries the drawn finger counts of its V to I
    * - LR-14
      - The search's nearer-code rule assumed bands 4.5 % wide, so the target can lie outside the
        chosen code's window.
@@ -391,14 +391,14 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
      - The tuning path, the bank and a fixed capacitor are resized on the new form, so that the
        bands keep 1 % at each end of the range and overlap by at least 30 % of a step.
      - band rows at every corner; upper_mode at slow; out_modes at slow
-     - met in the clean-clone CI run of 614497b on the schematic; on the extracted core, re-centred, the CI run of ad442cd gives bands 5925 to 6619, 5783 to 6463 and 6090 to 6865 MHz and at least 23.1 % overlap, short of the fix's 1 % at each end and 30 % of a step (band_margin in signoff/pending); upper_mode -89.1 to -91.2 dB; out_modes at slow still misses duty and runts (listed)
+     - met in the clean-clone CI run of 614497b on the schematic; on the extracted core, with vco_bands on settled band ends and C20 and C21 at 12.3 µm, the CI run of 2b7d293 gives bands 5913.7 to 6615.2, 5800.7 to 6488.3 and 6052.6 to 6830.5 MHz, 1.38 % over the high end's row at slow and 1.49 % under the low end's at fast, and at least 31.5 % overlap (notes on vco_bands from settled band ends and on the band margin); upper_mode -87.4 to -90.2 dB; out_modes at slow still misses duty and runts (listed)
    * - LR-27
      - With the gain at about half, pump code 31 gives about 1.8 MHz of bandwidth.
      - major
      - The redesigned tuning path keeps the gain (142 to 361 MHz/V at tt), so the pump's range
        and the filter stand; trim's gain-ratio table is regenerated from the new settled tables.
      - bandwidth, phase-margin, spur, jitter and lock rows at every corner
-     - met in the clean-clone CI run of 614497b on the schematic; on the extracted core, with trim's table regenerated, the CI run of ad442cd gives bandwidth 3.080 to 4.489 MHz, margin at least 56.88° at slow (phase_margin_slow in signoff/pending), spur -60.3 dBc, jitter at most 0.73 ps (estimate), lock rows met at every corner
+     - met in the clean-clone CI run of 614497b on the schematic; on the extracted core, with C1 at 11.7 pF and trim's table from the corners that can lock at each position, the CI run of 2b7d293 gives bandwidth 3.318 to 4.319 MHz, margin at least 59.02° at slow (note on the loop margin on the extracted core), spur -62.1 dBc, jitter at most 0.64 ps (estimate), lock rows met at every corner
    * - LR-28
      - The extraction is capacitance only, and the drawn gate rows are fed once by Metal1.
      - major
@@ -412,7 +412,7 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
      - Cheaper oscillator runs on plain devices, the extraction's fingers grouped, and finished
        runs reused where the circuit is the same.
      - ci_cpu
-     - open: 189.1 minutes of summed CPU and 1999 s on 8 cores in the clean-clone CI run of ad442cd, with the extracted core in every oscillator bench and all four faults (146.8 in the run of 614497b on the schematic with two faults); three attempts in the note on CI CPU with the extracted core, listed in signoff/pending
+     - open: 232.5 minutes of summed CPU in the clean-clone CI run of 2b7d293, which adds the logic flow and vco_bands' settled ends to the 189.1 minutes of ad442cd; three attempts in the note on CI CPU with the extracted core, listed in signoff/pending
    * - LR-30
      - The secondary's stability is set by the phase of its voltage against the primary's, and
        the RF form's lumped terms were as large as the whole margin.
