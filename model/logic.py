@@ -66,8 +66,6 @@ class Constants:
         self.trim_settle = module_value("trim", "SETTLE_CYCLES")
         self.divider_width = module_value("trim", "W")
         self.check_width = module_value("trim", "CW")
-        self.low_width = module_value("trim", "LOW")
-        self.middle_width = module_value("trim", "MIDDLE")
         self.lock_cycles = module_value("lockdet", "LOCK_CYCLES")
         self.error_span = module_value("lockdet", "ERROR_SPAN")
         self.error_limit = module_value("lockdet", "ERROR_LIMIT")
@@ -168,10 +166,6 @@ class Trim:
     position: int = 0
     sixteenth: int = 0
     part: int = 0
-    carry: int = 0
-    low_part: int = 0
-    middle_part: int = 0
-    top_operand: int = 0
     whole: int = 0
     subtract: int = 0
     span_room: int = 0
@@ -501,36 +495,26 @@ class Logic:
                 reg.step = 0
                 reg.state = "multiply_product"
 
-        # low, middle and top parts of each wide step, the carry held between them
+        # wide steps in three cycles
         elif was.state in ("multiply_product", "multiply_ratio", "multiply_target", "position_search",
                            "divide"):
-            low_width, middle_width = rtl.low_width, rtl.middle_width
-            top_width = rtl.divider_width - low_width - middle_width
-            b = was.multiplicand if (was.whole or was.multiplier & 1) else 0
-            if was.subtract:
-                b ^= mask
-            a = was.accumulator
+            # The RTL adds in three parts with the carry held between them. Its operands hold over
+            # the three cycles, so the whole add is taken in the top part's cycle.
             if was.part == 0:
-                low = (a & ((1 << low_width) - 1)) + (b & ((1 << low_width) - 1)) + was.subtract
-                reg.carry = low >> low_width
-                reg.low_part = low & ((1 << low_width) - 1)
                 reg.part = 1
             elif was.part == 1:
                 if was.state == "position_search":
                     span = _signed(was.accumulator, rtl.check_width)
                     reg.span_room = _signed(16 * target * was.high_count - span, rtl.check_width)
-                middle_mask = (1 << middle_width) - 1
-                middle = ((a >> low_width) & middle_mask) + ((b >> low_width) & middle_mask) + was.carry
-                reg.carry = middle >> middle_width
-                reg.middle_part = middle & middle_mask
-                reg.top_operand = b >> (low_width + middle_width)
                 reg.part = 2
             else:
                 reg.part = 0
-                top = (a >> (low_width + middle_width)) + was.top_operand + was.carry
-                no_borrow = top >> top_width
-                total = (((top & ((1 << top_width) - 1)) << (low_width + middle_width))
-                         | (was.middle_part << low_width) | was.low_part)
+                b = was.multiplicand if (was.whole or was.multiplier & 1) else 0
+                if was.subtract:
+                    b ^= mask
+                whole = was.accumulator + b + was.subtract
+                total = whole & mask
+                no_borrow = (whole >> rtl.divider_width) & 1
                 self._trim_step(reg, was, total, no_borrow)
         elif was.state == "ratio_load":
             spread = was.high_count - was.low_count
