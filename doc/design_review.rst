@@ -100,7 +100,8 @@ that part.
      - 1.8 % step, 4.5 % width, about 150 % overlap.
      - band rows at every corner and the crossing runs
      - built; the crossing runs on the extracted core meet the band rows at three of the four
-       corners and measure none at slow_cold, where the core does not oscillate at vc_min
+       corners; at slow_cold band_high_end fails, since no code reaches 6400 MHz where the core
+       runs, and band_low_end and band_overlap are not measured
    * - SR-1
      - A code chosen at −40 °C may not hold lock after the die warms to 125 °C. The 1.1 % search
        error leaves 0.4 % of the window for 165 K of drift.

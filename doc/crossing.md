@@ -45,7 +45,7 @@ empty run cache.
 | phase_offset | slow_fast_passives | static_phase_error (error_ps) | at most 60 ps | 9.24 | yes |
 | phase_offset | fast_slow_passives | static_phase_error (error_ps) | at most 60 ps | 4.3 | yes |
 | vco_bands | slow_cold | band_low_end (f_low_mhz) | at most 6144 MHz | not measured | no |
-| vco_bands | slow_cold | band_high_end (f_high_mhz) | at least 6400 MHz | not measured | no |
+| vco_bands | slow_cold | band_high_end (f_high_mhz) | at least 6400 MHz | fails, no code reaches 6400 MHz where the core runs | no |
 | vco_bands | slow_cold | band_overlap (overlap_min_pct) | at least 20 % of step | not measured | no |
 | vco_bands | fast_hot | band_low_end (f_low_mhz) | at most 6144 MHz | 5993.7 | yes |
 | vco_bands | fast_hot | band_high_end (f_high_mhz) | at least 6400 MHz | 6603.4 | yes |
@@ -73,12 +73,14 @@ phase_offset meets its row at all four corners.
 
 vco_bands meets the three band rows at fast_hot, slow_fast_passives and fast_slow_passives. The
 narrowest margins are band_low_end at slow_fast_passives (1.1 % under 6144 MHz) and band_high_end at
-fast_slow_passives (1.3 % over 6400 MHz). At slow_cold the bench ran all eight codes and then
-stopped on its own check that the tank's swing has settled within the window: at vc = 0.30 V the
-swing of code 0 fell from 0.346 to 0.207 Vppd. Longer runs of the same deck show that the extracted
-core does not hold an oscillation at vc = 0.30 V at this corner and holds about 0.1 Vppd at 0.39 V,
-as the note on the extracted core's swing at slow and cold records. None of the three band rows is
-measured there, and the bench's exit is a result of the design, not a crash of the run.
+fast_slow_passives (1.3 % over 6400 MHz). At slow_cold band_high_end fails. The extracted core
+does not hold an oscillation at vc = 0.30 V at this corner and holds about 0.1 Vppd at 0.39 V, and
+code 0, the fastest band, stays below 6400 MHz wherever the core runs, so the PLL is not specified
+at slow_cold. band_low_end and band_overlap are not measured there, because the bench ran all eight
+codes and then stopped on its own check that the tank's swing has settled within the window (at
+vc = 0.30 V the swing of code 0 fell from 0.346 to 0.207 Vppd). The bench's exit is a result of the
+design, not a crash of the run. The note on the extracted core's swing at slow and cold has the
+runs and the cause.
 
 out_modes misses output_runts at all four corners and output_duty at fast_hot and
 slow_fast_passives, like the open output rows of the sign-off. A duty error of 50 % means that one
@@ -108,8 +110,8 @@ vco_bands met every row at all four corners, including slow_cold once the bench'
 8c06bc2 let its operating point converge (note on the vco_bands operating point at slow and cold).
 out_modes missed output_runts at all four corners (19, 76, 56 and 1) and output_duty at fast_hot
 and slow_fast_passives (50 %), the same rows as now. The oscillator has since moved to plain lv
-devices and been drawn and extracted. Of the rows, only slow_cold's three band rows went from met
-to unmeasured.
+devices and been drawn and extracted. Of the rows, only slow_cold's three band rows changed:
+band_high_end went from met to failing, and band_low_end and band_overlap from met to unmeasured.
 
 ## Not run
 

@@ -28,8 +28,8 @@ are the specification's.
 |---|---|---|
 | reference | 192 to 200 MHz | specification |
 | output frequency | 6144 to 6400 MHz (/1), 3072 to 3200 MHz (/2), 1536 to 1600 MHz (/4) | N = 32 |
-| supply, temperature | 1.2 V ±5 %, −40 to 125 °C | specification |
-| band cover, worst corner | lowest band end 6052.6 MHz (fast), highest 6488.3 MHz (slow, CI run of 2b7d293) | vco_bands, extracted core, settled band ends |
+| supply, temperature | 1.2 V ±5 %, −40 to 125 °C, except slow devices at 1.14 V and −40 °C | specification, crossing runs |
+| band cover, worst of tt, slow and fast | lowest band end 6052.6 MHz (fast), highest 6488.3 MHz (slow, CI run of 2b7d293) | vco_bands, extracted core, settled band ends |
 | loop crossover | 3.318 to 4.319 MHz | loop_model, model fitted to the extracted core |
 | phase margin | at least 59.02° (slow) | loop_model, model fitted to the extracted core |
 | lock time from reset release | at most 16.69 µs | loop_model, logic RTL around the model |
@@ -388,7 +388,10 @@ These are not measured by any run:
   c_spine = 150 fF a side at every corner. The output is parked low from reset until the first
   selection after lock, and again whenever the logic leaves LOCKED.
 - Supply and temperature. The macro runs from one 1.2 V supply, 1.14 to 1.26 V, over −40 to
-  125 °C. The presets and the pump reference follow vdd by design.
+  125 °C. The presets and the pump reference follow vdd by design. Slow devices at 1.14 V and
+  −40 °C are the exception. There the oscillator does not run at vc = 0.30 V and holds only about
+  0.1 Vppd at 0.39 V, so no code reaches 6400 MHz and trim's count at vpre_lo finds the oscillator
+  stopped. The PLL is not specified at that corner (open items).
 - Transformer. The transformer stays outside the drawn block, because the kit has no inductor
   model. spice/xfmr.spice models it as two coupled pi models with k = 0.6, and every bench that
   holds the oscillator uses it. The primary (p, n) is 0.69 nH with 1.1 Ω a side and 25 fF with
@@ -479,14 +482,17 @@ These follow signoff/pending:
   (note on the logic's power in lock).
 - The crossing corners (make crossing, outside CI) were run on the extracted core on 7fde9cd.
   phase_offset met at all four corners (4.3 to 20.69 ps). vco_bands met at fast_hot,
-  slow_fast_passives and fast_slow_passives. At slow_cold (ss, 1.14 V, −40 °C) it gives no band
-  row, because the extracted core does not start at vc = 0.30 V (about 20 mVppd after 12 ns) and
-  holds only about 0.1 Vppd at 0.39 V, so the bench stops on its settling check. out_modes missed
-  output_runts at all four corners (13, 75, 24 and 2) and output_duty at fast_hot and
-  slow_fast_passives (50 %), like the open output rows. The cause at slow_cold is that the drawn
-  V to I fingers raise vt by about 40 mV and the cold rsil R5 loads the secondary, which leaves the
-  tank's net conductance at resonance at +1.02 mS. vco_core's schematic now carries the drawn
-  finger counts, so a schematic run reads the same vt. R5 at 90 µm starts the core but gives a
+  slow_fast_passives and fast_slow_passives. At slow_cold (ss, 1.14 V, −40 °C) band_high_end fails,
+  because the extracted core does not start at vc = 0.30 V (about 20 mVppd after 12 ns) and holds
+  only about 0.1 Vppd at 0.39 V, and no code reaches 6400 MHz where the core runs. There
+  band_low_end and band_overlap are not measured, since the bench stops on its settling check at
+  code 0 and vc = 0.30 V. Trim's count at vpre_lo (0.33 V at 1.14 V) would also find the core
+  stopped (28 mVppd at 0.333 V in the fit at ss_cold), and loop_model was not run there. out_modes
+  missed output_runts at all four corners (13, 75, 24 and 2) and output_duty at fast_hot and
+  slow_fast_passives (50 %), like the open output rows. The cause at slow_cold is that the drawn V
+  to I fingers raise vt by about 40 mV and the cold rsil R5 loads the secondary, which leaves the
+  tank's net conductance at resonance at +1.02 mS. vco_core's schematic now carries the drawn finger
+  counts, so a schematic run reads the same vt. R5 at 90 µm starts the core but gives a
   secondary_stable of 2.12 at fast, and R5 at 75 µm brings the overlap at slow to 24.1 % and
   secondary_stable at fast to 0.39 while the slow_cold sweep still fails its settling check. A
   redesign of the secondary's de-damping is left open (Crossing corners, and the note on the

@@ -27,6 +27,15 @@ same core runs at every point, although at 0.30 V it also takes longer than the 
 settle, so the same check would stop vco_bands on the schematic as well. The core and tuning path
 draw 2.57 mA at 0.30 V on the extracted core against 3.12 mA on the schematic.
 
+## The band's top end
+
+Code 0 is the fastest band, and its frequency falls as vc rises. Its small-signal resonance at
+vc = 0.30 V is 6410 MHz (the AC runs below), but the tank does not oscillate there. Runs of the
+extracted core at slow_cold with vc held by a source, made outside vco_bands and not kept in the
+repository, read code 0 below 6400 MHz at every vc where the tank oscillates. So band_high_end
+fails at slow_cold, and the PLL cannot lock to the top of the reference range there. band_low_end
+and band_overlap were not read by the bench and stay unmeasured.
+
 ## In the fit at ss_cold
 
 `make drift_process` on the same tree met the same failure at ss_cold of corners/drift.toml, which
@@ -193,7 +202,8 @@ that run after its first points.
 - Start-up at slow_cold needs either a de-damping of the secondary that falls with device speed
   rather than with temperature alone, or a tuning network whose lowest vt does not rise cold. Both
   are design changes of the secondary, not a trim, and need the secondary bench at fast and
-  vco_bands at slow beside vco_bands at slow_cold.
+  vco_bands at slow beside vco_bands at slow_cold. The fix must also lift code 0 over 6400 MHz
+  where the core runs at slow_cold.
 
 ## Schematic with the drawn fingers
 
