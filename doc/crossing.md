@@ -35,8 +35,8 @@ All figures come from one `make crossing` on commit 7fde9cd with the vco_core en
 `signoff/enklo.toml` added to `corners/crossing.toml`, so vco_bands and out_modes run the extracted
 core (build/extracted/vco_core_grouped.spice, Magic's extraction of the drawn block with identical
 fingers written once) and the schematics of every other cell. phase_offset holds no oscillator and
-runs on the schematics alone. The target took 810 s of wall time with two ngspice processes and an
-empty run cache.
+runs on the schematics alone. The target took 810 s of wall time with two ngspice processes, and
+no run in it was taken from an earlier one.
 
 | bench | corner | row (figure) | limit | value | met |
 |---|---|---|---|---|---|
@@ -73,10 +73,10 @@ phase_offset meets its row at all four corners.
 
 vco_bands meets the three band rows at fast_hot, slow_fast_passives and fast_slow_passives. The
 narrowest margins are band_low_end at slow_fast_passives (1.1 % under 6144 MHz) and band_high_end at
-fast_slow_passives (1.3 % over 6400 MHz). At slow_cold band_high_end fails. The extracted core
-does not hold an oscillation at vc = 0.30 V at this corner and holds about 0.1 Vppd at 0.39 V, and
-code 0, the fastest band, stays below 6400 MHz wherever the core runs, so the PLL is not specified
-at slow_cold. band_low_end and band_overlap are not measured there, because the bench ran all eight
+fast_slow_passives (1.3 % over 6400 MHz). At slow_cold band_high_end fails. Longer runs of the
+same deck show that the extracted core does not hold an oscillation at vc = 0.30 V at this corner
+and holds about 0.1 Vppd at 0.39 V, and code 0, the fastest band, stays below 6400 MHz wherever the
+core runs, so the PLL is not specified at slow_cold. band_low_end and band_overlap are not measured there, because the bench ran all eight
 codes and then stopped on its own check that the tank's swing has settled within the window (at
 vc = 0.30 V the swing of code 0 fell from 0.346 to 0.207 Vppd). The bench's exit is a result of the
 design, not a crash of the run. The note on the extracted core's swing at slow and cold has the

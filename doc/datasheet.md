@@ -389,9 +389,9 @@ These are not measured by any run:
   selection after lock, and again whenever the logic leaves LOCKED.
 - Supply and temperature. The macro runs from one 1.2 V supply, 1.14 to 1.26 V, over −40 to
   125 °C. The presets and the pump reference follow vdd by design. Slow devices at 1.14 V and
-  −40 °C are the exception. There the oscillator does not run at vc = 0.30 V and holds only about
-  0.1 Vppd at 0.39 V, so no code reaches 6400 MHz and trim's count at vpre_lo finds the oscillator
-  stopped. The PLL is not specified at that corner (open items).
+  −40 °C are the exception. There the oscillator does not run at the bottom of the control window,
+  so no code reaches 6400 MHz and trim's count at vpre_lo finds the oscillator stopped. The PLL is
+  not specified at that corner (open items).
 - Transformer. The transformer stays outside the drawn block, because the kit has no inductor
   model. spice/xfmr.spice models it as two coupled pi models with k = 0.6, and every bench that
   holds the oscillator uses it. The primary (p, n) is 0.69 nH with 1.1 Ω a side and 25 fF with
@@ -487,16 +487,16 @@ These follow signoff/pending:
   only about 0.1 Vppd at 0.39 V, and no code reaches 6400 MHz where the core runs. There
   band_low_end and band_overlap are not measured, since the bench stops on its settling check at
   code 0 and vc = 0.30 V. Trim's count at vpre_lo (0.33 V at 1.14 V) would also find the core
-  stopped (28 mVppd at 0.333 V in the fit at ss_cold), and loop_model was not run there. out_modes
-  missed output_runts at all four corners (13, 75, 24 and 2) and output_duty at fast_hot and
-  slow_fast_passives (50 %), like the open output rows. The cause at slow_cold is that the drawn V
-  to I fingers raise vt by about 40 mV and the cold rsil R5 loads the secondary, which leaves the
-  tank's net conductance at resonance at +1.02 mS. vco_core's schematic now carries the drawn finger
-  counts, so a schematic run reads the same vt. R5 at 90 µm starts the core but gives a
-  secondary_stable of 2.12 at fast, and R5 at 75 µm brings the overlap at slow to 24.1 % and
-  secondary_stable at fast to 0.39 while the slow_cold sweep still fails its settling check. A
-  redesign of the secondary's de-damping is left open (Crossing corners, and the note on the
-  extracted core's swing at the bottom of the window at slow and cold).
+  stopped (28 mVppd at 0.333 V in the fit at ss_cold of make drift_process on 7fde9cd), and
+  loop_model was not run there. out_modes missed output_runts at all four corners (13, 75, 24 and 2)
+  and output_duty at fast_hot and slow_fast_passives (50 %), like the open output rows. The cause at
+  slow_cold is that the drawn V to I fingers raise vt by about 40 mV and the cold rsil R5 loads the
+  secondary, which leaves the tank's net conductance at resonance at +1.02 mS. vco_core's schematic
+  now carries the drawn finger counts, so a schematic run reads the same vt. R5 at 90 µm starts the
+  core but gives a secondary_stable of 2.12 at fast, and R5 at 75 µm brings the overlap at slow to
+  24.1 % and secondary_stable at fast to 0.39 while the slow_cold sweep still fails its settling
+  check. A redesign of the secondary's de-damping is left open (Crossing corners, and the note on
+  the extracted core's swing at the bottom of the window at slow and cold).
 - The temperature drift run (make drift, outside CI) on the extracted core, run on 7fde9cd, misses
   SR-1 at typical devices. The codes move 0.46 to 0.66 % from −40 to 125 °C, over the 0.4 % that
   the review leaves, and calibrated at 125 °C for 200 MHz (code 0, trim 27) the loop model locks at
