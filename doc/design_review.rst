@@ -410,10 +410,9 @@ the model, the RTL and a clean-clone CI run of dc2ec07. Its findings are LR-15 t
    * - LR-29
      - CI sums 219 minutes of CPU, and the same run on two cores takes 133 minutes of wall time.
      - blocker
-     - Cheaper oscillator runs on plain devices, the extraction's fingers grouped, and finished
-       runs reused where the circuit is the same.
+     - Cheaper oscillator runs on plain devices and the extraction's fingers grouped.
      - ci_cpu
-     - open: 232.5 minutes of summed CPU in the clean-clone CI run of 2b7d293, which adds the logic flow and vco_bands' settled ends to the 189.1 minutes of ad442cd; three attempts in the note on CI CPU with the extracted core, listed in signoff/pending
+     - open: 232.5 minutes of summed CPU in the clean-clone CI run of 2b7d293, made with finished runs reused (since withdrawn), which adds the logic flow and vco_bands' settled ends to the 189.1 minutes of ad442cd; three attempts in the note on CI CPU with the extracted core, listed in signoff/pending
    * - LR-30
      - The secondary's stability is set by the phase of its voltage against the primary's, and
        the RF form's lumped terms were as large as the whole margin.

@@ -178,11 +178,8 @@ def cycle_charge(folder, ref, vdd):
 
 
 def simulate(folder, text):
-    # a finished run of the same deck is read again, not rerun
-    deck_file = folder / "split.sp"
-    if deck_file.exists() and deck_file.read_text() == text and (folder / "cycles.txt").exists():
-        return
-    deck_file.write_text(text)
+    (folder / "cycles.txt").unlink(missing_ok=True)
+    (folder / "split.sp").write_text(text)
     spiceinit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (folder / ".spiceinit").write_text(spiceinit.read_text())
     with open(folder / "split.log", "w") as log:

@@ -163,7 +163,9 @@ minutes of ad442cd it adds the logic flow (about 20 minutes) and vco_bands' sett
 and 481 s at tt, slow and fast, against 157 s a corner). By the ratio of the earlier 2-core run it
 would take about 141 minutes there, over CI's 120 (no 2-core run was made). The run of 94e60de
 summed 299.6 minutes in 4666 s, under the extra load of the second run, and is no measure of CI's
-cost.
+cost. All of these runs reused finished ngspice runs, which the benches no longer do, so CI now
+costs more by about one loop_model run a corner for the pump fault (note on benches that reused
+finished ngspice runs).
 
 ![vco_core as drawn, third cut](doc/vco_core_layout.png)
 
@@ -225,9 +227,8 @@ runs outside CI simulate it as well, so `make crossing` and the drift targets bu
 and runs `signoff run` on every configuration in signoff/ (signoff/enklo.toml for the PLL,
 signoff/vco_core.toml for the drawn block) on every corner. It needs Icarus Verilog, Verilator,
 Magic, OpenROAD (openroad, sta), Yosys and the OpenROAD flow scripts (`$FLOW_HOME`, by default
-/opt/orfs/flow) besides the tools above. The benches keep every finished ngspice run under
-build/ngspice and reuse it for a deck whose circuit is the same, so a second run of a bench in the
-same build takes seconds. Remove that folder to run everything again.
+/opt/orfs/flow) besides the tools above. Every bench and every fault's rerun simulates its own
+circuit, and no bench reads another's results or keeps them for a later run.
 
 Three sets of runs stay outside CI, each with its own configuration in corners/ (CI runs every
 configuration in signoff/) and a record in doc/:

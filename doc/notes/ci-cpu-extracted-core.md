@@ -69,3 +69,10 @@ at 1219, 1655 and 1161 s.
 A third, of c4ca703 (renames and documents), printed the same figures again and summed 219.1
 minutes in 2346 s. The CPU of one run therefore varies by up to 16 % here, and by the ratio of the
 2-core run of 4b67ce4 these runs would take about 115 to 133 minutes on two cores.
+
+## Reuse withdrawn
+
+The reused runs have since been taken out, because benches must share no results and each fault's
+rerun must simulate its own circuit (note on benches that reused finished ngspice runs). The
+figures above that depend on them, the pump fault's loop_model CPU and the 189.1 minutes of ad442cd
+among them, no longer describe CI.

@@ -143,7 +143,7 @@ MODE is pfd or held with VALUE the feedback edge's delay in ps, or direct with V
 width in PFD overlaps. VARIANT drawn runs the netlist as it is. du:N:P sets the widths of the
 NMOS and PMOS dummies in um on the run's copy and removes a dummy given 0, so du:0:0 is the
 original pump on today's netlist. half halves the output and replica switches. The run works in FOLDER/VARIANT_MODE_VALUE
-and reuses a finished run of the same deck. It prints a line with the mean charge of the last four
+and simulates its deck every time. It prints a line with the mean charge of the last four
 cycles (`q_fc`), their spread, the UP and DN overlap (`overlap_ps`) and the final vc, then the
 charge of every cycle (`cycles_fc`). A run takes about 40 s at tt. One run was made on commit
 4b67ce4 at tt, code 17 and 0.464 V (drawn, pfd 0), which gave +0.02 fC and an overlap of 348.4 ps.
